@@ -1,0 +1,109 @@
+"""Running ngspice decks on the kit, at a corner, in a folder of their own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models"
+OSDI = PDK / "libs.tech/ngspice/osdi"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Same corners as the locked limits; used only when signoff has not written a header
+CORNERS = {
+    "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vdd_osc=1.5),
+    "slow": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=85, vdd=1.14, vdd_osc=1.425),
+    "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=-40, vdd=1.26, vdd_osc=1.575),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header_text(corner="tt"):
+    """The corner's model lines: signoff's header when it gave one, else our own."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    c = CORNERS[corner]
+    lines = [
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['mos']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{c['dio']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vdd_osc={c['vdd_osc']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=None):
+    """Our cells: signoff's netlist when it gave one, else cells/*.spice."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    files = sorted((ROOT / "cells").glob("*.spice"))
+    if names:
+        files = [ROOT / "cells" / f"{n}.spice" for n in names]
+    return "".join(f.read_text() + "\n" for f in files)
+
+
+def write_spiceinit(folder):
+    init = [
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set numdgt=10",
+    ] + [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def run(deck, folder, name="deck", timeout=3600):
+    """Run one deck in batch mode; return its log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|failed|timestep too small|singular matrix", l, re.I)
+           and "no error" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): " + "; ".join(bad[:5]))
+    return log
+
+
+def figures(log):
+    """Every 'name = number' line of a log, the last value winning."""
+    out = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def require(values, *names):
+    """Measures a figure depends on; a missing one is a failed measure."""
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise SpiceError("measure failed: " + ", ".join(missing))
+    return [values[n] for n in names]
