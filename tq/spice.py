@@ -51,9 +51,10 @@ def cells_text(names=None):
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         return Path(path).read_text()
-    files = sorted((ROOT / "cells").glob("*.spice"))
     if names:
         files = [ROOT / "cells" / f"{n}.spice" for n in names]
+    else:
+        files = sorted((ROOT / "cells").glob("*.spice"))
     return "".join(f.read_text() + "\n" for f in files)
 
 

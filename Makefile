@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop test unit signoff clean
+
+all: loop
+
+# Typical lock on transistors, with its plot
+loop:
+	$(PYTHON) -m tq.loopbench --corner tt --out build/loop_tt
+	$(PYTHON) -m tq.plot_lock build/loop_tt doc/lock_tt.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf build

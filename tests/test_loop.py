@@ -1,0 +1,134 @@
+from dataclasses import replace
+from math import pi
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from tq import loop
+
+FIRST_CUT = loop.Loop()
+
+
+def meets_first_cut(model):
+    """The first-cut targets: 1.0 MHz within 5%, 64 degrees within 2."""
+    return (abs(loop.unity_gain_frequency(model) / 1e6 - 1.0) <= 0.05
+            and abs(loop.phase_margin(model) - 64.0) <= 2.0)
+
+
+# FIRST CUT
+
+def test_first_cut():
+    assert loop.unity_gain_frequency(FIRST_CUT) == pytest.approx(1.0e6, rel=0.05)
+    assert loop.phase_margin(FIRST_CUT) == pytest.approx(64.0, abs=2.0)
+    assert loop.peaking_db(FIRST_CUT) == pytest.approx(0.7, abs=0.1)
+    assert meets_first_cut(FIRST_CUT)
+
+
+def test_ratio_n_in_place_of_m_is_rejected():
+    wrong = replace(FIRST_CUT, n_ratio=FIRST_CUT.n_ratio / 2)
+    assert wrong.m_ratio == pytest.approx(23.5)
+    assert loop.unity_gain_frequency(wrong) == pytest.approx(1.8e6, rel=0.05)
+    assert loop.phase_margin(wrong) == pytest.approx(53.0, abs=1.5)
+    assert loop.peaking_db(wrong) == pytest.approx(1.1, abs=0.1)
+    assert not meets_first_cut(wrong)
+
+
+def test_gain_in_hz_is_rejected():
+    assert not meets_first_cut(replace(FIRST_CUT, kvco=150e6))
+
+
+def test_peaking_over_loop_gain_spread():
+    worst = max(loop.peaking_db(replace(FIRST_CUT, icp=FIRST_CUT.icp * gain))
+                for gain in (0.6, 0.8, 1.0, 1.25, 1.6))
+    assert worst == pytest.approx(1.0, abs=0.1)
+    assert worst < 1.5
+
+
+# FILTER
+
+def test_filter_against_impedances():
+    model = FIRST_CUT
+    for f in (1e3, 1e5, 1e6, 16e6, 104e6):
+        s = 2j * pi * f
+        branch1 = model.r1 + 1 / (s * model.c1)
+        branch3 = model.r3 + 1 / (s * model.c3)
+        pump = 1 / (1 / branch1 + s * model.c2 + 1 / branch3)
+        vtune = pump * (1 / (s * model.c3)) / branch3
+        assert model.filter_impedance(f) == pytest.approx(vtune, rel=1e-9)
+
+
+def test_filter_at_reference():
+    assert abs(FIRST_CUT.filter_impedance(104e6)) == pytest.approx(230, rel=0.05)
+
+
+def test_open_loop_formula():
+    model = FIRST_CUT
+    f = 1e6
+    expected = (model.icp * model.kvco * model.filter_impedance(f)
+                / (2 * pi * 47 * 2j * pi * f))
+    assert model.open_loop(f) == pytest.approx(expected, rel=1e-9)
+
+
+# STEP RESPONSE
+
+def test_step_starts_at_minus_step_and_returns_to_zero():
+    step = 0.3e-9
+    times = np.linspace(0, 10e-6, 4001)
+    error = loop.step_error(FIRST_CUT, step, times)
+    assert error[0] == pytest.approx(-step, rel=1e-6)
+    assert abs(error[-1]) < 0.01 * step
+    assert np.all(np.abs(error[times > 6e-6]) < 0.02 * step)
+
+    # One overshoot of about a tenth of the step near half a microsecond
+    assert error.max() == pytest.approx(0.096 * step, abs=0.02 * step)
+    assert times[np.argmax(error)] == pytest.approx(0.5e-6, abs=0.1e-6)
+
+
+def test_step_scales_and_keeps_its_sign():
+    times = np.linspace(0, 2e-6, 101)
+    small = loop.step_error(FIRST_CUT, 0.1e-9, times)
+    large = loop.step_error(FIRST_CUT, -0.3e-9, times)
+    assert large == pytest.approx(-3 * small, rel=1e-9, abs=1e-18)
+    assert small[0] < 0 < large[0]
+
+
+def test_step_against_scipy():
+    num, den = FIRST_CUT.open_loop_polys()
+    scaled = np.linspace(0, 5e-6, 2001) * loop.OMEGA_SCALE
+    _, response = signal.step(signal.lti(den.coeffs, (den + num).coeffs), T=scaled)
+    error = loop.step_error(FIRST_CUT, 0.3e-9, scaled / loop.OMEGA_SCALE)
+    assert error == pytest.approx(-0.3e-9 * response, abs=1e-15)
+
+
+def test_step_at_uneven_times():
+    times = np.array([0.25e-6, 1e-6, 3e-6])
+    dense = np.linspace(0, 3e-6, 12001)
+    error = loop.step_error(FIRST_CUT, 0.3e-9, dense)
+    picked = loop.step_error(FIRST_CUT, 0.3e-9, times)
+    assert picked == pytest.approx(np.interp(times, dense, error), abs=1e-14)
+
+
+def test_step_rejects_bad_times():
+    with pytest.raises(ValueError):
+        loop.step_error(FIRST_CUT, 0.3e-9, [1e-6, 0.5e-6])
+    with pytest.raises(ValueError):
+        loop.step_error(FIRST_CUT, 0.3e-9, [-1e-9, 1e-6])
+
+
+def test_sampled_step_follows_continuous():
+    step = 0.3e-9
+    times, error = loop.sampled_step_error(FIRST_CUT, step, 1040)
+    assert times[1] == pytest.approx(1 / 104e6)
+    assert error[0] == pytest.approx(-step)
+    continuous = loop.step_error(FIRST_CUT, step, times)
+    assert np.abs(error - continuous).max() < 0.05 * step
+    assert abs(error[-1]) < 0.01 * step
+
+
+def test_step_fallback_for_close_poles(monkeypatch):
+    times = np.linspace(0, 3e-6, 301)
+    modal = loop.step_error(FIRST_CUT, 0.3e-9, times)
+    monkeypatch.setattr(loop.np.linalg, "cond", lambda matrix: np.inf)
+    stepped = loop.step_error(FIRST_CUT, 0.3e-9, times)
+    assert stepped == pytest.approx(modal, abs=1e-15)

@@ -1,0 +1,335 @@
+"""Loop bench: the whole loop on transistors, started locked, with a reference phase step.
+
+Measures the oscillator's gain and the pump's currents at the corner, presets band, filter and
+MASH to the locked state, steps the reference phase by 0.3 ns and judges the response from the
+waveforms against the linear loop model.
+"""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tq import loop as loopmodel
+from tq import mash, measure, spice
+from tq.loopdeck import CELLS, LoopSetup, deck
+
+F_REF = 104e6
+T_REF = 1 / F_REF
+LO_MHZ = 2440.0                  # a fractional channel inside the band
+STEP = 0.3e-9
+SETTLE_BAND = 20e-12
+WINDOW_MARGIN = 0.35             # tuning window: 0.35 V to vdd - 0.35 V
+MASH_START = 4096                # MASH preset: its state this many edges after reset
+MAXSTEP = 8e-12                  # every oscillator run uses the same step, so gains carry over
+T_RELEASE = 30e-9
+T_STEP = 0.5e-6
+T_STOP = 2.0e-6
+
+
+def corner_values(corner):
+    return float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
+
+
+def osc_supply(corner):
+    return float(os.environ.get("SIGNOFF_VDD_OSC", spice.CORNERS[corner]["vdd_osc"]))
+
+
+def cell_name(block, behavioural):
+    return f"tq_{block}_b" if block in behavioural else f"tq_{block}"
+
+
+# OSCILLATOR
+
+def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
+    """The loaded oscillator (coil, tank wiring, quadrature path) at several band codes and
+    tuning voltages, one transient each; prints f_<band>_<index> in Hz."""
+    vdd = corner_values(corner)
+    needed = sorted({c for b in ("bias", "vco", "coil", "quad") if b not in behavioural for c in CELLS[b]})
+    lines = ["TumbleQuad oscillator gain", spice.header_text(corner), f".include {spice.STDCELLS}"]
+    if needed:
+        lines.append(spice.cells_text(needed))
+    if "quad" not in behavioural:
+        lines.append((spice.ROOT / "cells/top/tq_quad.spice").read_text())
+        lines.append((spice.ROOT / "benches/mixer_load.spice").read_text())
+    if behavioural:
+        lines.append((spice.ROOT / "benches/dev/behav/blocks.spice").read_text().replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
+    lines += [
+        "Vdd vdd 0 {vdd}", "Vddo vdd_osc 0 {vdd_osc}",
+        "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd 0 {cell_name('bias', behavioural)}",
+        "Vvt vtune 0 0.6",
+        "Ven en 0 {vdd}",
+    ]
+    for k in range(5):
+        lines.append(f"Vb{k} b{k} 0 0")
+    lines += [
+        f"Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vdd_osc vdd 0 {cell_name('vco', behavioural)}",
+        f"Xcoil outp outn vdd_osc {cell_name('coil', behavioural)}",
+        "Cwtp outp 0 30f", "Cwtn outn 0 30f",
+        "Vtrim_hi t4 0 {vdd}", "Vtrim_lo t_lo 0 0",
+        f"Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t_lo t_lo t_lo t_lo ib_div ib_c2c ib_cml vdd 0 "
+        f"{cell_name('quad', behavioural)}",
+    ]
+    if "quad" not in behavioural:
+        lines += [f"Xload_{lo} {lo} 0 tq_mixer_load" for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
+    lines.append(f".ic v(outp)={osc_supply(corner) + 0.05} v(outn)={osc_supply(corner) - 0.05}")
+    lines.append(".control")
+    index = 0
+    for band in bands:
+        for vt in vtunes:
+            for k in range(5):
+                lines.append(f"alter vb{k} dc = {vdd if (band >> k) & 1 else 0}")
+            lines.append(f"alter vvt dc = {vt}")
+            lines.append(f"tran {MAXSTEP:.3e} {stop:.3e} 0 {MAXSTEP:.3e}")
+            lines.append("let vdiff = v(outp) - v(outn)")
+            lines.append(f"meas tran tper_{index} trig vdiff val=0 rise=60 targ vdiff val=0 rise=140")
+            lines.append(f"let f_{band}_{index} = 80/tper_{index}")
+            lines.append(f"print f_{band}_{index}")
+            lines.append("destroy all")
+            index += 1
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator(folder, corner, behavioural, bands, vtunes, name):
+    log = spice.run(oscillator_deck(corner, behavioural, bands, vtunes), folder, name, timeout=3600)
+    values = spice.figures(log)
+    out = {}
+    index = 0
+    for band in bands:
+        for vt in vtunes:
+            key = f"f_{band}_{index}"
+            if key not in values:
+                raise spice.SpiceError(f"oscillator measure failed: band {band}, vtune {vt}")
+            out[(band, vt)] = values[key]
+            index += 1
+    return out
+
+
+def choose_band(folder, corner, behavioural, f_target, vdd):
+    """Binary search over the band code with vtune held at vdd/2, as the band search does."""
+    low, high = 0, 31
+    measured = {}
+    while high - low > 1:
+        mid = (low + high) // 2
+        measured.update(oscillator(folder, corner, behavioural, [mid], [vdd / 2], f"osc_band{mid}"))
+        if measured[(mid, vdd / 2)] < f_target:
+            low = mid
+        else:
+            high = mid
+    for band in (low, high):
+        if (band, vdd / 2) not in measured:
+            measured.update(oscillator(folder, corner, behavioural, [band], [vdd / 2], f"osc_band{band}"))
+    return min((low, high), key=lambda b: abs(measured[(b, vdd / 2)] - f_target)), measured
+
+
+# PUMP
+
+def pump_deck(corner, behavioural, vout):
+    """Pump currents into a node held at vout: up alone, dn alone, neither, both."""
+    needed = [c for b in ("bias", "cp") if b not in behavioural for c in CELLS[b]]
+    lines = ["TumbleQuad pump currents", spice.header_text(corner), f".include {spice.STDCELLS}"]
+    if needed:
+        lines.append(spice.cells_text(needed))
+    if behavioural:
+        lines.append((spice.ROOT / "benches/dev/behav/blocks.spice").read_text().replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
+    lines += [
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp hi vdd 0 {cell_name('bias', behavioural)}",
+        "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_1",
+        "Vup up_s 0 0", "Xup up up_s vdd 0 sg13g2_buf_1", "Xupb upb up vdd 0 sg13g2_inv_1",
+        "Vdn dn_s 0 0", "Xdn dn dn_s vdd 0 sg13g2_buf_1", "Xdnb dnb dn vdd 0 sg13g2_inv_1",
+        f"Vout out 0 {vout}",
+        f"Xcp up upb dn dnb out hi ib_cp vdd 0 {cell_name('cp', behavioural)}",
+        ".control",
+    ]
+    vdd = corner_values(corner)
+    for name, up, dn in (("none", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+        lines += [f"alter vup dc = {vdd * up}", f"alter vdn dc = {vdd * dn}", "op",
+                  f"let i_{name} = i(vout)", f"print i_{name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump(folder, corner, behavioural, vout):
+    log = spice.run(pump_deck(corner, behavioural, vout), folder, "pump", timeout=600)
+    i_none, i_up, i_dn = spice.require(spice.figures(log), "i_none", "i_up", "i_dn")
+    # current the pump delivers into out is positive: Ioff sinks, up sources, dn sinks
+    ioff = -i_none
+    return {"ioff": ioff, "iup": i_up - i_none, "idn": -(i_dn - i_none)}
+
+
+# LOOP RUNS
+
+def ref_edges(first, stop, step_at=None, step=0.0):
+    edges = first + T_REF * np.arange(int((stop - first) / T_REF) + 2)
+    edges = edges[edges > 1.5e-9]
+    if step_at is not None:
+        edges = np.where(edges >= step_at, edges + step, edges)
+    return [float(t) for t in edges if t < stop]
+
+
+def load_waves(path):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise measure.MeasureError(f"{path}: no waveform data")
+    return data
+
+
+def compile_mash(folder):
+    vvp = Path(folder) / "tq_mash_cosim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "tq_mash_cosim", "-o", str(vvp),
+                    str(spice.ROOT / "rtl/tq_mash_cosim.sv"), str(spice.ROOT / "rtl/tq_mash.sv")],
+                   check=True)
+    return str(vvp)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="build/loop_tt")
+    parser.add_argument("--behavioural", default="", help="blocks left behavioural (development)")
+    parser.add_argument("--stop", type=float, default=T_STOP)
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.out)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural = tuple(b for b in args.behavioural.split(",") if b)
+    vdd = corner_values(corner)
+    stop = args.stop
+
+    n_ratio_target = LO_MHZ * 1e6 / F_REF
+    nint = int(n_ratio_target)
+    frac = mash.frac_word(n_ratio_target - nint)
+    n_ratio = mash.ratio(frac, nint)
+    f_vco = 2 * n_ratio * F_REF
+    t_vco = 1 / f_vco
+
+    mash_vvp = compile_mash(folder)
+    mmd_vvp = ""
+    if "mmd" in behavioural:
+        mmd_vvp = str(folder / "mmd_behav.vvp")
+        subprocess.run(["iverilog", "-g2012", "-s", "mmd_behav", "-o", mmd_vvp,
+                        str(spice.ROOT / "benches/dev/behav/mmd_behav.sv"),
+                        str(spice.ROOT / "rtl/tq_mash_cosim.sv"), str(spice.ROOT / "rtl/tq_mash.sv")],
+                       check=True)
+
+    # OSCILLATOR GAIN AT THE LOCK VOLTAGE
+    band, band_table = choose_band(folder, corner, behavioural, f_vco, vdd)
+    v_a, v_b = vdd / 2 - 0.1, vdd / 2 + 0.1
+    tuning = oscillator(folder, corner, behavioural, [band], [v_a, v_b], "osc_gain")
+    f_a, f_b = tuning[(band, v_a)], tuning[(band, v_b)]
+    kvco = (f_b - f_a) / (v_b - v_a)
+    if kvco <= 0:
+        raise measure.MeasureError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+    vtune0 = v_a + (f_vco - f_a) / kvco
+
+    # PUMP CURRENTS AT THE LOCK VOLTAGE
+    currents = pump(folder, corner, behavioural, vtune0)
+    icp = (currents["iup"] + currents["idn"]) / 2
+    t_offset = currents["ioff"] / currents["iup"] * T_REF
+
+    # MASH PRESET
+    plus = mash.plusargs(frac, nint, MASH_START)
+    mash_args = dict(a[1:].split("=", 1) for a in plus)
+    p_seq = mash.sequence(frac, MASH_START + 4096, nint)[MASH_START:]
+
+    common = dict(nint=nint, frac=frac, band=band, trim=16, maxstep=MAXSTEP, behavioural=behavioural,
+                  mash_vvp=mash_vvp, mash_args=mash_args, mmd_vvp=mmd_vvp)
+
+    # PRE-RUN: PUMP OFF, TO FIND THE DIVIDED EDGES
+    pre_stop = 70e-9
+    pre = LoopSetup(vtune=vtune0, cp_en=0, ref_edges=ref_edges(5e-9, pre_stop), stop=pre_stop,
+                    save=("div", "xa.outp", "xa.outn"), wrdata="pre.dat", **common)
+    spice.run(deck(pre, corner), folder, "pre", timeout=3600)
+    waves = load_waves(folder / "pre.dat")
+    t = waves[:, 0]
+    div_pre = measure.rising_edges(t, waves[:, 1], vdd / 2)
+    tank = measure.rising_edges(t, waves[:, 2] - waves[:, 3], 0.0)
+    tank = tank[tank > pre_stop / 2]
+    if len(tank) < 20 or len(div_pre) < 4:
+        raise measure.MeasureError("pre-run: the oscillator or the divider did not run")
+    f_pre = (len(tank) - 1) / (tank[-1] - tank[0])
+    vtune1 = vtune0 + (f_vco - f_pre) / kvco
+
+    # REFERENCE PHASE: REF leads DIV by the offset, less the excess phase of the commanded modulus
+    lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=25e-9)
+    excess = measure.excess_phase(p_seq, lag, n_ratio, len(p_seq) - abs(lag))
+    k0 = int(np.searchsorted(div_pre, 25e-9))
+    t_div_k0 = div_pre[k0] * f_pre / f_vco
+    first_ref = t_div_k0 - t_offset - 2 * t_vco * excess[k0] - k0 * T_REF
+    while first_ref > 1.5e-9 + T_REF:
+        first_ref -= T_REF
+    while first_ref < 1.5e-9:
+        first_ref += T_REF
+
+    # MAIN RUN
+    main_run = LoopSetup(vtune=vtune1, cp_en=1, ref_edges=ref_edges(first_ref, stop, T_STEP, STEP),
+                         stop=stop, release=T_RELEASE, wrdata="loop.dat", **common)
+    usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(main_run, corner), folder, "loop", timeout=3 * 3600)
+    usage_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage_after.ru_utime - usage_before.ru_utime
+    timepoints = spice.figures(log.replace("Transient timepoints =", "transient_timepoints ="))
+    waves = load_waves(folder / "loop.dat")
+    result = analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder)
+    result.update(band=band, vtune_preset=vtune1, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
+                  icp_dn_ua=currents["idn"] * 1e6, ioff_ua=currents["ioff"] * 1e6, cpu_s=cpu,
+                  timepoints=timepoints.get("transient_timepoints", float("nan")))
+    for key in ("locked", "step_error_pct", "static_offset_ns", "settling_time_us", "slips",
+                "count_errors", "vtune_min", "vtune_max", "kvco_mhz_per_v", "icp_up_ua", "icp_dn_ua",
+                "ioff_ua", "band", "vtune_preset", "cpu_s", "timepoints"):
+        print(f"{key} = {result[key]:.6g}")
+    (folder / "loop_result.json").write_text(json.dumps(result, indent=1, default=float))
+    return 0
+
+
+def analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder):
+    t, ref_v, div_v, vtune = waves[:, 0], waves[:, 1], waves[:, 2], waves[:, 3]
+    ref = measure.rising_edges(t, ref_v, vdd / 2)
+    div = measure.rising_edges(t, div_v, vdd / 2)
+    ref = ref[ref > T_RELEASE]
+    r, index, slips = measure.pair_edges(ref, div)
+    lag, count_errors = measure.align_modulus(div, p_seq, 2 * t_vco, after=T_RELEASE)
+    excess = measure.excess_phase(p_seq, lag, n_ratio, len(div))
+    phase = (div[index] - r) - 2 * t_vco * excess[index]
+
+    # The static offset is the mean over the last 0.4 us. The model's response is referred to its
+    # own mean over the same stretch, so both carry the same residue of the slow filter zero.
+    late = r > stop - 0.4e-6
+    static = float(np.mean(phase[late]))
+    error = phase - static
+    after = r >= T_STEP
+    model = loopmodel.Loop(icp=icp, kvco=2 * np.pi * kvco, n_ratio=n_ratio, f_ref=F_REF)
+    model_error = loopmodel.step_error(model, STEP, r[after] - r[after][0])
+    model_error = model_error - model_error[late[after]].mean()
+    figures = measure.lock_figures(r, error, STEP, T_STEP, SETTLE_BAND)
+    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
+
+    running = t > T_RELEASE
+    v_lo, v_hi = float(vtune[running].min()), float(vtune[running].max())
+    in_window = WINDOW_MARGIN <= v_lo and v_hi <= vdd - WINDOW_MARGIN
+    locked = int(figures["locked"] and slips == 0 and in_window)
+    np.savez(folder / "lock_trace.npz",
+             t_edge=r, error=error, model_t=r[after], model_error=model_error,
+             t=t[::50], vtune=vtune[::50])
+    return {
+        "locked": locked, "step_error_pct": gap, "static_offset_ns": static * 1e9,
+        "settling_time_us": figures["settle_time"] * 1e6, "slips": slips, "count_errors": count_errors,
+        "vtune_min": v_lo, "vtune_max": v_hi,
+    }
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError, subprocess.CalledProcessError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+"""Measurements on simulated waveforms: edges, the loop's phase error and its lock figures."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("waveform: time and value must be equal-length vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform: non-finite sample")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("waveform: time runs backwards")
+    idx = np.where((v[:-1] < level) & (v[1:] >= level))[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def pair_edges(ref, div):
+    """Pairs each reference edge with the divided edge in the same reference cycle.
+
+    Cycle k runs from ref[k] - tref/2 to ref[k] + tref/2. Returns (ref_times, div_index,
+    slips): div_index holds the index into div of each paired edge, and slips counts cycles
+    with no divided edge or more than one.
+    """
+    ref = np.asarray(ref, dtype=float)
+    div = np.asarray(div, dtype=float)
+    if len(ref) < 3 or len(div) < 3:
+        raise MeasureError("too few edges to pair")
+    tref = np.median(np.diff(ref))
+    pairs_r, pairs_d, slips = [], [], 0
+    for r in ref:
+        inside = np.where((div >= r - tref / 2) & (div < r + tref / 2))[0]
+        if len(inside) == 1:
+            pairs_r.append(r)
+            pairs_d.append(inside[0])
+        elif r - tref / 2 >= div[0] and r + tref / 2 <= div[-1]:
+            slips += 1
+    return np.array(pairs_r), np.array(pairs_d, dtype=int), slips
+
+
+def align_modulus(div, commanded, t_i, after=0.0, max_lag=4):
+    """Finds the lag at which commanded[j + lag] is the count of I periods from div[j] to
+    div[j + 1], using the periods that start after the given time. The lag is negative when
+    the divider takes up a command some periods after the first edge.
+
+    Returns (lag, count_errors): count_errors is the number of those periods whose length, in
+    periods of I (t_i), differs from the command at that lag.
+    """
+    div = np.asarray(div, dtype=float)
+    commanded = np.asarray(commanded)
+    start = int(np.searchsorted(div, after))
+    counted = np.rint(np.diff(div)[start:] / t_i).astype(int)
+    if len(counted) < 3:
+        raise MeasureError("too few divided periods to align the modulus")
+    best = None
+    for lag in range(-max_lag, max_lag + 1):
+        if start + lag < 0:
+            continue
+        seq = commanded[start + lag: start + lag + len(counted)]
+        if len(seq) < len(counted):
+            continue
+        errors = int(np.sum(seq != counted))
+        if best is None or errors < best[1]:
+            best = (lag, errors)
+    if best is None:
+        raise MeasureError("modulus sequence too short to align")
+    return best
+
+
+def excess_phase(commanded, lag, n_mean, count):
+    """Excess of divided edge j over a divide-by-N clock, in periods of I, for j < count,
+    less its mean over the whole commanded sequence (the offset's origin).
+
+    Periods before the first command (j + lag < 0) count as N, which only moves the origin.
+    """
+    seq = np.asarray(commanded, dtype=float)
+    first = max(0, -lag)
+    periods = np.full(first + len(seq) - max(0, lag), float(n_mean))
+    periods[first:] = seq[max(0, lag):]
+    if len(periods) < count:
+        raise MeasureError("modulus sequence shorter than the divided edges")
+    accumulated = np.concatenate(([0.0], np.cumsum(periods - n_mean)))
+    return accumulated[:count] - accumulated[first:].mean()
+
+
+def lock_figures(times, error, step, t_step, settle_band, final_fraction=0.1, min_hold=20):
+    """Lock figures of a step response.
+
+    error: phase error after the static offset is removed, in seconds, at the given times.
+    Returns a dict: locked (0 or 1), settle_time (s after the step, nan if none), peak (s).
+    locked is 1 when, after the step, the error falls below final_fraction of the step and
+    stays within +-settle_band to the end, for at least min_hold cycles.
+    """
+    times = np.asarray(times, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if len(times) != len(error) or len(times) == 0:
+        raise MeasureError("times and error differ in length or are empty")
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("non-finite phase error")
+    after = times >= t_step
+    if after.sum() < min_hold:
+        raise MeasureError("too few cycles after the step")
+    t_a, e_a = times[after], error[after]
+    outside = np.where(np.abs(e_a) > settle_band)[0]
+    first_in = 0 if len(outside) == 0 else outside[-1] + 1
+    below = np.where(np.abs(e_a) < final_fraction * abs(step))[0]
+    held = len(e_a) - first_in
+    locked = int(len(below) > 0 and held >= min_hold and first_in < len(e_a))
+    settle = t_a[first_in] - t_step if first_in < len(e_a) else float("nan")
+    return {"locked": locked, "settle_time": settle if locked else float("nan"),
+            "peak": float(e_a[np.argmax(np.abs(e_a))])}
+
+
+def step_error_pct(times, error, model_error, step):
+    """Largest gap between two responses to the same step, in % of the step."""
+    error = np.asarray(error, dtype=float)
+    model_error = np.asarray(model_error, dtype=float)
+    if error.shape != model_error.shape or len(error) == 0:
+        raise MeasureError("responses differ in length or are empty")
+    if step == 0:
+        raise MeasureError("zero step")
+    return float(np.max(np.abs(error - model_error)) / abs(step) * 100)
