@@ -1,9 +1,12 @@
 PYTHON ?= python3
+.DEFAULT_GOAL := all
+include mk/cosim.mk
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all loop test unit signoff clean
 
-all: loop
+all: cosim loop
 
 # Typical lock on transistors, with its plot
 loop:

@@ -17,7 +17,7 @@ import numpy as np
 
 from tq import loop as loopmodel
 from tq import mash, measure, spice
-from tq.loopdeck import CELLS, LoopSetup, deck
+from tq.loopdeck import CELLS, RELTOL, LoopSetup, deck
 
 F_REF = 104e6
 T_REF = 1 / F_REF
@@ -27,7 +27,7 @@ SETTLE_BAND = 20e-12
 WINDOW_MARGIN = 0.35             # tuning window: 0.35 V to vdd - 0.35 V
 MASH_START = 4096                # MASH preset: its state this many edges after reset
 MAXSTEP = 8e-12                  # every oscillator run uses the same step, so gains carry over
-T_RELEASE = 30e-9
+T_SETTLED = 30e-9               # the oscillator and dividers run steadily from here on
 T_STEP = 0.5e-6
 T_STOP = 2.0e-6
 
@@ -55,10 +55,10 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
     if needed:
         lines.append(spice.cells_text(needed))
     if "quad" not in behavioural:
-        lines.append((spice.ROOT / "cells/top/tq_quad.spice").read_text())
-        lines.append((spice.ROOT / "benches/mixer_load.spice").read_text())
+        lines.append(spice.read_text(spice.ROOT / "cells/top/tq_quad.spice"))
+        lines.append(spice.read_text(spice.ROOT / "benches/mixer_load.spice"))
     if behavioural:
-        lines.append((spice.ROOT / "benches/dev/behav/blocks.spice").read_text().replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
+        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice").replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
     lines += [
         "Vdd vdd 0 {vdd}", "Vddo vdd_osc 0 {vdd_osc}",
         "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
@@ -71,7 +71,6 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
     lines += [
         f"Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vdd_osc vdd 0 {cell_name('vco', behavioural)}",
         f"Xcoil outp outn vdd_osc {cell_name('coil', behavioural)}",
-        "Cwtp outp 0 30f", "Cwtn outn 0 30f",
         "Vtrim_hi t4 0 {vdd}", "Vtrim_lo t_lo 0 0",
         f"Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t_lo t_lo t_lo t_lo ib_div ib_c2c ib_cml vdd 0 "
         f"{cell_name('quad', behavioural)}",
@@ -79,6 +78,7 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
     if "quad" not in behavioural:
         lines += [f"Xload_{lo} {lo} 0 tq_mixer_load" for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
     lines.append(f".ic v(outp)={osc_supply(corner) + 0.05} v(outn)={osc_supply(corner) - 0.05}")
+    lines.append(f".options method=trap reltol={RELTOL}")
     lines.append(".control")
     index = 0
     for band in bands:
@@ -138,7 +138,7 @@ def pump_deck(corner, behavioural, vout):
     if needed:
         lines.append(spice.cells_text(needed))
     if behavioural:
-        lines.append((spice.ROOT / "benches/dev/behav/blocks.spice").read_text().replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
+        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice").replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
     lines += [
         "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
         f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp hi vdd 0 {cell_name('bias', behavioural)}",
@@ -270,9 +270,15 @@ def main(argv=None):
     while first_ref < 1.5e-9:
         first_ref += T_REF
 
+    # A divided edge ahead of the first reference edge would leave DN set and the PFD a cycle
+    # behind, so each such edge gets a short reference pulse right after it.
+    edges = ref_edges(first_ref, stop, T_STEP, STEP)
+    early = [(float(t) + 0.3e-9, 1e-9) for t in div_pre * f_pre / f_vco if t < edges[0] - 2e-9]
+    edges = early + edges
+
     # MAIN RUN
-    main_run = LoopSetup(vtune=vtune1, cp_en=1, ref_edges=ref_edges(first_ref, stop, T_STEP, STEP),
-                         stop=stop, release=T_RELEASE, wrdata="loop.dat", **common)
+    main_run = LoopSetup(vtune=vtune1, cp_en=1, ref_edges=edges,
+                         stop=stop, wrdata="loop.dat", **common)
     usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(deck(main_run, corner), folder, "loop", timeout=3 * 3600)
     usage_after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -295,9 +301,9 @@ def analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder):
     t, ref_v, div_v, vtune = waves[:, 0], waves[:, 1], waves[:, 2], waves[:, 3]
     ref = measure.rising_edges(t, ref_v, vdd / 2)
     div = measure.rising_edges(t, div_v, vdd / 2)
-    ref = ref[ref > T_RELEASE]
+    ref = ref[ref > T_SETTLED]
     r, index, slips = measure.pair_edges(ref, div)
-    lag, count_errors = measure.align_modulus(div, p_seq, 2 * t_vco, after=T_RELEASE)
+    lag, count_errors = measure.align_modulus(div, p_seq, 2 * t_vco, after=T_SETTLED)
     excess = measure.excess_phase(p_seq, lag, n_ratio, len(div))
     phase = (div[index] - r) - 2 * t_vco * excess[index]
 
@@ -313,7 +319,7 @@ def analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder):
     figures = measure.lock_figures(r, error, STEP, T_STEP, SETTLE_BAND)
     gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
 
-    running = t > T_RELEASE
+    running = t > T_SETTLED
     v_lo, v_hi = float(vtune[running].min()), float(vtune[running].max())
     in_window = WINDOW_MARGIN <= v_lo and v_hi <= vdd - WINDOW_MARGIN
     locked = int(figures["locked"] and slips == 0 and in_window)

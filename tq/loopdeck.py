@@ -7,6 +7,7 @@ from pathlib import Path
 from tq import spice
 
 ROOT = spice.ROOT
+RELTOL = 3e-3   # 3.6 mV on a 1.2 V node; every run of one bench uses the same
 CELLS = {
     "bias": ["tq_bias"], "pfd": ["tq_pfd"], "cp": ["tq_cp"], "lf": ["tq_lf"], "vco": ["tq_vco"],
     "coil": ["tq_coil"], "quad": ["tq_div2", "tq_c2c", "tq_dv23cml"], "mmd": ["tq_dv23cml", "tq_dv23tspc"],
@@ -33,14 +34,14 @@ class LoopSetup:
     mash_args: dict = field(default_factory=dict)
     mmd_vvp: str = ""            # behavioural MMD, when mmd is behavioural
     fixed_p: int | None = None
-    c1_node: str = "c1"          # the filter's C1 top plate inside tq_lf   # hold the modulus instead of running the MASH
+    c1_node: str = "n1"          # the filter's C1 top plate inside tq_lf   # hold the modulus instead of running the MASH
     save: tuple = ("ref", "div", "xa.vtune", "xa.cpout", "xa.up", "xa.dn")
     wrdata: str = "loop.dat"
 
 
 def analog_top(behavioural):
     """tq_analog with the named blocks swapped for their behavioural stand-ins."""
-    text = (ROOT / "cells/top/tq_analog.spice").read_text()
+    text = spice.read_text(ROOT / "cells/top/tq_analog.spice")
     for block in behavioural:
         text = re.sub(rf"\btq_{block}\b", f"tq_{block}_b", text)
     return text
@@ -51,11 +52,13 @@ def _bits(value, width):
 
 
 def _pwl_clock(edges, high, edge, period):
-    """A clock with rising edges at the given times, high for half a period."""
+    """A clock with rising edges at the given times, high for half a period, or for the width
+    given with an edge as (time, width)."""
     points = ["0 0"]
-    for t in edges:
+    for item in edges:
+        t, width = item if isinstance(item, tuple) else (item, period / 2)
         points += [f"{t - edge / 2:.6e} 0", f"{t + edge / 2:.6e} {high}",
-                   f"{t + period / 2 - edge / 2:.6e} {high}", f"{t + period / 2 + edge / 2:.6e} 0"]
+                   f"{t + width - edge / 2:.6e} {high}", f"{t + width + edge / 2:.6e} 0"]
     return "PWL(" + " ".join(points) + ")"
 
 
@@ -69,10 +72,10 @@ def deck(setup: LoopSetup, corner="tt"):
         lines.append(spice.cells_text(needed))
     for level in ("tq_quad", "tq_mmd"):
         if level.split("_")[1] not in s.behavioural:
-            lines.append((ROOT / f"cells/top/{level}.spice").read_text())
+            lines.append(spice.read_text(ROOT / f"cells/top/{level}.spice"))
     args = " ".join(f'"+{k}={v}"' for k, v in s.mash_args.items())
     if s.behavioural:
-        lines.append((ROOT / "benches/dev/behav/blocks.spice").read_text()
+        lines.append(spice.read_text(ROOT / "benches/dev/behav/blocks.spice")
                      .replace("BEHAV_MMD_VVP", s.mmd_vvp).replace("BEHAV_MMD_ARGS", args))
     lines.append(analog_top(s.behavioural))
 
@@ -98,7 +101,7 @@ def deck(setup: LoopSetup, corner="tt"):
     statics.update(hold=0, en=1)
     # one kit buffer drives every static input held high, another every one held low
     lines += [
-        "Vlogic_hi hi_s 0 {vdd}", "Rlogic_hi hi_s hi_b 1k", "Xlogic_hi hi hi_b vdd 0 sg13g2_buf_1",
+        "Vlogic_hi hi_s 0 {vdd}", "Rlogic_hi hi_s hi_b 1k", "Xlogic_hi hi hi_b vdd 0 sg13g2_buf_2",
         "Vlogic_lo lo_s 0 0", "Rlogic_lo lo_s lo_b 1k", "Xlogic_lo lo lo_b vdd 0 sg13g2_buf_1",
     ]
     for name, bit in statics.items():
@@ -140,15 +143,24 @@ def deck(setup: LoopSetup, corner="tt"):
     if "quad" not in s.behavioural:
         for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
             lines.append(f"Xload_{lo} {lo} 0 tq_mixer_load")
-        lines.append((ROOT / "benches/mixer_load.spice").read_text())
+        lines.append(spice.read_text(ROOT / "benches/mixer_load.spice"))
 
     vc1 = s.vtune if s.vc1 is None else s.vc1
     lines.append(f".ic v(xa.vtune)={s.vtune} v(xa.cpout)={s.vtune}")
     lines.append(f".ic v(xa.xlf.{s.c1_node})={vc1}")
-    lines.append(".options method=trap")
+    if "vco" in s.behavioural:
+        lines.append(".ic v(xa.xvco.ph)=0")
+    if "pfd" not in s.behavioural:
+        # the PFD's flops are dynamic: start them in reset
+        lines.append(".ic v(xa.xpfd.xu)={0} v(xa.xpfd.xd)={0} v(xa.xpfd.nu)={0} v(xa.xpfd.nd)={0} "
+                     "v(xa.xpfd.rst)=0".format(vdd))
+    # the dividers and the PFD hold dynamic nodes, which leave the operating point undefined
+    lines.append(f".options method=trap rshunt=1e9 reltol={RELTOL}")
     save = " ".join(f"v({n})" for n in s.save)
     lines += [
         ".control",
+        # XSPICE devices force trtol to 1, which triples the time points; keep the default
+        "set xtrtol=7",
         f"save {save}",
         f"tran {s.maxstep:.3e} {s.stop:.4e} 0 {s.maxstep:.3e}",
         "rusage all",

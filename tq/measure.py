@@ -55,22 +55,18 @@ def align_modulus(div, commanded, t_i, after=0.0, max_lag=4):
     """
     div = np.asarray(div, dtype=float)
     commanded = np.asarray(commanded)
-    start = int(np.searchsorted(div, after))
-    counted = np.rint(np.diff(div)[start:] / t_i).astype(int)
-    if len(counted) < 3:
+    periods = np.rint(np.diff(div) / t_i).astype(int)
+    # one window of periods serves every lag, so the counts compare
+    first = max(int(np.searchsorted(div, after)), max_lag)
+    last = min(len(periods), len(commanded) - max_lag)
+    if last - first < 3:
         raise MeasureError("too few divided periods to align the modulus")
+    counted = periods[first:last]
     best = None
     for lag in range(-max_lag, max_lag + 1):
-        if start + lag < 0:
-            continue
-        seq = commanded[start + lag: start + lag + len(counted)]
-        if len(seq) < len(counted):
-            continue
-        errors = int(np.sum(seq != counted))
+        errors = int(np.sum(commanded[first + lag: last + lag] != counted))
         if best is None or errors < best[1]:
             best = (lag, errors)
-    if best is None:
-        raise MeasureError("modulus sequence too short to align")
     return best
 
 

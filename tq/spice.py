@@ -25,6 +25,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+def read_text(path):
+    return _read_once(path)
+
+
 def header_text(corner="tt"):
     """The corner's model lines: signoff's header when it gave one, else our own."""
     path = os.environ.get("SIGNOFF_HEADER")
@@ -46,16 +50,28 @@ def header_text(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
+_READ = {}
+
+
+def _read_once(path):
+    """A file's text as first read by this process, so that every deck of one bench sees the
+    same netlist even if the file changes meanwhile."""
+    path = Path(path)
+    if path not in _READ:
+        _READ[path] = path.read_text()
+    return _READ[path]
+
+
 def cells_text(names=None):
     """Our cells: signoff's netlist when it gave one, else cells/*.spice."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
-        return Path(path).read_text()
+        return _read_once(path)
     if names:
         files = [ROOT / "cells" / f"{n}.spice" for n in names]
     else:
         files = sorted((ROOT / "cells").glob("*.spice"))
-    return "".join(f.read_text() + "\n" for f in files)
+    return "".join(_read_once(f) + "\n" for f in files)
 
 
 def write_spiceinit(folder):
@@ -85,8 +101,8 @@ def run(deck, folder, name="deck", timeout=3600):
     log = proc.stdout + proc.stderr
     log_path.write_text(log)
     bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|failed|timestep too small|singular matrix", l, re.I)
-           and "no error" not in l.lower()]
+           if re.search(r"^\s*error\b|\berror:|\bfailed\b|timestep too small|singular matrix", l, re.I)
+           and not l.startswith("Circuit:")]
     if proc.returncode != 0 or bad:
         raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): " + "; ".join(bad[:5]))
     return log

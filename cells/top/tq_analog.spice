@@ -19,8 +19,6 @@ Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c
 Xmmd ip in p3 p2 p1 p0 div ib_cml vdd vss tq_mmd
 
 * WIRING BETWEEN BLOCKS
-Cwtp outp vss 30f
-Cwtn outn vss 30f
 Cwup up vss 20f
 Cwupb upb vss 20f
 Cwdn dn vss 20f

@@ -5,11 +5,11 @@
 * frequency from band code and vtune, phase in cycles on a 1 nF integrator
 Bfreq fr vss V = f0 + fband*((v(b4)>0.6)*16 + (v(b3)>0.6)*8 + (v(b2)>0.6)*4 + (v(b1)>0.6)*2
 + + (v(b0)>0.6) - band0) + kvco*(v(vtune)-v0)
-Gph vss ph value={v(fr)*1e-9}
+Bph vss ph I = v(fr)*1e-9*(time > 0)
 Cph ph vss 1n
+Rph ph vss 1e12
 Bp outp vss V = v(vdd_osc) + 0.4*sin(2*pi*v(ph))
 Bn outn vss V = v(vdd_osc) - 0.4*sin(2*pi*v(ph))
-.ic v(ph)=0
 .ends tq_vco_b
 
 .subckt tq_coil_b p n ct

@@ -1,0 +1,62 @@
+PFD reset pulse and delay with ref and div edges together, pump as load
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd ib 10u
+Rshunt ib 0 100meg
+XMbias ib ib 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* CLOCKS THROUGH KIT BUFFERS
+Vrefs refs 0 PWL(0 0
++ 1.0000n 0 1.1000n {vdd} 5.8075n {vdd} 5.9075n 0
++ 10.6150n 0 10.7150n {vdd} 15.4225n {vdd} 15.5225n 0
++ 20.2300n 0 20.3300n {vdd} 25.0375n {vdd} 25.1375n 0
++ 29.8450n 0 29.9450n {vdd} 34.6525n {vdd} 34.7525n 0
++ 39.4600n 0 39.5600n {vdd} 44.2675n {vdd} 44.3675n 0)
+Vdivs divs 0 PWL(0 0
++ 1.0000n 0 1.1000n {vdd} 5.8075n {vdd} 5.9075n 0
++ 10.6150n 0 10.7150n {vdd} 15.4225n {vdd} 15.5225n 0
++ 20.2300n 0 20.3300n {vdd} 25.0375n {vdd} 25.1375n 0
++ 29.8450n 0 29.9450n {vdd} 34.6525n {vdd} 34.7525n 0
++ 39.4600n 0 39.5600n {vdd} 44.2675n {vdd} 44.3675n 0)
+Xbref ref refs vdd 0 sg13g2_buf_1
+Xbdiv div divs vdd 0 sg13g2_buf_1
+Cwref ref 0 20f
+Cwdiv div 0 20f
+
+* PFD INTO PUMP
+Xpfd ref div up upb dn dnb vdd 0 tq_pfd
+Cwu up 0 20f
+Cwub upb 0 20f
+Cwd dn 0 20f
+Cwdb dnb 0 20f
+Ven cp_en 0 {vdd}
+Vout out 0 0.6
+Xcp up upb dn dnb out cp_en ib vdd 0 tq_cp
+
+.control
+tran 2p 40n
+let half = v(vdd)[0] / 2
+let t0 = 3 * 9.615e-9
+meas tran ref_rise when v(ref)=$&half rise=4
+meas tran div_rise when v(div)=$&half rise=4
+meas tran up_rise when v(up)=$&half rise=4
+meas tran dn_rise when v(dn)=$&half rise=4
+meas tran up_fall when v(up)=$&half fall=4
+meas tran dn_fall when v(dn)=$&half fall=4
+meas tran upb_fall when v(upb)=$&half fall=4
+meas tran upb_rise when v(upb)=$&half rise=4
+let pfd_delay_ps = (up_rise - ref_rise) * 1e12
+let pfd_delay_dn_ps = (dn_rise - div_rise) * 1e12
+let reset_pulse_ps = (vecmin(up_fall) - vecmax(up_rise)) * 1e12
+let later = 0.5 * (up_rise + dn_rise + abs(up_rise - dn_rise))
+let sooner = 0.5 * (up_fall + dn_fall - abs(up_fall - dn_fall))
+let overlap_ps = (sooner - later) * 1e12
+let up_width_ps = (up_fall - up_rise) * 1e12
+let dn_width_ps = (dn_fall - dn_rise) * 1e12
+let skew_rise_ps = (up_rise - upb_fall) * 1e12
+let skew_fall_ps = (up_fall - upb_rise) * 1e12
+print pfd_delay_ps pfd_delay_dn_ps overlap_ps up_width_ps dn_width_ps skew_rise_ps skew_fall_ps
+rusage all
+.endc
+.end

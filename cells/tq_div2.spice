@@ -1,0 +1,78 @@
+.subckt tq_div2 ckp ckn ip in qp qn t4 t3 t2 t1 t0 ib vdd vss
+
+* CLOCK COUPLING
+XCcp ckp gp cap_cmim w=10u l=10u  ; about 150 fF, so the gates see most of the tank swing
+XCcn ckn gn cap_cmim w=10u l=10u
+
+* CLOCK BIAS REPLICA
+* The clock pairs have no tail, so vb comes from a scaled copy of a clock device fed from ib.
+XMbm pb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; five bias units, 50 uA
+XMbd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbo vb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbr vb vb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; 1/8 of a clock device, so each clock device idles near 0.4 mA
+XCvb vb vss cap_cmim w=10u l=10u
+XRbp vb gp vss rppd w=0.5u l=19u  ; about 10 kOhm, corner far below 4 GHz
+XRbn vb gn vss rppd w=0.5u l=19u
+
+* MASTER LATCH (I)
+XRmp vdd ip vss rppd w=2u l=3.6u  ; about 490 Ohm, 0.3 to 0.4 Vpp at 4.9 GHz
+XRmn vdd in vss rppd w=2u l=3.6u
+XMmtp ip qp mt vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; wide for gm, the lv device gives only about 85 uA/um at 0.75 V
+XMmtn in qn mt vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMmhp ip in mh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMmhn in ip mh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMmct mt gp vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; clock pair is the tail, no stacked current source at 1.14 V
+XMmch mh gn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* SLAVE LATCH (Q)
+XRsp vdd qp vss rppd w=2u l=3.6u
+XRsn vdd qn vss rppd w=2u l=3.6u
+XMstp qp in st vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMstn qn ip st vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMshp qp qn sh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMshn qn qp sh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMsct st gn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMsch sh gp vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* SKEW TRIM ON Q
+* Two switches a bit, sources at vss. A single switch between the two caps leaves its
+* channel floating, and gate leakage then lifts it until the switch turns off.
+XC4p qp a4p cap_cmim w=4u l=4u  ; 16 LSB, LSB about 1.7 fF a side
+XS4p a4p t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u  ; switch width scales with its cap
+XC4n qn a4n cap_cmim w=4u l=4u
+XS4n a4n t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+XC3p qp a3p cap_cmim w=2.85u l=2.8u
+XS3p a3p t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XC3n qn a3n cap_cmim w=2.85u l=2.8u
+XS3n a3n t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XC2p qp a2p cap_cmim w=2u l=2u
+XS2p a2p t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XC2n qn a2n cap_cmim w=2u l=2u
+XS2n a2n t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XC1p qp a1p cap_cmim w=1.4u l=1.45u
+XS1p a1p t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XC1n qn a1n cap_cmim w=1.4u l=1.45u
+XS1n a1n t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XC0p qp a0p cap_cmim w=1u l=1u
+XS0p a0p t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XC0n qn a0n cap_cmim w=1u l=1u
+XS0n a0n t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* BALANCE ON I
+* Sized above code 16 (1.37 times) so that code 16 is near balance with the c2c buffers and the
+* MMD cell in place; the bare divider alone is balanced nearer code 16 with 16 LSB.
+XCfp ip vss cap_cmim w=4.7u l=4.65u
+XCfn in vss cap_cmim w=4.7u l=4.65u
+
+* WIRES
+Cwgp gp vss 5f
+Cwgn gn vss 5f
+Cwip ip vss 5f
+Cwin in vss 5f
+Cwqp qp vss 5f
+Cwqn qn vss 5f
+Cwmt mt vss 2f
+Cwmh mh vss 2f
+Cwst st vss 2f
+Cwsh sh vss 2f
+.ends tq_div2

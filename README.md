@@ -1,0 +1,51 @@
+# TumbleQuad
+
+TumbleQuad is a 2.4 GHz quadrature LO generator IP in IHP SG13G2 for the low-IF receiver of a wireless
+sensor-node SoC. It is a fractional-N charge-pump PLL from a 104 MHz reference. An npn13G2 LC oscillator
+runs at twice the LO (4.800 to 4.967 GHz), and a CML divide-by-two makes I and Q, whose skew is trimmed by
+switched capacitors on the Q latch. A constant 10 uA offset current sinks from the loop filter at all times,
+so REF leads DIV by about 1.44 ns in lock and the PFD and pump never cross the up/down mismatch kink at zero
+phase error.
+
+```
+ref ─► tq_pfd ─► tq_cp (+Ioff sink) ─► tq_lf ─vtune─► tq_vco ◄─ tq_coil
+         ▲                               ▲ hold          │ band[4:0]
+         │ div                                           ▼
+      tq_mmd ◄──── I ◄──── tq_div2 (÷2, trim[4:0]) ◄─────┘
+      (2/3 cells:        I, Q ─► tq_c2c ×4 ─► lo_ip lo_in lo_qp lo_qn ─► mixer switches
+      1 CML, 3 TSPC)     Q ──► tq_dv23cml as a matched dummy
+         ▲ p[4:0]
+      tq_mash (clock div), 20-bit MASH-1-1-1 with an extra LSB held at 1
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and work, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds the MASH for co-simulation and runs the typical lock on transistors (bench loop at tt), then writes doc/lock_tt.png |
+| `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/ |
+
+The project needs these tools on the path: ngspice 45 with XSPICE d_cosim for Icarus, Icarus Verilog,
+Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
+`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which CI prints. `.ci/run` installs the Python packages and runs `make test`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | leaf blocks, one SPICE subcircuit a file, as listed in signoff/tumblequad.toml |
+| cells/top/ | the levels above (tq_quad, tq_mmd, tq_analog), included by decks |
+| benches/ | ngspice decks and bench loads; benches/dev/ holds development decks that no row uses |
+| rtl/ | synthesisable SystemVerilog |
+| tq/ | Python: MASH reference, linear loop, deck builder, measurements and the loop bench |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests; own inputs in tests/cases/, outside files in tests/fixtures/ |
+| doc/ | design notes, the design review table and plots |
