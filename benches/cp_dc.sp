@@ -63,6 +63,7 @@ let win20 = (v(vsweep) ge 0.2499) * (v(vsweep) le top20 + 0.0001)
 let dev_up = abs(iup / iup_mid - 1) * 100
 let dev_dn = abs(idn / idn_mid - 1) * 100
 let mis = abs(iup - idn) / (0.5 * (iup + idn)) * 100
+let dev_off = abs(ioff / ioff_mid - 1) * 100
 let du = vecmax(dev_up * win)
 let dd = vecmax(dev_dn * win)
 let du20 = vecmax(dev_up * win20)
@@ -71,7 +72,8 @@ let icp_dev_pct = 0.5 * (du + dd + abs(du - dd))
 let icp_dev20_pct = 0.5 * (du20 + dd20 + abs(du20 - dd20))
 let mismatch_pct = vecmax(mis * win)
 let mismatch20_pct = vecmax(mis * win20)
-print icp_dev_pct icp_dev20_pct mismatch_pct mismatch20_pct
+let ioff_dev_pct = vecmax(dev_off * win)
+print icp_dev_pct icp_dev20_pct mismatch_pct mismatch20_pct ioff_dev_pct
 rusage all
 .endc
 .end

@@ -27,14 +27,17 @@ XMNSD dummy dnb ndd vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72e-12 as=2.72e-12 p
 XMNOB nom vgn vss vss sg13_lv_nmos w=1u l=2u ng=1 m=10 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMNOT out vgn nom vss sg13_lv_nmos w=20u l=0.5u ng=2 m=10 ad=3.4e-12 as=6.8e-12 pd=2.068e-05 ps=4.136e-05  ; cascoded so Ioff holds with vtune
 
+* DUMMY FEED
+XMPFB pfm vgp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=67 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; uncascoded copy of Iup, the amplifier takes up its error
+XMPFS dummy upb pfm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; small gate keeps the up to upb skew of tq_pfd within 7 ps
+
 * REPLICA AMPLIFIER
 XMNAT tail vgn vss vss sg13_lv_nmos w=1u l=2u ng=1 m=40 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  ; tail 40 uA
 XMNAP amir out tail vss sg13_lv_nmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05  ; wide pair reaches down to about 0.35 V
 XMNAM dummy dummy tail vss sg13_lv_nmos w=20u l=1u ng=1 ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05
 XMPAD amir amir vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05  ; wide load keeps the pair saturated up to about 0.9 V
 XMPAO dummy amir vdd vdd sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05
-XMPAF dummy vgp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=9 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; Ioff into the dummy balances its average in lock, so the amplifier carries no DC
-XCD dummy vss cap_cmim w=73u l=73u  ; 8 pF holds the dummy while the down source drains it
+XCD dummy vss cap_cmim w=73u l=73u  ; 8 pF holds the dummy between pulses
 
 * ENABLE
 XMPEN vgp cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  ; cp_en low pulls both bias rails off
@@ -47,5 +50,6 @@ Cwvgp vgp vss 5f
 Cwvgn vgn vss 5f
 Cwpud pud vss 5f
 Cwndd ndd vss 5f
+Cwpfm pfm vss 2f
 Cwdummy dummy vss 5f
 .ends tq_cp

@@ -36,10 +36,6 @@ def corner_values(corner):
     return float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
 
 
-def osc_supply(corner):
-    return float(os.environ.get("SIGNOFF_VDD_OSC", spice.CORNERS[corner]["vdd_osc"]))
-
-
 def cell_name(block, behavioural):
     return f"tq_{block}_b" if block in behavioural else f"tq_{block}"
 
@@ -77,7 +73,6 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
     ]
     if "quad" not in behavioural:
         lines += [f"Xload_{lo} {lo} 0 tq_mixer_load" for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
-    lines.append(f".ic v(outp)={osc_supply(corner) + 0.05} v(outn)={osc_supply(corner) - 0.05}")
     lines.append(f".options method=trap reltol={RELTOL}")
     lines.append(".control")
     index = 0
@@ -98,17 +93,18 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
 
 
 def oscillator(folder, corner, behavioural, bands, vtunes, name):
-    log = spice.run(oscillator_deck(corner, behavioural, bands, vtunes), folder, name, timeout=3600)
-    values = spice.figures(log)
+    """Oscillator frequency at each band and tuning voltage, one deck each (a second transient
+    in one deck restarts from a state the first left, which stalled the HBT pair)."""
     out = {}
-    index = 0
     for band in bands:
         for vt in vtunes:
-            key = f"f_{band}_{index}"
+            tag = f"{name}_{band}_{vt:.3f}"
+            log = spice.run(oscillator_deck(corner, behavioural, [band], [vt]), folder, tag, timeout=3600)
+            values = spice.figures(log)
+            key = f"f_{band}_0"
             if key not in values:
                 raise spice.SpiceError(f"oscillator measure failed: band {band}, vtune {vt}")
             out[(band, vt)] = values[key]
-            index += 1
     return out
 
 
@@ -245,7 +241,7 @@ def main(argv=None):
                   mash_vvp=mash_vvp, mash_args=mash_args, mmd_vvp=mmd_vvp)
 
     # PRE-RUN: PUMP OFF, TO FIND THE DIVIDED EDGES
-    pre_stop = 70e-9
+    pre_stop = 110e-9
     pre = LoopSetup(vtune=vtune0, cp_en=0, ref_edges=ref_edges(5e-9, pre_stop), stop=pre_stop,
                     save=("div", "xa.outp", "xa.outn"), wrdata="pre.dat", **common)
     spice.run(deck(pre, corner), folder, "pre", timeout=3600)
@@ -260,7 +256,7 @@ def main(argv=None):
     vtune1 = vtune0 + (f_vco - f_pre) / kvco
 
     # REFERENCE PHASE: REF leads DIV by the offset, less the excess phase of the commanded modulus
-    lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=25e-9)
+    lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=15e-9)
     excess = measure.excess_phase(p_seq, lag, n_ratio, len(p_seq) - abs(lag))
     k0 = int(np.searchsorted(div_pre, 25e-9))
     t_div_k0 = div_pre[k0] * f_pre / f_vco

@@ -1,7 +1,7 @@
-tq_dv23cml alone with p and modin tied, as the Q dummy, at 2.8 GHz and three clock common modes
+tq_dv23cml alone with p and modin tied, as the Q dummy, at 2.8 GHz, three clock common modes and a small swing
 
 .param fck=2.8e9 tck={1/fck}
-.param cmdrop=0.15 vhi={vdd-cmdrop+0.2} vlo={vdd-cmdrop-0.2} tr=30p
+.param cmdrop=0.15 amp=0.2 vhi={vdd-cmdrop+amp} vlo={vdd-cmdrop-amp} tr=30p
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -74,5 +74,20 @@ let div_low_cm45 = (tb-ta)*2.8e9/4
 let div_high_cm45 = (td-tc)*2.8e9/3
 let power_low_mw_cm45 = -il*vv*1e3
 print div_low_cm45 div_high_cm45 power_low_mw_cm45
+* 0.2 Vpp at the typical common mode vdd-0.28
+alterparam cmdrop=0.28
+alterparam amp=0.1
+reset
+tran 2p 14n
+meas tran ta when v(ol)=0.6 rise=8
+meas tran tb when v(ol)=0.6 rise=12
+meas tran tc when v(oh)=0.6 rise=5
+meas tran td when v(oh)=0.6 rise=8
+meas tran il avg i(vddl) from=6n to=14n
+meas tran vv avg v(vddl) from=6n to=14n
+let div_low_small = (tb-ta)*2.8e9/4
+let div_high_small = (td-tc)*2.8e9/3
+let power_low_mw_small = -il*vv*1e3
+print div_low_small div_high_small power_low_mw_small
 .endc
 .end

@@ -246,6 +246,29 @@ print p3_sample_ns p2_sample_ns p1_sample_ns p0_sample_ns
 let last_period_ns = (t24-t23)*1e9
 print last_period_ns
 
+* MODIN ARRIVAL: each modout edge after the last clock edge of the cell that samples it.
+* That cell samples modin with q high two of its clock cycles after the launching edge, so a
+* small mod2 figure means one more input period.
+meas tran tm2r when v(xmmd.mod2)=0.6 rise=1 from=t22
+meas tran tc1r when v(xmmd.xcml.ck)=0.6 rise=last to=tm2r
+meas tran tm2f when v(xmmd.mod2)=0.6 fall=1 from=t22
+meas tran tc1f when v(xmmd.xcml.ck)=0.6 rise=last to=tm2f
+let mod2_rise_ps = (tm2r-tc1r)*1e12
+let mod2_fall_ps = (tm2f-tc1f)*1e12
+meas tran tm3r when v(xmmd.mod3)=0.6 rise=1 from=t22
+meas tran to1r when v(xmmd.o1)=0.6 rise=last to=tm3r
+meas tran tm3f when v(xmmd.mod3)=0.6 fall=1 from=t22
+meas tran to1f when v(xmmd.o1)=0.6 rise=last to=tm3f
+let mod3_rise_ps = (tm3r-to1r)*1e12
+let mod3_fall_ps = (tm3f-to1f)*1e12
+meas tran tm4r when v(xmmd.mod4)=0.6 rise=1 from=t21
+meas tran to2r when v(xmmd.o2)=0.6 rise=last to=tm4r
+meas tran tm4f when v(xmmd.mod4)=0.6 fall=1 from=t21
+meas tran to2f when v(xmmd.o2)=0.6 rise=last to=tm4f
+let mod4_rise_ps = (tm4r-to2r)*1e12
+let mod4_fall_ps = (tm4f-to2f)*1e12
+print mod2_rise_ps mod2_fall_ps mod3_rise_ps mod3_fall_ps mod4_rise_ps mod4_fall_ps
+
 * POWER over the sequence
 meas tran iavg avg i(vdd) from=t0 to=t24
 meas tran vavg avg v(vdd) from=t0 to=t24

@@ -20,7 +20,35 @@ ref ─► tq_pfd ─► tq_cp (+Ioff sink) ─► tq_lf ─vtune─► tq_vco �
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulation at the typical corner (tt, 1.2 V and 1.5 V, 27 C).
+No layout is drawn yet, so nothing is from an extracted layout. The run column names what made each
+figure. Rows of the specification that have no bench yet are listed in signoff/pending and shown here as
+pending.
+
+| figure | value | source and run |
+|---|---|---|
+| loop on transistors, locked after a 0.3 ns reference step (row lock_tt) | LOOP_LOCKED | schematic, bench loop (`signoff run`) |
+| largest gap to the linear model after the step (row model_agreement_tt) | LOOP_STEP_ERROR | schematic, bench loop |
+| static offset, REF ahead of DIV | LOOP_OFFSET | schematic, bench loop |
+| settling to within 20 ps after the step | LOOP_SETTLE | schematic, bench loop |
+| oscillator gain at the lock voltage, 2440 MHz LO | LOOP_KVCO | schematic, bench loop |
+| Icp up / down, Ioff at the lock voltage (DC) | LOOP_ICP | schematic, bench loop |
+| oscillator range in the tuning window, 32 bands | 4465 to 5355 MHz (LO 2233 to 2678 MHz) | schematic, benches/dev/vco.sp |
+| smallest overlap of adjacent bands | 51% | schematic, benches/dev/vco.sp |
+| oscillator current | 3.0 to 3.2 mA from vdd_osc | schematic, benches/dev/vco.sp |
+| Icp deviation, 0.25 V to vdd - 0.25 V | 1.16% | schematic, benches/cp_dc.sp |
+| up/down mismatch, 0.25 V to vdd - 0.25 V | 1.62% | schematic, benches/cp_dc.sp |
+| PFD reset pulse | 211 ps | schematic, benches/dev/pfd_reset.sp |
+| I/Q error at trim code 16, untrimmed | -1.66 and +1.03 degrees | schematic, benches/dev/quad_top.sp |
+| duty at code 16 (lo_ip, lo_in, lo_qp, lo_qn) | 50.8, 50.6, 50.8, 50.6% | schematic, benches/dev/quad_top.sp |
+| MMD moduli 16 to 31, changing every period, 2.45 and 2.8 GHz | no period off | schematic, benches/dev/mmd_seq.sp, mmd_seq_2g8.sp |
+| linear loop at the first-cut values | 1.01 MHz, 64.4 degrees, 0.71 dB | model, tests/test_loop.py |
+| MASH RTL against the Python reference | bit-exact over 20,000 cycles at 0.077, 0.25, 0.5, 0.880 | RTL in Icarus, tests/test_mash.py |
+| LO range, band overlap, peaking, jitter, spurs, I/Q rows, duty rows, power, corner lock rows, logic rows | pending | signoff/pending |
+
+The lock transient is in doc/lock_tt.png and the band table in doc/tuning_tt.png. The design notes
+(failures met, with cause and fix) are in doc/design-notes.md, the block descriptions in doc/blocks/,
+and the review table in doc/design_review.rst.
 
 ## Use
 

@@ -96,15 +96,3 @@ variant delivers each cycle's error as one charge at the reference edge (impulse
 | response to a 0.3 ns step | overshoot +29 ps at 0.5 µs, within 1% after 10 µs |
 | sampled against continuous | 7 ps apart at most over 10 µs |
 | with N in place of M | 1.83 MHz, 52.8°, 1.13 dB |
-
-## Failures met
-
-- With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
-  to 0 at the start and ngspice's first value arrives at the same time, so the flops never saw a reset edge
-  and stayed unknown. The wrapper now makes its own reset pulse from 1 ps to 50 ps.
-- The reference sequence does not repeat after 2^21 edges as we first assumed. The state returns to zero
-  after 2^22 edges, and the mean over 2^21 edges is one count of 2^-21 high.
-- We expected the cumulative phase to come back near zero after 200,000 edges. It does not, because it is
-  the residue of the last stage, and the test now holds it inside ±2 periods of I instead.
-- scipy.signal.step only takes evenly spaced times, so the step response is computed from the closed
-  loop's modes at any given times, with expm at each time when the modes are nearly repeated.

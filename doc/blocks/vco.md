@@ -115,31 +115,6 @@ the top of the window and 15 to 22 MHz at the bottom, so its gain in the lowest 
 (band 31: 317 against 228 MHz/V). A loop run at 8 ps must expect the oscillator up to 0.45% slow and its
 gain distorted near the bottom of the window.
 
-## Design failures
-
-- An AC sweep of the rfmode NMOS showed that a gate on the tank (1.5 V) stays in strong inversion over
-  the whole window, so it would barely tune. We moved the gates to the AC-coupled base nodes, whose DC
-  the divider sets.
-- The accumulation side of the rfmode NMOS shows only 10 to 14 fF per 10 um2 with a Q of 1 to 4 at
-  4.9 GHz, so it cannot tune. Only the inversion step is used.
-- An NMOS switch with its gate on the bit adds capacitance for a high code, which is the wrong sense, and
-  PMOS switches leave the plates floating. The sources now sit on the bit lines with the gates at vdd.
-- The first bank had no fixed capacitor and ran at 7 GHz. A fixed 0.63 pF now centres band 16.
-- With the bases at vdd the varactor step sat near vtune = 0.85 V, and the gain was 50 MHz/V at the
-  bottom of the window. A divider puts the bases near 0.98 V, which leaves the tail 0.16 V at rest and
-  0.33 V in oscillation.
-- The base time constant (6 kohm, 2 pF) is about 12 ns, and a step in vtune moves the base bias through
-  the varactor charge. Gains read 4 ns after a step were wrong by up to a factor of two. The gain deck now
-  waits 25 ns after each step of 0.125 V and alternates its direction from band to band, and the band
-  table steps vtune only twice.
-- Turning the pair on from en pulls the tail out of triode, and the charge through the tail gate lifts
-  ib by 45 mV. The current reaches 4.9 mA at 50 ns and settles with a time constant of about 30 ns on the
-  10 uA diode (3.4 mA at 100 ns, 3.06 mA at 400 ns). The tuning decks therefore start with en high from
-  the operating point. Band search must wait at least 300 ns after the oscillator is enabled, or the
-  first probes read a frequency that is still falling.
-- A 3 pF base coupling capacitor with a 10 kohm divider gave a slightly flatter gain but a start-up of
-  78 ns. It is now 1.5 pF with a 6 kohm divider.
-
 ## Open items
 
 - The gain is at least 126 MHz/V over the window at tt, but not at the corners. At slow the chord from

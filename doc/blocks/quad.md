@@ -50,29 +50,6 @@ with 0.8 Vpp differential drive. Its supply power there runs from 2.13 mW (slow)
 The ip/qp and in/qn errors differ by about 2.7 degrees because the differential I out of the divider
 runs at 49.5% duty while Q runs at 50.1%.
 
-## Design failures
-
-- The first latches carried 5 to 6 um devices and never regenerated. The lv NMOS gives only about
-  85 uA/um at 0.75 V, so gm times the load stayed below one. We widened every pair to 12 um.
-- A perfectly symmetric deck sits at the metastable point forever. The dev decks set an initial
-  differential on ip/in.
-- One switch between two series caps (qp to switch to qn) leaves the switch channel with no DC path.
-  Gate leakage lifted it to 1.09 V in the operating point, so the switch never turned on. Every bit now
-  has a switch to vss on each side.
-- Caps on one side only (bits alternating between qp and qn) gave a non-monotonic trim, because the
-  latch loop is nonlinear and the asymmetric load changes the rise and fall differently.
-- Inside the divider the trim moves Q very little (about 0.05 deg per fF at 4.9 GHz). The loop of two
-  latches pulls itself back toward quadrature. Caps on the slave's tail, track or hold nodes were
-  weaker still, and isolating the caps behind series rppd cost the loop so much gain that it stopped
-  at slow 5.6 GHz. The trim works at the LO outputs (0.25 deg a step) because the buffers turn the
-  change in the waveform of Q into delay.
-- With a tail current source under the clock pair, the stack of tail, clock pair, data pair and load
-  left 0.1 to 0.15 V across the tail at 1.14 V. We removed the tails and bias the clock gates from the
-  replica instead.
-- A diff-pair and mirror buffer gave 55% duty, because the mirror delays one edge only. Two inverters
-  after a self-biased stage gave 73% duty when the driver's ratio differed from the first stage's, since
-  the first stage did not reach the rails. Three stages with equal P/N ratios fixed it.
-
 ## Open
 
 - At slow (ss, 85 C, 1.14 V) and 5.6 GHz the divider stops dividing with the real loads at codes 16

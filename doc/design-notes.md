@@ -1,0 +1,161 @@
+# Design notes
+
+Each note below is a design failure met while building the first loop, with its cause and fix. Figures are from schematic runs at typical unless a note names another corner. The block descriptions and their results are in doc/blocks/.
+
+## Oscillator and coil
+- An AC sweep of the rfmode NMOS showed that a gate on the tank (1.5 V) stays in strong inversion over
+  the whole window, so it would barely tune. We moved the gates to the AC-coupled base nodes, whose DC
+  the divider sets.
+- The accumulation side of the rfmode NMOS shows only 10 to 14 fF per 10 um2 with a Q of 1 to 4 at
+  4.9 GHz, so it cannot tune. Only the inversion step is used.
+- An NMOS switch with its gate on the bit adds capacitance for a high code, which is the wrong sense, and
+  PMOS switches leave the plates floating. The sources now sit on the bit lines with the gates at vdd.
+- The first bank had no fixed capacitor and ran at 7 GHz. A fixed 0.63 pF now centres band 16.
+- With the bases at vdd the varactor step sat near vtune = 0.85 V, and the gain was 50 MHz/V at the
+  bottom of the window. A divider puts the bases near 0.98 V, which leaves the tail 0.16 V at rest and
+  0.33 V in oscillation.
+- The base time constant (6 kohm, 2 pF) is about 12 ns, and a step in vtune moves the base bias through
+  the varactor charge. Gains read 4 ns after a step were wrong by up to a factor of two. The gain deck now
+  waits 25 ns after each step of 0.125 V and alternates its direction from band to band, and the band
+  table steps vtune only twice.
+- Turning the pair on from en pulls the tail out of triode, and the charge through the tail gate lifts
+  ib by 45 mV. The current reaches 4.9 mA at 50 ns and settles with a time constant of about 30 ns on the
+  10 uA diode (3.4 mA at 100 ns, 3.06 mA at 400 ns). The tuning decks therefore start with en high from
+  the operating point. Band search must wait at least 300 ns after the oscillator is enabled, or the
+  first probes read a frequency that is still falling.
+- A 3 pF base coupling capacitor with a 10 kohm divider gave a slightly flatter gain but a start-up of
+  78 ns. It is now 1.5 pF with a 6 kohm divider.
+
+## Quadrature path
+- The first latches carried 5 to 6 um devices and never regenerated. The lv NMOS gives only about
+  85 uA/um at 0.75 V, so gm times the load stayed below one. We widened every pair to 12 um.
+- A perfectly symmetric deck sits at the metastable point forever. The dev decks set an initial
+  differential on ip/in.
+- One switch between two series caps (qp to switch to qn) leaves the switch channel with no DC path.
+  Gate leakage lifted it to 1.09 V in the operating point, so the switch never turned on. Every bit now
+  has a switch to vss on each side.
+- Caps on one side only (bits alternating between qp and qn) gave a non-monotonic trim, because the
+  latch loop is nonlinear and the asymmetric load changes the rise and fall differently.
+- Inside the divider the trim moves Q very little (about 0.05 deg per fF at 4.9 GHz). The loop of two
+  latches pulls itself back toward quadrature. Caps on the slave's tail, track or hold nodes were
+  weaker still, and isolating the caps behind series rppd cost the loop so much gain that it stopped
+  at slow 5.6 GHz. The trim works at the LO outputs (0.25 deg a step) because the buffers turn the
+  change in the waveform of Q into delay.
+- With a tail current source under the clock pair, the stack of tail, clock pair, data pair and load
+  left 0.1 to 0.15 V across the tail at 1.14 V. We removed the tails and bias the clock gates from the
+  replica instead.
+- A diff-pair and mirror buffer gave 55% duty, because the mirror delays one edge only. Two inverters
+  after a self-biased stage gave 73% duty when the driver's ratio differed from the first stage's, since
+  the first stage did not reach the rails. Three stages with equal P/N ratios fixed it.
+
+## Multi-modulus divider
+- A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
+  modin, and at 2.45 GHz typical the first cell caught modin twice and divided by 24 for 23. Clocking the
+  next cell on the inverse of q gives two cycles.
+- The first stages had three pmos in series (clock, q, and modout or p). At slow and 2.8 GHz they could not
+  charge in the half cycle, and the tied-high cell divided by 4. Ratioed first stages fixed it.
+- The receiver's tail of 500 µA with 4 µm pmos loads left the tail in triode at slow. The pair did not
+  switch, the clock was a slow triangle and the cell failed at a common mode of vdd − 0.15. A wider pair,
+  a larger mirror and a two-inverter buffer fixed it at every tested common mode.
+- The operating point of a deck with these dynamic nodes did not converge at fast (gmin and source
+  stepping failed). The decks set `option rshunt=1e9`, which leaks 1 nA from a node.
+- In the first sequence run the p schedule assumed that p written after edge k sets the period after
+  edge k. It sets the period after edge k+1, so the bench now writes each modulus one edge earlier.
+- To save devices we replaced the receiver's mirror by a single pmos load with its gate at vss. Its
+  current tracks the corner while the tail does not, so no size worked everywhere: strong enough for
+  0.2 Vpp at slow, it left rxo at 0.5 to 0.65 V at fast and ck never fell below the inverter threshold
+  (mmd_rx.sp). We kept the mirror and dropped only the first inverter, with the mirror gain raised to 1.5.
+- Driving the core clock straight from the mirror output saves the inverter, but at slow with 0.2 Vpp ck
+  swung only 0.24 to 0.85 V and the cell failed, even with tails of 600 and 800 µA (mmd_rx.sp). The
+  inverter stays.
+- Driving o straight from q in every cell (so the next cell clocks on q rising) passed the 2.45 GHz
+  sequence at tt, but at 2.8 GHz tt the first cell caught mod2 twice and div showed periods of 2 and 22
+  (mmd_seq_2g8.sp). With o = q only in the TSPC cells, every corner divided correctly, but the p3 and p2
+  samples moved to 0.7 to 2.5 ns after div, so those bits applied to the current period while p1 and p0
+  applied to the next. Eleven of 24 periods were off at every corner (mmd_seq.sp, mmd_seq_2g8.sp). The
+  inverse of q is kept as o in every cell.
+- Negative-edge (pmos logic) TSPC cells with o = q would keep the two-cycle timing. At 2.8 GHz slow the
+  first cell's q, loaded by the wire and the large clock pmos of the next cell, swung only 0.14 to
+  0.89 V and the next cell's output stalled at 0.7 V (mmd_seq_2g8.sp). We went back to nmos-logic cells.
+
+## PFD, pump, filter and bias
+- A single long source (up to l=8 um) changed Icp by 8% to 20% over the window, because the PSP lv
+  devices have a low output resistance. Weak-inversion cascodes fixed it.
+- The first self-biased cascode had short top devices and only 60 mV across the bottom devices, so the
+  top devices' drain-induced shift moved Idn by 8%. Longer or wider top devices fixed it.
+- A single wide device (w=13.4 um) does not mirror the 2 um unit. It carried 103 uA for 67 uA
+  (narrow-width effect). Every mirror now uses fingers of one width with m.
+- PWL sources with r=0 stopped ngspice with "timestep too small" at the repeat. The decks list every edge
+  and limit the step to 10 ps.
+- The runner fails any log line with the word "error", and a deck title containing "phase error" was
+  rejected. Titles avoid the word.
+- Gate delay alone gave a reset pulse of 147 ps (fast) to 303 ps (slow). An rppd in the reset path brought
+  the spread inside 150 to 300 ps.
+- The first replica amplifier (20 uA tail, 4 um PMOS load) left the dummy 100 mV below out at 0.85 V,
+  because its input pair went into triode and it had to supply the dummy's 10 uA average. The charge a
+  cycle then rose only 13 fC/ns from 0.85 V. A wider load, a 40 uA tail, 8 pF and the Ioff copy into the
+  dummy brought the held-output slope to 61 fC/ns.
+- The lock deck skipped the first div edge. The first up pulse lasted a whole period, and at cycles 7 to
+  10 the filter and the bias rails were still settling. That gave the +10.7 fC at 1.44 ns. The deck now
+  starts div with ref and measures cycles 17 to 20.
+- Switches at the source side, with a cascode above each of them, removed the ramp loss but made
+  things worse (60 fC/ns with the output held, 35 fC/ns through the filter). The cascode of the off
+  branch keeps conducting from its floating source, which sags by about 130 mV and then gives its charge
+  to out for several nanoseconds, in the following cycle too. Turning it on again pulls the shared
+  bottom drain down for about 1 ns, so short pulses delivered up to 15 fC too much. Those steps also
+  kicked the weak-inversion gate rails by 5 mV through the bottom devices, which moved Ioff by 8%.
+  We kept the drain switches.
+- A stronger replica amplifier (80 uA tail), 10 pF on each rail, a 38 pF dummy and a dummy that holds out
+  as sampled at the end of the up pulse each moved the slope by 4 fC/ns or less, not always upwards.
+  The down source drains 67 uA from the dummy for the whole up pulse, which sags 8 pF by up to 22 mV,
+  and the amplifier's input offset followed its output current. The switched copy of Iup into the
+  dummy removes that drain and gave the gain in the tables above.
+- Shorter or narrower top devices (l=0.25 um to 0.3 um, or a quarter of the width on a longer bottom)
+  cut the switched capacitance. They also took Icp outside 2% over the window, through drain-induced
+  shift or the headroom lost in moderate inversion.
+
+## MASH and linear loop model
+- With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
+  to 0 at the start and ngspice's first value arrives at the same time, so the flops never saw a reset edge
+  and stayed unknown. The wrapper now makes its own reset pulse from 1 ps to 50 ps.
+- The reference sequence does not repeat after 2^21 edges as we first assumed. The state returns to zero
+  after 2^22 edges, and the mean over 2^21 edges is one count of 2^-21 high.
+- We expected the cumulative phase to come back near zero after 200,000 edges. It does not, because it is
+  the residue of the last stage, and the test now holds it inside ±2 periods of I instead.
+- scipy.signal.step only takes evenly spaced times, so the step response is computed from the closed
+  loop's modes at any given times, with expm at each time when the modes are nearly repeated.
+
+## Closed loop
+
+The loop was first closed with every block behavioural (benches/dev/behav/blocks.spice), then the blocks
+were swapped for transistors in the order filter, bias and PFD, oscillator and coil, quadrature path,
+divider chain, pump. Each step ran the loop bench with the remaining blocks behavioural.
+
+- Two d_cosim instances with Icarus in one deck (the MASH and a behavioural MMD) stopped ngspice with
+  "This VVP simulation has already run and can not be reused". libvvp runs one simulation a process, so
+  the behavioural MMD now holds the MASH in the same Verilog module.
+- The first behavioural run gave a step error of 3494%. The pump-current deck took the current into the
+  measuring source with the wrong sign, so the model ran with a negative Icp and diverged. The bench now
+  takes i(vout) as the current that the pump delivers.
+- The corrected phase error jumped by one period of I every few cycles. The divider takes up a modulus two
+  periods after the MASH writes it (one period in the transistor MMD, whose cells sample p late in the
+  period after), and the alignment only searched forward. It now searches lags of either sign over one
+  window.
+- With the transistor PFD the loop fell to vtune 0.1 V and slipped five cycles. The behavioural divider's
+  first edge came at 17 ps, before any reference edge, and left DN set, so the PFD ran a cycle behind and
+  pumped down until the loop slipped. Each divided edge ahead of the reference train now gets a short
+  reference pulse right after it, which clears the PFD before the periodic train starts.
+- The model's response to the 0.3 ns step keeps about +18 ps 1 us after the step, because of the filter's
+  slow zero, while the static offset is taken from the last 0.4 us. Both responses are now referred to
+  their own mean over that stretch.
+- The operating point failed with a behavioural oscillator (its phase integrator floats at DC) and with
+  the transistor dividers (dynamic nodes). The integrator holds zero until time 0, and the loop deck sets
+  rshunt=1e9, 1 nA a volt on every node.
+- A .ic across the tank forced 100 mV over the ideal coil and stalled the HBT pair at the first step
+  ("timestep too small"). A second transient in one deck after an alter stalled the same way. The gain
+  decks now start from the operating point, one deck a point.
+- The tank-to-divider wire was counted twice, in tq_analog and in tq_quad. It is now only in tq_quad.
+- The whole transistor loop ran 20 ns in 123 s: 350 devices at about 3 Newton iterations and 500 time
+  points a nanosecond. Seventeen kit buffers for static register bits cost 68 devices, so one buffer now
+  drives every input held high and another every input held low. XSPICE forces trtol to 1, which tripled
+  the time points; `set xtrtol=7` restores the default, and reltol is 3e-3 in every run of the bench.
