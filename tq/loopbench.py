@@ -218,8 +218,17 @@ def main(argv=None):
                        check=True)
 
     # OSCILLATOR GAIN AT THE LOCK VOLTAGE
+    # A chord across mid-window finds the lock voltage, and a second chord of +-50 mV about it gives
+    # the gain there: the varactor's gain changes by a factor of two across the window.
     band, band_table = choose_band(folder, corner, behavioural, f_vco, vdd)
     v_a, v_b = vdd / 2 - 0.1, vdd / 2 + 0.1
+    tuning = oscillator(folder, corner, behavioural, [band], [v_a, v_b], "osc_chord")
+    slope = (tuning[(band, v_b)] - tuning[(band, v_a)]) / (v_b - v_a)
+    if slope <= 0:
+        raise measure.MeasureError(f"oscillator gain {slope:.3g} Hz/V is not positive")
+    v_lock = v_a + (f_vco - tuning[(band, v_a)]) / slope
+    v_a = min(max(v_lock - 0.05, WINDOW_MARGIN), vdd - WINDOW_MARGIN - 0.1)
+    v_b = v_a + 0.1
     tuning = oscillator(folder, corner, behavioural, [band], [v_a, v_b], "osc_gain")
     f_a, f_b = tuning[(band, v_a)], tuning[(band, v_b)]
     kvco = (f_b - f_a) / (v_b - v_a)
@@ -240,27 +249,29 @@ def main(argv=None):
     common = dict(nint=nint, frac=frac, band=band, trim=16, maxstep=MAXSTEP, behavioural=behavioural,
                   mash_vvp=mash_vvp, mash_args=mash_args, mmd_vvp=mmd_vvp)
 
-    # PRE-RUN: PUMP OFF, TO FIND THE DIVIDED EDGES
-    pre_stop = 110e-9
-    pre = LoopSetup(vtune=vtune0, cp_en=0, ref_edges=ref_edges(5e-9, pre_stop), stop=pre_stop,
-                    save=("div", "xa.outp", "xa.outn"), wrdata="pre.dat", **common)
-    spice.run(deck(pre, corner), folder, "pre", timeout=3600)
-    waves = load_waves(folder / "pre.dat")
-    t = waves[:, 0]
-    div_pre = measure.rising_edges(t, waves[:, 1], vdd / 2)
-    tank = measure.rising_edges(t, waves[:, 2] - waves[:, 3], 0.0)
-    tank = tank[tank > pre_stop / 2]
-    if len(tank) < 20 or len(div_pre) < 4:
-        raise measure.MeasureError("pre-run: the oscillator or the divider did not run")
-    f_pre = (len(tank) - 1) / (tank[-1] - tank[0])
-    vtune1 = vtune0 + (f_vco - f_pre) / kvco
+    # PRE-RUNS: PUMP OFF. The first corrects the preset for the loaded oscillator's frequency,
+    # the second gives the divided edges that the run will have up to the first pump pulse.
+    vtune1 = vtune0
+    for index, pre_stop in enumerate((70e-9, 110e-9)):
+        pre = LoopSetup(vtune=vtune1, cp_en=0, ref_edges=ref_edges(5e-9, pre_stop), stop=pre_stop,
+                        save=("div", "xa.outp", "xa.outn"), wrdata=f"pre{index}.dat", **common)
+        spice.run(deck(pre, corner), folder, f"pre{index}", timeout=3600)
+        waves = load_waves(folder / f"pre{index}.dat")
+        t = waves[:, 0]
+        div_pre = measure.rising_edges(t, waves[:, 1], vdd / 2)
+        tank = measure.rising_edges(t, waves[:, 2] - waves[:, 3], 0.0)
+        tank = tank[tank > 30e-9]
+        if len(tank) < 20 or len(div_pre) < 4:
+            raise measure.MeasureError("pre-run: the oscillator or the divider did not run")
+        f_pre = (len(tank) - 1) / (tank[-1] - tank[0])
+        if index == 0:
+            vtune1 = vtune1 + (f_vco - f_pre) / kvco
 
     # REFERENCE PHASE: REF leads DIV by the offset, less the excess phase of the commanded modulus
     lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=15e-9)
     excess = measure.excess_phase(p_seq, lag, n_ratio, len(p_seq) - abs(lag))
     k0 = int(np.searchsorted(div_pre, 25e-9))
-    t_div_k0 = div_pre[k0] * f_pre / f_vco
-    first_ref = t_div_k0 - t_offset - 2 * t_vco * excess[k0] - k0 * T_REF
+    first_ref = div_pre[k0] - t_offset - 2 * t_vco * excess[k0] - k0 * T_REF
     while first_ref > 1.5e-9 + T_REF:
         first_ref -= T_REF
     while first_ref < 1.5e-9:
@@ -269,7 +280,7 @@ def main(argv=None):
     # A divided edge ahead of the first reference edge would leave DN set and the PFD a cycle
     # behind, so each such edge gets a short reference pulse right after it.
     edges = ref_edges(first_ref, stop, T_STEP, STEP)
-    early = [(float(t) + 0.3e-9, 1e-9) for t in div_pre * f_pre / f_vco if t < edges[0] - 2e-9]
+    early = [(float(t) + 0.3e-9, 1e-9) for t in div_pre if t < edges[0] - 2e-9]
     edges = early + edges
 
     # MAIN RUN
@@ -282,7 +293,7 @@ def main(argv=None):
     timepoints = spice.figures(log.replace("Transient timepoints =", "transient_timepoints ="))
     waves = load_waves(folder / "loop.dat")
     result = analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder)
-    result.update(band=band, vtune_preset=vtune1, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
+    result.update(band=band, vtune_preset=vtune1, f_pre_mhz=f_pre / 1e6, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
                   icp_dn_ua=currents["idn"] * 1e6, ioff_ua=currents["ioff"] * 1e6, cpu_s=cpu,
                   timepoints=timepoints.get("transient_timepoints", float("nan")))
     for key in ("locked", "step_error_pct", "static_offset_ns", "settling_time_us", "slips",
