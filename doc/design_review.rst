@@ -77,3 +77,50 @@ Findings on the plan
      - minor
      - Power table corrected to 13.8 mW.
      - Pending: row power needs the cycles bench.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan gave four more cases. Each held for the plan as written. Only the third could
+be simulated here, because the logic and the budget that the others concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tq_lockdet samples DN through the clock tree. In lock DIV follows REF by 0.52 to 2.36 ns, so a
+       1 ns tree delay lands the sample on the reset pulse and healthy lock reads as a crossing, while a
+       real crossing with DIV leading can fall before the sample.
+     - serious
+     - DN is sampled by a kit flop beside tq_pfd, clocked by ref ahead of the tree, and then retimed into
+       tq_lockdet.
+     - Pending: tq_lockdet is not built. The check at each corner with DIV 0.3 ns early and 0.5 ns late
+       comes with it.
+   * - 2
+     - A CHAN write in LOCKED keeps the old band. Two 20 MHz hops at slow drive vtune toward 0.93 V, past
+       the window, with no slip and no DN sample to end the lock.
+     - serious
+     - A CHAN write while enabled clears locked and restarts BAND_SEARCH once the word reaches tq_mash.
+     - Pending: tq_seq and tq_regs are not built. The logic bench gets successive 10 MHz hops.
+   * - 3
+     - The spur budget models the pump by constant currents, so its charge is linear in phase by
+       construction and cannot fold MASH noise, even where the pump compresses near the top of the window.
+     - serious
+     - The budget takes the pump's measured charge against phase error, 0.4 to 2.5 ns into tq_lf at both
+       window ends. The pump's 2% range is aimed at vdd - 0.20 V.
+     - benches/dev/cp_lock.sp and cp_alt.sp show the compression on the schematic at typical (52 and
+       47 fC/ns at the two window ends against 67 fC/ns). The spur budget that must use it is pending,
+       and so is the vdd - 0.20 V aim (mismatch 2.35% at typical, benches/cp_dc.sp).
+   * - 4
+     - The jitter estimate leaves out the pump, bias, filter and divider noise that dominates in band.
+       The offset makes it worse, since UP conducts 15% of each cycle and Ioff always.
+     - serious
+     - .noise of pump (UP weighted by its on-time, Ioff continuous), bias, filter and dividers at each
+       corner, each through its own loop transfer function, added into jitter_rms_ps.
+     - Pending: tq/budget.py is not built.

@@ -271,16 +271,17 @@ def main(argv=None):
     lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=15e-9)
     excess = measure.excess_phase(p_seq, lag, n_ratio, len(p_seq) - abs(lag))
     k0 = int(np.searchsorted(div_pre, 25e-9))
-    first_ref = div_pre[k0] - t_offset - 2 * t_vco * excess[k0] - k0 * T_REF
-    while first_ref > 1.5e-9 + T_REF:
-        first_ref -= T_REF
-    while first_ref < 1.5e-9:
-        first_ref += T_REF
+    first_ref = div_pre[k0] - t_offset - 2 * t_vco * excess[k0]
 
-    # A divided edge ahead of the first reference edge would leave DN set and the PFD a cycle
-    # behind, so each such edge gets a short reference pulse right after it.
+    # The divider's first edges come at irregular times while it starts, and a divided edge with
+    # no reference edge ahead of it leaves DN set, so the PFD runs a cycle behind. The periodic
+    # reference starts at edge k0; each divided edge before it gets a short reference pulse right
+    # after it, which clears the PFD.
     edges = ref_edges(first_ref, stop, T_STEP, STEP)
-    early = [(float(t) + 0.3e-9, 1e-9) for t in div_pre if t < edges[0] - 2e-9]
+    starts = div_pre[div_pre < edges[0] - 2e-9]
+    gaps = np.diff(np.append(starts, edges[0]))
+    # within a cluster of edges DN simply stays set, so the last edge of a cluster takes the pulse
+    early = [(float(t) + 0.3e-9, float(min(1e-9, 0.4 * gap))) for t, gap in zip(starts, gaps) if gap > 0.6e-9]
     edges = early + edges
 
     # MAIN RUN

@@ -38,4 +38,22 @@ band[4:0], trim[4:0], p[3:0], hold, cp_en and en, and div returns to the MASH.
 
 | figure | limit | value | corner | source and run |
 |---|---|---|---|---|
-DATASHEET_ROWS
+| loop locks on transistors after a 0.3 ns reference step | locked = 1 | LOOP_LOCKED | tt | schematic, bench loop |
+| gap between the loop and the linear model after the step | 20% | LOOP_STEP_ERROR | tt | schematic and model, bench loop |
+| static offset, REF ahead of DIV | reported | LOOP_OFFSET | tt | schematic, bench loop |
+| settling to within 20 ps after the step | reported | LOOP_SETTLE | tt | schematic, bench loop |
+| oscillator gain at the lock voltage (2440 MHz LO) | at least 110 MHz/V | LOOP_KVCO | tt | schematic, bench loop |
+| oscillator range in the window (LO) | 2400 to 2483.5 MHz | 2233 to 2678 MHz | tt | schematic, benches/dev/vco.sp; slow and fast in doc/blocks/vco.md; row pending |
+| adjacent band overlap | at least 25% | 51% (43% at fast, 45% at slow) | tt | schematic, benches/dev/vco.sp; row pending |
+| oscillator gain across the window | at least 110 MHz/V | 126 to 296 MHz/V (34 MHz/V at the slow top) | tt | schematic, benches/dev/vco_kvco.sp |
+| Icp and Ioff at vdd/2 | 67 and 10 uA | 66.8 (up), 67.5 (down), 10.1 uA | tt | schematic, benches/cp_dc.sp |
+| Icp within 2%, 0.25 V to vdd - 0.25 V | 2% | 1.16% (1.28% slow, 1.14% fast) | all three | schematic, benches/cp_dc.sp |
+| up/down mismatch, same range | 2% | 1.62% (1.59% slow, 1.96% fast) | all three | schematic, benches/cp_dc.sp |
+| pump charge against phase error, lock-like | 67 fC/ns | 58 and 52 fC/ns at the window ends | tt | schematic, benches/dev/cp_alt.sp |
+| PFD reset pulse | 150 to 300 ps | 211 ps (288 slow, 156 fast) | all three | schematic, benches/dev/pfd_reset.sp |
+| I/Q phase error at the best trim code | 1.5 degrees | pending | | row pending (iq bench); untrimmed -1.66 and +1.03 degrees at code 16, benches/dev/quad_top.sp |
+| duty, untrimmed | 50 +-2% | 50.6 to 50.8% | tt | schematic, benches/dev/quad_top.sp; row pending |
+| divide-by-two toggle range | 4.2 to 5.6 GHz | 4.2 to 5.6 GHz at tt; fails at slow 5.6 GHz with codes 16 and 31 | tt, slow | schematic, benches/dev/quad_top.sp |
+| MMD moduli 16 to 31 at 2.8 GHz | every period right | no period off | all three | schematic, benches/dev/mmd_seq_2g8.sp |
+| power, loop and quadrature path | 24 mW | pending | | row pending (cycles bench) |
+| peaking, jitter, spurs, lock time | see the specification | pending | | rows pending (model bench) |
