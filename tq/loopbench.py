@@ -161,6 +161,68 @@ def pump(folder, corner, behavioural, vout):
     return {"ioff": ioff, "iup": i_up - i_none, "idn": -(i_dn - i_none)}
 
 
+def charge_deck(corner, behavioural, vtune, lead, cycles=24):
+    """PFD, pump and filter in lock with REF leading DIV by lead; prints the charge that the pump
+    delivers into the filter over the last 8 reference cycles."""
+    vdd = corner_values(corner)
+    needed = [c for b in ("bias", "pfd", "cp", "lf") if b not in behavioural for c in CELLS[b]]
+    lines = ["TumbleQuad pump charge", spice.header_text(corner), f".include {spice.STDCELLS}"]
+    if needed:
+        lines.append(spice.cells_text(needed))
+    if behavioural:
+        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice")
+                     .replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
+    ref = [2e-9 + k * T_REF for k in range(cycles)]
+    lines += [
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp hi vdd 0 {cell_name('bias', behavioural)}",
+        "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_2", "Vlo lo_s 0 0", "Xlo lo lo_s vdd 0 sg13g2_buf_1",
+        f"Vref ref_s 0 {_pwl(ref, vdd)}", "Rref ref_s ref_b 200", "Xref ref ref_b vdd 0 sg13g2_buf_2",
+        f"Vdiv div_s 0 {_pwl([t + lead for t in ref], vdd)}", "Rdiv div_s div_b 200",
+        "Xdiv div div_b vdd 0 sg13g2_buf_2",
+        f"Xpfd ref div up upb dn dnb vdd 0 {cell_name('pfd', behavioural)}",
+        f"Xcp up upb dn dnb cpout hi ib_cp vdd 0 {cell_name('cp', behavioural)}",
+        "Vq cpout lfin 0",
+        f"Xlf lfin vtune lo vdd 0 {cell_name('lf', behavioural)}",
+        "Cvar vtune 0 0.15p",
+        f".ic v(vtune)={vtune} v(lfin)={vtune} v(cpout)={vtune}",
+    ]
+    if "pfd" not in behavioural:
+        lines.append(".ic v(xpfd.xu)={0} v(xpfd.xd)={0} v(xpfd.nu)={0} v(xpfd.nd)={0} v(xpfd.rst)=0".format(vdd))
+    if "lf" not in behavioural:
+        lines.append(f".ic v(xlf.n1)={vtune}")
+    start, end = ref[-9] - 1e-9, ref[-1] - 1e-9
+    lines += [
+        f".options method=trap reltol={RELTOL}",
+        ".control",
+        f"tran 10p {ref[-1]:.4e} 0 10p",
+        f"meas tran q integ i(vq) from={start:.5e} to={end:.5e}",
+        "print q",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _pwl(edges, vdd, edge=100e-12):
+    points = ["0 0"]
+    for t in edges:
+        points += [f"{t:.5e} 0", f"{t + edge:.5e} {vdd}", f"{t + T_REF / 2:.5e} {vdd}",
+                   f"{t + T_REF / 2 + edge:.5e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def pump_gain(folder, corner, behavioural, vtune, t_offset, spread=0.3e-9):
+    """Charge a cycle against the lead of REF over DIV about the offset: the pump's gain in lock,
+    which sets the loop gain (the pump delivers less charge in transient than its DC current)."""
+    charge = {}
+    for sign in (-1, 1):
+        lead = t_offset + sign * spread
+        log = spice.run(charge_deck(corner, behavioural, vtune, lead), folder, f"charge_{sign:+d}", timeout=1800)
+        charge[sign] = spice.require(spice.figures(log), "q")[0] / 8
+    # ngspice's i(vq) runs from cpout into the filter, so a longer up pulse gives more charge
+    return (charge[1] - charge[-1]) / (2 * spread), charge
+
+
 # LOOP RUNS
 
 def ref_edges(first, stop, step_at=None, step=0.0):
@@ -238,8 +300,10 @@ def main(argv=None):
 
     # PUMP CURRENTS AT THE LOCK VOLTAGE
     currents = pump(folder, corner, behavioural, vtune0)
-    icp = (currents["iup"] + currents["idn"]) / 2
     t_offset = currents["ioff"] / currents["iup"] * T_REF
+    icp, _ = pump_gain(folder, corner, behavioural, vtune0, t_offset)
+    if not 0 < icp < 2 * currents["iup"]:
+        raise measure.MeasureError(f"pump gain {icp:.3g} A is not plausible against Iup {currents['iup']:.3g} A")
 
     # MASH PRESET
     plus = mash.plusargs(frac, nint, MASH_START)
@@ -294,11 +358,11 @@ def main(argv=None):
     timepoints = spice.figures(log.replace("Transient timepoints =", "transient_timepoints ="))
     waves = load_waves(folder / "loop.dat")
     result = analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder)
-    result.update(band=band, vtune_preset=vtune1, f_pre_mhz=f_pre / 1e6, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
+    result.update(band=band, vtune_preset=vtune1, f_pre_mhz=f_pre / 1e6, icp_lock_ua=icp * 1e6, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
                   icp_dn_ua=currents["idn"] * 1e6, ioff_ua=currents["ioff"] * 1e6, cpu_s=cpu,
                   timepoints=timepoints.get("transient_timepoints", float("nan")))
     for key in ("locked", "step_error_pct", "static_offset_ns", "settling_time_us", "slips",
-                "count_errors", "vtune_min", "vtune_max", "kvco_mhz_per_v", "icp_up_ua", "icp_dn_ua",
+                "count_errors", "vtune_min", "vtune_max", "kvco_mhz_per_v", "icp_lock_ua", "icp_up_ua", "icp_dn_ua",
                 "ioff_ua", "band", "vtune_preset", "cpu_s", "timepoints"):
         print(f"{key} = {result[key]:.6g}")
     (folder / "loop_result.json").write_text(json.dumps(result, indent=1, default=float))

@@ -159,3 +159,20 @@ divider chain, pump. Each step ran the loop bench with the remaining blocks beha
   points a nanosecond. Seventeen kit buffers for static register bits cost 68 devices, so one buffer now
   drives every input held high and another every input held low. XSPICE forces trtol to 1, which tripled
   the time points; `set xtrtol=7` restores the default, and reltol is 3e-3 in every run of the bench.
+- The first whole-transistor run slipped seven cycles and fell to vtune 0.08 V. The MMD gives two edges
+  1.6 ns apart while it starts (5.9 and 7.5 ns), so a divided edge arrived with no reference edge ahead of
+  it and the PFD ran a cycle behind, as with the behavioural divider. The periodic reference now starts at
+  the first divided edge after 25 ns, and every earlier divided edge gets a short reference pulse right
+  after it. The run took 3397 s of CPU for 288,076 time points.
+- The gain was first taken as the chord from vdd/2 - 0.1 V to vdd/2 + 0.1 V, while the loop locked at
+  0.48 V, where the varactor's gain differs by tens of percent. The bench now takes a second chord of
+  +-50 mV about the lock voltage that the first chord gives.
+- The preset from the oscillator deck left the loaded oscillator a few MHz off, and the first divided
+  edges were predicted by scaling the pre-run's times, which put the first phase error at +460 ps. A
+  second pre-run at the corrected preset now gives the divided edges directly.
+- The pump delivers less charge in lock than its DC current: 54.4 uA of charge gain against 67 uA DC at
+  0.5 V (tt), from the drain nodes that follow the 100 mV ramp on C2. A model with the DC current runs
+  about 20% too fast, which alone moves the step response by about 14% of the step. The loop bench now
+  measures the charge a cycle into tq_lf at the offset +-0.3 ns and gives the model that gain. The same
+  deck with behavioural blocks reads 67.0 uA.
+
