@@ -27,12 +27,12 @@ pending.
 
 | figure | value | source and run |
 |---|---|---|
-| loop on transistors, locked after a 0.3 ns reference step (row lock_tt) | printed by the bench in each CI run; not yet recorded here | schematic, bench loop (`signoff run`) |
-| largest gap to the linear model after the step (row model_agreement_tt) | printed by the bench in each CI run; not yet recorded here | schematic, bench loop |
-| static offset, REF ahead of DIV | printed by the bench in each CI run; not yet recorded here | schematic, bench loop |
-| settling to within 20 ps after the step | printed by the bench in each CI run; not yet recorded here | schematic, bench loop |
-| oscillator gain at the lock voltage, 2440 MHz LO | printed by the bench in each CI run; not yet recorded here | schematic, bench loop |
-| Icp up / down, Ioff at the lock voltage (DC) | printed by the bench in each CI run; not yet recorded here | schematic, bench loop |
+| loop on transistors, locked after a 0.3 ns reference step (row lock_tt) | locked = 1, no slip, vtune 0.406 to 0.547 V | schematic, bench loop (`signoff run`) |
+| largest gap to the linear model after the step (row model_agreement_tt) | 30.0% of the step | schematic, bench loop |
+| static offset, REF ahead of DIV | 1.414 ns | schematic, bench loop |
+| settling to within 20 ps after the step | 0.525 us | schematic, bench loop |
+| oscillator gain at the lock voltage, 2440 MHz LO | 216 MHz/V at 0.496 V, band 19 | schematic, bench loop |
+| Icp up / down, Ioff at the lock voltage (DC) | 68.9 / 69.5 uA, 10.38 uA; charge gain in lock 57.2 uA | schematic, bench loop |
 | oscillator range in the tuning window, 32 bands | 4465 to 5355 MHz (LO 2233 to 2678 MHz) | schematic, benches/dev/vco.sp |
 | smallest overlap of adjacent bands | 51% | schematic, benches/dev/vco.sp |
 | oscillator current | 3.0 to 3.2 mA from vdd_osc | schematic, benches/dev/vco.sp |
@@ -46,7 +46,7 @@ pending.
 | MASH RTL against the Python reference | bit-exact over 20,000 cycles at 0.077, 0.25, 0.5, 0.880 | RTL in Icarus, tests/test_mash.py |
 | LO range, band overlap, peaking, jitter, spurs, I/Q rows, duty rows, power, corner lock rows, logic rows | pending | signoff/pending |
 
-The band table is in doc/tuning_tt.png. The design notes
+The lock transient is in doc/lock_tt.png and the band table in doc/tuning_tt.png. The design notes
 (failures met, with cause and fix) are in doc/design-notes.md, the block descriptions in doc/blocks/,
 and the review table in doc/design_review.rst.
 

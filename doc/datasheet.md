@@ -38,11 +38,11 @@ band[4:0], trim[4:0], p[3:0], hold, cp_en and en, and div returns to the MASH.
 
 | figure | limit | value | corner | source and run |
 |---|---|---|---|---|
-| loop locks on transistors after a 0.3 ns reference step | locked = 1 | printed by the bench in each CI run; not yet recorded here | tt | schematic, bench loop |
-| gap between the loop and the linear model after the step | 20% | printed by the bench in each CI run; not yet recorded here | tt | schematic and model, bench loop |
-| static offset, REF ahead of DIV | reported | printed by the bench in each CI run; not yet recorded here | tt | schematic, bench loop |
-| settling to within 20 ps after the step | reported | printed by the bench in each CI run; not yet recorded here | tt | schematic, bench loop |
-| oscillator gain at the lock voltage (2440 MHz LO) | at least 110 MHz/V | printed by the bench in each CI run; not yet recorded here | tt | schematic, bench loop |
+| loop locks on transistors after a 0.3 ns reference step | locked = 1 | locked = 1, no slip, vtune 0.406 to 0.547 V | tt | schematic, bench loop |
+| gap between the loop and the linear model after the step | 20% | 30.0% of the step | tt | schematic and model, bench loop |
+| static offset, REF ahead of DIV | reported | 1.414 ns | tt | schematic, bench loop |
+| settling to within 20 ps after the step | reported | 0.525 us | tt | schematic, bench loop |
+| oscillator gain at the lock voltage (2440 MHz LO) | at least 110 MHz/V | 216 MHz/V at 0.496 V, band 19 | tt | schematic, bench loop |
 | oscillator range in the window (LO) | 2400 to 2483.5 MHz | 2233 to 2678 MHz | tt | schematic, benches/dev/vco.sp; slow and fast in doc/blocks/vco.md; row pending |
 | adjacent band overlap | at least 25% | 51% (43% at fast, 45% at slow) | tt | schematic, benches/dev/vco.sp; row pending |
 | oscillator gain across the window | at least 110 MHz/V | 126 to 296 MHz/V (34 MHz/V at the slow top) | tt | schematic, benches/dev/vco_kvco.sp |
