@@ -1,4 +1,4 @@
-.subckt tq_bias iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd vss
+.subckt tq_bias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd vss
 
 * INPUT MIRROR
 XMNIN iref iref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; unit device
@@ -26,4 +26,7 @@ XMNOFFDIV ib_div enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-1
 XMNOFFC2C ib_c2c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMNOFFCML ib_cml enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMNOFFCP ib_cp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
+
+* OSCILLATOR BASE BIAS
+XRvb en vb_vco vss rppd w=2u l=0.5u b=0  ; feeds the base dividers in tq_vco from en
 .ends tq_bias

@@ -1,4 +1,4 @@
-.subckt tq_vco outp outn vtune b4 b3 b2 b1 b0 en ib vdd_osc vdd vss
+.subckt tq_vco outp outn vtune b4 b3 b2 b1 b0 en ib vb vdd_osc vdd vss
 * CROSS-COUPLED PAIR
 * Nx=4 pair carries the 3 mA tail
 XQp outp basep tail vss npn13G2 Nx=4
@@ -12,8 +12,8 @@ XCcn outp basen cap_cmim w=31.6u l=31.6u
 * set the bases near 0.98 V, which also biases the varactor gates. Their 6 kohm
 * source with 2 pF on each base sets most of the start-up time. en draws 50 uA
 * and must come from sg13g2_buf_2 or stronger, or the bases sag.
-XRtopp en basep vss rppd w=0.5u l=13.8u
-XRtopn en basen vss rppd w=0.5u l=13.8u
+XRtopp vb basep vss rppd w=0.5u l=13.8u
+XRtopn vb basen vss rppd w=0.5u l=13.8u
 XRbotp basep vss vss rppd w=0.5u l=90u
 XRbotn basen vss vss rppd w=0.5u l=90u
 

@@ -58,14 +58,14 @@ def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
     lines += [
         "Vdd vdd 0 {vdd}", "Vddo vdd_osc 0 {vdd_osc}",
         "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd 0 {cell_name('bias', behavioural)}",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 {cell_name('bias', behavioural)}",
         "Vvt vtune 0 0.6",
         "Ven en 0 {vdd}",
     ]
     for k in range(5):
         lines.append(f"Vb{k} b{k} 0 0")
     lines += [
-        f"Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vdd_osc vdd 0 {cell_name('vco', behavioural)}",
+        f"Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 {cell_name('vco', behavioural)}",
         f"Xcoil outp outn vdd_osc {cell_name('coil', behavioural)}",
         "Vtrim_hi t4 0 {vdd}", "Vtrim_lo t_lo 0 0",
         f"Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t_lo t_lo t_lo t_lo ib_div ib_c2c ib_cml vdd 0 "
@@ -137,7 +137,7 @@ def pump_deck(corner, behavioural, vout):
         lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice").replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
     lines += [
         "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp hi vdd 0 {cell_name('bias', behavioural)}",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco hi vdd 0 {cell_name('bias', behavioural)}",
         "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_1",
         "Vup up_s 0 0", "Xup up up_s vdd 0 sg13g2_buf_1", "Xupb upb up vdd 0 sg13g2_inv_1",
         "Vdn dn_s 0 0", "Xdn dn dn_s vdd 0 sg13g2_buf_1", "Xdnb dnb dn vdd 0 sg13g2_inv_1",
@@ -175,7 +175,7 @@ def charge_deck(corner, behavioural, vtune, lead, cycles=24):
     ref = [2e-9 + k * T_REF for k in range(cycles)]
     lines += [
         "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp hi vdd 0 {cell_name('bias', behavioural)}",
+        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco hi vdd 0 {cell_name('bias', behavioural)}",
         "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_2", "Vlo lo_s 0 0", "Xlo lo lo_s vdd 0 sg13g2_buf_1",
         f"Vref ref_s 0 {_pwl(ref, vdd)}", "Rref ref_s ref_b 200", "Xref ref ref_b vdd 0 sg13g2_buf_2",
         f"Vdiv div_s 0 {_pwl([t + lead for t in ref], vdd)}", "Rdiv div_s div_b 200",

@@ -18,6 +18,14 @@ CORNERS = {
     "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=-40, vdd=1.26, vdd_osc=1.575),
 }
 
+# Crossings that the specification's ranges allow, run outside CI (make crossings)
+CROSSINGS = {
+    "slow_cold": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=-40, vdd=1.14, vdd_osc=1.425),
+    "fast_hot_low": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=85, vdd=1.14, vdd_osc=1.425),
+    "fast_dev_slow_rc": dict(mos="ff", res="wcs", cap="wcs", hbt="bcs", dio="ff", temp=27, vdd=1.2, vdd_osc=1.5),
+    "slow_dev_fast_rc": dict(mos="ss", res="bcs", cap="bcs", hbt="wcs", dio="ss", temp=27, vdd=1.2, vdd_osc=1.5),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -34,7 +42,7 @@ def header_text(corner="tt"):
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         return Path(path).read_text()
-    c = CORNERS[corner]
+    c = CORNERS.get(corner) or CROSSINGS[corner]
     lines = [
         f"* {corner}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",
@@ -81,6 +89,23 @@ def write_spiceinit(folder):
         "set numdgt=10",
     ] + [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def corner_vdd(corner="tt"):
+    """The corner's core supply: signoff's when it runs the bench."""
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return (CORNERS.get(corner) or CROSSINGS[corner])["vdd"]
+
+
+def bench_deck(path, corner="tt", params=None, names=None):
+    """A plain deck from benches/ made runnable: the corner's models, the kit's cells and ours after
+    its title line, $ROOT resolved, and .param overrides after everything (the last value wins)."""
+    lines = Path(path).read_text().splitlines()
+    head = header_text(corner) + f".include {STDCELLS}\n" + cells_text(names)
+    body = "\n".join(l for l in lines[1:] if l.strip().lower() != ".end").replace("$ROOT", str(ROOT))
+    overrides = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+    return lines[0] + "\n" + head + "\n" + body + "\n" + overrides + ".end\n"
 
 
 def run(deck, folder, name="deck", timeout=3600):

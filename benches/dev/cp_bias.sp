@@ -2,7 +2,7 @@ Bias mirrors: one unit copy on each line, enable high and low
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Ven en 0 {vdd}
-Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd 0 tq_bias
+Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
 Vd d 0 0.6
 Vm1 d d1 0
 Vm2 d d2 0

@@ -27,7 +27,7 @@ XMdiode ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * OSCILLATOR, COIL AND DIVIDER LOAD
 Ikick 0 outp pulse(0 200u 0.2n 20p 20p 50p 1)
-XV outp outn vtune b4 b3 b2 b1 b0 en ib vdd_osc vdd vss tq_vco
+XV outp outn vtune b4 b3 b2 b1 b0 en ib en vdd_osc vdd vss tq_vco
 XL outp outn vdd_osc tq_coil
 Cwp outp 0 30f
 Cwn outn 0 30f

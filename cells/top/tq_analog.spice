@@ -2,7 +2,7 @@
 + lo_ip lo_in lo_qp lo_qn vdd vdd_osc vss
 
 * BIAS
-Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd vss tq_bias
+Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd vss tq_bias
 
 * PHASE DETECTOR, PUMP AND FILTER
 Xpfd ref div up upb dn dnb vdd vss tq_pfd
@@ -10,7 +10,7 @@ Xcp up upb dn dnb cpout cp_en ib_cp vdd vss tq_cp
 Xlf cpout vtune hold vdd vss tq_lf
 
 * OSCILLATOR AND COIL
-Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vdd_osc vdd vss tq_vco
+Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd vss tq_vco
 Xcoil outp outn vdd_osc tq_coil
 
 * QUADRATURE PATH AND DIVIDER

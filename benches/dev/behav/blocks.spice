@@ -1,6 +1,6 @@
 * Behavioural stand-ins with the ports of the transistor cells, for the development loop only
 
-.subckt tq_vco_b outp outn vtune b4 b3 b2 b1 b0 en ib vdd_osc vdd vss
+.subckt tq_vco_b outp outn vtune b4 b3 b2 b1 b0 en ib vb vdd_osc vdd vss
 + f0=4.888e9 kvco=150e6 v0=0.6 fband=25e6 band0=16
 * frequency from band code and vtune, phase in cycles on a 1 nF integrator
 Bfreq fr vss V = f0 + fband*((v(b4)>0.6)*16 + (v(b3)>0.6)*8 + (v(b2)>0.6)*4 + (v(b1)>0.6)*2
@@ -76,6 +76,6 @@ R3 in vtune 20k
 C3 vtune vss 0.5p
 .ends tq_lf_b
 
-.subckt tq_bias_b iref ib_vco ib_div ib_c2c ib_cml ib_cp en vdd vss
+.subckt tq_bias_b iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd vss
 Rin iref vss 60k
 .ends tq_bias_b
