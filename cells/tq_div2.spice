@@ -1,7 +1,7 @@
 .subckt tq_div2 ckp ckn ip in qp qn t4 t3 t2 t1 t0 ib vdd vss
 
 * CLOCK COUPLING
-XCcp ckp gp cap_cmim w=10u l=10u  ; about 150 fF, so the gates see most of the tank swing
+XCcp ckp gp cap_cmim w=10u l=10u  ; about 150 fF, the load the oscillator was sized with
 XCcn ckn gn cap_cmim w=10u l=10u
 
 * CLOCK BIAS REPLICA
@@ -21,8 +21,8 @@ XMmtp ip qp mt vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XMmtn in qn mt vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMmhp ip in mh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMmhn in ip mh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMmct mt gp vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; clock pair is the tail, no stacked current source at 1.14 V
-XMmch mh gn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMmct mt gpm vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; clock pair is the tail, no stacked current source at 1.14 V
+XMmch mh gnm vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * SLAVE LATCH (Q)
 XRsp vdd qp vss rppd w=2u l=3.6u
@@ -31,42 +31,55 @@ XMstp qp in st vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u p
 XMstn qn ip st vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMshp qp qn sh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMshn qn qp sh vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMsct st gn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMsch sh gp vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMsct st gns vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMsch sh gps vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
-* SKEW TRIM ON Q
+* CLOCK FEEDS
+* Each latch takes its clock through about 400 Ohm, so a capacitor on its gates delays
+* that latch alone. The trim then needs no capacitance on the outputs, which at slow
+* stopped the divider near 5.6 GHz.
+XRgpm gp gpm vss rppd w=2u l=2.8u
+XRgnm gn gnm vss rppd w=2u l=2.8u
+XRgps gp gps vss rppd w=2u l=2.8u
+XRgns gn gns vss rppd w=2u l=2.8u
+
+* SKEW TRIM ON THE SLAVE CLOCK
 * Two switches a bit, sources at vss. A single switch between the two caps leaves its
 * channel floating, and gate leakage then lifts it until the switch turns off.
-XC4p qp a4p cap_cmim w=4u l=4u  ; 16 LSB, LSB about 1.7 fF a side
+XC4p gps a4p cap_cmim w=4u l=4u  ; 16 LSB, LSB about 1.7 fF a side
 XS4p a4p t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u  ; switch width scales with its cap
-XC4n qn a4n cap_cmim w=4u l=4u
+XC4n gns a4n cap_cmim w=4u l=4u
 XS4n a4n t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XC3p qp a3p cap_cmim w=2.85u l=2.8u
+XC3p gps a3p cap_cmim w=2.85u l=2.8u
 XS3p a3p t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XC3n qn a3n cap_cmim w=2.85u l=2.8u
+XC3n gns a3n cap_cmim w=2.85u l=2.8u
 XS3n a3n t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XC2p qp a2p cap_cmim w=2u l=2u
+XC2p gps a2p cap_cmim w=2u l=2u
 XS2p a2p t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XC2n qn a2n cap_cmim w=2u l=2u
+XC2n gns a2n cap_cmim w=2u l=2u
 XS2n a2n t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XC1p qp a1p cap_cmim w=1.4u l=1.45u
+XC1p gps a1p cap_cmim w=1.4u l=1.45u
 XS1p a1p t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XC1n qn a1n cap_cmim w=1.4u l=1.45u
+XC1n gns a1n cap_cmim w=1.4u l=1.45u
 XS1n a1n t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XC0p qp a0p cap_cmim w=1u l=1u
+XC0p gps a0p cap_cmim w=1u l=1u
 XS0p a0p t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XC0n qn a0n cap_cmim w=1u l=1u
+XC0n gns a0n cap_cmim w=1u l=1u
 XS0n a0n t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* BALANCE ON I
-* Sized above code 16 (1.37 times) so that code 16 is near balance with the c2c buffers and the
-* MMD cell in place; the bare divider alone is balanced nearer code 16 with 16 LSB.
-XCfp ip vss cap_cmim w=4.7u l=4.65u
-XCfn in vss cap_cmim w=4.7u l=4.65u
+* BALANCE ON THE MASTER CLOCK
+* 16 LSB, so code 16 leaves both latches on equal clocks
+XCfp gpm vss cap_cmim w=4u l=4u
+XCfn gnm vss cap_cmim w=4u l=4u
+
 
 * WIRES
 Cwgp gp vss 5f
 Cwgn gn vss 5f
+Cwgpm gpm vss 2f
+Cwgnm gnm vss 2f
+Cwgps gps vss 2f
+Cwgns gns vss 2f
 Cwip ip vss 5f
 Cwin in vss 5f
 Cwqp qp vss 5f
