@@ -155,3 +155,111 @@ def test_step_error_pct_garbled_fails():
         measure.step_error_pct(None, np.zeros(3), np.zeros(2), 0.3e-9)
     with pytest.raises(measure.MeasureError):
         measure.step_error_pct(None, np.zeros(3), np.zeros(3), 0.0)
+
+# QUADRATURE PATH
+
+T_LO = 1 / 2.44e9
+
+
+def lo_wave(rise, period, duty, stop, step=0.5e-12, edge=25e-12, high=1.2):
+    t = np.arange(0, stop, step)
+    phase = np.mod(t - rise + period / 4, period) - period / 4
+    up = np.clip(phase / edge + 0.5, 0, 1)
+    down = np.clip((phase - duty * period) / edge + 0.5, 0, 1)
+    return t, high * (up - down)
+
+
+def test_falling_edges_known_times():
+    t, v = lo_wave(0.1e-9, T_LO, 0.5, 3e-9)
+    falls = measure.inside(measure.falling_edges(t, v, 0.6), 0.5e-9, 2.5e-9)
+    assert np.diff(falls) == pytest.approx(np.full(len(falls) - 1, T_LO), abs=0.05e-12)
+    assert np.mod(falls[0] - 0.1e-9, T_LO) == pytest.approx(T_LO / 2, abs=0.05e-12)
+
+
+def test_crossings_ignore_common_mode():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    s = 0.2 * np.sin(2 * np.pi * t / T_LO)
+    common = 0.9 + 0.05 * np.sin(4 * np.pi * t / T_LO + 1.0)
+    rise, fall = measure.crossings(t, common + s, common - s)
+    assert rise[1] - rise[0] == pytest.approx(T_LO, abs=0.05e-12)
+    assert fall[0] == pytest.approx(T_LO / 2, abs=0.05e-12)
+
+
+def test_crossings_unequal_halves_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(np.arange(4), np.zeros(4), np.zeros(3))
+
+
+def test_period_and_counts_of_a_divider():
+    clock = np.arange(40) * T_LO / 2
+    divided = clock[::2] + 30e-12
+    assert measure.period(divided) == pytest.approx(T_LO)
+    assert set(measure.cycle_counts(clock, divided)) == {2}
+    assert 4 in measure.cycle_counts(clock, np.delete(divided, 7))
+
+
+def test_period_missing_edge_or_too_few_fails():
+    edges = np.arange(20) * T_LO
+    with pytest.raises(measure.MeasureError):
+        measure.period(np.delete(edges, 9))
+    with pytest.raises(measure.MeasureError):
+        measure.period(edges[:3])
+
+
+@pytest.mark.parametrize("skew", [+2.0, -2.0])
+def test_iq_delay_known_skew_both_signs(skew):
+    late = (90 + skew) / 360 * T_LO
+    t, i = lo_wave(0.1e-9, T_LO, 0.5, 5e-9)
+    _, q = lo_wave(0.1e-9 + late, T_LO, 0.5, 5e-9)
+    i_rise = measure.rising_edges(t, i, 0.6)
+    q_rise = measure.rising_edges(t, q, 0.6)
+    assert measure.delay_deg(i_rise, q_rise, T_LO) - 90 == pytest.approx(skew, abs=0.02)
+    assert measure.delay_deg(q_rise, i_rise, T_LO) - 270 == pytest.approx(-skew, abs=0.02)
+
+
+def test_delay_that_moves_or_has_no_edges_fails():
+    first = np.arange(10) * T_LO
+    second = first + np.linspace(0.2, 0.3, 10) * T_LO
+    with pytest.raises(measure.MeasureError):
+        measure.delay_deg(first, second, T_LO)
+    with pytest.raises(measure.MeasureError):
+        measure.delay_deg(first, first[:1] + 0.25 * T_LO, T_LO)
+    with pytest.raises(measure.MeasureError):
+        measure.delay_deg(first, first + 0.25 * T_LO, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.48, 0.52])
+def test_duty_known_value_both_ways(duty):
+    t, v = lo_wave(0.1e-9, T_LO, duty, 5e-9)
+    rise = measure.rising_edges(t, v, 0.6)
+    fall = measure.falling_edges(t, v, 0.6)
+    assert measure.duty_pct(rise, fall, T_LO) == pytest.approx(100 * duty, abs=0.01)
+    assert measure.duty_pct(fall, rise, T_LO) == pytest.approx(100 * (1 - duty), abs=0.01)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.3, -0.7]) == -0.7
+    assert measure.worst([-0.7, 0.3]) == -0.7
+    assert measure.worst([0.7, -0.3]) == 0.7
+    for garbled in ([], [0.1, np.nan]):
+        with pytest.raises(measure.MeasureError):
+            measure.worst(garbled)
+
+
+def test_best_code_minimises_the_worse_pair():
+    codes = [0, 16, 31]
+    ip_qp = [-3.0 + 0.2 * c for c in codes]
+    in_qn = [-2.6 + 0.2 * c for c in codes]
+    # -3 + 0.2 c = -(-2.6 + 0.2 c) at c = 14, where the pairs read -0.2 and +0.2
+    assert measure.best_code(codes, [ip_qp, in_qn]) == 14
+    assert measure.best_code(codes, [in_qn, ip_qp]) == 14
+    assert measure.best_code(codes[::-1], [ip_qp[::-1], in_qn[::-1]]) == 14
+
+
+def test_best_code_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.best_code([0, 16, 31], [[1.0, 0.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.best_code([0, 0, 31], [[1.0, 0.0, -1.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.best_code([8, 16], [[1.0, -1.0]])

@@ -123,3 +123,99 @@ def step_error_pct(times, error, model_error, step):
     if step == 0:
         raise MeasureError("zero step")
     return float(np.max(np.abs(error - model_error)) / abs(step) * 100)
+
+# QUADRATURE PATH
+
+def falling_edges(t, v, level):
+    """Times at which v falls through level, interpolated between samples."""
+    return rising_edges(t, -np.asarray(v, dtype=float), -level)
+
+
+def crossings(t, vp, vn):
+    """Rising and falling edges of a differential signal, where vp crosses vn."""
+    vp = np.asarray(vp, dtype=float)
+    vn = np.asarray(vn, dtype=float)
+    if vp.shape != vn.shape:
+        raise MeasureError("differential pair: the two halves differ in length")
+    return rising_edges(t, vp - vn, 0.0), falling_edges(t, vp - vn, 0.0)
+
+
+def inside(edges, start, stop):
+    """Edges from start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def period(edges, least=4, spread=0.02):
+    """Mean period of an edge train of at least the given number of cycles.
+    Periods that differ from their median by more than the spread (a fraction) fail."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < least + 1:
+        raise MeasureError(f"{len(edges)} edges, at least {least + 1} needed")
+    periods = np.diff(edges)
+    middle = np.median(periods)
+    if middle <= 0 or np.max(np.abs(periods - middle)) > spread * middle:
+        raise MeasureError("irregular edges: periods from %.4g to %.4g s" % (periods.min(), periods.max()))
+    return float(periods.mean())
+
+
+def cycle_counts(clock, divided):
+    """Clock edges inside each period of the divided signal."""
+    clock = np.asarray(clock, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if len(divided) < 2:
+        raise MeasureError("fewer than two divided edges")
+    return np.array([np.count_nonzero((clock > a) & (clock <= b))
+                     for a, b in zip(divided[:-1], divided[1:])])
+
+
+def delay_deg(first, second, cycle, spread_deg=5.0):
+    """Mean delay of each edge of second after the latest edge of first, in degrees of the
+    cycle. Edges of second with no edge of first within one cycle before them are left out."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if cycle <= 0:
+        raise MeasureError("cycle must be positive")
+    index = np.searchsorted(first, second, side="right") - 1
+    found = index >= 0
+    lag = second[found] - first[index[found]]
+    lag = lag[lag < cycle]
+    if len(lag) < 2:
+        raise MeasureError("fewer than two edges to compare")
+    degrees = lag / cycle * 360.0
+    if np.ptp(degrees) > spread_deg:
+        raise MeasureError("delay moves by %.2f degrees over the window" % np.ptp(degrees))
+    return float(degrees.mean())
+
+
+def duty_pct(rise, fall, cycle):
+    """Mean high time after each rising edge, in % of the cycle."""
+    return delay_deg(rise, fall, cycle) / 3.6
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no values, or a non-finite one")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def best_code(codes, errors, every=range(32)):
+    """Trim code at which the worse of the pairs is least, with each pair's error taken
+    linearly between the measured codes. errors holds one sequence a pair, each aligned
+    with codes."""
+    codes = np.asarray(codes, dtype=float)
+    order = np.argsort(codes)
+    if len(codes) < 2 or np.any(np.diff(codes[order]) == 0):
+        raise MeasureError("at least two different codes are needed")
+    every = np.asarray(list(every), dtype=float)
+    if every.min() < codes.min() or every.max() > codes.max():
+        raise MeasureError("codes outside the measured span")
+    spread = []
+    for pair in errors:
+        pair = np.asarray(pair, dtype=float)
+        if pair.shape != codes.shape or not np.all(np.isfinite(pair)):
+            raise MeasureError("a pair's errors do not match the codes")
+        spread.append(np.abs(np.interp(every, codes[order], pair[order])))
+    return int(every[np.argmin(np.max(spread, axis=0))])
