@@ -1,60 +1,128 @@
 .subckt tq_vco outp outn vtune b4 b3 b2 b1 b0 en ib vb vdd_osc vdd vss
+
 * CROSS-COUPLED PAIR
-* Nx=4 pair carries the 3 mA tail
-XQp outp basep tail vss npn13G2 Nx=4
+XQp outp basep tail vss npn13G2 Nx=4  ; Nx=4 pair carries the 3 mA tail
 XQn outn basen tail vss npn13G2 Nx=4
-* 1.5 pF passes about 80% of the tank swing to the bases
-XCcp outn basep cap_cmim w=31.6u l=31.6u
+XCcp outn basep cap_cmim w=31.6u l=31.6u  ; 1.5 pF passes about 80% of the tank swing to the bases
 XCcn outp basen cap_cmim w=31.6u l=31.6u
+Cwbp basep vss 5f
+Cwbn basen vss 5f
 
 * BASE BIAS
-* The dividers hang from en, so en low turns the pair off with no switch. They
-* set the bases near 0.98 V, which also biases the varactor gates. Their 6 kohm
-* source with 2 pF on each base sets most of the start-up time. en draws 50 uA
-* and must come from sg13g2_buf_2 or stronger, or the bases sag.
-XRtopp vb basep vss rppd w=0.5u l=13.8u
-XRtopn vb basen vss rppd w=0.5u l=13.8u
-XRbotp basep vss vss rppd w=0.5u l=90u
-XRbotn basen vss vss rppd w=0.5u l=90u
+* vb from tq_bias sets the bases, and en low pulls it to vss there.
+XRbp vb basep vss rppd w=0.5u l=6u
+XRbn vb basen vss rppd w=0.5u l=6u
 
 * TAIL
-* tail node capacitor
 XCtail tail vss cap_cmim w=36.5u l=36.5u
-* 315 units make 3.0 mA in oscillation
-XMtail tail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=315 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail tail ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=79 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 79 units of the 40 uA diode in tq_bias
+Cwtail tail vss 5f
 
 * VARACTOR
-* Gates on the bases put the inversion step of the 0.2 um channel inside the
-* tuning window. Raising vtune empties the channel and raises the frequency.
-XMvp vtune basep vtune vtune sg13_lv_nmos w=90u l=0.2u ng=90 rfmode=1 as=17.4p ad=17.1p ps=126.8u pd=124.2u
-XMvn vtune basen vtune vtune sg13_lv_nmos w=90u l=0.2u ng=90 rfmode=1 as=17.4p ad=17.1p ps=126.8u pd=124.2u
+* Two sections, each on gates coupled from the tank, with the channel on vtune
+* and the bulk at vss. Raising vtune empties the channels and raises the
+* frequency. The low section's gates sit below vb and centre its step near the
+* bottom of the window, the high section's gates sit between vb and vdd_osc and
+* centre it near the top, which keeps the gain flat across the window. The
+* kit's rf model puts a fixed 40 ohm gate resistance in every instance, so each
+* section is split with m, not ng.
+XRla1 vb vla vss rppd w=1u l=11.5u
+XRla2 vla vss vss rppd w=1u l=54u
+XRlp vla glp vss rppd w=0.5u l=7.5u
+XRln vla gln vss rppd w=0.5u l=7.5u
+XClp outp glp cap_cmim w=25u l=25u
+XCln outn gln cap_cmim w=25u l=25u
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+Cwlp glp vss 5f
+Cwln gln vss 5f
+
+XRha1 vdd_osc vha vss rppd w=1u l=15.5u
+XRha2 vha vb vss rppd w=1u l=25.5u
+XRhp vha ghp vss rppd w=0.5u l=7.5u
+XRhn vha ghn vss rppd w=0.5u l=7.5u
+XChp outp ghp cap_cmim w=25u l=25u
+XChn outn ghn cap_cmim w=25u l=25u
+XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+Cwhp ghp vss 5f
+Cwhn ghn vss 5f
 
 * FIXED TANK CAP
-* centres band 16 near 4.88 GHz with the 1 nH coil
-XCfix outp outn cap_cmim w=20.5u l=20.5u
+XCfix outp outn cap_cmim w=20.4u l=20.4u
 
 * BAND BANK
-* Sources sit on the bit lines with gates at vdd, so a high bit cuts both
-* plates off and a low bit grounds them without an inverter. The LSB is 30 fF
-* a side (about 25 MHz) and each switch is sized for a Q near 30 at 5 GHz.
-XC4p outp x4p cap_cmim w=17.8u l=17.8u
-XC4n outn x4n cap_cmim w=17.8u l=17.8u
-XM4p x4p vdd b4 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=16 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XM4n x4n vdd b4 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=16 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XC3p outp x3p cap_cmim w=12.59u l=12.59u
-XC3n outn x3n cap_cmim w=12.59u l=12.59u
-XM3p x3p vdd b3 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=8 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XM3n x3n vdd b3 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=8 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XC2p outp x2p cap_cmim w=8.9u l=8.9u
-XC2n outn x2n cap_cmim w=8.9u l=8.9u
-XM2p x2p vdd b2 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XM2n x2n vdd b2 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XC1p outp x1p cap_cmim w=6.29u l=6.29u
-XC1n outn x1n cap_cmim w=6.29u l=6.29u
-XM1p x1p vdd b1 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=2 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XM1n x1n vdd b1 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=2 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XC0p outp x0p cap_cmim w=4.45u l=4.45u
-XC0n outn x0n cap_cmim w=4.45u l=4.45u
-XM0p x0p vdd b0 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=1 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XM0n x0n vdd b0 vss sg13_lv_nmos w=18u l=0.13u ng=4 m=1 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+* Each bit is 2^k copies of one unit: a 24 fF plate a side, its switch and a
+* pull resistor. A high bit turns the switches off and a local PMOS lifts the
+* plates to vdd through the resistors, so an off switch keeps its drain above
+* the tank swing and a higher code takes capacitance out.
+XIn4 g4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIp4 g4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh4 h4 g4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC4p outp x4p cap_cmim w=3.93u l=3.93u m=16
+XC4n outn x4n cap_cmim w=3.93u l=3.93u m=16
+XM4p x4p g4 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=16 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XM4n x4n g4 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=16 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XR4p x4p h4 vss rhigh w=0.5u l=9u m=16
+XR4n x4n h4 vss rhigh w=0.5u l=9u m=16
+Cw4p x4p vss 2f m=16
+Cw4n x4n vss 2f m=16
+Cwg4 g4 vss 2f m=16
+Cwh4 h4 vss 2f m=16
+
+XIn3 g3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIp3 g3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh3 h3 g3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC3p outp x3p cap_cmim w=3.93u l=3.93u m=8
+XC3n outn x3n cap_cmim w=3.93u l=3.93u m=8
+XM3p x3p g3 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=8 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XM3n x3n g3 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=8 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XR3p x3p h3 vss rhigh w=0.5u l=9u m=8
+XR3n x3n h3 vss rhigh w=0.5u l=9u m=8
+Cw3p x3p vss 2f m=8
+Cw3n x3n vss 2f m=8
+Cwg3 g3 vss 2f m=8
+Cwh3 h3 vss 2f m=8
+
+XIn2 g2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIp2 g2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh2 h2 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC2p outp x2p cap_cmim w=3.93u l=3.93u m=4
+XC2n outn x2n cap_cmim w=3.93u l=3.93u m=4
+XM2p x2p g2 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=4 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XM2n x2n g2 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=4 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XR2p x2p h2 vss rhigh w=0.5u l=9u m=4
+XR2n x2n h2 vss rhigh w=0.5u l=9u m=4
+Cw2p x2p vss 2f m=4
+Cw2n x2n vss 2f m=4
+Cwg2 g2 vss 2f m=4
+Cwh2 h2 vss 2f m=4
+
+XIn1 g1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIp1 g1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh1 h1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC1p outp x1p cap_cmim w=3.93u l=3.93u m=2
+XC1n outn x1n cap_cmim w=3.93u l=3.93u m=2
+XM1p x1p g1 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=2 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XM1n x1n g1 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 m=2 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XR1p x1p h1 vss rhigh w=0.5u l=9u m=2
+XR1n x1n h1 vss rhigh w=0.5u l=9u m=2
+Cw1p x1p vss 2f m=2
+Cw1n x1n vss 2f m=2
+Cwg1 g1 vss 2f m=2
+Cwh1 h1 vss 2f m=2
+
+XIn0 g0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIp0 g0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh0 h0 g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC0p outp x0p cap_cmim w=3.93u l=3.93u
+XC0n outn x0n cap_cmim w=3.93u l=3.93u
+XM0p x0p g0 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XM0n x0n g0 vss vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=22.65u pd=15.18u
+XR0p x0p h0 vss rhigh w=0.5u l=9u
+XR0n x0n h0 vss rhigh w=0.5u l=9u
+Cw0p x0p vss 2f
+Cw0n x0n vss 2f
+Cwg0 g0 vss 2f
+Cwh0 h0 vss 2f
 .ends tq_vco
