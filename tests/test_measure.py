@@ -263,3 +263,88 @@ def test_best_code_garbled_fails():
         measure.best_code([0, 0, 31], [[1.0, 0.0, -1.0]])
     with pytest.raises(measure.MeasureError):
         measure.best_code([8, 16], [[1.0, -1.0]])
+
+
+# OSCILLATOR BAND TABLE
+
+def binary_table(codes, voltages=(0.35, 0.6, 0.85), base=4500.0, step=25.0, gain=200.0):
+    """Frequencies in MHz of codes whose capacitance steps are binary, tuning linearly."""
+    codes = np.asarray(codes, dtype=float)
+    return np.array([base + step * codes + gain * (v - voltages[0]) for v in voltages])
+
+
+def test_mean_frequency_known_period():
+    edges = np.arange(100) * 0.2e-9 + 1e-9
+    assert measure.mean_frequency(edges, 3e-9, 10e-9) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_mean_frequency_too_few_edges_fails():
+    edges = np.arange(100) * 0.2e-9
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(edges, 3e-9, 4e-9)
+
+
+def test_band_overlap_known():
+    # 200 MHz/V over 0.5 V spans 100 MHz against a 25 MHz step
+    table = binary_table(range(4))
+    assert measure.band_overlap_pct(table) == pytest.approx([75.0, 75.0, 75.0])
+
+
+def test_band_overlap_narrower_band_in_both_orders():
+    # spans of 100 and 120 MHz, 80 MHz shared: 80% of the narrower band, not 67%
+    first = np.array([[4500.0, 4520.0], [4600.0, 4640.0]])
+    second = np.array([[4500.0, 4540.0], [4620.0, 4640.0]])
+    assert measure.band_overlap_pct(first)[0] == pytest.approx(80.0)
+    assert measure.band_overlap_pct(second)[0] == pytest.approx(80.0)
+
+
+def test_band_overlap_out_of_order_pair_fails():
+    # b0 and b1 swapped: code 1 has weight 2 and code 2 weight 1
+    swapped = binary_table([0, 2, 1, 3])
+    overlaps = measure.band_overlap_pct(swapped)
+    assert overlaps[1] == pytest.approx(-25.0)
+    assert overlaps.min() < 0
+    assert measure.least_band_step(swapped) == pytest.approx(-25.0)
+
+
+def test_band_overlap_meeting_bands_score_zero():
+    table = binary_table([0, 0, 1])
+    assert measure.band_overlap_pct(table)[0] == pytest.approx(0.0)
+
+
+def test_band_overlap_band_that_does_not_tune_fails():
+    table = binary_table(range(3), gain=0.0)
+    assert np.all(measure.band_overlap_pct(table) == -100.0)
+
+
+def test_least_band_step_picks_the_smallest_in_both_orders():
+    table = binary_table([0, 1, 3])
+    assert measure.least_band_step(table) == pytest.approx(25.0)
+    assert measure.least_band_step(table[:, ::-1] * -1 + 10000) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("table", [
+    [4500.0, 4525.0],
+    [[4500.0, np.nan], [4600.0, 4625.0]],
+    [[4500.0, 4525.0]],
+    [[4500.0, 0.0], [4600.0, 4625.0]],
+])
+def test_band_table_garbled_fails(table):
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct(table)
+
+
+def test_chord_gain_known_slope():
+    table = binary_table(range(3), gain=180.0)
+    voltages = [0.35, 0.6, 0.85]
+    assert measure.chord_gain(table, voltages, 0, 2) == pytest.approx([180.0] * 3)
+    with pytest.raises(measure.MeasureError):
+        measure.chord_gain(table, voltages[:2], 0, 1)
+
+
+def test_charge_of_a_current_pulse():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t >= 2e-9) & (t < 5e-9), 1e-3, 0.0) + 1e-4
+    assert measure.charge(t, i, 1e-9, 8e-9, baseline=1e-4) == pytest.approx(3e-12, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(t, i, 1e-9, 12e-9)

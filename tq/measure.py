@@ -219,3 +219,93 @@ def best_code(codes, errors, every=range(32)):
             raise MeasureError("a pair's errors do not match the codes")
         spread.append(np.abs(np.interp(every, codes[order], pair[order])))
     return int(every[np.argmin(np.max(spread, axis=0))])
+
+
+# OSCILLATOR BAND TABLE
+
+def mean_frequency(edges, start, stop, least=8):
+    """Frequency of the rising edges from start to stop, from the first to the last."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least + 1:
+        raise MeasureError(f"{len(inside)} edges from {start:.4g} to {stop:.4g} s, at least {least + 1} needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def band_table(table):
+    """Frequencies as an array of tuning voltages (rising) by band codes (rising)."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 2:
+        raise MeasureError("band table: need at least two tuning voltages and two bands")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("band table: missing or non-positive frequency")
+    return table
+
+
+def band_overlap_pct(table):
+    """Overlap of each pair of adjacent codes inside the window, in % of the narrower band.
+
+    A band spans its frequencies from the lowest to the highest tuning voltage. A pair in
+    which code k+1 is not above code k at every tuning voltage scores minus its largest
+    shortfall (0 where the two meet), and a band that does not rise over the window
+    scores -100, so that neither can pass as a wide overlap.
+    """
+    table = band_table(table)
+    spans = table[-1] - table[0]
+    overlaps = []
+    for k in range(table.shape[1] - 1):
+        narrower = min(spans[k], spans[k + 1])
+        shortfall = np.max(table[:, k] - table[:, k + 1])
+        if narrower <= 0:
+            overlaps.append(-100.0)
+        elif shortfall >= 0:
+            overlaps.append(-100.0 * shortfall / narrower)
+        else:
+            overlaps.append(100.0 * (table[-1, k] - table[0, k + 1]) / narrower)
+    return np.array(overlaps)
+
+
+def least_band_step(table):
+    """Smallest rise from one code to the next over every tuning voltage (negative when a
+    code falls below the one before)."""
+    table = band_table(table)
+    return float(np.min(np.diff(table, axis=1)))
+
+
+def chord_gain(table, voltages, first, second):
+    """Gain of every band between two tuning voltages, given by their rows."""
+    table = band_table(table)
+    voltages = np.asarray(voltages, dtype=float)
+    if len(voltages) != table.shape[0] or voltages[second] == voltages[first]:
+        raise MeasureError("chord: tuning voltages do not match the table")
+    return (table[second] - table[first]) / (voltages[second] - voltages[first])
+
+
+def charge(t, i, start, stop, baseline=0.0):
+    """Charge that a current carries from start to stop above a baseline current."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or len(t) < 2 or not np.all(np.isfinite(i)):
+        raise MeasureError("current: time and value must be equal-length finite vectors")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("current: time runs backwards")
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("charge: interval outside the waveform")
+    keep = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[keep], [stop]))
+    values = np.interp(times, t, i) - baseline
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
+
+
+def count_errors(clock, divided, commanded):
+    """Divided periods whose count of clock edges differs from the commanded count. Period j
+    runs from divided edge j (excluded) to divided edge j + 1 (included)."""
+    clock = np.asarray(clock, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    commanded = np.asarray(commanded)
+    if len(divided) < 2 or len(commanded) != len(divided) - 1:
+        raise MeasureError("need one command for each divided period")
+    if len(clock) == 0 or clock[0] > divided[0] or clock[-1] < divided[-1]:
+        raise MeasureError("the clock does not cover the divided periods")
+    counts = np.diff(np.searchsorted(clock, divided, side="right"))
+    return int(np.sum(counts != commanded))
