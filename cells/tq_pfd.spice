@@ -47,7 +47,7 @@ XMNR1 both nu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=
 XMNR2 both nd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
 XMPR1 rm nu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 XMPR2 both nd rm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
-XRD both rst vss rppd w=0.5u l=9u b=0  ; about 4.8 kohm, an RC delay spreads less over corners than gates
+XRD both rst vss rppd w=0.5u l=6u b=0  ; about 3.2 kohm, an RC delay spreads less over corners than gates
 Cwboth both vss 2f
 Cwrst rst vss 5f
 .ends tq_pfd
