@@ -11,8 +11,8 @@ XMbd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMbo vb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMbr vb vb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; 1/8 of a clock device, so each clock device idles near 0.4 mA
 XCvb vb vss cap_cmim w=10u l=10u
-XRbp vb gp vss rppd w=0.5u l=19u  ; about 10 kOhm, corner far below 4 GHz
-XRbn vb gn vss rppd w=0.5u l=19u
+XRbp vb gp vss rppd w=0.5u l=5.7u  ; about 3 kOhm, corner far below 4 GHz, and a trim step settles within 1 ns
+XRbn vb gn vss rppd w=0.5u l=5.7u
 
 * MASTER LATCH (I)
 XRmp vdd ip vss rppd w=2u l=3.6u  ; about 490 Ohm, 0.3 to 0.4 Vpp at 4.9 GHz
@@ -46,31 +46,31 @@ XRgns gn gns vss rppd w=2u l=2.8u
 * SKEW TRIM ON THE SLAVE CLOCK
 * Two switches a bit, sources at vss. A single switch between the two caps leaves its
 * channel floating, and gate leakage then lifts it until the switch turns off.
-XC4p gps a4p cap_cmim w=4u l=4u  ; 16 LSB, LSB about 1.7 fF a side
-XS4p a4p t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u  ; switch width scales with its cap
-XC4n gns a4n cap_cmim w=4u l=4u
-XS4n a4n t4 vss vss sg13_lv_nmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XC3p gps a3p cap_cmim w=2.85u l=2.8u
-XS3p a3p t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XC3n gns a3n cap_cmim w=2.85u l=2.8u
-XS3n a3n t3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XC2p gps a2p cap_cmim w=2u l=2u
-XS2p a2p t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XC2n gns a2n cap_cmim w=2u l=2u
-XS2n a2n t2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XC1p gps a1p cap_cmim w=1.4u l=1.45u
-XS1p a1p t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XC1n gns a1n cap_cmim w=1.4u l=1.45u
-XS1n a1n t1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XC0p gps a0p cap_cmim w=1u l=1u
-XS0p a0p t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XC0n gns a0n cap_cmim w=1u l=1u
-XS0n a0n t0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XC4p gps a4p cap_cmim w=4.73u l=4.73u  ; 16 LSB, LSB about 2.3 fF a side
+XS4p a4p t4 vss vss sg13_lv_nmos w=17.9u l=0.13u ng=2 as=6.09p ad=3.4p ps=37.2u pd=18.68u  ; switch width scales with its cap
+XC4n gns a4n cap_cmim w=4.73u l=4.73u
+XS4n a4n t4 vss vss sg13_lv_nmos w=17.9u l=0.13u ng=2 as=6.09p ad=3.4p ps=37.2u pd=18.68u
+XC3p gps a3p cap_cmim w=3.35u l=3.35u
+XS3p a3p t3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XC3n gns a3n cap_cmim w=3.35u l=3.35u
+XS3n a3n t3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XC2p gps a2p cap_cmim w=2.37u l=2.37u
+XS2p a2p t2 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XC2n gns a2n cap_cmim w=2.37u l=2.37u
+XS2n a2n t2 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XC1p gps a1p cap_cmim w=1.69u l=1.69u
+XS1p a1p t1 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
+XC1n gns a1n cap_cmim w=1.69u l=1.69u
+XS1n a1n t1 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
+XC0p gps a0p cap_cmim w=1.18u l=1.18u
+XS0p a0p t0 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XC0n gns a0n cap_cmim w=1.18u l=1.18u
+XS0n a0n t0 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 
 * BALANCE ON THE MASTER CLOCK
 * 16 LSB, so code 16 leaves both latches on equal clocks
-XCfp gpm vss cap_cmim w=4u l=4u
-XCfn gnm vss cap_cmim w=4u l=4u
+XCfp gpm vss cap_cmim w=5.4u l=5.4u
+XCfn gnm vss cap_cmim w=5.4u l=5.4u
 
 
 * WIRES

@@ -228,6 +228,14 @@ def test_delay_that_moves_or_has_no_edges_fails():
         measure.delay_deg(first, first + 0.25 * T_LO, 0.0)
 
 
+def test_delay_pattern_of_two_cycles_is_not_movement():
+    first = np.arange(12) * T_LO
+    second = first + (0.25 + np.tile([0.006, -0.006], 6)) * T_LO
+    assert measure.delay_deg(first, second, T_LO, spread_deg=2.0, group=2) == pytest.approx(90.0)
+    with pytest.raises(measure.MeasureError):
+        measure.delay_deg(first, second, T_LO, spread_deg=2.0)
+
+
 @pytest.mark.parametrize("duty", [0.48, 0.52])
 def test_duty_known_value_both_ways(duty):
     t, v = lo_wave(0.1e-9, T_LO, duty, 5e-9)
@@ -254,6 +262,15 @@ def test_best_code_minimises_the_worse_pair():
     assert measure.best_code(codes, [ip_qp, in_qn]) == 14
     assert measure.best_code(codes, [in_qn, ip_qp]) == 14
     assert measure.best_code(codes[::-1], [ip_qp[::-1], in_qn[::-1]]) == 14
+
+
+def test_best_code_follows_a_flattening_trim():
+    codes = [0, 16, 31]
+    # -5 + 0.5 c - 0.009 c^2 crosses zero near c = 13.1; a straight line from 0 to 16 picks 14
+    ip_qp = [-5 + 0.5 * c - 0.009 * c * c for c in codes]
+    in_qn = [e + 0.1 for e in ip_qp]
+    assert measure.best_code(codes, [ip_qp, in_qn]) == 13
+    assert measure.best_code(codes, [in_qn, ip_qp]) == 13
 
 
 def test_best_code_garbled_fails():

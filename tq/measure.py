@@ -169,9 +169,12 @@ def cycle_counts(clock, divided):
                      for a, b in zip(divided[:-1], divided[1:])])
 
 
-def delay_deg(first, second, cycle, spread_deg=5.0):
+def delay_deg(first, second, cycle, spread_deg=5.0, group=1):
     """Mean delay of each edge of second after the latest edge of first, in degrees of the
-    cycle. Edges of second with no edge of first within one cycle before them are left out."""
+    cycle. Edges of second with no edge of first within one cycle before them are left out.
+    With group above 1 only whole groups of edges in a row count, and the spread is judged
+    on their means, so that a pattern that repeats every group cycles neither moves the
+    result nor counts as movement."""
     first = np.asarray(first, dtype=float)
     second = np.asarray(second, dtype=float)
     if cycle <= 0:
@@ -180,17 +183,18 @@ def delay_deg(first, second, cycle, spread_deg=5.0):
     found = index >= 0
     lag = second[found] - first[index[found]]
     lag = lag[lag < cycle]
-    if len(lag) < 2:
-        raise MeasureError("fewer than two edges to compare")
+    if len(lag) < 2 * group:
+        raise MeasureError(f"fewer than {2 * group} edges to compare")
     degrees = lag / cycle * 360.0
-    if np.ptp(degrees) > spread_deg:
-        raise MeasureError("delay moves by %.2f degrees over the window" % np.ptp(degrees))
-    return float(degrees.mean())
+    means = degrees[: len(degrees) // group * group].reshape(-1, group).mean(axis=1)
+    if np.ptp(means) > spread_deg:
+        raise MeasureError("delay moves by %.2f degrees over the window" % np.ptp(means))
+    return float(means.mean())
 
 
-def duty_pct(rise, fall, cycle):
+def duty_pct(rise, fall, cycle, group=1):
     """Mean high time after each rising edge, in % of the cycle."""
-    return delay_deg(rise, fall, cycle) / 3.6
+    return delay_deg(rise, fall, cycle, group=group) / 3.6
 
 
 def worst(values):
@@ -202,12 +206,12 @@ def worst(values):
 
 
 def best_code(codes, errors, every=range(32)):
-    """Trim code at which the worse of the pairs is least, with each pair's error taken
-    linearly between the measured codes. errors holds one sequence a pair, each aligned
-    with codes."""
+    """Trim code at which the worse of the pairs is least. Each pair's error is taken from
+    the polynomial through its measured codes (a parabola through three), since the trim
+    flattens towards the top codes. errors holds one sequence a pair, each aligned with
+    codes."""
     codes = np.asarray(codes, dtype=float)
-    order = np.argsort(codes)
-    if len(codes) < 2 or np.any(np.diff(codes[order]) == 0):
+    if len(codes) < 2 or len(set(codes)) != len(codes):
         raise MeasureError("at least two different codes are needed")
     every = np.asarray(list(every), dtype=float)
     if every.min() < codes.min() or every.max() > codes.max():
@@ -217,7 +221,8 @@ def best_code(codes, errors, every=range(32)):
         pair = np.asarray(pair, dtype=float)
         if pair.shape != codes.shape or not np.all(np.isfinite(pair)):
             raise MeasureError("a pair's errors do not match the codes")
-        spread.append(np.abs(np.interp(every, codes[order], pair[order])))
+        curve = np.polyfit(codes, pair, len(codes) - 1)
+        spread.append(np.abs(np.polyval(curve, every)))
     return int(every[np.argmin(np.max(spread, axis=0))])
 
 

@@ -1,0 +1,174 @@
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tq import measure, spice
+
+DECK = spice.ROOT / "benches/iq.sp"
+CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2", "tq_c2c", "tq_dv23cml"]
+
+CODES = (0, 16, 31)
+UNTRIMMED = 16
+OSC_MHZ = (4800.0, 4967.0)
+TOSC = 12e-9                     # oscillator start and buffer bias settling
+TSEG = 5e-9                      # one trim code
+SETTLE = 1.5e-9                  # left out at the start of each code
+MAXSTEP = "4p"                   # about 100 steps a LO cycle; 3 ps moved no figure by 0.02 degrees
+
+# Band and tuning voltage at each corner, for an oscillator near the middle of 4800 to 4967 MHz
+TUNING = {
+    "tt": (16, 0.6),
+    "slow": (16, 0.6),
+    "fast": (16, 0.6),
+    "slow_cold": (16, 0.6),
+    "fast_hot_low": (16, 0.6),
+    "fast_dev_slow_rc": (16, 0.6),
+    "slow_dev_fast_rc": (16, 0.6),
+}
+
+WAVES = ("outp", "outn", "ip", "in", "qp", "qn", "lo_ip", "lo_in", "lo_qp", "lo_qn", "iquad")
+
+
+def mismatch_header(corner, seed):
+    """The corner's models with the kit's mismatch sections and a fixed seed, for runs
+    outside signoff (which writes its own header for a sample)."""
+    lines = []
+    for line in spice.header_text(corner).splitlines():
+        match = re.match(r"(\.lib \S+corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", line)
+        lines.append(match.group(1) + "_mismatch" if match else line)
+    return "\n".join(lines) + f"\n.option seed={seed}\n"
+
+
+def read_waves(path):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as exc:
+        raise measure.MeasureError(f"{path}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != len(WAVES) + 1 or len(data) < 1000:
+        raise measure.MeasureError(f"{path}: expected time and {len(WAVES)} waveforms")
+    return data[:, 0], dict(zip(WAVES, data[:, 1:].T))
+
+
+def simulate(corner, folder, name, codes, segments, seed=None):
+    band, vtune = TUNING[corner]
+    a, b, c = (list(codes) * 3)[:3]
+    params = {"band": band, "vtune": vtune, "code_a": a, "code_b": b, "code_c": c,
+              "tosc": TOSC, "tseg": TSEG, "tstop": TOSC + segments * TSEG, "maxstep": MAXSTEP}
+    deck = spice.bench_deck(DECK, corner, params, CELLS)
+    if seed is not None and not os.environ.get("SIGNOFF_HEADER"):
+        title, rest = deck.split("\n", 1)
+        deck = title + "\n" + mismatch_header(corner, seed) + rest.replace(spice.header_text(corner), "", 1)
+    spice.run(deck, folder, name, timeout=1800)
+    return read_waves(Path(folder) / "iq.txt")
+
+
+# ONE TRIM CODE
+
+def segment(t, waves, start, stop, vdd):
+    """Figures of one trim code over whole LO cycles from start to stop."""
+    clock, _ = measure.crossings(t, waves["outp"], waves["outn"])
+    i_rise, i_fall = measure.crossings(t, waves["ip"], waves["in"])
+    q_rise, q_fall = measure.crossings(t, waves["qp"], waves["qn"])
+    clock = measure.inside(clock, start, stop)
+    i_rise = measure.inside(i_rise, start, stop)
+    counts = measure.cycle_counts(clock, i_rise)
+    if len(counts) < 4 or np.any(counts != 2):
+        raise measure.MeasureError(f"the divider does not divide by two: {sorted(set(counts))} "
+                                   f"oscillator cycles in a period of I from {start:.3g} s")
+
+    # an even number of LO cycles, so the first MMD cell's two states weigh alike
+    i_rise = i_rise[: 1 + 2 * ((len(i_rise) - 1) // 2)]
+    first, last = i_rise[0], i_rise[-1]
+    cycle = measure.period(i_rise)
+    edges = {}
+    for phase in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        rise = measure.rising_edges(t, waves[phase], vdd / 2)
+        fall = measure.falling_edges(t, waves[phase], vdd / 2)
+        edges[phase] = (measure.inside(rise, first, last), measure.inside(fall, first, last + cycle))
+    keep = t >= first
+    keep &= t <= last
+    return {
+        "osc_mhz": 1e-6 / measure.period(clock),
+        "err_p": measure.delay_deg(edges["lo_ip"][0], edges["lo_qp"][0], cycle, group=2) - 90,
+        "err_n": measure.delay_deg(edges["lo_in"][0], edges["lo_qn"][0], cycle, group=2) - 90,
+        "div_p": measure.delay_deg(i_rise, measure.inside(q_rise, first, last + cycle), cycle, group=2) - 90,
+        "div_n": measure.delay_deg(measure.inside(i_fall, first, last), measure.inside(q_fall, first, last + cycle),
+                                   cycle, group=2) - 90,
+        "duty": {phase: measure.duty_pct(*edges[phase], cycle, group=2) for phase in edges},
+        "quad_mw": -np.trapezoid(waves["iquad"][keep], t[keep]) / (last - first) * vdd * 1e3,
+    }
+
+
+def codes_run(corner, folder, codes, name, seed):
+    t, waves = simulate(corner, folder, name, codes, len(codes), seed)
+    vdd = spice.corner_vdd(corner)
+    out = []
+    for k in range(len(codes)):
+        start = TOSC + k * TSEG
+        out.append(segment(t, waves, start + SETTLE, start + TSEG, vdd))
+    for result in out:
+        if not OSC_MHZ[0] <= result["osc_mhz"] <= OSC_MHZ[1]:
+            raise measure.MeasureError(f"oscillator at {result['osc_mhz']:.1f} MHz, outside "
+                                       f"{OSC_MHZ[0]:.0f} to {OSC_MHZ[1]:.0f} MHz: change TUNING[{corner!r}]")
+    return out
+
+
+# FIGURES
+
+def figures(corner, folder, seed=None):
+    trims = codes_run(corner, folder, CODES, "iq_codes", seed)
+    best = measure.best_code(CODES, [[r["err_p"] for r in trims], [r["err_n"] for r in trims]])
+    (trimmed,) = codes_run(corner, folder, (best,), "iq_best", seed)
+    untrimmed = trims[CODES.index(UNTRIMMED)]
+    step = np.mean([(trims[-1][k] - trims[0][k]) / (CODES[-1] - CODES[0]) for k in ("err_p", "err_n")])
+    duty = {phase: value - 50 for phase, value in untrimmed["duty"].items()}
+    out = {
+        "phase_err_best_deg": abs(measure.worst([trimmed["err_p"], trimmed["err_n"]])),
+        "duty_err_pct": abs(measure.worst(list(duty.values()))),
+        "best_code": best,
+        "err_ip_qp_best_deg": trimmed["err_p"],
+        "err_in_qn_best_deg": trimmed["err_n"],
+        "err_ip_qp_untrimmed_deg": untrimmed["err_p"],
+        "err_in_qn_untrimmed_deg": untrimmed["err_n"],
+        "trim_step_deg": step,
+        "trim_range_low_deg": min(trims[0]["err_p"], trims[0]["err_n"]),
+        "trim_range_high_deg": max(trims[-1]["err_p"], trims[-1]["err_n"]),
+        "div_err_p_untrimmed_deg": untrimmed["div_p"],
+        "div_err_n_untrimmed_deg": untrimmed["div_n"],
+        "osc_mhz": untrimmed["osc_mhz"],
+        "quad_power_mw": untrimmed["quad_mw"],
+    }
+    for phase, value in untrimmed["duty"].items():
+        out[f"duty_{phase}_pct"] = value
+    for code, result in zip(CODES, trims):
+        out[f"err_ip_qp_code{code}_deg"] = result["err_p"]
+        out[f"err_in_qn_code{code}_deg"] = result["err_n"]
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="quadrature bench: I/Q error at three trim codes and the best, duty")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/iq/run"))
+    parser.add_argument("--seed", type=int, default=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
+                        help="mismatch sample; signoff passes it in its own header")
+    args = parser.parse_args(argv)
+    try:
+        out = figures(args.corner, args.out, args.seed)
+    except (spice.SpiceError, measure.MeasureError) as exc:
+        print(f"iq bench failed: {exc}", file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
