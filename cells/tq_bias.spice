@@ -25,11 +25,9 @@ XMNOFFCML ib_cml enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-1
 XMNOFFCP ib_cp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 
 * OSCILLATOR BASE REFERENCE
-* A flipped PMOS follower holds vb_vco one PMOS Vgs above the iref diode. Its
-* gate reads the diode through a slow RC, which iref keeps charged whether en is
-* high or not, so only the follower has to start. The shunt PMOS sources what the
-* bases draw and leaves vb_vco a low source impedance with 0.1 V of headroom at
-* vdd = 1.14 V.
+* A flipped PMOS follower one Vgs above the iref diode. Its gate reads the diode
+* through an RC that iref keeps charged while en is low, so vb_vco settles within
+* about 10 ns of en.
 XRVR iref vrl vss rppd w=0.5u l=96u  ; about 50 kohm, no DC current
 XCVR vrl vss cap_cmim w=36u l=36u  ; 2 pF, corner near 1.6 MHz
 XMPVF vfx vrl vb_vco vb_vco sg13_lv_pmos w=40u l=1u ng=8 ad=6.8e-12 as=8.5e-12 pd=4.272e-05 ps=5.34e-05  ; its Vgs of about 0.55 V lifts vb_vco near 1.0 V, long for a steady drop
@@ -44,13 +42,12 @@ Cwvfx vfx vss 5f
 Cwvfe vfe vss 2f
 
 * OSCILLATOR TAIL BIAS
-* ib_vco has its own 40 uA copy of iref, off the shared PMOS gate, so that it
-* charges the tail gate within about 20 ns of en. One diode unit against 79 in
-* the tail gives 3.2 mA.
+* ib_vco has its own copy of four iref units, off the shared PMOS gate, so that it
+* charges the tail gate within about 20 ns of en.
 XMNVCC pvc iref vfe vss sg13_lv_nmos w=2u l=1u ng=1 m=4 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 XMPVCD pvc pvc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05
 XMPVCO ib_vco pvc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05
-XMNVCO ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
+XMNVCO ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06  ; one tail unit, so the tail's 84 give 3 mA
 XMPOFFVC pvc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMNOFFVCO ib_vco enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 Cwpvc pvc vss 5f

@@ -15,28 +15,26 @@ XRbn vb basen vss rppd w=0.5u l=6u
 
 * TAIL
 XCtail tail vss cap_cmim w=36.5u l=36.5u
-XMtail tail ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=79 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 79 units of the 40 uA diode in tq_bias
+XMtail tail ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=84 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 84 copies of the diode unit in tq_bias give 3 mA in oscillation
 Cwtail tail vss 5f
 
-* VARACTOR
-* Two sections, each on gates coupled from the tank, with the channel on vtune
-* and the bulk at vss. Raising vtune empties the channels and raises the
-* frequency. The low section's gates sit below vb and centre its step near the
-* bottom of the window, the high section's gates sit between vb and vdd_osc and
-* centre it near the top, which keeps the gain flat across the window. The
-* kit's rf model puts a fixed 40 ohm gate resistance in every instance, so each
-* section is split with m, not ng.
+* VARACTOR, LOW SECTION
+* Channel on vtune, bulk at vss. Gates at 0.82 of vb put the inversion step near
+* the bottom of the window.
 XRla1 vb vla vss rppd w=1u l=11.5u
 XRla2 vla vss vss rppd w=1u l=54u
 XRlp vla glp vss rppd w=0.5u l=7.5u
 XRln vla gln vss rppd w=0.5u l=7.5u
 XClp outp glp cap_cmim w=25u l=25u
 XCln outn gln cap_cmim w=25u l=25u
-XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; split by m, since the rf model gives every instance 40 ohm of gate resistance
 XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=1 as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwlp glp vss 5f
 Cwln gln vss 5f
 
+* VARACTOR, HIGH SECTION
+* Gates between vb and vdd_osc put the step near the top, so the two sections
+* keep the gain flat across the window.
 XRha1 vdd_osc vha vss rppd w=1u l=15.5u
 XRha2 vha vb vss rppd w=1u l=25.5u
 XRhp vha ghp vss rppd w=0.5u l=7.5u
@@ -52,10 +50,11 @@ Cwhn ghn vss 5f
 XCfix outp outn cap_cmim w=20.4u l=20.4u
 
 * BAND BANK
-* Each bit is 2^k copies of one unit: a 24 fF plate a side, its switch and a
-* pull resistor. A high bit turns the switches off and a local PMOS lifts the
-* plates to vdd through the resistors, so an off switch keeps its drain above
-* the tank swing and a higher code takes capacitance out.
+* Bit k is 2^k units of a 24 fF plate a side, its switch and a pull resistor. A
+* high bit opens the switches and its PMOS lifts the off plates to vdd, so an off
+* switch stays off over the whole swing.
+
+* BIT 4
 XIn4 g4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp4 g4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMh4 h4 g4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,6 +69,7 @@ Cw4n x4n vss 2f m=16
 Cwg4 g4 vss 2f m=16
 Cwh4 h4 vss 2f m=16
 
+* BIT 3
 XIn3 g3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp3 g3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMh3 h3 g3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -84,6 +84,7 @@ Cw3n x3n vss 2f m=8
 Cwg3 g3 vss 2f m=8
 Cwh3 h3 vss 2f m=8
 
+* BIT 2
 XIn2 g2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp2 g2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMh2 h2 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,6 +99,7 @@ Cw2n x2n vss 2f m=4
 Cwg2 g2 vss 2f m=4
 Cwh2 h2 vss 2f m=4
 
+* BIT 1
 XIn1 g1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp1 g1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMh1 h1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -112,6 +114,7 @@ Cw1n x1n vss 2f m=2
 Cwg1 g1 vss 2f m=2
 Cwh1 h1 vss 2f m=2
 
+* BIT 0
 XIn0 g0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIp0 g0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMh0 h0 g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -25,6 +25,47 @@ Each note below is a design failure met while building the first loop, with its 
   first probes read a frequency that is still falling.
 - A 3 pF base coupling capacitor with a 10 kohm divider gave a slightly flatter gain but a start-up of
   78 ns. It is now 1.5 pF with a 6 kohm divider.
+- The varactor was one instance of 90 fingers. The kit's rf model gives every instance a fixed gate
+  resistance of 40 ohm (rgo), so an AC run of the device alone showed a Q of only 3 to 5 at 5 GHz.
+  Split into m=30 instances of 3 fingers, the same area gives a Q of 20 to 50. Each section is now
+  split with m.
+- With the bulk moved to vss, the body effect pulled the inversion step about 0.1 V down. With the
+  gates on the bases (vb near 0.94 V) the first sweep of the osc bench at tt read 250 to 317 MHz/V in
+  the lower half of the window and 88 to 193 MHz/V in the upper half, and a 9-point run of band 0
+  fell to about 60 MHz/V at 0.79 V. vb cannot rise much, because it must regulate from vdd = 1.08 V
+  at slow. The varactor now sits in two sections on gates of their own, coupled from the tank: one
+  biased at 0.82 of vb, centred near the bottom of the window, and one between vb and vdd_osc,
+  centred near the top. Two sections whose steps sit at the window ends gave 163 to 218 MHz/V over
+  band 0 at tt (benches/dev/vco_tune.sp with ideal gate biases), where a second section at 1.25 V next
+  to the base section still peaked at 310 MHz/V in the middle.
+- The first base reference was a diode NMOS over an rppd fed with 20 uA. Its 25 kohm source could not
+  hold vb against the base current: vb fell by 40 mV over 60 ns after start-up and the frequency crept
+  by 17 MHz. A flipped PMOS follower now gives a low source impedance.
+- The follower's gate first came from a drop of 10 uA in rppd, fed from the shared PMOS gate of
+  tq_bias. That gate takes about 30 ns to settle after en, and vb reached its value only after 80 ns.
+  The gate now reads the iref diode through an RC that iref keeps charged with en low, and vb settles
+  within 10 ns.
+- The follower (2 um by 1 um) needed more Vgs than vdd left it, and vb went to vdd. At fast the shunt
+  PMOS then carried so little current that the follower was left 0.06 V and vb followed vdd by
+  0.3 V/V, because the high varactor divider pushes about 60 uA into vb. The follower now sinks
+  60 uA, the shunt device is 12 um by 0.5 um and the follower 40 um by 1 um. vb moves by 0.05 to
+  0.1 V/V with vdd over 1.08 to 1.32 V (DC runs of tq_bias with tq_vco, every corner).
+- The oscillator first started 122 ns after en (benches/dev/vco_point.sp, tt). ib_vco came from the
+  shared PMOS gate and charged the 315-unit tail gate (about 6 pF) with 10 uA. ib_vco now has its own
+  40 uA copy of iref and the tail 84 short units of 4 um by 0.5 um (about 1.6 pF), and the swing reaches
+  0.8 Vpp 20 ns after en.
+- The varactor gate biases first had 6 kohm dividers with 2 pF, and after en the frequency crept for
+  about 150 ns while they charged. The dividers are now 2.4 kohm with no capacitor.
+- The first bank pulled the off plates from the bit line itself. With 2 kohm drivers, b3 took 4 ns to
+  switch, because the bit line also charged the plates through its pull resistors. A local PMOS on each
+  bit now drives the pulls.
+- When a bit turns off, its plates charge to vdd through 30 kohm with about 1 ns, and the junctions of
+  the off switches keep the frequency creeping after the step, by about 25 MHz for the MSB. The bench
+  gives a step that turns bit k off k times 0.7 ns more before reading it.
+- Reading each step over its last 1.2 ns, the osc bench first returned vtune to mid after the sweep
+  and then stepped vdd. The varactor gates were still settling from the vtune move, and the pushing
+  read -2.7 MHz at tt, against -0.4 MHz from a 20 ns phase in benches/dev/vco_point.sp. The sweep
+  now ends at mid and steps vdd at once.
 
 ## Quadrature path
 - The first latches carried 5 to 6 um devices and never regenerated. The lv NMOS gives only about

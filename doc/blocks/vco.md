@@ -10,129 +10,161 @@ centre tap, which is an AC ground. An AC run of the cell alone gives 1.007 nH fr
 ## Oscillator (tq_vco)
 
 The core is a pair of npn13G2 (Nx=4) whose bases are cross-coupled from the opposite collectors through
-1.5 pF cap_cmim. Each base is biased by an rppd divider from en (6.8 kohm and 44 kohm), so the bases sit
-near 0.98 V and en low turns the pair off without a switch. The divider draws about 50 uA from en, so en
-must come from sg13g2_buf_2 or stronger. The tail is 315 units of the bias mirror (3.0 mA in oscillation)
-with 2 pF on the tail node.
+1.5 pF cap_cmim. Each base is fed from vb through about 3 kohm of rppd. The tail is 84 units of
+4 um by 0.5 um, copies of the diode unit that tq_bias puts on ib, and carries 3 mA in oscillation.
 
-The varactors are sg13_lv_nmos with rfmode=1, w = 90 um, l = 0.2 um, 90 fingers. Their gates sit on the
-bases and their source, drain and bulk on vtune. With the gate near 0.98 V, the inversion step of the
-0.2 um channel falls inside the tuning window, and raising vtune empties the channel, which raises the
-frequency. A gate on the tank (1.5 V) would leave the channel in strong inversion over the whole window.
+We split the varactor into two sections of sg13_lv_nmos (rfmode=1, l = 0.2 um), each on gates of its own
+that 0.94 pF of cap_cmim couples from the tank. The channels sit on vtune and the bulk at vss, so raising
+vtune empties the channels and raises the frequency. The gate bias sets where a section's inversion step
+falls in vtune:
 
-The band bank is binary, 30 fF a side for the LSB up to 480 fF for the MSB, with a fixed 0.63 pF
-across the tank. Each bit has one sg13_lv_nmos per side between the bottom plate and the bit line, gate at
-vdd. A low bit grounds the plates through the bit driver, and a high bit lifts the sources to vdd and
-cuts the plates off, so a higher band code takes capacitance out without an inverter. Only common-mode
-current reaches the bit lines, because the two sides of a bit meet at the bit line.
+- The low section (17 units a side) has its gates at 0.82 of vb (about 0.78 V at tt), which centres its
+  step near the bottom of the window.
+- The high section (21 units a side) has its gates at vb plus 0.62 of vdd_osc - vb (about 1.29 V at
+  tt), which centres its step near the top.
 
-| cell | MOSFET | rppd | npn13G2 | cap_cmim |
-|---|---|---|---|---|
-| tq_vco | 13 (tail 1, varactor 2, bank 10) | 4 | 2 | 14 |
-| tq_coil | 0 | 0 | 0 | 0 (ideal L, R, C by design) |
+The tank swing spreads each step over about 0.3 V either way, so with the two steps near the window
+ends the gain stays nearly flat across the window. Each section is built from 3 um instances
+with m, because the kit's rf model gives every instance a fixed 40 ohm gate resistance. The gate
+dividers are 2.4 kohm and each gate has 3.9 kohm to them.
 
-The MOSFET and rppd count is 17, one above the aim of 16.
+A fixed 0.62 pF sits across the tank. The band bank is binary: bit k is 2^k copies of a unit made of a
+24 fF cap_cmim plate on each side, an sg13_lv_nmos switch (14 um) from the plate to vss and a 30 kohm
+rhigh pull from the plate to a node h. An inverter on each bit drives the switch gates, and a PMOS on
+each bit lifts h to vdd while the bit is high. A high bit therefore opens the switches and holds the
+off plates at vdd, so an off switch keeps its drain above its gate over the whole swing, and a higher
+code takes capacitance out. The bit lines drive only the inverters. Because every bit is built from the
+same unit, the MSB matches its binary weight, and every band lies above the one before at every tuning
+voltage and corner (least step below).
+
+en is not used inside the cell: tq_bias turns vb and ib off when en is low, which turns the pair off.
+
+| port | use |
+|---|---|
+| outp, outn | tank, to tq_coil and the divider |
+| vtune | tuning voltage, 0.35 V to vdd - 0.35 V |
+| b4 to b0 | band code from kit buffers; a higher code raises the frequency |
+| en | not used inside the cell |
+| ib | tail gate, one diode unit in tq_bias fed with four iref units |
+| vb | base reference from tq_bias, about 0.95 V |
+| vdd_osc, vdd, vss | 1.5 V tank supply (also the top of the high section's divider), 1.2 V for the bank's inverters and pulls, ground |
+
+| cell | MOSFET | npn13G2 | rppd | rhigh | cap_cmim |
+|---|---|---|---|---|---|
+| tq_vco | 30 (tail 1, varactor 4, bank 25) | 2 | 10 | 10 | 18 |
+| tq_coil | 0 | 0 | 0 | 0 | 0 (ideal L, R, C by design) |
+
+## Base reference and tail bias (in tq_bias)
+
+vb is a flipped PMOS follower. Its gate reads the iref diode through 50 kohm and 2 pF, which iref keeps
+charged while en is low, and a 40 um by 1 um PMOS lifts vb one Vgs above it. A shunt PMOS from vdd sources
+what the bases and the low varactor divider draw, and the follower sinks about 55 uA, more than the high
+varactor divider pushes in. vb settles within about 10 ns of en and has a low source impedance. It
+follows the MOS thresholds as the varactors do (0.95 V at tt, 1.01 V at slow, 0.89 V at fast) and moves
+by 0.05 to 0.1 V per volt of vdd from 1.08 V to 1.32 V (DC runs with tq_vco attached). ib_vco has its own
+copy of four iref units, off the shared PMOS gate, so that it charges the tail gate within about 20 ns
+of en.
+en low pulls vb and ib_vco to vss and turns both copies off.
 
 ## Results
 
-All figures are schematic. Decks are in benches/dev and run with `benches/dev/run DECK CORNER`. Each
-deck loads the tank with tq_coil, 30 fF of wire and 20 fF for the divider input on each side, feeds ib
-from one diode-connected unit on 10 uA, drives en through sg13g2_buf_2 and the bits through 2 kohm.
+Every figure is from schematic simulation. The osc bench (benches/osc.sp, run by `python3 -m tq.oscbench`)
+drives the bits and en through 2 kohm and vtune through 1 kohm, loads the tank with tq_div2 and its 30 fF
+wire, and takes vb and ib from tq_bias. In one transient it steps every band in Gray order at 0.35 V,
+vdd - 0.35 V and vdd/2 and reads each step over its last 1.2 ns. It then steps vdd by +5% and -5% at
+band 16. The tuning curves of every band are in doc/tuning.png.
 
-Band table from benches/dev/vco.sp (every band at 0.35 V, 0.6 V and vdd - 0.35 V in one transient,
-3 ns after each change, 30 cycles a point, maxstep 4 ps), in MHz:
-
-| band | slow 0.35 V | slow 0.6 V | slow 0.79 V | tt 0.35 V | tt 0.6 V | tt 0.85 V | fast 0.35 V | fast 0.6 V | fast 0.91 V |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 4288 | 4334 | 4351 | 4465 | 4506 | 4548 | 4675 | 4705 | 4773 |
-| 4 | 4368 | 4416 | 4434 | 4544 | 4589 | 4632 | 4755 | 4787 | 4858 |
-| 8 | 4452 | 4502 | 4522 | 4628 | 4674 | 4720 | 4837 | 4872 | 4945 |
-| 12 | 4542 | 4595 | 4617 | 4717 | 4767 | 4815 | 4926 | 4964 | 5040 |
-| 15 | 4615 | 4669 | 4693 | 4789 | 4840 | 4891 | 4997 | 5037 | 5115 |
-| 16 | 4620 | 4672 | 4695 | 4786 | 4837 | 4886 | 4974 | 5013 | 5093 |
-| 17 | 4661 | 4716 | 4742 | 4834 | 4888 | 4939 | 5042 | 5083 | 5163 |
-| 20 | 4739 | 4796 | 4823 | 4911 | 4967 | 5020 | 5117 | 5160 | 5243 |
-| 24 | 4847 | 4907 | 4937 | 5017 | 5077 | 5133 | 5221 | 5268 | 5354 |
-| 28 | 4966 | 5029 | 5062 | 5134 | 5197 | 5257 | 5334 | 5385 | 5475 |
-| 31 | 5062 | 5128 | 5162 | 5227 | 5293 | 5355 | 5425 | 5479 | 5572 |
-
-| figure (schematic, benches/dev/vco.sp) | slow | tt | fast |
+| figure (osc bench, schematic) | slow | tt | fast |
 |---|---|---|---|
-| range covered in the window, MHz | 4288 to 5162 | 4465 to 5355 | 4675 to 5572 |
-| bands holding 4800 MHz | 20 to 22 | 12 to 16 | 2 to 6 |
-| bands holding 4967 MHz | 25 to 28 | 19 to 22 | 9 to 13 |
-| band span in the window, MHz | 63 to 100 | 83 to 128 | 98 to 147 |
-| smallest overlap of adjacent bands, % of a band | 45 | 51 | 43 |
+| oscillator range in the window, MHz | 4353 to 5049 | 4530 to 5243 | 4734 to 5462 |
+| LO range (rows lo_cover_low, lo_cover_high), MHz | 2176.4 to 2524.6 | 2265.0 to 2621.8 | 2367.0 to 2731.2 |
+| bands holding 4800 MHz | 21 to 24 | 11 to 15 | 0 to 4 |
+| bands holding 4967 MHz | 28 to 31 | 19 to 24 | 8 to 13 |
+| least overlap of adjacent bands (row band_overlap), % | 77.7 | 80.8 | 83.6 |
+| least band step, MHz | 15.5 | 15.7 | 15.4 |
+| band span in the window, MHz | 75 to 109 | 86 to 126 | 100 to 145 |
+| least gain, 0.35 V to vdd/2, over bands, MHz/V | 164 | 158 | 153 |
+| least gain, vdd/2 to vdd - 0.35 V, over bands, MHz/V | 175 | 186 | 204 |
+| greatest gain of either half, MHz/V | 255 | 266 | 289 |
+| frequency change at band 16, vdd +5% / -5%, MHz | +0.08 / +0.15 | +0.94 / -0.82 | +1.53 / -1.59 |
+| varactor load on vtune, chord 0.35 V to vdd - 0.35 V (band 16), fF | 585 | 608 | 608 |
+| same, vdd - 0.35 V to vdd/2 (band 0), fF | 515 | 532 | 536 |
+| least tank swing, differential, Vpp | 0.90 | 1.07 | 1.23 |
+| current from vdd_osc over the bands, mA | 2.73 to 3.15 | 2.74 to 3.40 | 2.95 to 3.49 |
+| CPU of the bench run, s | 272 | 348 | 372 |
 
-Band 16 reads about 25 MHz low in this table, because the MSB plates are still charging when it is
-measured 3 ns after band 15 (see the open items). Read 25 ns after the change (benches/dev/vco_kvco.sp)
-it sits one step above band 15.
+The tt column is from `signoff sim` with the bench entry, slow and fast from `python3 -m tq.oscbench
+--corner NAME`. The gains are chords over each half of the window. The least gain is in band 0 and the
+greatest in band 31, so the spread over bands follows the cube of the frequency. Within one band the
+two halves differ by at most 12% at slow, 21% at tt and 38% at fast. The swing is read on the tank
+nodes, which are the divider input here because the wire is capacitance only. The vtune load is the
+charge that the vtune source delivers over a move of the window, less the bench's 20 fF wire, so it
+includes the channel, gate and junction charge that a loop filter sees.
 
-Gain from benches/dev/vco_kvco.sp (five tuning voltages 25 ns apart, 36 cycles a point), as the chord
-over each 0.125 V step, in MHz/V:
+With tests/faults/band_bits.patch applied (b0 and b1 swapped at the cell's ports) the bench reads a
+least overlap of -20.6% at tt, -23.9% at slow and -17.6% at fast, because code 2 then lies below code 1,
+so row band_overlap fails at every corner (run on a patched copy of the tree).
 
-| band | corner | 0.35 to 0.475 | 0.475 to 0.6 | 0.6 to 0.725 | 0.725 to 0.85 |
-|---|---|---|---|---|---|
-| 0 | tt | 126 | 204 | 204 | 128 |
-| 8 | tt | 145 | 230 | 220 | 142 |
-| 16 | tt | 169 | 252 | 239 | 172 |
-| 24 | tt | 197 | 276 | 253 | 186 |
-| 31 | tt | 228 | 296 | 275 | 218 |
-| 0 | slow | 181 | 181 | 112 | 34 |
-| 16 | slow | 221 | 221 | 156 | 67 |
-| 31 | slow | 267 | 256 | 199 | 123 |
-| 0 | fast | 64 | 180 | 244 | 218 |
-| 16 | fast | 96 | 228 | 282 | 255 |
-| 31 | fast | 141 | 285 | 323 | 292 |
+benches/dev/vco_point.sp runs one band from en low: en rises at 2 ns and a seeded random current of
+1 uA rms across the tank starts the oscillator. Its phases of 20 ns each, after 80 ns, are vdd/2,
+vdd/2 + 50 mV, vdd +5% and -5%, then vdd_osc +5% and -5%. We ran it at the band nearest 4880 MHz at
+vdd/2 in the osc bench's table.
 
-The bands that hold the channel edges and centre at mid window (benches/dev/vco_kvco_mid.sp, tt):
+| figure (benches/dev/vco_point.sp, schematic) | slow | tt | fast |
+|---|---|---|---|
+| band | 26 | 17 | 6 |
+| frequency at vdd/2, MHz | 4875.5 | 4872.7 | 4876.3 |
+| gain from vdd/2 to vdd/2 + 50 mV, MHz/V | 240 | 199 | 164 |
+| varactor load on vtune over that step, fF | 495 | 452 | 463 |
+| en to 0.8 Vpp differential, ns | 23.8 | 19.6 | 21.5 |
+| vb 50 ns after en, above its value at 100 ns, mV | 5.2 | 7.1 | 5.1 |
+| frequency change, vdd_osc +5% / -5%, MHz | -5.6 / +11.2 | -5.0 / +9.3 | -4.6 / +7.0 |
+| current from vdd_osc, mA | 3.00 | 3.11 | 3.21 |
 
-| target, MHz | band | frequency at 0.6 V, MHz | vtune for the target, V | gain 0.475 to 0.6 V | gain 0.6 to 0.725 V |
-|---|---|---|---|---|---|
-| 4800 | 13 | 4792.1 | 0.63 | 240 | 231 |
-| 4888 (LO 2444) | 17 | 4888.4 | 0.598 | 255 | 242 |
-| 4967 | 20 | 4968.5 | 0.594 | 264 | 245 |
+Each phase of this deck also carries the tail of the previous one, so its supply figures are read from
+a frequency that still drifts by up to 1 MHz in 20 ns. The vdd figures of the osc bench are the ones we
+quote for vdd. The gain over 50 mV is a local slope at vdd/2, where band search leaves the loop, and the
+load is the incremental one that the loop filter sees in lock.
 
-| figure (schematic, tt unless named) | value | deck |
-|---|---|---|
-| tank differential amplitude, band 0 / 16 / 31 at 0.6 V, Vpp | 1.12 / 1.31 / 1.59 | vco_kvco.sp |
-| same at slow / fast, band 0, Vpp | 1.02 / 1.22 | vco_kvco.sp |
-| tank common mode (vdd_osc through the coil), V | 1.498 (slow 1.423, fast 1.572) | vco_kvco.sp |
-| supply current from vdd_osc, band 0 to 31, mA | 3.00 to 3.18 (slow 2.88 to 3.07, fast 3.09 to 3.24) | vco_kvco.sp |
-| power at band 16, mW | 4.6 | vco_kvco.sp |
-| start-up, en at vdd/2 to 0.8 Vpp differential, ns | 29.1 | vco_start.sp |
-| start-up, en to 90% of the final amplitude, ns | 29.3 | vco_start.sp |
-| current 50 ns / 100 ns / 400 ns after en, mA | 4.91 / 3.45 / 3.06 | vco_start.sp |
-| ib lift 30 ns after en, mV | 45 | vco_start.sp |
-| base / tail DC in oscillation, V | 0.986 / 0.330 | vco_start.sp |
-| frequency shift from maxstep 4 ps to 8 ps, MHz | -4 to -22 (mean -10) | vco_kvco.sp, vco_kvco8.sp |
-| band 16 at 0.6 V with tq_div2 as the load instead of 20 fF, MHz and Vpp | 4836.6 and 1.28 against 4856.0 and 1.30 | vco_divload.sp, vco_estload.sp |
-| CPU per ns of simulated time, s | 0.57 to 0.65 on a host shared with other runs (0.29 for an earlier 15-device version on a quiet host) | vco.sp, vco_kvco.sp |
+## Crossings
 
-The amplitude is measured on the tank nodes, which are the divider input here because the wire and
-the divider are modelled as capacitance only. The maxstep 8 ps run reads every point lower, by 4 to 8 MHz at
-the top of the window and 15 to 22 MHz at the bottom, so its gain in the lowest chord is up to 40% high
-(band 31: 317 against 228 MHz/V). A loop run at 8 ps must expect the oscillator up to 0.45% slow and its
-gain distorted near the bottom of the window.
+We ran the osc bench once at each crossing that the specification's ranges allow, outside CI
+(`python3 -m tq.oscbench --corner NAME --out DIR`, schematic). Every band ran, and every locked row of
+the bench holds at each of them.
+
+| figure (osc bench, schematic) | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
+|---|---|---|---|---|
+| LO range, MHz | 2174.8 to 2527.9 | 2368.5 to 2718.7 | 2174.7 to 2527.1 | 2366.2 to 2725.6 |
+| least overlap of adjacent bands, % | 79.6 | 80.3 | 77.8 | 83.6 |
+| least band step, MHz | 15.5 | 15.8 | 15.3 | 15.6 |
+| least gain of either half, MHz/V | 167 | 179 | 132 | 189 |
+| greatest gain of either half, MHz/V | 279 | 289 | 246 | 292 |
+| frequency change at band 16, vdd +5% / -5%, MHz | +0.69 / -0.55 | +0.50 / -0.73 | +1.08 / -0.93 | +0.67 / -0.53 |
+| least tank swing, differential, Vpp | 0.87 | 1.15 | 0.98 | 1.11 |
+| current from vdd_osc over the bands, mA | 2.51 to 2.85 | 2.82 to 3.36 | 2.80 to 3.35 | 2.82 to 3.30 |
+
+The capacitors set the range: with cap_cmim at +10% (slow and fast_dev_slow_rc) the top band ends 41 to 44 MHz
+above 2483.5 MHz at the LO, and with cap_cmim at -10% the bottom band starts 31 to 34 MHz below 2400 MHz.
 
 ## Open items
 
-- The gain is at least 126 MHz/V over the window at tt, but not at the corners. At slow the chord from
-  0.725 V to 0.85 V falls to 34 MHz/V in band 0 (the window ends at 0.79 V), and at fast the chord from
-  0.35 V to 0.475 V falls to 64 MHz/V in band 0. The base bias follows en (vdd) and the varactor threshold
-  moves with process and temperature, so the inversion step moves by about 0.1 V either way. The
-  overlap row still holds with margin (43% at worst), because every band spans 63 MHz or more against
-  steps of about 25 MHz. A second varactor pair with its gates on the tank (w 30 um, l 0.16 um) lifted
-  the slow top chord to about 100 MHz/V in a trial, at two more devices, and was not kept.
-- The gain at mid window is about 250 MHz/V, not 150, and it varies from 126 to 296 MHz/V across the
-  window at tt. The loop figures must be derived again from these numbers.
-- A change that raises b4 leaves the MSB plates charging through their switches in weak inversion.
-  Band 16 reads 25 MHz low 3 ns after leaving band 15 and is within about 2 MHz after 25 ns. Band search
-  and the oscillator bench should let each band settle for 25 ns or more before counting.
-- Enabling the pair lifts ib by 45 mV for some tens of ns (see above). The sequencer should wait
-  300 ns after enabling the oscillator before the band search, and tq_bias should expect this charge.
-- en loads its driver with about 50 uA, and the bits were driven through 2 kohm in the benches rather
-  than through kit buffers. vtune came from an ideal source, so the 2f current that the varactors put on
-  vtune has not been seen through the filter's 20 kohm.
-- The varactor bulk is tied to vtune, as the plan allows, which a substrate NMOS cannot do in silicon.
-- The cell holds 17 MOSFET and rppd instances against an aim of 16.
+- The high section's gates follow 0.62 of vdd_osc, so vdd_osc pushes the frequency by -75 to
+  -120 MHz/V (4.6 to 11.2 MHz for 5% at bands 6, 17 and 26, benches/dev/vco_point.sp). vdd_osc must come from a clean
+  regulator. vdd itself moves the frequency by at most 1.6 MHz for 5% (osc bench, every corner).
+- The range leaves 31 MHz at the LO below 2400 MHz and 41 MHz above 2483.5 MHz in the worst corner or
+  crossing. A drawn tank adds capacitance and will move every band down, which eats the upper margin
+  first. The top band reaches 5462 MHz at fast, so tq_div2 must toggle there.
+- The gain runs from 153 to 289 MHz/V over every band and the three corners (1.9 to 1), from 132 to
+  292 MHz/V with the crossings. The loop's model must take it per band and per half of the window.
+- The varactors load vtune with 450 to 500 fF in lock (incremental, at vdd/2) and 585 to 610 fF as the
+  chord over the window (585 to 612 fF with the crossings). The filter's C3 must be sized with these, not with the 0.38 pF of the first cut.
+- vb settles within 10 ns of en, but the follower's gate is kicked through its own capacitance and
+  relaxes through its 100 ns filter: vb stands 5 to 7 mV high 50 ns after en, which moves the frequency
+  by about 1 MHz until it settles. Band search waits 300 ns after en.
+- A bit that turns off lets the frequency creep for a few ns while its plates charge (about 25 MHz for
+  the MSB, 1 ns time constant). Band search probes for far longer, so only the bench spaces its steps.
+- The off plates sit at vdd, so an off switch sees vdd plus the plate swing (up to about 1.6 V at fast)
+  between drain and gate for part of each cycle. We have not checked this against the kit's voltage
+  limits for the lv devices.
+- The temperature drift of a locked band, which the band search must leave room for, is not measured by
+  this bench.
