@@ -27,7 +27,7 @@ Each note below is a design failure met while building the first loop, with its 
   78 ns. It is now 1.5 pF with a 6 kohm divider.
 - The varactor was one instance of 90 fingers. The kit's rf model gives every instance a fixed gate
   resistance of 40 ohm (rgo), so an AC run of the device alone showed a Q of only 3 to 5 at 5 GHz.
-  Split into m=30 instances of 3 fingers, the same area gives a Q of 20 to 50. Each section is now
+  Split into m=30 instances of 3 fingers, the same area gives a Q of 27 to 53. Each section is now
   split with m.
 - With the bulk moved to vss, the body effect pulled the inversion step about 0.1 V down. With the
   gates on the bases (vb near 0.94 V) the first sweep of the osc bench at tt read 250 to 317 MHz/V in
