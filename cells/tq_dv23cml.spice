@@ -1,65 +1,132 @@
 .subckt tq_dv23cml ckp ckn p modin modout o ib vdd vss
 
-* CLOCK RECEIVER
-* 400 uA from ib (40 units). The pair is wide so that it still switches fully with the
-* little tail headroom left at the lowest input common mode (vdd-0.45).
-Xtail tail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
-Xrxp rxo ckp tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrxn rxd ckn tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* mirror gain of 1.5 speeds the rxo rise, which limits at slow with 0.2 Vpp inputs
-Xrxd rxd rxd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xrxo rxo rxd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* one inverter restores full swing, so ck is high while ckp is high
-Xckp ck rxo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xckn ck rxo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CLOCK AMPLIFIER
+* The level-shift resistor keeps the high clock level about 0.25 V below vdd, so the clock pairs
+* of the latches stay saturated under their data pairs whatever the common mode of I.
+XMai atail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 300 uA
+XMap ckbn ckp atail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; steers fully with 0.3 Vpp from tq_div2
+XMan ckbp ckn atail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XRap vck ckbp vss rppd w=1u l=6u  ; about 1.7 kOhm
+XRan vck ckbn vss rppd w=1u l=6u
+XRls vdd vck vss rppd w=2u l=4u
 
-* TOGGLE FLOP, q held low for one more ck cycle when modout and p are both high
-* Both first stages are ratioed: the clock pmos only precharges and loses to any pulldown.
-* This avoids a stack of three pmos, which could not settle in a 2.8 GHz half cycle at slow.
-Xq1c xq ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xq1n xq q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* p is used only on the ck edge that ends the modout pulse
-Xq1s xq modout q1c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xq1t q1c p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xq2p yq ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xq2n yq xq foot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xq3p q yq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xq3n q yq q3a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xq3c q3a ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* o is the inverse of q, so the next cell clocks when q falls and modin gets two ck cycles.
-* It also keeps the heavy o load off q, which must settle within a 2.8 GHz cycle.
-Xqip o q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xqin o q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Q MASTER, transparent while ckp is low
+* m and p together pull qm low, and mb then opens the qb branch, so q stays low one more cycle.
+* While p is low, pb shorts the mb device and the master toggles as a plain divide-by-two.
+XRqm vdd qm vss rppd w=0.5u l=6.2u  ; about 3.3 kOhm, 0.4 V swing
+XRqmb vdd qmb vss rppd w=0.5u l=6.2u
+XMqmi qmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 120 uA
+XMqmt qmtrack ckbn qmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMqmh qmhold ckbp qmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMqmq qm q qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmm qm m qmswitch vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmp qmswitch p qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmr qmb qb qmcut vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmc qmcut mb qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmk qmcut pb qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmx qm qmb qmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqmy qmb qm qmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* SHARED CLOCK FOOT
-* Both second stages may share one foot because xq and xm cannot rise while ck is high.
-Xfoot foot ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Q SLAVE
+XRq vdd q vss rppd w=0.5u l=6.2u
+XRqb vdd qb vss rppd w=0.5u l=6.2u
+XMqsi qstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqst qstrack ckbp qstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMqsh qshold ckbn qstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMqsp qb qm qstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqsn q qmb qstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqsx q qb qshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqsy qb q qshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* MODULUS FLOP
-Xm1c xm ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm1n xm modin m1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm1s m1b q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm2p ym ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm2n ym xm foot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm3p mb ym vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm3n mb ym m3a vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-Xm3c m3a ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* modout also drives the hold path above
-Xmip modout mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmin modout mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M MASTER, modin and q
+* modin low opens the q branch, so the tail flows through the qb side alone and mm stays low.
+XRmm vdd mm vss rppd w=0.5u l=6.2u
+XRmmb vdd mmb vss rppd w=0.5u l=6.2u
+XMmmi mmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmmt mmtrack ckbn mmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMmmh mmhold ckbp mmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMmmq mmb q mmswitch vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmms mmswitch modin mmtrack vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; wide, modin arrives with a slow edge
+XMmmn mm qb mmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmmx mm mmb mmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmmy mmb mm mmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* M SLAVE
+XRm vdd m vss rppd w=0.5u l=6.2u
+XRmb vdd mb vss rppd w=0.5u l=6.2u
+XMmsi mstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmst mstrack ckbp mstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMmsh mshold ckbn mstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMmsp mb mm mstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmsn m mmb mstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmsx m mb mshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmsy mb m mshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* P INVERSE
+XMpip pb p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpin pb p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* O OUTPUT
+* o is the inverse of qm, half a cycle ahead of q, so that mod2 lands between the sampling edges
+* of the m master at every corner.
+XMoi otail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoa omirror qmb otail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; narrow, so oamp falls well below the inverter threshold
+XMob oamp qm otail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMod omirror omirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoc oamp omirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMo1p oinv oamp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo1n oinv oamp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo2p o oinv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives 20 fF of wire and the next cell's clock
+XMo2n o oinv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* MODOUT OUTPUT
+XMmoi motail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmoa momirror m motail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMmob moamp mb motail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMmod momirror momirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmoc moamp momirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmo1p moinv moamp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMmo1n moinv moamp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMmo2p modout moinv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmo2n modout moinv vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRING
-Cwtail tail vss 2f
-Cwrxd rxd vss 2f
-Cwrxo rxo vss 2f
-Cwck ck vss 5f
-Cwxq xq vss 2f
-Cwyq yq vss 2f
-Cwfoot foot vss 2f
-Cwxm xm vss 2f
-Cwym ym vss 2f
-Cwmb mb vss 2f
+Cwckbp ckbp vss 5f
+Cwckbn ckbn vss 5f
+Cwatail atail vss 2f
+Cwvck vck vss 2f
+Cwqm qm vss 2f
+Cwqmb qmb vss 2f
 Cwq q vss 2f
+Cwqb qb vss 2f
+Cwmm mm vss 2f
+Cwmmb mmb vss 2f
+Cwm m vss 2f
+Cwmb mb vss 2f
+Cwqmtail qmtail vss 2f
+Cwqmtrack qmtrack vss 2f
+Cwqmhold qmhold vss 2f
+Cwqmswitch qmswitch vss 2f
+Cwqmcut qmcut vss 2f
+Cwqstail qstail vss 2f
+Cwqstrack qstrack vss 2f
+Cwqshold qshold vss 2f
+Cwmmtail mmtail vss 2f
+Cwmmtrack mmtrack vss 2f
+Cwmmhold mmhold vss 2f
+Cwmmswitch mmswitch vss 2f
+Cwmstail mstail vss 2f
+Cwmstrack mstrack vss 2f
+Cwmshold mshold vss 2f
+Cwpb pb vss 2f
+Cwotail otail vss 2f
+Cwomirror omirror vss 2f
+Cwoamp oamp vss 2f
+Cwoinv oinv vss 2f
+Cwmotail motail vss 2f
+Cwmomirror momirror vss 2f
+Cwmoamp moamp vss 2f
+Cwmoinv moinv vss 2f
 Cwo o vss 5f
 Cwmodout modout vss 5f
 .ends tq_dv23cml
