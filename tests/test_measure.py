@@ -365,3 +365,127 @@ def test_charge_of_a_current_pulse():
     assert measure.charge(t, i, 1e-9, 8e-9, baseline=1e-4) == pytest.approx(3e-12, rel=0.01)
     with pytest.raises(measure.MeasureError):
         measure.charge(t, i, 1e-9, 12e-9)
+
+
+# PUMP
+
+def pump_current(cycles, lead, i_up=67e-6, i_off=10e-6, start=2e-9, step=5e-12):
+    """Up pulses of the given leads (one a cycle) less a constant offset current."""
+    t = np.arange(0, start + cycles * T_REF + step, step)
+    i = np.full_like(t, -i_off)
+    for k, width in enumerate(np.broadcast_to(lead, cycles)):
+        on = (t >= start + k * T_REF) & (t < start + k * T_REF + width)
+        i[on] += i_up
+    return t, i
+
+
+def test_cycle_charges_known_pulses():
+    leads = np.array([1.0e-9, 2.0e-9, 0.5e-9])
+    t, i = pump_current(3, leads)
+    bounds = 2e-9 - 1e-9 + T_REF * np.arange(3)
+    q = measure.cycle_charges(t, i, np.append(bounds, bounds[-1] + T_REF))
+    assert q == pytest.approx(67e-6 * leads - 10e-6 * T_REF, abs=0.4e-15)
+
+
+@pytest.mark.parametrize("bounds", [[0.0, 5e-9, 4e-9], [0.0, 1.0], [1e-9]])
+def test_cycle_charges_bad_bounds_fail(bounds):
+    t, i = pump_current(3, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(t, i, bounds)
+
+
+def test_cycle_charges_garbled_current_fails():
+    t, i = pump_current(3, 1e-9)
+    i[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(t, i, [1e-9, 10e-9])
+
+
+def ripple_wave(amplitude, f, stop, step=2e-12):
+    t = np.arange(0, stop, step)
+    v = 0.6 + 0.02 * t / stop + amplitude * np.sin(2 * np.pi * f * t + 0.7) \
+        + 0.5 * amplitude * np.sin(2 * np.pi * 2 * f * t)
+    return t, v
+
+
+@pytest.mark.parametrize("amplitude", [2e-3, 1e-3])
+def test_ripple_amplitude_known_tone(amplitude):
+    t, v = ripple_wave(amplitude, 104e6, 12 * T_REF)
+    assert measure.ripple_amplitude(t, v, 104e6, 2 * T_REF, 8) == pytest.approx(amplitude, rel=0.01)
+    assert measure.ripple_amplitude(t, v, 208e6, 2 * T_REF, 16) == pytest.approx(amplitude / 2, rel=0.01)
+
+
+def test_ripple_amplitude_of_a_fast_tone():
+    f = 2 * 4.88e9
+    t = np.arange(0, 3e-9, 0.25e-12)
+    v = 0.6 + 3e-3 * np.cos(2 * np.pi * f * t)
+    assert measure.ripple_amplitude(t, v, f, 0.5e-9, 20) == pytest.approx(3e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("start, cycles", [(-1e-9, 8), (2 * T_REF, 40), (2 * T_REF, 2.5)])
+def test_ripple_amplitude_bad_window_fails(start, cycles):
+    t, v = ripple_wave(2e-3, 104e6, 12 * T_REF)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_amplitude(t, v, 104e6, start, cycles)
+
+
+def test_ripple_amplitude_garbled_fails():
+    t, v = ripple_wave(2e-3, 104e6, 12 * T_REF)
+    v[500] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_amplitude(t, v, 104e6, 2 * T_REF, 8)
+
+
+def test_fm_spur_known_level():
+    # 2.7 mV at 216 MHz/V gives an index of 2.80e-3 at the LO, a sideband of 1.40e-3
+    assert measure.fm_spur_dbc(2.7e-3, 216e6, 104e6) == pytest.approx(-57.07, abs=0.01)
+    assert measure.fm_spur_dbc(2.7e-3, 216e6, 104e6, division=1) == pytest.approx(-51.05, abs=0.01)
+    assert measure.fm_spur_dbc(5.4e-3, 216e6, 104e6) == pytest.approx(-51.05, abs=0.01)
+
+
+@pytest.mark.parametrize("args", [(-1e-3, 216e6, 104e6), (1e-3, -216e6, 104e6), (1e-3, 216e6, 0.0)])
+def test_fm_spur_bad_input_fails(args):
+    with pytest.raises(measure.MeasureError):
+        measure.fm_spur_dbc(*args)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_line_departure_finds_the_worst_point_either_end(where):
+    leads = np.linspace(0.4e-9, 2.5e-9, 8)
+    charges = 64e-6 * leads - 92e-15
+    _, _, straight = measure.line_departure(leads, charges)
+    assert straight < 1e-20
+    charges[where] += 6e-15
+    charges[3] -= 1e-15
+    slope, _, worst = measure.line_departure(leads, charges)
+    assert slope == pytest.approx(64e-6, rel=0.05)
+    # the line leans towards the raised end, which keeps 3.6 fC of its 6 fC
+    assert worst == pytest.approx(3.6e-15, abs=0.3e-15)
+
+
+def test_line_departure_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line_departure([1, 2, 3], [1, np.nan, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.line_departure([1, 1, 1], [1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.line_departure([1, 2], [1, 2])
+
+
+def test_step_gain_separates_gain_and_output_capacitance():
+    rise = 8e-3 * np.exp(-np.arange(10) / 4.5)
+    extra = 64e-6 * 0.3e-9 - 0.3e-12 * rise
+    gain, capacitance = measure.step_gain(extra, rise, 0.3e-9)
+    assert gain == pytest.approx(64e-6, rel=1e-6)
+    assert capacitance == pytest.approx(0.3e-12, rel=1e-6)
+    gain, capacitance = measure.step_gain(-extra, -rise, -0.3e-9)
+    assert (gain, capacitance) == (pytest.approx(64e-6, rel=1e-6), pytest.approx(0.3e-12, rel=1e-6))
+
+
+def test_step_gain_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain([1e-15, 2e-15, 3e-15], [0.0, 0.0, 0.0], 0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain([1e-15, np.nan, 3e-15], [1e-3, 2e-3, 3e-3], 0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain([1e-15, 2e-15, 3e-15], [1e-3, 2e-3, 3e-3], 0.0)

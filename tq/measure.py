@@ -314,3 +314,91 @@ def count_errors(clock, divided, commanded):
         raise MeasureError("the clock does not cover the divided periods")
     counts = np.diff(np.searchsorted(clock, divided, side="right"))
     return int(np.sum(counts != commanded))
+
+
+# PUMP
+
+def _finite_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("waveform: time and value must be equal-length vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform: non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform: time must rise")
+    return t, v
+
+
+def cycle_charges(t, i, bounds):
+    """Charge of a current in each window between consecutive bounds (one a reference cycle),
+    trapezoid rule with the current interpolated at the bounds."""
+    t, i = _finite_wave(t, i)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("cycle bounds must rise")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasureError("cycle bounds outside the waveform")
+    times = np.union1d(t, bounds)
+    values = np.interp(times, t, i)
+    running = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+    return np.diff(running[np.searchsorted(times, bounds)])
+
+
+def ripple_amplitude(t, v, frequency, start, cycles, points_per_cycle=32):
+    """Peak amplitude of the tone at a frequency in v over a whole number of its cycles from
+    start, with the straight line through the window removed first (a locked vtune drifts)."""
+    t, v = _finite_wave(t, v)
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("ripple: need a positive frequency and a whole number of cycles")
+    stop = start + cycles / frequency
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("ripple: window outside the waveform")
+    points = int(cycles * points_per_cycle)
+    grid = start + np.arange(points) / (points_per_cycle * frequency)
+    samples = np.interp(grid, t, v)
+    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * grid)) * 2 / points
+    return float(abs(phasor))
+
+
+def fm_spur_dbc(amplitude, kvco, f_mod, division=2):
+    """Sideband of a tone of the given peak amplitude on vtune, at the output of an oscillator
+    of gain kvco (Hz/V) divided by division, in dB below the carrier (narrow-band FM)."""
+    if not (amplitude >= 0 and kvco > 0 and f_mod > 0 and division >= 1):
+        raise MeasureError("spur: amplitude, gain, frequency and division must be positive")
+    if amplitude == 0:
+        return float("-inf")
+    index = kvco * amplitude / (division * f_mod)
+    return float(20 * np.log10(index / 2))
+
+
+def line_departure(x, y):
+    """Least-squares line through (x, y): slope, intercept and the largest distance of a point
+    from the line (in y)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 3:
+        raise MeasureError("curve: need at least three points of equal-length x and y")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.ptp(x) == 0:
+        raise MeasureError("curve: non-finite or repeated points")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept), float(np.max(np.abs(y - (slope * x + intercept))))
+
+
+def step_gain(extra_charge, output_rise, step):
+    """Gain and output capacitance of a pump from the cycles after a lead step.
+
+    extra_charge[k] is the charge of cycle k above the cycles before the step and
+    output_rise[k] the rise of the pump output over that cycle. The pump's own output
+    capacitance c keeps c * rise of its charge from the filter, so
+    extra_charge = gain * step - c * output_rise, which is solved by least squares."""
+    extra = np.asarray(extra_charge, dtype=float)
+    rise = np.asarray(output_rise, dtype=float)
+    if extra.shape != rise.shape or extra.ndim != 1 or len(extra) < 3 or step == 0:
+        raise MeasureError("step: need three or more cycles and a non-zero step")
+    if not (np.all(np.isfinite(extra)) and np.all(np.isfinite(rise))) or np.ptp(rise) == 0:
+        raise MeasureError("step: non-finite values or an output that does not move")
+    design = np.column_stack([np.full(len(extra), step), -rise])
+    (gain, capacitance), *_ = np.linalg.lstsq(design, extra, rcond=None)
+    return float(gain), float(capacitance)
