@@ -1,23 +1,23 @@
 .subckt tq_dv23cml ckp ckn p modin modout o ib vdd vss
 
 * CLOCK AMPLIFIER
-* The level-shift resistor keeps the high clock level about 0.25 V below vdd, so the clock pairs
-* of the latches stay saturated under their data pairs whatever the common mode of I.
-XMai atail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 300 uA
-XMap ckbn ckp atail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; steers fully with 0.3 Vpp from tq_div2
-XMan ckbp ckn atail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XRap vck ckbp vss rppd w=1u l=6u  ; about 1.7 kOhm
-XRan vck ckbn vss rppd w=1u l=6u
-XRls vdd vck vss rppd w=2u l=4u
+* The level-shift resistor lowers both clock levels by about 0.15 V, so the clock pairs of the
+* latches stay saturated under their data pairs whatever the common mode of I.
+XMai atail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 240 uA
+XMap ckbn ckp atail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; steers fully with 0.3 Vpp from tq_div2
+XMan ckbp ckn atail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRap vck ckbp vss rppd w=1u l=7.4u  ; about 2 kOhm
+XRan vck ckbn vss rppd w=1u l=7.4u
+XRls vdd vck vss rppd w=2u l=4.5u
 
 * Q MASTER, transparent while ckp is low
 * m and p together pull qm low, and mb then opens the qb branch, so q stays low one more cycle.
 * While p is low, pb shorts the mb device and the master toggles as a plain divide-by-two.
-XRqm vdd qm vss rppd w=0.5u l=6.2u  ; about 3.3 kOhm, 0.4 V swing
-XRqmb vdd qmb vss rppd w=0.5u l=6.2u
-XMqmi qmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 120 uA
-XMqmt qmtrack ckbn qmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMqmh qmhold ckbp qmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRqm vdd qm vss rppd w=0.5u l=6.8u  ; about 3.6 kOhm, 0.4 V swing
+XRqmb vdd qmb vss rppd w=0.5u l=6.8u
+XMqmi qmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 110 uA
+XMqmt qmtrack ckbn qmtail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMqmh qmhold ckbp qmtail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMqmq qm q qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMqmm qm m qmswitch vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMqmp qmswitch p qmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,11 +28,11 @@ XMqmx qm qmb qmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XMqmy qmb qm qmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Q SLAVE
-XRq vdd q vss rppd w=0.5u l=6.2u
-XRqb vdd qb vss rppd w=0.5u l=6.2u
-XMqsi qstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMqst qstrack ckbp qstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMqsh qshold ckbn qstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRq vdd q vss rppd w=0.5u l=6.8u
+XRqb vdd qb vss rppd w=0.5u l=6.8u
+XMqsi qstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqst qstrack ckbp qstail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMqsh qshold ckbn qstail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMqsp qb qm qstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMqsn q qmb qstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMqsx q qb qshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -40,11 +40,11 @@ XMqsy qb q qshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 
 * M MASTER, modin and q
 * modin low opens the q branch, so the tail flows through the qb side alone and mm stays low.
-XRmm vdd mm vss rppd w=0.5u l=6.2u
-XRmmb vdd mmb vss rppd w=0.5u l=6.2u
-XMmmi mmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMmmt mmtrack ckbn mmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMmmh mmhold ckbp mmtail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRmm vdd mm vss rppd w=0.5u l=6.8u
+XRmmb vdd mmb vss rppd w=0.5u l=6.8u
+XMmmi mmtail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmmt mmtrack ckbn mmtail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMmmh mmhold ckbp mmtail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMmmq mmb q mmswitch vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMmms mmswitch modin mmtrack vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; wide, modin arrives with a slow edge
 XMmmn mm qb mmtrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -52,11 +52,11 @@ XMmmx mm mmb mmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XMmmy mmb mm mmhold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * M SLAVE
-XRm vdd m vss rppd w=0.5u l=6.2u
-XRmb vdd mb vss rppd w=0.5u l=6.2u
-XMmsi mstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMmst mstrack ckbp mstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMmsh mshold ckbn mstail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRm vdd m vss rppd w=0.5u l=6.8u
+XRmb vdd mb vss rppd w=0.5u l=6.8u
+XMmsi mstail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmst mstrack ckbp mstail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMmsh mshold ckbn mstail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMmsp mb mm mstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMmsn m mmb mstrack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMmsx m mb mshold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,7 +80,7 @@ XMo2p o oinv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMo2n o oinv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MODOUT OUTPUT
-XMmoi motail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMmoi motail ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMmoa momirror m motail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMmob moamp mb motail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMmod momirror momirror vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
