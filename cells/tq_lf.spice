@@ -1,11 +1,10 @@
 .subckt tq_lf in vtune hold vdd vss
 
 * FILTER
-XC2 in vss cap_cmim w=25.77u l=25.77u  ; 1.0 pF
+XC2 in vss cap_cmim w=22.83u l=22.83u  ; 0.785 pF, so 1.0 pF with the pump's output (0.19 pF) and wire
 XR1 in n1 vss rppd w=1u l=124.3u b=0  ; 32 kohm
 XC1 n1 vss cap_cmim w=182.5u l=182.5u  ; 50 pF
-XR3 in vtune vss rppd w=1u l=77.6u b=0  ; 20 kohm
-XC3 vtune vss cap_cmim w=15.22u l=15.22u  ; 0.35 pF, the oscillator adds 0.15 pF
+XR3 in vtune vss rppd w=1u l=58.1u b=0  ; 15 kohm, with the varactor as C3 (0.63 pF measured, 20 fF of wire) a pole near 16 MHz
 Cwin in vss 5f
 Cwn1 n1 vss 5f
 
