@@ -154,6 +154,47 @@ Each note below is a design failure met while building the first loop, with its 
 - Shorter or narrower top devices (l=0.25 um to 0.3 um, or a quarter of the width on a longer bottom)
   cut the switched capacitance. They also took Icp outside 2% over the window, through drain-induced
   shift or the headroom lost in moderate inversion.
+- The charge of a cycle had memory (review finding 14). With the output held at 0.5 V, the dummy sat
+  38 mV above out and was still climbing after 20 cycles (benches/dev/cp_step.sp, tt). The amplifier's
+  tail was one uncascoded device at about 0.2 V, so below 0.5 V its current, gain and speed collapsed,
+  and 8 pF on the dummy gave it a time constant near 80 ns. Two complementary followers (NMOS and PMOS
+  pairs, 25 uA tails) and 2 pF now hold the dummy within 2 to 9 mV of out from 0.4 to 0.6 V.
+- With an ideal dummy the charge still fell by about 1 fC over the three cycles after a 0.3 ns lead step
+  behind tq_lf. The down switch's drain node (about 1.2 pF of wide cascode drain) joined out at every
+  reset, after the up pulse had lifted out by about 95 mV. The pump now ignores the overlap: each source
+  switches to out only while its own PFD output is high and the other is low. In lock REF leads, so the
+  down switch never moves, and the charge of a cycle is Iup times the lead less Ioff times Tref.
+- An RC-isolated gate for the dummy feed did not help. Its gate was kicked by 50 mV at every up pulse and
+  fed the dummy up to 95 mV high. We removed the feed, which also removed its 24 mV kick on the PMOS rail.
+- The rails still moved by 1 to 2 mV after a lead step and recovered over about 10 cycles. The kick came
+  through the drain-gate capacitance of the cascodes, whose gates shared the current-setting rails.
+  Three times the reference current changed nothing. The cascodes now have their own rails (a replica
+  of the NMOS reference, and a PMOS bias for the up cascode), and with that the charge after a step
+  matches a run with ideal rails.
+- The wide self-biased up cascode (1340 um) followed out through the switch at the top of the window,
+  where the switch conducts fully, so the charge gain fell from 63 uA at 0.35 V to 41 uA at 0.85 V.
+  A cascode of 67 units of 2 um by 0.3 um on its own bias, with the PMOS reference's top made of the
+  same unit, keeps the bottoms matched and gives 66 uA and 60 uA at the two window ends (bench pump, tt).
+- The up switches as cascodes (the gate switched between vdd and a bias) would have removed the switched
+  node altogether. An NMOS pull-down to the bias at 0.6 V had no overdrive because of its body effect,
+  and with a PMOS pull-down the gate charge lifted the bias by 8 mV at every edge, which recovered over
+  several cycles. We kept the switches at the drains.
+- The first version left the pump off after cp_en rose (benches/dev/cp_enable.sp). The up cascode's bias
+  took its current from the NMOS rail, which itself needs that bias, so both could rest at zero. The bias
+  now takes a unit from ib.
+- With the lighter inputs of the new pump the PFD's reset pulse grew to 316 ps at slow
+  (benches/dev/pfd_reset.sp). The reset rppd went from 9 um to 6 um, which gives 152 to 296 ps.
+- benches/dev/pfd_reset.sp had no initial state for the precharged nodes, and its operating point failed
+  at tt once the load changed. It now starts the flops reset like the other decks.
+- The charge counted at the pump's output looked about 10% low in the first cycles after a step. The
+  pump's own output capacitance (about 0.18 pF) is charged as out rises and gives the charge back later,
+  so it acts as part of C2. The pump bench fits gain and capacitance together from the step.
+- The rebuilt oscillator loads vtune with 0.61 to 0.65 pF (bench pump, three corners), more than the
+  0.5 pF that C3 was to total. Without a drawn C3 and with R3 at 12 kohm (a pole near 20 MHz) the
+  reference spur rose from -62 to -52 dBc at tt and to -49.6 dBc at fast. R3 is now 15 kohm, which puts
+  the pole near 16 MHz with the varactor alone as C3, for 0.7 degrees of phase margin (tq/loop.py).
+- With the oscillator running, a maximum time step of 5 ps or 8 ps took 1.5 to 2 times the time points
+  of 4 ps in the pump bench's lock run, so the oscillator decks keep 4 ps.
 
 ## MASH and linear loop model
 - With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
@@ -216,4 +257,3 @@ divider chain, pump. Each step ran the loop bench with the remaining blocks beha
   about 20% too fast, which alone moves the step response by about 14% of the step. The loop bench now
   measures the charge a cycle into tq_lf at the offset +-0.3 ns and gives the model that gain. The same
   deck with behavioural blocks reads 67.0 uA.
-
