@@ -17,7 +17,7 @@ XMp2 c b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8
 * The driver's input is AC-coupled and biased from out, so the mean of out settles at the
 * driver's own threshold and the duty stays near 50% whatever the stages before it do.
 XCd c d cap_cmim w=11u l=11u  ; about 180 fF, three times the driver's gate
-XRd d out vss rppd w=0.5u l=40u
+XRd d out vss rppd w=0.5u l=14u  ; about 7 kOhm, so the bias settles within a few ns after a start or a trim step
 XMn3 out d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMp3 out d vdd vdd sg13_lv_pmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  ; threshold near vdd/2
 

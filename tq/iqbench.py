@@ -12,23 +12,23 @@ from tq import measure, spice
 DECK = spice.ROOT / "benches/iq.sp"
 CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2", "tq_c2c", "tq_dv23cml"]
 
-CODES = (0, 16, 31)
+CODES = (16, 0, 31)              # the untrimmed code first, where the run has settled longest
 UNTRIMMED = 16
 OSC_MHZ = (4800.0, 4967.0)
 TOSC = 12e-9                     # oscillator start and buffer bias settling
-TSEG = 5e-9                      # one trim code
-SETTLE = 1.5e-9                  # left out at the start of each code
+TSEG = 7.5e-9                    # one trim code
+SETTLE = 4e-9                    # left out after each code step; the buffers settle within about 4 ns at slow_cold
 MAXSTEP = "4p"                   # about 100 steps a LO cycle; 3 ps moved no figure by 0.02 degrees
 
 # Band and tuning voltage at each corner, for an oscillator near the middle of 4800 to 4967 MHz
 TUNING = {
-    "tt": (16, 0.6),
-    "slow": (16, 0.6),
-    "fast": (16, 0.6),
-    "slow_cold": (16, 0.6),
-    "fast_hot_low": (16, 0.6),
-    "fast_dev_slow_rc": (16, 0.6),
-    "slow_dev_fast_rc": (16, 0.6),
+    "tt": (17, 0.6),
+    "slow": (24, 0.6),
+    "fast": (9, 0.6),
+    "slow_cold": (24, 0.6),
+    "fast_hot_low": (9, 0.6),
+    "fast_dev_slow_rc": (24, 0.6),
+    "slow_dev_fast_rc": (9, 0.6),
 }
 
 WAVES = ("outp", "outn", "ip", "in", "qp", "qn", "lo_ip", "lo_in", "lo_qp", "lo_qn", "iquad")
@@ -125,7 +125,8 @@ def figures(corner, folder, seed=None):
     best = measure.best_code(CODES, [[r["err_p"] for r in trims], [r["err_n"] for r in trims]])
     (trimmed,) = codes_run(corner, folder, (best,), "iq_best", seed)
     untrimmed = trims[CODES.index(UNTRIMMED)]
-    step = np.mean([(trims[-1][k] - trims[0][k]) / (CODES[-1] - CODES[0]) for k in ("err_p", "err_n")])
+    low, high = trims[CODES.index(min(CODES))], trims[CODES.index(max(CODES))]
+    step = np.mean([(high[k] - low[k]) / (max(CODES) - min(CODES)) for k in ("err_p", "err_n")])
     duty = {phase: value - 50 for phase, value in untrimmed["duty"].items()}
     out = {
         "phase_err_best_deg": abs(measure.worst([trimmed["err_p"], trimmed["err_n"]])),
@@ -136,8 +137,8 @@ def figures(corner, folder, seed=None):
         "err_ip_qp_untrimmed_deg": untrimmed["err_p"],
         "err_in_qn_untrimmed_deg": untrimmed["err_n"],
         "trim_step_deg": step,
-        "trim_range_low_deg": min(trims[0]["err_p"], trims[0]["err_n"]),
-        "trim_range_high_deg": max(trims[-1]["err_p"], trims[-1]["err_n"]),
+        "trim_range_low_deg": min(low["err_p"], low["err_n"]),
+        "trim_range_high_deg": max(high["err_p"], high["err_n"]),
         "div_err_p_untrimmed_deg": untrimmed["div_p"],
         "div_err_n_untrimmed_deg": untrimmed["div_n"],
         "osc_mhz": untrimmed["osc_mhz"],

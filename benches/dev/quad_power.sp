@@ -62,7 +62,7 @@ XLQN lo_qn vss tq_mixer_load
 
 * Break the symmetric start; a simulator has no noise to do it.
 .ic v(ip)=1.1 v(in)=0.9
-.option method=trap
+.option method=trap rshunt=1e9
 .tran 0.2p 12n 0 1p
 .control
 rusage all

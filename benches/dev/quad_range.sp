@@ -1,5 +1,5 @@
 tq_quad toggling at every trim code, one clock frequency
-.param fin=5.6g amp=0.2 rsrc=200 tstart=8n tseg={0.5n+4/fin}
+.param fin=5.6g amp=0.2 rsrc=200 tstart=8n tseg={0.5n+7/fin}
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/benches/mixer_load.spice
 
@@ -69,13 +69,16 @@ let iup = (di[1,$&last] ge 0) and (di[0,$&prev] lt 0)
 let qup = (dq[1,$&last] ge 0) and (dq[0,$&prev] lt 0)
 
 * TWO LO PERIODS IN EACH SEGMENT
-* Each window starts 0.4 ns into its segment and must hold exactly two I and two Q edges.
+* Each window opens an eighth of a LO period after the first I edge that follows 0.4 ns into its
+* segment, so that no edge sits on its ends, and must hold exactly two I and two Q edges.
 let bad_codes = 0
 let swing_min = 10
 let swing_min_code = -1
 let code = 0
 while code lt 32
-  let w0 = tstart + code*tseg + 0.4n
+  let ws = tstart + code*tseg + 0.4n
+  meas tran tfirst when di=0 rise=1 td=$&ws
+  let w0 = tfirst + 0.25/fin
   let w = (tt ge w0) and (tt lt w0 + 4/fin)
   let icount = mean(iup*w)*length(w)
   let qcount = mean(qup*w)*length(w)

@@ -88,6 +88,53 @@ Each note below is a design failure met while building the first loop, with its 
 - A diff-pair and mirror buffer gave 55% duty, because the mirror delays one edge only. Two inverters
   after a self-biased stage gave 73% duty when the driver's ratio differed from the first stage's, since
   the first stage did not reach the rails. Three stages with equal P/N ratios fixed it.
+- The review's I/Q figures (-1.66 and +1.03 deg at code 16) came from two edges eight LO cycles
+  apart. The first MMD cell divides I by two, so its kick on ip and in repeats every second LO cycle,
+  and two edges of the same parity see only one half of it. Averaged over an even number of cycles the
+  same buffers read -0.45 and +0.01 deg at tt (ideal 4.9 GHz drive, 22 ns). Bench iq averages whole
+  pairs of cycles.
+- Pseudo-differential buffers (a self-biased inverter on each input, cross-coupled keepers of a quarter
+  of its size) held each other at slow, and the outputs swung only 0.7 to 1.1 V. With longer keepers
+  (0.5/1 um at l = 0.3 um) the pairs still sat 0.45 deg apart at tt, since most of that split was
+  already in the divider's own outputs, and two fronts on every divider output loaded it so much that
+  it stopped dividing at slow 4.9 GHz.
+- A DC-coupled NMOS pair with a tail in front of the inverters gave 65% duty at tt. Its output sat
+  25 mV above the next inverter's threshold with only 0.4 V of swing, and every inverter after it
+  added to the error. Stages biased from tails or AC-coupled between every inverter lost a third of the
+  swing at each coupling, and at slow the output swung only 0.41 to 0.69 V.
+- The old buffers ran at 52 to 53% duty at slow (ideal drive), because their inner nodes never reach
+  the rails there and the driver's threshold sits below the second stage's. The driver is now
+  AC-coupled and biased from its own output, which holds the duty within 0.8% of 50% at every corner
+  and crossing of bench iq.
+- With the trim caps on qp and qn and the balance caps on ip and in (up to 53 fF and 37 fF), the
+  divider stopped at slow 5.6 GHz for codes 16 and 31. Without them it divided with 0.47 V of
+  differential swing. The trim now sits on the slave's clock gates, each latch taking its clock through
+  about 400 ohm, so the outputs carry no trim load (benches/dev/quad_range.sp divides at every code).
+- A lower load resistor (350 ohm for 490 ohm) stopped the divider at tt code 31, because gm times the
+  load fell below one.
+- A full clock from time zero left the divider in its symmetric dead state at slow 5.6 GHz for good.
+  With the clock rising over 5 ns, as the oscillator's does, it divides, so the range deck ramps its
+  drive.
+- A trim step kicks the clock gate bias, which settled through the 10 kohm bias resistors in about
+  2.5 ns, and a short bench segment read 0.25 deg off. The bias resistors are now 3 kohm.
+- The driver's 20 kohm self-bias settled with a time constant of about 4 ns at slow, and the first slow
+  run of bench iq failed its spread check after the trim steps. With 7 kohm slow settles within 2 ns,
+  but slow_cold still swung by 30 deg just after a step and took about 4 ns, so bench iq now leaves
+  4 ns out after every code step and measures code 16 first.
+- The trim through the slave's clock flattens towards the top codes. Bench iq reads -4.8 to +2.0 deg
+  over codes 0 to 31 at tt (0.22 deg a step), -3.9 to +0.6 deg at slow (0.14) and -2.2 to +0.5 deg at
+  fast_hot_low (0.09), against the aim of +-4.5 deg about code 16 and 0.3 deg a step. Attempts, each at tt: capacitors 1.4 times
+  larger (bench iq, -5.1 to +2.3 deg, kept), 2.4 times larger (ideal drive, codes 0 to 31 moved only
+  from -3.9 to -0.4 deg, and slow 5.6 GHz at code 31 nearly stopped), and feed resistors of 950 ohm
+  (ideal drive, 1.1 deg in all) or 250 ohm with 1.6 times the capacitors (bench iq, -5.5 to +1.8 deg).
+- Under the kit's mismatch (bench iq, tt, seeds 1 to 8) the error at the best code reaches 4.54 deg,
+  and six seeds of eight miss the 1.5 deg row. The pairs sit up to 8.5 deg apart before trimming (seed
+  8: -2.45 and +6.08 deg), while the divider's own outputs sit 0.95 deg apart in that run and at most
+  2.9 deg apart (seed 3). Four seeds end at code 0 or 31, short of trim. The buffers take
+  single-ended crossings of a waveform that has not settled, and these move by about 0.38 deg for each
+  fF of imbalance between ip and in (ideal drive, 4 fF added to one side). This is not mended yet. A
+  front that compares inp with inn at their crossing, with an offset below about 1 mV, and a divider
+  whose outputs settle further within a half cycle are the next steps.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
