@@ -33,6 +33,8 @@ Cwdb dnb 0 20f
 Ven cp_en 0 {vdd}
 Vout out 0 0.6
 Xcp up upb dn dnb out cp_en ib vdd 0 tq_cp
+* the dummy followers need a start near out for the operating point at fast_hot_low
+.nodeset v(xcp.dummy)=0.6
 .ic v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xpfd.nu)={vdd} v(xpfd.nd)={vdd} v(xpfd.rst)=0
 
 .control

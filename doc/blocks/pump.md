@@ -1,127 +1,179 @@
 # PFD, charge pump, loop filter and bias
 
-Every figure below is schematic. Decks run with `benches/dev/run DECK CORNER`.
+Every figure below is from schematic simulation. Development decks run with
+`benches/dev/run DECK CORNER`, and the pump bench with `python3 -m tq.pumpbench --corner NAME --out DIR`
+(bench pump in signoff). Figures at slow and fast are given where the deck was run there.
+
+| cell | ports |
+|---|---|
+| tq_pfd | ref div up upb dn dnb vdd vss |
+| tq_cp | up upb dn dnb out cp_en ib vdd vss |
+| tq_lf | in vtune hold vdd vss |
 
 ## PFD (tq_pfd)
 
 Each side is a precharged flop. The clock low precharges node X. The rising clock pulls the internal
 output (upb or dnb) low through an NMOS stack gated by the clock and X, and the reset pulls X low, which
 restores the internal output through a PMOS. A NOR of the two internal outputs makes the reset. It reaches
-the X pull-downs through an rppd of about 4.8 kohm, because the RC part of the delay spreads less over
-corners than gate delay does. up goes through a pass gate and one inverter and upb through two inverters,
-so the pair switches within 7 ps. The cell holds 30 MOSFETs and one rppd.
+the X pull-downs through an rppd of about 3.2 kohm, because the RC part of the delay spreads less over
+corners than gate delay does. up goes through a pass gate and one inverter and upb through two inverters.
+The cell holds 30 MOSFETs and one rppd.
 
 | figure (benches/dev/pfd_reset.sp, edges together, tq_cp as load) | fast | tt | slow |
 |---|---|---|---|
-| up and dn overlap (reset pulse), ps | 156 | 211 | 288 |
-| delay ref to up, ps | 171 | 236 | 334 |
-| delay div to dn, ps | 160 | 221 | 315 |
-| up rise to upb fall, ps | -0.7 | -2.1 | -5.0 |
-| up fall to upb rise, ps | 5.5 | 5.3 | 7.1 |
+| up and dn overlap (reset pulse), ps | 152.5 | 213.0 | 296.2 |
+| delay ref to up, ps | 153.5 | 212.5 | 302.6 |
+| delay div to dn, ps | 154.0 | 213.2 | 303.5 |
+| up rise to upb fall, ps | -5.4 | -8.3 | -11.4 |
+| up fall to upb rise, ps | 9.8 | 14.2 | 20.5 |
 
-The precharged nodes hold their level dynamically (at most half a reference period) and have no DC level.
-A transient deck must start the flops reset with .ic (X and the internal outputs at vdd, the reset at 0).
-Otherwise it can start with dn set and stay there, reading the phase 8 ns the wrong way.
+The reset pulse sits 2.5 ps and 3.8 ps inside its limits of 150 and 300 ps at fast and slow. The
+precharged nodes hold their level dynamically and have no DC level, so a transient deck must start the
+flops reset with .ic (X and the internal outputs at vdd, the reset at 0).
 
 ## Charge pump (tq_cp)
 
-The up and down sources are self-biased (Sooch) cascodes in weak inversion. Each reference branch and its
-outputs share one gate rail, and the wide top devices leave about 0.1 V across the long bottom devices,
-so the outputs stay in saturation to 0.25 V from either rail. The NMOS reference is fed from a cascoded
-PMOS copy, which keeps up and down matched. Ioff is a cascoded copy of 10 fingers against 67 for Icp.
-The switches sit at the drains of the cascodes and steer each source into out or into the dummy node.
+The up source is 67 units of a long PMOS (2 um by 2 um) under 67 units of a small cascode (2 um by
+0.3 um), whose gate sits on its own bias line (vcp, a PMOS diode fed by a unit from ib, 2 pF to vdd).
+The top of the PMOS reference is made of the same cascode unit on the same line, so the drains of the
+up bottoms follow the reference's drain and the ratio of 67 to 11 units holds across the window. The
+down source and Ioff keep the weak-inversion self-biased cascodes, fed from a PMOS copy of the reference,
+with 67 and 10 units. Their cascode gates (vcn) come from a replica of the NMOS reference, so kicks from
+out and from the switched drains never reach the gates that set the currents. A 0.5% wider bottom in the
+NMOS reference trims Idn onto Iup.
 
-A 5-transistor NMOS-input amplifier (40 uA tail) with 8 pF of cap_cmim holds the dummy at out. During an
-up pulse the down source drains the dummy, so an uncascoded 67-finger PMOS copy, switched by upb, feeds
-the dummy for exactly that time. The amplifier then carries almost no current at any phase offset,
-and the dummy does not sag during long up pulses. The feed switch is only 2 um wide, because a wider
-one delays upb. An 8 um switch moved the up to upb skew of tq_pfd from -2 ps to -17 ps, and the 2 um
-switch gives -6.2 ps at the rise and 4.1 ps at the fall (benches/dev/pfd_reset.sp, tt). cp_en low pulls the PMOS rail to vdd and the NMOS rail to
-vss. The cell holds 28 MOSFETs and one cap_cmim.
+Each source is steered at its drain between out and a dummy node. The pump ignores the reset overlap:
+the up switches move only while up is high and dn is low, and the down switches only while dn is high and
+up is low (two NAND gates, each with an inverter and a matched pass gate). With REF leading DIV in lock
+the down switches never move, and the charge of a cycle is Iup times the lead less Ioff times Tref. Near
+zero phase error both pulses are shorter than the switches' edges, so the characteristic has a dead zone
+there (not measured), which the loop can reach only while it acquires.
 
-| figure (benches/cp_dc.sp, schematic) | fast | tt | slow |
+Two complementary followers hold the dummy at out: an NMOS pair for the upper part of the window and a
+PMOS pair for the lower part, each with a 25 uA tail and a mirror load, with 2 pF of cap_cmim on the
+dummy. cp_en low pulls the PMOS rail to vdd and both NMOS rails to vss. The cell holds 56 MOSFETs and
+two cap_cmim.
+
+| figure (benches/cp_dc.sp) | fast | tt | slow |
 |---|---|---|---|
-| Iup at vdd/2, uA | 70.4 | 66.8 | 64.1 |
-| Idn at vdd/2, uA | 71.1 | 67.5 | 64.6 |
-| Ioff at vdd/2, uA | 10.62 | 10.08 | 9.66 |
-| worst Icp deviation from vdd/2, 0.25 V to vdd-0.25 V, % | 1.14 | 1.16 | 1.28 |
-| same to vdd-0.20 V, % | 1.14 | 1.24 | 2.31 |
-| worst up/down mismatch, 0.25 V to vdd-0.25 V, % | 1.96 | 1.62 | 1.59 |
-| same to vdd-0.20 V, % | 2.27 | 2.35 | 3.25 |
-| worst Ioff deviation from vdd/2, 0.25 V to vdd-0.25 V, % | 1.18 | 1.22 | 1.35 |
+| Iup at vdd/2, uA | 70.43 | 66.93 | 64.20 |
+| Idn at vdd/2, uA | 70.78 | 67.15 | 64.29 |
+| Ioff at vdd/2, uA | 10.57 | 10.03 | 9.61 |
+| worst Icp deviation from vdd/2, 0.25 V to vdd - 0.25 V, % | 1.14 | 1.16 | 1.28 |
+| same to vdd - 0.20 V, % | 1.14 | 2.06 | 3.52 |
+| worst up/down mismatch, 0.25 V to vdd - 0.25 V, % | 1.08 | 1.13 | 1.46 |
+| same to vdd - 0.20 V, % | 1.78 | 2.59 | 3.88 |
+| worst Ioff deviation from vdd/2, 0.25 V to vdd - 0.25 V, % | 1.18 | 1.22 | 1.35 |
 
-With cp_en low and up or dn asserted, the output current is below 10 nA at tt and 31 nA at slow, and
-the cell draws 22 uA (benches/dev/cp_off.sp). After cp_en rises, the gate rails charge from 10 uA,
-and the output current (up on, output at vdd/2) reaches 98% of its final value after 286 ns at tt,
-312 ns at slow and 260 ns at fast (benches/dev/cp_enable.sp). With cp_en high from time zero the pump
-starts from its DC operating point, as in every lock deck below.
+The aim of 2% up to vdd - 0.20 V is met at fast only. Iup falls by 2.1% at tt and 3.5% at slow there,
+because the up cascode leaves the bottoms about 0.13 V and itself runs out of headroom.
+
+| figure (benches/dev/cp_off.sp, cp_enable.sp) | fast | tt | slow |
+|---|---|---|---|
+| output current with cp_en low and up on, nA | 0.17 | 0.95 | 0.97 |
+| same with dn on, nA | 1.37 | 9.76 | 30.9 |
+| supply current with cp_en low, uA | 33.9 | 32.7 | 31.8 |
+| cp_en rising to 98% of the output current (up on, out at vdd/2), ns | 87 | 97 | 106 |
+
+### Charge of a cycle
+
+benches/dev/cp_step.sp drives tq_pfd, tq_cp (biased by tq_bias) and either tq_lf or a held output with
+a lead that steps after a given cycle, and prints the charge of every cycle. With the output held by
+5 nF and a 1.44 ns lead at tt, the charge of a cycle is -2.20, -2.55 and -2.87 fC at 0.4, 0.5 and 0.6 V,
+and it changes by less than 0.05 fC from the third cycle to the twenty-fifth. The previous cell gave
+12.9, 5.4 and 2.2 fC, drifting by 1.2 fC over ten cycles (review of the first loop). The net charge
+falls by 3.4 fC a volt of output, which the loop sees as an output conductance of 0.35 uS.
 
 ## Loop filter (tq_lf)
 
-| part | kit device | value at tt (benches/dev/lf_values.sp) |
-|---|---|---|
-| C1 | cap_cmim 182.5 by 182.5 um | 49.99 pF |
-| R1 | rppd w=1 um, l=124.3 um | 32.00 kohm |
-| C2 | cap_cmim 25.77 by 25.77 um | 1.000 pF |
-| R3 | rppd w=1 um, l=77.6 um | 20.01 kohm |
-| C3 as drawn | cap_cmim 15.22 by 15.22 um | 0.350 pF, so 0.5 pF with the 0.15 pF of oscillator load |
-| hold divider | two rppd w=1 um, l=76 um | 19.6 kohm each |
-
-With hold high two NMOS switches (2 um by 0.5 um) tie vtune and the C1 node to the divider. The divider
-gives 0.602 V at tt, 0.573 V at slow and 0.632 V at fast and draws 30 uA at tt. With hold low an NMOS foot
-switch opens it, and it draws 0.2 nA at tt. The resistors move by +11% and -11% and the capacitors by
-+10% and -10% at slow and fast.
-
-## Bias (tq_bias)
-
-iref enters a unit diode (w=2 um, l=1 um). One unit copy feeds a PMOS diode, and five PMOS copies each
-feed the unit diode of one ib line. en low pulls the PMOS gate to vdd and every line to vss. A unit device
-on a line with its drain at 0.6 V carries 10.97 uA at tt, 10.27 uA at slow and 11.86 uA at fast
-(benches/dev/cp_bias.sp), mostly because of that device's own drain voltage. With en low the cell still
-draws iref and 10 uA through the pull-up. It holds 21 MOSFETs.
-
-## Pump, PFD and filter in lock
-
-benches/dev/cp_lock.sp runs tq_pfd, tq_cp and tq_lf with ref leading div by a fixed lead at 104 MHz
-(PWL sources with 100 ps edges through sg13g2_buf_1, 0.15 pF on vtune for the varactor). The filter
-starts at v0, div follows ref from the first cycle and the charge is the mean of cycles 17 to 20, when
-it changes by less than 1 fC from cycle to cycle. Every figure below is schematic.
-
-| lead, ns | tt from 0.35 V, fC | pump output, V | tt from 0.85 V, fC | pump output, V |
+| part | kit device | value at tt (benches/dev/lf_values.sp) | slow | fast |
 |---|---|---|---|---|
-| 0.4 | -41.6 | 0.21 | -58.2 | 0.65 |
-| 1.44 | 1.5 | 0.35 | -3.0 | 0.84 |
-| 2.5 | 68.5 | 0.58 | 41.3 | 1.00 |
+| C1 | cap_cmim 182.5 by 182.5 um | 49.99 pF | 55.00 pF | 44.98 pF |
+| R1 | rppd w=1 um, l=124.3 um | 32.00 kohm | 35.59 kohm | 28.54 kohm |
+| C2 | cap_cmim 22.83 by 22.83 um | 0.785 pF | 0.864 pF | 0.707 pF |
+| R3 | rppd w=1 um, l=58.1 um | 15.00 kohm | 16.67 kohm | 13.38 kohm |
+| C3 | the oscillator's varactor and 20 fF of wire | 0.64 pF | 0.63 pF | 0.63 pF |
+| hold divider | two rppd w=1 um, l=76 um | 19.6 kohm each | 21.8 kohm | 17.5 kohm |
 
-From end to end that is 52 fC/ns from 0.35 V and 47 fC/ns from 0.85 V, against 67 fC/ns from Icp. The
-previous cell gave 51 and 44 fC/ns in the same deck (-40.6, 4.9 and 66.3 fC from 0.35 V, -52.3, -0.7
-and 39.7 fC from 0.85 V). At slow the slopes are 51 and 42 fC/ns (from
-0.35 V and 0.79 V) with 4.6 and 1.2 fC at 1.44 ns, and at fast 56 and 56 fC/ns (from 0.35 V and
-0.91 V) with -0.6 and -6.8 fC.
+C2 and C3 are sized with the loads that the pump bench measures at each corner (table below). The pump's
+output adds 0.17 to 0.18 pF to C2 and the wiring 25 fF, so the node totals about 0.97 pF at tt. The
+varactor alone is more than the 0.5 pF that C3 was to total, so no C3 is drawn, and R3 puts the third
+pole near 16 MHz with it. With hold high two NMOS switches (2 um by 0.5 um) tie vtune and the C1 node to
+the divider, which gives 0.602 V at tt, 0.573 V at slow and 0.632 V at fast and draws 30 uA at tt. With
+hold low an NMOS foot switch opens it.
 
-Note that the pump output mean sits at vtune plus the net current times R1, which is 0.22 V for each
-nanosecond of lead away from 1.44 ns. The ends of the sweep therefore put the output at 0.21 V and
-1.00 V, outside the window in which Icp is specified, and the slope there is set by compliance. Inside
-the window the slope is 63 fC/ns from 1.44 to 2.5 ns (from 0.35 V) and 53 fC/ns from 0.4 to 1.44 ns (from
-0.85 V). The net charge at 1.44 ns is 1.5 and -3.0 fC. The +10.7 fC reported earlier came from the old
-deck, which skipped the first div edge and so began with a 9.6 ns up pulse, and had not settled by
-cycle 10.
+## Bias line for the pump (ib_cp in tq_bias)
 
-benches/dev/cp_alt.sp alternates the lead between two values around 1.44 ns, as the MASH does, so the
-output stays near vtune. It gives 58 fC/ns at 0.40 V and 52 fC/ns at 0.87 V (leads 0.4 and 2.48 ns),
-against 55 and 50 fC/ns for the previous cell. With an 8 um feed switch it gave 59 and 55 fC/ns for
-0.4 and 2.48 ns and 60 and 57 fC/ns for 1.0 and 1.88 ns. The two spans agree within 3 fC/ns, so the
-characteristic is close to linear there. Part of the shortfall is charge that the pump's own output
-capacitance holds from one cycle to the next.
+One unit copy of iref feeds a PMOS diode, and a PMOS copy of that feeds the unit diode of ib_cp, which is
+switched off by en low. The pump takes two units from ib_cp: one for its PMOS reference and one for the
+bias of the up cascode, so it starts without help once cp_en rises.
 
-The remaining loss has two causes, both set by the size of the switched drain nodes (67 wide fingers on
-each side, several hundred fF):
+## Pump bench (row ref_spur)
 
-- The node pud follows out up during an up pulse, and the charge it takes goes to the dummy afterwards.
-- The node ndd joins out at the start of every down pulse at whatever voltage the dummy holds. In
-  cp_lock.sp at tt the dummy sits between 16 mV below and 88 mV above the mean pump output, the most
-  near the bottom of the window, where the amplifier's input pair leaves its range.
+tq/pumpbench.py runs three decks, each at the corner:
 
-The ramp on out is about 100 mV with C2 at 1 pF, so a switched node of even 0.1 pF costs 10%. The
-headroom of 0.2 V above the output needs weak-inversion tops of this width, so the nodes cannot be made
-small enough in this topology.
+- benches/pump_vco.sp runs tq_vco in band 16 with tq_coil and tq_div2 as its load, vtune stepping through
+  1 kohm from vdd/2 - 50 mV to vdd/2 + 50 mV. It gives the oscillator's gain at the lock point (vdd/2,
+  band 16) and the varactor's load on vtune from the charge of the step.
+- benches/pump_curve.sp runs tq_pfd, tq_cp and tq_lf with the measured varactor load as a capacitor. The
+  divided clock comes from a file that the script writes, one lead a cycle. At vdd/2 a 0.3 ns lead step
+  gives the charge gain and the pump's own output capacitance (each cycle's extra charge is the gain
+  times the step less that capacitance times the rise of out over the cycle), and the zero-charge lead.
+  At 0.35 V and vdd - 0.35 V single cycles at leads from 0.4 to 2.5 ns, each followed by a cycle at the
+  zero-charge lead, give the curve of net charge against lead. The curve is written to pump_curve.csv.
+- benches/pump.sp locks tq_pfd, tq_cp and tq_lf at the zero-charge lead onto the running oscillator at
+  vdd/2 and reads the last five of nine cycles. The tones of vtune at fref, 2 fref and 3 fref give the
+  spurs at the LO by narrow-band FM with the gain above (divided by 2), and ref_spur_dbc is the worst.
+
+| figure (bench pump) | fast | tt | slow |
+|---|---|---|---|
+| ref_spur_dbc, at the LO | -50.9 | -53.8 | -56.4 |
+| spur at 2 fref and 3 fref, dBc | -81.1, -69.4 | -71.8, -66.6 | -75.1, -86.9 |
+| vtune tone at fref, mV | 6.64 | 4.67 | 3.45 |
+| vtune tone at 2 fvco, mV | 26.2 | 21.4 | 16.7 |
+| vtune peak to peak in lock, mV | 76.6 | 56.9 | 42.4 |
+| oscillator at the lock point (band 16, vdd/2), MHz | 5063 | 4854 | 4670 |
+| oscillator gain there, MHz/V | 178.8 | 182.0 | 183.2 |
+| varactor load on vtune, fF | 614 | 624 | 614 |
+| zero-charge lead, ns | 1.527 | 1.520 | 1.520 |
+| charge gain after a lead step (icp_loop_ua), uA | 69.5 | 62.4 | 57.7 |
+| pump output capacitance from the same step, fF | 183 | 165 | 168 |
+| extra charge of the first and third cycle after a 0.3 ns step, fC | 18.4, 19.5 | 16.6, 17.6 | 15.3, 16.3 |
+| slope of the curve at 0.35 V, uA | 73.3 | 64.9 | 59.7 |
+| its largest departure from a line, fC | 0.41 | 0.86 | 1.94 |
+| slope of the curve at vdd - 0.35 V, uA | 65.2 | 57.6 | 52.6 |
+| its largest departure from a line, fC | 0.76 | 0.64 | 1.25 |
+| CPU time of the bench, s | 383 | 367 | 329 |
+
+The first and third cycles after the step count less than the gain times the step, because the pump's
+output capacitance takes part of the charge while out rises and gives it back later. The loop sees that
+capacitance as part of C2, so the loop model takes the gain (icp_loop_ua) with C2 at its total.
+
+For the loop model, each cycle's charge into the C2 node is q = G (t_lead - t0) - g_out (v_out - vdd/2)
+Tref, with G the charge gain above, t0 the zero-charge lead at vdd/2, g_out = 0.35 uS (tt, held output)
+and the pump's output capacitance inside C2. The gain falls across the window by the ratio of the two slopes
+(about 11% from 0.35 V to vdd - 0.35 V at tt).
+
+## Crossings
+
+The crossings of tq/spice.py (run outside CI) with bench pump, benches/cp_dc.sp and
+benches/dev/pfd_reset.sp, once each:
+
+| figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
+|---|---|---|---|---|
+| ref_spur_dbc (bench pump) | -55.7 | -46.3 | -57.7 | -49.1 |
+| vtune tone at fref, mV | 3.34 | 9.73 | 3.97 | 6.39 |
+| vtune tone at 2 fvco, mV | 17.1 | 24.0 | 21.2 | 21.6 |
+| oscillator gain at the lock point, MHz/V | 204.9 | 207.5 | 137.0 | 229.4 |
+| charge gain after a lead step, uA | 59.1 | 65.0 | 67.3 | 59.2 |
+| slope of the curve at 0.35 V and at vdd - 0.35 V, uA | 59.7, 54.8 | 68.7, 60.1 | 70.6, 63.2 | 60.7, 53.8 |
+| largest departure from a line, fC | 1.53, 0.25 | 1.65, 2.25 | 1.02, 1.20 | 0.99, 0.27 |
+| worst Icp deviation, 0.25 V to vdd - 0.25 V, % | 0.98 | 1.23 | 1.12 | 1.19 |
+| worst up/down mismatch, same range, % | 1.18 | 1.94 | 1.36 | 1.11 |
+| same to vdd - 0.20 V, % | 1.18 | 4.06 | 2.75 | 2.38 |
+| PFD reset pulse, ps | 304.0 | 175.6 | 170.3 | 262.8 |
+
+The reference spur and the pump's DC limits hold at every crossing, two of them closely: at
+fast_hot_low the spur is 1.3 dB inside -45 dBc and the mismatch 0.06% inside 2%. At slow_cold the PFD's
+reset pulse is 4 ps over its 300 ps budget. Shortening the reset delay would take fast below 150 ps,
+because the gate delays spread by a factor of two from fast to slow_cold, so we left it.
