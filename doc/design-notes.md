@@ -242,6 +242,10 @@ Each note below is a design failure met while building the first loop, with its 
   the pole near 16 MHz with the varactor alone as C3, for 0.7 degrees of phase margin (tq/loop.py).
 - With the oscillator running, a maximum time step of 5 ps or 8 ps took 1.5 to 2 times the time points
   of 4 ps in the pump bench's lock run, so the oscillator decks keep 4 ps.
+- The operating point of benches/dev/pfd_reset.sp failed gmin stepping at fast_hot_low and needed source
+  stepping, which the runner takes as a failure. A nodeset of the dummy at the output voltage fixed it.
+- At slow_cold the reset pulse is 304 ps, 4 ps over its budget, while fast gives 152.5 ps. The gate
+  delays spread by a factor of two between those two, which leaves no reset delay inside both limits.
 
 ## MASH and linear loop model
 - With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
