@@ -1,6 +1,7 @@
 PYTHON ?= python3
 .DEFAULT_GOAL := all
 include mk/cosim.mk
+include mk/crossings.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
