@@ -1,6 +1,6 @@
 tq_mmd held and changing moduli, p stepped right after each div edge
 
-.param fck=2.45e9
+.param fck=2.8e9
 .param cm={vdd-0.3} amp=0.15
 .csparam fck={fck}
 
@@ -13,8 +13,10 @@ Rib vdd ib 100meg
 Xib ib ib 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CML CLOCK through the divide-by-two's load resistance
-Vckp ckp_s 0 SIN({cm} {amp} {fck} 0 0 0)
-Vckn ckn_s 0 SIN({cm} {amp} {fck} 0 0 180)
+* It starts at a peak. Started at the crossing, the latches sit half clocked and the operating
+* point needed source stepping at fast.
+Vckp ckp_s 0 SIN({cm} {amp} {fck} 0 0 90)
+Vckn ckn_s 0 SIN({cm} {amp} {fck} 0 0 270)
 Rckp ckp_s ckp 400
 Rckn ckn_s ckn 400
 Cwckp ckp 0 20f
@@ -81,10 +83,9 @@ let p0_after_div_ps = (tp0 - edges[5]) * 1e12
 echo "p0_after_div_ps = $&p0_after_div_ps"
 
 * CLOCK EDGE TO DIV: the I edge on which the first cell's m latch falls
-let last = edges[23]
-meas tran tdv when v(div)=0.6 rise=1 from=$&last
-meas tran tdf when v(div)=0.6 fall=1 from=$&last
-meas tran tmf when v(xmmd.xcml.m)=v(xmmd.xcml.mb) fall=last to=tdv
+let tdv = edges[24]
+meas tran tdf when v(div)=0.6 fall=last to=$&tdv
+meas tran tmf when v(xmmd.xcml.m)=v(xmmd.xcml.mb) fall=last to=$&tdv
 meas tran tck when v(ckp)=v(ckn) rise=last to=tmf
 let clock_to_div_ps = (tdv - tck) * 1e12
 let div_low_ps = (tdv - tdf) * 1e12
@@ -106,15 +107,20 @@ echo "p2_sample_ns = $&p2_sample_ns"
 echo "p1_sample_ns = $&p1_sample_ns"
 echo "p0_sample_ns = $&p0_sample_ns"
 
-* MODIN ARRIVAL: each modout edge after the last clock edge of the cell that samples it
-* That cell samples modin two or three of its clock cycles after the launching edge, so a small
-* mod2 figure means one more I period.
+* MODIN ARRIVAL AT THE FIRST CELL
+* Its m master takes mod2 on the I edge that ends a cycle with q high, two I periods apart while
+* the cell divides by two, and m rises right after the edge that takes a high mod2.
 meas tran tm2r when v(xmmd.mod2)=0.6 rise=1 from=$&before
-meas tran tc1r when v(ckp)=v(ckn) rise=last to=tm2r
-meas tran tm2f when v(xmmd.mod2)=0.6 fall=1 from=$&before
-meas tran tc1f when v(ckp)=v(ckn) rise=last to=tm2f
-let mod2_rise_ps = (tm2r - tc1r) * 1e12
-let mod2_fall_ps = (tm2f - tc1f) * 1e12
+let mod2_rise = tm2r
+meas tran tmr when v(xmmd.xcml.m)=v(xmmd.xcml.mb) rise=1 from=$&mod2_rise
+meas tran tcap when v(ckp)=v(ckn) rise=last to=tmr
+meas tran tm2f when v(xmmd.mod2)=0.6 fall=1 from=$&mod2_rise
+let mod2_setup_ps = (tcap - tm2r) * 1e12
+let mod2_hold_ps = (tm2r - tcap + 2 / fck) * 1e12
+let mod2_fall_hold_ps = (tm2f - tcap) * 1e12
+let mod2_fall_setup_ps = (tcap + 2 / fck - tm2f) * 1e12
+
+* MODIN ARRIVAL AT THE TSPC CELLS, after the last clock edge of the cell that samples it
 meas tran tm3r when v(xmmd.mod3)=0.6 rise=1 from=$&before
 meas tran to1r when v(xmmd.o1)=0.6 rise=last to=tm3r
 meas tran tm3f when v(xmmd.mod3)=0.6 fall=1 from=$&before
@@ -128,8 +134,10 @@ meas tran tm4f when v(xmmd.mod4)=0.6 fall=1 from=$&earlier
 meas tran to2f when v(xmmd.o2)=0.6 rise=last to=tm4f
 let mod4_rise_ps = (tm4r - to2r) * 1e12
 let mod4_fall_ps = (tm4f - to2f) * 1e12
-echo "mod2_rise_ps = $&mod2_rise_ps"
-echo "mod2_fall_ps = $&mod2_fall_ps"
+echo "mod2_setup_ps = $&mod2_setup_ps"
+echo "mod2_hold_ps = $&mod2_hold_ps"
+echo "mod2_fall_hold_ps = $&mod2_fall_hold_ps"
+echo "mod2_fall_setup_ps = $&mod2_fall_setup_ps"
 echo "mod3_rise_ps = $&mod3_rise_ps"
 echo "mod3_fall_ps = $&mod3_fall_ps"
 echo "mod4_rise_ps = $&mod4_rise_ps"

@@ -2,88 +2,158 @@
 
 ## Design
 
-The divider is a chain of four 2/3 cells clocked by I. The first cell (tq_dv23cml) takes the CML I
-phases, the other three (tq_dv23tspc) run on the CMOS output of the cell before them. The modulus is
-16 + 8·p3 + 4·p2 + 2·p1 + p0.
+The divider is a chain of four 2/3 cells clocked by I. The first cell (tq_dv23cml) is built from CML
+latches and takes the CML I phases. The other three (tq_dv23tspc) are TSPC cells, each clocked by the
+CMOS output of the cell before it. The modulus is 16 + 8·p3 + 4·p2 + 2·p1 + p0.
 
-Each cell holds two true-single-phase flops on its input clock:
+Both kinds of cell hold the same two flops on their input clock:
 
 - a toggle flop q, whose next state is not(q or (modout and p)), so q stays low for one more clock
   cycle when modout and p are both high;
-- a modulus flop, whose next state is modin and q, so modout is a one-cycle pulse once per
+- a modulus flop, whose next state is modin and q, so modout is high for one clock cycle once per
   divided period.
 
-The output o is the inverse of q. The next cell therefore clocks when q falls, and modin has two input
-cycles to arrive. The last cell has modin tied high. Both first stages are ratioed: a single clock pmos
-precharges and any pulldown wins. The two second stages share one clocked foot, which is safe because
-neither first-stage node can rise while the clock is high.
+The next cell clocks on the rising edge of o, and the last cell has modin tied high. div is the
+inverse of the first cell's modout, buffered by sg13g2_inv_1 and sg13g2_buf_2, so div rises when mod1
+falls.
 
-tq_dv23cml is a CML clock receiver in front of the same TSPC core, not a CML 2/3 cell. A CML cell needs
-four latches, each with its own tail and loads, and would cost more devices and several times the
-current, while the TSPC core already works at 2.8 GHz at every corner. Only the input stage is
-current-mode: an nmos pair with a 400 µA tail mirrored from ib_cml (40 units), a pmos mirror load with a
-gain of 1.5, and one inverter that restores full swing.
+### The CML cell
 
-div is the inverse of the first cell's modout, buffered by sg13g2_inv_1 and sg13g2_buf_2. It rises on
-the I edge at which the first cell samples p0.
+tq_dv23cml has a clock amplifier, four CML latches and two CML-to-CMOS converters. Every tail is a
+copy of the 10 µA unit on ib_cml (w=2u l=1u fingers with m), and every load is rppd.
 
-| cell | MOSFETs | rppd |
-|---|---|---|
-| tq_dv23cml | 29 (receiver 7, core 22) | 0 |
-| tq_dv23tspc | 22 | 0 |
-| tq_mmd with div buffers | 101 | 0 |
+- The clock amplifier is an 8 µm nmos pair on a 240 µA tail with 2 kΩ loads. The loads hang from a
+  node that a 0.6 kΩ resistor holds about 0.15 V below vdd. The amplifier takes I at any common mode
+  from vdd − 0.45 V to vdd − 0.2 V, and its outputs (ckbp, ckbn) sit low enough for the latch clock
+  pairs to stay saturated under their data pairs. A tail under each latch and I on its clock pair
+  directly left no room at 1.14 V (see the design notes).
+- The q master and m master are transparent while ckp is low, the q slave and m slave while it is
+  high. Each latch has a 110 µA tail, a 3 µm clock pair, 2 µm data and cross-coupled pairs and 3.6 kΩ
+  loads, which gives about 0.35 V of swing.
+- In the q master, q and qb drive the data pair. m and p in series also pull qm low, and a device
+  gated by mb sits in the qb branch, so while m and p are both high qm stays low and q is held low
+  for one more cycle. q and m are never high together, so the nor needs no reference level. While p
+  is low, a device gated by pb (p through a small inverter) bypasses the mb device.
+- In the m master, modin switches the q branch, so mm follows q only while modin is high. The switch
+  is 6 µm wide because mod2 arrives from a TSPC cell with a slow edge.
+- Each converter is an nmos pair with a pmos mirror load and two inverters. o is the inverse of qm,
+  half a cycle ahead of q (120 µA). modout is m (100 µA). The first inverter has a 2 µm pmos, so o
+  stays low long enough for the next TSPC cell to precharge.
 
-With the Q dummy the divider accounts for 124 devices of the loop, down from 133.
+The m master takes modin on the I edge that ends a cycle with q high. While the cell divides by two
+these edges are two I periods apart, and mod2 must arrive between two of them. mod2 starts at the
+rising edge of o, and taking o from qm rather than q moves that edge half a cycle earlier. mod2 then
+lands at least 170 ps from either sampling edge at every corner and crossing (table below).
+
+| port | use |
+|---|---|
+| ckp, ckn | I from tq_div2, 0.3 to 0.4 Vpp a side, common mode vdd − 0.2 to vdd − 0.45 V |
+| p | modulus bit p0, CMOS |
+| modin | mod2 from the second cell, CMOS |
+| modout | mod1, CMOS, to div and nowhere else |
+| o | clock of the second cell, CMOS |
+| ib | ib_cml, gate line of one 10 µA unit in tq_bias |
+| vdd, vss | 1.2 V and ground |
+
+The cell on Q (tq_quad) is the same cell with p and modin at vss. Its clock input differs from the
+cell on I only by its internal state, and the two read within 0.15 fF of each other (table below).
+
+| cell | MOSFETs | rppd | current at typical |
+|---|---|---|---|
+| tq_dv23cml | 56 (amplifier 3, latches 33, converters 18, p inverter 2) | 11 | 0.92 mA |
+| tq_dv23tspc | 22 | 0 | dynamic only |
+| tq_mmd with div buffers | 122 and two kit cells | 11 | |
+
+With the Q dummy the two tq_dv23cml cells hold 112 MOSFETs, against 58 for the earlier receiver and
+TSPC core. ib_cml now feeds 90 units in each of the two cells.
 
 ## Timing of p
 
-Each cell uses p on the clock edge that ends its modout pulse. The last cell samples p3 first and the first
-cell samples p0 last, on the edge that makes div rise. The value sampled just before div edge k sets the
-length of the period that starts at edge k. A p written by the MASH right after edge k is therefore used
-for the period after edge k+1, and it may change from the div edge up to the p3 sample before the next
-edge.
+Each cell uses p on the clock edge that ends its modout pulse. The last cell samples p3 first and the
+first cell samples p0 last, on the edge that makes div rise. The value sampled just before div edge k
+sets the length of the period that starts at edge k. A p written by the MASH right after edge k is
+therefore used for the period after edge k+1, and it may change from the div edge up to the p3
+sample before the next edge.
 
 The samples before a div edge, taken from each modulus flop's falling output in the last period
-(modulus 25) of the sequence decks, are (schematic):
+(modulus 25) of the sequence deck (schematic, mmd_seq.sp), are:
 
-| input | 2.45 GHz tt | slow | fast | 2.8 GHz tt | slow | fast |
+| input | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
 |---|---|---|---|---|---|---|
-| p3 | 2.36 ns before div | 2.16 ns | 2.48 ns | 2.01 ns | 1.79 ns | 2.13 ns |
-| p2 | 0.93 ns | 0.80 ns | 0.99 ns | 0.78 ns | 0.64 ns | 0.84 ns |
-| p1 | 0.32 ns | 0.28 ns | 0.32 ns | 0.27 ns | 0.22 ns | 0.28 ns |
-| p0 | 0.13 ns | 0.20 ns | 0.09 ns | 0.14 ns | 0.20 ns | 0.09 ns |
+| p3 | 2.20 ns before div | 1.96 ns | 2.34 ns | 2.58 ns | 2.36 ns | 2.72 ns |
+| p2 | 0.97 ns | 0.80 ns | 1.06 ns | 1.14 ns | 0.99 ns | 1.23 ns |
+| p1 | 0.45 ns | 0.35 ns | 0.48 ns | 0.52 ns | 0.44 ns | 0.56 ns |
+| p0 | 0.13 ns | 0.19 ns | 0.09 ns | 0.13 ns | 0.19 ns | 0.09 ns |
 
-p may therefore change from the div edge until about 2.5 ns before the next one, which is 5.7 ns after
-div at modulus 20 and 2.45 GHz. These offsets were read in one period only. They move by a few input
-cycles with the moduli, so a MASH that settles within 2 ns of div leaves a wide margin.
+p may therefore change from the div edge until about 2 ns before the next one, which is 3.7 ns after
+div at modulus 16 and 2.8 GHz. The deck's state machine moves p0 132 to 221 ps after div crosses
+0.6 V.
 
-At 2.8 GHz mod2 reaches the first cell 0.26 ns (fast) to 0.51 ns (slow) after the I edge that launched
-it, and the first cell samples it with q high 714 ps after that edge, which leaves at least 0.2 ns.
-mod3 and mod4 arrive 0.26 to 0.61 ns after the clock edge of the cell that samples them, against 1.43 ns
-to its next sampling edge (mmd_seq_2g8.sp, schematic). The deck prints these offsets from the last clock
-edge of the sampling cell, so a mod2 offset below about 0.2 ns means one input period more.
+## Timing of modin
+
+The margins of mod2 at the first cell are measured from the I edge at which the m master takes a
+high mod2 (mmd_seq.sp, schematic). Setup is that edge less the mod2 edge, and hold is the mod2 edge
+less the sampling edge before it. For the fall, the same edge and the one two periods later apply.
+
+| figure | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
+|---|---|---|---|---|---|---|
+| mod2 rise, setup | 384 ps | 228 ps | 487 ps | 507 ps | 349 ps | 611 ps |
+| mod2 rise, hold | 331 ps | 486 ps | 227 ps | 309 ps | 468 ps | 206 ps |
+| mod2 fall, setup | 346 ps | 171 ps | 455 ps | 472 ps | 297 ps | 576 ps |
+| mod2 fall, hold | 368 ps | 544 ps | 260 ps | 344 ps | 519 ps | 240 ps |
+
+mod3 and mod4 arrive 273 to 595 ps after the clock edge of the TSPC cell that samples them, against
+1.43 ns to its next sampling edge at 2.8 GHz.
 
 ## Results
 
-All figures are schematic, from benches/dev at the corner named. Power includes the div buffers.
+All figures are schematic. The chain runs in benches/dev/mmd_seq.sp: I is a 0.3 Vpp sine a side at
+vdd − 0.3 V through 400 Ω and 20 fF, close to what tq_div2 gives at slow. A d_state machine clocked
+by div steps p0 to p3 through sg13g2_buf_1 right after each div edge, three periods of 24 and then
+24 16 20 23 24 27 31 twice each and 23 27 20 24 26 21 16 31 22 25. A period counts as off when it
+differs from its modulus by more than 0.25 I periods. The chain power includes the TSPC cells and the
+div buffers.
 
-| figure | tt | slow | fast | deck |
+| figure | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
+|---|---|---|---|---|---|---|
+| periods off, of 24 | 0 | 0 | 0 | 0 | 0 | 0 |
+| largest period error, I periods | 0.018 | 0.048 | 0.008 | 0.007 | 0.029 | 0.006 |
+| I crossing to div rise | 456 ps | 534 ps | 385 ps | 457 ps | 554 ps | 387 ps |
+| div low pulse | 374 ps | 277 ps | 391 ps | 433 ps | 386 ps | 442 ps |
+| chain power | 1.42 mW | 1.20 mW | 1.64 mW | 1.39 mW | 1.17 mW | 1.60 mW |
+| CPU time of the run | 180 s | 181 s | 167 s | 173 s | 148 s | 148 s |
+
+The cell alone runs in benches/dev/mmd_cml.sp at 2.8 GHz, tied low as the dummy and tied high, each
+from its own 400 Ω source. Both divide correctly at every corner with 0.3 Vpp at vdd − 0.2 V and at
+vdd − 0.45 V and with 0.4 Vpp at vdd − 0.3 V (o and modout of the tied-high cell by three, o of the
+tied-low cell by two). The input capacitance is taken from the fundamental of the current into ckp,
+with the 20 fF of bench wire removed.
+
+| figure (mmd_cml.sp) | tt | slow | fast |
+|---|---|---|---|
+| power of one cell, tied low and tied high | 1.09 to 1.11 mW | 0.94 to 0.97 mW | 1.21 to 1.23 mW |
+| cell and dummy together | 2.19 to 2.22 mW | 1.90 to 1.93 mW | 2.43 to 2.46 mW |
+| input capacitance at ckp | 15.1 to 16.2 fF | 14.5 to 15.6 fF | 15.8 to 17.1 fF |
+| difference between the tied-low and tied-high cells | 0.09 fF or less | 0.05 fF or less | 0.13 fF or less |
+| clock at the latch pairs, a side | 0.32 to 0.38 Vpp | 0.31 to 0.37 Vpp | 0.32 to 0.38 Vpp |
+| latch output swing | 0.34 to 0.36 V | 0.33 to 0.35 V | 0.33 to 0.34 V |
+
+The 2.4 mW budget for the cell and its dummy holds at typical. At fast the pair draws up to 2.46 mW.
+
+### Crossings
+
+Each crossing ran the chain deck once at 2.8 GHz (`benches/dev/run benches/dev/mmd_seq.sp NAME DIR`,
+schematic). None of them was run at 2.45 GHz, and the cell deck was not run at the crossings.
+
+| figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|
-| periods off their modulus, 24 periods of 16 to 31, p changed every period | 0 | 0 | 0 | mmd_seq.sp (2.45 GHz) |
-| the same at 2.8 GHz | 0 | 0 | 0 | mmd_seq_2g8.sp |
-| clock pin crossing to div rise, 2.45 GHz | 397 ps | 507 ps | 306 ps | mmd_seq.sp |
-| of which receiver | 104 ps | 113 ps | 96 ps | mmd_seq.sp |
-| div low pulse (high for the rest of the period) | 439 ps | 446 ps | 422 ps | mmd_seq.sp |
-| MMD power over the sequence, 2.45 GHz | 1.06 mW | 0.88 mW | 1.29 mW | mmd_seq.sp |
-| tq_dv23cml tied low, 2.8 GHz, common mode vdd − 0.15 / 0.30 / 0.45, 0.4 Vpp | ÷2 at all three | ÷2 | ÷2 | mmd_cml.sp |
-| tq_dv23cml tied high, same | ÷3 at all three | ÷3 | ÷3 | mmd_cml.sp |
-| tq_dv23cml at common mode vdd − 0.28 and 0.2 Vpp, tied low / high | ÷2 / ÷3 | ÷2 / ÷3 | ÷2 / ÷3 | mmd_cml.sp |
-| tq_dv23cml power tied low, 2.8 GHz | 0.76 to 0.80 mW | 0.60 to 0.67 mW | 0.90 to 0.94 mW | mmd_cml.sp |
-| tq_dv23tspc alone at 1.4 GHz, ÷2 and ÷3 | pass | pass | pass | mmd_tspc.sp |
+| periods off, of 24 | 0 | 0 | 0 | 0 |
+| largest period error, I periods | 0.014 | 0.21 | 0.005 | 0.11 |
+| smallest mod2 margin | 197 ps | 298 ps | 263 ps | 233 ps |
+| I crossing to div rise | 540 ps | 346 ps | 413 ps | 464 ps |
+| chain power | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
 
-The receiver output rxo swings from 0.15 V to 1.06 V at slow with 0.4 Vpp inputs and ck is full swing
-(mmd_rx.sp, schematic). The div edge moves by up to 0.03 input periods (14 ps at typical) with the
-modulus pattern, as seen in the period figures of mmd_seq.sp.
-
-A sequence run at 2.45 GHz takes 194 s of analysis time at tt for 67,361 time points, against 234 s for
-the previous cells on the same deck (both schematic, one thread, on a shared machine).
+The div edge moves with the modulus pattern. The period before one with p0 set ends up to 0.21 I
+periods (75 ps) early at fast_hot_low and 0.11 periods (39 ps) early at slow_dev_fast_rc, and the
+next period is longer by as much. At the three corners it stays within 0.05 periods (17 ps at slow).
+The loop sees this as a delay on div that follows p0.
