@@ -165,6 +165,40 @@ Each note below is a design failure met while building the first loop, with its 
 - Negative-edge (pmos logic) TSPC cells with o = q would keep the two-cycle timing. At 2.8 GHz slow the
   first cell's q, loaded by the wire and the large clock pmos of the next cell, swung only 0.14 to
   0.89 V and the next cell's output stalled at 0.7 V (mmd_seq_2g8.sp). We went back to nmos-logic cells.
+- The first CML cell had a tail under every latch and took the clock from I directly, with 2 µm data
+  pairs at 120 µA. The lv nmos carries only about 15 µA/µm at 0.6 V at slow, so those pairs needed
+  0.7 to 0.8 V of gate drive and left no room under them. With the common mode at vdd - 0.45 V the
+  tails went into triode, and near vdd - 0.15 V the clock pairs sat in triode with their off side
+  still conducting. At typical the tied-high cell missed the divide-by-three at vdd - 0.15 V and
+  with 0.2 Vpp (mmd_cml.sp, tt), and at slow also at vdd - 0.45 V (development copies of mmd_cml.sp).
+  A clock amplifier inside the cell now takes I at any common mode, and a level-shift resistor sets
+  the clock levels that the latches need.
+- The nor of q and m (with p) was first a reference pair at half the latch swing. That gives half the
+  differential margin of a plain pair, and the q master resolved too late at slow with 0.3 Vpp. q and
+  m are never high together, so m and p now pull qm low while mb opens the qb branch. A wide m device
+  alone (three times the qb device) lost the race against qb rising at slow and loaded m.
+- AC-coupled clocks without tails, as in tq_div2, drew 0.9 mA a cell at typical and missed the
+  divide-by-three at slow. With tails and AC coupling the cell still failed at slow with a 0.3 Vpp
+  sine, because the clock pairs steered fully only near the peaks of the 0.11 V at their gates.
+  tq_div2 gives about 0.28 Vpp at slow and 5.6 GHz into 45 fF (quad_div2.sp, slow), close to a sine,
+  so the sequence deck now drives a 0.3 Vpp sine.
+- A three-latch cell, with m a single latch on modin and qmb, saved a latch but kept m high through a
+  swallow, because qmb stays high while q is held low. Moduli with p0 set came out two or three
+  periods long (mmd_seq.sp, slow). m is a master-slave flop on q again.
+- With one inverter after each converter, o stayed low for only about 200 ps at slow, and the second
+  cell swallowed twice whenever p1 and p0 were both set (23 read 25). The same happened at the
+  fast_hot_low crossing with two inverters whose first pmos was 1 µm, where o was low for 200 ps. A
+  2 µm pmos in the first inverter and a 4 µm driver keep o low for 280 to 340 ps.
+- Cutting power, a 220 µA amplifier left 0.27 Vpp at the latch clocks at slow and a constant modulus
+  of 23 read 25. 100 µA in the o converter gave one period off at slow (31 read 35 after a 16). The
+  amplifier runs at 240 µA with an 8 µm pair and 3 µm clock pairs, and only the modout converter runs
+  at 100 µA.
+- The first sequence deck ran twice: a short run measured the third div edge, and the second run
+  placed the p steps after it. The start-up differed between the runs, because the latches start
+  balanced and the second operating point is not exactly the first, so the steps missed the edges.
+  A d_state machine clocked by div now steps p right after each div edge, as the MASH does.
+- Started at the clock crossing, the operating point at fast needed source stepping, which the runner
+  rejects. The clocks of mmd_seq.sp and mmd_cml.sp start at a peak.
 
 ## PFD, pump, filter and bias
 - A single long source (up to l=8 um) changed Icp by 8% to 20% over the window, because the PSP lv
