@@ -56,6 +56,7 @@ tran 4p $&stop 0 $&max_step
 rusage all
 
 * DIVIDED PERIODS against the schedule
+* The first three div edges end the start-up periods of 24, and the listed moduli start at edge 4.
 compose moduli values 24 24 16 16 20 20 23 23 24 24 27 27 31 31 23 27 20 24 26 21 16 31 22 25
 let edges = vector(25)
 let k = 0
