@@ -140,6 +140,9 @@ with the 20 fF of bench wire removed.
 
 The 2.4 mW budget for the cell and its dummy holds at typical. At fast the pair draws up to 2.46 mW.
 
+tq_dv23tspc did not change, and its own deck (mmd_tspc.sp) was not run again. The chain runs above
+hold it at every corner.
+
 ### Crossings
 
 Each crossing ran the chain deck once at 2.8 GHz (`benches/dev/run benches/dev/mmd_seq.sp NAME DIR`,
