@@ -24,8 +24,8 @@ copy of the 10 µA unit on ib_cml (w=2u l=1u fingers with m), and every load is 
 
 - The clock amplifier is an 8 µm nmos pair on a 240 µA tail with 2 kΩ loads. The loads hang from a
   node that a 0.6 kΩ resistor holds about 0.15 V below vdd. The amplifier takes I at any common mode
-  from vdd − 0.45 V to vdd − 0.2 V, and its outputs (ckbp, ckbn) sit low enough for the latch clock
-  pairs to stay saturated under their data pairs. A tail under each latch and I on its clock pair
+  from vdd − 0.45 V to vdd − 0.2 V. Its outputs (ckbp, ckbn) top out about 0.2 V below vdd, which
+  leaves the latch clock pairs room under their data pairs. A tail under each latch and I on its clock pair
   directly left no room at 1.14 V (see the design notes).
 - The q master and m master are transparent while ckp is low, the q slave and m slave while it is
   high. Each latch has a 110 µA tail, a 3 µm clock pair, 2 µm data and cross-coupled pairs and 3.6 kΩ
