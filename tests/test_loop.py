@@ -132,3 +132,59 @@ def test_step_fallback_for_close_poles(monkeypatch):
     monkeypatch.setattr(loop.np.linalg, "cond", lambda matrix: np.inf)
     stepped = loop.step_error(FIRST_CUT, 0.3e-9, times)
     assert stepped == pytest.approx(modal, abs=1e-15)
+
+
+# LOCKED STATE OF THE FILTER
+
+from tq import loopdeck  # noqa: E402
+
+FILTER = loopdeck.Filter()
+T_REF = loopdeck.T_REF
+
+
+def test_pump_current_follows_the_pfd():
+    times, current = loopdeck.pump_current([1e-9, 12e-9], [2.5e-9, 11e-9], 67e-6, 10e-6)
+    # ref leads in the first cycle (up), div leads in the second (down), then both reset
+    assert list(times) == pytest.approx([1e-9, 2.5e-9, 11e-9, 12e-9])
+    assert list(current) == pytest.approx([57e-6, -10e-6, -77e-6, -10e-6])
+
+
+def test_propagate_keeps_charge():
+    capacitance = np.array([FILTER.c2, FILTER.c1, FILTER.c3])
+    times, current = loopdeck.pump_current([2e-9], [3.5e-9], 67e-6, 10e-6)
+    x = loopdeck.propagate(FILTER, np.full(3, 0.6), 0.0, 20e-9, times, current, 10e-6)
+    charge = 67e-6 * 1.5e-9 - 10e-6 * 20e-9
+    assert capacitance @ (x - 0.6) == pytest.approx(charge, rel=1e-6)
+    assert x[0] < x[1]                            # the offset current drains C2 first
+
+
+def test_locked_state_repeats_each_cycle():
+    icp, ioff = 60e-6, 10e-6
+    lead = ioff / icp * T_REF
+    state = loopdeck.locked_state(FILTER, 0.5, lead, np.zeros(64), 0.2e-9, icp, ioff)
+    assert state[1] == pytest.approx(0.5)
+    times, current = loopdeck.pump_current([0.0], [lead], icp, ioff)
+    later = loopdeck.propagate(FILTER, state, -1e-12, T_REF, times, current, ioff)
+    assert later == pytest.approx(state, abs=20e-6)
+    # C2 sits at the bottom of its ripple just before the up pulse
+    assert -0.05 < state[0] - 0.5 < -0.005
+
+
+def test_early_reference_leads_in_proportion():
+    from tq import loopbench
+    lead = 1.43e-9
+    div = [5.5e-9, 7.1e-9, 15.8e-9]
+    edges = loopbench.early_reference(div, 24.2e-9, lead)
+    assert len(edges) == 3
+    starts = [t for t, _ in edges]
+    assert starts[0] == pytest.approx(5.5e-9 - lead * 5.5 / 9.615, rel=1e-3)
+    assert starts[1] == pytest.approx(7.1e-9 - lead * 1.6e-9 / T_REF, rel=1e-3)
+    # every pulse ends before the next one starts
+    ends = [t + w for t, w in edges]
+    assert all(end < start for end, start in zip(ends, starts[1:] + [24.2e-9]))
+
+
+def test_early_reference_clears_an_edge_at_the_start():
+    from tq import loopbench
+    edges = loopbench.early_reference([0.02e-9, 9.0e-9], 18e-9, 1.43e-9)
+    assert edges[0][0] == pytest.approx(0.32e-9)

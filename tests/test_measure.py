@@ -156,6 +156,63 @@ def test_step_error_pct_garbled_fails():
     with pytest.raises(measure.MeasureError):
         measure.step_error_pct(None, np.zeros(3), np.zeros(3), 0.0)
 
+
+# CLOSED LOOP
+
+def test_sign_errors_counts_both_ways():
+    deviation = np.array([0.3, -0.2, 0.5, -0.4, 0.01]) * 1e-9
+    charge = np.array([20, -15, -3, 25, -1]) * 1e-15
+    assert measure.sign_errors(deviation, charge, 0.02e-9) == (2, 4)
+    assert measure.sign_errors(deviation, -charge, 0.02e-9) == (2, 4)
+    assert measure.sign_errors(-deviation, charge, 0.02e-9) == (2, 4)
+    # a swapped sign convention turns every judged cycle into an error
+    right = np.array([20, -15, 30, -25, -1]) * 1e-15
+    assert measure.sign_errors(deviation, right, 0.02e-9) == (0, 4)
+    assert measure.sign_errors(deviation, -right, 0.02e-9) == (4, 4)
+
+
+def test_sign_errors_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors([0.1, 0.2], [1.0], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors([], [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors([0.1, np.nan], [1.0, 2.0], 0.0)
+
+
+def test_count_errors_finds_a_long_and_a_short_period():
+    t_i = 0.41e-9
+    commanded = np.array([23, 25, 21, 27, 20, 24])
+    clock = 0.1e-9 + t_i * np.arange(200)
+    divided = clock[0] + 0.2e-9 + t_i * np.concatenate(([0], np.cumsum(commanded)))
+    assert measure.count_errors(clock, divided, commanded) == 0
+    slipped = divided.copy()
+    slipped[3] += t_i                           # period 2 one cycle long, period 3 one short
+    assert measure.count_errors(clock, slipped, commanded) == 2
+    assert measure.count_errors(clock, divided, commanded[::-1]) == 6
+
+
+@pytest.mark.parametrize("phase", [-1e-12, 0.0, 1e-12, 0.2e-9, 0.4e-9])
+def test_count_errors_edges_on_the_clock(phase):
+    # divided edges a picosecond either side of a clock edge still count one period each
+    t_i = 0.41e-9
+    commanded = np.array([23, 25, 21, 27, 20, 24, 22])
+    clock = 0.1e-9 + t_i * np.arange(200)
+    divided = clock[3] + phase + t_i * np.concatenate(([0], np.cumsum(commanded)))
+    divided[2::2] += 0.5e-12 if phase == 0 else 0.0
+    assert measure.count_errors(clock, divided, commanded) == 0
+    divided[4] -= t_i
+    assert measure.count_errors(clock, divided, commanded) == 2
+
+
+def test_count_errors_garbled_fails():
+    clock = np.arange(100) * 0.41e-9
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock, [1e-9, 10e-9], [23, 24])
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock, [1e-9, 80e-9], [23])
+
+
 # QUADRATURE PATH
 
 T_LO = 1 / 2.44e9

@@ -1,413 +1,449 @@
-"""Loop bench: the whole loop on transistors, started locked, with a reference phase step.
-
-Measures the oscillator's gain and the pump's currents at the corner, presets band, filter and
-MASH to the locked state, steps the reference phase by 0.3 ns and judges the response from the
-waveforms against the linear loop model.
-"""
-
 import argparse
 import json
 import os
-import resource
-import subprocess
 import sys
+from dataclasses import dataclass, field
+from math import pi
 from pathlib import Path
 
 import numpy as np
 
 from tq import loop as loopmodel
 from tq import mash, measure, spice
-from tq.loopdeck import CELLS, RELTOL, LoopSetup, deck
+from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, compile_mash, locked_state, mash_model, \
+    mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, tq_lf_values
 
-F_REF = 104e6
-T_REF = 1 / F_REF
 LO_MHZ = 2440.0                  # a fractional channel inside the band
 STEP = 0.3e-9
-SETTLE_BAND = 20e-12
 WINDOW_MARGIN = 0.35             # tuning window: 0.35 V to vdd - 0.35 V
 MASH_START = 4096                # MASH preset: its state this many edges after reset
-MAXSTEP = 8e-12                  # every oscillator run uses the same step, so gains carry over
-T_SETTLED = 30e-9               # the oscillator and dividers run steadily from here on
-T_STEP = 0.5e-6
-T_STOP = 2.0e-6
+HISTORY = 64                     # MASH edges before the preset that stand for the locked past
+PRE_STOP = 55e-9                 # pump off: enough divided edges to align the modulus
+T_START = 20e-9                  # the oscillator and dividers run steadily from here on
+SETTLE_CYCLES = 2                # pump running before the hold window opens
+PRESET_RUNS = 1                  # pre-runs with the pump on, each correcting the preset's charge
+HOLD_CYCLES = 8                  # error within HOLD_BAND over these cycles before the step
+HOLD_BAND = 10e-12
+SETTLE_BAND = 20e-12
+AFTER_STEP = 0.36e-6
+MAXSTEP = 10e-12
+NOMINAL_GAIN = 150e6             # Hz/V, for a lock voltage where no gain is measured
+BAND16 = 4.83e9                  # band 16 at vdd/2 and the band step at typical, for a first guess
+BAND_STEP = 20e6
+LOCAL_CHORD = 0.05               # V below the lock voltage for the oscillator's gain
+REF_DELAY = 109e-12              # bench source to ref at the PFD (200 ohm and sg13g2_buf_2)
+
+VARACTOR_LOAD = 0.63e-12         # the oscillator's small-signal load on vtune at typical
+WIRE_PUMP = 25e-15               # wire on the pump's output, in tq_analog and tq_lf
+WIRE_TUNE = 20e-15
 
 
-def corner_values(corner):
-    return float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
+@dataclass
+class Run:
+    corner: str
+    folder: Path
+    behavioural: tuple = ()
+    lo_mhz: float = LO_MHZ
+    maxstep: float = MAXSTEP
+    mmd: tuple = ("", ())
+    cpu: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
 
-
-def cell_name(block, behavioural):
-    return f"tq_{block}_b" if block in behavioural else f"tq_{block}"
+    def deck(self, name, params, includes=None, tag=None):
+        if name == "loop":
+            params = dict(params, maxstep=f"{self.maxstep:.3e}")
+        log, cpu = run_deck(name, self.corner, self.folder, params, includes, self.behavioural, self.mmd,
+                            tag=tag, timeout=4 * 3600)
+        key = tag or name
+        self.cpu[key] = cpu
+        self.points[key] = time_points(log)
+        return log
 
 
 # OSCILLATOR
 
-def oscillator_deck(corner, behavioural, bands, vtunes, stop=40e-9):
-    """The loaded oscillator (coil, tank wiring, quadrature path) at several band codes and
-    tuning voltages, one transient each; prints f_<band>_<index> in Hz."""
-    vdd = corner_values(corner)
-    needed = sorted({c for b in ("bias", "vco", "coil", "quad") if b not in behavioural for c in CELLS[b]})
-    lines = ["TumbleQuad oscillator gain", spice.header_text(corner), f".include {spice.STDCELLS}"]
-    if needed:
-        lines.append(spice.cells_text(needed))
-    if "quad" not in behavioural:
-        lines.append(spice.read_text(spice.ROOT / "cells/top/tq_quad.spice"))
-        lines.append(spice.read_text(spice.ROOT / "benches/mixer_load.spice"))
-    if behavioural:
-        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice").replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
-    lines += [
-        "Vdd vdd 0 {vdd}", "Vddo vdd_osc 0 {vdd_osc}",
-        "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 {cell_name('bias', behavioural)}",
-        "Vvt vtune 0 0.6",
-        "Ven en 0 {vdd}",
-    ]
-    for k in range(5):
-        lines.append(f"Vb{k} b{k} 0 0")
-    lines += [
-        f"Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 {cell_name('vco', behavioural)}",
-        f"Xcoil outp outn vdd_osc {cell_name('coil', behavioural)}",
-        "Vtrim_hi t4 0 {vdd}", "Vtrim_lo t_lo 0 0",
-        f"Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t_lo t_lo t_lo t_lo ib_div ib_c2c ib_cml vdd 0 "
-        f"{cell_name('quad', behavioural)}",
-    ]
-    if "quad" not in behavioural:
-        lines += [f"Xload_{lo} {lo} 0 tq_mixer_load" for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn")]
-    lines.append(f".options method=trap reltol={RELTOL}")
-    lines.append(".control")
-    index = 0
-    for band in bands:
-        for vt in vtunes:
-            for k in range(5):
-                lines.append(f"alter vb{k} dc = {vdd if (band >> k) & 1 else 0}")
-            lines.append(f"alter vvt dc = {vt}")
-            lines.append(f"tran {MAXSTEP:.3e} {stop:.3e} 0 {MAXSTEP:.3e}")
-            lines.append("let vdiff = v(outp) - v(outn)")
-            lines.append(f"meas tran tper_{index} trig vdiff val=0 rise=60 targ vdiff val=0 rise=140")
-            lines.append(f"let f_{band}_{index} = 80/tper_{index}")
-            lines.append(f"print f_{band}_{index}")
-            lines.append("destroy all")
-            index += 1
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def frequency(run, band, vtune):
+    """Frequency of the loaded oscillator and the current it draws from vtune."""
+    log = run.deck("loop_osc", dict(band=band, vtune0=f"{vtune:.5f}"), tag=f"osc_{band}_{vtune:.4f}")
+    return tuple(spice.require(spice.figures(log), "f_vco", "i_vco"))
 
 
-def oscillator(folder, corner, behavioural, bands, vtunes, name):
-    """Oscillator frequency at each band and tuning voltage, one deck each (a second transient
-    in one deck restarts from a state the first left, which stalled the HBT pair)."""
-    out = {}
-    for band in bands:
-        for vt in vtunes:
-            tag = f"{name}_{band}_{vt:.3f}"
-            log = spice.run(oscillator_deck(corner, behavioural, [band], [vt]), folder, tag, timeout=3600)
-            values = spice.figures(log)
-            key = f"f_{band}_0"
-            if key not in values:
-                raise spice.SpiceError(f"oscillator measure failed: band {band}, vtune {vt}")
-            out[(band, vt)] = values[key]
-    return out
-
-
-def choose_band(folder, corner, behavioural, f_target, vdd):
-    """Binary search over the band code with vtune held at vdd/2, as the band search does."""
-    low, high = 0, 31
+def tune(run, f_target, vdd, chord=True):
+    """Band nearest the target at vdd/2, as the band search keeps it, then the lock voltage, the
+    oscillator's gain just below it and the current it draws from vtune there. Without the chord
+    the lock voltage comes from a nominal gain."""
+    mid = vdd / 2
+    step = BAND_STEP
+    band = int(np.clip(16 + round((f_target - BAND16) / step), 0, 31))
     measured = {}
-    while high - low > 1:
-        mid = (low + high) // 2
-        measured.update(oscillator(folder, corner, behavioural, [mid], [vdd / 2], f"osc_band{mid}"))
-        if measured[(mid, vdd / 2)] < f_target:
-            low = mid
-        else:
-            high = mid
-    for band in (low, high):
-        if (band, vdd / 2) not in measured:
-            measured.update(oscillator(folder, corner, behavioural, [band], [vdd / 2], f"osc_band{band}"))
-    return min((low, high), key=lambda b: abs(measured[(b, vdd / 2)] - f_target)), measured
+    while True:
+        if band not in measured:
+            measured[band] = frequency(run, band, mid)
+        below = measured[band][0] <= f_target
+        neighbour = band + 1 if below else band - 1
+        if not 0 <= neighbour <= 31:
+            raise measure.MeasureError(f"no band brackets {f_target / 1e6:.1f} MHz at vdd/2")
+        if neighbour in measured and (measured[neighbour][0] <= f_target) != below:
+            band = min((band, neighbour), key=lambda b: abs(measured[b][0] - f_target))
+            break
+        # the step between the two bands farthest apart gives the next guess
+        low, high = min(measured), max(measured)
+        if high > low:
+            step = (measured[high][0] - measured[low][0]) / (high - low)
+        guess = int(np.clip(band + round((f_target - measured[band][0]) / step), 0, 31))
+        band = guess if guess not in measured else neighbour
+
+    points = {mid: measured[band]}
+    if not chord:
+        return band, mid + (f_target - measured[band][0]) / NOMINAL_GAIN, None, measured[band][1]
+    side = 0.1 if measured[band][0] < f_target else -0.1
+    points[mid + side] = frequency(run, band, mid + side)
+    v_lock = mid + (f_target - points[mid][0]) * side / (points[mid + side][0] - points[mid][0])
+
+    # The tuning curve bends within tens of millivolts, so the gain is the chord over the 50 mV
+    # below the lock voltage, which the loop sweeps after the step. A point within 10 mV of an
+    # end is taken as it stands.
+    ends = []
+    for v in (v_lock - LOCAL_CHORD, v_lock):
+        near = min(points, key=lambda u: abs(u - v))
+        if abs(near - v) > 0.01:
+            near = v
+            points[v] = frequency(run, band, v)
+        ends.append(near)
+    (f_a, i_a), (f_b, i_b) = points[ends[0]], points[ends[1]]
+    gain = (f_b - f_a) / (ends[1] - ends[0])
+    if gain <= 0:
+        raise measure.MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    v_lock = ends[1] + (f_target - f_b) / gain
+    leak = i_b + (i_b - i_a) * (v_lock - ends[1]) / (ends[1] - ends[0])
+    return band, v_lock, gain, leak
 
 
 # PUMP
 
-def pump_deck(corner, behavioural, vout):
-    """Pump currents into a node held at vout: up alone, dn alone, neither, both."""
-    needed = [c for b in ("bias", "cp") if b not in behavioural for c in CELLS[b]]
-    lines = ["TumbleQuad pump currents", spice.header_text(corner), f".include {spice.STDCELLS}"]
-    if needed:
-        lines.append(spice.cells_text(needed))
-    if behavioural:
-        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice").replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
-    lines += [
-        "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco hi vdd 0 {cell_name('bias', behavioural)}",
-        "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_1",
-        "Vup up_s 0 0", "Xup up up_s vdd 0 sg13g2_buf_1", "Xupb upb up vdd 0 sg13g2_inv_1",
-        "Vdn dn_s 0 0", "Xdn dn dn_s vdd 0 sg13g2_buf_1", "Xdnb dnb dn vdd 0 sg13g2_inv_1",
-        f"Vout out 0 {vout}",
-        f"Xcp up upb dn dnb out hi ib_cp vdd 0 {cell_name('cp', behavioural)}",
-        ".control",
-    ]
-    vdd = corner_values(corner)
-    for name, up, dn in (("none", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
-        lines += [f"alter vup dc = {vdd * up}", f"alter vdn dc = {vdd * dn}", "op",
-                  f"let i_{name} = i(vout)", f"print i_{name}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def pump(run, lead, history, t_i, v_lock, cycles=26, step_at=14, step=True):
+    """Charge a cycle into tq_lf behind the PFD and pump, with the MASH's lead modulation about
+    a mean lead. Returns a quadratic fit of the charge against the lead from the first run and,
+    with step, the gain and output capacitance that a reference step in a second run shows."""
+    ref = 3e-9 + T_REF * np.arange(cycles + 1)
+    div = ref + lead + history[:cycles + 1] * t_i
+    results = {}
+    for name, shift in (("still", 0.0), ("step", STEP))[:2 if step else 1]:
+        moved = np.where(np.arange(cycles + 1) >= step_at, ref + shift, ref)
+        clocks = (f"Vref ref_s 0 {pwl_clock(moved - REF_DELAY)}\n"
+                  f"Vdiv div_s 0 {pwl_clock(div - REF_DELAY)}\n")
+        run.deck("loop_charge", dict(vtune0=f"{v_lock:.5f}", vc2=f"{v_lock:.5f}", tstop=f"{ref[-1] + 3e-9:.5e}",
+                                     maxstep="25p"), {"clocks.inc": clocks}, tag=f"charge_{name}")
+        waves = read_waves((run.folder / "charge.dat").rename(run.folder / f"charge_{name}.dat"))
+        t = waves["time"]
+        r = measure.rising_edges(t, waves["v(ref)"], spice.corner_vdd(run.corner) / 2)
+        d = measure.rising_edges(t, waves["v(div)"], spice.corner_vdd(run.corner) / 2)
+        if len(r) != cycles + 1 or len(d) != cycles + 1:
+            raise measure.MeasureError(f"charge deck {name}: {len(r)} reference and {len(d)} divided edges")
+        # windows on the unmoved grid, so a moved edge does not move charge between cycles
+        bounds = ref - 1e-9
+        rise = np.diff(np.interp(bounds, t, waves["v(lfin)"]))
+        results[name] = (measure.cycle_charges(t, waves["i(vmeter)"], bounds), rise, (d - r)[:cycles])
+    still, still_rise, leads = results["still"]
+    fit = np.polyfit(leads[3:step_at if step else cycles], still[3:step_at if step else cycles], 2)
+    if not step:
+        return fit, None
+    moved, moved_rise, _ = results["step"]
+    after = slice(step_at, step_at + 10)
+    gain, c_out = measure.step_gain(moved[after] - still[after], moved_rise[after] - still_rise[after], -STEP)
+    return fit, (gain, c_out, moved[step_at:] - still[step_at:])
 
 
-def pump(folder, corner, behavioural, vout):
-    log = spice.run(pump_deck(corner, behavioural, vout), folder, "pump", timeout=600)
-    i_none, i_up, i_dn = spice.require(spice.figures(log), "i_none", "i_up", "i_dn")
-    # current the pump delivers into out is positive: Ioff sinks, up sources, dn sinks
-    ioff = -i_none
-    return {"ioff": ioff, "iup": i_up - i_none, "idn": -(i_dn - i_none)}
-
-
-def charge_deck(corner, behavioural, vtune, lead, cycles=24):
-    """PFD, pump and filter in lock with REF leading DIV by lead; prints the charge that the pump
-    delivers into the filter over the last 8 reference cycles."""
-    vdd = corner_values(corner)
-    needed = [c for b in ("bias", "pfd", "cp", "lf") if b not in behavioural for c in CELLS[b]]
-    lines = ["TumbleQuad pump charge", spice.header_text(corner), f".include {spice.STDCELLS}"]
-    if needed:
-        lines.append(spice.cells_text(needed))
-    if behavioural:
-        lines.append(spice.read_text(spice.ROOT / "benches/dev/behav/blocks.spice")
-                     .replace("BEHAV_MMD_VVP", "").replace("BEHAV_MMD_ARGS", ""))
-    ref = [2e-9 + k * T_REF for k in range(cycles)]
-    lines += [
-        "Vdd vdd 0 {vdd}", "Iref vdd iref 10u", "Rref_sh vdd iref 100meg",
-        f"Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco hi vdd 0 {cell_name('bias', behavioural)}",
-        "Vhi hi_s 0 {vdd}", "Xhi hi hi_s vdd 0 sg13g2_buf_2", "Vlo lo_s 0 0", "Xlo lo lo_s vdd 0 sg13g2_buf_1",
-        f"Vref ref_s 0 {_pwl(ref, vdd)}", "Rref ref_s ref_b 200", "Xref ref ref_b vdd 0 sg13g2_buf_2",
-        f"Vdiv div_s 0 {_pwl([t + lead for t in ref], vdd)}", "Rdiv div_s div_b 200",
-        "Xdiv div div_b vdd 0 sg13g2_buf_2",
-        f"Xpfd ref div up upb dn dnb vdd 0 {cell_name('pfd', behavioural)}",
-        f"Xcp up upb dn dnb cpout hi ib_cp vdd 0 {cell_name('cp', behavioural)}",
-        "Vq cpout lfin 0",
-        f"Xlf lfin vtune lo vdd 0 {cell_name('lf', behavioural)}",
-        "Cvar vtune 0 0.15p",
-        f".ic v(vtune)={vtune} v(lfin)={vtune} v(cpout)={vtune}",
-    ]
-    if "pfd" not in behavioural:
-        lines.append(".ic v(xpfd.xu)={0} v(xpfd.xd)={0} v(xpfd.nu)={0} v(xpfd.nd)={0} v(xpfd.rst)=0".format(vdd))
-    if "lf" not in behavioural:
-        lines.append(f".ic v(xlf.n1)={vtune}")
-    start, end = ref[-9] - 1e-9, ref[-1] - 1e-9
-    lines += [
-        f".options method=trap reltol={RELTOL}",
-        ".control",
-        f"tran 10p {ref[-1]:.4e} 0 10p",
-        f"meas tran q integ i(vq) from={start:.5e} to={end:.5e}",
-        "print q",
-        ".endc", ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def _pwl(edges, vdd, edge=100e-12):
-    points = ["0 0"]
-    for t in edges:
-        points += [f"{t:.5e} 0", f"{t + edge:.5e} {vdd}", f"{t + T_REF / 2:.5e} {vdd}",
-                   f"{t + T_REF / 2 + edge:.5e} 0"]
-    return "PWL(" + " ".join(points) + ")"
-
-
-def pump_gain(folder, corner, behavioural, vtune, t_offset, spread=0.3e-9):
-    """Charge a cycle against the lead of REF over DIV about the offset: the pump's gain in lock,
-    which sets the loop gain (the pump delivers less charge in transient than its DC current)."""
-    charge = {}
-    for sign in (-1, 1):
-        lead = t_offset + sign * spread
-        log = spice.run(charge_deck(corner, behavioural, vtune, lead), folder, f"charge_{sign:+d}", timeout=1800)
-        charge[sign] = spice.require(spice.figures(log), "q")[0] / 8
-    # ngspice's i(vq) runs from cpout into the filter, so a longer up pulse gives more charge
-    return (charge[1] - charge[-1]) / (2 * spread), charge
+def static_lead(fit, spread, charge):
+    """Mean lead at which the pump's mean charge a cycle is the given charge, with the leads
+    spread about their mean by the MASH (variance spread)."""
+    a2, a1, a0 = fit
+    roots = np.roots([a2, a1, a0 + a2 * spread - charge])
+    guess = (charge - a0 - a2 * spread) / a1
+    real = roots[np.isreal(roots)].real
+    if len(real) == 0:
+        raise measure.MeasureError("the pump's charge never balances the offset")
+    return float(real[np.argmin(np.abs(real - guess))])
 
 
 # LOOP RUNS
 
-def ref_edges(first, stop, step_at=None, step=0.0):
-    edges = first + T_REF * np.arange(int((stop - first) / T_REF) + 2)
-    edges = edges[edges > 1.5e-9]
+def history_excess(frac, nint, n_ratio, lag, count):
+    """Excess phase (periods of I) of divided edge j at index j + HISTORY, the MASH's own past
+    standing for the cycles before its preset."""
+    p = mash.sequence(frac, MASH_START + count + 64, nint)[MASH_START - HISTORY:]
+    return measure.excess_phase(p, lag, n_ratio, count + HISTORY), p
+
+
+def early_reference(div, first, lead):
+    """Reference edges for the divided edges that come before the periodic train. Each gets an
+    edge ahead of it by the lead in proportion to its own period, so that every early cycle
+    gives the filter the charge that the offset current takes in that time. An edge too early
+    for that gets a short pulse right after it instead, which clears the PFD."""
+    edges = []
+    previous = 0.0
+    for k, d in enumerate(div):
+        t = d - lead * (d - previous) / T_REF
+        if t < 2 * EDGE or (edges and t < sum(edges[-1]) + 0.2e-9):
+            t = d + 0.3e-9
+        if k + 1 < len(div):
+            following = div[k + 1] - lead * (div[k + 1] - d) / T_REF
+        else:
+            following = first
+        width = min(T_REF / 2, 0.45 * (following - t))
+        if width > 0.2e-9:
+            edges.append((t, width))
+        previous = d
+    return edges
+
+
+def filter_charges(waves, bounds, c_tune):
+    """Charge into tq_lf in each window between bounds: what C1 and C2 take, and what vtune's own
+    load takes (c_tune times the rise of vtune, read as a short mean because of its ripple)."""
+    names = [name for name in waves if name.startswith("@") and "xlf." in name]
+    if len(names) != 2:
+        raise measure.MeasureError(f"filter capacitor currents missing: {names}")
+    t, vtune = waves["time"], waves["v(xa.vtune)"]
+    held = measure.cycle_charges(t, waves[names[0]] + waves[names[1]], bounds)
+    level = np.array([mean_between(t, vtune, b - 0.5e-9, b) for b in bounds])
+    return held + c_tune * np.diff(level)
+
+
+def phase_error(waves, vdd, excess, t_i, first):
+    """Corrected phase error (div minus ref less the commanded excess) at each periodic
+    reference edge, with the count of slipped cycles."""
+    t = waves["time"]
+    ref = measure.rising_edges(t, waves["v(ref)"], vdd / 2)
+    div = measure.rising_edges(t, waves["v(div)"], vdd / 2)
+    ref = ref[ref >= first - 0.1e-9]
+    r, index, slips = measure.pair_edges(ref, div)
+    if index.max() + HISTORY >= len(excess):
+        raise measure.MeasureError("more divided edges than the modulus sequence covers")
+    return r, (div[index] - r) - t_i * excess[index + HISTORY], slips
+
+
+@dataclass
+class Locked:
+    """Everything a transistor run needs to start in lock, and what was measured on the way."""
+    band: int
+    v_lock: float
+    kvco: float
+    n_ratio: float
+    t_i: float
+    excess: np.ndarray
+    modulus: np.ndarray              # period j of the divider holds modulus[j + HISTORY + lag]
+    lag: int
+    t_static: float
+    icp: float
+    leak: float
+    f_error: float
+    first: float
+    early: list
+    params: dict
+    includes: dict
+    pump_step: np.ndarray
+    target: np.ndarray
+    preset: float
+    miss: np.ndarray                 # filter state at the first periodic edge less the target
+    filt: Filter                     # tq_lf with its wires and the oscillator's load
+    c_out: float                     # the pump's output capacitance and its gain from the step deck
+    icp_step: float
+
+
+def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
+    """Band and lock voltage, pump, preset and the reference's first periodic edge."""
+    nint, frac, n_ratio = channel(run.lo_mhz)
+    f_vco = 2 * n_ratio * F_REF
+    t_i = 2 / f_vco
+    band, v_lock, kvco, leak = tune(run, f_vco, vdd, chord=gain_deck)
+
+    vvp = compile_mash(run.folder)
+    plusargs = mash.plusargs(frac, nint, MASH_START)
+    if "mmd" in run.behavioural:
+        run.mmd = (compile_mash(run.folder, "mmd_behav", [spice.ROOT / "benches/dev/behav/mmd_behav.sv"]),
+                   plusargs)
+
+    # PRE-RUN WITH THE PUMP OFF: the divided edges up to the periodic reference
+    includes = {"ref.inc": f"Vref ref_s 0 {pwl_clock([T_START + k * T_REF for k in range(3)])}\n",
+                "mash.inc": mash_model(vvp, plusargs)}
+    common = dict(band=band, trim=16)
+    flat = dict(vtune0=f"{v_lock:.5f}", vc1=f"{v_lock:.5f}", vc2=f"{v_lock:.5f}")
+    # the behavioural divider starts later, so its lag needs a longer pre-run
+    pre_stop = PRE_STOP + (10e-9 if "mmd" in run.behavioural else 0.0)
+    run.deck("loop", dict(common, **flat, cp_start=0, tstop=f"{pre_stop:.4e}"), includes, tag="pre_off")
+    pre = read_waves(run.folder / "loop.dat")
+    t = pre["time"]
+    div = measure.rising_edges(t, pre["v(div)"], vdd / 2)
+    ip = measure.rising_edges(t, pre["v(xa.ip)"] - pre["v(xa.in)"], 0.0)
+    ip = ip[ip > T_START]
+    if len(ip) < 20 or len(div) < 4:
+        raise measure.MeasureError("pre-run: the oscillator or the divider did not run")
+    f_error = 2 * (len(ip) - 1) / (ip[-1] - ip[0]) - f_vco
+    # the loop deck loads the oscillator a little more than the oscillator deck does
+    v_lock = v_lock - f_error / (kvco or NOMINAL_GAIN)
+    lag, _ = measure.align_modulus(div, mash.sequence(frac, MASH_START + 64, nint)[MASH_START:], t_i,
+                                   after=5e-9, max_lag=2)
+    excess, modulus = history_excess(frac, nint, n_ratio, lag, len(div) + int(2e-6 / T_REF))
+    k0 = int(np.searchsorted(div, T_START))
+
+    # PUMP AS THE LOOP SEES IT
+    # In lock a cycle's mean charge makes up what the oscillator draws from vtune, with the leads
+    # spread by the MASH as over a long run.
+    modulation = excess[HISTORY:] - excess[HISTORY:].mean()
+    fit, gains = pump(run, 10e-6 / 67e-6 * T_REF, modulation, t_i, v_lock, step=gain_deck,
+                      cycles=26 if gain_deck else 18)
+    spread = float(np.var(excess * t_i))
+    t_static = static_lead(fit, spread, leak * T_REF)
+    # The loop's gain is the slope of the charge a cycle into the filter against the lead under the
+    # MASH's modulation. The step's gain also counts what the pump's own output keeps, and it is
+    # printed beside it with that capacitance.
+    icp = 2 * fit[0] * t_static + fit[1]
+    icp_step, c_out, q_step = gains if gain_deck else (float("nan"), float("nan"), np.zeros(0))
+    lf = tq_lf_values()
+    filt = Filter(c1=lf["C1"], r1=lf["R1"], c2=lf["C2"] + WIRE_PUMP, r3=lf["R3"],
+                  c3=lf["C3"] + VARACTOR_LOAD + WIRE_TUNE)
+
+    # PRESET FROM THE LOCKED STATE
+    # Every filter node starts at one voltage, so that only the charge has to be right. A preset
+    # that also set C2 and vtune on the locked ripple would have to be found backwards through
+    # the early pulses, which multiplies any error in the pump's charge by several times, and
+    # those fast parts die out within three cycles anyway.
+    first = div[k0] - t_static - t_i * excess[HISTORY + k0]
+    early = early_reference(list(div[:k0]), first, t_static)
+    ioff = icp * t_static / T_REF
+    target = locked_state(filt, v_lock, t_static, excess[k0: HISTORY + k0], t_i, icp, ioff, at=first)
+    times, current = pump_current(np.array([e for e, _ in early]), div[:k0], icp, ioff)
+    ideal = propagate(filt, np.full(3, v_lock), 0.0, first, times, current, ioff)
+    capacitance = np.array([filt.c2, filt.c1, filt.c3])
+    start = v_lock + capacitance @ (target - ideal) / capacitance.sum()
+    early = [(e - REF_DELAY, w) for e, w in early]
+    includes["ref.inc"] = f"Vref ref_s 0 {pwl_clock(early)}\n"
+    miss = np.full(3, np.nan)
+
+    # PRE-RUN WITH THE PUMP ON, UP TO THE FIRST PERIODIC EDGE
+    # It is the main run up to that edge, so it gives the divided edge that sets the
+    # reference's phase, and the charge that the real pump and the starting oscillator leave.
+    for attempt in range(preset_runs):
+        flat = dict(vtune0=f"{start:.5f}", vc1=f"{start:.5f}", vc2=f"{start:.5f}")
+        run.deck("loop", dict(common, **flat, cp_start=1, tstop=f"{div[k0] + 0.5e-9:.5e}"), includes,
+                 tag=f"pre_on{attempt}")
+        pre = read_waves(run.folder / "loop.dat")
+        div_on = measure.rising_edges(pre["time"], pre["v(div)"], vdd / 2)
+        if len(div_on) != k0 + 1:
+            raise measure.MeasureError(f"pre-run with the pump on: {len(div_on)} divided edges, "
+                                       f"{k0 + 1} expected")
+        first = div_on[k0] - t_static - t_i * excess[HISTORY + k0]
+        target = locked_state(filt, v_lock, t_static, excess[k0: HISTORY + k0], t_i, icp, ioff, at=first)
+        # vtune carries ripple at twice the oscillator's frequency, so the state is a short mean
+        state = np.array([mean_between(pre["time"], pre[name], first - 0.5e-9, first)
+                          for name in ("v(xa.cpout)", "v(xa.xlf.n1)", "v(xa.vtune)")])
+        miss = state - target
+        start = start - capacitance @ miss / capacitance.sum()
+    params = dict(common, vtune0=f"{start:.5f}", vc1=f"{start:.5f}", vc2=f"{start:.5f}", cp_start=1)
+
+    return Locked(band=band, v_lock=v_lock, kvco=kvco, n_ratio=n_ratio, t_i=t_i, excess=excess,
+                  modulus=modulus, lag=lag, t_static=t_static, icp=icp, leak=leak, f_error=f_error,
+                  first=first, early=early, params=params, includes=includes, pump_step=q_step,
+                  target=target, preset=start, miss=miss, filt=filt, c_out=c_out, icp_step=icp_step)
+
+
+def reference(locked, stop, step_at=None):
+    """The reference source: early pulses, then the periodic train from the first edge."""
+    periodic = locked.first + T_REF * np.arange(int((stop - locked.first) / T_REF) + 1)
     if step_at is not None:
-        edges = np.where(edges >= step_at, edges + step, edges)
-    return [float(t) for t in edges if t < stop]
-
-
-def load_waves(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise measure.MeasureError(f"{path}: no waveform data")
-    return data
-
-
-def compile_mash(folder):
-    vvp = Path(folder) / "tq_mash_cosim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "tq_mash_cosim", "-o", str(vvp),
-                    str(spice.ROOT / "rtl/tq_mash_cosim.sv"), str(spice.ROOT / "rtl/tq_mash.sv")],
-                   check=True)
-    return str(vvp)
+        periodic = np.where(periodic > step_at - 1e-12, periodic + STEP, periodic)
+    edges = locked.early + [float(e) - REF_DELAY for e in periodic]
+    return dict(locked.includes, **{"ref.inc": f"Vref ref_s 0 {pwl_clock(edges)}\n"})
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/loop_tt")
+    parser.add_argument("--lo", type=float, default=LO_MHZ, help="LO channel, MHz")
     parser.add_argument("--behavioural", default="", help="blocks left behavioural (development)")
-    parser.add_argument("--stop", type=float, default=T_STOP)
+    parser.add_argument("--maxstep", type=float, default=MAXSTEP, help="largest time step (development)")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.out)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     behavioural = tuple(b for b in args.behavioural.split(",") if b)
-    vdd = corner_values(corner)
-    stop = args.stop
-
-    n_ratio_target = LO_MHZ * 1e6 / F_REF
-    nint = int(n_ratio_target)
-    frac = mash.frac_word(n_ratio_target - nint)
-    n_ratio = mash.ratio(frac, nint)
-    f_vco = 2 * n_ratio * F_REF
-    t_vco = 1 / f_vco
-
-    mash_vvp = compile_mash(folder)
-    mmd_vvp = ""
-    if "mmd" in behavioural:
-        mmd_vvp = str(folder / "mmd_behav.vvp")
-        subprocess.run(["iverilog", "-g2012", "-s", "mmd_behav", "-o", mmd_vvp,
-                        str(spice.ROOT / "benches/dev/behav/mmd_behav.sv"),
-                        str(spice.ROOT / "rtl/tq_mash_cosim.sv"), str(spice.ROOT / "rtl/tq_mash.sv")],
-                       check=True)
-
-    # OSCILLATOR GAIN AT THE LOCK VOLTAGE
-    # A chord across mid-window finds the lock voltage, and a second chord of +-50 mV about it gives
-    # the gain there: the varactor's gain changes by a factor of two across the window.
-    band, band_table = choose_band(folder, corner, behavioural, f_vco, vdd)
-    v_a, v_b = vdd / 2 - 0.1, vdd / 2 + 0.1
-    tuning = oscillator(folder, corner, behavioural, [band], [v_a, v_b], "osc_chord")
-    slope = (tuning[(band, v_b)] - tuning[(band, v_a)]) / (v_b - v_a)
-    if slope <= 0:
-        raise measure.MeasureError(f"oscillator gain {slope:.3g} Hz/V is not positive")
-    v_lock = v_a + (f_vco - tuning[(band, v_a)]) / slope
-    v_a = min(max(v_lock - 0.05, WINDOW_MARGIN), vdd - WINDOW_MARGIN - 0.1)
-    v_b = v_a + 0.1
-    tuning = oscillator(folder, corner, behavioural, [band], [v_a, v_b], "osc_gain")
-    f_a, f_b = tuning[(band, v_a)], tuning[(band, v_b)]
-    kvco = (f_b - f_a) / (v_b - v_a)
-    if kvco <= 0:
-        raise measure.MeasureError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
-    vtune0 = v_a + (f_vco - f_a) / kvco
-
-    # PUMP CURRENTS AT THE LOCK VOLTAGE
-    currents = pump(folder, corner, behavioural, vtune0)
-    t_offset = currents["ioff"] / currents["iup"] * T_REF
-    icp, _ = pump_gain(folder, corner, behavioural, vtune0, t_offset)
-    if not 0 < icp < 2 * currents["iup"]:
-        raise measure.MeasureError(f"pump gain {icp:.3g} A is not plausible against Iup {currents['iup']:.3g} A")
-
-    # MASH PRESET
-    plus = mash.plusargs(frac, nint, MASH_START)
-    mash_args = dict(a[1:].split("=", 1) for a in plus)
-    p_seq = mash.sequence(frac, MASH_START + 4096, nint)[MASH_START:]
-
-    common = dict(nint=nint, frac=frac, band=band, trim=16, maxstep=MAXSTEP, behavioural=behavioural,
-                  mash_vvp=mash_vvp, mash_args=mash_args, mmd_vvp=mmd_vvp)
-
-    # PRE-RUNS: PUMP OFF. The first corrects the preset for the loaded oscillator's frequency,
-    # the second gives the divided edges that the run will have up to the first pump pulse.
-    vtune1 = vtune0
-    for index, pre_stop in enumerate((70e-9, 110e-9)):
-        pre = LoopSetup(vtune=vtune1, cp_en=0, ref_edges=ref_edges(5e-9, pre_stop), stop=pre_stop,
-                        save=("div", "xa.outp", "xa.outn"), wrdata=f"pre{index}.dat", **common)
-        spice.run(deck(pre, corner), folder, f"pre{index}", timeout=3600)
-        waves = load_waves(folder / f"pre{index}.dat")
-        t = waves[:, 0]
-        div_pre = measure.rising_edges(t, waves[:, 1], vdd / 2)
-        tank = measure.rising_edges(t, waves[:, 2] - waves[:, 3], 0.0)
-        tank = tank[tank > 30e-9]
-        if len(tank) < 20 or len(div_pre) < 4:
-            raise measure.MeasureError("pre-run: the oscillator or the divider did not run")
-        f_pre = (len(tank) - 1) / (tank[-1] - tank[0])
-        if index == 0:
-            vtune1 = vtune1 + (f_vco - f_pre) / kvco
-
-    # REFERENCE PHASE: REF leads DIV by the offset, less the excess phase of the commanded modulus
-    lag, _ = measure.align_modulus(div_pre, p_seq, 2 * t_vco, after=15e-9)
-    excess = measure.excess_phase(p_seq, lag, n_ratio, len(p_seq) - abs(lag))
-    k0 = int(np.searchsorted(div_pre, 25e-9))
-    first_ref = div_pre[k0] - t_offset - 2 * t_vco * excess[k0]
-
-    # The divider's first edges come at irregular times while it starts, and a divided edge with
-    # no reference edge ahead of it leaves DN set, so the PFD runs a cycle behind. The periodic
-    # reference starts at edge k0; each divided edge before it gets a short reference pulse right
-    # after it, which clears the PFD.
-    edges = ref_edges(first_ref, stop, T_STEP, STEP)
-    starts = div_pre[div_pre < edges[0] - 2e-9]
-    gaps = np.diff(np.append(starts, edges[0]))
-    # within a cluster of edges DN simply stays set, so the last edge of a cluster takes the pulse
-    early = [(float(t) + 0.3e-9, float(min(1e-9, 0.4 * gap))) for t, gap in zip(starts, gaps) if gap > 0.6e-9]
-    edges = early + edges
+    run = Run(corner, folder, behavioural, args.lo, args.maxstep)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.corner_vdd(corner)
+    locked = prepare(run, vdd)
+    first, t_i = locked.first, locked.t_i
 
     # MAIN RUN
-    main_run = LoopSetup(vtune=vtune1, cp_en=1, ref_edges=edges,
-                         stop=stop, wrdata="loop.dat", **common)
-    usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(main_run, corner), folder, "loop", timeout=3 * 3600)
-    usage_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage_after.ru_utime - usage_before.ru_utime
-    timepoints = spice.figures(log.replace("Transient timepoints =", "transient_timepoints ="))
-    waves = load_waves(folder / "loop.dat")
-    result = analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder)
-    result.update(band=band, vtune_preset=vtune1, f_pre_mhz=f_pre / 1e6, icp_lock_ua=icp * 1e6, kvco_mhz_per_v=kvco / 1e6, icp_up_ua=currents["iup"] * 1e6,
-                  icp_dn_ua=currents["idn"] * 1e6, ioff_ua=currents["ioff"] * 1e6, cpu_s=cpu,
-                  timepoints=timepoints.get("transient_timepoints", float("nan")))
-    for key in ("locked", "step_error_pct", "static_offset_ns", "settling_time_us", "slips",
-                "count_errors", "vtune_min", "vtune_max", "kvco_mhz_per_v", "icp_lock_ua", "icp_up_ua", "icp_dn_ua",
-                "ioff_ua", "band", "vtune_preset", "cpu_s", "timepoints"):
-        print(f"{key} = {result[key]:.6g}")
+    t_step = first + (SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF
+    stop = t_step + AFTER_STEP
+    run.deck("loop", dict(locked.params, tstop=f"{stop:.5e}"), reference(locked, stop, t_step), tag="loop")
+    waves = read_waves(folder / "loop.dat")
+
+    # PHASE ERROR, BEFORE AND AFTER THE STEP
+    r, phase, slips = phase_error(waves, vdd, locked.excess, t_i, first)
+    hold = [t_step - T_REF / 2 - HOLD_CYCLES * T_REF, t_step - T_REF / 2]
+    before = (r > hold[0]) & (r < hold[1])
+    static = float(phase[before].mean())
+    error = phase - static
+    prestep = float(np.max(np.abs(error[before])))
+    after = r > t_step
+    model = model_for(locked)
+    _, model_error = loopmodel.sampled_step_error(model, STEP, int(after.sum()))
+    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
+    final = float(error[after][-HOLD_CYCLES:].mean())
+    settle = measure.lock_figures(r[after], error[after] - final, STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+
+    # TUNING WINDOW AND RIPPLE
+    t = waves["time"]
+    vtune = waves["v(xa.vtune)"]
+    cycles = np.append(r, r[-1] + T_REF) - T_REF / 2
+    cycles = cycles[cycles < t[-1]]
+    vtune_mean = measure.cycle_charges(t, vtune, cycles) / np.diff(cycles)
+    in_window = bool(np.all((vtune_mean > WINDOW_MARGIN) & (vtune_mean < vdd - WINDOW_MARGIN)))
+    f_double = 4 * F_REF * locked.n_ratio
+    ripple_ref = measure.ripple_amplitude(t, vtune, F_REF, hold[0], HOLD_CYCLES)
+    ripple_vco = measure.ripple_amplitude(t, vtune, f_double, hold[0], int(HOLD_CYCLES * T_REF * f_double))
+
+    prestep_locked = int(prestep <= HOLD_BAND and slips == 0 and in_window)
+    result = dict(
+        locked=int(prestep_locked and settle["locked"]), step_error_pct=gap, prestep_locked=prestep_locked,
+        prestep_error_ps=prestep * 1e12, hold_cycles=HOLD_CYCLES, static_offset_ns=static * 1e9,
+        static_predicted_ns=locked.t_static * 1e9, first_error_ps=float(error[0] * 1e12),
+        tail_ps=final * 1e12, model_tail_ps=float(model_error[-HOLD_CYCLES:].mean() * 1e12),
+        settling_time_us=settle["settle_time"] * 1e6, slips=slips,
+        vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()),
+        vtune_ripple_fref_mv=ripple_ref * 1e3, vtune_ripple_2fvco_mv=ripple_vco * 1e3,
+        band=locked.band, vtune_lock=locked.v_lock, kvco_mhz_per_v=locked.kvco / 1e6,
+        f_pre_error_mhz=locked.f_error / 1e6, icp_loop_ua=locked.icp * 1e6, icp_step_ua=locked.icp_step * 1e6,
+        pump_output_pf=locked.c_out * 1e12,
+        vco_leak_ua=locked.leak * 1e6,
+        preset_v=locked.preset, preset_miss_c2_mv=float(locked.miss[0] * 1e3),
+        preset_miss_vtune_mv=float(locked.miss[2] * 1e3),
+        first_ref_ns=first * 1e9, step_ns=t_step * 1e9, stop_ns=stop * 1e9)
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    for key in run.cpu:
+        print(f"cpu_{key}_s = {run.cpu[key]:.1f}")
+        print(f"points_{key} = {run.points[key]}")
+    print(f"cpu_total_s = {sum(run.cpu.values()):.1f}")
+    result.update(cpu=run.cpu, points=run.points, pump_step_fc=list(locked.pump_step * 1e15), lo_mhz=args.lo,
+                  behavioural=list(behavioural), target=list(locked.target))
     (folder / "loop_result.json").write_text(json.dumps(result, indent=1, default=float))
+    np.savez(folder / "lock_trace.npz", t_edge=r, error=error, model_t=r[after], model_error=model_error,
+             t=t[::20], vtune=vtune[::20], t_step=t_step)
     return 0
 
 
-def analyse(waves, vdd, p_seq, n_ratio, t_vco, kvco, icp, stop, folder):
-    t, ref_v, div_v, vtune = waves[:, 0], waves[:, 1], waves[:, 2], waves[:, 3]
-    ref = measure.rising_edges(t, ref_v, vdd / 2)
-    div = measure.rising_edges(t, div_v, vdd / 2)
-    ref = ref[ref > T_SETTLED]
-    r, index, slips = measure.pair_edges(ref, div)
-    lag, count_errors = measure.align_modulus(div, p_seq, 2 * t_vco, after=T_SETTLED)
-    excess = measure.excess_phase(p_seq, lag, n_ratio, len(div))
-    phase = (div[index] - r) - 2 * t_vco * excess[index]
-
-    # The static offset is the mean over the last 0.4 us. The model's response is referred to its
-    # own mean over the same stretch, so both carry the same residue of the slow filter zero.
-    late = r > stop - 0.4e-6
-    static = float(np.mean(phase[late]))
-    error = phase - static
-    after = r >= T_STEP
-    model = loopmodel.Loop(icp=icp, kvco=2 * np.pi * kvco, n_ratio=n_ratio, f_ref=F_REF)
-    model_error = loopmodel.step_error(model, STEP, r[after] - r[after][0])
-    model_error = model_error - model_error[late[after]].mean()
-    figures = measure.lock_figures(r, error, STEP, T_STEP, SETTLE_BAND)
-    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
-
-    running = t > T_SETTLED
-    v_lo, v_hi = float(vtune[running].min()), float(vtune[running].max())
-    in_window = WINDOW_MARGIN <= v_lo and v_hi <= vdd - WINDOW_MARGIN
-    locked = int(figures["locked"] and slips == 0 and in_window)
-    np.savez(folder / "lock_trace.npz",
-             t_edge=r, error=error, model_t=r[after], model_error=model_error,
-             t=t[::50], vtune=vtune[::50])
-    return {
-        "locked": locked, "step_error_pct": gap, "static_offset_ns": static * 1e9,
-        "settling_time_us": figures["settle_time"] * 1e6, "slips": slips, "count_errors": count_errors,
-        "vtune_min": v_lo, "vtune_max": v_hi,
-    }
+def model_for(locked):
+    f = locked.filt
+    return loopmodel.Loop(icp=locked.icp, kvco=2 * pi * locked.kvco, n_ratio=locked.n_ratio, f_ref=F_REF,
+                          c1=f.c1, r1=f.r1, c2=f.c2, r3=f.r3, c3=f.c3)
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, subprocess.CalledProcessError) as exc:
+    except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

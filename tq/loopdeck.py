@@ -1,174 +1,218 @@
-"""The closed-loop deck: tq_analog with its stimulus, the MASH by d_cosim, and any block behavioural."""
-
 import re
-from dataclasses import dataclass, field
+import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from tq import spice
+import numpy as np
+from scipy import linalg
+
+from tq import mash, measure, spice
 
 ROOT = spice.ROOT
-RELTOL = 3e-3   # 3.6 mV on a 1.2 V node; every run of one bench uses the same
-CELLS = {
-    "bias": ["tq_bias"], "pfd": ["tq_pfd"], "cp": ["tq_cp"], "lf": ["tq_lf"], "vco": ["tq_vco"],
-    "coil": ["tq_coil"], "quad": ["tq_div2", "tq_c2c", "tq_dv23cml"], "mmd": ["tq_dv23cml", "tq_dv23tspc"],
-}
+F_REF = 104e6
+T_REF = 1 / F_REF
+BENCHES = ROOT / "benches"
+BEHAVIOURAL = BENCHES / "dev/behav/blocks.spice"
+BLOCKS = ("bias", "pfd", "cp", "lf", "vco", "coil", "quad", "mmd")
+EDGE = 125e-12                   # 0 to 100% of a bench clock edge, 100 ps from 10 to 90%
+RPPD_SHEET = 256.7               # ohm a square at typical, and ohm for both ends
+RPPD_ENDS = 90.0
+CMIM_DENSITY = 1.501e-15         # F a square micrometre at typical
 
 
-@dataclass
-class LoopSetup:
-    nint: int = 23
-    frac: int = 0                # 20-bit channel fraction
-    band: int = 16
-    trim: int = 16
-    vtune: float = 0.6           # preset tuning voltage
-    vc1: float | None = None     # preset C1 voltage (default: vtune)
-    cp_en: int = 1
-    release: float = 0.0         # the pump is enabled at this time (when cp_en is 1)
-    tref: float = 1 / 104e6
-    ref_edges: list = field(default_factory=list)   # rising-edge times of the reference
-    ref_edge_ps: float = 100.0   # 10-90 % of the reference source
-    stop: float = 2e-6
-    maxstep: float = 8e-12
-    behavioural: tuple = ()      # blocks left behavioural
-    mash_vvp: str = ""           # compiled MASH for d_cosim
-    mash_args: dict = field(default_factory=dict)
-    mmd_vvp: str = ""            # behavioural MMD, when mmd is behavioural
-    fixed_p: int | None = None
-    c1_node: str = "n1"          # the filter's C1 top plate inside tq_lf   # hold the modulus instead of running the MASH
-    save: tuple = ("ref", "div", "xa.vtune", "xa.cpout", "xa.up", "xa.dn")
-    wrdata: str = "loop.dat"
+# DECKS AND INCLUDES
 
-
-def analog_top(behavioural):
-    """tq_analog with the named blocks swapped for their behavioural stand-ins."""
-    text = spice.read_text(ROOT / "cells/top/tq_analog.spice")
-    for block in behavioural:
-        text = re.sub(rf"\btq_{block}\b", f"tq_{block}_b", text)
-    return text
-
-
-def _bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def _pwl_clock(edges, high, edge, period):
-    """A clock with rising edges at the given times, high for half a period, or for the width
-    given with an edge as (time, width)."""
+def pwl_clock(edges, period=T_REF, high="{vdd}"):
+    """A clock whose rising edges cross half swing at the given times. An edge given as
+    (time, width) stays high for that width, any other for half a period."""
     points = ["0 0"]
     for item in edges:
         t, width = item if isinstance(item, tuple) else (item, period / 2)
-        points += [f"{t - edge / 2:.6e} 0", f"{t + edge / 2:.6e} {high}",
-                   f"{t + width - edge / 2:.6e} {high}", f"{t + width + edge / 2:.6e} 0"]
-    return "PWL(" + " ".join(points) + ")"
+        points += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {high}",
+                   f"{t + width - EDGE / 2:.6e} {high}", f"{t + width + EDGE / 2:.6e} 0"]
+    return "PWL(" + "\n+ ".join(" ".join(points[k:k + 8]) for k in range(0, len(points), 8)) + ")"
 
 
-def deck(setup: LoopSetup, corner="tt"):
-    s = setup
-    vdd = spice.CORNERS[corner]["vdd"] if not spice.os.environ.get("SIGNOFF_VDD") \
-        else float(spice.os.environ["SIGNOFF_VDD"])
-    lines = ["TumbleQuad closed loop", spice.header_text(corner), f".include {spice.STDCELLS}"]
-    needed = sorted({c for block, cells in CELLS.items() if block not in s.behavioural for c in cells})
-    if needed:
-        lines.append(spice.cells_text(needed))
-    for level in ("tq_quad", "tq_mmd"):
-        if level.split("_")[1] not in s.behavioural:
-            lines.append(spice.read_text(ROOT / f"cells/top/{level}.spice"))
-    args = " ".join(f'"+{k}={v}"' for k, v in s.mash_args.items())
-    if s.behavioural:
-        lines.append(spice.read_text(ROOT / "benches/dev/behav/blocks.spice")
-                     .replace("BEHAV_MMD_VVP", s.mmd_vvp).replace("BEHAV_MMD_ARGS", args))
-    lines.append(analog_top(s.behavioural))
+def compile_mash(folder, top="tq_mash_cosim", extra=()):
+    vvp = Path(folder) / f"{top}.vvp"
+    sources = [*extra, ROOT / "rtl/tq_mash_cosim.sv", ROOT / "rtl/tq_mash.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(vvp), *map(str, sources)], check=True)
+    return str(vvp)
 
-    # SUPPLIES AND BIAS
-    lines += [
-        "Vdd vdd 0 {vdd}",
-        "Vddo vdd_osc 0 {vdd_osc}",
-        "Iref vdd iref_s 10u",
-        "Rref_sh vdd iref_s 100meg",
-        "Rref_s iref_s iref 1k",
-    ]
 
-    # REFERENCE: crystal buffer edge through its source impedance
-    lines += [
-        f"Vref ref_s 0 {_pwl_clock(s.ref_edges, '{vdd}', s.ref_edge_ps * 1.25e-12, s.tref)}",
-        "Rref ref_s ref_b 200",
-        "Xrefbuf ref ref_b vdd 0 sg13g2_buf_2",
-    ]
+def mash_model(vvp, plusargs):
+    args = " ".join(f'"{a}"' for a in plusargs)
+    return f'.model mash d_cosim simulation="ivlng" sim_args=["{vvp}" {args}] delay=1p\n'
 
-    # STATIC CODES from register outputs
-    statics = {f"b{k}": b for k, b in zip(range(4, -1, -1), _bits(s.band, 5))}
-    statics.update({f"t{k}": b for k, b in zip(range(4, -1, -1), _bits(s.trim, 5))})
-    statics.update(hold=0, en=1)
-    # one kit buffer drives every static input held high, another every one held low
-    lines += [
-        "Vlogic_hi hi_s 0 {vdd}", "Rlogic_hi hi_s hi_b 1k", "Xlogic_hi hi hi_b vdd 0 sg13g2_buf_2",
-        "Vlogic_lo lo_s 0 0", "Rlogic_lo lo_s lo_b 1k", "Xlogic_lo lo lo_b vdd 0 sg13g2_buf_1",
-    ]
-    for name, bit in statics.items():
-        lines.append(f"R{name} {'hi' if bit else 'lo'} {name} 1")
 
-    # PUMP RELEASE, a logic edge
-    if s.cp_en and s.release > 0:
-        lines.append(f"Vcp_en cp_en_s 0 PWL(0 0 {s.release:.4e} 0 {s.release + 100e-12:.4e} {{vdd}})")
-    else:
-        lines.append(f"Vcp_en cp_en_s 0 {'{vdd}' if s.cp_en else 0}")
-    lines += ["Rcp_en cp_en_s cp_en_b 1k", "Xcp_en cp_en cp_en_b vdd 0 sg13g2_buf_1"]
+def behavioural_library(mmd_vvp="", plusargs=()):
+    args = " ".join(f'"{a}"' for a in plusargs)
+    return spice.read_text(BEHAVIOURAL).replace("BEHAV_MMD_VVP", mmd_vvp).replace("BEHAV_MMD_ARGS", args)
 
-    # MODULUS: MASH by d_cosim, or held
-    if "mmd" in s.behavioural:
-        lines.append("* the behavioural divider holds the MASH")
-    elif s.fixed_p is not None:
-        for k, bit in zip(range(3, -1, -1), _bits(s.fixed_p - 16, 4)):
-            lines.append(f"Vp{k} p{k}_s 0 {'{vdd}' if bit else 0}")
-            lines.append(f"Rp{k} p{k}_s p{k} 1k")
-    else:
-        lines += [
-            "Vrst rst_s 0 PWL(0 0 0.5n 0 0.6n {vdd})",
-            "Amash_in [div rst_s] [div_d rst_d] adc_mash",
-            "Amash [div_d rst_d] [p3_d p2_d p1_d p0_d] mash",
-            "Amash_out [p3_d p2_d p1_d p0_d] [p3_m p2_m p1_m p0_m] dac_mash",
-            "Xbp3 p3 p3_m vdd 0 sg13g2_buf_1",
-            "Xbp2 p2 p2_m vdd 0 sg13g2_buf_1",
-            "Xbp1 p1 p1_m vdd 0 sg13g2_buf_1",
-            "Xbp0 p0 p0_m vdd 0 sg13g2_buf_1",
-            ".model adc_mash adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)",
-            f'.model mash d_cosim simulation="ivlng" sim_args=["{s.mash_vvp}" {args}] delay=1e-12',
-            f".model dac_mash dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        ]
 
-    lines += [
-        "Xa ref div p3 p2 p1 p0 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 hold cp_en en iref",
-        "+ lo_ip lo_in lo_qp lo_qn vdd vdd_osc 0 tq_analog",
-    ]
-    if "quad" not in s.behavioural:
-        for lo in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
-            lines.append(f"Xload_{lo} {lo} 0 tq_mixer_load")
-        lines.append(spice.read_text(ROOT / "benches/mixer_load.spice"))
-
-    vc1 = s.vtune if s.vc1 is None else s.vc1
-    lines.append(f".ic v(xa.vtune)={s.vtune} v(xa.cpout)={s.vtune}")
-    lines.append(f".ic v(xa.xlf.{s.c1_node})={vc1}")
-    if "vco" in s.behavioural:
-        lines.append(".ic v(xa.xvco.ph)=0")
-    if "pfd" not in s.behavioural:
-        # the PFD's flops are dynamic: start them in reset
-        lines.append(".ic v(xa.xpfd.xu)={0} v(xa.xpfd.xd)={0} v(xa.xpfd.nu)={0} v(xa.xpfd.nd)={0} "
-                     "v(xa.xpfd.rst)=0".format(vdd))
-    # the dividers and the PFD hold dynamic nodes, which leave the operating point undefined
-    lines.append(f".options method=trap rshunt=1e9 reltol={RELTOL}")
-    save = " ".join(f"v({n})" for n in s.save)
-    lines += [
-        ".control",
-        # XSPICE devices force trtol to 1, which triples the time points; keep the default
-        "set xtrtol=7",
-        f"save {save}",
-        f"tran {s.maxstep:.3e} {s.stop:.4e} 0 {s.maxstep:.3e}",
-        "rusage all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {s.wrdata} {save}",
-        ".endc",
-        ".end",
-    ]
+def swap_blocks(deck, blocks, mmd_vvp="", plusargs=()):
+    """A development copy of a deck with the named blocks behavioural (benches/dev/behav)."""
+    unknown = set(blocks) - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"no behavioural stand-in for {sorted(unknown)}")
+    if not blocks:
+        return deck
+    lines = []
+    for line in deck.splitlines():
+        level = re.match(r"\.include \S*/cells/top/(tq_\w+)\.spice", line)
+        if level:
+            name = level.group(1)
+            if name[3:] in blocks:
+                continue
+            text = spice.read_text(ROOT / f"cells/top/{name}.spice")
+            for block in blocks:
+                text = re.sub(rf"\btq_{block}\b", f"tq_{block}_b", text)
+            lines.append(text)
+            continue
+        if re.match(r"X\w+ .* tq_(\w+)$", line) and line.split()[-1][3:] in blocks:
+            line = line + "_b"
+        if "pfd" in blocks and line.startswith(".ic") and "xpfd." in line:
+            continue
+        if "mmd" in blocks and (line.startswith("Amash") or line.strip() == ".include mash.inc"):
+            continue
+        if "lf" in blocks:
+            line = re.sub(r"@r\.(\S*)xlf\.x(c\d)\.r1\[i\]", r"@c.\1xlf.\2[i]", line)
+        lines.append(line)
+    if "vco" in blocks:
+        lines.insert(-1, ".ic v(xa.xvco.ph)=0")
+    lines.insert(1, behavioural_library(mmd_vvp, plusargs))
     return "\n".join(lines) + "\n"
+
+
+def run_deck(name, corner, folder, params, includes=None, behavioural=(), mmd=("", ()), tag=None,
+             timeout=3600):
+    """Runs a plain deck from benches/ with its include files written into the run folder.
+    Returns the log and the CPU seconds that ngspice reported."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, text in (includes or {}).items():
+        (folder / file).write_text(text)
+    deck = spice.bench_deck(BENCHES / f"{name}.sp", corner, params)
+    deck = swap_blocks(deck, behavioural, *mmd)
+    log = spice.run(deck, folder, tag or name, timeout=timeout)
+    return log, cpu_seconds(log)
+
+
+def cpu_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise spice.SpiceError("ngspice reported no analysis time")
+    return float(found[-1])
+
+
+def time_points(log):
+    found = re.findall(r"Transient timepoints\s*=\s*(\d+)", log)
+    return int(found[-1]) if found else -1
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name. ngspice
+    writes some time points twice around breakpoints, and the later value is kept."""
+    path = Path(path)
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise measure.MeasureError(f"{path.name}: no usable waveform data")
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def mean_between(t, v, start, stop):
+    return measure.cycle_charges(t, v, [start, stop])[0] / (stop - start)
+
+
+def tq_lf_values():
+    """R1, C1, C2, R3 and C3 of tq_lf at typical from its netlist, by the kit's sheet resistance of
+    rppd and the area density of cap_cmim (benches/dev/lf_values.sp). C3 is 0 when none is drawn."""
+    text = spice.cells_text(["tq_lf"])
+    body = re.search(r"^\.subckt tq_lf\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise spice.SpiceError("tq_lf not found in the netlist")
+    values = {"C3": 0.0}
+    for name, kind, w, l in re.findall(r"^X(R1|C1|C2|R3|C3)\s.*?\b(rppd|cap_cmim)\s+w=([\d.]+)u\s+l=([\d.]+)u",
+                                       body.group(0), re.M | re.I):
+        w, l = float(w), float(l)
+        values[name.upper()] = RPPD_SHEET * l / w + RPPD_ENDS if kind == "rppd" else CMIM_DENSITY * w * l
+    if not {"R1", "C1", "C2", "R3"} <= set(values):
+        raise spice.SpiceError("tq_lf: R1, C1, C2 or R3 not found")
+    return values
+
+
+# LOCKED STATE
+
+@dataclass(frozen=True)
+class Filter:
+    """tq_lf with its loads: C2 at the pump output, R1 to C1, R3 to C3 and vtune."""
+    c1: float = 50e-12
+    r1: float = 32e3
+    c2: float = 1.0e-12
+    r3: float = 20e3
+    c3: float = 0.5e-12
+
+    def state_matrices(self):
+        """dx/dt = A x + B i for x = (v_c2, v_c1, v_tune) and i the pump's current."""
+        g1, g3 = 1 / self.r1, 1 / self.r3
+        a = np.array([[-(g1 + g3) / self.c2, g1 / self.c2, g3 / self.c2],
+                      [g1 / self.c1, -g1 / self.c1, 0.0],
+                      [g3 / self.c3, 0.0, -g3 / self.c3]])
+        b = np.array([1 / self.c2, 0.0, 0.0])
+        return a, b
+
+
+def pump_current(ref, div, icp, ioff):
+    """Piecewise-constant current of an ideal tri-state PFD and pump: +icp with UP alone,
+    -icp with DN alone, and the offset sink always. Returns (times, current after each time)."""
+    events = sorted([(t, 1) for t in ref] + [(t, -1) for t in div])
+    state, times, current = 0, [], []
+    for t, kind in events:
+        state = max(-1, min(1, state + kind)) if state != -kind else 0
+        times.append(t)
+        current.append(icp * state - ioff)
+    return np.array(times), np.array(current)
+
+
+def propagate(filt, x0, t0, t1, times, current, ioff):
+    """Filter state at t1 from x0 at t0 under the pump current (exact for each constant piece)."""
+    a, b = filt.state_matrices()
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a
+    augmented[:3, 3] = b
+    x = np.asarray(x0, dtype=float)
+    inside = (times > t0) & (times < t1)
+    bounds = np.concatenate(([t0], times[inside], [t1]))
+    values = np.concatenate(([current[times <= t0][-1] if np.any(times <= t0) else -ioff], current[inside]))
+    for start, stop, i in zip(bounds[:-1], bounds[1:], values):
+        step = linalg.expm(augmented * (stop - start))
+        x = step[:3, :3] @ x + step[:3, 3] * i
+    return x
+
+
+def locked_state(filt, v_lock, lead, excess_before, t_i, icp, ioff, at=0.0):
+    """Filter state just before a reference edge at time `at` after a locked history.
+
+    excess_before holds the divided edges' excess phase (periods of I) for the cycles that end at
+    that edge, oldest first. The lead of each past cycle is lead plus its excess, and the state is
+    shifted so that C1 sits at v_lock, which in lock is also the mean of vtune.
+    """
+    cycles = len(excess_before)
+    ref = at - T_REF * np.arange(cycles, 0, -1)
+    div = ref + lead + np.asarray(excess_before) * t_i
+    times, current = pump_current(ref, div, icp, ioff)
+    x = propagate(filt, np.zeros(3), ref[0] - 1e-12, at, times, current, ioff)
+    return x - x[1] + v_lock
+
+
+# CHANNEL
+
+def channel(lo_mhz):
+    """(nint, frac, mean ratio N) of an LO frequency."""
+    n_target = lo_mhz * 1e6 / F_REF
+    nint = int(n_target)
+    frac = mash.frac_word(n_target - nint)
+    return nint, frac, mash.ratio(frac, nint)

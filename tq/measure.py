@@ -124,6 +124,7 @@ def step_error_pct(times, error, model_error, step):
         raise MeasureError("zero step")
     return float(np.max(np.abs(error - model_error)) / abs(step) * 100)
 
+
 # QUADRATURE PATH
 
 def falling_edges(t, v, level):
@@ -226,6 +227,45 @@ def best_code(codes, errors, every=range(32)):
     return int(every[np.argmin(np.max(spread, axis=0))])
 
 
+# CLOSED LOOP
+
+def sign_errors(deviation, charge, dead_band):
+    """Cycles whose net charge has the sign of the phase deviation (div later than its static
+    offset needs up charge, so both are positive together). Deviations within the dead band
+    are not judged. Returns (errors, judged)."""
+    deviation = np.asarray(deviation, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if deviation.shape != charge.shape or deviation.size == 0:
+        raise MeasureError("deviation and charge differ in length or are empty")
+    if not (np.all(np.isfinite(deviation)) and np.all(np.isfinite(charge))):
+        raise MeasureError("non-finite deviation or charge")
+    judged = np.abs(deviation) > dead_band
+    wrong = judged & (np.sign(charge) != np.sign(deviation))
+    return int(wrong.sum()), int(judged.sum())
+
+
+def count_errors(clock, divided, commanded):
+    """Divided periods whose count of clock edges differs from the commanded count. A divided
+    edge follows a clock edge at a fixed phase, often within picoseconds of it, so each period
+    is counted between points half a clock cycle from that phase."""
+    clock = np.asarray(clock, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    commanded = np.asarray(commanded)
+    if len(divided) < 2 or len(commanded) != len(divided) - 1:
+        raise MeasureError("need one command for each divided period")
+    if len(clock) < 3 or clock[0] > divided[0]:
+        raise MeasureError("the clock does not cover the divided periods")
+    cycle = float(np.median(np.diff(clock)))
+    last = clock[np.searchsorted(clock, divided, side="right") - 1]
+    angle = 2 * np.pi * (divided - last) / cycle
+    phase = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * cycle
+    bounds = divided - phase + cycle / 2
+    if bounds[0] < clock[0] or bounds[-1] > clock[-1]:
+        raise MeasureError("the clock does not cover the divided periods")
+    counts = np.diff(np.searchsorted(clock, bounds, side="right"))
+    return int(np.sum(counts != commanded))
+
+
 # OSCILLATOR BAND TABLE
 
 def mean_frequency(edges, start, stop, least=8):
@@ -300,20 +340,6 @@ def charge(t, i, start, stop, baseline=0.0):
     times = np.concatenate(([start], t[keep], [stop]))
     values = np.interp(times, t, i) - baseline
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
-
-
-def count_errors(clock, divided, commanded):
-    """Divided periods whose count of clock edges differs from the commanded count. Period j
-    runs from divided edge j (excluded) to divided edge j + 1 (included)."""
-    clock = np.asarray(clock, dtype=float)
-    divided = np.asarray(divided, dtype=float)
-    commanded = np.asarray(commanded)
-    if len(divided) < 2 or len(commanded) != len(divided) - 1:
-        raise MeasureError("need one command for each divided period")
-    if len(clock) == 0 or clock[0] > divided[0] or clock[-1] < divided[-1]:
-        raise MeasureError("the clock does not cover the divided periods")
-    counts = np.diff(np.searchsorted(clock, divided, side="right"))
-    return int(np.sum(counts != commanded))
 
 
 # PUMP

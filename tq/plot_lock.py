@@ -1,5 +1,3 @@
-"""Plots a loop run's phase error and tuning voltage against time (writes a PNG)."""
-
 import json
 import sys
 from pathlib import Path
@@ -10,23 +8,32 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+T_REF = 1 / 104e6
+
 
 def main(argv):
     folder, out = Path(argv[0]), Path(argv[1])
     trace = np.load(folder / "lock_trace.npz")
     result = json.loads((folder / "loop_result.json").read_text())
+    t_step = float(trace["t_step"]) * 1e6
 
     fig, (ax_e, ax_v) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     ax_e.plot(trace["t_edge"] * 1e6, trace["error"] * 1e12, ".", ms=3, label="transistors")
     ax_e.plot(trace["model_t"] * 1e6, trace["model_error"] * 1e12, "-", lw=1, label="linear model")
-    ax_e.axhspan(-20, 20, color="0.9", zorder=0)
+    ax_e.axhspan(-20, 20, color="0.92", zorder=0)
+    ax_e.axvline(t_step, color="0.6", lw=0.8)
     ax_e.set_ylabel("phase error (ps)")
     ax_e.legend(loc="lower right", fontsize=8)
     ax_e.set_title(f"Typical lock, schematic: locked = {result['locked']}, "
                    f"step error {result['step_error_pct']:.1f} %, "
-                   f"static offset {result['static_offset_ns']:.3f} ns", fontsize=9)
-    ax_v.plot(trace["t"] * 1e6, trace["vtune"], lw=0.6)
-    ax_v.set_ylabel("vtune (V)")
+                   f"before the step {result['prestep_error_ps']:.1f} ps", fontsize=9)
+    # vtune averaged over each reference cycle, as the tuning window is judged
+    t, vtune = trace["t"], trace["vtune"]
+    cycle = np.floor(t / T_REF)
+    means = [(t[cycle == k].mean(), vtune[cycle == k].mean()) for k in np.unique(cycle)]
+    ax_v.plot(*(np.array(means).T * [[1e6], [1.0]]), lw=1)
+    ax_v.axvline(t_step, color="0.6", lw=0.8)
+    ax_v.set_ylabel("vtune, cycle mean (V)")
     ax_v.set_xlabel("time (us)")
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -69,11 +69,12 @@ Bcp out vss I = (v(cp_en) > 0.6) * (ioff + icp*v(dn)/1.2 - icp*v(up)/1.2)
 .ends tq_cp_b
 
 .subckt tq_lf_b in vtune hold vdd vss
+* C2 holds the pump's own output capacitance, C3 the varactor's load
 C2 in vss 1p
-R1 in c1 32k
-C1 c1 vss 50p
-R3 in vtune 20k
-C3 vtune vss 0.5p
+R1 in n1 32k
+C1 n1 vss 50p
+R3 in vtune 15k
+C3 vtune vss 0.65p
 .ends tq_lf_b
 
 .subckt tq_bias_b iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd vss

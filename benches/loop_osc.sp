@@ -1,0 +1,68 @@
+TumbleQuad loaded oscillator at one band and tuning voltage
+.param band=16 vtune0=0.6 tstop=32n maxstep=10p
+
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddo vdd_osc 0 {vdd_osc}
+Vlogic vdd_logic 0 {vdd}
+Iref vdd_logic iref_s 10u
+Rref_sh vdd_logic iref_s 100meg
+Rref_s iref_s iref 1k
+Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
+
+* TUNING
+* vtune comes through the filter from its input, so the varactor sees the loop's own source impedance.
+Vtune vin 0 {vtune0}
+Xlf vin vtune lo vdd 0 tq_lf
+Cwvt vtune 0 20f
+
+* CODES
+Vlogic_hi hi_s 0 {vdd}
+Xlogic_hi hi hi_s vdd_logic 0 sg13g2_buf_2
+Vlogic_lo lo_s 0 0
+Xlogic_lo lo lo_s vdd_logic 0 sg13g2_buf_1
+Rb4h hi b4 {floor(band/16)-2*floor(band/32) ? 1 : 1e12}
+Rb4l lo b4 {floor(band/16)-2*floor(band/32) ? 1e12 : 1}
+Rb3h hi b3 {floor(band/8)-2*floor(band/16) ? 1 : 1e12}
+Rb3l lo b3 {floor(band/8)-2*floor(band/16) ? 1e12 : 1}
+Rb2h hi b2 {floor(band/4)-2*floor(band/8) ? 1 : 1e12}
+Rb2l lo b2 {floor(band/4)-2*floor(band/8) ? 1e12 : 1}
+Rb1h hi b1 {floor(band/2)-2*floor(band/4) ? 1 : 1e12}
+Rb1l lo b1 {floor(band/2)-2*floor(band/4) ? 1e12 : 1}
+Rb0h hi b0 {floor(band/1)-2*floor(band/2) ? 1 : 1e12}
+Rb0l lo b0 {floor(band/1)-2*floor(band/2) ? 1e12 : 1}
+Ren hi en 1
+
+* OSCILLATOR, COIL AND QUADRATURE PATH
+* The first MMD cell on I is the loop's load there; it divides by two with p low.
+Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
+Xcoil outp outn vdd_osc tq_coil
+Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn hi lo lo lo lo ib_div ib_c2c ib_cml vdd 0 tq_quad
+Xcml ip in lo mod2 mod1 o1 ib_cml vdd 0 tq_dv23cml
+Cwmod1 mod1 0 5f
+Cwo1 o1 0 20f
+Rmod2 lo mod2 1
+Xload_ip lo_ip 0 tq_mixer_load
+Xload_in lo_in 0 tq_mixer_load
+Xload_qp lo_qp 0 tq_mixer_load
+Xload_qn lo_qn 0 tq_mixer_load
+
+.options method=trap rshunt=1e9 reltol=3e-3
+.tran {maxstep} {tstop} 0 {maxstep}
+
+.control
+run
+rusage all
+let vdiff = v(outp) - v(outn)
+* rise 40 comes after about 8 ns, when the pair has started
+meas tran tper trig vdiff val=0 rise=40 targ vdiff val=0 rise=110
+let f_vco = 70 / tper
+* current that the running oscillator draws from vtune
+meas tran i_tune avg i(vtune) from=16n to=31n
+let i_vco = -i_tune
+print f_vco i_vco
+.endc
+.end

@@ -342,3 +342,119 @@ divider chain, pump. Each step ran the loop bench with the remaining blocks beha
   about 20% too fast, which alone moves the step response by about 14% of the step. The loop bench now
   measures the charge a cycle into tq_lf at the offset +-0.3 ns and gives the model that gain. The same
   deck with behavioural blocks reads 67.0 uA.
+
+### Loop bench restructured
+
+The figures in these notes come from the loop bench (tq/loopbench.py with benches/loop.sp and its
+decks) and the cycles bench (tq/cyclesbench.py) on the schematic. The cells are those of commit
+5d35885 or 3ff71d1 where a note says so. With the cells of 049464a the loop bench through
+`signoff sim` at typical gave the figures below.
+
+| figure | value |
+|---|---|
+| locked, before and after the step | 1 |
+| gap to the model after the 0.3 ns step (0.36 us) | 13.5% |
+| error before the step, 8 cycles | within 7.2 ps |
+| static offset, measured and predicted | 1.531 and 1.532 ns |
+| error at the end of the run, run and model | -36 and +2 ps |
+| vtune averaged over a cycle | 0.557 to 0.606 V |
+| vtune ripple at fref and at twice the oscillator's frequency (amplitude) | 4.3 and 20.1 mV |
+| oscillator gain, band 19, 0.546 to 0.600 V | 180 MHz/V |
+| pump gain from the charge a cycle, and from the step with 0.19 pF of output | 53.3 and 63.5 uA |
+| CPU time, time points of the main run | 1892 s, 83,838 |
+
+- Enabling the pump at the first periodic reference edge is not possible with tq_cp, because its gate
+  rails charge from 10 uA and the current takes 286 ns to reach 98% (doc/blocks/pump.md). We keep
+  cp_en high from the operating point. Every divided edge before the periodic train gets a reference
+  edge ahead of it by the static lead scaled to that edge's own period, so each early cycle returns
+  the charge that Ioff took in it. An edge too early for that gets the clearing pulse 0.3 ns after it.
+- The first preset was solved backwards through those early pulses with an ideal pump, for C2, C1 and
+  vtune on the locked ripple. With the transistor pump (5d35885) it came out at C2 0.72 V and vtune
+  0.43 V, vtune then sat 60 mV high at the first periodic edge and the phase moved 15 ps a cycle.
+  Newton steps through pre-runs did not converge (C2 at 0.72, 0.51 and 0.76 V), because the charge of
+  the short early pulses depends on the pump's output voltage. Every filter node now starts at one
+  voltage with the locked state's charge, and one pre-run with the pump on corrects that charge. The
+  pre-run is the main run up to the first periodic edge, so it also gives the divided edge that sets
+  the reference's phase. C2 and vtune then start a few millivolts off their ripple, which dies out in
+  three cycles.
+- The pre-run with the pump off read 0.35 to 0.55 uA drawn from the filter, which we took for the
+  oscillator's leakage and which put the predicted static lead 95 ps off. It was charge sharing with
+  the pump's switched nodes, since the PFD still switches with cp_en low. The oscillator deck now reads
+  the current that the running oscillator draws from vtune (below 0.1 uA at tt and slow).
+- The pump's charge against lead is curved over the MASH's spread (61 fC/ns from 1.0 to 2.1 ns
+  against 55 fC/ns for a 0.3 ns step, 5d35885), so a straight line through the charge deck put the
+  static lead 25 to 35 ps off. The bench fits a parabola to the charge deck's cycles under the MASH's
+  lead modulation and solves for the mean lead with the leads' long-run spread (0.29 ns rms).
+- In the full deck the band bits, derived from band in .param lines, kept the deck's default of 16
+  whatever the bench set, while the same lines took the bench's value in a short deck. The bits are now
+  computed in the element lines themselves.
+- The oscillator deck stopped at band 19 and 0.6 V with the cells of 405645c ("timestep too small" on
+  the varactor's gate node), so the bench could not choose a band. It runs with those of 5d35885.
+- adc_bridge puts up to one time step of jitter on every edge of the behavioural dividers, so
+  behavioural runs of the loop deck take a time step of 2 or 4 ps.
+- With the cells of 3ff71d1 the cycles run fell from vtune 0.61 V to 0.07 V within 120 ns. The CML
+  divider now starts with div high, so the PFD's down flop, preset with its precharge node high, fired
+  at the first time point and the PFD ran a cycle behind. Both flops now start with the precharge node
+  low, which is a reset state whatever level div starts at.
+- The new tq_lf has no C3, so the deck's probe of C3's current failed. The benches take the charge into
+  the filter from the currents of C1 and C2 and add what vtune's own load takes, and they read R1, C1,
+  C2 and R3 from the cell's netlist.
+- The cycles bench counted 4 wrong periods out of 9 at tt with every period right. A divided edge comes
+  within 1 to 10 ps of an edge of I, so counting the edges of I between divided edges was decided by
+  picoseconds. The count now runs between points half a cycle of I away from the divided edges' phase.
+- With the pump of 5d35885 the cycles bench at slow found 3 of 9 cycles charging the wrong way. The
+  charge a cycle followed the lead at only 35 fC/ns with 13 fC of scatter, the pump's memory. With the
+  pump of 3ff71d1 no cycle has the wrong sign at tt or slow.
+- With the cells of 3ff71d1 the model took the pump's gain from the step deck (63.5 uA, with the
+  pump's 0.19 pF of output capacitance added to C2) and the oscillator's gain from the chord from 0.5 to
+  0.6 V (191 MHz/V). The loop ran 26.3% from it, slower than the model and without its overshoot. In
+  that run the charge a cycle into the filter rose 53.9 fC for each nanosecond of lead, as the charge
+  deck's parabola gives (53.4 fC/ns), and the oscillator's frequency rose 165 MHz/V over the 50 mV that
+  the step sweeps below the lock voltage. Band 19 at tt tunes at 216, 167 and 249 MHz/V over 0.50 to
+  0.55, 0.55 to 0.60 and 0.60 to 0.65 V. The same run lies 12.3% from a model with those two gains. The
+  bench now takes the pump's gain from the charge deck's slope at the static lead and the oscillator's
+  from the chord over the 50 mV below the lock voltage, and prints the step deck's gain and output
+  capacitance beside them.
+
+### Cause of the 30% gap
+
+We ran the restructured bench with blocks behavioural (cells of 5d35885). Every step error below is
+recomputed the same way, with the sampled model and the bench's values for tq_lf over the first 0.42 us
+after the step. The gap follows the start of the run, not a block.
+
+| blocks on transistors | start | step error | pre-step error | overshoot, run and model |
+|---|---|---|---|---|
+| none | 15 ps off | 7.7% | 4.1 ps | 39 and 35 ps |
+| PFD, pump, filter and bias | 125 ps off, moving 15 ps a cycle | 17.5% | 42 ps | 72 and 19 ps |
+| PFD, pump, filter and bias | 43 ps off | 7.7% | 10.8 ps | 2 and 22 ps |
+| every block | 4 ps off | 12.0% | 7.8 ps | 36 and 24 ps |
+| every block, through signoff | 6 ps off | 11.6% | 8.5 ps | 37 and 24 ps |
+
+- A loop stepped while it still moves from its start shows the overshoot that the review saw (72 ps
+  here and 105 ps in the review's run, against about 20 ps in the model). It is the start's own
+  response added to the step's, and the review measured the old bench's error at -50 ps and moving at
+  the step. Started within a few picoseconds of its static offset, the whole-transistor loop agrees
+  within 12%.
+- PFD, pump and filter on transistors add nothing to the behavioural floor of 7.7%, and the pump does
+  not add the pole near 3 MHz. An output conductance in the model, for the pump's charge against its
+  output voltage, makes the whole-transistor agreement worse (16.9% at 3 uA/V, 22.6% at 7 uA/V), and
+  scaling the model's loop gain by 0.9 and 1.2 gives 17.7% and 13.1%, so the measured gain is close to
+  the best. tq/loop.py needs no further term.
+- About 3% of the floor is the behavioural filter's own capacitors against the bench's values for tq_lf
+  with the oscillator's load (4.8% with its own), and the rest the sampling of a charge-pump loop.
+- The whole-transistor run carries 5 ps rms of cycle-to-cycle error, against 1 ps with the oscillator
+  and dividers behavioural.
+
+### Bench time
+
+The run above took 1892 CPU seconds: oscillator decks 187 s (four runs of 32 ns), pump-off pre-run
+133 s (55 ns), charge decks 68 s (two runs of 26 cycles), pump-on pre-run 88 s (28 ns) and the main run
+1417 s for 493 ns. The whole loop now costs 2.9 CPU seconds a nanosecond at 17 ms a time point, against
+1.6 s and 10 ms before the oscillator and the CML divider landed, so the main run ends 0.36 us after
+the step. A larger time step or reltol saves no time points, because the step is set by the truncation
+error, and a reltol of 6e-3 moved the oscillator's frequency by 5 MHz (5d35885).
+
+The cycles bench took 858 s at typical and 808 s at slow with the cells of 3ff71d1, over its budget of
+600 s: oscillator decks 160 to 240 s, pump-off pre-run 190 s, charge deck 30 s and the ten cycles
+400 s. The pre-run needs 55 ns of divided edges to find which command the divider takes up, and the
+ten cycles start 27 ns into the run.
