@@ -1,5 +1,6 @@
 TumbleQuad closed loop on transistors with the MASH by d_cosim
-.param band=16 trim=16 vtune0=0.6 vc1=0.6 vc2=0.6 cp_start=1 release=1 tstop=100n maxstep=10p
+.param band=16 trim=16 vtune0=0.6 vc1=0.6 vc2=0.6 cp_start=1 release=1 tstop=100n maxstep=10p reltol=3e-3
+.csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/cells/top/tq_mmd.spice
@@ -93,12 +94,13 @@ Xload_qn lo_qn 0 tq_mixer_load
 
 * The dividers and the PFD hold dynamic nodes, which leave the operating point undefined
 * without a small shunt on every node.
-.options method=trap rshunt=1e9 reltol=3e-3
+.options method=trap rshunt=1e9
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control
 * XSPICE devices force trtol to 1, which triples the time points
 set xtrtol=7
+option reltol=$&rt
 * C1 and C2 carry the pump's charge but for what vtune takes, which the bench adds from vtune
 save v(ref) v(div) v(xa.vtune) v(xa.cpout) v(xa.xlf.n1) v(xa.ip) v(xa.in)
 + @r.xa.xlf.xc1.r1[i] @r.xa.xlf.xc2.r1[i] i(vdd) i(vddo)

@@ -1,5 +1,6 @@
 TumbleQuad loaded oscillator at one band and tuning voltage
-.param band=16 vtune0=0.6 tstop=32n maxstep=10p
+.param band=16 vtune0=0.6 tstop=32n maxstep=10p reltol=3e-3
+.csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/benches/mixer_load.spice
@@ -50,10 +51,11 @@ Xload_in lo_in 0 tq_mixer_load
 Xload_qp lo_qp 0 tq_mixer_load
 Xload_qn lo_qn 0 tq_mixer_load
 
-.options method=trap rshunt=1e9 reltol=3e-3
+.options method=trap rshunt=1e9
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control
+option reltol=$&rt
 run
 rusage all
 let vdiff = v(outp) - v(outn)

@@ -10,7 +10,7 @@ import numpy as np
 
 from tq import loop as loopmodel
 from tq import mash, measure, spice
-from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, compile_mash, locked_state, mash_model, \
+from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, compile_mash, cpu_seconds, locked_state, mash_model, \
     mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, tq_lf_values
 
 LO_MHZ = 2440.0                  # a fractional channel inside the band
@@ -24,6 +24,7 @@ SETTLE_CYCLES = 2                # pump running before the hold window opens
 PRESET_RUNS = 1                  # pre-runs with the pump on, each correcting the preset's charge
 HOLD_CYCLES = 8                  # error within HOLD_BAND over these cycles before the step
 HOLD_BAND = 10e-12
+RETRIED = ("loop", "loop_osc")     # decks with the oscillator, which take reltol as a parameter
 SETTLE_BAND = 20e-12
 AFTER_STEP = 0.36e-6
 MAXSTEP = 10e-12
@@ -48,13 +49,26 @@ class Run:
     mmd: tuple = ("", ())
     cpu: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
+    retries: list = field(default_factory=list)
 
     def deck(self, name, params, includes=None, tag=None):
         if name == "loop":
             params = dict(params, maxstep=f"{self.maxstep:.3e}")
-        log, cpu = run_deck(name, self.corner, self.folder, params, includes, self.behavioural, self.mmd,
-                            tag=tag, timeout=4 * 3600)
         key = tag or name
+        try:
+            log, cpu = run_deck(name, self.corner, self.folder, params, includes, self.behavioural, self.mmd,
+                                tag=tag, timeout=4 * 3600)
+        except spice.SpiceError as exc:
+            # At fast the oscillator's start-up can stop the time step at reltol 3e-3 (on vtune or an
+            # npn13G2). Such a deck runs again at 1e-3, and the retry is counted.
+            if name not in RETRIED or "timestep too small" not in str(exc).lower():
+                raise
+            self.retries.append(key)
+            self.cpu[key + "_failed"] = cpu_seconds((self.folder / f"{key}.log").read_text())
+            self.points[key + "_failed"] = -1
+            key = key + "_r"
+            log, cpu = run_deck(name, self.corner, self.folder, dict(params, reltol="1e-3"), includes,
+                                self.behavioural, self.mmd, tag=key, timeout=4 * 3600)
         self.cpu[key] = cpu
         self.points[key] = time_points(log)
         return log
@@ -426,6 +440,7 @@ def main(argv=None):
     for key in run.cpu:
         print(f"cpu_{key}_s = {run.cpu[key]:.1f}")
         print(f"points_{key} = {run.points[key]}")
+    print(f"retries = {len(run.retries)}")
     print(f"cpu_total_s = {sum(run.cpu.values()):.1f}")
     result.update(cpu=run.cpu, points=run.points, pump_step_fc=list(locked.pump_step * 1e15), lo_mhz=args.lo,
                   behavioural=list(behavioural), target=list(locked.target))

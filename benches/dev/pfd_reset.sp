@@ -49,6 +49,12 @@ meas tran up_fall when v(up)=$&half fall=4
 meas tran dn_fall when v(dn)=$&half fall=4
 meas tran upb_fall when v(upb)=$&half fall=4
 meas tran upb_rise when v(upb)=$&half rise=4
+meas tran nu_fall when v(xpfd.nu)=$&half fall=4
+meas tran nd_fall when v(xpfd.nd)=$&half fall=4
+meas tran both_rise when v(xpfd.both)=$&half rise=4
+meas tran rst_rise when v(xpfd.rst)=$&half rise=4
+meas tran xu_fall when v(xpfd.xu)=$&half fall=4
+meas tran nu_rise when v(xpfd.nu)=$&half rise=4
 let pfd_delay_ps = (up_rise - ref_rise) * 1e12
 let pfd_delay_dn_ps = (dn_rise - div_rise) * 1e12
 let reset_pulse_ps = (vecmin(up_fall) - vecmax(up_rise)) * 1e12
@@ -60,6 +66,14 @@ let dn_width_ps = (dn_fall - dn_rise) * 1e12
 let skew_rise_ps = (up_rise - upb_fall) * 1e12
 let skew_fall_ps = (up_fall - upb_rise) * 1e12
 print pfd_delay_ps pfd_delay_dn_ps overlap_ps up_width_ps dn_width_ps skew_rise_ps skew_fall_ps
+
+* reset path, stage by stage
+let both_low = 0.5 * (nu_fall + nd_fall + abs(nu_fall - nd_fall))
+let nor_ps = (both_rise - both_low) * 1e12
+let rc_ps = (rst_rise - both_rise) * 1e12
+let pulldown_ps = (xu_fall - rst_rise) * 1e12
+let restore_ps = (nu_rise - xu_fall) * 1e12
+print nor_ps rc_ps pulldown_ps restore_ps
 rusage all
 .endc
 .end
