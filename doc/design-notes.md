@@ -364,7 +364,7 @@ decks) and the cycles bench (tq/cyclesbench.py) on the schematic. The cells are 
 | CPU time, time points of the main run | 1892 s, 83,838 |
 
 - Enabling the pump at the first periodic reference edge is not possible with tq_cp, because its gate
-  rails charge from 10 uA and the current takes 286 ns to reach 98% (doc/blocks/pump.md). We keep
+  rails charge from 10 uA and the current takes 87 to 106 ns to reach 98% at the three corners (benches/dev/cp_enable.sp). We keep
   cp_en high from the operating point. Every divided edge before the periodic train gets a reference
   edge ahead of it by the static lead scaled to that edge's own period, so each early cycle returns
   the charge that Ioff took in it. An edge too early for that gets the clearing pulse 0.3 ns after it.
@@ -458,3 +458,32 @@ The cycles bench took 858 s at typical and 808 s at slow with the cells of 3ff71
 600 s: oscillator decks 160 to 240 s, pump-off pre-run 190 s, charge deck 30 s and the ten cycles
 400 s. The pre-run needs 55 ns of divided edges to find which command the divider takes up, and the
 ten cycles start 27 ns into the run.
+
+### Corners and channels
+
+- At fast (ff, -40 C, 1.26 V) the cycles bench stopped in its first oscillator deck with "Timestep too
+  small" on vtune about 5.8 ns into the start-up, and with the same deck passing, the pump-off pre-run
+  then stopped on an npn13G2 of the pair at 5.9 ns. Both run at reltol 1e-3 (band 19 at 0.63 V read
+  5113 MHz) and with gear (5096 MHz), so the collapse is the Newton iteration at the start-up's fastest
+  swing, not the circuit. A deck with the oscillator now takes reltol as a parameter, and a deck that
+  stops on the time step runs again at 1e-3. The bench counts the retries (figure retries) and adds the
+  failed run's CPU to its total. At fast all five decks of the cycles bench were retried, which costs
+  1343 CPU s against 803 s at tt.
+- The cycles bench on the cells of this commit reads no count error and no sign error at tt, slow and
+  fast (9, 10 and 9 cycles judged for their sign), and 13.0 mW from both supplies at tt (10.7 mW at slow,
+  15.4 mW at fast).
+- The loop bench judges lock on the error referred to the mean of its last 8 cycles, as the first bench
+  referred it to its last 0.4 us. The filter's zero (R1 C1, about 1.6 us) leaves a slow residue that the
+  run cannot wait for within its CPU budget. We ran the bench at tt with the run extended to 0.46 us after
+  the step and the error referred to the offset before the step instead: it ended 18 to 21 ps below that
+  offset and still closing by about 1 ps a cycle, while the linear model at the same time stood 25 ps
+  above it. That run read locked = 0 (the end lies on the 20 ps band), 14.8% from the model, and took
+  2387 CPU s. The row model_agreement_tt, which compares the whole response with the model's, is the
+  check on the loop's dynamics.
+- Unchanged but for its channel, the loop bench at 2400.0 MHz (band 15, 126 MHz/V at the lock voltage)
+  locked, 10.3% from the model, in 1967 CPU s. At 2483.5 MHz (band 23, 210 MHz/V) it read locked = 0:
+  the static lead came out 14 ps from the prediction (1.522 against 1.536 ns), so the error before the
+  step reached 13.6 ps against the 10 ps hold band. After the step it ran 12.2% from the model with no
+  slip. The run took 2229 CPU s, over the 35 minutes, with eight other runs sharing the machine; the
+  extended tt run above, made at the same time, spent 30% more CPU on its preparing decks than the same
+  decks took on a quieter machine (630 against 476 s).
