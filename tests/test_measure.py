@@ -546,3 +546,28 @@ def test_step_gain_garbled_fails():
         measure.step_gain([1e-15, np.nan, 3e-15], [1e-3, 2e-3, 3e-3], 0.3e-9)
     with pytest.raises(measure.MeasureError):
         measure.step_gain([1e-15, 2e-15, 3e-15], [1e-3, 2e-3, 3e-3], 0.0)
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata_columns(tmp_path):
+    t = np.linspace(0, 1e-9, 120)
+    rows = np.column_stack([t, np.sin(t * 1e9), t, 2 * t])
+    path = tmp_path / "two.txt"
+    np.savetxt(path, rows)
+    time, (first, second) = measure.read_wrdata(path, 2)
+    assert np.allclose(time, t)
+    assert np.allclose(second, 2 * t)
+    assert np.allclose(first, np.sin(t * 1e9))
+
+
+def test_read_wrdata_rejects_wrong_count_and_missing_file(tmp_path):
+    path = tmp_path / "two.txt"
+    np.savetxt(path, np.zeros((120, 4)))
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", 2)
+    path.write_text("0 1 x 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)

@@ -68,11 +68,7 @@ def main(argv=None):
                   static_predicted_ns=locked.t_static * 1e9, f_pre_error_mhz=locked.f_error / 1e6)
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
-    for key in run.cpu:
-        print(f"cpu_{key}_s = {run.cpu[key]:.1f}")
-        print(f"points_{key} = {run.points[key]}")
-    print(f"retries = {len(run.retries)}")
-    print(f"cpu_total_s = {sum(run.cpu.values()):.1f}")
+    run.print_costs()
     result.update(cpu=run.cpu, points=run.points, lead_ns=list((div - ref)[:CYCLES] * 1e9), charge_fc=list(charge * 1e15))
     (folder / "cycles_result.json").write_text(json.dumps(result, indent=1, default=float))
     return 0

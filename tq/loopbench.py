@@ -73,6 +73,13 @@ class Run:
         self.points[key] = time_points(log)
         return log
 
+    def print_costs(self):
+        for key in self.cpu:
+            print(f"cpu_{key}_s = {self.cpu[key]:.1f}")
+            print(f"points_{key} = {self.points[key]}")
+        print(f"retries = {len(self.retries)}")
+        print(f"cpu_total_s = {sum(self.cpu.values()):.1f}")
+
 
 # OSCILLATOR
 
@@ -437,11 +444,7 @@ def main(argv=None):
         first_ref_ns=first * 1e9, step_ns=t_step * 1e9, stop_ns=stop * 1e9)
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
-    for key in run.cpu:
-        print(f"cpu_{key}_s = {run.cpu[key]:.1f}")
-        print(f"points_{key} = {run.points[key]}")
-    print(f"retries = {len(run.retries)}")
-    print(f"cpu_total_s = {sum(run.cpu.values()):.1f}")
+    run.print_costs()
     result.update(cpu=run.cpu, points=run.points, pump_step_fc=list(locked.pump_step * 1e15), lo_mhz=args.lo,
                   behavioural=list(behavioural), target=list(locked.target))
     (folder / "loop_result.json").write_text(json.dumps(result, indent=1, default=float))

@@ -1,5 +1,3 @@
-"""Measurements on simulated waveforms: edges, the loop's phase error and its lock figures."""
-
 import numpy as np
 
 
@@ -7,16 +5,35 @@ class MeasureError(ValueError):
     pass
 
 
-def rising_edges(t, v, level):
-    """Times at which v rises through level, interpolated between samples."""
+def _finite_wave(t, v, repeats=False):
+    """Checked float vectors of a waveform. With repeats, a time may stand twice (ngspice writes
+    some points twice around breakpoints)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
         raise MeasureError("waveform: time and value must be equal-length vectors")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("waveform: non-finite sample")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("waveform: time runs backwards")
+    step = np.diff(t)
+    if np.any(step < 0) or (not repeats and np.any(step == 0)):
+        raise MeasureError("waveform: time must rise")
+    return t, v
+
+
+def read_wrdata(path, count):
+    """Time and count waveforms from an ngspice wrdata file, which repeats the time before each."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"{path}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 100:
+        raise MeasureError(f"{path}: expected {count} waveforms")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated between samples."""
+    t, v = _finite_wave(t, v, repeats=True)
     idx = np.where((v[:-1] < level) & (v[1:] >= level))[0]
     frac = (level - v[idx]) / (v[idx + 1] - v[idx])
     return t[idx] + frac * (t[idx + 1] - t[idx])
@@ -344,16 +361,6 @@ def charge(t, i, start, stop, baseline=0.0):
 
 # PUMP
 
-def _finite_wave(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise MeasureError("waveform: time and value must be equal-length vectors")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("waveform: non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("waveform: time must rise")
-    return t, v
 
 
 def cycle_charges(t, i, bounds):

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -42,17 +41,6 @@ def schedule():
     return steps
 
 
-def read_wave(path, count):
-    """Columns of a wrdata file: time and the values that follow it."""
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as exc:
-        raise measure.MeasureError(f"{path}: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 100:
-        raise measure.MeasureError(f"{path}: expected {count} waveforms")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
-
-
 def seconds(value):
     return f"{value * 1e9:.6g}n"
 
@@ -69,7 +57,7 @@ def window(t, values, end):
 def sweep(corner, folder):
     params = {name: seconds(value) for name, value in SWEEP.items()}
     spice.run(spice.bench_deck(SWEEP_DECK, corner, params, CELLS), folder, "osc", timeout=3600)
-    t, (vd, ivt, iosc) = read_wave(Path(folder) / "osc_wave.txt", 3)
+    t, (vd, ivt, iosc) = measure.read_wrdata(Path(folder) / "osc_wave.txt", 3)
     edges = measure.rising_edges(t, vd, 0.0)
     steps = schedule()
     table = np.full((len(ROWS), BANDS), np.nan)
@@ -130,16 +118,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/osc"))
     args = parser.parse_args(argv)
-    try:
-        out = figures(args.corner, args.out)
-    except (spice.SpiceError, measure.MeasureError) as exc:
-        print(f"osc bench failed: {exc}", file=sys.stderr)
-        return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.bench_main("osc", lambda: figures(args.corner, args.out),
+                            (spice.SpiceError, measure.MeasureError))
 
 
 if __name__ == "__main__":

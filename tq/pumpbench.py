@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -52,16 +51,6 @@ def write_divided(folder, leads):
     (Path(folder) / "pump_div.txt").write_text("".join(f"{t:.9e} {v:g}\n" for t, v in points))
 
 
-def read_wave(path, count):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as exc:
-        raise measure.MeasureError(f"{path}: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 100:
-        raise measure.MeasureError(f"{path}: expected {count} waveforms")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
-
-
 def band_bits(band):
     return {f"b{k}": (band >> k) & 1 for k in range(5)}
 
@@ -81,7 +70,7 @@ def oscillator(corner, folder, vdd):
     stop = tstart + 2 * tphase
     params = dict(band_bits(BAND), va=va, vb=vb, tstart=seconds(tstart), tphase=seconds(tphase))
     run(VCO_DECK, corner, folder, "pump_vco", params)
-    t, (vd, ivt) = read_wave(Path(folder) / "pump_vco.txt", 2)
+    t, (vd, ivt) = measure.read_wrdata(Path(folder) / "pump_vco.txt", 2)
     edges = measure.rising_edges(t, vd, 0.0)
     f_a = measure.mean_frequency(edges, tstart - READ, tstart - 1e-9)
     f_b = measure.mean_frequency(edges, stop - READ, stop - 1e-9)
@@ -96,7 +85,7 @@ def oscillator(corner, folder, vdd):
 # CHARGE OF EACH CYCLE
 
 def _read_curve(folder, name):
-    t, waves = read_wave(Path(folder) / "pump_curve.txt", 5)
+    t, waves = measure.read_wrdata(Path(folder) / "pump_curve.txt", 5)
     return t, waves[:3]
 
 
@@ -152,7 +141,7 @@ def lock_run(corner, folder, vt0, lead0, kvco):
     write_divided(folder, [lead0] * (LOCK_CYCLES + 1))
     stop = FIRST_REF + (LOCK_CYCLES + 0.5) * PERIOD
     run(LOCK_DECK, corner, folder, "pump", dict(band_bits(BAND), vt0=vt0, tstop=seconds(stop), maxstep="4p"))
-    t, (current, _, vtune, vd) = read_wave(Path(folder) / "pump_lock.txt", 4)
+    t, (current, _, vtune, vd) = measure.read_wrdata(Path(folder) / "pump_lock.txt", 4)
     edges = bounds(LOCK_CYCLES)
     start = edges[LOCK_CYCLES - LOCK_READ]
     f_osc = measure.mean_frequency(measure.rising_edges(t, vd, 0.0), start, edges[-1])
@@ -216,16 +205,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/pump"))
     args = parser.parse_args(argv)
-    try:
-        out = figures(args.corner, args.out)
-    except (spice.SpiceError, measure.MeasureError) as exc:
-        print(f"pump bench failed: {exc}", file=sys.stderr)
-        return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.bench_main("pump", lambda: figures(args.corner, args.out),
+                            (spice.SpiceError, measure.MeasureError))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-"""Running ngspice decks on the kit, at a corner, in a folder of their own."""
-
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,3 +149,18 @@ def require(values, *names):
     if missing:
         raise SpiceError("measure failed: " + ", ".join(missing))
     return [values[n] for n in names]
+
+
+def bench_main(name, figures, errors):
+    """Prints a bench's figures as name = value with the CPU of its ngspice runs; a failed
+    simulation or measurement exits non-zero."""
+    try:
+        out = figures()
+    except errors as exc:
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}")
+    return 0
