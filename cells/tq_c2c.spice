@@ -1,29 +1,46 @@
-.subckt tq_c2c inp inn out ib vdd vss
+.subckt tq_c2c inp inn outp outn ib vdd vss
 
-* SELF-BIASED INPUT INVERTER
-* The feedback resistor holds the input at the inverter's own threshold, so the front end
-* does not depend on the CML common mode or on threshold mismatch. Three inverting stages,
-* so the input is inn and out follows inp. ib is not used.
-XCin inn a cap_cmim w=6u l=6u  ; about 55 fF against roughly 25 fF at the gate
-XRfb a b vss rppd w=0.5u l=40u  ; about 20 kOhm, high-pass corner well below the LO
-XMn1 b a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; large first stage, gain at the slow corner
-XMp1 b a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* DEGENERATED INPUT PAIR
+* The pair is split into two tails joined by a resistor, so it stays nearly linear over the
+* divider's swing. Its offset then only shifts the DC level of op and on, which the coupling
+* capacitors after it remove.
+XMta sa ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=50 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.5 mA from the 10 uA unit
+XMtb sb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=50 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRs sa sb vss rppd w=2u l=4.41u  ; about 600 Ohm
+XM1 on inp sa vss sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; l = 0.2 um, at 0.13 um the 2 nm length spread alone moves the current by 2%
+XM2 op inn sb vss sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XRp vdd op vss rppd w=2u l=4.41u
+XRn vdd on vss rppd w=2u l=4.41u
 
-* SECOND STAGE
-XMn2 c b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMp2 c b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* SELF-BIASED INVERTERS, OUTP SIDE
+XC0a op g0a cap_cmim w=8u l=8u
+XR0a g0a s0a vss rppd w=0.5u l=40u  ; about 20 kOhm
+XMn0a s0a g0a vss vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMp0a s0a g0a vdd vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XC1a s0a g1a cap_cmim w=14u l=14u  ; about 300 fF against the driver's gate
+XR1a g1a outp vss rppd w=0.5u l=14u  ; about 7 kOhm, the driver biased from its own output
+XMn1a outp g1a vss vss sg13_lv_nmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp1a outp g1a vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; sets the duty, a wider PMOS raises it
 
-* SELF-BIASED DRIVER
-* The driver's input is AC-coupled and biased from out, so the mean of out settles at the
-* driver's own threshold and the duty stays near 50% whatever the stages before it do.
-XCd c d cap_cmim w=11u l=11u  ; about 180 fF, three times the driver's gate
-XRd d out vss rppd w=0.5u l=14u  ; about 7 kOhm, so the bias settles within a few ns after a start or a trim step
-XMn3 out d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMp3 out d vdd vdd sg13_lv_pmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u  ; threshold near vdd/2
+* SELF-BIASED INVERTERS, OUTN SIDE
+XC0b on g0b cap_cmim w=8u l=8u
+XR0b g0b s0b vss rppd w=0.5u l=40u
+XMn0b s0b g0b vss vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMp0b s0b g0b vdd vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XC1b s0b g1b cap_cmim w=14u l=14u
+XR1b g1b outn vss rppd w=0.5u l=14u
+XMn1b outn g1b vss vss sg13_lv_nmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMp1b outn g1b vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * WIRES
-Cwa a vss 2f
-Cwb b vss 2f
-Cwc c vss 2f
-Cwd d vss 2f
+Cwsa sa vss 2f
+Cwsb sb vss 2f
+Cwop op vss 5f
+Cwon on vss 5f
+Cwg0a g0a vss 2f
+Cws0a s0a vss 2f
+Cwg1a g1a vss 2f
+Cwg0b g0b vss 2f
+Cws0b s0b vss 2f
+Cwg1b g1b vss 2f
 .ends tq_c2c

@@ -68,9 +68,11 @@ XC0n gns a0n cap_cmim w=1.18u l=1.18u
 XS0n a0n t0 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 
 * BALANCE ON THE MASTER CLOCK
-* About 21 LSB, so that code 16 leaves both latches on equal clocks once the off switches count
-XCfp gpm vss cap_cmim w=5.4u l=5.4u
-XCfn gnm vss cap_cmim w=5.4u l=5.4u
+* About 18 LSB, less than the 21 LSB that balances code 16. Q then lags by about 0.6 deg at
+* code 16, which centres the trim on the spread that mismatch gives, since the trim reaches
+* further below code 16 than above it.
+XCfp gpm vss cap_cmim w=5.05u l=5.05u
+XCfn gnm vss cap_cmim w=5.05u l=5.05u
 
 
 * WIRES

@@ -37,10 +37,8 @@ Vdd_div vdd_div 0 {vdd}
 Vdd_c2c vdd_c2c 0 {vdd}
 Vdd_dum vdd_dum 0 {vdd}
 XDIV ckp ckn ip in qp qn t4 t3 t2 t1 t0 ib_div vdd_div vss tq_div2
-XBIP ip in lo_ip ib_c2c vdd_c2c vss tq_c2c
-XBIN in ip lo_in ib_c2c vdd_c2c vss tq_c2c
-XBQP qp qn lo_qp ib_c2c vdd_c2c vss tq_c2c
-XBQN qn qp lo_qn ib_c2c vdd_c2c vss tq_c2c
+XBI ip in lo_ip lo_in ib_c2c vdd_c2c vss tq_c2c
+XBQ qp qn lo_qp lo_qn ib_c2c vdd_c2c vss tq_c2c
 XDUM qp qn vss vss dummy_modout dummy_o ib_cml vdd_dum vss tq_dv23cml
 Cwdmod dummy_modout vss 5f
 Cwdo dummy_o vss 5f
@@ -97,10 +95,10 @@ meas tran ic2c avg i(Vdd_c2c) from=ipr1 to=ipr9
 meas tran idum avg i(Vdd_dum) from=ipr1 to=ipr9
 meas tran vsup avg v(vdd) from=ipr1 to=ipr9
 let pdiv_mw = -idiv*vsup*1000
-let pc2c4_mw = -ic2c*vsup*1000
-let pc2c_each_mw = pc2c4_mw/4
+let pc2c_mw = -ic2c*vsup*1000
+let pc2c_each_mw = pc2c_mw/2
 let pdummy_mw = -idum*vsup*1000
-print pdiv_mw pc2c4_mw pc2c_each_mw pdummy_mw
+print pdiv_mw pc2c_mw pc2c_each_mw pdummy_mw
 rusage all
 .endc
 .end

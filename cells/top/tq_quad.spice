@@ -4,10 +4,8 @@
 XDIV ckp ckn ip in qp qn t4 t3 t2 t1 t0 ib_div vdd vss tq_div2
 
 * LO BUFFERS
-XBIP ip in lo_ip ib_c2c vdd vss tq_c2c
-XBIN in ip lo_in ib_c2c vdd vss tq_c2c
-XBQP qp qn lo_qp ib_c2c vdd vss tq_c2c
-XBQN qn qp lo_qn ib_c2c vdd vss tq_c2c
+XBI ip in lo_ip lo_in ib_c2c vdd vss tq_c2c
+XBQ qp qn lo_qp lo_qn ib_c2c vdd vss tq_c2c
 
 * DUMMY MMD CELL ON Q
 * p low makes it divide by two, as the real cell on I does in most cycles.

@@ -135,6 +135,44 @@ Each note below is a design failure met while building the first loop, with its 
   fF of imbalance between ip and in (ideal drive, 4 fF added to one side). This is not mended yet. A
   front that compares inp with inn at their crossing, with an offset below about 1 mV, and a divider
   whose outputs settle further within a half cycle are the next steps.
+- Earlier exploration at one trim code (build/iqmm/explore.py, bench iq held at code 16, tt, seeds
+  1 to 8, one line a seed in build/iqmm/run_*.txt). With mismatch-free buffers and a mismatched
+  divider (run_c2cideal.txt) the pairs sat at most 0.66 deg apart, but their common error reached
+  4.6 deg. With a mismatch-free divider and mismatched buffers (run_divideal.txt) they sat up to
+  6.3 deg apart, so the split came from the buffers' single-ended slicing. An NMOS pair with rppd
+  loads and a tail from ib, followed on each side by two AC-coupled self-biased inverters
+  (build/iqmm/cellsA, run_A.txt), split them by 0.36 to 3.48 deg, but every output ran at 46.0 to
+  46.5% duty and tq_quad drew 8.8 to 9.75 mW.
+- The kit's mismatch spreads the drawn length of every device by 2 nm (one sigma), and this term
+  does not shrink with area. At l = 0.13 um it moves the lv current by about 2% on its own (NMOS
+  near Vgs = 0.6 V, PMOS at any bias), so a wider device does not help. At l = 0.2 um the same
+  spread gives 0.5% for the NMOS and 0.85% for the PMOS (operating point, tt, build/iqmm2/dc/ls.sp).
+  The new buffer has every signal device at l = 0.2 um.
+- Screens at code 16 (build/iqmm2/explore.py, tt, seeds 1 to 8, schematic). The present buffer
+  with every device at l = 0.2 um still split the pairs by up to 4.24 deg (run_V1.txt). The pair of
+  cellsA at l = 0.2 um, with a driver ratio that gives 50% duty, split them by 0.29 to 4.12 deg
+  (run_A2.txt). Splitting the tail in two, joined by a 600 ohm rppd, keeps the pair nearly linear
+  over the divider's swing, so its offset only moves the DC level that the coupling capacitors
+  remove. The split fell to 0.25 to 2.04 deg (run_A3.txt).
+- The kit draws its mismatch values in instance order. Once a cell gains devices, or a cell's
+  mismatch is turned off, a seed is a different sample, so screens of different cells compare
+  spreads and not seeds.
+- Attempt 1 at the row (bench iq, tt, seeds 1 to 8, schematic, build/iqmm2/att1) used the
+  degenerated pair with two self-biased inverters on each side, one tq_c2c for I and one for Q,
+  and a driver PMOS of 20 um against 18.6 um in the screen, which read 48.7% duty at slow. The error at
+  the best code was 0.37, 0.48, 1.76, 0.50, 1.00, 1.84, 0.40 and 0.57 deg, duty stayed within
+  0.57% of 50%, and tq_quad drew 7.8 to 8.8 mW. Seeds 3 and 6 ended at code 31, short of trim. The
+  differential front turns less of the slave's change of waveform into delay than the
+  single-ended buffers did, so the trim spanned only 4.1 to 6.8 deg over the seeds, 1.0 to 2.3
+  deg of it above code 16, against common errors down to -2.4 deg.
+- Attempt 2 (same runs, build/iqmm2/att2) kept the buffers of attempt 1 and reduced the master's
+  balance capacitors from about 21 to about 18 LSB (5.05 um square). Code 16 then reads +0.64 deg at tt
+  and the trim runs from -3.2 to +2.3 deg. The error at the best code was 0.26, 0.48, 1.26, 0.46,
+  1.12, 1.18, 0.64 and 0.48 deg, so row iq_phase_mismatch is met at every seed, and the worst
+  duty was 50.59%. Four seeds still end at code 0 or 31. A larger cut, to about 16 LSB (4.9 um),
+  moved code 16 to +1.35 deg and the trim to -2.86 to +2.90 deg (tt, no mismatch,
+  build/iqmm2/att2_try49). Its low end sits 0.37 deg higher, which seed 5, at code 0 with
+  1.12 deg, cannot spare. Attempt 2 is the version kept, and a third attempt was not made.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see

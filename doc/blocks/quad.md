@@ -1,32 +1,42 @@
 # Quadrature path
 
-The quadrature path is tq_div2, four tq_c2c buffers and a tq_dv23cml dummy on Q, put together in
-cells/top/tq_quad.spice. The divider is a pair of CML latches in sg13_lv with rppd loads of about
-490 ohm. The master latch gives I and the slave gives Q. The clock pairs have no tail of their own.
-Their gates are AC-coupled from the tank through 150 fF of cap_cmim and biased through 3 kohm from a
-replica (a clock device scaled by 1/8, fed with 50 uA copied from ib), so each clock device idles near
-0.4 mA.
+The quadrature path is tq_div2, two tq_c2c buffers (one for I, one for Q) and a tq_dv23cml dummy on Q,
+put together in cells/top/tq_quad.spice. The divider is a pair of CML latches in sg13_lv with rppd
+loads of about 490 ohm. The master latch gives I and the slave gives Q. The clock pairs have no tail of
+their own. Their gates are AC-coupled from the tank through 150 fF of cap_cmim and biased through
+3 kohm from a replica (a clock device scaled by 1/8, fed with 50 uA copied from ib), so each clock
+device idles near 0.4 mA.
 
 Each latch takes its clock through its own rppd feed of about 400 ohm, so a capacitor on a latch's
 clock gates delays that latch alone. The skew trim is a binary bank of cap_cmim on the slave's two
 clock gates (LSB about 2.3 fF a side), each capacitor switched to vss by its own sg13_lv_nmos, so every
 bit has two switches. A higher code delays the slave's clock and so Q. The master's clock gates carry a
-fixed capacitor of about 21 LSB, which balances code 16 once the capacitance of the off switches is
-counted. The divider's outputs carry no trim capacitance. With the trim on the outputs, as in the first
-cut, the divider stopped at slow 5.6 GHz.
+fixed capacitor of about 18 LSB, about 3 LSB short of the balance at code 16, so Q lags by 0.64 deg
+at code 16 at tt and the best code is near 13. The trim reaches further below code 16 than above it,
+and the offset centres it on the common errors that mismatch gives. The divider's outputs carry no
+trim capacitance. With the trim on the outputs, as in the first cut, the divider stopped at slow
+5.6 GHz.
 
-Each buffer is an AC-coupled inverter held at its own threshold by a 20 kohm rppd feedback resistor, a
-second inverter of the same ratio, and a driver whose input is AC-coupled (180 fF) and biased from its
-own output through 7 kohm. The mean of the output then settles at the driver's threshold, which holds
-the duty near 50% at every corner, whatever the swing inside. The buffer takes inn, so out follows inp,
-and it does not use ib.
+Each buffer takes one differential output of the divider and drives two LO phases (outp follows inp).
+Its front is an NMOS pair (12 um at l = 0.2 um) with rppd loads of about 600 ohm. The pair has two
+0.5 mA tails copied from ib_c2c, and a 600 ohm rppd joins the two sources. This degeneration keeps
+the pair nearly linear over the divider's swing, so the pair's offset only shifts the DC level of its
+outputs, and the coupling capacitors after it remove that. Each side then has an AC-coupled inverter
+held at its own threshold by a 20 kohm feedback resistor, and a driver whose input is AC-coupled
+(about 300 fF) and biased from its own output through 7 kohm. The mean of the output settles at the
+driver's threshold, which holds the duty near 50% at every corner. Every device in the signal path is
+at l = 0.2 um. At l = 0.13 um the kit's mismatch model moves the current by about 2% through the
+spread of length alone, whatever the width.
+
+tq_quad holds 106 MOSFET instances (tq_div2 26, two tq_c2c of 12 and the dummy 56), the same number
+as with the four single-ended buffers used before.
 
 ## Ports
 
 | cell | ports |
 |---|---|
 | tq_div2 | ckp ckn ip in qp qn t4 t3 t2 t1 t0 ib vdd vss |
-| tq_c2c | inp inn out ib vdd vss |
+| tq_c2c | inp inn outp outn ib vdd vss |
 | tq_mixer_load (benches/mixer_load.spice) | lo vss |
 | tq_quad | ckp ckn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c ib_cml vdd vss |
 
@@ -41,8 +51,8 @@ enable reach the blocks through sg13g2_buf_1 and sg13g2_buf_2, and vtune through
 runs it twice at a corner. The first run holds codes 16, 0 and 31 for 7.5 ns each after 12 ns of
 start-up. The second starts again at the best code, which comes from the parabola through the three
 codes for each pair. Each code is read over the whole pairs of LO cycles that follow the first 4 ns,
-because the first MMD cell's kick repeats every second LO cycle and the buffers settle in about 4 ns at
-slow_cold.
+because the first MMD cell's kick repeats every second LO cycle and the buffers' self-bias moves
+after each code step.
 
 - An I/Q error is the delay from the rise of lo_ip to the rise of lo_qp (and lo_in to lo_qn) at vdd/2,
   less 90 degrees. A positive error means Q is late.
@@ -58,83 +68,94 @@ The band and tuning voltage are set for each corner in TUNING in tq/iqbench.py, 
 
 | corner | band | oscillator |
 |---|---|---|
-| tt | 17 | 4867 MHz |
-| slow | 24 | 4833 MHz |
-| fast | 9 | 4920 MHz |
-| slow_cold | 24 | 4837 MHz |
-| fast_hot_low | 9 | 4929 MHz |
-| fast_dev_slow_rc | 24 | 4829 MHz |
-| slow_dev_fast_rc | 9 | 4926 MHz |
+| tt | 17 | 4868 MHz |
+| slow | 24 | 4834 MHz |
+| fast | 9 | 4921 MHz |
+| slow_cold | 24 | 4838 MHz |
+| fast_hot_low | 9 | 4930 MHz |
+| fast_dev_slow_rc | 24 | 4830 MHz |
+| slow_dev_fast_rc | 9 | 4927 MHz |
 
 ## Results
 
 All figures are schematic, from bench iq (`python3 -m tq.iqbench --corner NAME`), with the cells as
 committed with this page and the tq_vco and tq_dv23cml in the tree at the time of the run. Errors are in
-degrees at the LO.
+degrees at the LO. CPU is the bench's own `cpu_s`, both transients together.
 
-| corner | best code | error at best code (ip/qp, in/qn) | untrimmed, code 16 | divider's own, code 16 | codes 0 and 31 (ip/qp) | step a code | worst duty, code 16 | tq_quad supply |
+| corner | best code | error at best code (ip/qp, in/qn) | untrimmed, code 16 | divider's own, code 16 | codes 0 and 31 (ip/qp) | step a code | worst duty, code 16 | tq_quad supply | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | -0.12, -0.11 | +0.64, +0.65 | +0.83, +0.83 | -3.23, +2.33 | 0.18 | 50.35% | 8.14 mW | 199 s |
+| slow | 14 | -0.18, -0.14 | +0.18, +0.22 | +0.52, +0.52 | -2.74, +1.33 | 0.12 | 49.36% | 6.08 mW | 152 s |
+| fast | 12 | -0.15, -0.14 | +0.96, +0.97 | +1.02, +1.03 | -3.22, +3.36 | 0.21 | 50.73% | 10.49 mW | 215 s |
+| slow_cold | 13 | -0.32, -0.25 | +0.66, +0.74 | +0.77, +0.77 | -4.27, +3.37 | 0.23 | 49.80% | 5.74 mW | 211 s |
+| fast_hot_low | 13 | -0.08, -0.07 | +0.27, +0.28 | +0.68, +0.68 | -1.66, +0.71 | 0.08 | 50.19% | 8.29 mW | 206 s |
+| fast_dev_slow_rc | 13 | -0.28, -0.27 | +0.76, +0.77 | +0.80, +0.80 | -4.39, +3.41 | 0.25 | 50.55% | 9.18 mW | 206 s |
+| slow_dev_fast_rc | 12 | -0.16, -0.15 | +0.42, +0.43 | +0.80, +0.81 | -2.01, +1.16 | 0.10 | 49.37% | 6.99 mW | 195 s |
+
+The two pairs agree within 0.07 degrees at the best code at every corner. Row iq_phase (1.5 degrees)
+is met with the worst at 0.32 degrees (slow_cold), and row duty (2%) with the worst at 0.73% (fast).
+
+Under the kit's mismatch at tt, seeds 1 to 8 (`python3 -m tq.iqbench --corner tt --seed N`):
+
+| seed | best code | error at best code (ip/qp, in/qn) | untrimmed, code 16 | divider's own, code 16 | codes 0 and 31 (worst pair) | worst duty, code 16 | tq_quad supply | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | -0.02, -0.03 | -0.02, -0.03 | -0.06, -0.05 | -4.76, +1.95 | 0.22 | 50.02% | 6.58 mW |
-| slow | 18 | +0.03, +0.02 | -0.22, -0.23 | -0.19, -0.18 | -3.89, +0.61 | 0.14 | 50.22% | 4.87 mW |
-| fast | 15 | -0.35, -0.36 | +0.19, +0.18 | +0.11, +0.11 | -4.85, +3.33 | 0.26 | 50.47% | 8.26 mW |
-| slow_cold | 16 | -0.13, -0.11 | -0.13, -0.11 | -0.19, -0.18 | -8.96, +3.47 | 0.41 | 50.74% | 4.37 mW |
-| fast_hot_low | 17 | +0.03, +0.02 | -0.04, -0.06 | 0.00, +0.01 | -2.21, +0.53 | 0.09 | 50.00% | 6.62 mW |
-| fast_dev_slow_rc | 17 | +0.16, +0.13 | -0.15, -0.16 | -0.21, -0.21 | -6.33, +3.27 | 0.31 | 50.37% | 7.19 mW |
-| slow_dev_fast_rc | 16 | +0.02, +0.01 | +0.02, +0.01 | +0.06, +0.07 | -3.33, +1.13 | 0.14 | 50.05% | 5.69 mW |
+| 1 | 6 | +0.26, -0.01 | +2.88, +2.65 | +1.56, +1.55 | -2.04, +5.05 | 50.59% | 8.48 mW | 179 s |
+| 2 | 18 | +0.41, -0.48 | +0.03, -0.86 | +1.62, -0.05 | -5.06, +2.10 | 50.35% | 8.28 mW | 169 s |
+| 3 | 31 | -0.39, -1.26 | -1.37, -2.31 | +0.43, -1.41 | -5.36, -0.29 | 50.22% | 7.81 mW | 192 s |
+| 4 | 0 | -0.46, +0.20 | +3.24, +4.06 | +2.49, +3.02 | -0.37, +5.55 | 50.57% | 7.95 mW | 166 s |
+| 5 | 0 | +0.80, -1.12 | +4.72, +2.69 | +2.99, +0.67 | -1.10, +6.38 | 50.50% | 8.19 mW | 182 s |
+| 6 | 31 | +0.38, -1.18 | -0.93, -2.49 | -0.64, -0.26 | -5.94, +0.44 | 50.31% | 7.90 mW | 170 s |
+| 7 | 12 | +0.18, -0.64 | +1.11, +0.29 | +1.21, +0.18 | -3.52, +2.59 | 50.44% | 8.17 mW | 168 s |
+| 8 | 9 | +0.08, -0.48 | +1.96, +1.42 | +1.84, +2.56 | -3.15, +4.20 | 50.59% | 8.84 mW | 210 s |
 
-The two pairs agree within 0.03 degrees at every corner before mismatch. At fast the parabola picks
-code 15, one code past the best, because the trim flattens above code 16.
-
-Under the kit's mismatch at tt, seeds 1 to 8:
-
-| seed | best code | error at best code (ip/qp, in/qn) | untrimmed, code 16 | divider's own, code 16 | worst duty, code 16 |
-|---|---|---|---|---|---|
-| 1 | 31 | -0.46, -0.31 | -3.42, -3.27 | +0.71, +0.61 | 50.22% |
-| 2 | 9 | -1.59, +0.86 | +0.80, +3.20 | +0.89, -1.00 | 49.74% |
-| 3 | 31 | -4.23, +0.35 | -5.55, -1.06 | +0.02, -2.86 | 49.61% |
-| 4 | 0 | +2.07, -1.86 | +6.87, +2.94 | +1.73, +2.18 | 49.70% |
-| 5 | 10 | -2.46, +2.01 | -0.74, +3.72 | +2.23, -0.20 | 49.67% |
-| 6 | 31 | -0.97, -1.44 | -2.65, -3.11 | -1.49, -1.17 | 49.66% |
-| 7 | 18 | +2.08, -2.04 | +1.71, -2.43 | +0.50, -0.90 | 50.67% |
-| 8 | 10 | -4.54, +3.99 | -2.45, +6.08 | +0.72, +1.67 | 50.38% |
-
-The worst seed reads 4.54 degrees at its best code (row iq_phase_mismatch, limit 1.5, missed at six seeds of eight) and 0.67% of duty error (row duty_mismatch, limit 2, met at every seed). Bench iq takes 150 to 210 CPU seconds a run (`cpu_s`), two transients of 34.5 and 19.5 ns at 4 ps.
+The worst seed reads 1.26 degrees at its best code (seed 3), so row iq_phase_mismatch (1.5) is met at
+every seed, and the stretch row iq_phase_fine (0.5) at four. The worst duty is 50.59% (row
+duty_mismatch, limit 2). The pairs sit up to 2.0 degrees apart (seed 5), and one trim code moves
+both, so half of that stays at the best code. Seeds 3 and 6 end at code 31 and seeds 4 and 5 at
+code 0.
 
 ## Division over the bank's range
 
 benches/dev/quad_range.sp drives tq_quad through 200 ohm with a sine that rises over 5 ns to 0.8 Vpp
 differential, loads it as bench iq does, and steps the trim through all 32 codes in one run. It counts
-the I and Q edges in two LO periods at every code.
+the I and Q edges in two LO periods at every code. Time is ngspice's own, on one thread.
 
-| corner | clock | codes that divide by two | least differential swing at I (code) | CPU |
+| corner | clock | codes that divide by two | least differential swing at I (code) | time |
 |---|---|---|---|---|
-| tt | 4.2 GHz | 32 of 32 | 0.50 V (16) | 136 s |
-| tt | 5.6 GHz | 32 of 32 | 0.41 V (16) | 118 s |
-| slow | 4.2 GHz | 32 of 32 | 0.30 V (0) | 178 s |
-| slow | 5.6 GHz | 32 of 32 | 0.23 V (16) | 161 s |
-| fast | 4.2 GHz | 32 of 32 | 0.61 V (16) | 137 s |
-| fast | 5.6 GHz | 32 of 32 | 0.53 V (16) | 120 s |
+| tt | 4.2 GHz | 32 of 32 | 0.62 V (16) | 139 s |
+| tt | 5.6 GHz | 32 of 32 | 0.48 V (16) | 162 s |
+| slow | 4.2 GHz | 32 of 32 | 0.51 V (16) | 208 s |
+| slow | 5.6 GHz | 32 of 32 | 0.25 V (16) | 163 s |
+| fast | 4.2 GHz | 32 of 32 | 0.72 V (16) | 186 s |
+| fast | 5.6 GHz | 32 of 32 | 0.62 V (16) | 164 s |
 
 The swing is least just after the step to code 16, which switches the largest capacitors. The osc bench
 measures the oscillator from 4353 to 5049 MHz at slow, 4530 to 5243 MHz at tt and 4734 to 5462 MHz at
 fast, and at most 5451 MHz at the crossings, all inside 4.2 to 5.6 GHz. The crossings were not run in
 this deck, only in bench iq near 4.9 GHz.
 
-With ideal 4.9 GHz drive at tt and code 16 (benches/dev/quad_power.sp), tq_div2 draws 2.05 mA
-(2.46 mW), each tq_c2c with its mixer load 0.67 mW and the dummy cell 1.05 mW. The deck sets
-rshunt = 1e9, without which the dummy cell's operating point stops on a singular matrix.
+With ideal 4.9 GHz drive at tt and code 16 (benches/dev/quad_power.sp, 82 s), tq_div2 draws 2.07 mA
+(2.48 mW), the two tq_c2c with their mixer loads 4.15 mW (2.07 mW each) and the dummy cell 1.05 mW.
+The deck sets rshunt = 1e9, without which the dummy cell's operating point stops on a singular matrix.
 
 ## Open
 
-- The mismatch row (1.5 degrees at the best code) is not met. The buffers take single-ended crossings of
-  a divider waveform that has not settled at 4.9 GHz, and these move by about 0.38 degrees for each fF
-  of imbalance between ip and in. Device mismatch in the buffers and the divider then sets the pairs
-  several degrees apart, which no trim code can correct.
-- The trim flattens above code 16. The span above code 16 is 0.5 to 3.8 degrees and the step 0.09 to
-  0.41 degrees, across the corners, against +-4.5 degrees and about 0.3 degrees.
-- A trim step kicks the slave's clock bias, and the buffers take about 4 ns to settle after it.
+- Row iq_phase_mismatch is met with 0.24 degrees to spare, and four seeds of eight end at code 0 or
+  31. The differential front turns less of the slave's change of waveform into delay than the
+  single-ended buffers did, so the trim spans only 5.6 degrees at tt (2.4 degrees at fast_hot_low).
+  A wider trim, or a divider with less common error, would give the row more margin.
+- The stretch row iq_phase_fine (0.5 degrees) is missed at four seeds. Half of the split between the
+  pairs (up to 2.0 degrees) remains at any code.
+- At slow and slow_cold the pairs part at code 31 (ip/qp +1.33 and in/qn +0.52 at slow), although
+  they agree within 0.07 degrees at the best code.
+- The buffers draw 4.15 mW with their loads against 2.68 mW before (ideal drive, tt), and tq_quad
+  8.14 mW in bench iq at tt against 6.58 mW.
+- The settling of the buffers after a code step was not measured again for these buffers. Every
+  corner and crossing of bench iq passes with 4 ns left out after a step.
+- A trim step kicks the slave's clock bias.
 - tq_div2 has 36 MOSFET and rppd instances, because the trim needs two switches a bit and every clock
   gate has its own feed.
 - The oscillator moves by about 8 MHz over the trim codes at tt, because the trim capacitors load the
   tank through the feeds and the clock coupling.
-- tq_div2 draws 2.05 mA at tt, above the 2 mA of the power table.
+- tq_div2 draws 2.07 mA at tt, above the 2 mA of the power table.
+- The loop and cycles benches were not run with these buffers.
