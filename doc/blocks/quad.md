@@ -158,4 +158,6 @@ The deck sets rshunt = 1e9, without which the dummy cell's operating point stops
 - The oscillator moves by about 8 MHz over the trim codes at tt, because the trim capacitors load the
   tank through the feeds and the clock coupling.
 - tq_div2 draws 2.07 mA at tt, above the 2 mA of the power table.
-- The loop and cycles benches were not run with these buffers.
+- The loop and cycles benches were not run with these buffers. With the loop's step settings (maxstep
+  10 ps, reltol 3e-3) the first 19.5 ns of bench iq at tt, held at code 16, take 2774 accepted time
+  points against 2735 with the four single-ended buffers (57.5 and 55.2 s of ngspice time).
