@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -159,16 +158,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
                         help="mismatch sample; signoff passes it in its own header")
     args = parser.parse_args(argv)
-    try:
-        out = figures(args.corner, args.out, args.seed)
-    except (spice.SpiceError, measure.MeasureError) as exc:
-        print(f"iq bench failed: {exc}", file=sys.stderr)
-        return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.bench_main("iq", lambda: figures(args.corner, args.out, args.seed),
+                            (spice.SpiceError, measure.MeasureError))
 
 
 if __name__ == "__main__":
