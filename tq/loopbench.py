@@ -54,18 +54,20 @@ class Run:
     def deck(self, name, params, includes=None, tag=None):
         if name == "loop":
             params = dict(params, maxstep=f"{self.maxstep:.3e}")
+        if name in RETRIED and self.retries:
+            params = dict(params, reltol="1e-3")
         key = tag or name
         try:
             log, cpu = run_deck(name, self.corner, self.folder, params, includes, self.behavioural, self.mmd,
                                 tag=tag, timeout=4 * 3600)
         except spice.SpiceError as exc:
             # At fast the oscillator's start-up can stop the time step at reltol 3e-3 (on vtune or an
-            # npn13G2). Such a deck runs again at 1e-3, and the retry is counted.
-            if name not in RETRIED or "timestep too small" not in str(exc).lower():
+            # npn13G2). Such a deck runs again at 1e-3, as do the oscillator decks after it, and the
+            # retry is counted.
+            if name not in RETRIED or self.retries or "timestep too small" not in str(exc).lower():
                 raise
             self.retries.append(key)
             self.cpu[key + "_failed"] = cpu_seconds((self.folder / f"{key}.log").read_text())
-            self.points[key + "_failed"] = -1
             key = key + "_r"
             log, cpu = run_deck(name, self.corner, self.folder, dict(params, reltol="1e-3"), includes,
                                 self.behavioural, self.mmd, tag=key, timeout=4 * 3600)
@@ -76,7 +78,8 @@ class Run:
     def print_costs(self):
         for key in self.cpu:
             print(f"cpu_{key}_s = {self.cpu[key]:.1f}")
-            print(f"points_{key} = {self.points[key]}")
+            if key in self.points:
+                print(f"points_{key} = {self.points[key]}")
         print(f"retries = {len(self.retries)}")
         print(f"cpu_total_s = {sum(self.cpu.values()):.1f}")
 

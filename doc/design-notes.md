@@ -318,6 +318,11 @@ Each note below is a design failure met while building the first loop, with its 
   stepping, which the runner takes as a failure. A nodeset of the dummy at the output voltage fixed it.
 - At slow_cold the reset pulse is 304 ps, 4 ps over its budget, while fast gives 152.5 ps. The gate
   delays spread by a factor of two between those two, which leaves no reset delay inside both limits.
+- The pump's 2% window stops at vdd - 0.25 V. benches/dev/cp_nodes.sp holds out at vdd - 0.20 V and
+  reads 160 mV across the up source's bottom device, 29 mV across its cascode and 12 mV across the switch
+  at tt (23 mV across the cascode at slow), where the up current has fallen by 2.5% (4.3% at slow). A
+  window to vdd - 0.20 V needs another 0.1 V or so of headroom on the up side, which the three devices in
+  series don't have at 1.14 V. It stays listed with its figures.
 
 ## MASH and linear loop model
 - With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
@@ -504,8 +509,9 @@ ten cycles start 27 ns into the run.
   then stopped on an npn13G2 of the pair at 5.9 ns. Both run at reltol 1e-3 (band 19 at 0.63 V read
   5113 MHz) and with gear (5096 MHz), so the collapse is the Newton iteration at the start-up's fastest
   swing, not the circuit. A deck with the oscillator now takes reltol as a parameter, and a deck that
-  stops on the time step runs again at 1e-3. The bench counts the retries (figure retries) and adds the
-  failed run's CPU to its total. At fast all five decks of the cycles bench were retried, which costs
+  stops on the time step runs again at 1e-3, as does every oscillator deck after it in the same bench
+  run. The bench counts the retries (figure retries) and adds the failed run's CPU to its total. At fast
+  all five decks of the cycles bench stopped when each was tried at 3e-3 first, and the bench took
   1343 CPU s against 803 s at tt.
 - The cycles bench on the cells of this commit reads no count error and no sign error at tt, slow and
   fast (9, 10 and 9 cycles judged for their sign), and 13.0 mW from both supplies at tt (10.7 mW at slow,
