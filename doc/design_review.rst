@@ -21,7 +21,8 @@ Findings on the plan
      - At 60 MHz/V a band spans 26.4 MHz of a 25 to 27.5 MHz step in the slow window, so adjacent bands barely overlap.
      - serious
      - Oscillator gain of at least 110 MHz/V in every band (150 MHz/V nominal); Icp 67 uA and Ioff 10 uA keep loop gain and offset.
-     - Pending: row band_overlap needs the osc bench. Gain at typical is measured by the loop bench.
+     - Bench osc at tt, slow and fast, row band_overlap: least overlap 80.8, 77.7 and 83.6%, gain 153 to
+       289 MHz/V over every band (schematic).
    * - 2
      - Five band decisions in 8 us leave one count worth 29 MHz, more than a band step.
      - serious
@@ -41,7 +42,9 @@ Findings on the plan
      - The top bands overrun the dividers and the logic.
      - serious
      - tq_div2 4.2 to 5.6 GHz, tq_dv23cml 2.8 GHz, tq_dv23tspc 1.4 GHz, div timed at 7.0 ns.
-     - Development decks of tq_div2 and tq_mmd at typical. The corner bench and the flow are pending.
+     - benches/dev/quad_range.sp divides at 4.2 and 5.6 GHz at every trim code at tt, slow and fast;
+       benches/dev/mmd_seq.sp at 2.8 GHz has no period off at the three corners and four crossings. The
+       flow's timing of div is pending.
    * - 6
      - The judged channels skip 2400.0 MHz and the IF offsets.
      - serious
@@ -61,7 +64,8 @@ Findings on the plan
      - The benches sum to 304 CPU minutes, and a whole-transistor run of lock windows may not end.
      - serious
      - The loop run starts locked, takes a 0.3 ns step and lasts 2 us.
-     - Bench loop; its time is recorded in the closing note of each run.
+     - Bench loop at tt: 1892 CPU s on a quiet machine and 2306 s beside seven other runs; each bench
+       prints its own CPU time.
    * - 10
      - A loop equation with N in place of the oscillator's 2N gives 1.8 MHz and 53 degrees.
      - serious
@@ -71,18 +75,20 @@ Findings on the plan
      - The pump node rides 0.15 V above vtune, leaving the up source 0.23 V at the top of the slow window.
      - minor
      - Icp within 2% from 0.25 V to vdd - 0.25 V.
-     - benches/cp_dc.sp, a DC sweep of tq_cp across the window at typical.
+     - benches/cp_dc.sp at tt, slow and fast: Icp within 1.16, 1.28 and 1.14%, up/down mismatch 1.13,
+       1.46 and 1.08%.
    * - 12
      - Four tq_c2c at 0.7 mW make 2.8 mW, not 2.5 mW.
      - minor
      - Power table corrected to 13.8 mW.
-     - Pending: row power needs the cycles bench.
+     - Bench cycles, row power: 14.6 mW at tt for loop and quadrature path, over the corrected table's
+       13.8 mW since the quadrature buffers were rebuilt for mismatch (listed as power_budget).
 
 Cases from a second review
 --------------------------
 
 A second reading of the plan gave four more cases. Each held for the plan as written. Only the third could
-be simulated here, because the logic and the budget that the others concern are not built.
+be simulated so far, because the logic and the budget that the others concern are not built.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +120,10 @@ be simulated here, because the logic and the budget that the others concern are 
      - serious
      - The budget takes the pump's measured charge against phase error, 0.4 to 2.5 ns into tq_lf at both
        window ends. The pump's 2% range is aimed at vdd - 0.20 V.
-     - benches/dev/cp_lock.sp and cp_alt.sp show the compression on the schematic at typical (52 and
-       47 fC/ns at the two window ends against 67 fC/ns). The spur budget that must use it is pending,
-       and so is the vdd - 0.20 V aim (mismatch 2.35% at typical, benches/cp_dc.sp).
+     - Bench pump writes the charge against lead from 0.4 to 2.5 ns at both window ends at each corner
+       (at tt the slopes are 64.9 and 57.6 uA at 0.35 V and vdd - 0.35 V). The spur budget that must use
+       it is pending, and so is the vdd - 0.20 V aim (up/down mismatch 2.59% at tt and 3.88% at slow,
+       benches/cp_dc.sp).
    * - 4
      - The jitter estimate leaves out the pump, bias, filter and divider noise that dominates in band.
        The offset makes it worse, since UP conducts 15% of each cycle and Ioff always.
@@ -124,3 +131,107 @@ be simulated here, because the logic and the budget that the others concern are 
      - .noise of pump (UP weighted by its on-time, Ioff continuous), bias, filter and dividers at each
        corner, each through its own loop transfer function, added into jitter_rms_ps.
      - Pending: tq/budget.py is not built.
+
+Review of the first loop
+------------------------
+
+The first loop that locked at typical was then read as built, with short runs of the oscillator, PFD and
+pump and the loop bench at other channels and corners. These are failures of the circuits and benches,
+not of the plan. Every fix below has been simulated on the schematic; the figures are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The pump ran from t = 0, so the loop was still moving by about 50 ps when it was stepped.
+     - serious
+     - The pump is enabled from the operating point with an early reference pulse ahead of every divided
+       edge, the filter is preset with the locked charge and checked by a pre-run, and the step comes
+       after 8 cycles within 10 ps. The pump cannot be enabled at the first periodic edge, because its
+       current takes 87 to 106 ns to reach 98% after cp_en (benches/dev/cp_enable.sp).
+     - Bench loop at tt: error before the step 7.5 ps over 8 cycles (figure prestep_error_ps).
+   * - 14
+     - The pump's charge a cycle had memory and fell from 12.9 to 2.2 fC between 0.40 and 0.60 V, and
+       the loop ran 30% from its model.
+     - serious
+     - tq_cp rebuilt with gated steering, followers on the dummy and cascode gates from replicas. The
+       loop's pump gain is the slope of the charge a cycle under the MASH's spread, measured behind the
+       real filter.
+     - Bench pump at three corners: charge at 0.40, 0.50 and 0.60 V -2.20, -2.55 and -2.87 fC with under
+       0.05 fC of drift (tt). Bench loop, row model_agreement_tt: 15.0% at tt.
+   * - 15
+     - The varactor loaded vtune with 0.38 pF where C3 assumed 0.15 pF.
+     - serious
+     - tq_lf resized with the loads measured at each corner: C2 0.785 pF, R3 15 kohm, and the varactor
+       (about 0.62 pF) as C3.
+     - Bench pump: varactor load 614 to 624 fF and pump output 165 to 183 fF at the three corners. Row
+       peaking waits for the model bench.
+   * - 16
+     - The two I/Q pairs sat 2.7 degrees apart under one trim.
+     - serious
+     - One buffer a pair, with a degenerated NMOS pair that compares the two divider outputs ahead of
+       drivers that are AC-coupled and biased from their own outputs. Bench iq averages whole pairs of
+       LO cycles, because the first MMD cell's kick repeats every second cycle.
+     - Bench iq, rows iq_phase and duty at tt, slow and fast: best-code error 0.12, 0.18 and 0.15 deg, worst duty 50.35, 49.36 and 50.73%. Row iq_phase_mismatch: 1.26 deg at the worst of 8 seeds at tt.
+   * - 17
+     - The varactor's bulk was on vtune, which a substrate device cannot have.
+     - serious
+     - Bulk at vss, with the tuning bias on source and drain.
+     - Bench osc at three corners.
+   * - 18
+     - The oscillator's gain ran from 34 to 296 MHz/V across the window.
+     - serious
+     - Two varactor sections on staggered biases.
+     - Bench osc: 153 to 289 MHz/V over every band at three corners, overlap at least 77.7%.
+   * - 19
+     - The band bank's off switches turned on with the swing, and the oscillator deck stopped at fast and
+       at the top channel.
+     - serious
+     - Off plates are lifted to vdd, and each switch's gate takes its bit.
+     - Bench osc steps every band at three corners and four crossings. Bench loop ran at 2400.0 and
+       2483.5 MHz (bands 15 and 23) outside CI with every deck completing. The 2483.5 MHz run read
+       locked = 0, because its error before the step reached 13.6 ps, and stays listed (loop_top_channel).
+   * - 20
+     - The varactor bias followed the logic's enable, so vdd pushed the oscillator by about 185 MHz/V.
+     - serious
+     - The bases take a filtered reference from tq_bias, and en only switches it.
+     - Bench osc: at most 1.6 MHz for vdd +-5% at every corner. vdd_osc still pushes by 75 to 120 MHz/V
+       (benches/dev/vco_point.sp), so it must come from a clean regulator.
+   * - 21
+     - The first 2/3 cell was a clock receiver in front of TSPC logic, not CML.
+     - serious
+     - tq_dv23cml in CML latches with CMOS control and output; the dummy on Q is the same cell.
+     - benches/dev/mmd_seq.sp at 2.8 and 2.45 GHz at three corners, bench iq and bench cycles at three
+       corners.
+   * - 22
+     - tq_div2 stopped at slow 5.6 GHz with trim codes 16 and 31.
+     - serious
+     - The trim moved from the outputs to the slave's clock gates.
+     - benches/dev/quad_range.sp: 32 of 32 codes divide at 4.2 and 5.6 GHz at tt, slow and fast.
+   * - 23
+     - The loop bench took about 58 CPU minutes and CI ran to 95 minutes.
+     - serious
+     - The loop starts locked from a checked preset and ends 0.36 us after the step.
+     - Bench loop at tt: 1892 CPU s on a quiet machine and 2306 s beside seven other runs. The CI run's
+       time is in the closing note of the work.
+   * - 24
+     - vtune carried 61 mV p-p, 24 mV of it at twice the oscillator's frequency, and the window was
+       judged on it.
+     - minor
+     - The window is judged on vtune averaged over a reference cycle, and the ripple is printed.
+     - Bench loop at tt: ripple 4.3 mV at fref and 20.1 mV at 2 fvco. Bench pump prints the
+       tones at each corner.
+   * - 25
+     - Band 16 lay at or below band 15, so the search's first decision could pick the wrong half.
+     - minor
+     - A unit-based bank with the MSB's switch matched to its weight.
+     - Bench osc: least band step 15.7, 15.5 and 15.4 MHz at tt, slow and fast.
+
+Finding 26 (the MASH's bench-only preset ports) and findings 27 to 31 (the logic and the model against the
+measured circuit) concern parts that are not built yet and stand in signoff/pending with them.

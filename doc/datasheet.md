@@ -4,9 +4,14 @@ TumbleQuad generates the quadrature LO (2400 to 2483.5 MHz) of a low-IF receiver
 in IHP SG13G2. An npn13G2 LC oscillator runs at twice the LO and a CML divide-by-two makes I and Q. The PLL
 is fractional-N with a third-order MASH, and a constant offset current keeps REF ahead of DIV in lock.
 
-This issue of the datasheet covers the first loop on transistors. Every figure is from schematic
-simulation, names its corner and run, and says whether it comes from the model or the schematic. Rows that
-no bench measures yet are marked pending and stand in signoff/pending.
+Every analog block is drawn as a schematic only, so every figure here is from schematic simulation with
+estimated wire loads, or from the linear model where the source column says so. No layout is extracted
+yet. Each figure names the bench or deck that made it. Figures of bench osc, bench pump and the
+development decks come from the runs that the block notes record. Those of bench iq, bench cycles and
+bench loop come from runs on the cells of this issue. CI runs every bench of signoff/tumblequad.toml again
+at the three corners on each landing and prints its figures; the other runs were made outside CI and
+their logs are not kept. Rows of the specification that no bench measures yet are marked pending and
+stand in signoff/pending.
 
 ## Ports
 
@@ -34,26 +39,78 @@ band[4:0], trim[4:0], p[3:0], hold, cp_en and en, and div returns to the MASH.
 | tuning window | 0.35 V to vdd - 0.35 V |
 | temperature | -40 to 85 C |
 
+| corner | process | vdd, vdd_osc | temperature | passives and npn13G2 |
+|---|---|---|---|---|
+| tt | tt | 1.2 V, 1.5 V | 27 C | typical |
+| slow | ss | 1.14 V, 1.425 V | 85 C | worst case |
+| fast | ff | 1.26 V, 1.575 V | -40 C | best case |
+
 ## Performance
 
-| figure | limit | value | corner | source and run |
-|---|---|---|---|---|
-| loop locks on transistors after a 0.3 ns reference step | locked = 1 | locked = 1, no slip, vtune 0.406 to 0.547 V | tt | schematic, bench loop |
-| gap between the loop and the linear model after the step | 20% | 30.0% of the step | tt | schematic and model, bench loop |
-| static offset, REF ahead of DIV | reported | 1.414 ns | tt | schematic, bench loop |
-| settling to within 20 ps after the step | reported | 0.525 us | tt | schematic, bench loop |
-| oscillator gain at the lock voltage (2440 MHz LO) | at least 110 MHz/V | 216 MHz/V at 0.496 V, band 19 | tt | schematic, bench loop |
-| oscillator range in the window (LO) | 2400 to 2483.5 MHz | 2233 to 2678 MHz | tt | schematic, benches/dev/vco.sp; slow and fast in doc/blocks/vco.md; row pending |
-| adjacent band overlap | at least 25% | 51% (43% at fast, 45% at slow) | tt | schematic, benches/dev/vco.sp; row pending |
-| oscillator gain across the window | at least 110 MHz/V | 126 to 296 MHz/V (34 MHz/V at the slow top) | tt | schematic, benches/dev/vco_kvco.sp |
-| Icp and Ioff at vdd/2 | 67 and 10 uA | 66.8 (up), 67.5 (down), 10.1 uA | tt | schematic, benches/cp_dc.sp |
-| Icp within 2%, 0.25 V to vdd - 0.25 V | 2% | 1.16% (1.28% slow, 1.14% fast) | all three | schematic, benches/cp_dc.sp |
-| up/down mismatch, same range | 2% | 1.62% (1.59% slow, 1.96% fast) | all three | schematic, benches/cp_dc.sp |
-| pump charge against phase error, lock-like | 67 fC/ns | 58 and 52 fC/ns at the window ends | tt | schematic, benches/dev/cp_alt.sp |
-| PFD reset pulse | 150 to 300 ps | 211 ps (288 slow, 156 fast) | all three | schematic, benches/dev/pfd_reset.sp |
-| I/Q phase error at the best trim code | 1.5 degrees | pending | | row pending (iq bench); untrimmed -1.66 and +1.03 degrees at code 16, benches/dev/quad_top.sp |
-| duty, untrimmed | 50 +-2% | 50.6 to 50.8% | tt | schematic, benches/dev/quad_top.sp; row pending |
-| divide-by-two toggle range | 4.2 to 5.6 GHz | 4.2 to 5.6 GHz at tt; fails at slow 5.6 GHz with codes 16 and 31 | tt, slow | schematic, benches/dev/quad_top.sp |
-| MMD moduli 16 to 31 at 2.8 GHz | every period right | no period off | all three | schematic, benches/dev/mmd_seq_2g8.sp |
-| power, loop and quadrature path | 24 mW | pending | | row pending (cycles bench) |
-| peaking, jitter, spurs, lock time | see the specification | pending | | rows pending (model bench) |
+| figure (row) | limit | tt | slow | fast | source and run |
+|---|---|---|---|---|---|
+| LO range in the window (lo_cover_low, lo_cover_high) | 2400 to 2483.5 MHz | 2265.0 to 2621.8 MHz | 2176.4 to 2524.6 MHz | 2367.0 to 2731.2 MHz | schematic, bench osc |
+| least overlap of adjacent bands (band_overlap) | at least 25% | 80.8% | 77.7% | 83.6% | schematic, bench osc |
+| oscillator gain over the window, every band | at least 110 MHz/V | 158 to 266 MHz/V | 164 to 255 MHz/V | 153 to 289 MHz/V | schematic, bench osc |
+| least band step | above zero | 15.7 MHz | 15.5 MHz | 15.4 MHz | schematic, bench osc |
+| frequency change for vdd +5% / -5% (band 16) | reported | +0.94 / -0.82 MHz | +0.08 / +0.15 MHz | +1.53 / -1.59 MHz | schematic, bench osc |
+| frequency change for vdd_osc +5% / -5% | reported | -5.0 / +9.3 MHz | -5.6 / +11.2 MHz | -4.6 / +7.0 MHz | schematic, benches/dev/vco_point.sp |
+| reference spur at the LO (ref_spur) | at most -45 dBc | -53.8 dBc | -56.4 dBc | -50.9 dBc | schematic, bench pump |
+| Icp up and down, Ioff at vdd/2 | 67 and 10 uA | 66.9, 67.2, 10.0 uA | 64.2, 64.3, 9.6 uA | 70.4, 70.8, 10.6 uA | schematic, benches/cp_dc.sp |
+| Icp within 2%, 0.25 V to vdd - 0.25 V | 2% | 1.16% | 1.28% | 1.14% | schematic, benches/cp_dc.sp |
+| up/down mismatch, same range | 2% | 1.13% | 1.46% | 1.08% | schematic, benches/cp_dc.sp |
+| up/down mismatch to vdd - 0.20 V | 2% (aim) | 2.59% | 3.88% | 1.78% | schematic, benches/cp_dc.sp; listed in signoff/pending |
+| pump charge gain after a 0.3 ns lead step | 67 uA | 62.4 uA | 57.7 uA | 69.5 uA | schematic, bench pump |
+| PFD reset pulse | 150 to 300 ps | 213 ps | 296 ps | 152.5 ps | schematic, benches/dev/pfd_reset.sp |
+| I/Q error at the best trim code, worse pair (iq_phase) | at most 1.5 deg | 0.12 deg (code 13) | 0.18 deg | 0.15 deg | schematic, bench iq |
+| duty, worst phase, untrimmed (duty) | 50 +-2% | 50.35% | 49.36% | 50.73% | schematic, bench iq |
+| I/Q error at the best code, 8 mismatch seeds (iq_phase_mismatch) | at most 1.5 deg | 1.26 deg (worst of 8, seed 3) | | | schematic, bench iq; met at all 8 seeds |
+| duty, 8 mismatch seeds (duty_mismatch) | 50 +-2% | 50.59% (worst of 8) | | | schematic, bench iq |
+| divide-by-two, every trim code | 4.2 to 5.6 GHz | 32 of 32 codes | 32 of 32 codes | 32 of 32 codes | schematic, benches/dev/quad_range.sp |
+| MMD moduli 16 to 31 at 2.8 GHz | every period right | none off | none off | none off | schematic, benches/dev/mmd_seq.sp |
+| ten cycles from lock, divided periods off (lock_count) | 0 | 0 | 0 | 0 | schematic, bench cycles |
+| ten cycles from lock, charge of the wrong sign (lock_sign) | 0 | 0 (10 judged) | 0 (8 judged) | 0 (9 judged) | schematic, bench cycles |
+| power from vdd and vdd_osc in lock, loop and quadrature path (power) | at most 24 mW | 14.6 mW | 11.9 mW | 17.6 mW | schematic, bench cycles (judged at tt) |
+
+Bench cycles starts the whole loop in lock and runs ten reference cycles. A cycle whose lead lies within
+50 ps of the static offset is not judged for its sign, because the charge that the pump's output carries
+from one cycle to the next is worth about that much lead.
+
+The loop on transistors runs at typical alone (bench loop). It starts locked at 2440 MHz, holds within
+10 ps of its static offset for 8 reference cycles, and then takes a 0.3 ns step of the reference's phase.
+It runs 0.36 us past the step, and lock is judged on the error referred to its last 8 cycles. That shows
+that the loop has stopped moving, not that it is back at its old offset: the transistor loop returns more
+slowly than the model, without its overshoot, and ends 38 ps short of the old offset where the model
+ends 4 ps past it (design notes, Closed loop). Row model_agreement_tt bounds that difference.
+
+The same bench was run once outside CI, unchanged but for its channel, at 2400.0 and 2483.5 MHz. The
+2440 MHz column is a run of `python3 -m tq.loopbench` at tt on the final cells. The other two are runs
+of `python3 -m tq.loopbench --lo` on the cells before the quadrature buffers became two-output cells.
+
+| figure (row) | limit | 2440 MHz | 2400.0 MHz | 2483.5 MHz | source and run |
+|---|---|---|---|---|---|
+| locked after the 0.3 ns step (lock_tt at 2440 MHz) | 1 | 1 | 1 | 0 (error before the step 13.6 ps, over the 10 ps hold band) | schematic, bench loop |
+| largest gap to the linear model after the step (model_agreement_tt at 2440 MHz) | at most 20% | 15.0% | 10.3% | 12.2% | schematic and model, bench loop |
+| error before the step, 8 cycles | within 10 ps | 7.5 ps | 4.3 ps | 13.6 ps | schematic, bench loop |
+| mean error over the last 8 cycles, from the offset before the step, run and model | reported | -38, +4 ps | -68, -41 ps | -14, +18 ps | schematic and model, bench loop |
+| static offset, REF ahead of DIV, measured and predicted | reported | 1.530, 1.531 ns | 1.529, 1.521 ns | 1.522, 1.536 ns | schematic, bench loop |
+| band, oscillator gain at the lock voltage | reported | 19, 182 MHz/V | 15, 126 MHz/V | 23, 210 MHz/V | schematic, bench loop |
+| pump gain from the charge a cycle | reported | 53.5 uA | 53.8 uA | 53.9 uA | schematic, bench loop |
+| vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.550 to 0.600 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
+| vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.3 and 20.1 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
+| slips | 0 | 0 | 0 | 0 | schematic, bench loop |
+| CPU of the bench run | 35 minutes | 2306 s, with 1892 s in an earlier run on the four single-ended buffers | 1967 s | 2229 s | bench loop, figure cpu_total_s; the 2306 and 2229 s runs shared the machine with seven others |
+
+The linear loop at the first-cut values has a 1.01 MHz bandwidth, 64.4 degrees of phase margin and
+0.71 dB of peaking (model, tests/test_loop.py). The MASH RTL matches the Python reference bit for bit over
+20,000 cycles at fractions 0.077, 0.25, 0.5 and 0.880 (RTL in Icarus, tests/test_mash.py).
+
+Peaking, jitter, fractional spurs, the settling run at every corner and the logic rows are pending:
+the model bench, the settle bench and the logic are not built.
+
+## Plots
+
+- doc/tuning.png: every band's tuning curve at tt, slow and fast (bench osc, schematic), drawn by
+  tq/plot_tuning.py.
+- doc/lock_tt.png: the phase error and the cycle-mean vtune of the typical loop run against the linear
+  model (bench loop, schematic), drawn by tq/plot_lock.py.

@@ -513,17 +513,20 @@ ten cycles start 27 ns into the run.
   run. The bench counts the retries (figure retries) and adds the failed run's CPU to its total. At fast
   all five decks of the cycles bench stopped when each was tried at 3e-3 first, and the bench took
   1343 CPU s against 803 s at tt.
-- The cycles bench on the cells of this commit reads no count error and no sign error at tt, slow and
-  fast (9, 10 and 9 cycles judged for their sign), and 13.0 mW from both supplies at tt (10.7 mW at slow,
-  15.4 mW at fast).
+- The cycles bench reads no count error and no sign error at tt, slow and fast (10, 8 and 9 cycles
+  judged for their sign) with the two-output quadrature buffers, and 14.6 mW from both supplies at tt
+  (11.9 mW at slow, 17.6 mW at fast). With the four single-ended buffers before them it read 13.0 mW at
+  tt. The power table's 13.8 mW is now missed by 0.8 mW, and the row's 24 mW is met.
 - The loop bench judges lock on the error referred to the mean of its last 8 cycles, as the first bench
-  referred it to its last 0.4 us. The filter's zero (R1 C1, about 1.6 us) leaves a slow residue that the
-  run cannot wait for within its CPU budget. We ran the bench at tt with the run extended to 0.46 us after
-  the step and the error referred to the offset before the step instead: it ended 18 to 21 ps below that
-  offset and still closing by about 1 ps a cycle, while the linear model at the same time stood 25 ps
-  above it. That run read locked = 0 (the end lies on the 20 ps band), 14.8% from the model, and took
-  2387 CPU s. The row model_agreement_tt, which compares the whole response with the model's, is the
-  check on the loop's dynamics.
+  referred it to its last 0.4 us, so it shows that the loop has stopped moving, not that it has come back
+  to the offset it held before the step. The transistor loop comes back more slowly than the model and
+  without its overshoot. With the two-output quadrature buffers at tt it ends 38 ps below the old offset,
+  0.36 us after the step, where the model stands 4 ps above it. We also ran the bench at tt with the run
+  extended to 0.46 us and the error referred to the offset before the step: the transistors ended 18 to
+  21 ps below it and closing by about 1 ps a cycle, while the model had overshot to 25 ps above it. That
+  run read locked = 0, 14.8% from the model, and took 2387 CPU s. Waiting for the old offset would take
+  several more microseconds of the filter's slow zero (R1 C1 about 1.6 us) at about 3 CPU s a
+  nanosecond. The difference in the return is what row model_agreement_tt bounds (15.0% at tt).
 - Unchanged but for its channel, the loop bench at 2400.0 MHz (band 15, 126 MHz/V at the lock voltage)
   locked, 10.3% from the model, in 1967 CPU s. At 2483.5 MHz (band 23, 210 MHz/V) it read locked = 0:
   the static lead came out 14 ps from the prediction (1.522 against 1.536 ns), so the error before the
