@@ -19,8 +19,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every run of a check starts at once (one ngspice thread each), so the whole-loop run, which sets the
+# length of CI, is not queued behind the short runs that come before it in the limits.
+SIGNOFF_JOBS ?= 24
+
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 clean:
 	rm -rf build

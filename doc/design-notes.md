@@ -534,3 +534,12 @@ ten cycles start 27 ns into the run.
   slip. The run took 2229 CPU s, over the 35 minutes, with eight other runs sharing the machine; the
   extended tt run above, made at the same time, spent 30% more CPU on its preparing decks than the same
   decks took on a quieter machine (630 against 476 s).
+
+The clean-clone CI run of bench loop at tt with the two-output quadrature buffers took 2366 CPU s, over
+the 35 minutes: oscillator decks 306 s, pump-off pre-run 200 s, charge decks 74 s, pump-on pre-run 97 s
+and the main run 1688 s. The main run took the same 83,829 time points and 295,000 iterations as the
+1417 s run above, but every part of it, the matrix factoring included, took about 19% longer, so the
+difference lies in the machine's load and not in the cells. The whole CI run took 3625 s, because
+signoff queued the loop behind 18 shorter runs that come before it in the limits and started it 10
+minutes in. `make test` now runs signoff with 24 workers so that every run starts at once.
+
