@@ -64,8 +64,8 @@ Findings on the plan
      - The benches sum to 304 CPU minutes, and a whole-transistor run of lock windows may not end.
      - serious
      - The loop run starts locked, takes a 0.3 ns step and lasts 2 us.
-     - Bench loop at tt: 1892 CPU s on a quiet machine and 2306 s beside seven other runs; each bench
-       prints its own CPU time.
+     - Bench loop at tt: 1892 CPU s on a quiet machine, 2366 s in a CI run; each bench prints its own
+       CPU time.
    * - 10
      - A loop equation with N in place of the oscillator's 2N gives 1.8 MHz and 53 degrees.
      - serious
@@ -218,8 +218,8 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
      - The loop bench took about 58 CPU minutes and CI ran to 95 minutes.
      - serious
      - The loop starts locked from a checked preset and ends 0.36 us after the step.
-     - Bench loop at tt: 1892 CPU s on a quiet machine and 2306 s beside seven other runs. The CI run's
-       time is in the closing note of the work.
+     - Still open: bench loop at tt took 1892 CPU s on a quiet machine but 2366 s in a CI run, and the
+       CI run took 3625 s before signoff started every run at once (listed as bench_cpu).
    * - 24
      - vtune carried 61 mV p-p, 24 mV of it at twice the oscillator's frequency, and the window was
        judged on it.

@@ -99,7 +99,7 @@ of `python3 -m tq.loopbench --lo` on the cells before the quadrature buffers bec
 | vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.550 to 0.600 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
 | vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.3 and 20.1 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
 | slips | 0 | 0 | 0 | 0 | schematic, bench loop |
-| CPU of the bench run | 35 minutes | 2306 s, with 1892 s in an earlier run on the four single-ended buffers | 1967 s | 2229 s | bench loop, figure cpu_total_s; the 2306 and 2229 s runs shared the machine with seven others |
+| CPU of the bench run | 35 minutes | 2306 s (2366 s in the clean-clone CI run), 1892 s in an earlier run on the four single-ended buffers | 1967 s | 2229 s | bench loop, figure cpu_total_s; the 2306 and 2229 s runs shared the machine with seven others |
 
 The linear loop at the first-cut values has a 1.01 MHz bandwidth, 64.4 degrees of phase margin and
 0.71 dB of peaking (model, tests/test_loop.py). The MASH RTL matches the Python reference bit for bit over
