@@ -12,8 +12,7 @@ TumbleQuad closed loop on transistors with the MASH by d_cosim
 .include mash.inc
 
 * SUPPLIES
-* Kit buffers that stand for the SoC and the logic run from vdd_logic, so that vdd and vdd_osc
-* carry the analog IP alone.
+* The reference's kit buffer runs from vdd_logic, so that vdd and vdd_osc carry the analog IP alone.
 Vdd vdd 0 {vdd}
 Vddo vdd_osc 0 {vdd_osc}
 Vlogic vdd_logic 0 {vdd}
@@ -26,13 +25,13 @@ Rref ref_s ref_b 200
 Xrefbuf ref ref_b vdd_logic 0 sg13g2_buf_2
 
 * STATIC CODES
-* One kit buffer drives every input held high and another every one held low.
+* Register bits that do not move in a run: a source behind 500 ohm, about a kit buffer's output, drives
+* every input held high and another every one held low. Kit buffers here cost about 8% of the run's
+* CPU (a 25 ns trial at tt) for nodes that stay put.
 Vlogic_hi hi_s 0 {vdd}
-Rlogic_hi hi_s hi_b 1k
-Xlogic_hi hi hi_b vdd_logic 0 sg13g2_buf_2
+Rlogic_hi hi_s hi 500
 Vlogic_lo lo_s 0 0
-Rlogic_lo lo_s lo_b 1k
-Xlogic_lo lo lo_b vdd_logic 0 sg13g2_buf_1
+Rlogic_lo lo_s lo 500
 Rb4h hi b4 {floor(band/16)-2*floor(band/32) ? 1 : 1e12}
 Rb4l lo b4 {floor(band/16)-2*floor(band/32) ? 1e12 : 1}
 Rb3h hi b3 {floor(band/8)-2*floor(band/16) ? 1 : 1e12}
@@ -58,18 +57,18 @@ Ren hi en 1
 
 * PUMP ENABLE
 Vcp_en cp_en_s 0 PWL(0 {cp_start*vdd} {release} {cp_start*vdd} {release+100p} {vdd})
-Rcp_en cp_en_s cp_en_b 1k
-Xcp_en cp_en cp_en_b vdd_logic 0 sg13g2_buf_1
+Rcp_en cp_en_s cp_en 500
 
 * MASH
 Vrst rst_s 0 PWL(0 0 0.5n 0 0.6n {vdd})
 Amash_in [div rst_s] [div_d rst_d] adc_mash
 Amash [div_d rst_d] [p3_d p2_d p1_d p0_d] mash
 Amash_out [p3_d p2_d p1_d p0_d] [p3_m p2_m p1_m p0_m] dac_mash
-Xbp3 p3 p3_m vdd_logic 0 sg13g2_buf_1
-Xbp2 p2 p2_m vdd_logic 0 sg13g2_buf_1
-Xbp1 p1 p1_m vdd_logic 0 sg13g2_buf_1
-Xbp0 p0 p0_m vdd_logic 0 sg13g2_buf_1
+* The bridge's 50 ps ramps behind 1 kohm, about a small flop's output, stand for the logic's outputs
+Rbp3 p3_m p3 1k
+Rbp2 p2_m p2 1k
+Rbp1 p1_m p1 1k
+Rbp0 p0_m p0 1k
 Cwp3 p3 0 20f
 Cwp2 p2 0 20f
 Cwp1 p1 0 20f

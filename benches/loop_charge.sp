@@ -13,10 +13,11 @@ Rref_s iref_s iref 1k
 Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco hi vdd 0 tq_bias
 
 * CONTROLS
+* static inputs as in the loop deck: a source behind 500 ohm for each level
 Vlogic_hi hi_s 0 {vdd}
-Xlogic_hi hi hi_s vdd_logic 0 sg13g2_buf_2
+Rlogic_hi hi_s hi 500
 Vlogic_lo lo_s 0 0
-Xlogic_lo lo lo_s vdd_logic 0 sg13g2_buf_1
+Rlogic_lo lo_s lo 500
 
 * CLOCKS
 * Both reach the PFD through the kit buffer that drives div in tq_mmd.

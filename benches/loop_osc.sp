@@ -1,5 +1,5 @@
 TumbleQuad loaded oscillator at one band and tuning voltage
-.param band=16 vtune0=0.6 tstop=32n maxstep=10p reltol=3e-3
+.param band=16 vtune0=0.6 tstop=28n maxstep=10p reltol=3e-3
 .csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
@@ -21,10 +21,11 @@ Xlf vin vtune lo vdd 0 tq_lf
 Cwvt vtune 0 20f
 
 * CODES
+* static inputs as in the loop deck: a source behind 500 ohm for each level
 Vlogic_hi hi_s 0 {vdd}
-Xlogic_hi hi hi_s vdd_logic 0 sg13g2_buf_2
+Rlogic_hi hi_s hi 500
 Vlogic_lo lo_s 0 0
-Xlogic_lo lo lo_s vdd_logic 0 sg13g2_buf_1
+Rlogic_lo lo_s lo 500
 Rb4h hi b4 {floor(band/16)-2*floor(band/32) ? 1 : 1e12}
 Rb4l lo b4 {floor(band/16)-2*floor(band/32) ? 1e12 : 1}
 Rb3h hi b3 {floor(band/8)-2*floor(band/16) ? 1 : 1e12}
@@ -59,11 +60,11 @@ option reltol=$&rt
 run
 rusage all
 let vdiff = v(outp) - v(outn)
-* rise 40 comes after about 8 ns, when the pair has started
+* rise 40 comes after about 8 ns, when the pair has started, and rise 110 by 24 ns at every corner
 meas tran tper trig vdiff val=0 rise=40 targ vdiff val=0 rise=110
 let f_vco = 70 / tper
 * current that the running oscillator draws from vtune
-meas tran i_tune avg i(vtune) from=16n to=31n
+meas tran i_tune avg i(vtune) from=16n to=27n
 let i_vco = -i_tune
 print f_vco i_vco
 .endc

@@ -571,3 +571,39 @@ def test_read_wrdata_rejects_wrong_count_and_missing_file(tmp_path):
     path.write_text("0 1 x 2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, 2)
+
+
+def _named_file(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_waves_by_name_keeps_later_repeat(tmp_path):
+    t = np.linspace(0, 1e-9, 20)
+    rows = np.column_stack([t, 3 * t, -t])
+    rows = np.insert(rows, 6, [t[5], 99.0, 99.0], axis=0)      # time 5 written twice, later value kept
+    path = tmp_path / "named.dat"
+    _named_file(path, ["time", "v(a)", "i(vdd)"], rows)
+    waves = measure.read_waves(path, ("time", "v(a)"))
+    assert len(waves["time"]) == 20
+    assert waves["v(a)"][5] == pytest.approx(99.0)
+    assert np.allclose(np.delete(waves["v(a)"], 5), 3 * np.delete(t, 5))
+    assert np.allclose(waves["i(vdd)"], np.where(np.arange(20) == 5, 99.0, -t))
+
+
+def test_read_waves_missing_name_short_garbled_or_absent_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 20)
+    path = tmp_path / "named.dat"
+    _named_file(path, ["time", "v(a)"], np.column_stack([t, t]))
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path, ("time", "v(b)"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path, min_rows=50)
+    _named_file(path, ["time", "v(a)", "v(b)"], np.column_stack([t, t]))
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path)
+    path.write_text("time v(a)\n0 1\n1e-12 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path, min_rows=1)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "none.dat")

@@ -75,8 +75,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as exc:
-        print(f"cycles bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.exit_status("cycles", main, (spice.SpiceError, measure.MeasureError, ValueError, OSError)))

@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import sys
@@ -44,13 +43,11 @@ def mismatch_header(corner, seed):
 
 
 def read_waves(path):
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as exc:
-        raise measure.MeasureError(f"{path}: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != len(WAVES) + 1 or len(data) < 1000:
-        raise measure.MeasureError(f"{path}: expected time and {len(WAVES)} waveforms")
-    return data[:, 0], dict(zip(WAVES, data[:, 1:].T))
+    columns = measure.read_waves(path, ("time",) + tuple(f"v({name})" for name in WAVES[:-1]) + ("i(vquad)",),
+                                 min_rows=1000)
+    waves = {name: columns[f"v({name})"] for name in WAVES[:-1]}
+    waves["iquad"] = columns["i(vquad)"]
+    return columns["time"], waves
 
 
 def simulate(corner, folder, name, codes, segments, seed=None):
@@ -152,9 +149,7 @@ def figures(corner, folder, seed=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="quadrature bench: I/Q error at three trim codes and the best, duty")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/iq/run"))
+    parser = spice.bench_arguments("quadrature bench: I/Q error at three trim codes and the best, duty", "build/iq/run")
     parser.add_argument("--seed", type=int, default=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
                         help="mismatch sample; signoff passes it in its own header")
     args = parser.parse_args(argv)

@@ -20,7 +20,7 @@ MASH_START = 4096                # MASH preset: its state this many edges after 
 HISTORY = 64                     # MASH edges before the preset that stand for the locked past
 PRE_STOP = 55e-9                 # pump off: enough divided edges to align the modulus
 T_START = 20e-9                  # the oscillator and dividers run steadily from here on
-SETTLE_CYCLES = 2                # pump running before the hold window opens
+SETTLE_CYCLES = 1                # pump running before the hold window opens
 PRESET_RUNS = 1                  # pre-runs with the pump on, each correcting the preset's charge
 HOLD_CYCLES = 8                  # error within HOLD_BAND over these cycles before the step
 HOLD_BAND = 10e-12
@@ -31,6 +31,8 @@ MAXSTEP = 10e-12
 NOMINAL_GAIN = 150e6             # Hz/V, for a lock voltage where no gain is measured
 BAND16 = 4.83e9                  # band 16 at vdd/2 and the band step at typical, for a first guess
 BAND_STEP = 20e6
+NEAREST = 6e6                    # a band this close to the target at vdd/2 is the nearest: bench osc reads
+                                 # no band step under 15 MHz at tt, slow or fast, so no neighbour is closer
 LOCAL_CHORD = 0.05               # V below the lock voltage for the oscillator's gain
 REF_DELAY = 109e-12              # bench source to ref at the PFD (200 ohm and sg13g2_buf_2)
 
@@ -103,6 +105,8 @@ def tune(run, f_target, vdd, chord=True):
     while True:
         if band not in measured:
             measured[band] = frequency(run, band, mid)
+        if abs(measured[band][0] - f_target) < NEAREST:
+            break
         below = measured[band][0] <= f_target
         neighbour = band + 1 if below else band - 1
         if not 0 <= neighbour <= 31:
@@ -120,15 +124,15 @@ def tune(run, f_target, vdd, chord=True):
     points = {mid: measured[band]}
     if not chord:
         return band, mid + (f_target - measured[band][0]) / NOMINAL_GAIN, None, measured[band][1]
-    side = 0.1 if measured[band][0] < f_target else -0.1
-    points[mid + side] = frequency(run, band, mid + side)
-    v_lock = mid + (f_target - points[mid][0]) * side / (points[mid + side][0] - points[mid][0])
 
     # The tuning curve bends within tens of millivolts, so the gain is the chord over the 50 mV
-    # below the lock voltage, which the loop sweeps after the step. A point within 10 mV of an
-    # end is taken as it stands.
+    # below the lock voltage, which the loop sweeps after the step. The nominal gain places the
+    # chord: with the band at most about 12 MHz from the target at vdd/2 and a gain of 120 to
+    # 210 MHz/V it lands within about 25 mV. The lock voltage then comes from the chord. A point
+    # within 10 mV of an end is taken as it stands.
+    v_guess = mid + (f_target - points[mid][0]) / NOMINAL_GAIN
     ends = []
-    for v in (v_lock - LOCAL_CHORD, v_lock):
+    for v in (v_guess - LOCAL_CHORD, v_guess):
         near = min(points, key=lambda u: abs(u - v))
         if abs(near - v) > 0.01:
             near = v
@@ -463,8 +467,4 @@ def model_for(locked):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.exit_status("loop", main, (spice.SpiceError, measure.MeasureError, ValueError, OSError)))

@@ -111,16 +111,7 @@ def time_points(log):
 
 
 def read_waves(path):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name. ngspice
-    writes some time points twice around breakpoints, and the later value is kept."""
-    path = Path(path)
-    with path.open() as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise measure.MeasureError(f"{path.name}: no usable waveform data")
-    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
-    return {name: data[:, k] for k, name in enumerate(names)}
+    return measure.read_waves(path, ("time",))
 
 
 def mean_between(t, v, start, stop):

@@ -31,6 +31,25 @@ def read_wrdata(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+def read_waves(path, names=(), min_rows=10):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector
+    name, each of names required. ngspice writes some time points twice around breakpoints, and
+    the later value is kept."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"{path}: {exc}") from exc
+    if len(header) < 2 or data.shape[1] != len(header) or data.shape[0] < min_rows:
+        raise MeasureError(f"{path}: no usable waveform data")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    return {name: data[:, k] for k, name in enumerate(header)}
+
+
 def rising_edges(t, v, level):
     """Times at which v rises through level, interpolated between samples."""
     t, v = _finite_wave(t, v, repeats=True)
@@ -360,8 +379,6 @@ def charge(t, i, start, stop, baseline=0.0):
 
 
 # PUMP
-
-
 
 def cycle_charges(t, i, bounds):
     """Charge of a current in each window between consecutive bounds (one a reference cycle),

@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -114,12 +112,7 @@ def figures(corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="oscillator bench: band table, gain and supply pushing")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/osc"))
-    args = parser.parse_args(argv)
-    return spice.bench_main("osc", lambda: figures(args.corner, args.out),
-                            (spice.SpiceError, measure.MeasureError))
+    return spice.bench_command("osc", "oscillator bench: band table, gain and supply pushing", "build/osc", figures, argv)
 
 
 if __name__ == "__main__":

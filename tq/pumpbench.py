@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -201,12 +199,7 @@ def figures(corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="pump bench: PFD, pump and filter in lock on the oscillator")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/pump"))
-    args = parser.parse_args(argv)
-    return spice.bench_main("pump", lambda: figures(args.corner, args.out),
-                            (spice.SpiceError, measure.MeasureError))
+    return spice.bench_command("pump", "pump bench: PFD, pump and filter in lock on the oscillator", "build/pump", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
+import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from tq import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -164,3 +167,27 @@ def bench_main(name, figures, errors):
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def bench_arguments(description, out):
+    """Arguments of a bench script: the corner and run folder, which signoff sets through
+    SIGNOFF_CORNER and SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", out))
+    return parser
+
+
+def exit_status(name, main, errors):
+    """Runs a bench's main; a failed simulation or measurement prints why and gives exit status 1."""
+    try:
+        return main()
+    except errors as exc:
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
+        return 1
+
+
+def bench_command(name, description, out, figures, argv=None):
+    """Entry point of a bench whose figures(corner, folder) returns its figures."""
+    args = bench_arguments(description, out).parse_args(argv)
+    return bench_main(name, lambda: figures(args.corner, args.out), (SpiceError, measure.MeasureError))

@@ -80,24 +80,26 @@ The loop on transistors runs at typical alone (bench loop). It starts locked at 
 10 ps of its static offset for 8 reference cycles, and then takes a 0.3 ns step of the reference's phase.
 It runs 0.36 us past the step, and lock is judged on the error referred to its last 8 cycles. That shows
 that the loop has stopped moving, not that it is back at its old offset: the transistor loop returns more
-slowly than the model, without its overshoot, and ends 38 ps short of the old offset where the model
-ends 4 ps past it (design notes, Closed loop). Row model_agreement_tt bounds that difference.
+slowly than the model, without its overshoot, and ends 40 ps short of the old offset where the model
+ends 10 ps past it (design notes, Closed loop). Row model_agreement_tt bounds that difference.
 
 The same bench was run once outside CI, unchanged but for its channel, at 2400.0 and 2483.5 MHz. The
-2440 MHz column is a run of `python3 -m tq.loopbench` at tt on the final cells. The other two are runs
-of `python3 -m tq.loopbench --lo` on the cells before the quadrature buffers became two-output cells.
+2440 MHz column is a run of `python3 -m tq.loopbench` at tt on the final cells with the bench of this
+stop (sources for the static inputs, the gain's chord placed by the nominal gain). The other two are runs
+of `python3 -m tq.loopbench --lo` on the cells before the quadrature buffers became two-output cells, with
+the bench before those changes.
 
 | figure (row) | limit | 2440 MHz | 2400.0 MHz | 2483.5 MHz | source and run |
 |---|---|---|---|---|---|
 | locked after the 0.3 ns step (lock_tt at 2440 MHz) | 1 | 1 | 1 | 0 (error before the step 13.6 ps, over the 10 ps hold band) | schematic, bench loop |
-| largest gap to the linear model after the step (model_agreement_tt at 2440 MHz) | at most 20% | 15.0% | 10.3% | 12.2% | schematic and model, bench loop |
-| error before the step, 8 cycles | within 10 ps | 7.5 ps | 4.3 ps | 13.6 ps | schematic, bench loop |
-| mean error over the last 8 cycles, from the offset before the step, run and model | reported | -38, +4 ps | -68, -41 ps | -14, +18 ps | schematic and model, bench loop |
-| static offset, REF ahead of DIV, measured and predicted | reported | 1.530, 1.531 ns | 1.529, 1.521 ns | 1.522, 1.536 ns | schematic, bench loop |
-| band, oscillator gain at the lock voltage | reported | 19, 182 MHz/V | 15, 126 MHz/V | 23, 210 MHz/V | schematic, bench loop |
-| pump gain from the charge a cycle | reported | 53.5 uA | 53.8 uA | 53.9 uA | schematic, bench loop |
-| vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.550 to 0.600 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
-| vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.3 and 20.1 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
+| largest gap to the linear model after the step (model_agreement_tt at 2440 MHz) | at most 20% | 18.1% | 10.3% | 12.2% | schematic and model, bench loop |
+| error before the step, 8 cycles | within 10 ps | 7.6 ps | 4.3 ps | 13.6 ps | schematic, bench loop |
+| mean error over the last 8 cycles, from the offset before the step, run and model | reported | -40, +10 ps | -68, -41 ps | -14, +18 ps | schematic and model, bench loop |
+| static offset, REF ahead of DIV, measured and predicted | reported | 1.531, 1.530 ns | 1.529, 1.521 ns | 1.522, 1.536 ns | schematic, bench loop |
+| band, oscillator gain at the lock voltage | reported | 19, 192 MHz/V | 15, 126 MHz/V | 23, 210 MHz/V | schematic, bench loop |
+| pump gain from the charge a cycle | reported | 53.4 uA | 53.8 uA | 53.9 uA | schematic, bench loop |
+| vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.551 to 0.599 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
+| vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.1 and 20.3 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
 | slips | 0 | 0 | 0 | 0 | schematic, bench loop |
 | CPU of the bench run | 35 minutes | 2306 s (2366 s in the clean-clone CI run), 1892 s in an earlier run on the four single-ended buffers | 1967 s | 2229 s | bench loop, figure cpu_total_s; the 2306 and 2229 s runs shared the machine with seven others |
 

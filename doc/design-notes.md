@@ -521,12 +521,13 @@ ten cycles start 27 ns into the run.
   referred it to its last 0.4 us, so it shows that the loop has stopped moving, not that it has come back
   to the offset it held before the step. The transistor loop comes back more slowly than the model and
   without its overshoot. With the two-output quadrature buffers at tt it ends 38 ps below the old offset,
-  0.36 us after the step, where the model stands 4 ps above it. We also ran the bench at tt with the run
+  0.36 us after the step, where the model stands 4 ps above it (40 and 10 ps with the bench of the
+  attempts below). We also ran the bench at tt with the run
   extended to 0.46 us and the error referred to the offset before the step: the transistors ended 18 to
   21 ps below it and closing by about 1 ps a cycle, while the model had overshot to 25 ps above it. That
   run read locked = 0, 14.8% from the model, and took 2387 CPU s. Waiting for the old offset would take
   several more microseconds of the filter's slow zero (R1 C1 about 1.6 us) at about 3 CPU s a
-  nanosecond. The difference in the return is what row model_agreement_tt bounds (15.0% at tt).
+  nanosecond. The difference in the return is what row model_agreement_tt bounds (18.1% at tt).
 - Unchanged but for its channel, the loop bench at 2400.0 MHz (band 15, 126 MHz/V at the lock voltage)
   locked, 10.3% from the model, in 1967 CPU s. At 2483.5 MHz (band 23, 210 MHz/V) it read locked = 0:
   the static lead came out 14 ps from the prediction (1.522 against 1.536 ns), so the error before the
@@ -542,4 +543,34 @@ and the main run 1688 s. The main run took the same 83,829 time points and 295,0
 difference lies in the machine's load and not in the cells. The whole CI run took 3625 s, because
 signoff queued the loop behind 18 shorter runs that come before it in the limits and started it 10
 minutes in. `make test` now runs signoff with 24 workers so that every run starts at once.
+
+Attempts at the loop bench's 35 CPU minutes (listed as bench_cpu while it is missed):
+
+1. The static inputs, cp_en and the MASH's outputs of the loop decks come from sources behind 500 ohm
+   and 1 kohm in place of kit buffers (the reference keeps its buffer). A 25 ns trial of the loop deck at
+   tt took 60.8 against 66.2 CPU s minutes apart, 9% less a time point. Band 19 moved by 0.02 to 0.25 MHz.
+2. Fewer and shorter oscillator decks: 28 ns in place of 32 ns, the gain's chord placed by the nominal
+   gain in place of a third deck, no neighbouring band where the band lies within 6 MHz of the target,
+   and one settling cycle fewer before the hold window. The bench at tt then took 2000 CPU s: oscillator
+   decks 180 s (four; the committed bench runs three at this channel), pump-off pre-run 166 s, charge
+   decks 62 s, pump-on pre-run 84 s and the main run 1507 s for 82,182 time points and 289,869
+   iterations (83,829 and 295,335 before). Nine runs of bench iq shared the machine for four minutes
+   of it.
+3. The short benches (osc, pump, iq) run at nice 10 in the configuration, so that the loop and cycles
+   runs each keep a core while all 21 runs share the 8. Its effect shows only in a CI run.
+
+What bounds it. The main run's time points are set by the truncation error: in the 25 ns trial a maximum
+step of 6 to 9 ps or of 12.5 to 15 ps took 5 to 17% more iterations than 10 ps, and 20 ps stopped on the
+time step; vntol ten times, abstol a hundred times and chgtol twice as loose saved under 2%. Its length is the settling it must
+show, 0.28 us after the step and 8 cycles of hold. The PSP103 evaluation with its pow, log and exp is
+about two thirds of the CPU (perf over the trial). And a CPU second is not a fixed amount of work here:
+the same trial took 60.8 s and then 76.7 s 33 minutes later on an otherwise idle machine, with the same
+iterations, and an 8 ns trial took 25.5 s alone, 28.6 to 32.6 s with eight copies at once and 34.3 to
+36.0 s with 21.
+
+The chord placed by the nominal gain spans 0.537 to 0.587 V at tt and reads 192 MHz/V, against 182 MHz/V
+over 0.540 to 0.590 V before, and the bench's gap to the model rose from 15.0% to 18.1% with it. Decks of
+band 19 at 0.537, 0.540, 0.587, 0.590 and 0.600 V give slopes of 133 to 396 MHz/V between points 3 mV
+apart: each deck's frequency scatters by about 0.5 MHz with its time steps, so a 50 mV chord reads the
+gain within about 5%.
 
