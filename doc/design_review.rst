@@ -64,8 +64,8 @@ Findings on the plan
      - The benches sum to 304 CPU minutes, and a whole-transistor run of lock windows may not end.
      - serious
      - The loop run starts locked, takes a 0.3 ns step and lasts 2 us.
-     - Bench loop at tt: 1892 CPU s on a quiet machine, 2366 s in a CI run; each bench prints its own
-       CPU time.
+     - Bench loop at tt: 1859 CPU s in the clean-clone CI run of c269914, which took 2341 s in all;
+       each bench prints its own CPU time.
    * - 10
      - A loop equation with N in place of the oscillator's 2N gives 1.8 MHz and 53 degrees.
      - serious
@@ -155,7 +155,7 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
        edge, the filter is preset with the locked charge and checked by a pre-run, and the step comes
        after 8 cycles within 10 ps. The pump cannot be enabled at the first periodic edge, because its
        current takes 87 to 106 ns to reach 98% after cp_en (benches/dev/cp_enable.sp).
-     - Bench loop at tt: error before the step 7.5 ps over 8 cycles (figure prestep_error_ps).
+     - Bench loop at tt: error before the step 7.6 ps over 8 cycles (figure prestep_error_ps).
    * - 14
      - The pump's charge a cycle had memory and fell from 12.9 to 2.2 fC between 0.40 and 0.60 V, and
        the loop ran 30% from its model.
@@ -164,7 +164,7 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
        loop's pump gain is the slope of the charge a cycle under the MASH's spread, measured behind the
        real filter.
      - Bench pump at three corners: charge at 0.40, 0.50 and 0.60 V -2.20, -2.55 and -2.87 fC with under
-       0.05 fC of drift (tt). Bench loop, row model_agreement_tt: 15.0% at tt.
+       0.05 fC of drift (tt). Bench loop, row model_agreement_tt: 18.1% at tt.
    * - 15
      - The varactor loaded vtune with 0.38 pF where C3 assumed 0.15 pF.
      - serious
@@ -217,9 +217,10 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
    * - 23
      - The loop bench took about 58 CPU minutes and CI ran to 95 minutes.
      - serious
-     - The loop starts locked from a checked preset and ends 0.36 us after the step.
-     - Still open: bench loop at tt took 1892 CPU s on a quiet machine but 2366 s in a CI run, and the
-       CI run took 3625 s before signoff started every run at once (listed as bench_cpu).
+     - The loop starts locked from a checked preset and ends 0.36 us after the step. Sources drive its
+       static inputs, and the short benches run at nice 10 so that the loop keeps a core.
+     - Bench loop at tt: 1859 CPU s in the clean-clone CI run of c269914, and that CI run 2341 s. The
+       plan's smaller budgets for osc, pump, iq and cycles are still missed (listed as bench_cpu).
    * - 24
      - vtune carried 61 mV p-p, 24 mV of it at twice the oscillator's frequency, and the window was
        judged on it.

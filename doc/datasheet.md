@@ -7,8 +7,8 @@ is fractional-N with a third-order MASH, and a constant offset current keeps REF
 Every analog block is drawn as a schematic only, so every figure here is from schematic simulation with
 estimated wire loads, or from the linear model where the source column says so. No layout is extracted
 yet. Each figure names the bench or deck that made it. Figures of bench osc, bench pump and the
-development decks come from the runs that the block notes record. Those of bench iq, bench cycles and
-bench loop come from runs on the cells of this issue. CI runs every bench of signoff/tumblequad.toml again
+development decks come from the runs that the block notes record. Those of bench iq and bench loop come
+from runs on the cells of this issue, and those of bench cycles from the clean-clone CI run of c269914. CI runs every bench of signoff/tumblequad.toml again
 at the three corners on each landing and prints its figures; the other runs were made outside CI and
 their logs are not kept. Rows of the specification that no bench measures yet are marked pending and
 stand in signoff/pending.
@@ -69,7 +69,7 @@ band[4:0], trim[4:0], p[3:0], hold, cp_en and en, and div returns to the MASH.
 | divide-by-two, every trim code | 4.2 to 5.6 GHz | 32 of 32 codes | 32 of 32 codes | 32 of 32 codes | schematic, benches/dev/quad_range.sp |
 | MMD moduli 16 to 31 at 2.8 GHz | every period right | none off | none off | none off | schematic, benches/dev/mmd_seq.sp |
 | ten cycles from lock, divided periods off (lock_count) | 0 | 0 | 0 | 0 | schematic, bench cycles |
-| ten cycles from lock, charge of the wrong sign (lock_sign) | 0 | 0 (10 judged) | 0 (8 judged) | 0 (9 judged) | schematic, bench cycles |
+| ten cycles from lock, charge of the wrong sign (lock_sign) | 0 | 0 (9 judged) | 0 (8 judged) | 0 (9 judged) | schematic, bench cycles |
 | power from vdd and vdd_osc in lock, loop and quadrature path (power) | at most 24 mW | 14.6 mW | 11.9 mW | 17.6 mW | schematic, bench cycles (judged at tt) |
 
 Bench cycles starts the whole loop in lock and runs ten reference cycles. A cycle whose lead lies within
@@ -101,7 +101,7 @@ the bench before those changes.
 | vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.551 to 0.599 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
 | vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.1 and 20.3 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
 | slips | 0 | 0 | 0 | 0 | schematic, bench loop |
-| CPU of the bench run | 35 minutes | 2306 s (2366 s in the clean-clone CI run), 1892 s in an earlier run on the four single-ended buffers | 1967 s | 2229 s | bench loop, figure cpu_total_s; the 2306 and 2229 s runs shared the machine with seven others |
+| CPU of the bench run | 35 minutes | 1859 s in the clean-clone CI run of c269914, 2000 s in the run of this column | 1967 s | 2229 s | bench loop, figure cpu_total_s (ngspice's analysis time); the 2229 s run shared the machine with seven others |
 
 The linear loop at the first-cut values has a 1.01 MHz bandwidth, 64.4 degrees of phase margin and
 0.71 dB of peaking (model, tests/test_loop.py). The MASH RTL matches the Python reference bit for bit over
@@ -115,4 +115,4 @@ the model bench, the settle bench and the logic are not built.
 - doc/tuning.png: every band's tuning curve at tt, slow and fast (bench osc, schematic), drawn by
   tq/plot_tuning.py.
 - doc/lock_tt.png: the phase error and the cycle-mean vtune of the typical loop run against the linear
-  model (bench loop, schematic), drawn by tq/plot_lock.py.
+  model (bench loop, schematic; the run of the 2440 MHz column above), drawn by tq/plot_lock.py.

@@ -514,7 +514,8 @@ ten cycles start 27 ns into the run.
   all five decks of the cycles bench stopped when each was tried at 3e-3 first, and the bench took
   1343 CPU s against 803 s at tt.
 - The cycles bench reads no count error and no sign error at tt, slow and fast (10, 8 and 9 cycles
-  judged for their sign) with the two-output quadrature buffers, and 14.6 mW from both supplies at tt
+  judged for their sign; 9 at tt with the loop decks of attempt 1 below, CI run of c269914) with the
+  two-output quadrature buffers, and 14.6 mW from both supplies at tt
   (11.9 mW at slow, 17.6 mW at fast). With the four single-ended buffers before them it read 13.0 mW at
   tt. The power table's 13.8 mW is now missed by 0.8 mW, and the row's 24 mW is met.
 - The loop bench judges lock on the error referred to the mean of its last 8 cycles, as the first bench
@@ -544,7 +545,7 @@ difference lies in the machine's load and not in the cells. The whole CI run too
 signoff queued the loop behind 18 shorter runs that come before it in the limits and started it 10
 minutes in. `make test` now runs signoff with 24 workers so that every run starts at once.
 
-Attempts at the loop bench's 35 CPU minutes (listed as bench_cpu while it is missed):
+Attempts at the loop bench's 35 CPU minutes (listed as bench_cpu until the CI run of attempt 3):
 
 1. The static inputs, cp_en and the MASH's outputs of the loop decks come from sources behind 500 ohm
    and 1 kohm in place of kit buffers (the reference keeps its buffer). A 25 ns trial of the loop deck at
@@ -557,7 +558,12 @@ Attempts at the loop bench's 35 CPU minutes (listed as bench_cpu while it is mis
    iterations (83,829 and 295,335 before). Nine runs of bench iq shared the machine for four minutes
    of it.
 3. The short benches (osc, pump, iq) run at nice 10 in the configuration, so that the loop and cycles
-   runs each keep a core while all 21 runs share the 8. Its effect shows only in a CI run.
+   runs each keep a core while all 21 runs share the 8. In the clean-clone CI run of c269914 the loop
+   bench took 1859 CPU s (figure cpu_total_s, ngspice's analysis time): oscillator decks 148 s (three),
+   pump-off pre-run 172 s, charge decks 82 s, pump-on pre-run 113 s and the main run 1344 s for the same
+   82,182 time points. The short runs took 196 to 421 s each at nice 10, the cycles runs 680 to 1192 s,
+   and the whole CI run 2341 s (spec 1875 s, faults 440 s). The budget is met with 241 s to spare, less
+   than the spread that the host's speed alone gives (below), so a slower host can still miss it.
 
 What bounds it. The main run's time points are set by the truncation error: in the 25 ns trial a maximum
 step of 6 to 9 ps or of 12.5 to 15 ps took 5 to 17% more iterations than 10 ps, and 20 ps stopped on the
