@@ -575,8 +575,8 @@ iterations, and an 8 ns trial took 25.5 s alone, 28.6 to 32.6 s with eight copie
 36.0 s with 21.
 
 The chord placed by the nominal gain spans 0.537 to 0.587 V at tt and reads 192 MHz/V, against 182 MHz/V
-over 0.540 to 0.590 V before, and the bench's gap to the model rose from 15.0% to 18.1% with it. Decks of
-band 19 at 0.537, 0.540, 0.587, 0.590 and 0.600 V give slopes of 133 to 396 MHz/V between points 3 mV
-apart: each deck's frequency scatters by about 0.5 MHz with its time steps, so a 50 mV chord reads the
-gain within about 5%.
+over 0.540 to 0.590 V before. The bench's gap to the model rose from 15.0% to 18.1% with attempts 1 and
+2 together; the runs do not separate the two. Decks of band 19 at 0.537, 0.540, 0.587, 0.590 and
+0.600 V give slopes of 133 to 396 MHz/V between points 3 mV apart: each deck's frequency scatters by
+about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 5%.
 
