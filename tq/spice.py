@@ -157,16 +157,14 @@ def require(values, *names):
 def bench_main(name, figures, errors):
     """Prints a bench's figures as name = value with the CPU of its ngspice runs; a failed
     simulation or measurement exits non-zero."""
-    try:
+    def report():
         out = figures()
-    except errors as exc:
-        print(f"{name} bench failed: {exc}", file=sys.stderr)
-        return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    for key, value in out.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+        for key, value in out.items():
+            print(f"{key} = {value:.6g}")
+        return 0
+    return exit_status(name, report, errors)
 
 
 def bench_arguments(description, out):
