@@ -567,8 +567,8 @@ Attempts at the loop bench's 35 CPU minutes (listed as bench_cpu until the CI ru
 
 What bounds it. The main run's time points are set by the truncation error: in the 25 ns trial a maximum
 step of 6 to 9 ps or of 12.5 to 15 ps took 5 to 17% more iterations than 10 ps, and 20 ps stopped on the
-time step; vntol ten times, abstol a hundred times and chgtol twice as loose saved under 2%. Its length is the settling it must
-show, 0.28 us after the step and 8 cycles of hold. The PSP103 evaluation with its pow, log and exp is
+time step; vntol ten times, abstol a hundred times and chgtol twice as loose saved under 2%. Its
+length is the settling it must show, 0.28 us after the step and 8 cycles of hold. The PSP103 evaluation with its pow, log and exp is
 about two thirds of the CPU (perf over the trial). And a CPU second is not a fixed amount of work here:
 the same trial took 60.8 s and then 76.7 s 33 minutes later on an otherwise idle machine, with the same
 iterations, and an 8 ns trial took 25.5 s alone, 28.6 to 32.6 s with eight copies at once and 34.3 to
@@ -578,5 +578,7 @@ The chord placed by the nominal gain spans 0.537 to 0.587 V at tt and reads 192 
 over 0.540 to 0.590 V before. The bench's gap to the model rose from 15.0% to 18.1% with attempts 1 and
 2 together; the runs do not separate the two. Decks of band 19 at 0.537, 0.540, 0.587, 0.590 and
 0.600 V give slopes of 133 to 396 MHz/V between points 3 mV apart: each deck's frequency scatters by
-about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 5%.
+about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 5%. Not mended: a
+longer chord would read past the voltages the loop sweeps, and more points cost a deck each (about
+45 CPU s). The scatter stays inside what row model_agreement_tt bounds.
 
