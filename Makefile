@@ -1,7 +1,6 @@
 PYTHON ?= python3
 .DEFAULT_GOAL := all
-include mk/cosim.mk
-include mk/crossings.mk
+include $(sort $(wildcard mk/*.mk))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
