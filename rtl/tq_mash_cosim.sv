@@ -46,9 +46,20 @@ module tq_mash_cosim (
 
   assign rst_n = booted ? rst_pin : boot_n;
 
-  // PRESET ON THE FIRST EDGE
-  // The first div edge after reset steps from the preset state, and p_start
-  // stands in for the modulus of the cycle in progress until then.
+  // PRESET AFTER RESET
+  // The product MASH has no preset port, so the state is written into it as
+  // reset releases. Its reset branch runs only on the falling edge of rst_n,
+  // so the first div edge after reset steps from the preset state, and
+  // p_start stands in for the modulus of the cycle in progress until then.
+  always @(posedge rst_n) begin
+    mash.acc1      = preset_acc1;
+    mash.acc2      = preset_acc2;
+    mash.acc3      = preset_acc3;
+    mash.carry2_d  = preset_carry[0];
+    mash.carry3_d  = preset_carry[1];
+    mash.carry3_dd = preset_carry[2];
+  end
+
   always_ff @(posedge div or negedge rst_n) begin
     if (!rst_n)
       pending <= 1'b1;
@@ -56,12 +67,7 @@ module tq_mash_cosim (
       pending <= 1'b0;
   end
 
-  tq_mash mash (
-    .div, .rst_n, .nint, .frac,
-    .load(pending),
-    .preset_acc1, .preset_acc2, .preset_acc3, .preset_carry,
-    .p
-  );
+  tq_mash mash (.div, .rst_n, .nint, .frac, .p);
 
   assign pins_out = pending ? p_start[3:0] : p[3:0];
 

@@ -4,7 +4,6 @@ module tb_mash;
 
   logic        div = 1'b0;
   logic        rst_n = 1'b0;
-  logic        load = 1'b0;
   logic [4:0]  nint;
   logic [19:0] frac;
   logic [20:0] preset_acc1, preset_acc2, preset_acc3;
@@ -43,14 +42,23 @@ module tb_mash;
     #2 div = 1'b1;
     #2 div = 1'b0;
     if (p !== 5'd23) $fatal(1, "p is %0d in reset", p);
+    // PRESET
+    // The modulator has no preset port, so its state is written in as reset
+    // releases and the first edge steps from it.
     #2 rst_n = 1'b1;
-    load = preset[0];
+    if (preset) begin
+      dut.acc1      = preset_acc1;
+      dut.acc2      = preset_acc2;
+      dut.acc3      = preset_acc3;
+      dut.carry2_d  = preset_carry[0];
+      dut.carry3_d  = preset_carry[1];
+      dut.carry3_dd = preset_carry[2];
+    end
 
     // RUN
     repeat (cycles) begin
       #3 div = 1'b1;
-      #1 load = 1'b0;
-      $fdisplay(file, "%0d", p);
+      #1 $fdisplay(file, "%0d", p);
       #1 div = 1'b0;
     end
 

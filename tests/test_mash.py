@@ -89,6 +89,52 @@ def test_rtl_preset_with_carry_history(testbench):
     assert first_mismatch(got, mash.sequence(frac, 200, state=cleared)) is not None
 
 
+# CO-SIMULATION WRAPPER UNDER ICARUS
+
+@pytest.fixture(scope="session")
+def wrapper_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tb_mash_cosim")
+    vvp = folder / "tb_mash_cosim.vvp"
+    subprocess.run(
+        [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_mash_cosim", "-o", str(vvp),
+         str(ROOT / "tests/tb_mash_cosim.sv"), str(ROOT / "rtl/tq_mash_cosim.sv"),
+         str(ROOT / "rtl/tq_mash.sv")],
+        check=True, capture_output=True, text=True)
+    return vvp
+
+
+def run_wrapper(vvp, frac, start, mode, cycles):
+    out = vvp.parent / f"pins_{next(RUNS)}.txt"
+    args = [tool("vvp"), "-n", str(vvp), f"+cycles={cycles}", f"+out={out}", f"+mode={mode}",
+            *mash.plusargs(frac, start=start)]
+    proc = subprocess.run(args, capture_output=True, text=True)
+    assert proc.returncode == 0 and "FATAL" not in proc.stdout + proc.stderr, proc.stdout + proc.stderr
+    return np.loadtxt(out, dtype=np.int64, ndmin=1)
+
+
+def wrapper_expectation(frac, start, count):
+    """pins_out before the first edge and after each of count edges: p - 16, since p[4] is 1."""
+    p_start = mash.sequence(frac, start)[-1] if start else mash.P_RESET
+    return np.concatenate(([p_start], mash.sequence(frac, start + count)[start:])) - 16
+
+
+@pytest.mark.parametrize("fraction, start", [
+    (0.077, 0), (0.25, 1), (0.5, 5000), (0.880, 123457), (0.999, 100000)])
+@pytest.mark.parametrize("mode", (0, 1))
+def test_wrapper_continues_reference(wrapper_bench, fraction, start, mode):
+    """Reset released at 1.1 ns (mode 0) or rst_n tied high with div high at time 0 (mode 1)."""
+    frac = mash.frac_word(fraction)
+    got = run_wrapper(wrapper_bench, frac, start, mode, 6000)
+    assert first_mismatch(got, wrapper_expectation(frac, start, 6000)) is None
+
+
+def test_wrapper_presets_again_after_a_second_reset(wrapper_bench):
+    frac = mash.frac_word(0.25)
+    got = run_wrapper(wrapper_bench, frac, 5000, 2, 4000)
+    half = wrapper_expectation(frac, 5000, 2000)
+    assert first_mismatch(got, np.concatenate((half, half))) is None
+
+
 # WRONG EXPECTATIONS MUST FAIL
 
 def test_shifted_expectation_is_caught(testbench):
