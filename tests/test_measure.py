@@ -607,3 +607,129 @@ def test_read_waves_missing_name_short_garbled_or_absent_fails(tmp_path):
         measure.read_waves(path, min_rows=1)
     with pytest.raises(measure.MeasureError):
         measure.read_waves(tmp_path / "none.dat")
+
+
+# NOISE AND SPUR BUDGET
+
+def test_local_slope_of_a_curve_is_not_the_chord():
+    x = np.linspace(0.4e-9, 2.5e-9, 22)
+    y = 60e-6 * x + 8e3 * (x - 1.5e-9) ** 2 - 96e-15
+    assert measure.local_slope(x, y, 1.5e-9, 0.3e-9) == pytest.approx(60e-6, rel=1e-6)
+    assert measure.local_slope(x, y, 2.0e-9, 0.3e-9) == pytest.approx(60e-6 + 2 * 8e3 * 0.5e-9, rel=1e-6)
+
+
+def test_local_slope_too_few_points_or_garbled_fails():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.local_slope(x, x, 0.0, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.local_slope(x, np.array([0.0, np.nan, 2.0, 3.0]), 1.5, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.local_slope(x, x[:3], 1.5, 2.0)
+
+
+def kicked_crossings(period, kicks, shifts, count):
+    edges = np.arange(count) * period
+    for kick, shift in zip(kicks, shifts):
+        edges = np.where(edges > kick, edges + shift, edges)
+    return edges
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_shifts_known_phase_and_shift(sign):
+    period = 200e-12
+    kicks = np.array([1.05e-9, 2.27e-9])
+    shifts = sign * np.array([0.3e-12, -0.1e-12])
+    edges = kicked_crossings(period, kicks, shifts, 20)
+    phases, found = measure.kick_shifts(edges, kicks, 0.65e-9, 0.3e-9, 1.1e-9)
+    assert np.allclose(found, shifts, atol=1e-16)
+    assert np.allclose(phases, [0.25, (0.07e-9 - shifts[0]) / period], atol=1e-6)
+
+
+def test_kick_shifts_without_crossings_fails():
+    edges = np.arange(5) * 200e-12
+    with pytest.raises(measure.MeasureError):
+        measure.kick_shifts(edges, [0.5e-9], 0.65e-9, 0.3e-9, 1.1e-9)
+
+
+@pytest.mark.parametrize("amplitude", [2.0, -1.0])
+def test_periodic_rms_of_a_sine_and_an_offset(amplitude):
+    phases = np.linspace(0, 1, 23, endpoint=False) + 0.01
+    rms, mean = measure.periodic_rms(phases, 0.5 + amplitude * np.sin(2 * np.pi * phases))
+    assert rms == pytest.approx(np.sqrt(0.25 + amplitude ** 2 / 2), rel=1e-9)
+    assert mean == pytest.approx(0.5, abs=1e-9)
+
+
+def test_periodic_rms_clustered_or_short_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.periodic_rms(np.linspace(0, 0.5, 20), np.ones(20))
+    with pytest.raises(measure.MeasureError):
+        measure.periodic_rms(np.linspace(0, 1, 6, endpoint=False), np.ones(6))
+
+
+def two_tones(first, second, rate=104e6, count=1 << 14):
+    k = np.arange(count)
+    return (first[1] * np.sin(2 * np.pi * first[0] * k / rate)
+            + second[1] * np.sin(2 * np.pi * second[0] * k / rate + 1.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_tone_picks_the_larger_in_both_orders(order):
+    tones = [(1.234e6, 3e-12), (5.31e6, 1e-12)][::order]
+    frequency, amplitude = measure.tone_spectrum(two_tones(*tones), 104e6)
+    offset, size, found = measure.worst_tone(frequency, amplitude, 20e3)
+    assert found
+    assert offset == pytest.approx(1.234e6, abs=2 * 104e6 / (1 << 14))
+    assert size == pytest.approx(3e-12, rel=0.02)
+
+
+def test_worst_tone_in_noise_is_a_bound_and_not_a_tone():
+    noise = np.random.default_rng(5).normal(0, 1e-12, 1 << 14)
+    frequency, amplitude = measure.tone_spectrum(noise, 104e6)
+    _, size, found = measure.worst_tone(frequency, amplitude, 20e3)
+    assert not found
+    assert 0 < size < 1e-12
+
+
+def test_tone_spectrum_short_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.tone_spectrum(np.ones(10), 104e6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_spectrum(np.full(128, np.nan), 104e6)
+    frequency, amplitude = measure.tone_spectrum(np.ones(128), 104e6)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_tone(frequency, amplitude, 20e3)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_tone(frequency[:-1], amplitude, 20e3)
+
+
+def test_edge_spur_of_a_known_timing_tone():
+    # 1 ps peak at 2.4 GHz is 0.0151 rad of phase, sidebands of 0.00754 each
+    assert measure.edge_spur_dbc(1e-12, 2.4e9) == pytest.approx(20 * np.log10(np.pi * 2.4e-3), abs=1e-9)
+    assert measure.edge_spur_dbc(2e-12, 2.4e9) - measure.edge_spur_dbc(1e-12, 2.4e9) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_spur_dbc(-1e-12, 2.4e9)
+
+
+def test_rms_jitter_of_a_flat_spectrum():
+    frequency = np.geomspace(1e3, 1e8, 50)
+    density = np.full(50, 1e-12)
+    expected = np.sqrt(1e-12 * (10e6 - 10e3)) / (2 * np.pi * 2.4e9)
+    assert measure.rms_jitter(frequency, density, 2.4e9, 10e3, 10e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_rms_jitter_of_a_falling_spectrum():
+    frequency = np.geomspace(1e3, 1e8, 80)
+    density = 1e-2 / frequency ** 2
+    expected = np.sqrt(1e-2 * (1 / 10e3 - 1 / 10e6)) / (2 * np.pi * 2.4e9)
+    assert measure.rms_jitter(frequency, density, 2.4e9, 10e3, 10e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_rms_jitter_outside_band_or_garbled_fails():
+    frequency = np.geomspace(1e3, 1e8, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_jitter(frequency, np.ones(50), 2.4e9, 100.0, 10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_jitter(frequency, -np.ones(50), 2.4e9, 10e3, 10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_jitter(frequency[::-1], np.ones(50), 2.4e9, 10e3, 10e6)

@@ -452,3 +452,129 @@ def step_gain(extra_charge, output_rise, step):
     design = np.column_stack([np.full(len(extra), step), -rise])
     (gain, capacitance), *_ = np.linalg.lstsq(design, extra, rcond=None)
     return float(gain), float(capacitance)
+
+
+# NOISE AND SPUR BUDGET
+
+def local_slope(x, y, at, span):
+    """Slope of y(x) at a point, from a parabola through the points within span of it (not a
+    chord between two points)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("slope: need finite x and y of equal length")
+    near = np.abs(x - at) <= span
+    if np.count_nonzero(near) < 3 or np.ptp(x[near]) == 0:
+        raise MeasureError("slope: fewer than three points near %.4g" % at)
+    scale = np.ptp(x[near])
+    a, b, _ = np.polyfit((x[near] - at) / scale, y[near], 2)
+    return float(b / scale)
+
+
+def kick_shifts(crossings, kicks, before, after, stop):
+    """Phase of each kick in its cycle (0 to 1 from the last rising crossing) and the time
+    shift of the crossings that it causes. The crossings within before ahead of a kick and
+    those from after to stop behind it share one line a cycle, which the shift offsets. A
+    positive shift makes the later crossings late."""
+    crossings = np.asarray(crossings, dtype=float)
+    index = np.arange(len(crossings))
+    phases, shifts = [], []
+    for kick in np.asarray(kicks, dtype=float):
+        early = (crossings > kick - before) & (crossings < kick)
+        late = (crossings > kick + after) & (crossings < kick + stop)
+        if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 2:
+            raise MeasureError("kick at %.4g s: too few crossings around it" % kick)
+        chosen = early | late
+        design = np.column_stack([np.ones(np.count_nonzero(chosen)), index[chosen], late[chosen]])
+        (_, cycle, shift), *_ = np.linalg.lstsq(design, crossings[chosen], rcond=None)
+        last = crossings[early].max()
+        phases.append(((kick - last) / cycle) % 1.0)
+        shifts.append(shift)
+    return np.array(phases), np.array(shifts)
+
+
+def periodic_rms(phases, values, harmonics=3):
+    """Rms over a cycle of a periodic function sampled at phases (0 to 1), from its Fourier
+    series fitted up to the given harmonic, with the mean of that series."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or len(phases) < 2 * harmonics + 3:
+        raise MeasureError("periodic: need more samples than twice the harmonics plus two")
+    ordered = np.sort(phases % 1.0)
+    if np.max(np.diff(np.append(ordered, ordered[0] + 1.0))) > 0.25:
+        raise MeasureError("periodic: the samples leave a quarter of the cycle empty")
+    angle = 2 * np.pi * phases
+    columns = [np.ones_like(angle)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * angle), np.sin(n * angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    rms = np.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2)
+    return float(rms), float(coefficients[0])
+
+
+def tone_spectrum(x, rate):
+    """Peak amplitude of a tone at each frequency bin of a sampled sequence (flat-top window,
+    so a tone between bins reads within 0.1 dB)."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or len(x) < 64 or not np.all(np.isfinite(x)) or rate <= 0:
+        raise MeasureError("spectrum: need at least 64 finite samples and a positive rate")
+    window = _flat_top(len(x))
+    amplitude = 2 * np.abs(np.fft.rfft((x - x.mean()) * window)) / window.sum()
+    return np.fft.rfftfreq(len(x), 1 / rate), amplitude
+
+
+def _flat_top(count):
+    k = np.arange(count) * 2 * np.pi / count
+    terms = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+    return sum(((-1) ** n) * a * np.cos(n * k) for n, a in enumerate(terms))
+
+
+def worst_tone(frequency, amplitude, low, floor_bins=64, margin=6.0):
+    """Largest tone above low: a local maximum that stands margin times (amplitude) above the
+    median of the bins around it. Returns its frequency, amplitude and whether one stood out;
+    where none does, the largest bin is returned as a bound."""
+    frequency = np.asarray(frequency, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if frequency.shape != amplitude.shape or len(frequency) < 2 * floor_bins:
+        raise MeasureError("tone: spectrum too short for its floor")
+    usable = np.flatnonzero(frequency > low)
+    if len(usable) < 3:
+        raise MeasureError("tone: no bins above %.4g Hz" % low)
+    padded = np.pad(amplitude, floor_bins, mode="edge")
+    windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * floor_bins + 1)
+    floor = np.median(windows, axis=1)
+    peak = np.zeros(len(amplitude), dtype=bool)
+    peak[1:-1] = (amplitude[1:-1] >= amplitude[:-2]) & (amplitude[1:-1] >= amplitude[2:])
+    tones = usable[peak[usable] & (amplitude[usable] > margin * floor[usable])]
+    if len(tones):
+        best = tones[np.argmax(amplitude[tones])]
+        return float(frequency[best]), float(amplitude[best]), True
+    best = usable[np.argmax(amplitude[usable])]
+    return float(frequency[best]), float(amplitude[best]), False
+
+
+def edge_spur_dbc(amplitude, carrier):
+    """Sideband of a tone of peak amplitude (seconds) in the timing of a carrier's edges, in dB
+    below the carrier."""
+    if not (amplitude >= 0 and carrier > 0):
+        raise MeasureError("spur: amplitude and carrier must be positive")
+    if amplitude == 0:
+        return float("-inf")
+    return float(20 * np.log10(np.pi * carrier * amplitude))
+
+
+def rms_jitter(frequency, phase_noise, carrier, low, high):
+    """Rms jitter in seconds of a carrier from its one-sided phase noise (rad^2/Hz) integrated
+    from low to high (trapezoids in log frequency)."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if frequency.shape != phase_noise.shape or frequency.ndim != 1 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("jitter: need rising frequencies and one density each")
+    if not (np.all(np.isfinite(phase_noise)) and np.all(phase_noise >= 0)) or carrier <= 0:
+        raise MeasureError("jitter: densities must be finite and not negative")
+    if low < frequency[0] or high > frequency[-1] or low >= high:
+        raise MeasureError("jitter: band outside the spectrum")
+    grid = np.geomspace(low, high, 2001)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(phase_noise, 1e-300))))
+    variance = np.sum(np.diff(grid) * (density[1:] + density[:-1]) / 2)
+    return float(np.sqrt(variance) / (2 * np.pi * carrier))

@@ -1,0 +1,226 @@
+from math import pi
+
+import numpy as np
+import pytest
+from scipy import integrate, signal, special
+
+from tq import budget, loop, mash, modelparams
+
+FREF = 104e6
+T_REF = 1 / FREF
+
+
+def synthetic(kvco=150e6, pump_gain=67e-6, bump=0.0, curvature=0.0):
+    """A parameter set of the first-cut loop: straight bands 20 MHz apart, a pump whose charge
+    is pump_gain times the lead less Ioff's, with an optional bump in the oscillator's slope at
+    0.6 V and a bend in the charge curve."""
+    vt = np.linspace(0.2, 1.0, 17)
+    shape = 0.1 * np.sqrt(pi) / 2 * special.erf((vt - 0.6) / 0.1)
+    rise = kvco * ((vt - 0.6) + bump * shape)
+    p = dict(vdd=1.2, vdd_osc=1.5, temp_c=27.0, fref_hz=FREF, window_v=[0.35, 0.85],
+             vtune_clamp_v=[0.1, 1.1], osc_vtune_v=list(vt))
+    for band in range(32):
+        p[f"osc_band_{band:02d}_hz"] = list(4.53e9 + band * 20e6 + rise)
+    p.update(osc_tc_per_k=-50e-6, osc_start_s=20e-9, hold_v=0.6, hold_tau_s=1e-6,
+             lf_r1_ohm=32e3, lf_c1_f=50e-12, lf_c2_f=1.0e-12, lf_r3_ohm=20e3, lf_c3_f=0.5e-12)
+    vout = np.linspace(0.25, 0.95, 9)
+    p.update(cp_vout_v=list(vout), cp_iup_a=[67e-6] * 9, cp_idn_a=[67e-6] * 9, cp_ioff_a=[10e-6] * 9)
+    leads = np.linspace(-0.5e-9, 3e-9, 36)
+    p.update(cp_lead_s=list(leads), cp_charge_vout_v=[0.35, 0.6, 0.85], pfd_reset_s=200e-12,
+             div_delay_s=300e-12)
+    up = pump_gain * leads + curvature * (leads - 1.5e-9) ** 2
+    charge = np.where(leads > 0, up, 67e-6 * leads) - 10e-6 * T_REF
+    for k in range(3):
+        p[f"cp_charge_c_{k}"] = list(charge)
+    return p
+
+
+def parts(params):
+    values = budget.checked(params)
+    return values, budget.Tuning(values), budget.Pump(values)
+
+
+# LOOP AND PEAKING
+
+def test_first_cut_peaks_as_the_loop_model():
+    values, tuning, pump = parts(synthetic())
+    result = budget.peaking(values, tuning, pump)
+    assert result["peaking_db"] == pytest.approx(0.72, abs=0.05)
+    assert result["peaking_kvco_mhz_v"] == pytest.approx(150, rel=0.01)
+    assert result["peaking_pump_gain_ua"] == pytest.approx(67, rel=0.01)
+
+
+def test_peaking_takes_the_local_slope_not_the_chord():
+    # a dip to half the gain around hold_v, which a chord across the window would hardly see
+    values, tuning, pump = parts(synthetic(bump=-0.5))
+    result = budget.peaking(values, tuning, pump)
+    assert result["peaking_kvco_mhz_v"] < 0.55 * 150
+    assert result["peaking_db"] > 1.05
+    model = budget.loop_at(values, 23.5, result["peaking_kvco_mhz_v"] * 1e6, result["peaking_pump_gain_ua"] * 1e-6)
+    assert loop.peaking_db(model) == pytest.approx(result["peaking_db"], abs=0.02)
+
+
+def test_lock_lead_and_gain_of_a_straight_charge_curve():
+    values, tuning, pump = parts(synthetic(pump_gain=60e-6))
+    lead = pump.lock_lead(0.6)
+    assert lead == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-6)
+    assert pump.gain(0.6, lead) == pytest.approx(60e-6, rel=1e-6)
+
+
+def test_reachable_voltages_hold_the_residual_and_drift():
+    values, tuning, pump = parts(synthetic())
+    voltages = budget.reachable_voltages(values, tuning, 16, 4.9e9)
+    residual = 0.55 * 20e6 / 150e6
+    cold, warm = 50e-6 * 4.9e9 * 67 / 150e6, 50e-6 * 4.9e9 * 58 / 150e6
+    assert voltages[0] == pytest.approx(0.6 - residual - cold, abs=1e-4)
+    assert voltages[-1] == pytest.approx(0.6 + residual + warm, abs=1e-4)
+
+
+# FRACTIONAL SPURS
+
+def test_one_tone_of_known_charge_gives_the_loop_equation():
+    model = loop.Loop(icp=60e-6, kvco=2 * pi * 150e6, n_ratio=23.5)
+    cycles = 1 << 14
+    f_tone = 64 * FREF / cycles
+    charge = 0.1e-15
+    k = np.arange(cycles)
+    departure = charge / 60e-6 * np.sin(2 * pi * f_tone * k / FREF)
+    timing = budget.lo_timing(np.zeros(cycles), departure, model, FREF)
+    offset, dbc, found = budget.worst_spur(timing, FREF, 23.5 * FREF)
+    expected = 20 * np.log10(pi * 23.5 * FREF * charge / 60e-6 * abs(model.closed_loop(f_tone)))
+    assert found
+    assert offset == pytest.approx(f_tone)
+    assert dbc == pytest.approx(expected, abs=0.1)
+    _, louder, _ = budget.worst_spur(2 * timing, FREF, 23.5 * FREF)
+    assert louder - dbc == pytest.approx(6.02, abs=0.05)
+
+
+def test_straight_charge_curve_gives_no_spur_near_the_limit():
+    values, tuning, pump = parts(synthetic(pump_gain=60e-6))
+    row = budget.channel_spur(values, tuning, pump, 2418e6, cycles=1 << 14)
+    assert row["lead"] == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-3)
+    assert row["dbc"] < -55
+
+
+def test_bent_charge_curve_raises_the_spurs():
+    straight = parts(synthetic(pump_gain=60e-6))
+    bent = parts(synthetic(pump_gain=60e-6, curvature=6e3))
+    levels = [budget.channel_spur(*p, 2432e6, cycles=1 << 14)["dbc"] for p in (straight, bent)]
+    assert levels[1] > levels[0] + 6
+
+
+def test_excursion_wider_than_the_curve_fails():
+    charge = lambda lead: lead
+    with pytest.raises(budget.BudgetError):
+        budget.static_lead(charge, np.array([-3e-9, 3e-9]), np.array([0.0, 1e-9]))
+
+
+# JITTER
+
+def test_mash_noise_matches_the_reference_modulator():
+    frac = mash.frac_word(0.3171)
+    n_ratio = mash.ratio(frac)
+    p = mash.sequence(frac, 1 << 17)[1 << 10:]
+    phase = 2 * pi * mash.cumulative_phase(p, n_ratio)
+    frequency, density = signal.welch(phase - phase.mean(), fs=FREF, nperseg=1 << 12)
+    band = (frequency > 2e6) & (frequency < 20e6)
+    ratio = density[band] / budget.mash_phase_noise(frequency[band], FREF)
+    assert 10 * np.log10(np.mean(ratio)) == pytest.approx(0.0, abs=1.0)
+
+
+def white_pump_noise(current_density):
+    values, tuning, pump = parts(synthetic())
+    point = budget.lock_point(values, tuning, pump, 2441e6)
+    z = point["loop"].filter_impedance(budget.NOISE_GRID)
+    densities = {"pump": current_density * np.abs(z) ** 2}
+    silent = dict(isf_rms=0.0, tank_noise=0.0)
+    kvco = tuning.slope(point["band"], point["vtune"])
+    return point, budget.channel_noise(values, point, kvco, silent, densities, 0.0)
+
+
+def test_white_current_noise_reaches_the_lo_through_h():
+    point, noise = white_pump_noise(1e-22)
+    model = point["loop"]
+    n_ratio = point["n_ratio"]
+    expected = 1e-22 * (2 * pi * n_ratio / model.icp) ** 2 * np.abs(model.closed_loop(budget.NOISE_GRID)) ** 2
+    assert np.allclose(noise["pump"], expected, rtol=1e-6)
+    assert noise["oscillator"].max() == 0 and noise["divider"].max() == 0
+
+
+def test_white_current_noise_integrates_to_the_known_jitter():
+    point, noise = white_pump_noise(1e-22)
+    model = point["loop"]
+    scale = 1e-22 * (2 * pi * point["n_ratio"] / model.icp) ** 2
+
+    def density(log_f):
+        f = np.exp(log_f)
+        return scale * abs(model.closed_loop(f)) ** 2 * f
+
+    variance, _ = integrate.quad(density, np.log(10e3), np.log(10e6), limit=200)
+    expected = np.sqrt(variance) / (2 * pi * point["f_lo"])
+    found = budget.measure.rms_jitter(budget.NOISE_GRID, noise["pump"], point["f_lo"], 10e3, 10e6)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_oscillator_noise_from_its_impulse_sensitivity():
+    osc = dict(isf_rms=1e12, tank_noise=5e-22)
+    # 1e24 * 5e-22 / (2 pi 1 MHz)^2 = 1.27e-11 rad^2/Hz, -112 dBc/Hz at the oscillator
+    assert budget.oscillator_phase_noise(np.array([1e6]), osc)[0] == pytest.approx(1.2665e-11, rel=1e-3)
+
+
+def test_noise_groups_add_device_totals_once():
+    names = ["frequency", "onoise_n.xcp.xm1.nsg13_lv_nmos", "onoise_n.xcp.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xbias.xm2.nsg13_lv_pmos", "onoise_n.xlf.xr1.nr1", "onoise_n.xlf.xr1.nr1_body",
+             "onoise_rref_sh", "onoise_rref_sh_thermal", "onoise_spectrum"]
+    row = [1e5, 3e-7, 2.9e-7, 4e-7, 1e-7, 1e-7, 2e-8, 2e-8, np.sqrt(9e-14 + 16e-14 + 1e-14 + 4e-16)]
+    groups = budget.noise_groups(names, np.array([row]))
+    assert groups["pump"][0] == pytest.approx(9e-14)
+    assert groups["bias"][0] == pytest.approx(16e-14)
+    assert groups["filter"][0] == pytest.approx(1e-14)
+    assert groups["drivers"][0] == pytest.approx(4e-16)
+    row[-1] *= 1.5
+    with pytest.raises(budget.BudgetError):
+        budget.noise_groups(names, np.array([row]))
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    modelparams.write(path, synthetic())
+    values = budget.checked(modelparams.read(path))
+    assert values["osc_table"].shape == (32, 17)
+    assert values["cp_charge"].shape == (3, 36)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    modelparams.write(path, synthetic())
+    text = path.read_text()
+
+    path.write_text(text.replace("lf_r1_ohm 32000", "lf_r1_ohm 32k"))
+    with pytest.raises(ValueError):
+        budget.checked(modelparams.read(path))
+
+    for cut in ("osc_band_31_hz", "cp_charge_c_2", "hold_v"):
+        path.write_text("\n".join(l for l in text.splitlines() if not l.startswith(cut + " ")) + "\n")
+        with pytest.raises(budget.BudgetError):
+            budget.checked(modelparams.read(path))
+
+    params = synthetic()
+    params["cp_lead_s"] = params["cp_lead_s"][5:]
+    with pytest.raises(budget.BudgetError):
+        budget.checked(params)
+    params = synthetic()
+    params["osc_band_07_hz"] = params["osc_band_07_hz"][::-1]
+    with pytest.raises(budget.BudgetError):
+        budget.checked(params)
+    params = synthetic()
+    params["cp_charge_c_1"] = params["cp_charge_c_1"][:-1]
+    with pytest.raises(budget.BudgetError):
+        budget.checked(params)
+
+
+def test_unknown_part_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.estimate(synthetic(), "tt", tmp_path, parts=("spur",))
