@@ -2,6 +2,7 @@
 module tq_bandcal #(
   parameter int SETTLE_CYCLES = 4,     // bias settling and the two-flop count latency
   parameter int PROBE_LIMIT   = 1024,  // no decision by then means within 0.2%
+  parameter int TIMING_LIMIT  = 2047,  // a timed probe may run past PROBE_LIMIT to its third change
   parameter int EDGE_TIME_MIN = 500    // shorter timing at band 0 or 31 means off target
 ) (
   input  logic       refclk,
@@ -31,27 +32,33 @@ module tq_bandcal #(
 
   // PROBE STATE
   logic [7:0]  baseline;
-  logic [10:0] cycles, first_change;
-  logic        changed, decided, slow, timed;
+  logic [10:0] cycles, first_up, first_down;
+  logic        seen_up, seen_down, decided, slow, timed;
   logic [3:0]  settle;
 
   // PROBE ARITHMETIC
   logic [7:0]  offset, magnitude;
-  logic [10:0] cycles_next, first_next, elapsed;
-  logic        changed_next, decided_next, slow_next;
-  logic        end_decided, end_limit, in_range;
+  logic [10:0] cycles_next, first_up_next, first_down_next, elapsed;
+  logic        up, down, decided_next, slow_next;
+  logic [10:0] rival_time;
+  logic        outlasted, end_decided, end_limit, in_range;
 
   assign offset       = count_diff - baseline;
   assign magnitude    = offset[7] ? -offset : offset;
   assign cycles_next  = cycles + 1'b1;
-  assign changed_next = changed || (offset != '0);
-  assign first_next   = changed ? first_change : cycles_next;
-  assign decided_next = decided || (magnitude >= 8'd2);
-  assign slow_next    = decided ? slow : offset[7];
-  assign elapsed      = cycles_next - first_next;
-  assign end_decided  = decided_next && (!timed || magnitude >= 8'd3);
-  assign end_limit    = (cycles_next == PROBE_LIMIT[10:0]);
-  assign in_range     = !decided_next;
+  assign up              = !offset[7] && offset != '0;
+  assign down            = offset[7];
+  assign first_up_next   = (seen_up || !up) ? first_up : cycles_next;
+  assign first_down_next = (seen_down || !down) ? first_down : cycles_next;
+  assign decided_next    = decided || (magnitude >= 8'd2);
+  assign slow_next       = decided ? slow : offset[7];
+  assign elapsed         = cycles_next - (slow_next ? first_down_next : first_up_next);
+  assign rival_time      = reprobe_low ? rejected_time : kept_time;
+  assign outlasted       = final_pair && elapsed > rival_time;
+  assign end_decided     = decided_next && (!timed || magnitude >= 8'd3 || outlasted);
+  assign end_limit       = (!decided_next && cycles_next == PROBE_LIMIT[10:0])
+                        || cycles_next == TIMING_LIMIT[10:0];
+  assign in_range        = !decided_next;
 
   // Timing of the last probe, kept for DECIDE
   logic [10:0] probe_time;
@@ -82,8 +89,10 @@ module tq_bandcal #(
       kept_slow      <= 1'b0;
       baseline       <= '0;
       cycles         <= '0;
-      first_change   <= '0;
-      changed        <= 1'b0;
+      first_up       <= '0;
+      first_down     <= '0;
+      seen_up        <= 1'b0;
+      seen_down      <= 1'b0;
       decided        <= 1'b0;
       slow           <= 1'b0;
       timed          <= 1'b0;
@@ -121,8 +130,10 @@ module tq_bandcal #(
           if (settle == SETTLE_CYCLES[3:0] - 1'b1) begin
             baseline     <= count_diff;
             cycles       <= '0;
-            first_change <= '0;
-            changed      <= 1'b0;
+            first_up     <= '0;
+            first_down   <= '0;
+            seen_up      <= 1'b0;
+            seen_down    <= 1'b0;
             decided      <= 1'b0;
             slow         <= 1'b0;
             state        <= PROBE;
@@ -131,13 +142,17 @@ module tq_bandcal #(
 
         // COUNT UNTIL A DECISION
         // The first change of the count difference falls anywhere in the
-        // first 1/e cycles, but the first to the third change is 2/e.
+        // first 1/e cycles, but the first to the third change is 2/e. The
+        // first change is timed in each direction, because the MASH can flick
+        // the difference to the wrong side when a probe starts on a count edge.
         PROBE: begin
-          cycles       <= cycles_next;
-          changed      <= changed_next;
-          first_change <= first_next;
-          decided      <= decided_next;
-          slow         <= slow_next;
+          cycles     <= cycles_next;
+          seen_up    <= seen_up || up;
+          seen_down  <= seen_down || down;
+          first_up   <= first_up_next;
+          first_down <= first_down_next;
+          decided    <= decided_next;
+          slow       <= slow_next;
           if (end_decided || end_limit) begin
             probe_time     <= end_decided && !timed ? '0 : elapsed;
             probe_in_range <= in_range;
@@ -186,7 +201,8 @@ module tq_bandcal #(
         // LAST KEPT AGAINST LAST REJECTED
         // The last kept band is always result and the last rejected is
         // result + 1. Whichever was probed before the last two bits carries
-        // no timing, so it is probed once more.
+        // no timing, so it is probed once more, and that probe stops as soon
+        // as it has outlasted the other band.
         CHOOSE: begin
           if (result == 5'd31) begin
             band       <= 5'd31;

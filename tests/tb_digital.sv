@@ -1,0 +1,237 @@
+// Testbench that runs tq_digital against an oscillator of fixed bands and an ideal loop.
+`timescale 1ps/1fs
+module tb_digital;
+
+  localparam real T_REF = 1.0e12 / 104.0e6;   // ps
+
+  logic        refclk = 1'b0, div = 1'b0, rst_n;
+  logic        psel = 1'b0, pwrite = 1'b0;
+  logic [3:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        dn_sample = 1'b0, vt_high = 1'b0, vt_low = 1'b0;
+  logic        en, hold, cp_en, locked, lol, cal_fail;
+  logic [4:0]  band, trim, p;
+
+  tq_digital dut (.*);
+
+  // OSCILLATOR AND LOOP
+  // With the pump off the divided clock runs at the band's frequency over p.
+  // With the pump on and can_lock set, div follows ref 1.44 ns late, as the
+  // offset current holds it in lock, and without can_lock it runs 1% fast.
+  real    f_base, f_step, f_target, offset;
+  integer target_band, seed, errors;
+  logic   can_lock = 1'b1;
+
+  function automatic real f_osc(input logic [4:0] code);
+    return f_base + real'(code) * f_step;
+  endfunction
+
+  always #(T_REF / 2) refclk = ~refclk;
+
+  initial begin
+    real phase;
+    #1 phase = 1000.0 + ($urandom(seed) % 8000);
+    #(phase);
+    forever begin
+      if (cp_en && can_lock) begin
+        @(posedge refclk);
+        #1440 div = 1'b1;
+        #(T_REF / 2) div = 1'b0;
+      end else begin
+        real period;
+        period = 2.0e12 * real'(p) / f_osc(band);
+        if (cp_en === 1'b1)
+          period = 0.99 * period;
+        #(period / 2) div = 1'b1;
+        #(period / 2) div = 1'b0;
+      end
+    end
+  end
+
+  // REGISTER ACCESS
+  task automatic write_reg(input logic [3:0] addr, input logic [31:0] data);
+    @(negedge refclk);
+    psel = 1'b1; pwrite = 1'b1; paddr = addr; pwdata = data;
+    @(negedge refclk);
+    psel = 1'b0; pwrite = 1'b0; pwdata = '0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [31:0] data);
+    @(negedge refclk);
+    psel = 1'b1; pwrite = 1'b0; paddr = addr;
+    #1 data = prdata;
+    @(negedge refclk);
+    psel = 1'b0;
+  endtask
+
+  task automatic check(input logic condition, input string what);
+    if (!condition) begin
+      errors++;
+      $display("check failed: %s", what);
+    end
+  endtask
+
+  // Cycles until the sequencer reaches a state, or -1 after limit cycles
+  task automatic wait_state(input logic [3:0] code, input integer limit, output integer cycles);
+    cycles = 0;
+    while (dut.state_code != code && cycles < limit) begin
+      @(posedge refclk);
+      cycles++;
+    end
+    if (dut.state_code != code) cycles = -1;
+  endtask
+
+  function automatic logic [24:0] chan_word(input real f_lo_mhz);
+    return 25'($rtoi(f_lo_mhz / 104.0 * 1048576.0 + 0.5));
+  endfunction
+
+  // CASES
+  string  name;
+  integer cycles, search_cycles, limit;
+  logic [31:0] data;
+  logic [24:0] word;
+  real    f_lo, residual;
+
+  initial begin
+    rst_n = 1'b0;
+    errors = 0;
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("band=%d", target_band)) target_band = 12;
+    if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+    if (!$value$plusargs("lo=%f", f_lo)) f_lo = 2440.0;
+    f_step = 25.0e6;
+
+    // The channel sits offset steps above the target band at the held vtune
+    word = chan_word(f_lo);
+    f_target = 2.0 * 104.0e6 * (word[24:20] + (2.0 * word[19:0] + 1.0) / 2097152.0);
+    f_base = f_target - (target_band + offset) * f_step;
+
+    // RESET
+    repeat (3) @(posedge refclk);
+    check(hold === 1'b1 && en === 1'b0 && cp_en === 1'b0, "hold high, en and cp_en low in reset");
+    #100 rst_n = 1'b1;
+    repeat (4) @(posedge refclk);
+
+    // Search from power-up and lock
+    if (name == "search") begin
+      write_reg(4'd1, 32'(word));
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd3, 2000, cycles);
+      check(cycles > 552, "hold wait of 5.3 time constants before the first probe");
+      wait_state(4'd4, 6000, search_cycles);
+      check(search_cycles > 0, "search ends");
+      residual = (f_osc(band) - f_target) / f_step;
+      $display("band = %0d", band);
+      $display("residual_steps = %f", residual);
+      $display("search_cycles = %0d", search_cycles);
+      wait_state(4'd6, 5000, cycles);
+      check(locked === 1'b1 && cycles > 512, "lock after 512 clean cycles");
+    end
+
+    // Channel hop while locked
+    else if (name == "hop") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      write_reg(4'd1, 32'(chan_word(f_lo + 10.0)));
+      repeat (2) @(posedge refclk);
+      #1 check(locked === 1'b0, "locked clears on a CHAN write");
+      check(dut.state_code == 4'd2, "new channel goes back to the hold wait");
+      wait_state(4'd3, 2000, cycles);
+      check(dut.chan_cross.div_word == chan_word(f_lo + 10.0), "word reached the MASH before the search");
+      f_target = f_target + 20.0e6;
+      wait_state(4'd4, 6000, cycles);
+      residual = (f_osc(band) - f_target) / f_step;
+      $display("band = %0d", band);
+      $display("residual_steps = %f", residual);
+      wait_state(4'd6, 5000, cycles);
+      check(cycles > 0, "relock after the hop");
+    end
+
+    // Loss of lock at the top of the window
+    else if (name == "rail") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      data = 32'(band);
+      vt_high = 1'b1;
+      repeat (6) @(posedge refclk);
+      check(locked === 1'b0 && lol === 1'b1, "loss of lock with vtune above the window");
+      check(band == data[4:0] + 5'd1, "band steps up one code");
+      vt_high = 1'b0;
+      wait_state(4'd6, 5000, cycles);
+      check(cycles > 0, "relock after the band step");
+      read_reg(4'd4, data);
+      check(data[1] && data[11:8] == 4'd1, "STATUS lol and one failed attempt");
+      write_reg(4'd4, 32'h2);
+      check(lol === 1'b0, "lol clears on write 1");
+    end
+
+    // A loop that never locks
+    else if (name == "nolock") begin
+      can_lock = 1'b0;
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd7, 40000, cycles);
+      check(cycles > 0 && cal_fail === 1'b1, "second failure to lock ends in FAIL");
+      read_reg(4'd4, data);
+      check(data[11:8] == 4'd2 && data[2] && !data[0] && data[7:4] == 4'd7, $sformatf("STATUS after two failed attempts reads %h", data));
+    end
+
+    // Target beyond the top band
+    else if (name == "reach") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd7, 20000, cycles);
+      check(cycles > 0 && cal_fail === 1'b1 && locked === 1'b0, "calibration fails off the top band");
+      $display("band = %0d", band);
+    end
+
+    // Register map and channel range
+    else if (name == "regs") begin
+      write_reg(4'd2, 32'd21);
+      check(trim == 5'd21, "SKEW sets trim");
+      read_reg(4'd1, data);
+      check(data == 32'(chan_word(2440.0)), "CHAN resets to 2440 MHz");
+      write_reg(4'd1, 32'(chan_word(2399.9)));
+      read_reg(4'd4, data);
+      check(data[3] == 1'b1, "chan_error below 2400 MHz");
+      read_reg(4'd1, data);
+      check(data == 32'(chan_word(2440.0)), "old channel kept");
+      write_reg(4'd4, 32'h8);
+      read_reg(4'd4, data);
+      check(data[3] == 1'b0, "chan_error clears on write 1");
+      write_reg(4'd1, 32'(chan_word(2483.6)));
+      read_reg(4'd4, data);
+      check(data[3] == 1'b1, "chan_error above 2483.5 MHz");
+      write_reg(4'd4, 32'h8);
+      write_reg(4'd1, {7'd0, 5'd30, 20'd0});
+      read_reg(4'd4, data);
+      check(data[3] == 1'b1, "chan_error for nint 30");
+      write_reg(4'd4, 32'h8);
+      write_reg(4'd1, 32'(chan_word(2400.0)));
+      write_reg(4'd1, 32'(chan_word(2483.5)));
+      read_reg(4'd4, data);
+      check(data[3] == 1'b0, "both band edges accepted");
+      read_reg(4'd1, data);
+      check(data == 32'(chan_word(2483.5)), "CHAN reads back");
+      write_reg(4'd3, 32'd7);
+      write_reg(4'd0, 32'd3);
+      check(band == 5'd7, "override band");
+      read_reg(4'd3, data);
+      check(data == 32'd7, "BAND reads the band in use");
+      read_reg(4'd0, data);
+      check(data == 32'd3, "CTRL reads back");
+      @(negedge refclk);
+      check(prdata == '0, "prdata is 0 without psel");
+    end
+
+    else begin
+    $fatal(1, "unknown case %s", name);
+    end
+
+    $display("errors = %0d", errors);
+    $finish;
+  end
+
+endmodule
