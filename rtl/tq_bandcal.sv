@@ -54,7 +54,7 @@ module tq_bandcal #(
   assign slow_next       = decided ? slow : offset[7];
   assign elapsed         = cycles_next - (slow_next ? first_down_next : first_up_next);
   assign rival_time      = reprobe_low ? rejected_time : kept_time;
-  assign outlasted       = final_pair && elapsed > rival_time;
+  assign outlasted       = final_pair && elapsed > rival_time && band != 5'd0;
   assign end_decided     = decided_next && (!timed || magnitude >= 8'd3 || outlasted);
   assign end_limit       = (!decided_next && cycles_next == PROBE_LIMIT[10:0])
                         || cycles_next == TIMING_LIMIT[10:0];
@@ -202,7 +202,8 @@ module tq_bandcal #(
         // The last kept band is always result and the last rejected is
         // result + 1. Whichever was probed before the last two bits carries
         // no timing, so it is probed once more, and that probe stops as soon
-        // as it has outlasted the other band.
+        // as it has outlasted the other band. Band 0 runs to its third change
+        // because its timing also decides whether the target is out of reach.
         CHOOSE: begin
           if (result == 5'd31) begin
             band       <= 5'd31;
