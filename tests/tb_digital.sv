@@ -22,6 +22,7 @@ module tb_digital;
   real    f_base, f_step, f_target, offset;
   integer target_band, seed, errors;
   logic   can_lock = 1'b1;
+  logic   skip_edge = 1'b0;
 
   function automatic real f_osc(input logic [4:0] code);
     return f_base + real'(code) * f_step;
@@ -36,6 +37,10 @@ module tb_digital;
     forever begin
       if (cp_en && can_lock) begin
         @(posedge refclk);
+        if (skip_edge) begin
+          skip_edge = 1'b0;
+          @(posedge refclk);
+        end
         #1440 div = 1'b1;
         #(T_REF / 2) div = 1'b0;
       end else begin
@@ -167,6 +172,42 @@ module tb_digital;
       check(data[1] && data[11:8] == 4'd1, "STATUS lol and one failed attempt");
       write_reg(4'd4, 32'h2);
       check(lol === 1'b0, "lol clears on write 1");
+    end
+
+    // One divided edge lost in lock
+    else if (name == "slip") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      skip_edge = 1'b1;
+      wait_state(4'd2, 20, cycles);
+      @(posedge refclk);
+      #1 check(cycles > 0 && lol === 1'b1, "a slip is a loss of lock and starts a new search");
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "relock after the slip");
+      read_reg(4'd4, data);
+      check(data[11:8] == 4'd1, "one failed attempt");
+    end
+
+    // DN sampled high in lock
+    else if (name == "dn") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      for (int k = 0; k < 3; k++) begin
+        @(posedge refclk) dn_sample <= 1'b1;
+        @(posedge refclk) dn_sample <= 1'b0;
+        repeat (8) @(posedge refclk);
+      end
+      repeat (4) @(posedge refclk);
+      check(locked === 1'b1 && lol === 1'b0, "three high DN samples in 32 cycles keep lock");
+      repeat (30) @(posedge refclk);
+      for (int k = 0; k < 4; k++) begin
+        @(posedge refclk) dn_sample <= 1'b1;
+        @(posedge refclk) dn_sample <= 1'b0;
+        repeat (8) @(posedge refclk);
+      end
+      check(locked === 1'b0 && lol === 1'b1, "four high DN samples in 32 cycles lose lock");
     end
 
     // A loop that never locks
