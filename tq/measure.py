@@ -530,9 +530,9 @@ def _flat_top(count):
 
 
 def worst_tone(frequency, amplitude, low, floor_bins=64, margin=6.0):
-    """Largest tone above low: a local maximum that stands margin times (amplitude) above the
-    median of the bins around it. Returns its frequency, amplitude and whether one stood out;
-    where none does, the largest bin is returned as a bound."""
+    """Largest bin above low, with its frequency and whether it is a tone: a local maximum that
+    stands margin times (amplitude) above the median of the bins around it. A bin that is not a
+    tone bounds any tone hidden in the noise."""
     frequency = np.asarray(frequency, dtype=float)
     amplitude = np.asarray(amplitude, dtype=float)
     if frequency.shape != amplitude.shape or len(frequency) < 2 * floor_bins:
@@ -545,12 +545,9 @@ def worst_tone(frequency, amplitude, low, floor_bins=64, margin=6.0):
     floor = np.median(windows, axis=1)
     peak = np.zeros(len(amplitude), dtype=bool)
     peak[1:-1] = (amplitude[1:-1] >= amplitude[:-2]) & (amplitude[1:-1] >= amplitude[2:])
-    tones = usable[peak[usable] & (amplitude[usable] > margin * floor[usable])]
-    if len(tones):
-        best = tones[np.argmax(amplitude[tones])]
-        return float(frequency[best]), float(amplitude[best]), True
     best = usable[np.argmax(amplitude[usable])]
-    return float(frequency[best]), float(amplitude[best]), False
+    tone = bool(peak[best] and amplitude[best] > margin * floor[best])
+    return float(frequency[best]), float(amplitude[best]), tone
 
 
 def edge_spur_dbc(amplitude, carrier):
