@@ -93,7 +93,7 @@ module tb_digital;
 
   // CASES
   string  name;
-  integer cycles, search_cycles, limit;
+  integer cycles, search_cycles, search_end;  // search_end: cycles from enable
   logic [31:0] data;
   logic [24:0] word;
   real    f_lo, residual;
@@ -126,6 +126,7 @@ module tb_digital;
       wait_state(4'd3, 2000, cycles);
       check(cycles > 552, "hold wait of 5.3 time constants before the first probe");
       wait_state(4'd4, 6000, search_cycles);
+      search_end = cycles + search_cycles;
       check(search_cycles > 0, "search ends");
       residual = (f_osc(band) - f_target) / f_step;
       $display("band = %0d", band);
@@ -133,6 +134,7 @@ module tb_digital;
       $display("search_cycles = %0d", search_cycles);
       wait_state(4'd6, 5000, cycles);
       check(locked === 1'b1 && cycles > 512, "lock after 512 clean cycles");
+      $display("lock_cycles = %0d", search_end + cycles);
     end
 
     // Channel hop while locked
