@@ -1,4 +1,5 @@
 import argparse
+import resource
 import sys
 from math import pi
 from pathlib import Path
@@ -496,13 +497,21 @@ def estimate(params, corner, folder, seed=None, parts=("peaking", "jitter", "spu
     tuning = Tuning(values)
     pump = Pump(values)
     out = {}
-    if "peaking" in parts:
-        out.update(peaking(values, tuning, pump))
-    if "spurs" in parts:
-        out.update(spurs(values, tuning, pump, folder))
-    if "jitter" in parts:
-        out.update(jitter(values, corner, folder, tuning, pump))
+    for name, part in (("peaking", lambda: peaking(values, tuning, pump)),
+                       ("spurs", lambda: spurs(values, tuning, pump, folder)),
+                       ("jitter", lambda: jitter(values, corner, folder, tuning, pump))):
+        if name in parts:
+            start = cpu_seconds()
+            out.update(part())
+            out[f"budget_{name}_cpu_s"] = cpu_seconds() - start
     return out
+
+
+def cpu_seconds():
+    """CPU of this process and of the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

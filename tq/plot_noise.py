@@ -38,7 +38,7 @@ def main(argv=None):
     offset, noise, _ = read_noise(Path(args.folder) / "budget_noise.txt")
     band = (offset >= budget.JITTER_BAND[0]) & (offset <= budget.JITTER_BAND[1])
 
-    fig, ax = plt.subplots(figsize=(6.4, 3.8))
+    fig, ax = plt.subplots(figsize=(8.0, 3.8))
     for name in budget.SOURCES:
         level = 10 * np.log10(np.maximum(noise[name][band], 1e-30) / 2)
         ax.semilogx(offset[band], level, lw=1.0, label=f"{LABELS[name]}, {figures[f'jitter_{name}_ps']:.2f} ps")
@@ -51,7 +51,7 @@ def main(argv=None):
                  f"{figures['jitter_channel_mhz']:g} MHz (jitter 10 kHz to 10 MHz)", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.tick_params(labelsize=7)
-    ax.legend(fontsize=6.5, loc="lower left")
+    ax.legend(fontsize=6.5, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     fig.tight_layout()
     fig.savefig(args.out, dpi=80)
     return 0
