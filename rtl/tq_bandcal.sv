@@ -1,6 +1,6 @@
 // Binary band search on the count difference with vtune held.
 module tq_bandcal #(
-  parameter int SETTLE_CYCLES = 4,     // bias settling and the two-flop count latency
+  parameter int SETTLE_CYCLES = 5,     // output register, bias settling and the two-flop count
   parameter int PROBE_LIMIT   = 1024,  // no decision by then means within 0.2%
   parameter int TIMING_LIMIT  = 2047,  // a timed probe may run past PROBE_LIMIT to its third change
   parameter int EDGE_TIME_MIN = 500    // shorter timing at band 0 or 31 means off target

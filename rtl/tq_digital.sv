@@ -37,7 +37,13 @@ module tq_digital (
     .band, .locked, .lol_event, .cal_fail, .state(state_code), .failures, .lol
   );
 
-  assign band = band_override ? override_band : cal_band;
+  // Registered so that a change of override never glitches the bank
+  always_ff @(posedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      band <= 5'd16;
+    else
+      band <= band_override ? override_band : cal_band;
+  end
 
   // CHANNEL WORD INTO THE DIV DOMAIN
   logic        chan_delivered;

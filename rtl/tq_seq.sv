@@ -56,15 +56,28 @@ module tq_seq #(
   assign timer_full = (timer == 17'h1ffff);
 
   // OUTPUTS BY STATE
-  assign en       = (state != OFF);
-  assign hold     = (state == OFF || state == BIAS || state == VCO_ON || state == BAND_SEARCH
-                     || state == FAIL);
-  assign cp_en    = (state == RELEASE || state == WAIT_LOCK || state == LOCKED);
-  assign search   = (state == BAND_SEARCH);
-  assign judging  = (state == WAIT_LOCK || state == LOCKED);
-  assign armed    = (state == LOCKED);
-  assign locked   = (state == LOCKED);
-  assign cal_fail = (state == FAIL);
+  assign search  = (state == BAND_SEARCH);
+  assign judging = (state == WAIT_LOCK || state == LOCKED);
+  assign armed   = (state == LOCKED);
+
+  // The outputs that leave the logic are registered one cycle after the
+  // state, so a change between two state codes never glitches them.
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      en       <= 1'b0;
+      hold     <= 1'b1;
+      cp_en    <= 1'b0;
+      locked   <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      en       <= (state != OFF);
+      hold     <= (state == OFF || state == BIAS || state == VCO_ON || state == BAND_SEARCH
+                   || state == FAIL);
+      cp_en    <= (state == RELEASE || state == WAIT_LOCK || state == LOCKED);
+      locked   <= (state == LOCKED);
+      cal_fail <= (state == FAIL);
+    end
+  end
 
   // RESTART ON A NEW CHANNEL
   // A valid CHAN write while enabled goes back to the hold wait, which also

@@ -77,7 +77,8 @@ module tb_digital;
     end
   endtask
 
-  // Cycles until the sequencer reaches a state, or -1 after limit cycles
+  // Cycles until the sequencer reaches a state, or -1 after limit cycles.
+  // It returns after one more edge, when the registered outputs follow.
   task automatic wait_state(input logic [3:0] code, input integer limit, output integer cycles);
     cycles = 0;
     while (dut.state_code != code && cycles < limit) begin
@@ -85,6 +86,8 @@ module tb_digital;
       cycles++;
     end
     if (dut.state_code != code) cycles = -1;
+    @(posedge refclk);
+    #1;
   endtask
 
   function automatic logic [24:0] chan_word(input real f_lo_mhz);
@@ -183,8 +186,7 @@ module tb_digital;
       check(cycles > 0, "first lock");
       skip_edge = 1'b1;
       wait_state(4'd2, 20, cycles);
-      @(posedge refclk);
-      #1 check(cycles > 0 && lol === 1'b1, "a slip is a loss of lock and starts a new search");
+      check(cycles > 0 && lol === 1'b1, "a slip is a loss of lock and starts a new search");
       wait_state(4'd6, 20000, cycles);
       check(cycles > 0, "relock after the slip");
       read_reg(4'd4, data);
@@ -260,7 +262,8 @@ module tb_digital;
       check(data == 32'(chan_word(2483.5)), "CHAN reads back");
       write_reg(4'd3, 32'd7);
       write_reg(4'd0, 32'd3);
-      check(band == 5'd7, "override band");
+      @(posedge refclk);
+      #1 check(band == 5'd7, "override band");
       read_reg(4'd3, data);
       check(data == 32'd7, "BAND reads the band in use");
       read_reg(4'd0, data);

@@ -83,8 +83,7 @@ def test_reset_bench_sees_a_flop_without_reset(tmp_path):
 
 
 def test_reset_bench_sees_hold_low_in_reset(tmp_path):
-    sources = copy_rtl(tmp_path, "tq_seq.sv", "assign hold     = (state == OFF ||",
-                       "assign hold     = (state == FAIL ||")
+    sources = copy_rtl(tmp_path, "tq_seq.sv", "      hold     <= 1'b1;\n", "      hold     <= 1'b0;\n")
     out = resetbench.run(tmp_path / "run", sources)
     assert out["reset_state_errors"] > 0
 

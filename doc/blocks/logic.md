@@ -69,8 +69,10 @@ nint − 3 to nint + 4 stays inside the MMD's 16 to 31. Any other CHAN write is 
 | 6 | LOCKED | 1 | 0 | 1 | loss of lock |
 | 7 | FAIL | 1 | 1 | 0 | enable is cleared or a valid CHAN is written |
 
-Reset holds the sequencer in OFF. Clearing enable returns to OFF from any state and clears the failure
-count.
+en, hold, cp_en, locked and cal_fail are registered and follow the state one cycle later, so a change
+between two state codes never glitches them, and band is registered after the override multiplexer for
+the same reason. Reset holds the sequencer in OFF. Clearing enable returns to OFF from any state and
+clears the failure count.
 
 The hold wait counts from the entry to BIAS, or from the entry to VCO_ON on a retry or a new channel. It
 lasts 5.3 hold time constants at slow, rounded up to ref cycles. The time constant is the parameter
@@ -101,8 +103,8 @@ need two or three band steps in one clean-lock time.
 
 tq_bandcal runs a successive approximation over band[4:0] from 16 downwards, with hold high, the pump off
 and the MASH running at the channel's N. The count difference is the divided-edge count less the ref
-count, both modulo 256. A probe starts 4 cycles after its band is applied (12 ns of bias settling and the
-two cycles of the Gray crossing) and takes the count difference at its start as its baseline.
+count, both modulo 256. A probe starts 5 cycles after its band code changes (the output register, 12 ns of
+bias settling and the two cycles of the Gray crossing) and takes the count difference at its start as its baseline.
 
 - A probe ends when the difference from the baseline reaches ±2. At −2 the divided clock is slow, so the
   band keeps its bit. At +2 the band is fast and the bit is cleared.
@@ -151,9 +153,9 @@ sequence in all 60 runs. tests/test_mash.py keeps the comparison against tq/mash
 |---|---|
 | reset bench (tq.resetbench, Icarus, 4000 ref cycles, two resets) | unknown_outputs = 0 of 53 output bits, reset_state_errors = 0 |
 | tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and an ideal loop | every case passes |
-| same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1137 to 3640 cycles (mean 2192), enable to locked 21.2 to 45.3 us (mean 31.4 us) |
+| same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1134 to 3506 cycles (mean 2158), enable to locked 21.2 to 44.0 us (mean 31.0 us) |
 | verilator --lint-only -Wall | clean |
-| yosys read_slang and synth (generic cells) | no latch, 416 flops, 1965 cells, no warning besides ABC's note on combinational networks |
+| yosys read_slang and synth (generic cells) | no latch, 426 flops, 1986 cells, no warning besides ABC's note on combinational networks |
 
 tb_digital is a check of the logic alone. Its oscillator has evenly spaced bands, no tuning, no drift and a
 loop that locks at once. The closed loop around the fitted model is the logic bench's. The stock OpenROAD
@@ -170,7 +172,7 @@ the stretch of 15 us from enable to lock is out of reach with this search.
 | LOCK_TIMEOUT | tq_seq | 4096 |
 | CLEAN_LOCK | tq_seq | 65536 |
 | FAILURE_LIMIT | tq_seq | 4 |
-| SETTLE_CYCLES | tq_bandcal | 4 |
+| SETTLE_CYCLES | tq_bandcal | 5 |
 | PROBE_LIMIT | tq_bandcal | 1024 |
 | TIMING_LIMIT | tq_bandcal | 2047 |
 | EDGE_TIME_MIN | tq_bandcal | 500 |
