@@ -38,6 +38,7 @@ KICKS = 20
 KICK_CURRENT = 0.5e-3
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
+SETTLED = 0.01                    # the swing over the last two nanoseconds before the kicks
 
 SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash")
 
@@ -172,8 +173,10 @@ class Pump:
         return optimize.brentq(spline, self.leads[k], self.leads[k + 1], xtol=1e-15)
 
     def gain(self, vout, lead):
-        """Incremental gain in A (charge a cycle for each second of lead) at the lead."""
-        return measure.local_slope(self.leads, self.curve(vout), lead, SLOPE_SPAN)
+        """Incremental gain in A (charge a cycle for each second of lead) at the lead, from the
+        points within SLOPE_SPAN of it, or the three nearest where the curve is sparser."""
+        span = max(SLOPE_SPAN, np.sort(np.abs(self.leads - lead))[2] * (1 + 1e-9))
+        return measure.local_slope(self.leads, self.curve(vout), lead, span)
 
 
 # LOOP
@@ -318,6 +321,9 @@ def oscillator_noise(corner, folder, band, vtune):
                   maxstep="4p")
     spice.run(spice.bench_deck(ISF_DECK, corner, params, OSC_CELLS), folder, "isf", timeout=1800)
     t, (swing,) = measure.read_wrdata(Path(folder) / "isf.txt", 1)
+    early, late = [np.ptp(swing[(t >= a) & (t < a + 1e-9)]) for a in (TSETTLE - 2e-9, TSETTLE - 1e-9)]
+    if abs(late - early) > SETTLED * late:
+        raise BudgetError(f"isf: the swing still moves before the kicks ({early:.3f} and {late:.3f} V)")
     crossings = measure.rising_edges(t, swing, 0.0)
     kicks = TSETTLE + KICK_EDGE + KICK_WIDTH / 2 + TSPACE * np.arange(KICKS)
     phases, shifts = measure.kick_shifts(crossings, kicks, 0.65e-9, 0.55e-9, TSPACE - 0.05e-9)
