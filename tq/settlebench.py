@@ -1,0 +1,359 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from math import pi
+from pathlib import Path
+
+import numpy as np
+
+from tq import loop as loopmodel
+from tq import mash, measure, spice
+from tq.loopbench import HISTORY, HOLD_BAND, HOLD_CYCLES, LOCAL_CHORD, MASH_START, REF_DELAY, SETTLE_BAND, \
+    STEP, WINDOW_MARGIN, WIRE_PUMP, WIRE_TUNE, Run, frequency, history_excess, phase_error, pump, static_lead, tune
+from tq.loopdeck import BENCHES, CMIM_DENSITY, F_REF, RPPD_ENDS, RPPD_SHEET, T_REF, Filter, channel, \
+    compile_mash, locked_state, mash_model, propagate, pwl_clock, read_waves, tq_lf_values
+
+LO_MHZ = 2440.0
+VA_SOURCE = spice.ROOT / "model/tq_phase.va"
+LF_DECK = BENCHES / "dev/lf_values.sp"
+SPAN = 0.05                      # V either side of the lock voltage for the oscillator's fit
+LOAD_STEP = 0.05                 # V, the step that measures the oscillator's load on vtune
+LOAD_TIMES = (20e-9, 40e-9)      # pump_vco.sp: before and after that step, as bench pump runs it
+LOAD_READ = 8e-9
+LOAD_WIRE = 20e-15               # pump_vco.sp's own wire on vtune
+PSI_START = 0.9                  # divided cycles from the start to the first divided edge
+PRE_RUNS = 2
+DIV0_TOLERANCE = 10e-12
+PRE_CYCLES = 8
+STEP_CYCLES = (10, 30)           # periodic cycles before the step; the second if the first is not held
+AFTER_STEP = 0.8e-6
+MAXSTEP = 25e-12                 # as the loop's charge deck; no oscillator here
+MAX_LAG = 2
+
+
+# FITS AT THE CORNER
+
+def fit_oscillator(run, f_target, vdd):
+    """Band as the loop bench chooses it, then the loaded oscillator at three tuning voltages
+    about the lock point. Returns the band, the lock voltage, the frequency's slope and
+    curvature there, and the current drawn from vtune with its slope."""
+    band, v_guess, _, _ = tune(run, f_target, vdd, chord=False)
+    middle = vdd / 2 if abs(v_guess - vdd / 2) < SPAN / 2 else v_guess
+    volts = middle + SPAN * np.array([-1.0, 0.0, 1.0])
+    points = np.array([measured_point(run, band, v) for v in volts])
+    v_lock, k1, k2 = lock_point(volts, points[:, 0], f_target, v_guess)
+    gleak, ileak = np.polyfit(volts - v_lock, points[:, 1], 1)
+    return dict(band=band, v_lock=v_lock, k1=k1, k2=k2, ileak=ileak, gleak=gleak, volts=volts, points=points)
+
+
+def measured_point(run, band, vtune):
+    """The oscillator deck at a point, or its log when tune() has already run it."""
+    log = run.folder / f"osc_{band}_{vtune:.4f}.log"
+    if log.exists() and f"osc_{band}_{vtune:.4f}" in run.cpu:
+        return tuple(spice.require(spice.figures(log.read_text()), "f_vco", "i_vco"))
+    return frequency(run, band, vtune)
+
+
+def lock_point(volts, freqs, f_target, v_guess):
+    """The parabola through three measured points: the voltage nearest v_guess between the outer
+    points at which it reaches f_target, with its slope and curvature there."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != (3,) or freqs.shape != (3,) or not np.all(np.isfinite(freqs)) or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("oscillator fit: three rising voltages with finite frequencies needed")
+    a2, a1, a0 = np.polyfit(volts, freqs, 2)
+    roots = np.roots([a2, a1, a0 - f_target]) if a2 else np.array([(f_target - a0) / a1])
+    real = roots[np.isreal(roots)].real
+    real = real[(real >= volts[0]) & (real <= volts[-1])]
+    if len(real) == 0:
+        raise measure.MeasureError(f"no lock voltage between {volts[0]:.3f} and {volts[-1]:.3f} V")
+    v_lock = float(real[np.argmin(np.abs(real - v_guess))])
+    k1 = 2 * a2 * v_lock + a1
+    if k1 <= 0:
+        raise measure.MeasureError(f"oscillator gain {k1 / 1e6:.1f} MHz/V is not positive")
+    return v_lock, float(k1), float(a2)
+
+
+def vtune_load(run, band, v_lock):
+    """The oscillator's small-signal load on vtune, from the charge that a step of vtune
+    through 1 kohm takes (pump_vco.sp), less the deck's wire."""
+    before, after = LOAD_TIMES
+    va, vb = v_lock - LOAD_STEP / 2, v_lock + LOAD_STEP / 2
+    params = {f"b{k}": (band >> k) & 1 for k in range(5)}
+    params.update(va=f"{va:.5f}", vb=f"{vb:.5f}", tstart=f"{before * 1e9:g}n", tphase=f"{after / 2 * 1e9:g}n")
+    run.deck("pump_vco", params, tag="load")
+    t, (_, ivt) = measure.read_wrdata(run.folder / "pump_vco.txt", 2)
+    baseline = measure.charge(t, ivt, before - LOAD_READ, before) / LOAD_READ
+    moved = -measure.charge(t, ivt, before, before + after - 1e-9, baseline)
+    load = moved / (vb - va) - LOAD_WIRE
+    if not 0 < load < 5e-12:
+        raise measure.MeasureError(f"vtune load {load * 1e12:.3f} pF is out of range")
+    return load
+
+
+def filter_at_corner(run):
+    """tq_lf from its netlist with rppd and cap_cmim scaled to the corner, by the ratio of
+    lf_values.sp's R1 and C1 at the corner to their typical values."""
+    text = LF_DECK.read_text()
+    resistor = re.search(r"^XR1\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
+    capacitor = re.search(r"^XC1\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
+    if not resistor or not capacitor:
+        raise spice.SpiceError(f"{LF_DECK.name}: R1 or C1 not found")
+    log = spice.run(spice.bench_deck(LF_DECK, run.corner), run.folder, "lf_values")
+    r1_kohm, c1_pf = spice.require(spice.figures(log), "r1_kohm", "c1_pf")
+    w, l = map(float, resistor.groups())
+    r_scale = r1_kohm * 1e3 / (RPPD_SHEET * l / w + RPPD_ENDS)
+    w, l = map(float, capacitor.groups())
+    c_scale = c1_pf * 1e-12 / (CMIM_DENSITY * w * l)
+    values = tq_lf_values()
+    return dict(R1=values["R1"] * r_scale, C1=values["C1"] * c_scale, C2=values["C2"] * c_scale,
+                R3=values["R3"] * r_scale, C3=values["C3"] * c_scale), r_scale, c_scale
+
+
+def compile_model(folder):
+    osdi = Path(folder) / "tq_phase.osdi"
+    subprocess.run(["openvaf", str(VA_SOURCE), "-o", str(osdi)], check=True, capture_output=True)
+    return osdi
+
+
+# START IN LOCK
+
+@dataclass
+class Start:
+    osc: dict
+    cvar: float
+    filt: Filter
+    scales: tuple
+    n_ratio: float
+    t_i: float
+    nint: int
+    frac: int
+    t_static: float
+    icp: float
+    ioff: float
+    lag: int = 0
+    excess: np.ndarray = None
+    psi0: float = 0.0
+    div0: float = 0.0
+    first: float = 0.0
+    preset: np.ndarray = None
+    target: np.ndarray = None
+    miss: np.ndarray = None
+    tdelay: float = 0.0
+
+    def params(self, vdd):
+        osc = self.osc
+        return dict(f0=f"{2 * self.n_ratio * F_REF:.6e}", v0=f"{osc['v_lock']:.6f}", k1=f"{osc['k1']:.6e}",
+                    k2=f"{osc['k2']:.6e}", cvar=f"{self.cvar:.5e}", ileak=f"{osc['ileak']:.5e}",
+                    gleak=f"{osc['gleak']:.5e}", tdelay=f"{self.tdelay:.5e}", psi0=f"{self.psi0:.8f}",
+                    vc2=f"{self.preset[0]:.6f}", vc1=f"{self.preset[1]:.6f}", vtune0=f"{self.preset[2]:.6f}",
+                    maxstep=f"{MAXSTEP:.3e}")
+
+
+def place(start):
+    """First reference edge and the preset that reaches the locked state there, with only the
+    offset current acting before it."""
+    start.first = start.div0 - start.t_static - start.t_i * start.excess[HISTORY]
+    if start.first < 1.5e-9:
+        raise measure.MeasureError(f"first reference edge at {start.first * 1e9:.3f} ns is too early")
+    start.target = locked_state(start.filt, start.osc["v_lock"], start.t_static, start.excess[:HISTORY],
+                                start.t_i, start.icp, start.ioff, at=start.first)
+    empty = np.zeros(0)
+    forced = propagate(start.filt, np.zeros(3), 0.0, start.first, empty, empty, start.ioff)
+    free = np.column_stack([propagate(start.filt, np.eye(3)[k], 0.0, start.first, empty, empty, 0.0)
+                            for k in range(3)])
+    start.preset = np.linalg.solve(free, start.target - forced)
+    return free
+
+
+def reference(start, stop, step_at=None):
+    periodic = start.first + T_REF * np.arange(int((stop - start.first) / T_REF) + 1)
+    if step_at is not None:
+        periodic = np.where(periodic > step_at - 1e-12, periodic + STEP, periodic)
+    return f"Vref ref_s 0 {pwl_clock([float(e) - REF_DELAY for e in periodic])}\n"
+
+
+def prepare(run, vdd, lo_mhz):
+    nint, frac, n_ratio = channel(lo_mhz)
+    f_vco = 2 * n_ratio * F_REF
+    t_i = 2 / f_vco
+
+    # OSCILLATOR, ITS LOAD AND THE FILTER AT THE CORNER
+    osc = fit_oscillator(run, f_vco, vdd)
+    cvar = vtune_load(run, osc["band"], osc["v_lock"])
+    lf, r_scale, c_scale = filter_at_corner(run)
+    filt = Filter(c1=lf["C1"], r1=lf["R1"], c2=lf["C2"] + WIRE_PUMP, r3=lf["R3"], c3=lf["C3"] + cvar + WIRE_TUNE)
+
+    # PUMP AS THE LOOP SEES IT
+    lag = 0
+    excess, _ = history_excess(frac, nint, n_ratio, lag, int(AFTER_STEP / T_REF) + 200)
+    modulation = excess[HISTORY:] - excess[HISTORY:].mean()
+    fit, _ = pump(run, 10e-6 / 67e-6 * T_REF, modulation, t_i, osc["v_lock"], step=False, cycles=26)
+    t_static = static_lead(fit, float(np.var(excess * t_i)), osc["ileak"] * T_REF)
+    icp = 2 * fit[0] * t_static + fit[1]
+    start = Start(osc=osc, cvar=cvar, filt=filt, scales=(r_scale, c_scale), n_ratio=n_ratio, t_i=t_i, nint=nint,
+                  frac=frac, t_static=t_static, icp=icp, ioff=icp * t_static / T_REF, excess=excess)
+    start.tdelay = div_delay(run, f_vco / 2)
+    return start
+
+
+def div_delay(run, f_i):
+    """The MMD's delay from the crossing of I that ends a divided cycle to div rising
+    (mmd_seq.sp, clocked at this channel's I)."""
+    log = run.deck("dev/mmd_seq", dict(fck=f"{f_i:.6e}"), tag="mmd_delay")
+    delay, wrong = spice.require(spice.figures(log), "clock_to_div_ps", "count_errors")
+    if wrong or not 0 < delay < 2000:
+        raise measure.MeasureError(f"MMD deck: {wrong:g} wrong periods, delay {delay:g} ps")
+    return delay * 1e-12
+
+
+def commanded(start, count):
+    return mash.sequence(start.frac, MASH_START + count + 8, start.nint)[MASH_START:]
+
+
+def pre_run(run, vdd, start, includes, attempt):
+    """The main run up to a few cycles after the first reference edge: the modulus lag, the
+    first divided edge and the filter's state at the first reference edge."""
+    stop = start.first + PRE_CYCLES * T_REF
+    includes = dict(includes, **{"ref.inc": reference(start, stop)})
+    run.deck("settle", dict(start.params(vdd), tstop=f"{stop:.5e}"), includes, tag=f"pre{attempt}")
+    waves = read_waves(run.folder / "settle.dat")
+    div = measure.rising_edges(waves["time"], waves["v(div)"], vdd / 2)
+    if len(div) < PRE_CYCLES - 1:
+        raise measure.MeasureError(f"pre-run: {len(div)} divided edges")
+    lag, errors = measure.align_modulus(div, commanded(start, len(div) + 8), start.t_i, max_lag=MAX_LAG)
+    state = np.array([np.interp(start.first - 50e-12, waves["time"], waves[name])
+                      for name in ("v(cpout)", "v(xlf.n1)", "v(vtune)")])
+    return div[0], lag, errors, state
+
+
+def start_locked(run, vdd, start, includes):
+    """Phase of the model for its first divided edge, the modulus lag, and the preset, each
+    corrected by pre-runs. A second pre-run is made when the first divided edge or the lag
+    differs from what the first assumed."""
+    # div starts high and rises for the first time about 0.9 of a cycle in
+    p_start = int(mash.sequence(start.frac, MASH_START, start.nint)[-1])
+    rate = 2 * start.n_ratio * F_REF / (2 * p_start)
+    start.psi0 = start.tdelay * rate - PSI_START
+    start.div0 = PSI_START / rate
+    correction = np.zeros(3)
+    for attempt in range(PRE_RUNS):
+        free = place(start)
+        start.preset = start.preset - correction
+        div0, lag, errors, state = pre_run(run, vdd, start, includes, attempt)
+        if errors:
+            raise measure.MeasureError(f"pre-run: {errors} divided periods off the command at lag {lag}")
+        start.miss = state - start.target
+        correction = correction + np.linalg.solve(free, start.miss)
+        moved = abs(div0 - start.div0) > DIV0_TOLERANCE or lag != start.lag
+        start.div0 = div0
+        if lag != start.lag:
+            start.lag = lag
+            start.excess, _ = history_excess(start.frac, start.nint, start.n_ratio, lag,
+                                             int(AFTER_STEP / T_REF) + 200)
+        if not moved:
+            break
+    place(start)
+    start.preset = start.preset - correction
+    return start
+
+
+# MAIN RUN
+
+def settle_run(run, vdd, start, includes, cycles):
+    t_step = start.first + cycles * T_REF
+    stop = t_step + AFTER_STEP
+    includes = dict(includes, **{"ref.inc": reference(start, stop, t_step)})
+    run.deck("settle", dict(start.params(vdd), tstop=f"{stop:.5e}"), includes, tag=f"settle_{cycles}")
+    waves = read_waves(run.folder / "settle.dat")
+
+    # PHASE ERROR, BEFORE AND AFTER THE STEP
+    r, phase, slips = phase_error(waves, vdd, start.excess, start.t_i, start.first)
+    hold = [t_step - T_REF / 2 - HOLD_CYCLES * T_REF, t_step - T_REF / 2]
+    before = (r > hold[0]) & (r < hold[1])
+    static = float(phase[before].mean())
+    error = phase - static
+    prestep = float(np.max(np.abs(error[before])))
+    after = r > t_step
+    model = loopmodel.Loop(icp=start.icp, kvco=2 * pi * chord_gain(start.osc), n_ratio=start.n_ratio, f_ref=F_REF,
+                           c1=start.filt.c1, r1=start.filt.r1, c2=start.filt.c2, r3=start.filt.r3,
+                           c3=start.filt.c3)
+    _, model_error = loopmodel.sampled_step_error(model, STEP, int(after.sum()))
+    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
+    final = float(error[after][-HOLD_CYCLES:].mean())
+    settle = measure.lock_figures(r[after], error[after] - final, STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+
+    # TUNING WINDOW
+    t, vtune = waves["time"], waves["v(vtune)"]
+    bounds = np.append(r, r[-1] + T_REF) - T_REF / 2
+    bounds = bounds[(bounds > t[0]) & (bounds < t[-1])]
+    vtune_mean = measure.cycle_charges(t, vtune, bounds) / np.diff(bounds)
+    in_window = bool(np.all((vtune_mean > WINDOW_MARGIN) & (vtune_mean < vdd - WINDOW_MARGIN)))
+
+    prestep_locked = int(prestep <= HOLD_BAND and slips == 0 and in_window)
+    figures = dict(
+        locked=int(prestep_locked and settle["locked"]), step_error_pct=gap, prestep_locked=prestep_locked,
+        prestep_error_ps=prestep * 1e12, step_cycle=cycles, static_offset_ns=static * 1e9,
+        static_predicted_ns=start.t_static * 1e9, first_error_ps=float(error[0] * 1e12),
+        peak_ps=settle["peak"] * 1e12, model_peak_ps=float(model_error[np.argmax(np.abs(model_error))] * 1e12),
+        tail_ps=final * 1e12, model_tail_ps=float(model_error[-HOLD_CYCLES:].mean() * 1e12),
+        settling_time_us=settle["settle_time"] * 1e6, slips=slips,
+        vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()))
+    trace = dict(t_edge=r, error=error, model_t=r[after], model_error=model_error, t_step=t_step)
+    return figures, trace
+
+
+def chord_gain(osc):
+    """The oscillator's chord over the LOCAL_CHORD below the lock voltage, as bench loop takes it."""
+    return osc["k1"] - osc["k2"] * LOCAL_CHORD
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="build/settle/tt")
+    parser.add_argument("--lo", type=float, default=LO_MHZ, help="LO channel, MHz")
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.out)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    run = Run(corner, folder, lo_mhz=args.lo)
+    vdd = spice.corner_vdd(corner)
+
+    compile_model(folder)
+    start = prepare(run, vdd, args.lo)
+    vvp = compile_mash(folder)
+    includes = {"mash.inc": mash_model(vvp, mash.plusargs(start.frac, start.nint, MASH_START))}
+    start_locked(run, vdd, start, includes)
+
+    # The step waits for the error to hold within HOLD_BAND; a later step is tried once.
+    for cycles in STEP_CYCLES:
+        figures, trace = settle_run(run, vdd, start, includes, cycles)
+        if figures["prestep_locked"]:
+            break
+
+    osc = start.osc
+    figures.update(
+        band=osc["band"], vtune_lock=osc["v_lock"], kvco_mhz_per_v=osc["k1"] / 1e6,
+        kvco_chord_mhz_per_v=chord_gain(osc) / 1e6, kvco_curve_mhz_per_v2=osc["k2"] / 1e6,
+        vco_leak_ua=osc["ileak"] * 1e6, vtune_load_pf=start.cvar * 1e12, icp_loop_ua=start.icp * 1e6,
+        r_scale=start.scales[0], c_scale=start.scales[1], modulus_lag=start.lag,
+        preset_miss_c2_mv=float(start.miss[0] * 1e3), preset_miss_vtune_mv=float(start.miss[2] * 1e3),
+        first_ref_ns=start.first * 1e9)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    run.print_costs()
+    figures.update(cpu=run.cpu, points=run.points, lo_mhz=args.lo, corner=corner)
+    (folder / "settle_result.json").write_text(json.dumps(figures, indent=1, default=float))
+    np.savez(folder / "settle_trace.npz", **trace)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(spice.exit_status("settle", main, (spice.SpiceError, measure.MeasureError, ValueError, OSError,
+                                                subprocess.CalledProcessError)))
