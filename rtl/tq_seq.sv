@@ -51,6 +51,8 @@ module tq_seq #(
   seq_state_t state;
   logic [16:0] timer;
   logic        timer_full;
+  logic        stepped;     // this attempt started from a band step
+  logic        timed_out;   // the attempt before this one ran out of time
 
   assign state_code = state;
   assign timer_full = (timer == 17'h1ffff);
@@ -91,6 +93,8 @@ module tq_seq #(
       state     <= OFF;
       timer     <= '0;
       failures  <= '0;
+      stepped   <= 1'b0;
+      timed_out <= 1'b0;
       step_up   <= 1'b0;
       step_down <= 1'b0;
       lol_event <= 1'b0;
@@ -102,13 +106,15 @@ module tq_seq #(
         timer <= timer + 1'b1;
 
       if (!enable) begin
-        state    <= OFF;
-        timer    <= '0;
-        failures <= '0;
+        state     <= OFF;
+        timer     <= '0;
+        failures  <= '0;
+        timed_out <= 1'b0;
       end else if (restart) begin
-        state    <= VCO_ON;
-        timer    <= '0;
-        failures <= '0;
+        state     <= VCO_ON;
+        timer     <= '0;
+        failures  <= '0;
+        timed_out <= 1'b0;
       end else begin
         case (state)
 
@@ -132,7 +138,8 @@ module tq_seq #(
           // SEARCH WITH VTUNE HELD
           BAND_SEARCH:
             if (band_override || (search_done && !search_off_target)) begin
-              state <= RELEASE;
+              state   <= RELEASE;
+              stepped <= 1'b0;
             end else if (search_done) begin
               state <= FAIL;
             end
@@ -143,17 +150,22 @@ module tq_seq #(
           end
 
           // ACQUISITION
-          // A loop that misses lock at a window edge steps the band toward
-          // that edge with the pump left running, otherwise it searches again.
+          // A second attempt in a row that runs out of time ends in FAIL. After
+          // a band step that did not lock, the retry is a whole search, because
+          // the oscillator may have moved by more than one band.
           WAIT_LOCK:
             if (lock) begin
-              state <= LOCKED;
-              timer <= '0;
+              state     <= LOCKED;
+              timer     <= '0;
+              timed_out <= 1'b0;
             end else if (timer == 17'(LOCK_TIMEOUT - 1)) begin
-              failures <= failures + 1'b1;
-              timer    <= '0;
-              if (failures != 4'd0)
+              failures  <= failures + 1'b1;
+              timer     <= '0;
+              timed_out <= 1'b1;
+              if (timed_out || failures >= 4'(FAILURE_LIMIT - 1))
                 state <= FAIL;
+              else if (stepped)
+                state <= VCO_ON;
               else
                 retry();
             end
@@ -188,12 +200,16 @@ module tq_seq #(
   end
 
   // RETRY AFTER A FAILED ATTEMPT
+  // At a window edge the band steps one code toward it with the pump left
+  // running, otherwise the sequencer searches again.
   task automatic retry();
     if (vt_high && band != 5'd31 && !band_override) begin
       step_up <= 1'b1;
+      stepped <= 1'b1;
       state   <= RELEASE;
     end else if (vt_low && band != 5'd0 && !band_override) begin
       step_down <= 1'b1;
+      stepped   <= 1'b1;
       state     <= RELEASE;
     end else begin
       state <= VCO_ON;

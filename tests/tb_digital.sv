@@ -23,10 +23,23 @@ module tb_digital;
   integer target_band, seed, errors;
   logic   can_lock = 1'b1;
   logic   skip_edge = 1'b0;
+  logic   auto_window = 1'b0;
+  real    reach;
 
   function automatic real f_osc(input logic [4:0] code);
     return f_base + real'(code) * f_step;
   endfunction
+
+  // The loop reaches reach either side of the band's held frequency
+  function automatic logic reachable(input logic [4:0] code);
+    return f_osc(code) - reach <= f_target && f_osc(code) + reach >= f_target;
+  endfunction
+
+  always @(posedge refclk)
+    if (auto_window) begin
+      vt_high <= cp_en && f_osc(band) + reach < f_target;
+      vt_low  <= cp_en && f_osc(band) - reach > f_target;
+    end
 
   always #(T_REF / 2) refclk = ~refclk;
 
@@ -35,7 +48,7 @@ module tb_digital;
     #1 phase = 1000.0 + ($urandom(seed) % 8000);
     #(phase);
     forever begin
-      if (cp_en && can_lock) begin
+      if (cp_en && can_lock && reachable(band)) begin
         @(posedge refclk);
         if (skip_edge) begin
           skip_edge = 1'b0;
@@ -46,8 +59,10 @@ module tb_digital;
       end else begin
         real period;
         period = 2.0e12 * real'(p) / f_osc(band);
-        if (cp_en === 1'b1)
+        if (cp_en === 1'b1 && !can_lock)
           period = 0.99 * period;
+        else if (cp_en === 1'b1)
+          period = period * f_osc(band) / (f_osc(band) + (f_osc(band) < f_target ? reach : -reach));
         #(period / 2) div = 1'b1;
         #(period / 2) div = 1'b0;
       end
@@ -110,6 +125,7 @@ module tb_digital;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
     if (!$value$plusargs("lo=%f", f_lo)) f_lo = 2440.0;
     f_step = 25.0e6;
+    reach = 0.6 * f_step;
 
     // The channel sits offset steps above the target band at the held vtune
     word = chan_word(f_lo);
@@ -166,11 +182,11 @@ module tb_digital;
       wait_state(4'd6, 20000, cycles);
       check(cycles > 0, "first lock");
       data = 32'(band);
-      vt_high = 1'b1;
-      repeat (6) @(posedge refclk);
+      f_base = f_base - f_step;
+      auto_window = 1'b1;
+      repeat (8) @(posedge refclk);
       check(locked === 1'b0 && lol === 1'b1, "loss of lock with vtune above the window");
       check(band == data[4:0] + 5'd1, "band steps up one code");
-      vt_high = 1'b0;
       wait_state(4'd6, 5000, cycles);
       check(cycles > 0, "relock after the band step");
       read_reg(4'd4, data);
@@ -212,6 +228,24 @@ module tb_digital;
         repeat (8) @(posedge refclk);
       end
       check(locked === 1'b0 && lol === 1'b1, "four high DN samples in 32 cycles lose lock");
+    end
+
+    // Oscillator three bands slow after lock, more than one step can mend
+    else if (name == "shift") begin
+      auto_window = 1'b1;
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      data = 32'(band);
+      f_base = f_base - 3.0 * f_step;
+      wait_state(4'd4, 200, cycles);
+      check(cycles > 0 && band == data[4:0] + 5'd1, "band steps up at the top of the window");
+      wait_state(4'd3, 6000, cycles);
+      check(cycles > 0, "a step that does not lock is followed by a search");
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0 && band == data[4:0] + 5'd3, "relock three bands up");
+      read_reg(4'd4, data);
+      check(data[11:8] == 4'd2 && !data[2], "two failed attempts and no cal_fail");
     end
 
     // A loop that never locks

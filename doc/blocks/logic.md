@@ -85,14 +85,18 @@ word when the first probe starts.
 
 ### Retries and failure
 
-- A WAIT_LOCK that reaches 4096 cycles counts one failed attempt. If the count was already 1 or more, the
-  sequencer goes to FAIL.
-- A loss of lock counts one failed attempt when the lock had lasted less than 65536 cycles. After a longer
-  lock the count restarts at 0. The sequencer goes to FAIL when the count reaches 4.
+The failure count in STATUS counts failed attempts, and it clears after 65536 cycles of clean lock.
+
+- A WAIT_LOCK that reaches 4096 cycles is a failed attempt. If the attempt before it also ran out of time,
+  the sequencer goes to FAIL.
+- A loss of lock is a failed attempt when the lock had lasted less than 65536 cycles. After a longer lock
+  the count restarts at 0.
+- The sequencer goes to FAIL when the count reaches 4, whatever the kind of failure.
+- A search that ends at band 0 or 31 still off target goes to FAIL.
 - Otherwise it retries. With vt_high set it steps the band up one code and goes to RELEASE with the pump
-  left running, and with vt_low it steps down. Any other retry goes to VCO_ON and searches again. A band
-  already at 31 (or 0) and the override mode always search again.
-- A search that ends at band 0 or 31 still off target also goes to FAIL.
+  left running, and with vt_low it steps down. Any other retry goes to VCO_ON and searches again, and so
+  does a retry after a band step that ran out of time, because the oscillator may have moved by more than
+  one band. A band already at 31 (or 0) and the override mode always search again.
 
 The clean lock that clears the count is 65536 cycles (630 us). It is long against the 30 to 40 us between
 losses of a loop that keeps relocking at a rail, so such a loop runs into FAIL. It is shorter than the
@@ -152,13 +156,13 @@ sequence in all 60 runs. tests/test_mash.py keeps the comparison against tq/mash
 | run | result |
 |---|---|
 | reset bench (tq.resetbench, Icarus, 4000 ref cycles, two resets) | unknown_outputs = 0 of 53 output bits, reset_state_errors = 0 |
-| tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and an ideal loop | every case passes |
+| tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and a loop that locks within 0.6 step | every case passes |
 | same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1134 to 3506 cycles (mean 2158), enable to locked 21.2 to 44.0 us (mean 31.0 us) |
 | verilator --lint-only -Wall | clean |
 | yosys read_slang and synth (generic cells) | no latch, 426 flops, 1986 cells, no warning besides ABC's note on combinational networks |
 
-tb_digital is a check of the logic alone. Its oscillator has evenly spaced bands, no tuning, no drift and a
-loop that locks at once. The closed loop around the fitted model is the logic bench's. The stock OpenROAD
+tb_digital is a check of the logic alone. Its oscillator has evenly spaced bands and no drift, and its loop
+locks at once within 0.6 of a step of the band and rails with vt_high or vt_low beyond. The closed loop around the fitted model is the logic bench's. The stock OpenROAD
 flow has not been run on this RTL.
 
 A search takes longer than the plan's 14 us on average and 19 us at most, because the final pair is timed
