@@ -79,7 +79,7 @@ lasts 5.3 hold time constants at slow, rounded up to ref cycles. The time consta
 HOLD_TAU_NS of tq_seq. It is 1000 ns until the hold's time constant has been measured at slow, which gives
 552 cycles (5.3 us). That wait also covers the oscillator's start of about 300 ns.
 
-A valid CHAN write while enabled clears locked at once and sends the sequencer to VCO_ON. The search starts
+A valid CHAN write while enabled clears locked two cycles later and sends the sequencer to VCO_ON. The search starts
 only when the hold wait has passed again and the handshake has returned, so the MASH already runs the new
 word when the first probe starts.
 
@@ -100,7 +100,7 @@ The failure count in STATUS counts failed attempts, and it clears after 65536 cy
 
 The clean lock that clears the count is 65536 cycles (630 us). It is long against the 30 to 40 us between
 losses of a loop that keeps relocking at a rail, so such a loop runs into FAIL. It is shorter than the
-1 ms between two unrelated losses, so they never add up. The limit of 4 for losses allows a drift ramp to
+1 ms between two unrelated losses, so they never add up. The limit of 4 failed attempts allows a drift ramp to
 need two or three band steps in one clean-lock time.
 
 ## Band search
