@@ -135,7 +135,7 @@ def white_pump_noise(current_density):
     densities = {"pump": current_density * np.abs(z) ** 2}
     silent = dict(isf_rms=0.0, tank_noise=0.0)
     kvco = tuning.slope(point["band"], point["vtune"])
-    return point, budget.channel_noise(values, point, kvco, silent, densities, 0.0)
+    return point, budget.channel_noise(values, point, kvco, silent, densities, 0.0, np.zeros(len(budget.NOISE_GRID)))
 
 
 def test_white_current_noise_reaches_the_lo_through_h():
@@ -224,3 +224,12 @@ def test_garbled_parameter_file_fails(tmp_path):
 def test_unknown_part_fails(tmp_path):
     with pytest.raises(budget.BudgetError):
         budget.estimate(synthetic(), "tt", tmp_path, parts=("spur",))
+
+
+def test_folded_noise_comes_from_the_bend_of_the_charge_curve():
+    levels = []
+    for curvature in (0.0, 6e3):
+        values, tuning, pump = parts(synthetic(pump_gain=60e-6, curvature=curvature))
+        point = budget.lock_point(values, tuning, pump, 2432e6)
+        levels.append(budget.folded_noise(values, pump, point, cycles=1 << 13).mean())
+    assert levels[0] < 1e-3 * levels[1]

@@ -5,7 +5,7 @@ from math import pi
 from pathlib import Path
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import interpolate, optimize, signal
 
 from tq import loop, mash, measure, modelparams, spice
 
@@ -28,6 +28,7 @@ JITTER_BAND = (10e3, 10e6)
 NOISE_GRID = np.geomspace(5e3, 20e6, 301)
 SPUR_CYCLES = 1 << 16
 SPUR_SKIP = 1 << 10
+FOLDED_CYCLES = 1 << 15
 SPUR_LOW = 20e3                   # tones below this are the carrier's skirt in the window
 DIVIDER_STAGES = 12               # CMOS stages a divided edge passes, TSPC cells, output and PFD input
 
@@ -40,7 +41,7 @@ KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
 SETTLED = 0.01                    # the swing over the last two nanoseconds before the kicks
 
-SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash")
+SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash", "folded")
 
 
 class BudgetError(ValueError):
@@ -275,24 +276,40 @@ def worst_spur(timing, fref, f_lo):
     return offset, measure.edge_spur_dbc(size, f_lo), found
 
 
-def channel_spur(values, tuning, pump, f_lo, cycles=SPUR_CYCLES):
-    """Worst tone at the LO of one channel from the MASH through the measured charge curve at the
-    lock point's output voltage."""
-    point = lock_point(values, tuning, pump, f_lo)
-    fref = values["fref_hz"]
+def mash_through_pump(values, pump, point, cycles):
+    """The divided edge's excursion, the static lead, and the pump's departure from its linear
+    gain as lead, for one channel's MASH through the charge curve at the lock point's output
+    voltage."""
     p = mash.sequence(point["frac"], SPUR_SKIP + cycles, NINT)[SPUR_SKIP:]
     excursion = mash.cumulative_phase(p, point["n_ratio"])[1:] / point["f_lo"]
     excursion -= excursion.mean()
 
-    error = pfd_error(excursion, point["loop"], fref)
+    error = pfd_error(excursion, point["loop"], values["fref_hz"])
     charge = pump.spline(point["vtune"])
     lead = static_lead(charge, error, pump.leads)
     slope = pump.gain(point["vtune"], lead)
-    departure = (charge(lead + error) - slope * error) / slope
+    return excursion, lead, (charge(lead + error) - slope * error) / slope
 
+
+def channel_spur(values, tuning, pump, f_lo, cycles=SPUR_CYCLES):
+    """Worst tone at the LO of one channel from the MASH through the measured charge curve."""
+    point = lock_point(values, tuning, pump, f_lo)
+    fref = values["fref_hz"]
+    excursion, lead, departure = mash_through_pump(values, pump, point, cycles)
     offset, dbc, found = worst_spur(lo_timing(excursion, departure, point["loop"], fref), fref, point["f_lo"])
     return dict(channel_mhz=f_lo / 1e6, band=point["band"], vtune=point["vtune"], lead=lead,
                 offset_hz=offset, dbc=dbc, tone=found)
+
+
+def folded_noise(values, pump, point, cycles=FOLDED_CYCLES):
+    """One-sided phase noise at the LO (rad^2/Hz on NOISE_GRID) of the MASH's noise that the
+    curved charge curve folds down, tones included, through H."""
+    fref = values["fref_hz"]
+    _, _, departure = mash_through_pump(values, pump, point, cycles)
+    timing = lo_timing(np.zeros(cycles), departure, point["loop"], fref)
+    frequency, density = signal.welch(2 * pi * point["f_lo"] * timing, fs=fref, nperseg=cycles // 4)
+    density = np.maximum(density[1:], 1e-300)
+    return np.exp(np.interp(np.log(NOISE_GRID), np.log(frequency[1:]), np.log(density)))
 
 
 def spurs(values, tuning, pump, folder):
@@ -441,7 +458,7 @@ def mash_phase_noise(frequency, fref):
     return (2 * pi) ** 2 / (12 * fref) * 2 * (2 * np.sin(pi * frequency / fref)) ** 4
 
 
-def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter):
+def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folded):
     """Phase noise at the LO by source (rad^2/Hz on NOISE_GRID), each through its own transfer."""
     f = NOISE_GRID
     gain = point["loop"].open_loop(f)
@@ -455,6 +472,7 @@ def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter):
     edge_noise = 2 * DIVIDER_STAGES * stage_jitter ** 2 / fref
     out["divider"] = (2 * pi * point["f_lo"]) ** 2 * edge_noise * low_pass
     out["mash"] = mash_phase_noise(f, fref) * low_pass
+    out["folded"] = folded
     return out
 
 
@@ -468,7 +486,7 @@ def jitter(values, corner, folder, tuning, pump):
     for f_lo in CHANNELS_HZ:
         point = lock_point(values, tuning, pump, f_lo)
         kvco = tuning.slope(point["band"], point["vtune"])
-        noise = channel_noise(values, point, kvco, osc, densities, stage)
+        noise = channel_noise(values, point, kvco, osc, densities, stage, folded_noise(values, pump, point))
         parts = {name: measure.rms_jitter(NOISE_GRID, density, point["f_lo"], *JITTER_BAND)
                  for name, density in noise.items()}
         total = measure.rms_jitter(NOISE_GRID, sum(noise.values()), point["f_lo"], *JITTER_BAND)
