@@ -21,7 +21,7 @@ NINT = 23
 BANDS = 32
 TEMPERATURES = (-40.0, 85.0)
 BAND_RESIDUAL = 0.55              # band steps either side of hold_v that the search can leave
-PEAKING_POINTS = 13               # tuning voltages per channel
+PEAKING_POINTS = 13               # tuning voltages per band
 SLOPE_SPAN = 0.3e-9               # the pump's gain is the slope over leads this close to the lock lead
 EXTEND = 1e-9                     # the charge curve is carried on straight this far past its ends
 JITTER_BAND = (10e3, 10e6)
@@ -39,7 +39,7 @@ KICKS = 20
 KICK_CURRENT = 0.5e-3
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
-SETTLED = 0.01                    # the swing over the last two nanoseconds before the kicks
+SETTLED = 0.01                    # allowed change of the swing between the last two ns before the kicks
 
 SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash", "folded")
 
