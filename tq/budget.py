@@ -41,6 +41,8 @@ KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
 SETTLED = 0.01                    # allowed change of the swing between the last two ns before the kicks
 
+WIRE_VTUNE = 20e-15               # the noise deck's own wire on vtune, inside lf_c3_f
+
 SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash", "folded")
 
 
@@ -414,7 +416,7 @@ def vtune_noise(values, corner, folder, vtune, duty):
     source on for the duty and off for the rest (Ioff and the bias are on always)."""
     result = {}
     for state in (1, 0):
-        params = dict(vout=f"{vtune:.6g}", up_on=state, cvar=f"{values['lf_c3_f']:.4g}",
+        params = dict(vout=f"{vtune:.6g}", up_on=state, cvar=f"{max(values['lf_c3_f'] - WIRE_VTUNE, 1e-15):.4g}",
                       fstart=f"{NOISE_GRID[0]:.6g}", fstop=f"{NOISE_GRID[-1]:.6g}")
         spice.run(spice.bench_deck(PUMP_NOISE_DECK, corner, params, PUMP_CELLS), folder, f"noise_cp_{state}",
                   timeout=600)
