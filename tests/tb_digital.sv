@@ -209,6 +209,27 @@ module tb_digital;
       check(data[11:8] == 4'd1, "one failed attempt");
     end
 
+    // Two losses of lock 1 ms apart
+    else if (name == "losses") begin
+      write_reg(4'd0, 32'd1);
+      wait_state(4'd6, 20000, cycles);
+      check(cycles > 0, "first lock");
+      skip_edge = 1'b1;
+      wait_state(4'd2, 20, cycles);
+      wait_state(4'd6, 20000, cycles);
+      read_reg(4'd4, data);
+      check(cycles > 0 && data[11:8] == 4'd1, "relock after the first loss, one failed attempt");
+      repeat (104000) @(posedge refclk);
+      read_reg(4'd4, data);
+      check(locked === 1'b1 && data[11:8] == 4'd0, "count clear after a long clean lock");
+      skip_edge = 1'b1;
+      wait_state(4'd2, 20, cycles);
+      check(cycles > 0, "second loss");
+      wait_state(4'd6, 20000, cycles);
+      read_reg(4'd4, data);
+      check(cycles > 0 && data[11:8] == 4'd0 && !data[2], "second loss starts a fresh count");
+    end
+
     // DN sampled high in lock
     else if (name == "dn") begin
       write_reg(4'd0, 32'd1);

@@ -159,7 +159,7 @@ def test_in_reach_is_not_a_failure(digital_bench):
     assert int(values["errors"]) > 0
 
 
-@pytest.mark.parametrize("name", ("hop", "rail", "shift", "slip", "dn", "nolock", "regs"))
+@pytest.mark.parametrize("name", ("hop", "rail", "shift", "slip", "losses", "dn", "nolock", "regs"))
 def test_sequencer_and_registers(digital_bench, name):
     values, log = run_case(digital_bench, name)
     assert int(values["errors"]) == 0, log
