@@ -1,0 +1,156 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from tq import modelparams
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+
+MODEL = ["tq_model_pkg", "tq_osc", "tq_mmd", "tq_pfd_cp", "tq_lf", "tq_window", "tq_dn_sample", "tq_model_top"]
+# Every RTL file but the co-simulation wrapper, packages first
+EXCLUDED_RTL = ("tq_mash_cosim.sv",)
+
+# Keys the model reads, in the order it expects them; the charge curves follow
+KEYS = ["vdd", "fref_hz", "temp_c", "window_v", "vtune_clamp_v", "osc_vtune_v"] + \
+       [f"osc_band_{band:02d}_hz" for band in range(32)] + \
+       ["osc_tc_per_k", "osc_start_s", "hold_v", "hold_tau_s", "lf_r1_ohm", "lf_c1_f", "lf_c2_f", "lf_r3_ohm",
+        "lf_c3_f", "cp_vout_v", "cp_iup_a", "cp_idn_a", "cp_ioff_a", "cp_lead_s", "cp_charge_vout_v"]
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+FIELD = re.compile(r"(\w+)=(\S+)")
+TIMEOUT = 1800
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def model_input(params_path, path):
+    """The corner's parameters as the bench reads them: key, count, values."""
+    values = modelparams.read(params_path)
+    curves = values.get("cp_charge_vout_v")
+    if curves is None:
+        raise BenchError(f"{params_path}: no cp_charge_vout_v")
+    count = len(curves) if isinstance(curves, list) else 1
+    keys = KEYS + [f"cp_charge_c_{k}" for k in range(count)] + ["pfd_reset_s", "div_delay_s"]
+    lines = []
+    for key in keys:
+        if key not in values:
+            raise BenchError(f"{params_path}: no {key}")
+        items = values[key] if isinstance(values[key], list) else [values[key]]
+        lines.append(f"{key} {len(items)} " + " ".join(f"{item:.12g}" for item in items))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def build(folder, root=ROOT):
+    folder = Path(folder)
+    rtl = sorted((path for path in (root / "rtl").glob("*.sv") if path.name not in EXCLUDED_RTL),
+                 key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    sources = [root / "model" / f"{name}.sv" for name in MODEL] + rtl + [root / "benches/logic/tb_logic.sv"]
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"missing {source}")
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic"]
+    command += [str(source) for source in sources]
+    log = folder / "build.log"
+    with open(log, "w") as out:
+        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise BenchError(f"verilator failed, see {log}")
+    return folder / "obj" / "tb_logic"
+
+
+def run(binary, params_path, folder, corner, only=None):
+    folder = Path(folder)
+    inputs = folder / f"model_{corner}.in"
+    model_input(params_path, inputs)
+    command = [str(binary), f"+params={inputs}", f"+corner={corner}"]
+    if only:
+        command.append(f"+only={only}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    log = folder / f"{corner}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"bench at {corner} ended with status {result.returncode}, see {log}")
+    return result.stdout
+
+
+def parse(text):
+    """Figures, and the search, range and case lines, of one corner's log."""
+    figures = {}
+    records = []
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+            continue
+        kind = line.split(" ", 1)[0]
+        if kind in ("search", "range", "case", "summary", "railed", "drift"):
+            records.append((kind, dict(FIELD.findall(line))))
+    if "failures" not in figures:
+        raise BenchError("no failures line in the bench log")
+    return figures, records
+
+
+def lock_time(params_path, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = build(folder)
+    figures, _ = parse(run(binary, params_path, folder, "lock_time", only="lock_time"))
+    if figures["failures"] != 0 or figures.get("lock_time_us", -1) < 0:
+        raise BenchError("no lock on the lock-time channel")
+    return figures["lock_time_us"] * 1e-6
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench around the model at the three corners' tables")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--params", default=str(ROOT / "model/params"),
+                        help="folder holding tt.txt, slow.txt and fast.txt")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    total = 0
+    try:
+        binary = build(folder)
+        print(f"build_cpu_s = {cpu_seconds():.1f}")
+        for corner in CORNERS:
+            figures, records = parse(run(binary, Path(args.params) / f"{corner}.txt", folder, corner))
+            for kind, fields in records:
+                if kind in ("search", "range"):
+                    print(kind, " ".join(f"{k}={v}" for k, v in fields.items()))
+                if kind == "case" and fields.get("failures") != "0":
+                    print("failed", " ".join(f"{k}={v}" for k, v in fields.items()))
+            summary = [fields for kind, fields in records if kind == "summary"]
+            if len(summary) != 1:
+                raise BenchError(f"no summary line at {corner}")
+            print(f"failures_{corner} = {figures['failures']:.0f}")
+            print(f"residual_worst_steps_{corner} = {float(summary[0]['residual_worst_steps']):.3f}")
+            print(f"search_worst_us_{corner} = {float(summary[0]['search_worst_us']):.2f}")
+            total += figures["failures"]
+    except (BenchError, modelparams_errors(), subprocess.TimeoutExpired) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
+    print(f"failures = {total:.0f}")
+    return 0
+
+
+def modelparams_errors():
+    return (ValueError, OSError)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+# Real-number model and logic bench
+
+The model stands for the analog loop around the real logic (rtl/tq_digital.sv). Each block is a
+SystemVerilog module in model/ that works on real numbers and is stepped every 0.1 ns by a common tick,
+while the reference and divided edges fall at their exact times. tq_model_top wires the blocks to
+tq_digital, and benches/logic/tb_logic.sv closes the loop and checks it. The blocks take every number
+from the corner's model parameter file, which tq/logicbench.py reads with tq/modelparams.py and hands
+to the bench as one line a key (key, count, values).
+
+| module | stands for | state |
+|---|---|---|
+| tq_osc | tq_vco with its band table and drift | frequency, phase in cycles |
+| tq_mmd | tq_div2 and the four 2/3 cells | next divided edge in oscillator cycles |
+| tq_pfd_cp | tq_pfd and tq_cp | PFD state, running charge into the pump node |
+| tq_lf | tq_lf with the hold switches | v1 (C1), v2 (pump node), v3 (vtune) |
+| tq_window | the vtune window monitor beside tq_lf | mean vtune of the last reference cycle |
+| tq_dn_sample | the kit flop that samples DN on ref | dn_sample |
+
+## Blocks
+
+**Oscillator.** The frequency is the band table interpolated linearly in vtune, so the local slope
+between two table points is the measured one:
+
+f = F_band(v3) · (1 + osc_tc_per_k · (T − temp_c)) · (1 + s)
+
+T is the bench's temperature and s an offset that only the bench sets. After a band change the old
+band's frequency decays into the new one with a 4 ns time constant (base bias and the switched plates).
+The phase stays at zero until osc_start_s after en, and is then integrated by the trapezoidal rule.
+
+**Dividers.** The chain of 2/3 cells divides I by 16 + p[3:0], which equals p over the range the MASH
+keeps. A divided edge is placed where the oscillator phase crosses its target, and the target then
+moves on by 2 (16 + p[3:0]) oscillator cycles. The crossing is found one tick ahead from the present
+frequency, and the edge follows it by div_delay_s. p is read just before the edge, so the value that
+tq_mash sets on one edge governs the period after the next one. Edges come from the integrated phase,
+never from toggling at the oscillator's rate, which keeps a 1 ms case near 15 CPU seconds.
+
+**PFD and pump.** The PFD is the usual tri-state machine. A second edge on an input whose pulse is
+already on counts as a slip. While a pulse is on, the pump delivers Iup(v2) or −Idn(v2) into the pump
+node, and Ioff(v2) flows out whenever cp_en is high. The three currents are interpolated over
+cp_vout_v. When a pulse ends, its charge is corrected so that the cycle carries the measured net charge
+
+Q(lead, v2) + Ioff(v2) / fref
+
+with Q interpolated from cp_charge_c_k over cp_lead_s and cp_charge_vout_v. Beyond the measured leads
+Q goes on with the slope Iup(v2) or Idn(v2). DN is high from a DIV edge that starts a down pulse until
+pfd_reset_s after the REF edge that ends it, and for pfd_reset_s after a DIV edge that ends an up pulse.
+
+**Filter and hold.** The state equations are stepped by forward Euler:
+
+- C1 dv1/dt = (v2 − v1)/R1 + g (hold_v − v1)
+- C2 dv2/dt = i_cp − (v2 − v1)/R1 − (v2 − v3)/R3
+- C3 dv3/dt = (v2 − v3)/R3 + g (hold_v − v3)
+
+g is C1/hold_tau_s while hold is high and zero otherwise, so C1 relaxes to hold_v with the hold's time
+constant. A pump charge that would take v2 past vtune_clamp_v stops at the clamp, because the pump has
+no compliance there. The nodes start at 0 V, as at power-up.
+
+**Window monitor and DN flop.** The mean of v3 over each reference cycle is compared with window_v.
+vt_high is set above the window's top and cleared 20 mV below it, and vt_low is mirrored at the bottom.
+Both change on the rising ref edge. dn_sample is DN as it stands just before that edge.
+
+## Logic bench
+
+The bench runs every case at each corner's table, in the order below, from a reset with the filter at
+0 V. Every probe of the band search starts at a random phase between ref and div (a seeded generator
+moves the next divided edge by a random part of a period at each band change while the pump is off).
+Each search prints its band, the residual against the channel at hold_v (in band steps and in MHz at
+the LO) and its time from enable, or from the loss of lock or channel write that started it.
+
+| case | what is done | what must hold |
+|---|---|---|
+| channels 2400.0, 2441.75, 2483.5 MHz | power-up | lock within 100 us, LO within 100 kHz over 4096 cycles |
+| 0.2, 0.3, 0.45 of a step above a mid band and below a band ending in 11 | power-up | as above, residual at most 0.6 band steps |
+| rail_top, rail_bottom | after lock the oscillator moves so that the loop needs vtune halfway from a window edge to the clamp | lock lost within 50 us, lol set, relock on the channel |
+| railed_3mhz_short | band overridden to one whose clamped vtune leaves the LO 3 MHz short | locked never high, slips seen |
+| slip_after_lock | a jump of 1.5 divided periods | lock lost within 2 us, lol set, relock |
+| two_losses_1ms | two such slips 1 ms apart | relock after each, no cal_fail |
+| drift_to_85c, drift_to_minus40c | lock at 27 C, then a ramp of 58 K or −67 K over 1 ms | range left by the band covers the drift, no loss of lock, lock on the channel at the end |
+| hops_up_10mhz, hops_down_10mhz | CHAN written 10 MHz on while locked (4 hops up from 2420 MHz, 3 down from 2470 MHz) | locked and cp_en low 32 cycles after the write, relock on the new channel |
+| chan_out_of_range | CHAN at 2399 MHz, 2490 MHz, nint 30 and nint 14 while locked | chan_error set, lock and channel kept, chan_error cleared by writing 1 |
+| unreachable_high, unreachable_low | oscillator 12% above or below its table | cal_fail within 400 us, locked never high |
+
+Throughout every case the bench also checks that locked is never high over a reference cycle of the
+model's own in which the PFD slipped, the pump was off or the cycle's mean vtune lay outside the window,
+unless that cycle is among the last 40 (the logic's own latency). It checks that p lies within 16 to 31
+at every divided edge from the third after enable, that locked and cal_fail are never high together,
+and that hold is high and en and cp_en low in reset. Each failed check adds one to the bench's failures.
+
+The range line of the drift cases gives, for the band chosen at 27 C, how far the oscillator can move
+inside the window on each side of the channel, against the drift from 27 C to 85 C and to −40 C at
+osc_tc_per_k. Both are in MHz at the LO.
+
+`python3 -m tq.logicbench` builds the bench once with Verilator (`--binary --timing`), runs it at
+model/params/tt.txt, slow.txt and fast.txt, and prints the search and range lines, per-corner figures
+and `failures = N`, their sum. It fails on a build error, a run that does not end cleanly, or a corner
+log without its failures or summary line. `tq.logicbench.lock_time(params, folder)` runs one power-up
+at 2440.3 MHz and gives the time from enable to locked for bench model.
+
+## Notes on the simulator
+
+- Verilator rounds $realtime to whole time units when it stands inside a longer expression, which put
+  every edge on a 1 ns grid. Every block takes time through one function that copies $realtime into a
+  variable first.
+- A two-state simulator leaves the div-domain flops at 0 until the first divided edge, because their
+  asynchronous reset never sees an edge while div is still. The bench judges p from the third divided
+  edge after enable, and the model's divider reads p[3:0] as the real chain does.
