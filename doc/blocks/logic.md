@@ -156,7 +156,7 @@ sequence in all 60 runs. tests/test_mash.py keeps the comparison against tq/mash
 | run | result |
 |---|---|
 | reset bench (tq.resetbench, Icarus, 4000 ref cycles, two resets) | unknown_outputs = 0 of 53 output bits, reset_state_errors = 0 |
-| tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and a loop that locks within 0.6 step | every case passes |
+| tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and a loop that locks within 0.6 step | every case passes: searches at 0.2, 0.3 and 0.45 step either side of bands 1, 19 and 30, edge bands within and out of reach, channel hop, rail step, a three-band shift, slip, two losses 1 ms apart, DN samples, no lock, registers |
 | same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1134 to 3506 cycles (mean 2158), enable to locked 21.2 to 44.0 us (mean 31.0 us) |
 | verilator --lint-only -Wall | clean |
 | yosys read_slang and synth (generic cells) | no latch, 426 flops, 1986 cells, no warning besides ABC's note on combinational networks |
