@@ -43,9 +43,9 @@ module tq_bandcal #(
   logic [10:0] rival_time;
   logic        outlasted, end_decided, end_limit, in_range;
 
-  assign offset       = count_diff - baseline;
-  assign magnitude    = offset[7] ? -offset : offset;
-  assign cycles_next  = cycles + 1'b1;
+  assign offset          = count_diff - baseline;
+  assign magnitude       = offset[7] ? -offset : offset;
+  assign cycles_next     = cycles + 1'b1;
   assign up              = !offset[7] && offset != '0;
   assign down            = offset[7];
   assign first_up_next   = (seen_up || !up) ? first_up : cycles_next;
