@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -48,6 +49,28 @@ def test_yosys_synthesis_has_no_latch(tmp_path):
                 and not any(known in line for known in KNOWN_YOSYS_WARNINGS)]
     assert warnings == []
     assert "0 errors, 0 warnings" in text
+
+
+# The contract's ports of tq_digital, name: (direction, width)
+PORTS = {
+    "refclk": ("input", 1), "div": ("input", 1), "rst_n": ("input", 1),
+    "psel": ("input", 1), "pwrite": ("input", 1), "paddr": ("input", 4), "pwdata": ("input", 32),
+    "prdata": ("output", 32), "dn_sample": ("input", 1), "vt_high": ("input", 1), "vt_low": ("input", 1),
+    "en": ("output", 1), "hold": ("output", 1), "cp_en": ("output", 1),
+    "band": ("output", 5), "trim": ("output", 5), "p": ("output", 5),
+    "locked": ("output", 1), "lol": ("output", 1), "cal_fail": ("output", 1),
+}
+
+
+def test_ports_follow_the_contract(tmp_path):
+    netlist = tmp_path / "tq_digital.json"
+    script = (f"read_slang {' '.join(map(str, SOURCES))} --top tq_digital; "
+              f"hierarchy -top tq_digital; write_json {netlist}")
+    proc = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    ports = json.loads(netlist.read_text())["modules"]["tq_digital"]["ports"]
+    got = {name: (port["direction"], len(port["bits"])) for name, port in ports.items()}
+    assert got == PORTS
 
 
 def test_verilator_lint_is_clean():
