@@ -16,19 +16,28 @@ module tq_lockdet #(
   output logic       loss         // one-cycle pulse while armed
 );
 
-  // RETIME AND SLIP
-  logic       dn;
+  // RETIME DN
+  // The kit flop beside tq_pfd runs on ref ahead of the clock tree, so its
+  // output is taken on the falling edge, half a cycle from either edge,
+  // where the tree's insertion delay cannot race it.
+  logic dn;
+
+  always_ff @(negedge refclk or negedge rst_n) begin
+    if (!rst_n)
+      dn <= 1'b0;
+    else
+      dn <= dn_sample;
+  end
+
+  // SLIP
   logic [7:0] diff_last;
   logic       slip, outside;
 
   always_ff @(posedge refclk or negedge rst_n) begin
-    if (!rst_n) begin
-      dn        <= 1'b0;
+    if (!rst_n)
       diff_last <= '0;
-    end else begin
-      dn        <= dn_sample;
+    else
       diff_last <= count_diff;
-    end
   end
 
   // DIV trails REF by a fixed lead in lock, so the sampled count difference

@@ -9,7 +9,9 @@ clocks are asynchronous, and they meet in three places only:
 - reset, which asserts at once and releases on the second edge of each clock (tq_rstsync).
 
 vt_high and vt_low from the window monitor pass through two flops (tq_sync). dn_sample already comes from a
-kit flop on ref beside tq_pfd, so it gets one more flop in tq_lockdet.
+kit flop on ref beside tq_pfd, so it gets one more flop in tq_lockdet. That flop takes it on the falling
+edge of refclk, because the kit flop's ref runs ahead of the clock tree, and a rising-edge flop behind the
+tree's insertion delay would race the kit flop's output.
 
 | module | clock | contents |
 |---|---|---|
@@ -159,7 +161,7 @@ sequence in all 60 runs. tests/test_mash.py keeps the comparison against tq/mash
 | tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and a loop that locks within 0.6 step | every case passes: searches at 0.2, 0.3 and 0.45 step either side of bands 1, 19 and 30, edge bands within and out of reach, channel hop, rail step, a three-band shift, slip, two losses 1 ms apart, DN samples, no lock, registers |
 | same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1134 to 3506 cycles (mean 2158), enable to locked 21.2 to 44.0 us (mean 31.0 us) |
 | verilator --lint-only -Wall | clean |
-| yosys read_slang and synth (generic cells) | no latch, 426 flops, 1986 cells, no warning besides ABC's note on combinational networks |
+| yosys read_slang and synth (generic cells) | no latch, 428 flops, 1995 cells, no warning besides ABC's note on combinational networks |
 
 tb_digital is a check of the logic alone. Its oscillator has evenly spaced bands and no drift, and its loop
 locks at once within 0.6 of a step of the band and rails with vt_high or vt_low beyond. The closed loop around the fitted model is the logic bench's. The stock OpenROAD
