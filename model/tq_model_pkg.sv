@@ -36,6 +36,7 @@ package tq_model_pkg;
   // READER
   // tq/logicbench.py writes one line a key: the key, the count of values, then the values.
   int  load_errors;
+  real values [MAX_POINTS];       // the list being read
 
   function automatic void fail_load(string text);
     $display("model parameters: %s", text);
@@ -46,7 +47,6 @@ package tq_model_pkg;
     int fd, count, status;
     string key;
     real value;
-    real values [MAX_POINTS];
     load_errors = 0;
     charge_curves = 0;
     fd = $fopen(path, "r");
@@ -65,14 +65,15 @@ package tq_model_pkg;
         if ($fscanf(fd, "%f", value) != 1) fail_load({"short list for ", key});
         values[i] = value;
       end
-      store(key, count, values);
+      store(key, count);
     end
     $fclose(fd);
     check_loaded();
   endtask
 
-  function automatic void store(string key, int count, real values [MAX_POINTS]);
-    int band;
+  function automatic void store(string key, int count);
+    int index;
+    string digits;
     if (key == "vdd") vdd = values[0];
     else if (key == "fref_hz") fref_hz = values[0];
     else if (key == "temp_c") temp_c = values[0];
@@ -83,9 +84,10 @@ package tq_model_pkg;
       for (int i = 0; i < count; i++) osc_vtune[i] = values[i];
     end
     else if (key.substr(0, 8) == "osc_band_") begin
-      band = key.substr(9, 10).atoi();
+      digits = key.substr(9, 10);
+      index = digits.atoi();
       if (count != osc_points) fail_load({"band table length for ", key});
-      for (int i = 0; i < count; i++) osc_table[band][i] = values[i];
+      for (int i = 0; i < count; i++) osc_table[index][i] = values[i];
     end
     else if (key == "osc_tc_per_k") osc_tc_per_k = values[0];
     else if (key == "osc_start_s") osc_start_s = values[0];
@@ -112,9 +114,10 @@ package tq_model_pkg;
       for (int i = 0; i < count; i++) charge_vout[i] = values[i];
     end
     else if (key.substr(0, 11) == "cp_charge_c_") begin
-      band = key.substr(12, key.len() - 1).atoi();
+      digits = key.substr(12, key.len() - 1);
+      index = digits.atoi();
       if (count != lead_points) fail_load({"charge curve length for ", key});
-      for (int i = 0; i < count; i++) charge[band][i] = values[i];
+      for (int i = 0; i < count; i++) charge[index][i] = values[i];
     end
     else if (key == "pfd_reset_s") pfd_reset_s = values[0];
     else if (key == "div_delay_s") div_delay_s = values[0];
