@@ -13,7 +13,7 @@ module tq_lockdet #(
   input  logic       active,      // pump running, lock being judged
   input  logic       armed,       // locked, so watch for a loss
   output logic       lock,        // CLEAN_CYCLES clean cycles in a row
-  output logic       loss         // one-cycle pulse while armed
+  output logic       loss         // only while armed
 );
 
   // RETIME DN
