@@ -1,0 +1,13 @@
+# Model parameter files from block runs at the three corners
+MODEL_CORNERS := tt slow fast
+
+.PHONY: model-params
+
+model-params: $(foreach c,$(MODEL_CORNERS),model/params/$(c).txt)
+
+model/params/%.txt: FORCE_MODEL_PARAMS
+	$(PYTHON) -m tq.modelbench --corner $* --out build/modelmeas/params_$* --blocks-only \
+		--generator "make model-params" --params-out $@
+
+.PHONY: FORCE_MODEL_PARAMS
+FORCE_MODEL_PARAMS:
