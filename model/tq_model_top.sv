@@ -58,8 +58,10 @@ module tq_model_top #(
     return real'(state >> 11) / 9007199254740992.0;
   endfunction
 
-  initial state = 64'd1;
-  always @(seed) state = seed;
+  initial begin
+    wait (go);
+    state = seed;
+  end
 
   always @(band) begin
     if (scramble && !cp_en) begin

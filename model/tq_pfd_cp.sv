@@ -15,7 +15,7 @@ module tq_pfd_cp (
 );
   import tq_model_pkg::*;
 
-  real  t, t_start, t_mark, t_last, dn_until, pulse, current;
+  real  t, t_start, t_mark, t_last, dn_until, pulse;
   logic counted;
   int   state = 0;            // 1 up, -1 down
 
