@@ -3,6 +3,7 @@ module tb_logic;
   import tq_model_pkg::*;
 
   localparam int  GRACE = 40;              // reference cycles the logic may take to see a slip or the window
+  localparam int  CLEAN_LIMIT = 4608;      // the lock count and the 4096-cycle attempt together
   localparam real LOCK_DEADLINE_US = 100.0;
   localparam real RESIDUAL_LIMIT = 0.6;    // band steps, 0.55 and the difference of adjacent steps
   localparam real FREQ_TOLERANCE_HZ = 100e3;
@@ -92,10 +93,11 @@ module tb_logic;
   endfunction
 
   // TRUTH FROM THE MODEL
-  // A reference cycle is bad when the PFD slips or the cycle's mean vtune leaves the window.
-  // locked may lag a bad cycle by GRACE cycles, and must not be high over one inside the
-  // last 512 cycles before that.
+  // A reference cycle is bad when the pump is off, the PFD slips or the cycle's mean vtune leaves
+  // the window. locked may lag a bad cycle by GRACE cycles, and must not be high over one inside
+  // the last 512 cycles before that. After CLEAN_LIMIT clean cycles locked must be high.
   int    cycle = 0;
+  int    clean_run = 0;
   bit    bad_history [1024];
   int    bad_in_window = 0;
   int    slips_seen = 0;
@@ -129,6 +131,9 @@ module tb_logic;
       lock_false_reported = 1'b1;
     end
     if (!locked) lock_false_reported = 1'b0;
+    clean_run = bad ? 0 : clean_run + 1;
+    if (monitor && clean_run == CLEAN_LIMIT && !locked)
+      fail($sformatf("locked low after %0d clean cycles of the model", CLEAN_LIMIT));
     if (locked_last && !locked) lol_events++;
     locked_last = locked;
   end

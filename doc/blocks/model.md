@@ -82,9 +82,10 @@ the LO) and its time from enable, or from the loss of lock or channel write that
 
 Throughout every case the bench also checks that locked is never high over a reference cycle of the
 model's own in which the PFD slipped, the pump was off or the cycle's mean vtune lay outside the window,
-unless that cycle is among the last 40 (the logic's own latency). It checks that p lies within 16 to 31
-at every divided edge from the third after enable, that locked and cal_fail are never high together,
-and that hold is high and en and cp_en low in reset. Each failed check adds one to the bench's failures.
+unless that cycle is among the last 40 (the logic's own latency), and that locked is high once the model
+has run 4608 such cycles clean. It checks that p lies within 16 to 31 at every divided edge from the
+third after enable, that locked and cal_fail are never high together, and that hold is high and en and
+cp_en low in reset. Each failed check adds one to the bench's failures.
 
 The range line of the drift cases gives, for the band chosen at 27 C, how far the oscillator can move
 inside the window on each side of the channel, against the drift from 27 C to 85 C and to −40 C at
