@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from math import pi
 from pathlib import Path
 
@@ -14,21 +14,23 @@ from tq import loop as loopmodel
 from tq import mash, measure, spice
 from tq.loopbench import HISTORY, HOLD_BAND, HOLD_CYCLES, LOCAL_CHORD, MASH_START, REF_DELAY, SETTLE_BAND, \
     STEP, WINDOW_MARGIN, WIRE_PUMP, WIRE_TUNE, Run, frequency, history_excess, phase_error, pump, static_lead, tune
-from tq.loopdeck import BENCHES, CMIM_DENSITY, F_REF, RPPD_ENDS, RPPD_SHEET, T_REF, Filter, channel, \
+from tq.loopdeck import BENCHES, CMIM_DENSITY, F_REF, RPPD_ENDS, RPPD_SHEET, T_REF, Filter, channel, cpu_seconds, \
     compile_mash, locked_state, mash_model, propagate, pwl_clock, read_waves, tq_lf_values
 
 LO_MHZ = 2440.0
 VA_SOURCE = spice.ROOT / "model/tq_phase.va"
 LF_DECK = BENCHES / "dev/lf_values.sp"
 SPAN = 0.05                      # V either side of the lock voltage for the oscillator's fit
+POINT_SHIFT = 0.01
 LOAD_STEP = 0.05                 # V, the step that measures the oscillator's load on vtune
 LOAD_TIMES = (20e-9, 40e-9)      # pump_vco.sp: before and after that step, as bench pump runs it
 LOAD_READ = 8e-9
 LOAD_WIRE = 20e-15               # pump_vco.sp's own wire on vtune
 PSI_START = 0.9                  # divided cycles from the start to the first divided edge
-PRE_RUNS = 2
-DIV0_TOLERANCE = 10e-12
-PRE_CYCLES = 8
+PRE_RUNS = 3
+TOLERANCE = 5e-12
+PRE_CYCLES = 10
+LEAD_FROM = 2                    # the pre-run's static lead is read from this reference edge on
 STEP_CYCLES = (10, 30)           # periodic cycles before the step; the second if the first is not held
 AFTER_STEP = 0.8e-6
 MAXSTEP = 25e-12                 # as the loop's charge deck; no oscillator here
@@ -42,20 +44,40 @@ def fit_oscillator(run, f_target, vdd):
     about the lock point. Returns the band, the lock voltage, the frequency's slope and
     curvature there, and the current drawn from vtune with its slope."""
     band, v_guess, _, _ = tune(run, f_target, vdd, chord=False)
-    middle = vdd / 2 if abs(v_guess - vdd / 2) < SPAN / 2 else v_guess
-    volts = middle + SPAN * np.array([-1.0, 0.0, 1.0])
-    points = np.array([measured_point(run, band, v) for v in volts])
+    # tune() has measured vdd/2, which stands in for the nearest point when it is close
+    volts = v_guess + SPAN * np.array([-1.0, 0.0, 1.0])
+    nearest = int(np.argmin(np.abs(volts - vdd / 2)))
+    if abs(volts[nearest] - vdd / 2) < 0.6 * SPAN:
+        volts[nearest] = vdd / 2
+    volts = np.sort(volts)
+    measured = [measured_point(run, band, v, volts[1]) for v in volts]
+    volts = np.array([v for v, _ in measured])
+    points = np.array([point for _, point in measured])
     v_lock, k1, k2 = lock_point(volts, points[:, 0], f_target, v_guess)
     gleak, ileak = np.polyfit(volts - v_lock, points[:, 1], 1)
     return dict(band=band, v_lock=v_lock, k1=k1, k2=k2, ileak=ileak, gleak=gleak, volts=volts, points=points)
 
 
-def measured_point(run, band, vtune):
-    """The oscillator deck at a point, or its log when tune() has already run it."""
-    log = run.folder / f"osc_{band}_{vtune:.4f}.log"
-    if log.exists() and f"osc_{band}_{vtune:.4f}" in run.cpu:
-        return tuple(spice.require(spice.figures(log.read_text()), "f_vco", "i_vco"))
-    return frequency(run, band, vtune)
+def measured_point(run, band, vtune, toward):
+    """The oscillator deck at a point, or its log when tune() has already run it. A deck that
+    stops on the time step is tried once more POINT_SHIFT nearer the middle point."""
+    for name in (f"osc_{band}_{vtune:.4f}", f"osc_{band}_{vtune:.4f}_r"):
+        log = run.folder / f"{name}.log"
+        if name in run.cpu and log.exists():
+            return vtune, tuple(spice.require(spice.figures(log.read_text()), "f_vco", "i_vco"))
+    try:
+        return vtune, frequency(run, band, vtune)
+    except spice.SpiceError as exc:
+        if "timestep too small" not in str(exc).lower() or vtune == toward:
+            raise
+        tag = f"osc_{band}_{vtune:.4f}"
+        run.retries.append(tag)
+        for name in (tag, tag + "_r"):
+            log = run.folder / f"{name}.log"
+            if log.exists() and name not in run.cpu and name + "_failed" not in run.cpu:
+                run.cpu[name + "_failed"] = cpu_seconds(log.read_text())
+        vtune = vtune + np.sign(toward - vtune) * POINT_SHIFT
+        return vtune, frequency(run, band, vtune)
 
 
 def lock_point(volts, freqs, f_target, v_guess):
@@ -144,6 +166,7 @@ class Start:
     target: np.ndarray = None
     miss: np.ndarray = None
     tdelay: float = 0.0
+    lead_errors: list = field(default_factory=list)
 
     def params(self, vdd):
         osc = self.osc
@@ -216,8 +239,9 @@ def commanded(start, count):
 
 
 def pre_run(run, vdd, start, includes, attempt):
-    """The main run up to a few cycles after the first reference edge: the modulus lag, the
-    first divided edge and the filter's state at the first reference edge."""
+    """The main run up to a few cycles after the first reference edge: the first divided edge,
+    the modulus lag, the filter's state at the first reference edge and the static lead's
+    error."""
     stop = start.first + PRE_CYCLES * T_REF
     includes = dict(includes, **{"ref.inc": reference(start, stop)})
     run.deck("settle", dict(start.params(vdd), tstop=f"{stop:.5e}"), includes, tag=f"pre{attempt}")
@@ -226,15 +250,34 @@ def pre_run(run, vdd, start, includes, attempt):
     if len(div) < PRE_CYCLES - 1:
         raise measure.MeasureError(f"pre-run: {len(div)} divided edges")
     lag, errors = measure.align_modulus(div, commanded(start, len(div) + 8), start.t_i, max_lag=MAX_LAG)
-    state = np.array([np.interp(start.first - 50e-12, waves["time"], waves[name])
-                      for name in ("v(cpout)", "v(xlf.n1)", "v(vtune)")])
-    return div[0], lag, errors, state
+    if errors:
+        raise measure.MeasureError(f"pre-run: {errors} divided periods off the command at lag {lag}")
+    return div[0], lag, filter_state(waves, start.first), lead_error(start, waves)
+
+
+def filter_state(waves, at):
+    return np.array([np.interp(at - 50e-12, waves["time"], waves[name])
+                     for name in ("v(cpout)", "v(xlf.n1)", "v(vtune)")])
+
+
+def lead_error(start, waves):
+    """How far the static lead lies from the one that the transistor pump holds: the charge
+    that the filter gains over the locked state's between two reference edges of the pre-run,
+    over the pump's gain and the cycles between them."""
+    capacitance = np.array([start.filt.c2, start.filt.c1, start.filt.c3])
+    extra = []
+    for k in (LEAD_FROM, PRE_CYCLES - 1):
+        at = start.first + k * T_REF
+        target = locked_state(start.filt, start.osc["v_lock"], start.t_static, start.excess[k:HISTORY + k],
+                              start.t_i, start.icp, start.ioff, at=at)
+        extra.append(capacitance @ (filter_state(waves, at) - target))
+    return (extra[1] - extra[0]) / ((PRE_CYCLES - 1 - LEAD_FROM) * start.icp)
 
 
 def start_locked(run, vdd, start, includes):
-    """Phase of the model for its first divided edge, the modulus lag, and the preset, each
-    corrected by pre-runs. A second pre-run is made when the first divided edge or the lag
-    differs from what the first assumed."""
+    """Phase of the model for its first divided edge, the modulus lag, the static lead and the
+    preset, each corrected by a pre-run. Another pre-run follows while the first divided edge or
+    the static lead moves by more than TOLERANCE, or the lag changes, up to PRE_RUNS."""
     # div starts high and rises for the first time about 0.9 of a cycle in
     p_start = int(mash.sequence(start.frac, MASH_START, start.nint)[-1])
     rate = 2 * start.n_ratio * F_REF / (2 * p_start)
@@ -244,13 +287,14 @@ def start_locked(run, vdd, start, includes):
     for attempt in range(PRE_RUNS):
         free = place(start)
         start.preset = start.preset - correction
-        div0, lag, errors, state = pre_run(run, vdd, start, includes, attempt)
-        if errors:
-            raise measure.MeasureError(f"pre-run: {errors} divided periods off the command at lag {lag}")
+        div0, lag, state, lead = pre_run(run, vdd, start, includes, attempt)
         start.miss = state - start.target
+        start.lead_errors.append(lead)
         correction = correction + np.linalg.solve(free, start.miss)
-        moved = abs(div0 - start.div0) > DIV0_TOLERANCE or lag != start.lag
+        moved = abs(div0 - start.div0) > TOLERANCE or abs(lead) > TOLERANCE or lag != start.lag
         start.div0 = div0
+        start.t_static = start.t_static - lead
+        start.ioff = start.icp * start.t_static / T_REF
         if lag != start.lag:
             start.lag = lag
             start.excess, _ = history_excess(start.frac, start.nint, start.n_ratio, lag,
@@ -344,7 +388,9 @@ def main(argv=None):
         vco_leak_ua=osc["ileak"] * 1e6, vtune_load_pf=start.cvar * 1e12, icp_loop_ua=start.icp * 1e6,
         r_scale=start.scales[0], c_scale=start.scales[1], modulus_lag=start.lag,
         preset_miss_c2_mv=float(start.miss[0] * 1e3), preset_miss_vtune_mv=float(start.miss[2] * 1e3),
-        first_ref_ns=start.first * 1e9)
+        first_ref_ns=start.first * 1e9, pre_runs=len(start.lead_errors),
+        pre_lead_error_ps=start.lead_errors[-1] * 1e12,
+        static_charge_fit_ns=(start.t_static + sum(start.lead_errors)) * 1e9)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     run.print_costs()
