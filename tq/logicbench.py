@@ -15,7 +15,7 @@ MODEL = ["tq_model_pkg", "tq_osc", "tq_mmd", "tq_pfd_cp", "tq_lf", "tq_window", 
 # Every RTL file but the co-simulation wrapper, packages first
 EXCLUDED_RTL = ("tq_mash_cosim.sv",)
 
-# Keys the model reads, in the order it expects them; the charge curves follow
+# Keys the model reads, each list after the one that sets its length; the charge curves follow
 KEYS = ["vdd", "fref_hz", "temp_c", "window_v", "vtune_clamp_v", "osc_vtune_v"] + \
        [f"osc_band_{band:02d}_hz" for band in range(32)] + \
        ["osc_tc_per_k", "osc_start_s", "hold_v", "hold_tau_s", "lf_r1_ohm", "lf_c1_f", "lf_c2_f", "lf_r3_ohm",
@@ -140,16 +140,12 @@ def main(argv=None):
             print(f"residual_worst_steps_{corner} = {float(summary[0]['residual_worst_steps']):.3f}")
             print(f"search_worst_us_{corner} = {float(summary[0]['search_worst_us']):.2f}")
             total += figures["failures"]
-    except (BenchError, modelparams_errors(), subprocess.TimeoutExpired) as error:
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"cpu_total_s = {cpu_seconds():.1f}")
     print(f"failures = {total:.0f}")
     return 0
-
-
-def modelparams_errors():
-    return (ValueError, OSError)
 
 
 if __name__ == "__main__":
