@@ -96,6 +96,17 @@ def test_settling_fit_of_a_slow_tail():
     assert fitted[1] == pytest.approx(tau, rel=0.05)
 
 
+def test_readings_moved_to_their_levels():
+    levels = np.linspace(0, 1.2, 9)
+    curve = lambda v: 4.5e9 + 150e6 * v + 40e6 * v ** 2
+    voltages = np.concatenate([levels + 0.004, levels[1:4] - 0.005])
+    table, spread = modelbench.at_levels(levels, voltages, curve(voltages))
+    assert np.allclose(table, curve(levels), atol=0.1e6)
+    assert spread < 0.1e6
+    with pytest.raises(modelbench.ModelError):
+        modelbench.at_levels(levels, levels[:-1], curve(levels[:-1]))
+
+
 def test_schedule_reads_band0_at_every_level_and_each_bit():
     steps = modelbench.osc_schedule(1.2)
     levels = modelbench.osc_levels(1.2)

@@ -2,7 +2,6 @@ import os
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,6 @@ CHARGE_DECK = spice.ROOT / "benches/model_charge.sp"
 F_REF = 104e6
 PERIOD = 1 / F_REF
 BANDS = 32
-NINT = 23
 WINDOW_MARGIN = 0.35             # tuning window: 0.35 V to vdd - 0.35 V
 PUMP_MARGIN = 0.25               # pump currents from 0.25 V to vdd - 0.25 V
 CP_POINTS = 9
@@ -31,7 +29,7 @@ CHANNELS_HZ = np.append(np.arange(2400, 2484) * 1e6, 2483.5e6)
 OSC_LEVELS = 9                   # tuning voltages from 0 to vdd
 EDGE = 100e-12
 EN_AT = 1e-9
-START = 24e-9                    # enable to a steady swing, in its own run
+START = 40e-9                    # enable to a steady swing, in its own run
 FROM_OP = 12e-9                  # start-up from the operating point with en high, read at the end
 DWELL = 4e-9                     # one bank bit
 STEP_DWELL = 3.2e-9              # one tuning step of band 0
@@ -39,12 +37,12 @@ DWELL_LONG = 6e-9                # bits switched on
 LAG_DWELL = 12e-9                # the first tuning step, whose tail gives the varactor's settling
 READ = 1.2e-9                    # each step is read over its last 1.2 ns (about six cycles)
 MAXSTEP = "4p"
-CHECK_BAND = 16                  # read at vdd/2 first (the drift reference) and last (the fit's check)
+CHECK_BAND = 16                  # read at vdd/2 first: the drift reference and the fit's check
 BIT_CODES = (31, 15, 7, 3, 1, 0)  # each step clears one bit, which settles fast
 
 # DIVIDER DELAY
 DIV_MODULUS = 23
-DIV_STOP = 17e-9
+DIV_STOP = 22e-9
 DIV_MAXSTEP = "8p"
 DIV_SKIP = 10e-9                 # divided edges before this are start-up
 
@@ -189,6 +187,8 @@ def start_time(t, vd, en, vdd, stop):
         raise ModelError("the oscillator does not start")
     peaks = np.array([vd[(t >= a) & (t < b)].max() for a, b in zip(edges[:-1], edges[1:])])
     final = np.mean(peaks[-5:])
+    if np.ptp(peaks[-10:]) > 0.03 * final:
+        raise ModelError("the oscillator's swing is still changing at the end of the start-up run")
     reached = np.flatnonzero(peaks >= 0.9 * final)
     return float(edges[reached[0]] - enabled[0])
 
@@ -287,21 +287,20 @@ def effective_voltage(steps, share, tau, times):
 
 def at_levels(levels, voltages, frequencies):
     """Band 0 at the levels from readings at nearby effective voltages: each reading moved to
-    its level along the slope of the readings, then averaged."""
-    voltages = np.asarray(voltages)
-    frequencies = np.asarray(frequencies)
-    order = np.argsort(voltages)
-    slope = np.gradient(frequencies[order], voltages[order])
-    out, spread = [], 0.0
-    step = levels[1] - levels[0]
-    for level in levels:
-        near = np.abs(voltages[order] - level) < step / 2
-        if not np.any(near):
-            raise ModelError(f"no band 0 reading near {level:.3f} V")
-        moved = frequencies[order][near] + slope[near] * (level - voltages[order][near])
-        out.append(moved.mean())
-        spread = max(spread, np.ptp(moved))
-    return np.array(out), spread
+    its level along the slope between the levels, then averaged. Also the widest spread of the
+    moved readings at one level."""
+    levels = np.asarray(levels, dtype=float)
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    nearest = np.argmin(np.abs(voltages[:, None] - levels[None, :]), axis=1)
+    if set(nearest) != set(range(len(levels))):
+        raise ModelError("band 0 is not read near every level")
+    rough = np.array([frequencies[nearest == k].mean() for k in range(len(levels))])
+    slope = np.gradient(rough, levels)
+    moved = frequencies + slope[nearest] * (levels[nearest] - voltages)
+    out = np.array([moved[nearest == k].mean() for k in range(len(levels))])
+    spread = max(np.ptp(moved[nearest == k]) for k in range(len(levels)))
+    return out, float(spread)
 
 
 def oscillator(corner, folder, seed, vdd, start=True):
@@ -584,14 +583,19 @@ def charge_curve(corner, folder, seed, vout, cload, c_pump, currents):
 
 
 def reset_width(t, up, dn, vdd, refs):
-    """Mean time that up and dn are both above vdd/2 in the cycles after the given REF edges."""
-    both = ((up > vdd / 2) & (dn > vdd / 2)).astype(float)
+    """Mean reset pulse in the cycles after the given REF edges: from dn rising through vdd/2
+    to the first fall of up or dn after it."""
+    dn_rise = measures.rising_edges(t, dn, vdd / 2)
+    falls = np.sort(np.concatenate([measures.falling_edges(t, up, vdd / 2), measures.falling_edges(t, dn, vdd / 2)]))
     widths = []
     for start in refs:
-        inside = (t >= start) & (t < start + PERIOD)
-        if not np.any(both[inside]):
-            raise ModelError("no reset pulse in a settled cycle")
-        widths.append(measures.charge(t, both, start, start + PERIOD))
+        rise = dn_rise[(dn_rise > start) & (dn_rise < start + PERIOD)]
+        if len(rise) != 1:
+            raise ModelError("no single reset pulse in a settled cycle")
+        end = falls[falls > rise[0]]
+        if not len(end) or end[0] - rise[0] > PERIOD / 2:
+            raise ModelError("a reset pulse that does not end")
+        widths.append(end[0] - rise[0])
     return float(np.mean(widths))
 
 
@@ -750,9 +754,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.out)
     sample = args.seed is not None
-    errors = (spice.SpiceError, measures.MeasureError, ModelError, ValueError)
+    errors = (spice.SpiceError, measures.MeasureError, ModelError, ValueError, RuntimeError, ImportError)
 
     def report():
+        # a missing budget or logic bench fails the run here, before any block is simulated
         if not args.blocks_only:
             from tq import budget, logicbench
         cpu, details = {}, {}
