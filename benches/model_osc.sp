@@ -1,7 +1,9 @@
-TumbleQuad oscillator for the model: start from enable, tuning staircases and bank bits in one transient
+TumbleQuad oscillator for the model: bank bits, tuning steps or start-up, from a schedule in one transient
 .param tstop=100n maxstep=4p
 .param temp_run=27
 .csparam temp_run={temp_run}
+
+* The control block sets the temperature after the header's .temp, so the drift run can use a second one.
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -12,6 +14,7 @@ Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
 
 * ENABLE, BAND AND TUNING
 * The script writes the schedule into model_osc_drive.txt: en, b4 to b0 as 0 or 1 and vtune in volts.
+* With en high from the start the operating point has the bias settled, and the swing builds in about 10 ns.
 Adrive %v([en_s b4_s b3_s b2_s b1_s b0_s vt_s]) drive
 .model drive filesource (file="model_osc_drive.txt" amploffset=[0 0 0 0 0 0 0]
 + amplscale=[{vdd} {vdd} {vdd} {vdd} {vdd} {vdd} 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
