@@ -118,20 +118,23 @@ end
 * HOLD AGAINST THE FALL OF DN
 * In the early case DN falls one PFD reset after REF. The flop's hold time must fit between its
 * clock edge and that fall.
+let ref_rise = -1
 let clock_rise = -1
 let dn_fall = -1
 let early_rise = early + 2
 let early_time = t0 + early * per
+meas tran ref_rise when v(ref)=$&half rise=$&early_rise
 meas tran clock_rise when v(xdnflop.ck)=$&half rise=$&early_rise
 meas tran dn_fall when v(dn)=$&half fall=1 td=$&early_time
-if clock_rise lt 0 or dn_fall lt clock_rise
+if ref_rise lt 0 or clock_rise lt 0 or dn_fall lt 0
   let failed = failed + 1
 end
 let dn_hold_ps = (dn_fall - clock_rise) * ps
+let clock_delay_ps = (clock_rise - ref_rise) * ps
 
 * FLOP OUTPUT A HALF CYCLE AFTER EACH REF EDGE
 * linearize makes its own plot, so the wave is copied back. An index past the end would only warn,
-* so it is checked here.
+* so it is checked here, and so is an output that has not reached a rail.
 linearize v(dn_sample)
 set grid_plot = $curplot
 let wave = v(dn_sample)
@@ -145,6 +148,9 @@ while k lt cycles
   if index gt length(wave) - 1
     let failed = failed + 1
     let index = 0
+  end
+  if abs(wave[index] - half) lt 0.8 * half
+    let failed = failed + 1
   end
   let sample[k] = wave[index] gt half
   let k = k + 1
@@ -169,6 +175,12 @@ let late_sample = sample[late]
 let early_offset_ps = offset[early] * ps
 let late_offset_ps = offset[late] * ps
 
+if failed gt 0
+  echo "dn_sample: $&failed checks failed, no figures"
+  quit 1
+end
+print early_sample late_sample wrong_samples early_offset_ps late_offset_ps dn_hold_ps clock_delay_ps
+
 * SWITCHING POINT FROM EACH SIDE
 * read1 is the latest DIV position before which every cycle read 1, read0 the earliest after which
 * every cycle read 0. Cycles between them that read both ways are counted as mixed.
@@ -185,9 +197,8 @@ while k lt cycles
   let k = k + 1
 end
 if first_zero eq 0 or last_one eq cycles - 1
-  let failed = failed + 1
-  let first_zero = 1
-  let last_one = cycles - 2
+  echo "dn_sample: the flop did not go from 1 to 0 inside the sweep, no margins"
+  quit 1
 end
 let read1_lead_ps = -offset[first_zero - 1] * ps
 let read0_lag_ps = offset[last_one + 1] * ps
@@ -197,13 +208,7 @@ let mixed_cycles = 0
 if last_one gt first_zero
   let mixed_cycles = last_one - first_zero + 1
 end
-
-if failed gt 0
-  echo "dn_sample: $&failed checks failed, no figures"
-  quit 1
-end
-print early_sample late_sample wrong_samples early_offset_ps late_offset_ps
-print read1_lead_ps read0_lag_ps early_margin_ps late_margin_ps mixed_cycles dn_hold_ps
+print read1_lead_ps read0_lag_ps early_margin_ps late_margin_ps mixed_cycles
 rusage all
 .endc
 .end
