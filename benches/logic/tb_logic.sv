@@ -248,16 +248,20 @@ module tb_logic;
       fail($sformatf("LO at %.6f MHz against %.6f MHz", f / 2e6, target_hz / 2e6));
   endtask
 
+  // The LO moves by the drift from 27 C to each end of the range, and the band must leave room
+  // inside the window on the side that the loop then needs.
   task automatic check_range();
-    real up_hz, down_hz, hot_hz, cold_hz, scale;
+    real up_hz, down_hz, hot_hz, cold_hz, scale, need_up, need_down;
     scale = 1.0 + osc_tc_per_k * (27.0 - temp_c);
     up_hz = osc_freq(last_band, window_hi) * scale - target_hz;
     down_hz = target_hz - osc_freq(last_band, window_lo) * scale;
-    hot_hz = -osc_tc_per_k * (85.0 - 27.0) * target_hz;
+    hot_hz = osc_tc_per_k * (85.0 - 27.0) * target_hz;
     cold_hz = osc_tc_per_k * (-40.0 - 27.0) * target_hz;
+    need_up = -(hot_hz < cold_hz ? hot_hz : cold_hz);
+    need_down = hot_hz > cold_hz ? hot_hz : cold_hz;
     $display("range corner=%s band=%0d up_mhz=%.2f down_mhz=%.2f drift_hot_mhz=%.2f drift_cold_mhz=%.2f",
              corner, last_band, up_hz / 2e6, down_hz / 2e6, hot_hz / 2e6, cold_hz / 2e6);
-    if (up_hz < hot_hz || down_hz < cold_hz)
+    if (up_hz < need_up || down_hz < need_down)
       fail("the chosen band leaves less range than the drift from 27 C to a temperature end");
   endtask
 

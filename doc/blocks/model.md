@@ -88,8 +88,9 @@ third after enable, that locked and cal_fail are never high together, and that h
 cp_en low in reset. Each failed check adds one to the bench's failures.
 
 The range line of the drift cases gives, for the band chosen at 27 C, how far the oscillator can move
-inside the window on each side of the channel, against the drift from 27 C to 85 C and to −40 C at
-osc_tc_per_k. Both are in MHz at the LO.
+inside the window on each side of the channel, and the drift of the free-running oscillator from 27 C
+to 85 C and to −40 C at osc_tc_per_k. All are in MHz at the LO. A negative drift needs range above the
+channel and a positive one range below it.
 
 `python3 -m tq.logicbench` builds the bench once with Verilator (`--binary --timing`), runs it at
 model/params/tt.txt, slow.txt and fast.txt, and prints the search and range lines, per-corner figures
