@@ -1,6 +1,6 @@
 // Start-up, search, lock and retry sequencer on the ref clock.
 module tq_seq #(
-  parameter int HOLD_TAU_NS   = 1000,    // hold time constant at slow, 1.0 us until measured
+  parameter int HOLD_TAU_NS   = 800,     // hold time constant at slow, 0.791 us measured, rounded up
   parameter int BIAS_CYCLES   = 16,
   parameter int LOCK_TIMEOUT  = 4096,
   parameter int CLEAN_LOCK    = 65536,   // locked this long clears the failure count

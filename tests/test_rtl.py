@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tq import resetbench
+from tq import modelparams, resetbench
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = resetbench.rtl_sources()
@@ -161,6 +161,13 @@ def test_search_picks_the_nearest_band(digital_bench, band, offset):
     assert int(values["band"]) == band
     assert abs(float(values["residual_steps"])) == pytest.approx(abs(offset), abs=1e-6)
     assert 0 < int(values["search_cycles"]) < 4000
+
+
+def test_hold_wait_covers_the_slow_time_constant(digital_bench):
+    slow = modelparams.read(ROOT / "model/params/slow.txt")
+    values, log = run_case(digital_bench, "search")
+    assert int(values["errors"]) == 0, log
+    assert int(values["hold_cycles"]) >= 5.3 * slow["hold_tau_s"] * slow["fref_hz"]
 
 
 @pytest.mark.parametrize("band, offset", [(0, -0.75), (31, 0.75)])

@@ -78,8 +78,9 @@ clears the failure count.
 
 The hold wait counts from the entry to BIAS, or from the entry to VCO_ON on a retry or a new channel. It
 lasts 5.3 hold time constants at slow, rounded up to ref cycles. The time constant is the parameter
-HOLD_TAU_NS of tq_seq. It is 1000 ns until the hold's time constant has been measured at slow, which gives
-552 cycles (5.3 us). That wait also covers the oscillator's start of about 300 ns.
+HOLD_TAU_NS of tq_seq. It is 800 ns, the hold's 0.791 us at slow in model/params/slow.txt (block runs of
+the schematic) rounded up, which gives 441 cycles (4.24 us). A test holds the wait to at least 5.3 times
+that file's hold_tau_s. The wait also covers the oscillator's start of about 300 ns.
 
 A valid CHAN write while enabled clears locked two cycles later and sends the sequencer to VCO_ON. The search starts
 only when the hold wait has passed again and the handshake has returned, so the MASH already runs the new
@@ -159,7 +160,7 @@ sequence in all 60 runs. tests/test_mash.py keeps the comparison against tq/mash
 |---|---|
 | reset bench (tq.resetbench, Icarus, 4000 ref cycles, two resets) | unknown_outputs = 0 of 53 output bits, reset_state_errors = 0 |
 | tests/test_rtl.py, tb_digital with fixed bands of 25 MHz and a loop that locks within 0.6 step | every case passes: searches at 0.2, 0.3 and 0.45 step either side of bands 1, 19 and 30, edge bands within and out of reach, channel hop, rail step, a three-band shift, slip, two losses 1 ms apart, DN samples, no lock, registers |
-| same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1134 to 3506 cycles (mean 2158), enable to locked 21.2 to 44.0 us (mean 31.0 us) |
+| same, bands 3, 12, 19, 28 at −0.5 to +0.5 step, 2 seeds (88 searches) | nearest band every time, search 1135 to 3611 cycles (mean 2176), enable to locked 20.1 to 44.0 us (mean 30.1 us) |
 | verilator --lint-only -Wall | clean |
 | yosys read_slang and synth (generic cells) | no latch, 428 flops, 1995 cells, no warning besides ABC's note on combinational networks |
 
@@ -168,12 +169,12 @@ locks at once within 0.6 of a step of the band and rails with vt_high or vt_low 
 flow has not been run on this RTL.
 
 A search takes longer than the plan's 14 us on average and 19 us at most, because the final pair is timed
-to the third change and one band may be probed again. With the 5.3 us hold wait and 512 cycles of lock,
+to the third change and one band may be probed again. With the 4.24 us hold wait and 512 cycles of lock,
 the stretch of 15 us from enable to lock is out of reach with this search.
 
 | parameter | module | value |
 |---|---|---|
-| HOLD_TAU_NS | tq_seq | 1000 |
+| HOLD_TAU_NS | tq_seq | 800 |
 | BIAS_CYCLES | tq_seq | 16 |
 | LOCK_TIMEOUT | tq_seq | 4096 |
 | CLEAN_LOCK | tq_seq | 65536 |
