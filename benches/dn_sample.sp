@@ -19,8 +19,8 @@ Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
 * DIV runs one step slower than REF, so its edge walks from offset0 (DIV ahead) by one step each
 * reference cycle. Cycle k has DIV at offset0 + k*step from REF at the sources, which rise through
 * vdd/2 at t0 + k*per, after one cycle to start from (t0 = 1.25 per puts the sines at their lows at
-* t = 0). Sine sources are squared by two kit buffers each, because PULSE sources with unequal
-* periods put breakpoints almost on top of each other and stopped the run on "Timestep too small".
+* t = 0). Sine sources are squared by two kit buffers each. PULSE sources stopped the run with
+* "Timestep too small" at one of their corners (19.0 ns at tt), and a sine has none.
 Vref ref_s 0 SIN({vdd/2} {vdd/2} {1/per} 0 0 {-360*t0/per})
 Vdiv div_s 0 SIN({vdd/2} {vdd/2} {1/(per+step)} 0 0 {-360*(t0+offset0)/(per+step)})
 Rref ref_s ref_a 200
