@@ -426,9 +426,12 @@ module tb_logic;
   endtask
 
   task automatic expect_chan_error(input int nint, input int frac, input string what);
-    logic [31:0] status;
+    logic [31:0] status, word_before, word_after;
+    read_reg(4'd1, word_before);
     write_reg(4'd1, {7'd0, nint[4:0], frac[19:0]});
     cycles(64);
+    read_reg(4'd1, word_after);
+    if (word_after != word_before) fail({"CHAN changed by the refused write of ", what});
     read_reg(4'd4, status);
     if (!status[3]) fail({"chan_error not set for ", what});
     if (!locked) fail({"lock lost after the refused write of ", what});
