@@ -10,7 +10,7 @@ P_RESET = 23
 
 @dataclass(frozen=True)
 class State:
-    """Everything tq_mash holds apart from p, as loaded by its preset inputs."""
+    """Everything tq_mash holds apart from p, as the co-simulation wrapper presets it."""
     acc1: int = 0
     acc2: int = 0
     acc3: int = 0
@@ -20,7 +20,7 @@ class State:
 
     @property
     def carry_word(self):
-        """preset_carry[2:0] of the RTL."""
+        """The wrapper's +carry plusarg: {carry3_dd, carry3_d, carry2_d}."""
         return (self.carry3_dd << 2) | (self.carry3_d << 1) | self.carry2_d
 
 

@@ -14,14 +14,12 @@ that period to take it. Reset clears the accumulators and sets p to 23.
 | div | 1 | clock, rising edge |
 | rst_n | 1 | asynchronous reset, active low |
 | nint, frac | 5, 20 | channel word |
-| load | 1 | step from the preset state on this edge |
-| preset_acc1, preset_acc2, preset_acc3 | 21 each | accumulator preset |
-| preset_carry | 3 | {c3 two edges back, c3 one edge back, c2 one edge back} |
 | p | 5 | modulus, registered |
 
-A load edge uses the preset inputs in place of the held state, so it gives exactly the output and next
-state that an uninterrupted run would give at that edge. tq.mash.state_after(frac, k) returns the state
-after k edges from reset, and loading it continues the reference sequence from edge k.
+The product's ports stop there, so no bench-only multiplexer sits ahead of the accumulators in the path
+that div must close. Benches that start in lock preset the state from the co-simulation wrapper instead
+(below). tq.mash.state_after(frac, k) returns the state after k edges from reset, and a run that starts
+from it continues the reference sequence from edge k.
 
 tq/mash.py is the bit-exact reference. tq.mash.step() follows the RTL one edge at a time and tq.mash.run()
 is its closed form (running sums taken modulo 2^21), which the tests hold equal. The sequence period is
@@ -41,10 +39,10 @@ which the deck names by path in sim_args. The channel and the preset are plusarg
 | +nint | 23 | integer part |
 | +frac | 0 | 20-bit fraction word |
 | +acc1, +acc2, +acc3 | 0 | accumulator preset |
-| +carry | 0 | preset_carry as a number |
+| +carry | 0 | carry history {c3 two edges back, c3 one edge back, c2 one edge back} as a number |
 | +p_start | nint | modulus shown until the first div edge |
 
-The first rising edge of div after reset loads the preset and steps from it. Until that edge the output is
+The wrapper writes the preset into the modulator's registers by hierarchical assignment as reset releases, so the first rising edge of div after reset steps from it. Until that edge the output is
 p_start, which stands for the modulus of the divided period already running at time 0.
 tq.mash.plusargs(frac, start=k) gives the whole list for a run that continues the reference from edge k,
 with p_start set to the modulus of edge k − 1. Rising edge j of div after time 0 (j = 0 first) then sets
