@@ -1,5 +1,7 @@
 TumbleQuad divide-by-two and MMD from a tank-like clock: oscillator crossing to the divided edge
-.param fosc=4.9e9 amp=0.28 tstop=30n maxstep=5p p3=0 p2=1 p1=1 p0=1
+.param fosc=4.9e9 amp=0.28 tstop=30n maxstep=5p p3=0 p2=1 p1=1 p0=1 gsteps=0 iterations=100
+.csparam gsteps={gsteps}
+.csparam iterations={iterations}
 
 .include $ROOT/cells/top/tq_mmd.spice
 
@@ -38,10 +40,16 @@ Xbp0 p0 p0_s vdd 0 sg13g2_buf_1
 Xmmd ip in p3 p2 p1 p0 div ib_cml vdd 0 tq_mmd
 Cwdiv div 0 20f
 
-.options method=trap rshunt=1e9 gminsteps=0
+.options method=trap rshunt=1e9
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control
+* The operating point of the latches and TSPC nodes converges by one way or the other, by corner, so
+* the script can run the deck again with gmin stepping and more iterations.
+option itl1=$&iterations
+if gsteps >= 0
+  option gminsteps=$&gsteps
+end
 run
 rusage all
 let vd = v(outp) - v(outn)

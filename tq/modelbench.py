@@ -44,6 +44,7 @@ BIT_CODES = (31, 15, 7, 3, 1, 0)  # each step clears one bit, which settles fast
 DIV_MODULUS = 23
 DIV_STOP = 22e-9
 DIV_MAXSTEP = "8p"
+DIV_OPERATING_POINT = ({"gsteps": 0, "iterations": 100}, {"gsteps": -1, "iterations": 1000})
 DIV_SKIP = 10e-9                 # divided edges before this are start-up
 
 # CHARGE CURVE
@@ -362,7 +363,13 @@ def divider_delay(corner, folder, seed, f_osc, swing):
     p = DIV_MODULUS - 16
     params = dict(fosc=f"{f_osc:.6e}", amp=f"{swing / 4:.4f}", tstop=seconds(DIV_STOP), maxstep=DIV_MAXSTEP,
                   p3=p >> 3 & 1, p2=p >> 2 & 1, p1=p >> 1 & 1, p0=p & 1)
-    spice.run(deck(DIV_DECK, corner, params, seed), folder, "model_div", timeout=1800)
+    for attempt, options in enumerate(DIV_OPERATING_POINT):
+        try:
+            spice.run(deck(DIV_DECK, corner, dict(params, **options), seed), folder, f"model_div_{attempt}", timeout=1800)
+            break
+        except spice.SpiceError:
+            if attempt == len(DIV_OPERATING_POINT) - 1:
+                raise
     t, (vd, vi, mod1, div) = measures.read_wrdata(folder / "model_div_wave.txt", 4)
     vdd = spice.corner_vdd(corner)
     crossings = np.sort(np.concatenate(measures.crossings(t, vd, -vd)))
