@@ -32,9 +32,9 @@ FOLDED_CYCLES = 1 << 15
 SPUR_LOW = 20e3                   # tones below this are the carrier's skirt in the window
 DIVIDER_STAGES = 12               # CMOS stages a divided edge passes, TSPC cells, output and PFD input
 
-# ISF deck timing, as set in the deck's parameters
+# ISF deck timing
 TSETTLE = 15e-9
-TSPACE = 1.2e-9
+KICK_CYCLES = 6.382               # cycles between kicks; the fraction steps the kick's phase by the golden ratio
 KICKS = 20
 KICK_CURRENT = 0.5e-3
 KICK_WIDTH = 10e-12
@@ -332,10 +332,11 @@ def band_bits(band):
     return {f"b{k}": (band >> k) & 1 for k in range(5)}
 
 
-def oscillator_noise(corner, folder, band, vtune):
+def oscillator_noise(corner, folder, band, vtune, f_target):
     """Impulse sensitivity (rad/C, rms over the cycle) from charge kicks across the running tank,
     and the noise current density across the tank at its bias point."""
-    params = dict(band_bits(band), vt=f"{vtune:.6g}", tsettle=seconds(TSETTLE), tspace=seconds(TSPACE),
+    space = KICK_CYCLES / f_target
+    params = dict(band_bits(band), vt=f"{vtune:.6g}", tsettle=seconds(TSETTLE), tspace=seconds(space),
                   kicks=KICKS, ikick=KICK_CURRENT, wkick=seconds(KICK_WIDTH), edge=seconds(KICK_EDGE),
                   maxstep="4p")
     spice.run(spice.bench_deck(ISF_DECK, corner, params, OSC_CELLS), folder, "isf", timeout=1800)
@@ -344,8 +345,8 @@ def oscillator_noise(corner, folder, band, vtune):
     if abs(late - early) > SETTLED * late:
         raise BudgetError(f"isf: the swing still moves before the kicks ({early:.3f} and {late:.3f} V)")
     crossings = measure.rising_edges(t, swing, 0.0)
-    kicks = TSETTLE + KICK_EDGE + KICK_WIDTH / 2 + TSPACE * np.arange(KICKS)
-    phases, shifts = measure.kick_shifts(crossings, kicks, 0.65e-9, 0.55e-9, TSPACE - 0.05e-9)
+    kicks = TSETTLE + KICK_EDGE + KICK_WIDTH / 2 + space * np.arange(KICKS)
+    phases, shifts = measure.kick_shifts(crossings, kicks, 0.65e-9, 0.55e-9, space - 0.05e-9)
     period = measure.period(measure.inside(crossings, kicks[0] - 1e-9, kicks[0]), least=3)
     charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
     sensitivity, mean = measure.periodic_rms(phases, -2 * pi * shifts / period / charge)
@@ -480,7 +481,7 @@ def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folde
 
 def jitter(values, corner, folder, tuning, pump):
     middle = lock_point(values, tuning, pump, CHANNELS_HZ[len(CHANNELS_HZ) // 2])
-    osc = oscillator_noise(corner, folder, middle["band"], middle["vtune"])
+    osc = oscillator_noise(corner, folder, middle["band"], middle["vtune"], 2 * middle["f_lo"])
     densities = vtune_noise(values, corner, folder, middle["vtune"], middle["lead"] * values["fref_hz"])
     stage = divider_jitter(corner, folder)
 
