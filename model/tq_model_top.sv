@@ -14,7 +14,7 @@ module tq_model_top #(
   input  real         shift,
   input  real         kick,         // phase jump in divided periods
   input  int          kick_count,
-  input  logic        scramble,     // a random phase at every band change while the pump is off
+  input  logic        scramble,     // a random phase at enable and at every band change while the pump is off
   input  longint      seed,
   output logic        locked, lol, cal_fail
 );
@@ -63,7 +63,7 @@ module tq_model_top #(
     state = seed;
   end
 
-  always @(band) begin
+  always @(band or posedge en) begin
     if (scramble && !cp_en) begin
       mmd_kick = uniform();
       mmd_kick_count++;

@@ -536,15 +536,16 @@ module tb_logic;
     b_mid = nearest_band(f_mid);
     b_low = b_mid | 3;
     if (drifted(b_low, hold_v) > 2.0 * 2483.5e6 - 5e6) b_low = b_low - 4;
-    for (int k = 0; k < 3; k++) begin
+    // Each runs three times, and every run draws new probe phases.
+    for (int k = 0; k < 9; k++) begin
       real fraction;
       string name;
-      fraction = k == 0 ? 0.2 : k == 1 ? 0.3 : 0.45;
+      fraction = k % 3 == 0 ? 0.2 : k % 3 == 1 ? 0.3 : 0.45;
       f = drifted(b_mid, hold_v) + fraction * band_step(b_mid, hold_v);
-      name = $sformatf("above_band%0d_%.2f", b_mid, fraction);
+      name = $sformatf("above_band%0d_%.2f_run%0d", b_mid, fraction, k / 3 + 1);
       if (wanted(name)) case_channel(name, f);
       f = drifted(b_low, hold_v) - fraction * band_step(b_low - 1, hold_v);
-      name = $sformatf("below_band%0d_%.2f", b_low, fraction);
+      name = $sformatf("below_band%0d_%.2f_run%0d", b_low, fraction, k / 3 + 1);
       if (wanted(name)) case_channel(name, f);
     end
 

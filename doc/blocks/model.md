@@ -63,14 +63,15 @@ Both change on the rising ref edge. dn_sample is DN as it stands just before tha
 
 The bench runs every case at each corner's table, in the order below, from a reset with the filter at
 0 V. Every probe of the band search starts at a random phase between ref and div (a seeded generator
-moves the next divided edge by a random part of a period at each band change while the pump is off).
+moves the next divided edge by a random part of a period at enable and at each band change while the
+pump is off).
 Each search prints its band, the residual against the channel at hold_v (in band steps and in MHz at
 the LO) and its time from enable, or from the loss of lock or channel write that started it.
 
 | case | what is done | what must hold |
 |---|---|---|
 | channels 2400.0, 2441.75, 2483.5 MHz | power-up | lock within 100 us, LO within 100 kHz over 4096 cycles |
-| 0.2, 0.3, 0.45 of a step above a mid band and below a band ending in 11 | power-up | as above, residual at most 0.6 band steps |
+| 0.2, 0.3, 0.45 of a step above a mid band and below a band ending in 11, three runs each | power-up | as above, residual at most 0.6 band steps |
 | rail_top, rail_bottom | after lock the oscillator moves so that the loop needs vtune halfway from a window edge to the clamp | lock lost within 50 us, lol set, relock on the channel |
 | railed_3mhz_short | band overridden to one whose clamped vtune leaves the LO 3 MHz short | locked never high, slips seen |
 | slip_after_lock | a jump of 1.5 divided periods | lock lost within 2 us, lol set, relock |
@@ -101,31 +102,32 @@ at 2440.3 MHz and gives the time from enable to locked for bench model.
 ## Results
 
 Every figure below is from the model, run by `python3 -m tq.logicbench` on the tables that
-`make model-params` committed in 06b9a9a (block runs at each corner), with the RTL and bench of 322e85c.
+`make model-params` committed in 06b9a9a (block runs at each corner), with the RTL and bench of 76a6f38.
 The lock time comes from the same binary run with `+only=lock_time`, as `lock_time()` runs it.
 
 | figure (bench logic, model) | tt | slow | fast |
 |---|---|---|---|
 | failures | 0 | 0 | 0 |
-| worst residual of a search, band steps | 0.501 | 0.450 | 0.518 |
-| searches judged | 28 | 29 | 29 |
-| search time from its start (hold wait included), mean and longest, us | 31.0, 42.9 | 22.0, 34.2 | 29.6, 44.4 |
-| enable to locked at 2440.3 MHz, us | 36.9 | 24.6 | 24.7 |
+| searches judged | 41 | 41 | 41 |
+| worst residual of a search, band steps | 0.501 | 0.450 | 0.486 |
+| search time from its start (hold wait included), mean and longest, us | 27.7, 37.9 | 22.3, 35.4 | 26.9, 37.6 |
+| enable to locked at 2440.3 MHz, us | 38.0 | 23.9 | 23.4 |
 | band chosen at 27 C for 2441.75 MHz | 17 or 18 | 26 | 6 |
 | range above and below 2441.75 MHz in the window, MHz at the LO | 20.9 and 28.3 (band 17), 31.2 and 18.6 (band 18) | 22.7 and 25.7 | 25.5 and 25.2 |
 | drift from 27 C to 85 C and to −40 C, MHz at the LO | −0.41, +0.48 | −0.54, +0.63 | +0.29, −0.34 |
-| railed 3 MHz short: slips with the pump on, highest cycle mean of vtune | 15, 1.146 V | 13, 1.081 V | 14, 1.211 V |
-| CPU of the corner's run, s | 74 | 80 | 101 (shared a core for part of it) |
+| railed 3 MHz short: slips with the pump on, highest cycle mean of vtune | 14, 1.146 V | 12, 1.081 V | 14, 1.212 V |
+| CPU of the corner's run, s | 84 | 80 | 107 |
 
-The whole run took 307.5 CPU seconds, 52.5 of them for the Verilator build. The random probe phase
+The whole run took 324.1 CPU seconds, 53.2 of them for the Verilator build. The random probe phase
 moves the mid-band channel's choice at tt between bands 17 and 18, which lie about half a band step
 either side of it, so both are within the limit.
 
-With tests/faults/search_sign.patch applied to a copy of the tree at 3635d21, the same run reports
-failures = 69 (24 at tt, 27 at slow, 18 at fast) in 91 CPU seconds. Every search then walks to the far
-end of the bank and ends in cal_fail or on a band many steps away. In a private copy whose tq_lockdet
-ignored vt_high and vt_low, case railed_3mhz_short alone reported 4 failures at tt (locked rose
-between slips on a loop railed at 1.146 V), which shows that the case sees the fault of a railed loop
+With tests/faults/search_sign.patch applied to a copy of the tree at 76a6f38, the same run reports
+failures = 127 (49 at tt, 48 at slow, 30 at fast) in 130.7 CPU seconds. Every search then walks to the
+low end of the bank and ends on band 1 or in cal_fail.
+
+In a private copy whose tq_lockdet ignored vt_high and vt_low, case railed_3mhz_short alone reported 4
+failures at tt (locked rose between slips on a loop railed at 1.146 V), so the case sees a railed loop
 read as locked. That copy was run at tt on the tables of a model bench run before 06b9a9a.
 
 ## Notes on the simulator
