@@ -102,7 +102,8 @@ at 2440.3 MHz and gives the time from enable to locked for bench model.
 ## Results
 
 Every figure below is from the model, run by `python3 -m tq.logicbench` on the tables that
-`make model-params` committed in 06b9a9a (block runs at each corner), with the RTL and bench of 76a6f38.
+`make model-params` committed in 06b9a9a (block runs at each corner), with the RTL of 76a6f38 and the
+bench and model of cab831d.
 The lock time comes from the same binary run with `+only=lock_time`, as `lock_time()` runs it.
 
 | figure (bench logic, model) | tt | slow | fast |
@@ -122,7 +123,7 @@ The whole run took 324.1 CPU seconds, 53.2 of them for the Verilator build. The 
 moves the mid-band channel's choice at tt between bands 17 and 18, which lie about half a band step
 either side of it, so both are within the limit.
 
-With tests/faults/search_sign.patch applied to a copy of the tree at 76a6f38, the same run reports
+With tests/faults/search_sign.patch applied to a copy of that tree, the same run reports
 failures = 127 (49 at tt, 48 at slow, 30 at fast) in 130.7 CPU seconds. Every search then walks to the
 low end of the bank and ends on band 1 or in cal_fail.
 
