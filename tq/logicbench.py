@@ -63,6 +63,10 @@ def build(folder, root=ROOT):
         result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, timeout=TIMEOUT)
     if result.returncode != 0:
         raise BenchError(f"verilator failed, see {log}")
+
+    # The precompiled headers take 150 MB and only serve a rebuild.
+    for header in (folder / "obj").glob("*.gch"):
+        header.unlink()
     return folder / "obj" / "tb_logic"
 
 
