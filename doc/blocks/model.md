@@ -125,7 +125,8 @@ either side of it, so both are within the limit.
 
 With tests/faults/search_sign.patch applied to a copy of that tree, the same run reports
 failures = 127 (49 at tt, 48 at slow, 30 at fast) in 130.7 CPU seconds. Every search then walks to the
-low end of the bank and ends on band 1 or in cal_fail.
+low end of the bank and ends on band 1 or in cal_fail. signoff's faults check, run on a private
+configuration with this bench and a [[fault]] entry for the patch, read the same 127.
 
 In a private copy whose tq_lockdet ignored vt_high and vt_low, case railed_3mhz_short alone reported 4
 failures at tt (locked rose between slips on a loop railed at 1.146 V), so the case sees a railed loop
