@@ -31,7 +31,7 @@ The phase stays at zero until osc_start_s after en, and is then integrated by th
 keeps. A divided edge is placed where the oscillator phase crosses its target, and the target then
 moves on by 2 (16 + p[3:0]) oscillator cycles. The crossing is found one tick ahead from the present
 frequency, and the edge follows it by div_delay_s. p is read just before the edge, so the value that
-tq_mash sets on one edge governs the period after the next one. Edges come from the integrated phase,
+tq_mash sets on one edge governs the period that begins at the next edge. Edges come from the integrated phase,
 never from toggling at the oscillator's rate, which keeps a 1 ms case near 15 CPU seconds.
 
 **PFD and pump.** The PFD is the usual tri-state machine. A second edge on an input whose pulse is
