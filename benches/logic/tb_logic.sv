@@ -288,23 +288,24 @@ module tb_logic;
     return top ? (target_hz - 6e6) / f_rail - 1.0 : (target_hz + 6e6) / f_rail - 1.0;
   endfunction
 
-  // A shift that puts the channel 40 mV inside the window on the next band toward the edge, so the
-  // loop on its own band ends past the edge and one band step recovers it
-  function automatic real edge_shift(int band, bit top);
+  // A shift that puts the channel 40 mV inside the window on the band steps codes toward the edge, so the
+  // loop on its own band ends past the edge; one band step recovers it when steps is 1, and a new search
+  // must when steps is 2
+  function automatic real edge_shift(int band, bit top, int steps = 1);
     int next;
     real v;
-    next = top ? band + 1 : band - 1;
+    next = top ? band + steps : band - steps;
     v = top ? window_hi - 0.04 : window_lo + 0.04;
     return target_hz / (osc_freq(next, v) * (1.0 + osc_tc_per_k * (temp - temp_c))) - 1.0;
   endfunction
 
-  task automatic case_rail(input string name, input real osc_hz, input bit top);
+  task automatic case_rail(input string name, input real osc_hz, input bit top, input int steps = 1);
     bit ok;
     start_case(name, temp_c);
     power_up(23, frac_for(osc_hz));
     wait_lock(LOCK_DEADLINE_US, ok);
     if (ok) begin
-      shift = edge_shift(last_band, top);
+      shift = edge_shift(last_band, top, steps);
       wait_lock_loss(50.0);
       cycles(4);
       if (!lol) fail("lol not set after a loss of lock");
@@ -552,6 +553,8 @@ module tb_logic;
     // Loss of lock at each rail, and a loop railed short that must not read locked
     if (wanted("rail_top")) case_rail("rail_top", f_mid, 1'b1);
     if (wanted("rail_bottom")) case_rail("rail_bottom", f_mid, 1'b0);
+    if (wanted("rail_top_two_bands")) case_rail("rail_top_two_bands", f_mid, 1'b1, 2);
+    if (wanted("rail_bottom_two_bands")) case_rail("rail_bottom_two_bands", f_mid, 1'b0, 2);
     if (wanted("railed_3mhz_short")) case_railed_override("railed_3mhz_short", f_mid);
 
     // Slips
