@@ -30,6 +30,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class NoLock(BenchError):
+    pass
+
+
 def model_input(params_path, path):
     """The corner's parameters as the bench reads them: key, count, values."""
     values = modelparams.read(params_path)
@@ -107,8 +111,10 @@ def lock_time(params_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = build(folder)
     figures, _ = parse(run(binary, params_path, folder, "lock_time", only="lock_time"))
-    if figures["failures"] != 0 or figures.get("lock_time_us", -1) < 0:
-        raise BenchError("no lock on the lock-time channel")
+    if figures.get("lock_time_us", -1) < 0:
+        raise NoLock("no lock on the lock-time channel")
+    if figures["failures"] != 0:
+        raise BenchError(f"{figures['failures']} failed checks on the lock-time channel")
     return figures["lock_time_us"] * 1e-6
 
 

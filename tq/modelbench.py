@@ -781,8 +781,14 @@ def main(argv=None):
             figures.update(budget.estimate(params, args.corner, folder / "budget", args.seed, parts))
             cpu["budget"] = cpu_now() - mark
             if not sample:
+                # A model that never locks (a pump whose offset no longer holds, say) still has its
+                # budget judged, so the run prints model_locked = 0 in place of a lock time.
                 mark = cpu_now()
-                figures["lock_time_us"] = logicbench.lock_time(path, folder / "logic") * 1e6
+                try:
+                    figures["lock_time_us"] = logicbench.lock_time(path, folder / "logic") * 1e6
+                    figures["model_locked"] = 1
+                except logicbench.NoLock:
+                    figures["model_locked"] = 0
                 cpu["logic"] = cpu_now() - mark
 
         if not sample:
@@ -805,6 +811,8 @@ def main(argv=None):
         for part, value in cpu.items():
             figures[f"cpu_{part}_s"] = value
         figures["cpu_s"] = cpu_now()
+        if not args.blocks_only:
+            print("peaking_db, jitter_rms_ps and frac_spur_dbc are estimates from the fitted model")
         for key, value in figures.items():
             print(f"{key} = {float(value):.6g}")
         return 0
