@@ -27,17 +27,21 @@ Findings on the plan
      - Five band decisions in 8 us leave one count worth 29 MHz, more than a band step.
      - serious
      - Each probe runs to a count difference of 2 or 1024 cycles; the closer of the last two bands is kept.
-     - Pending: tq_bandcal and the logic bench are not built.
+     - Bench logic (model at the committed tables of tt, slow and fast): cases at 2400.0, 2441.75 and
+       2483.5 MHz and 0.2, 0.3 and 0.45 of a step from a band, failures 0; worst residual 0.501, 0.450
+       and 0.486 of a band step.
    * - 3
      - A loop railed one band off slips once in 195 to 497 cycles and still reads as locked; a second failure searches forever.
      - serious
      - Running count difference and DN sampled on ref; lock after 512 clean cycles; a second failure ends in FAIL.
-     - Pending: tq_lockdet, tq_seq and the logic bench are not built.
+     - Bench logic: a loop railed 3 MHz short never reads locked, a slip after lock sets lol, and a
+       channel out of reach ends in cal_fail with locked low, at tt, slow and fast (failures 0).
    * - 4
      - div sampled on ref reads one level every cycle in lock, and the search walks away.
      - serious
      - A counter on div beside the MASH, crossed to ref in Gray code.
-     - Pending: the counter and its crossing are not built.
+     - rtl/tq_divcount.sv. Bench logic runs ref and div at unrelated phases with a random phase at every
+       probe; bench reset reads no unknown output (unknown_outputs 0); the flow's slack is pending.
    * - 5
      - The top bands overrun the dividers and the logic.
      - serious
@@ -49,7 +53,8 @@ Findings on the plan
      - The judged channels skip 2400.0 MHz and the IF offsets.
      - serious
      - Every MHz from 2400 to 2483 and 2483.5 MHz.
-     - Pending: the model bench is not built.
+     - Bench model: tq.budget runs all 85 channels at every corner; frac_spur_dbc -65.7, -59.7 and
+       -64.6 dBc at tt, slow and fast (estimates, signoff sim runs of bench model).
    * - 7
      - An undithered MASH repeats every 8 cycles at a quarter fraction, with a -45 dBc tone at 13 MHz.
      - serious
@@ -59,7 +64,8 @@ Findings on the plan
      - The settling run shares the model's oscillator fit, so a wrong gain moves both alike.
      - serious
      - A second agreement row against the whole-transistor loop at typical.
-     - Bench loop, row model_agreement_tt. Row model_agreement is pending with the settle bench.
+     - Bench loop, row model_agreement_tt (18.1% at tt). Bench settle, row model_agreement: 10.7,
+       10.4 and 7.4% at tt, slow and fast (signoff sim runs of bench settle at 71b17a5).
    * - 9
      - The benches sum to 304 CPU minutes, and a whole-transistor run of lock windows may not end.
      - serious
@@ -87,8 +93,7 @@ Findings on the plan
 Cases from a second review
 --------------------------
 
-A second reading of the plan gave four more cases. Each held for the plan as written. Only the third could
-be simulated so far, because the logic and the budget that the others concern are not built.
+A second reading of the plan gave four more cases. Each held for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +111,33 @@ be simulated so far, because the logic and the budget that the others concern ar
      - serious
      - DN is sampled by a kit flop beside tq_pfd, clocked by ref ahead of the tree, and then retimed into
        tq_lockdet.
-     - Pending: tq_lockdet is not built. The check at each corner with DIV 0.3 ns early and 0.5 ns late
-       comes with it.
+     - Bench dn_sample at tt, slow and fast (and slow_cold, fast_hot_low outside CI): early sample 1,
+       late sample 0, no wrong sample; early margin 212, 179 and 234 ps. tq_lockdet retimes the sample on
+       the falling edge of ref. cells/top/tq_analog.spice does not instantiate the flop yet (listed).
    * - 2
      - A CHAN write in LOCKED keeps the old band. Two 20 MHz hops at slow drive vtune toward 0.93 V, past
        the window, with no slip and no DN sample to end the lock.
      - serious
      - A CHAN write while enabled clears locked and restarts BAND_SEARCH once the word reaches tq_mash.
-     - Pending: tq_seq and tq_regs are not built. The logic bench gets successive 10 MHz hops.
+     - Bench logic: four 10 MHz hops up from 2420 MHz and three down from 2470 MHz, each written while
+       locked, relock on the new channel at tt, slow and fast (failures 0).
    * - 3
      - The spur budget models the pump by constant currents, so its charge is linear in phase by
        construction and cannot fold MASH noise, even where the pump compresses near the top of the window.
      - serious
      - The budget takes the pump's measured charge against phase error, 0.4 to 2.5 ns into tq_lf at both
        window ends. The pump's 2% range is aimed at vdd - 0.20 V.
-     - Bench pump writes the charge against lead from 0.4 to 2.5 ns at both window ends at each corner
-       (at tt the slopes are 64.9 and 57.6 uA at 0.35 V and vdd - 0.35 V). The spur budget that must use
-       it is pending, and so is the vdd - 0.20 V aim (up/down mismatch 2.59% at tt and 3.88% at slow,
-       benches/cp_dc.sp).
+     - Bench model measures the charge at 17 leads from -0.5 to 3 ns into tq_lf at 0.35 V, vdd/2 and
+       vdd - 0.35 V, and tq.budget runs the MASH through it at the lock voltage. The vdd - 0.20 V aim is
+       not met (up/down mismatch 2.59% at tt and 3.88% at slow, benches/cp_dc.sp; listed).
    * - 4
      - The jitter estimate leaves out the pump, bias, filter and divider noise that dominates in band.
        The offset makes it worse, since UP conducts 15% of each cycle and Ioff always.
      - serious
      - .noise of pump (UP weighted by its on-time, Ioff continuous), bias, filter and dividers at each
        corner, each through its own loop transfer function, added into jitter_rms_ps.
-     - Pending: tq/budget.py is not built.
+     - Bench model: jitter_rms_ps 2.58, 2.78 and 2.41 ps at tt, slow and fast (estimates), of which the
+       bias gives 1.98 ps and the pump 1.54 ps at tt.
 
 Review of the first loop
 ------------------------
@@ -234,5 +241,58 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
      - A unit-based bank with the MSB's switch matched to its weight.
      - Bench osc: least band step 15.7, 15.5 and 15.4 MHz at tt, slow and fast.
 
-Finding 26 (the MASH's bench-only preset ports) and findings 27 to 31 (the logic and the model against the
-measured circuit) concern parts that are not built yet and stand in signoff/pending with them.
+Logic and model against the measured circuit
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - tq_mash carried bench-only preset ports, a 63-bit multiplexer in the path that div must close.
+     - minor
+     - The product's ports are div, rst_n, nint, frac and p; the co-simulation wrapper writes the preset
+       state by hierarchical assignment as reset releases.
+     - tests/test_mash.py and tests/tb_mash_cosim.sv: the old and new wrappers give the same sequence
+       over 60 runs of 6000 edges; benches/dev/mash_cosim.sp matches tq/mash.py from edge 100000.
+   * - 27
+     - The final pair of the search was chosen on a timing that depends on the probe's start phase.
+     - serious
+     - The pair is timed from the first change of the count difference in the decided direction to the
+       third, and the band not yet timed is probed again.
+     - Bench logic with a random phase at every probe: channels 0.2, 0.3 and 0.45 of a step from a band,
+       three runs each, at every corner; worst residual 0.501 of a step at tt.
+   * - 28
+     - Probes started before the held vtune had settled.
+     - serious
+     - hold from reset until RELEASE with cp_en low, a counted wait of 441 ref cycles (5.3 times the
+       0.791 us hold time constant at slow, bench model) before the first probe, and rst_n released
+       synchronously to ref and to div.
+     - Bench logic: power-up and a loss of lock at each rail with the hold's RC; bench reset.
+   * - 29
+     - The band chosen at vdd/2 may leave too little range for temperature drift.
+     - serious
+     - Drift measured at each corner and the range left on each side printed.
+     - Bench model: -2.9, -3.8 and +2.1 ppm/K; range left 18.3, 18.2 and 18.0 MHz against a drift under
+       0.7 MHz at the LO. Bench logic: drift ramps to 85 C and to -40 C. tq_coil has no drift of its own.
+   * - 30
+     - A loop railed short read as locked, and a loss of lock at a rail returned to the same band.
+     - serious
+     - Lock needs vtune inside the window (vt_high and vt_low from a window monitor); a loss at an edge
+       steps the band toward it, a step that does not lock is followed by a search, failed attempts are
+       counted and cleared after 65536 clean cycles.
+     - Bench logic: railed 3 MHz short, losses at each rail (one and two bands), two losses 1 ms apart
+       and the drift ramps. The monitor's transistor cell is not built (listed).
+   * - 31
+     - Chord slopes and constant pump currents hid the loop's limits.
+     - serious
+     - The oscillator table at 9 levels a band from a physical fit with each bank bit's weight, pump
+       currents against output voltage, the measured charge curve, vtune clamped at the pump's
+       compliance; peaking from local slopes over the reachable vtune.
+     - Bench model: peaking_db 0.75, 1.08 and 1.01 dB at tt, slow and fast (estimates) with local slopes
+       of 114 to 344 MHz/V in the window.

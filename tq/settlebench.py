@@ -1,6 +1,4 @@
-import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -357,14 +355,12 @@ def chord_gain(osc):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="build/settle/tt")
+    parser = spice.bench_arguments("settling run around the fitted phase model", "build/settle/tt")
     parser.add_argument("--lo", type=float, default=LO_MHZ, help="LO channel, MHz")
     args = parser.parse_args(argv)
 
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", args.out)).resolve()
+    corner = args.corner
+    folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     run = Run(corner, folder, lo_mhz=args.lo)
     vdd = spice.corner_vdd(corner)

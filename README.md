@@ -32,10 +32,15 @@ schematic:
 | iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | lock_tt, model_agreement_tt (bench loop, tt) | met at tt |
-| peaking, jitter, frac_spur, lock_settle, model_agreement, logic rows | pending: the model, settle and logic benches are not built |
+| peaking, jitter, frac_spur, frac_spur_mismatch (bench model) | met at tt, slow and fast, and at 8 mismatch seeds at tt (model, estimates) |
+| lock_settle, model_agreement (bench settle) | met at tt, slow and fast (schematic PFD, pump and filter with the fitted phase model) |
+| logic_bench (bench logic), logic_reset (bench reset) | met (model around the RTL at the three corners' tables; RTL in Icarus) |
+| logic_setup, logic_hold, logic_routed | pending: the logic has not been through the OpenROAD flow |
+| lock_time (stretch) | missed: 23.5 to 36.9 us from enable to lock (model) |
 
-The band table of every band at the three corners is in doc/tuning.png and the typical lock transient in
-doc/lock_tt.png. The corner crossings (slow and cold, fast and hot at low supply, and passives against
+The band table of every band at the three corners is in doc/tuning.png, the typical lock transient in
+doc/lock_tt.png, and the model's phase noise by source and fractional spurs across the band (estimates)
+in doc/phase_noise.png and doc/frac_spurs.png. The corner crossings (slow and cold, fast and hot at low supply, and passives against
 transistors) run outside CI with `make -k -j4 crossings`, and doc/corner-crossings.md records their
 results. The design notes (failures met, with cause and fix) are in doc/design-notes.md, the block
 descriptions in doc/blocks/, and the review tables in doc/design_review.rst.
@@ -50,6 +55,7 @@ Two commands do all the set-up and work, from the project's root:
 | `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/ |
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim for Icarus, Icarus Verilog,
+Verilator 5 (the logic bench), Yosys with read_slang (an RTL test), OpenVAF (model/tq_phase.va),
 Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
 `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -62,7 +68,8 @@ signoff/pending, which CI prints. `.ci/run` installs the Python packages and run
 | cells/ | leaf blocks, one SPICE subcircuit a file, as listed in signoff/tumblequad.toml |
 | cells/top/ | the levels above (tq_quad, tq_mmd, tq_analog), included by decks |
 | benches/ | ngspice decks and bench loads; benches/dev/ holds development decks that no row uses |
-| rtl/ | synthesisable SystemVerilog |
+| rtl/ | synthesisable SystemVerilog: tq_digital and its blocks, and the MASH's co-simulation wrapper |
+| model/ | the real-number SystemVerilog model, model/tq_phase.va, and the parameter tables of each corner (model/params/, written by `make model-params`) |
 | tq/ | Python: MASH reference, linear loop, deck runner, measurements, the bench scripts and the plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests; own inputs in tests/cases/, outside files in tests/fixtures/ |

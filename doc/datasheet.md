@@ -23,8 +23,9 @@ stand in signoff/pending.
 | vdd | supply | 1.2 V +-5% for every block but the oscillator core |
 | vdd_osc | supply | 1.5 V +-5% for the oscillator core, through the coil's centre tap |
 | vss | supply | ground |
-| psel, pwrite, paddr[3:0], pwdata[31:0], prdata[31:0] | in, out | register port, synchronous to ref (pending: the register block is not built) |
-| locked, lol, cal_fail | out | status (pending: the sequencer and lock detector are not built) |
+| psel, pwrite, paddr[3:0], pwdata[31:0], prdata[31:0] | in, out | register port, synchronous to ref (registers in doc/blocks/logic.md) |
+| rst_n | in | reset, released synchronously to ref and to div inside |
+| locked, lol, cal_fail | out | status |
 
 Inside the analog top (cells/top/tq_analog.spice) the logic reaches the blocks through kit buffers on
 band[4:0], trim[4:0], p[3:0], hold, cp_en and en, and div returns to the MASH.
@@ -107,12 +108,49 @@ The linear loop at the first-cut values has a 1.01 MHz bandwidth, 64.4 degrees o
 0.71 dB of peaking (model, tests/test_loop.py). The MASH RTL matches the Python reference bit for bit over
 20,000 cycles at fractions 0.077, 0.25, 0.5 and 0.880 (RTL in Icarus, tests/test_mash.py).
 
-Peaking, jitter, fractional spurs, the settling run at every corner and the logic rows are pending:
-the model bench, the settle bench and the logic are not built.
+## Model, settling run and logic
+
+Bench model measures the blocks at the corner (oscillator table, pump currents and charge curve, filter,
+hold, divider delay), writes the model's parameter file and runs tq.budget and the real-number model
+around the logic. Its peaking, jitter and spur figures are estimates: ngspice has no periodic noise
+analysis, so jitter comes from the oscillator's impulse sensitivity and from .noise of each source
+through its own transfer function. Bench settle runs tq_pfd, tq_cp, tq_lf and tq_bias on transistors
+around model/tq_phase.va fitted at the corner. The figures below are from `signoff sim` runs of each
+bench made while these parts were built (bench model on the cells of bed1479 with the tables of
+06b9a9a, bench settle at 71b17a5, bench logic at cab831d, bench dn_sample at bed1479). The clean-clone
+CI run of the landing commit repeats them all.
+
+| figure (row) | limit | tt | slow | fast | source and run |
+|---|---|---|---|---|---|
+| closed-loop peaking, worst over channels and reachable vtune (peaking) | at most 1.5 dB | 0.75 dB | 1.08 dB | 1.01 dB | model, bench model (estimate) |
+| jitter 10 kHz to 10 MHz, worst fractional channel (jitter) | at most 3 ps | 2.58 ps | 2.78 ps | 2.43 ps | model, bench model (estimate) |
+| worst fractional spur over 85 channels (frac_spur) | at most -40 dBc | -65.7 dBc | -59.7 dBc | -64.6 dBc | model with the measured pump, bench model (estimate; no tone stands out, so each is a bound) |
+| worst fractional spur, 8 mismatch seeds (frac_spur_mismatch) | at most -40 dBc | -65.8 to -64.1 dBc | | | model with the pump's mismatch from transistors, bench model |
+| enable to lock at 2440.3 MHz (lock_time, stretch) | 15 us | 36.9 us | 23.8 us | 23.5 us | model with the RTL, bench model; missed, listed as lock_search_time |
+| free-running oscillator at 1 MHz from the LO | reported | -117.1 dBc/Hz | | | model, tq.budget (estimate) |
+| oscillator drift | reported | -2.9 ppm/K | -3.8 ppm/K | +2.1 ppm/K | schematic, bench model (tq_coil has no drift of its own) |
+| range the chosen band leaves above and below | reported | 20.1, 18.3 MHz | 18.3, 18.2 MHz | 22.8, 18.0 MHz | schematic, bench model |
+| settling run locked after a 0.3 ns step (lock_settle) | 1 | 1 | 1 | 1 | schematic PFD, pump and filter with tq_phase.va, bench settle |
+| gap between model and settling run (model_agreement) | at most 20% | 10.7% | 10.4% | 7.4% | schematic and model, bench settle |
+| DN flop reads DIV 0.3 ns early as 1 and 0.5 ns late as 0 (dn_sample_early, dn_sample_late) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | schematic, bench dn_sample |
+| DN flop margins, early and late | reported | 212, 578 ps | 179, 611 ps | 234, 556 ps | schematic, bench dn_sample |
+| logic bench failures (logic_bench) | 0 | 0 | 0 | 0 | model with the RTL at each corner's table, bench logic (judged once) |
+| worst residual band error after a search | reported | 0.501 step | 0.450 step | 0.486 step | model with the RTL, bench logic |
+| search time, mean and longest | reported | 27.7, 37.9 us | 22.3, 35.4 us | 26.9, 37.6 us | model with the RTL, bench logic |
+| outputs unknown after reset (logic_reset) | 0 | 0 of 53 bits | | | RTL in Icarus, bench reset |
+
+The jitter is dominated by the flicker noise of the bias (1.98 ps at tt) and the pump (1.54 ps), ahead of
+the MASH (0.51 ps), the filter (0.19 ps) and the oscillator (0.18 ps). The logic's timing through the
+stock OpenROAD flow is not run yet, so rows logic_setup, logic_hold and logic_routed stand in
+signoff/pending.
 
 ## Plots
 
 - doc/tuning.png: every band's tuning curve at tt, slow and fast (bench osc, schematic), drawn by
   tq/plot_tuning.py.
+- doc/phase_noise.png: phase noise at the LO by source at tt (model, estimate from model/params/tt.txt),
+  drawn by tq/plot_noise.py (`make budget-plots`).
+- doc/frac_spurs.png: the worst fractional spur of each judged channel at tt (model, estimate), drawn by
+  tq/plot_spurs.py (`make budget-plots`).
 - doc/lock_tt.png: the phase error and the cycle-mean vtune of the typical loop run against the linear
   model (bench loop, schematic; the run of the 2440 MHz column above), drawn by tq/plot_lock.py.

@@ -323,6 +323,18 @@ Each note below is a design failure met while building the first loop, with its 
   at tt (23 mV across the cascode at slow), where the up current has fallen by 2.5% (4.3% at slow). A
   window to vdd - 0.20 V needs another 0.1 V or so of headroom on the up side, which the three devices in
   series don't have at 1.14 V. It stays listed with its figures.
+- The DN sampling flop (cells/top/tq_dnflop.spice) first took ref through one sg13g2_buf_1. At slow it
+  read DN high only for DIV leads above about 0.29 to 0.33 ns (benches/dn_sample.sp, slow, 40 ps steps,
+  schematic), so the 0.3 ns early case had no margin, because DN falls a whole reset after the clock.
+  Two more buf_1 moved the sampling point about 110 ps later. That left 179 ps of early margin at slow,
+  with 142 ps before DN falls at fast.
+- PULSE sources in the DN deck stopped on "Timestep too small" at one of their corners (19.0 ns at tt,
+  5 ps maximum step), even with only the sources and buffers in the deck. The deck now squares sine
+  sources with two kit buffers.
+- At trtol 7 and a 50 ps step the flop's switching point moved 18 ps from a run at 10 ps steps. The deck
+  runs at trtol 1, which agrees within 4 ps.
+- In a `.control` `let` line, `>` is an output redirection, so the sample vector held voltages and a
+  file was written. The deck compares with gt, lt, ge and le.
 
 ## MASH and linear loop model
 - With rst_n tied high from time 0 the co-simulated modulator gave no output at all. The shim sets the inputs
@@ -582,3 +594,170 @@ about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 
 longer chord would read past the voltages the loop sweeps, and more points cost a deck each (about
 45 CPU s). The scatter stays inside what row model_agreement_tt bounds.
 
+### Settling run
+
+Bench settle runs tq_pfd, tq_cp, tq_lf and tq_bias on transistors around model/tq_phase.va, with the
+MASH by d_cosim. The model carries the oscillator, the divide-by-two and the MMD as one divided phase
+(psi, one volt a divided cycle on its phase node). Its rate is f(vtune) / 2p, with f a parabola about the
+lock voltage from three loaded-oscillator decks at the corner. div rises when psi less the MMD's delay
+times the rate passes a whole number, through a steep tanh of a sine of psi. The model loads vtune with
+the varactor's small-signal load and the oscillator's leakage, both measured at the corner.
+
+- OpenVAF gave a model whose operating point failed (gmin and source stepping both) once the output's
+  contribution depended on V(vdd, vss) in a divisor, through the decoded modulus. The decode's high
+  level is now the parameter vlogic, set to the corner's vdd by the deck.
+- analysis("static") was never true at ngspice's operating point through OSDI, so the phase integrator
+  floated and settled on rshunt. The phase is pinned to psi0 while $abstime is 0.
+- A ddt inside one branch of an if started its own charge state at 0 when that branch was first taken,
+  and the phase jumped from -0.81 to 0 at that moment. The ddt now stands outside the branches.
+- The MASH lines read 0 (p = 16) until the co-simulation's first output about 0.3 ns in. With the
+  count correction below, that change moved the phase by -0.23 of a cycle, the first divided edge came
+  2 ns late and the pre-run pumped vtune from 0.59 V to 0.80 V in 12 cycles. The correction now acts
+  from tvalid = 1 ns, and a pre-run takes the first divided edge as measured.
+- A phase started just after a cycle's end still gave a divided edge at 0.34 ns, because the output
+  lags psi by the MMD's delay, and with no reference edge ahead of it the PFD pumped vtune down to
+  0.05 V. The model now starts with div high, 0.9 of a divided cycle before its first edge.
+- The MASH moves p about 60 ps after each divided edge through the bridge's ramp. A rate of f / 2p alone
+  would count that part of the cycle at the old modulus. The model counts the cycle in oscillator periods
+  (psi = k + count / p), which adds -frac(psi) d(ln p)/dt to the rate. In the check deck
+  (tests/cases/tq_phase_check.sp) a change from 23 to 27 made 0.1 ns into a cycle gives a period of
+  11.25003 ns against 11.25 ns.
+- The settling deck at a 10 ps time step cost 0.35 CPU s a ns (tt). There is no oscillator in it, and
+  at the charge deck's 25 ps it costs 0.19 s a ns.
+- At slow the first cycle's error lay 43 ps from the static offset read before the step, and the loop
+  took about 20 cycles to settle there, so the step at cycle 10 failed the 10 ps hold (it held at
+  cycle 30, with a gap of 10.3%). The pre-run now reads the charge that the filter gains beyond the
+  locked state's over cycles 2 to 9, corrects the static lead by that charge over the pump's gain and
+  runs again while the lead moves by more than 5 ps. The first error at slow is now -8.8 ps, and the
+  step at cycle 10 holds.
+- At fast the oscillator deck at band 7, 0.542 V stopped on the time step at reltol 1e-3, after band
+  19 had already used the loop bench's one retry. A point that stops is now moved 10 mV toward the
+  middle point and run once more, and its CPU is counted.
+
+With the cells of a980287 and the code of 71b17a5, bench settle through `signoff sim` gave the figures
+below (model with PFD, pump, filter and bias on the schematic, LO 2440 MHz). The runs outside signoff
+at slow and fast gave 10.37% and 7.43%. They differ from the signoff runs only in the load on vtune
+(0.487 against 0.512 pF at slow), because pump_vco.sp starts the oscillator with trrandom and the
+runner's own header sets no seed, where signoff's sets seed=1.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| gap to the model after the 0.3 ns step (0.8 us) | 10.7% | 10.4% | 7.4% |
+| error before the step, 8 cycles from cycle 2 | within 4.6 ps | within 6.6 ps | within 4.9 ps |
+| settling to 20 ps after the step | 0.25 us | 0.38 us | 0.27 us |
+| band, lock voltage | 19, 0.591 V | 27, 0.607 V | 7, 0.587 V |
+| oscillator gain at lock, and chord over the 50 mV below | 204, 184 MHz/V | 290, 287 MHz/V | 160, 194 MHz/V |
+| load on vtune | 0.570 pF | 0.512 pF | 0.688 pF |
+| MMD delay, I crossing to div (mmd_seq.sp; tt from the run outside signoff) | 457 ps | 555 ps | 388 ps |
+| pump gain from the charge deck | 53.6 uA | 48.2 uA | 60.0 uA |
+| CPU | 617 s | 656 s | 733 s |
+
+Of the CPU, the oscillator decks take 150 to 335 s (three to six runs, two of them retried at fast),
+the MMD delay deck 149 to 172 s, the load, charge and three pre-runs about 150 s, and the settling run
+itself 106 to 145 s for 0.9 us.
+
+## Logic
+
+- The final pair of the band search was first timed from the first change of the count difference in
+  either direction. The MASH flicked the difference to -1 at the start of a probe, so the timing read
+  3/e, and a channel 0.45 of a step from a band ended on the farther band in 2 of 3 seeds
+  (tests/tb_digital.sv). The pair is now timed from the first change in the decided direction to the
+  third.
+- Timed probes were first cut at 1024 cycles, so both bands of the pair ran out within about 0.6 of a
+  step of the target and tied. A decided timed probe now runs on to 2047 cycles.
+- A re-probe that stops early once it outlasts the other band gave band 0 a short timing, and the
+  off-target rule then called a channel 0.6 of a step below band 0 unreachable. Band 0 always runs to
+  its third change.
+- On the logic bench's first, provisional tables a loss of lock at the top rail at fast needed more
+  than one band step, and the step that did not lock counted as the first of two failures, so the part
+  went to FAIL. A band step that runs out of time is now followed by a full search, and FAIL needs two
+  timeouts in a row or four failed attempts. The cases rail_top_two_bands and rail_bottom_two_bands
+  hold this at tt, slow and fast (failures 0, tq.logicbench with the committed tables).
+- In Icarus a `logic rst_n = 1'b0` initialiser gives no falling edge at time 0, so the asynchronous
+  resets never ran, p stayed unknown and the testbench's oscillator stopped at a zero period. The
+  benches drive rst_n from an initial block.
+- The lock-time stretch is missed. In tests/tb_digital.sv (88 searches, ideal loop) a search takes
+  1135 to 3611 reference cycles, 2176 on average, and enable to locked takes 20.1 to 44.0 us. The
+  plan's 14 us average did not allow for the third change of the final pair and the re-probe. Timing
+  every probe to its third change left the mean where it was (2179 against 2158 cycles), so the search
+  stays as it is.
+
+## Real-number model and logic bench
+
+- Verilator rounded `$realtime` to whole nanoseconds inside a longer expression, so every model edge
+  sat on a 1 ns grid and the lead read 1.000 ns. The time is now copied into a variable first
+  (tq_model_pkg::now_s).
+- The divider model first fired on an SV event, which was lost while the edge process waited out a
+  pulse, so the divider stopped after one edge. It now waits on a pending flag.
+- The div-domain flops never ran their asynchronous reset while div stood still, so p read 0 until the
+  first edge. The model divider uses 16 + p[3:0] as the chain does, the bench drops rst_n from high,
+  and p is judged from the third divided edge.
+- A frequency check that began on a falling ref edge counted 4095.5 cycles and read 0.3 MHz low. It
+  starts on a rising edge.
+- Icarus compiled the model after small changes but stopped at run time with vpip_scope_from_handle
+  errors, so the bench runs on Verilator.
+- With the band forced and the oscillator shifted so that the loop rails 3 MHz short, a copy of the
+  logic without the window test in tq_lockdet read locked and gave 4 failures at tt. The window test is
+  what catches a railed loop.
+
+## Model bench
+
+- A tuning staircase read 3 to 4 ns after each step was still creeping by 0.5 to 1 MHz/ns. Band 16 read
+  6 to 10 ns after a 0.6 V step stood 4.9 MHz below a 250 ns run held at that point, which was flat
+  within 0.1 MHz. We first took equal steps as a uniform voltage shift, and that held run disproved it.
+  The varactor gates' common mode relaxes through their bias dividers after each step. The bench now
+  fits the slow part on a first step held for 12 ns (about 10% of each step arrives with a 7 to 12 ns
+  time constant), maps every reading to the vtune that the oscillator sees, and reads band 0 down and
+  up again as a check.
+- An offset of about 4 MHz after enable was first put down to the base reference's 100 ns RC. The held
+  run showed it was the same settling. The table run starts from the operating point, and start-up has
+  its own 40 ns run, long enough for slow, which fails if the swing still moves at its end.
+- The divider deck's operating point failed on gmin stepping at tt with default options, and on source
+  stepping at fast_hot_low with gmin stepping off. A second attempt with gmin stepping and itl1=1000
+  serves both. A `uic` start left the MMD stuck.
+- With filesource clocks and 100 ps steps the charge curve scattered by about 2 fC. PWL clocks, whose
+  corners are breakpoints, agree with 20 ps steps within 0.05 fC at about a third of the CPU.
+- In an AC run with the PFD in place, the operating point left UP on at some seeds, because a PFD has
+  no DC state. The filter's impedance run uses the static-logic pump deck instead.
+- The measured oscillator drift is -2.9 ppm/K at tt, -3.8 at slow and +2.1 at fast (bench model), far
+  below the -50 ppm/K that the review assumed. tq_coil is an ideal inductor with a fixed resistance, so
+  a real coil's drift is not in these figures. Even at -50 ppm/K the drift from 27 C to either end (7 to
+  8 MHz at the LO) fits in the smallest range that a chosen band leaves (18.0 MHz at fast).
+
+## Noise and spur budget
+
+- The first noise deck gave its sweep to `noise` inside .control, where ngspice does not expand .param
+  values, and the run stopped on "Frequency of 0 is invalid". The .noise line now stands outside
+  .control.
+- ngspice 45 writes every generator of a PSP or r3_cmc device as its own vector beside the device's
+  total, all in V/sqrt(Hz). Summing every onoise vector counted each device about twice. The budget
+  keeps only the totals and fails unless their squares add up to onoise_spectrum squared within 2%.
+- The first divider-stage figure integrated a self-biased inverter's output noise to 200 GHz over its
+  slew and gave 124 fs a stage. That noise builds up over the stage's own time constant (about 0.5 ns),
+  far longer than a 42 ps edge. The stage's white noise current at its switching point is now
+  integrated over the 20 to 80% rise and divided by the charging current, which gives 55 fs at tt.
+- A two-buffer chain held at its switching point by a DC sweep and alter did not converge in .noise.
+  One inverter now holds itself there through a 1 Gohm feedback resistor with noisy=0. `meas ... deriv`
+  is not supported in ngspice 45, so the slew is read from the waveform.
+- With a tone threshold of 3 times the median of the neighbouring bins, about 60 noise bins of a
+  2^16-point spectrum passed as tones by chance, and a straight charge curve read "tones" at -63 dBc.
+  The threshold is now 6 times, and frac_spur_dbc is the largest bin whether or not it stands out, so
+  where no tone stands out (frac_spur_is_tone = 0) it is a bound.
+- Charge curves from benches/pump_curve.sp, with the test leads in rising order and one cycle at the
+  static lead after each, bent from 66 to 59 fC/ns over 0.9 to 2.9 ns because the output climbed
+  through the sequence, and folded 1.33 ps of jitter through the budget. The model bench's curve,
+  taken with the output held near its voltage, falls only from 65 to 63 fC/ns and folds 0.12 ps. Only
+  the model bench's curves feed the figures. bench pump's charge deck uses the same rising sequence.
+- Jitter has the least margin of the model rows: 2.58, 2.78 and 2.41 ps at tt, slow and fast against
+  3 ps (estimates, tq.budget on model/params of 06b9a9a). The bias (1.98 ps at tt) and the pump
+  (1.54 ps) dominate, through the flicker noise of the small units of the 10 uA mirror chain (tq_cp
+  XMNU 18% at 100 kHz, tq_bias XMNCP, XMNCOPY and XMNIN 14 to 17% each). In-band phase noise is
+  about -81 dBc/Hz at 10 kHz against the plan's -100. Larger mirror devices, or RC filtering of vgp and
+  vgn in tq_cp, would give margin.
+- With the offset sink's bottom device at m=1 in place of m=10 (tests/faults/offset_sink.patch on a
+  copy), Ioff falls to 1.07 uA, the static lead to about 0.2 ns, and frac_spur_dbc rises from -65.9,
+  -60.1 and -65.3 dBc to -25.7, -24.8 and -34.7 dBc at tt, slow and fast. The model then never locks
+  on the lock-time channel, because DN is sampled high. The first bench stopped with an error there,
+  printed no figures, and signoff could not judge the fault, so the bench now prints model_locked = 0
+  and keeps its budget figures.
