@@ -761,3 +761,8 @@ itself 106 to 145 s for 0.9 us.
   on the lock-time channel, because DN is sampled high. The first bench stopped with an error there,
   printed no figures, and signoff could not judge the fault, so the bench now prints model_locked = 0
   and keeps its budget figures.
+- In the first clean-clone CI run with bench model (c11c512), its three corner runs passed their
+  20-minute wall limit and gave no figures. They run at nice 10, and while the loop, cycles and
+  dn_sample runs held most of the cores they got little CPU, so each took longer in wall time than
+  its 333 to 362 CPU s. The limit is now 60 minutes. In the run of a12082a the corner runs finished
+  inside it, and CI took 2566 s.
