@@ -1,4 +1,4 @@
-TumbleQuad pump bench: PFD, pump and filter locked with the offset on the running oscillator
+TumbleQuad pump bench: PFD, pump and filter into the running oscillator, DIV from a file of edges at the measured lead
 .param vt0=0.6 b4=1 b3=0 b2=0 b1=0 b0=0 per=9.615n tstop=200n maxstep=4p
 
 * SUPPLIES AND BIAS

@@ -46,8 +46,8 @@ Findings on the plan
      - The top bands overrun the dividers and the logic.
      - serious
      - tq_div2 4.2 to 5.6 GHz, tq_dv23cml 2.8 GHz, tq_dv23tspc 1.4 GHz, div timed at 7.0 ns.
-     - benches/dev/quad_range.sp divides at 4.2 and 5.6 GHz at every trim code at tt, slow and fast;
-       benches/dev/mmd_seq.sp at 2.8 GHz has no period off at the three corners and four crossings. The
+     - benches/quad_range.sp divides at 4.2 and 5.6 GHz at every trim code at tt, slow and fast;
+       benches/mmd_seq.sp at 2.8 GHz has no period off at the three corners and four crossings. The
        flow's timing of div is pending.
    * - 6
      - The judged channels skip 2400.0 MHz and the IF offsets.
@@ -209,18 +209,18 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
      - serious
      - The bases take a filtered reference from tq_bias, and en only switches it.
      - Bench osc: at most 1.6 MHz for vdd +-5% at every corner. vdd_osc still pushes by 75 to 120 MHz/V
-       (benches/dev/vco_point.sp), so it must come from a clean regulator.
+       (benches/vco_point.sp), so it must come from a clean regulator.
    * - 21
      - The first 2/3 cell was a clock receiver in front of TSPC logic, not CML.
      - serious
      - tq_dv23cml in CML latches with CMOS control and output; the dummy on Q is the same cell.
-     - benches/dev/mmd_seq.sp at 2.8 and 2.45 GHz at three corners, bench iq and bench cycles at three
+     - benches/mmd_seq.sp at 2.8 and 2.45 GHz at three corners, bench iq and bench cycles at three
        corners.
    * - 22
      - tq_div2 stopped at slow 5.6 GHz with trim codes 16 and 31.
      - serious
      - The trim moved from the outputs to the slave's clock gates.
-     - benches/dev/quad_range.sp: 32 of 32 codes divide at 4.2 and 5.6 GHz at tt, slow and fast.
+     - benches/quad_range.sp: 32 of 32 codes divide at 4.2 and 5.6 GHz at tt, slow and fast.
    * - 23
      - The loop bench took about 58 CPU minutes and CI ran to 95 minutes.
      - serious
@@ -259,7 +259,7 @@ Logic and model against the measured circuit
      - The product's ports are div, rst_n, nint, frac and p; the co-simulation wrapper writes the preset
        state by hierarchical assignment as reset releases.
      - tests/test_mash.py and tests/tb_mash_cosim.sv: the old and new wrappers give the same sequence
-       over 60 runs of 6000 edges; benches/dev/mash_cosim.sp matches tq/mash.py from edge 100000.
+       over 60 runs of 6000 edges; benches/mash_cosim.sp matches tq/mash.py from edge 100000.
    * - 27
      - The final pair of the search was chosen on a timing that depends on the probe's start phase.
      - serious
@@ -296,3 +296,50 @@ Logic and model against the measured circuit
        compliance; peaking from local slopes over the reachable vtune.
      - Bench model: peaking_db 0.75, 1.08 and 1.01 dB at tt, slow and fast (estimates) with local slopes
        of 114 to 344 MHz/V in the window.
+
+Review of the corners, the logic and the model
+----------------------------------------------
+
+The project was read again after the corners, the logic and the model landed, with short runs of the
+oscillator at five corners and runs of bench loop, bench iq and bench pump at other channels, seeds and
+corners outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Bench settle took the divider's delay from a development deck and its states file, and scaled the
+       filter with R1 and C1 parsed from another development deck, so an edit to either could move rows
+       lock_settle and model_agreement. The datasheet cited three development decks.
+     - moderate
+     - Decks that a row, a datasheet figure or a bench script reads are in benches/ (mmd_seq.sp and its
+       states, pfd_reset.sp, vco_point.sp, quad_range.sp, quad_power.sp, mash_cosim.sp and the runner
+       benches/run), and the filter's values come from cells/tq_lf.spice. benches/dev/ keeps the others.
+     - tests/test_tree.py: no file under tq/ or benches/ outside benches/dev/, no make rule, no command
+       of a configuration and no line of the datasheet names benches/dev, and every bench path that they,
+       the README or signoff/pending name exists.
+   * - 39
+     - The band search cannot meet the 15 us lock-time stretch. Half a band step from a channel leaves an
+       error of about 0.2%, so the timed probe takes about 12 us and the re-probe about 9.6 us after the
+       hold's 4.2 us, and the 512-cycle lock count comes on top.
+     - minor (stretch)
+     - Taken up by the plan after the specification is built: one timed probe decided at half the
+       measured step, a faster prescaler output counted for the last bits, or a stop one band away that
+       the window monitor steps, and a lower-impedance precharge to shorten the hold.
+     - Row lock_time (stretch, bench model) stays missed and listed as lock_search_time. A tq_bandcal
+       unit test at a known error expecting 2/e +- 1 cycles and the logic bench's cycles of each probe
+       come with the fix.
+   * - 40
+     - Bench pump drives DIV from a file of edges through 200 ohm and a kit buffer at a held lead, a
+       block bench, but the configuration said that it ran in lock on the running oscillator.
+     - minor
+     - The configuration, tq/pumpbench.py, benches/pump.sp, the pump's block notes and the datasheet say
+       that DIV comes from a file at the measured lead. Bench loop prints the reference spur from its
+       own vtune tone at fref and the measured gain as a reported cross-check.
+     - Bench pump's text; bench loop at tt, figure ref_spur_loop_dbc, beside row ref_spur.

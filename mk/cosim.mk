@@ -10,4 +10,4 @@ $(COSIM_VVP): rtl/tq_mash_cosim.sv rtl/tq_mash.sv
 	iverilog -g2012 -Wall -Wno-timescale -s tq_mash_cosim -o $@ $^
 
 cosim-check: $(COSIM_VVP)
-	benches/dev/run benches/dev/mash_cosim.sp tt build/dev/mash_cosim_tt
+	benches/run benches/mash_cosim.sp tt build/cosim/mash_cosim_tt

@@ -8,9 +8,9 @@ CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach r,$(CROSSING_RUNS),build/cro
 run_osc = $(PYTHON) -m tq.oscbench --corner $(1) --out $(2)
 run_pump = $(PYTHON) -m tq.pumpbench --corner $(1) --out $(2)
 run_iq = $(PYTHON) -m tq.iqbench --corner $(1) --out $(2)
-run_cp_dc = benches/dev/run benches/cp_dc.sp $(1) $(2)
-run_pfd_reset = benches/dev/run benches/dev/pfd_reset.sp $(1) $(2)
-run_mmd_seq = benches/dev/run benches/dev/mmd_seq.sp $(1) $(2)
+run_cp_dc = benches/run benches/cp_dc.sp $(1) $(2)
+run_pfd_reset = benches/run benches/pfd_reset.sp $(1) $(2)
+run_mmd_seq = benches/run benches/mmd_seq.sp $(1) $(2)
 
 .PHONY: crossings
 

@@ -265,7 +265,7 @@ def edit(text, old, new):
 def test_cosim_deck(cosim_vvp, tmp_path, fraction, start, tied):
     tool("ngspice")
     frac = mash.frac_word(fraction)
-    deck = (ROOT / "benches/dev/mash_cosim.sp").read_text()
+    deck = (ROOT / "benches/mash_cosim.sp").read_text()
     if tied:
         # As in a loop deck: rst_n tied high and div high at time 0, so the
         # wrapper's own reset must hide the edge the shim makes at the start.

@@ -133,7 +133,7 @@ def offset_run(corner, folder, vt0, load):
             "third": charge[settle + 2] - charge[reference].mean()}
 
 
-# LOCK ON THE OSCILLATOR
+# HELD LEAD INTO THE OSCILLATOR
 
 def lock_run(corner, folder, vt0, lead0, kvco):
     write_divided(folder, [lead0] * (LOCK_CYCLES + 1))
@@ -199,7 +199,7 @@ def figures(corner, folder):
 
 
 def main(argv=None):
-    return spice.bench_command("pump", "pump bench: PFD, pump and filter in lock on the oscillator", "build/pump", figures, argv)
+    return spice.bench_command("pump", "pump bench: PFD, pump and filter into the oscillator, DIV from a file at the measured lead", "build/pump", figures, argv)
 
 
 if __name__ == "__main__":

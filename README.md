@@ -21,8 +21,8 @@ ref ─► tq_pfd ─► tq_cp (+Ioff sink) ─► tq_lf ─vtune─► tq_vco �
 ## Results
 
 Every figure, with its corner, its source (schematic or model) and the bench or deck that made it, is in
-doc/datasheet.md. No layout is drawn yet, so nothing is from an extracted layout. In short, on the
-schematic:
+doc/datasheet.md, whose row table `python3 -m tq.datasheet` writes from the values of a whole signoff
+run. No layout is drawn yet, so nothing is from an extracted layout. In short, on the schematic:
 
 | rows | state |
 |---|---|
@@ -67,10 +67,12 @@ signoff/pending, which CI prints. `.ci/run` installs the Python packages and run
 |---|---|
 | cells/ | leaf blocks, one SPICE subcircuit a file, as listed in signoff/tumblequad.toml |
 | cells/top/ | the levels above (tq_quad, tq_mmd, tq_analog), included by decks |
-| benches/ | ngspice decks and bench loads; benches/dev/ holds development decks that no row uses |
+| benches/ | ngspice decks and bench loads, the logic's testbenches (benches/logic/, benches/reset/), behavioural stand-ins for development runs of the loop deck (benches/behav/), and benches/run, which runs one deck at a corner |
+| benches/dev/ | development decks that no row, no datasheet figure and no bench script reads |
 | rtl/ | synthesisable SystemVerilog: tq_digital and its blocks, and the MASH's co-simulation wrapper |
 | model/ | the real-number SystemVerilog model, model/tq_phase.va, and the parameter tables of each corner (model/params/, written by `make model-params`) |
-| tq/ | Python: MASH reference, linear loop, deck runner, measurements, the bench scripts and the plots |
+| tq/ | Python: MASH reference, linear loop, deck runner, measurements, the bench scripts, the plots and the datasheet's row table |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests; own inputs in tests/cases/, outside files in tests/fixtures/ |
-| doc/ | design notes, the design review table and plots |
+| mk/ | make fragments: co-simulation, corner crossings, model parameters, budget plots, logic, RTL and settling run |
+| tests/ | unit tests, their own inputs (tests/cases/) and the planted bugs of signoff's fault runs (tests/faults/) |
+| doc/ | datasheet, design notes, block notes (doc/blocks/), corner crossings, the design review table and plots |

@@ -28,9 +28,9 @@ the final quadrature cells. The logs are not kept.
 | Icp within 2%, 0.25 V to vdd - 0.25 V (benches/cp_dc.sp) | 2% | 0.98% | 1.23% | 1.12% | 1.19% |
 | up/down mismatch, same range (benches/cp_dc.sp) | 2% | 1.18% | 1.94% | 1.36% | 1.11% |
 | up/down mismatch to vdd - 0.20 V (benches/cp_dc.sp) | 2% (aim) | 1.18% | 4.06% | 2.75% | 2.38% |
-| PFD reset pulse (benches/dev/pfd_reset.sp) | 150 to 300 ps | 304.0 ps | 175.6 ps | 170.3 ps | 262.8 ps |
-| MMD periods off at 2.8 GHz (benches/dev/mmd_seq.sp) | 0 | 0 | 0 | 0 | 0 |
-| MMD chain power (benches/dev/mmd_seq.sp) | reported | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
+| PFD reset pulse (benches/pfd_reset.sp) | 150 to 300 ps | 304.0 ps | 175.6 ps | 170.3 ps | 262.8 ps |
+| MMD periods off at 2.8 GHz (benches/mmd_seq.sp) | 0 | 0 | 0 | 0 | 0 |
+| MMD chain power (benches/mmd_seq.sp) | reported | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
 | I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.32 deg | 0.08 deg | 0.28 deg | 0.16 deg |
 | worst duty, untrimmed (bench iq) | 50 +-2% | 49.80% | 50.19% | 50.55% | 49.37% |
 

@@ -70,7 +70,7 @@ Xbuf1 p1 p1_a vdd 0 sg13g2_buf_1
 Xbuf0 p0 p0_a vdd 0 sg13g2_buf_1
 ```
 
-benches/dev/mash_cosim.sp drives this from a 104 MHz source and reads the buffered bits 5 ns after each div
+benches/mash_cosim.sp drives this from a 104 MHz source and reads the buffered bits 5 ns after each div
 edge. At tt (schematic buffers), p_start and the 20 moduli after a preset to edge 100000 of frac 0.5 equal
 tq/mash.py. tests/test_mash.py runs the same deck for frac 0.5 and 0.25 from edge 100000, frac 0.25 from reset,
 and frac 0.25 with rst_n tied high and div high at time 0. The deck takes 4562 timepoints and 5.6 s.

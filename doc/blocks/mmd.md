@@ -107,7 +107,7 @@ mod3 and mod4 arrive 273 to 595 ps after the clock edge of the TSPC cell that sa
 
 ## Results
 
-All figures are schematic. The chain runs in benches/dev/mmd_seq.sp: I is a 0.3 Vpp sine a side at
+All figures are schematic. The chain runs in benches/mmd_seq.sp: I is a 0.3 Vpp sine a side at
 vdd − 0.3 V through 400 Ω and 20 fF, close to what tq_div2 gives at slow. A d_state machine clocked
 by div steps p0 to p3 through sg13g2_buf_1 right after each div edge, three periods of 24 and then
 24 16 20 23 24 27 31 twice each and 23 27 20 24 26 21 16 31 22 25. A period counts as off when it
@@ -145,7 +145,7 @@ hold it at every corner.
 
 ### Crossings
 
-Each crossing ran the chain deck once at 2.8 GHz (`benches/dev/run benches/dev/mmd_seq.sp NAME DIR`,
+Each crossing ran the chain deck once at 2.8 GHz (`benches/run benches/mmd_seq.sp NAME DIR`,
 schematic). None of them was run at 2.45 GHz, and the cell deck was not run at the crossings.
 
 | figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |

@@ -1,8 +1,8 @@
 # PFD, charge pump, loop filter and bias
 
-Every figure below is from schematic simulation. Development decks run with
-`benches/dev/run DECK CORNER`, and the pump bench with `python3 -m tq.pumpbench --corner NAME --out DIR`
-(bench pump in signoff). Figures at slow and fast are given where the deck was run there.
+Every figure below is from schematic simulation. Decks run with `benches/run DECK CORNER`, and the pump
+bench with `python3 -m tq.pumpbench --corner NAME --out DIR` (bench pump in signoff). Figures at slow
+and fast are given where the deck was run there.
 
 | cell | ports |
 |---|---|
@@ -19,7 +19,7 @@ the X pull-downs through an rppd of about 3.2 kohm, because the RC part of the d
 corners than gate delay does. up goes through a pass gate and one inverter and upb through two inverters.
 The cell holds 30 MOSFETs and one rppd.
 
-| figure (benches/dev/pfd_reset.sp, edges together, tq_cp as load) | fast | tt | slow |
+| figure (benches/pfd_reset.sp, edges together, tq_cp as load) | fast | tt | slow |
 |---|---|---|---|
 | up and dn overlap (reset pulse), ps | 152.5 | 213.0 | 296.2 |
 | delay ref to up, ps | 153.5 | 212.5 | 302.6 |
@@ -121,9 +121,12 @@ tq/pumpbench.py runs three decks, each at the corner:
   times the step less that capacitance times the rise of out over the cycle), and the zero-charge lead.
   At 0.35 V and vdd - 0.35 V single cycles at leads from 0.4 to 2.5 ns, each followed by a cycle at the
   zero-charge lead, give the curve of net charge against lead. The curve is written to pump_curve.csv.
-- benches/pump.sp locks tq_pfd, tq_cp and tq_lf at the zero-charge lead onto the running oscillator at
-  vdd/2 and reads the last five of nine cycles. The tones of vtune at fref, 2 fref and 3 fref give the
-  spurs at the LO by narrow-band FM with the gain above (divided by 2), and ref_spur_dbc is the worst.
+- benches/pump.sp runs tq_pfd, tq_cp and tq_lf into the running oscillator (tq_vco with tq_coil and
+  tq_div2) from vdd/2 and reads the last five of nine cycles. DIV does not come from the oscillator. It
+  comes from the file of edges at the zero-charge lead, through 200 ohm and a kit buffer, so this is a
+  block bench at a held lead and not a closed loop. The tones of vtune at fref, 2 fref and 3 fref give
+  the spurs at the LO by narrow-band FM with the gain above (divided by 2), and ref_spur_dbc is the worst.
+  Bench loop prints ref_spur_loop_dbc from its own vtune at fref in lock as a cross-check.
 
 | figure (bench pump) | fast | tt | slow |
 |---|---|---|---|
@@ -131,7 +134,7 @@ tq/pumpbench.py runs three decks, each at the corner:
 | spur at 2 fref and 3 fref, dBc | -81.1, -69.4 | -71.8, -66.6 | -75.1, -86.9 |
 | vtune tone at fref, mV | 6.64 | 4.67 | 3.45 |
 | vtune tone at 2 fvco, mV | 26.2 | 21.4 | 16.7 |
-| vtune peak to peak in lock, mV | 76.6 | 56.9 | 42.4 |
+| vtune peak to peak at the held lead, mV | 76.6 | 56.9 | 42.4 |
 | oscillator at the lock point (band 16, vdd/2), MHz | 5063 | 4854 | 4670 |
 | oscillator gain there, MHz/V | 178.8 | 182.0 | 183.2 |
 | varactor load on vtune, fF | 614 | 624 | 614 |
@@ -157,7 +160,7 @@ and the pump's output capacitance inside C2. The gain falls across the window by
 ## Crossings
 
 The crossings of tq/spice.py (run outside CI) with bench pump, benches/cp_dc.sp and
-benches/dev/pfd_reset.sp, once each:
+benches/pfd_reset.sp, once each:
 
 | figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|

@@ -116,7 +116,7 @@ code 0.
 
 ## Division over the bank's range
 
-benches/dev/quad_range.sp drives tq_quad through 200 ohm with a sine that rises over 5 ns to 0.8 Vpp
+benches/quad_range.sp drives tq_quad through 200 ohm with a sine that rises over 5 ns to 0.8 Vpp
 differential, loads it as bench iq does, and steps the trim through all 32 codes in one run. It counts
 the I and Q edges in two LO periods at every code. Time is ngspice's own, on one thread.
 
@@ -134,7 +134,7 @@ measures the oscillator from 4353 to 5049 MHz at slow, 4530 to 5243 MHz at tt an
 fast, and at most 5451 MHz at the crossings, all inside 4.2 to 5.6 GHz. The crossings were not run in
 this deck, only in bench iq near 4.9 GHz.
 
-With ideal 4.9 GHz drive at tt and code 16 (benches/dev/quad_power.sp, 82 s), tq_div2 draws 2.07 mA
+With ideal 4.9 GHz drive at tt and code 16 (benches/quad_power.sp, 82 s), tq_div2 draws 2.07 mA
 (2.48 mW), the two tq_c2c with their mixer loads 4.15 mW (2.07 mW each) and the dummy cell 1.05 mW.
 The deck sets rshunt = 1e9, without which the dummy cell's operating point stops on a singular matrix.
 

@@ -105,12 +105,12 @@ With tests/faults/band_bits.patch applied (b0 and b1 swapped at the cell's ports
 least overlap of -20.6% at tt, -23.9% at slow and -17.6% at fast, because code 2 then lies below code 1,
 so row band_overlap fails at every corner (run on a patched copy of the tree).
 
-benches/dev/vco_point.sp runs one band from en low: en rises at 2 ns and a seeded random current of
+benches/vco_point.sp runs one band from en low: en rises at 2 ns and a seeded random current of
 1 uA rms across the tank starts the oscillator. Its phases of 20 ns each, after 80 ns, are vdd/2,
 vdd/2 + 50 mV, vdd +5% and -5%, then vdd_osc +5% and -5%. We ran it at the band nearest 4880 MHz at
 vdd/2 in the osc bench's table.
 
-| figure (benches/dev/vco_point.sp, schematic) | slow | tt | fast |
+| figure (benches/vco_point.sp, schematic) | slow | tt | fast |
 |---|---|---|---|
 | band | 26 | 17 | 6 |
 | frequency at vdd/2, MHz | 4875.5 | 4872.7 | 4876.3 |
@@ -149,7 +149,7 @@ above 2483.5 MHz at the LO, and with cap_cmim at -10% the bottom band starts 31 
 ## Open items
 
 - The high section's gates follow 0.62 of vdd_osc, so vdd_osc pushes the frequency by -75 to
-  -120 MHz/V (4.6 to 11.2 MHz for 5% at bands 6, 17 and 26, benches/dev/vco_point.sp). vdd_osc must come from a clean
+  -120 MHz/V (4.6 to 11.2 MHz for 5% at bands 6, 17 and 26, benches/vco_point.sp). vdd_osc must come from a clean
   regulator. vdd itself moves the frequency by at most 1.6 MHz for 5% (osc bench, every corner).
 - The range leaves 31 MHz at the LO below 2400 MHz and 41 MHz above 2483.5 MHz in the worst corner or
   crossing. A drawn tank adds capacitance and will move every band down, which eats the upper margin
