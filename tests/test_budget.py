@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import integrate, signal, special
 
-from tq import budget, loop, mash, modelparams
+from tq import budget, loop, mash, modelparams, spice
 
 FREF = 104e6
 T_REF = 1 / FREF
@@ -46,8 +46,8 @@ def test_first_cut_peaks_as_the_loop_model():
     values, tuning, pump = parts(synthetic())
     result = budget.peaking(values, tuning, pump)
     assert result["peaking_db"] == pytest.approx(0.72, abs=0.05)
-    assert result["peaking_kvco_mhz_v"] == pytest.approx(150, rel=0.01)
-    assert result["peaking_pump_gain_ua"] == pytest.approx(67, rel=0.01)
+    assert result["peaking_kvco_mhz_v"] == pytest.approx(150, rel=0.01, abs=0)
+    assert result["peaking_pump_gain_ua"] == pytest.approx(67, rel=0.01, abs=0)
 
 
 def test_peaking_takes_the_local_slope_not_the_chord():
@@ -63,8 +63,8 @@ def test_peaking_takes_the_local_slope_not_the_chord():
 def test_lock_lead_and_gain_of_a_straight_charge_curve():
     values, tuning, pump = parts(synthetic(pump_gain=60e-6))
     lead = pump.lock_lead(0.6)
-    assert lead == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-6)
-    assert pump.gain(0.6, lead) == pytest.approx(60e-6, rel=1e-6)
+    assert lead == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-6, abs=0)
+    assert pump.gain(0.6, lead) == pytest.approx(60e-6, rel=1e-6, abs=0)
 
 
 def test_reachable_voltages_hold_the_residual_and_drift():
@@ -89,7 +89,7 @@ def test_one_tone_of_known_charge_gives_the_loop_equation():
     offset, dbc, found = budget.worst_spur(timing, FREF, 23.5 * FREF)
     expected = 20 * np.log10(pi * 23.5 * FREF * charge / 60e-6 * abs(model.closed_loop(f_tone)))
     assert found
-    assert offset == pytest.approx(f_tone)
+    assert offset == pytest.approx(f_tone, rel=1e-6, abs=0)
     assert dbc == pytest.approx(expected, abs=0.1)
     _, louder, _ = budget.worst_spur(2 * timing, FREF, 23.5 * FREF)
     assert louder - dbc == pytest.approx(6.02, abs=0.05)
@@ -98,7 +98,7 @@ def test_one_tone_of_known_charge_gives_the_loop_equation():
 def test_straight_charge_curve_gives_no_spur_near_the_limit():
     values, tuning, pump = parts(synthetic(pump_gain=60e-6))
     row = budget.channel_spur(values, tuning, pump, 2418e6, cycles=1 << 14)
-    assert row["lead"] == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-3)
+    assert row["lead"] == pytest.approx(10e-6 * T_REF / 60e-6, rel=1e-3, abs=0)
     assert row["dbc"] < -55
 
 
@@ -159,13 +159,13 @@ def test_white_current_noise_integrates_to_the_known_jitter():
     variance, _ = integrate.quad(density, np.log(10e3), np.log(10e6), limit=200)
     expected = np.sqrt(variance) / (2 * pi * point["f_lo"])
     found = budget.measure.rms_jitter(budget.NOISE_GRID, noise["pump"], point["f_lo"], 10e3, 10e6)
-    assert found == pytest.approx(expected, rel=0.01)
+    assert found == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_oscillator_noise_from_its_impulse_sensitivity():
     osc = dict(isf_rms=1e12, tank_noise=5e-22)
     # 1e24 * 5e-22 / (2 pi 1 MHz)^2 = 1.27e-11 rad^2/Hz, -112 dBc/Hz at the oscillator
-    assert budget.oscillator_phase_noise(np.array([1e6]), osc)[0] == pytest.approx(1.2665e-11, rel=1e-3)
+    assert budget.oscillator_phase_noise(np.array([1e6]), osc)[0] == pytest.approx(1.2665e-11, rel=1e-3, abs=0)
 
 
 def test_noise_groups_add_device_totals_once():
@@ -174,13 +174,185 @@ def test_noise_groups_add_device_totals_once():
              "onoise_rref_sh", "onoise_rref_sh_thermal", "onoise_spectrum"]
     row = [1e5, 3e-7, 2.9e-7, 4e-7, 1e-7, 1e-7, 2e-8, 2e-8, np.sqrt(9e-14 + 16e-14 + 1e-14 + 4e-16)]
     groups = budget.noise_groups(names, np.array([row]))
-    assert groups["pump"][0] == pytest.approx(9e-14)
-    assert groups["bias"][0] == pytest.approx(16e-14)
-    assert groups["filter"][0] == pytest.approx(1e-14)
-    assert groups["drivers"][0] == pytest.approx(4e-16)
+    assert groups["pump"][0] == pytest.approx(9e-14, rel=1e-6, abs=0)
+    assert groups["bias"][0] == pytest.approx(16e-14, rel=1e-6, abs=0)
+    assert groups["filter"][0] == pytest.approx(1e-14, rel=1e-6, abs=0)
+    assert groups["drivers"][0] == pytest.approx(4e-16, rel=1e-6, abs=0)
     row[-1] *= 1.5
     with pytest.raises(budget.BudgetError):
         budget.noise_groups(names, np.array([row]))
+
+
+# PUMP STATES
+
+DUTIES = dict(lead=0.160, reset=0.02, rest=0.82)
+
+
+def reference_device(transfers, flicker=4e-22, white=1e-24):
+    """Noise of one device on vtune in each state, for a drain current noise of the given flicker
+    and white densities through the state's transfer."""
+    return {s: (h ** 2 * (flicker + white), h ** 2 * flicker, 1.0 if h >= 0 else -1.0) for s, h in transfers.items()}
+
+
+def test_up_and_offset_from_one_noisy_reference_cancel_in_band():
+    # a slow change of the reference moves Iup and Ioff together, so the cycle's mean current moves
+    # by D Iup - Ioff, which lock holds at zero
+    iup = 63.13e-6
+    ioff = DUTIES["lead"] * iup
+    transfers = dict(lead=iup - ioff, reset=-ioff, rest=-ioff)
+    flicker, white = budget.cycle_noise(DUTIES, reference_device(transfers))
+    assert flicker < 1e-12 * 4e-22 * iup ** 2
+    expected_white = 1e-24 * sum(DUTIES[s] * h ** 2 for s, h in transfers.items())
+    assert white == pytest.approx(expected_white, rel=1e-9, abs=0)
+
+    # 10% more offset leaves exactly its own excess
+    transfers = dict(lead=iup - 1.1 * ioff, reset=-1.1 * ioff, rest=-1.1 * ioff)
+    flicker, _ = budget.cycle_noise(DUTIES, reference_device(transfers))
+    assert flicker == pytest.approx(4e-22 * (0.1 * ioff) ** 2, rel=1e-6, abs=0)
+
+    # the offset's sign swapped in the rest of the cycle would no longer cancel
+    swapped = reference_device(dict(lead=iup - ioff, reset=-ioff, rest=ioff))
+    flicker, _ = budget.cycle_noise(DUTIES, swapped)
+    assert flicker == pytest.approx(4e-22 * (2 * 0.82 * ioff) ** 2, rel=1e-6, abs=0)
+
+
+def test_mirror_on_up_alone_scales_as_the_duty_squared():
+    results = []
+    for lead in (0.1, 0.2):
+        duties = dict(lead=lead, reset=0.02, rest=0.98 - lead)
+        device = reference_device(dict(lead=60e-6, reset=0.0, rest=0.0))
+        results.append(budget.cycle_noise(duties, device))
+        assert results[-1][0] == pytest.approx(lead ** 2 * 4e-22 * 60e-6 ** 2, rel=1e-9, abs=0)
+        assert results[-1][1] == pytest.approx(lead * 1e-24 * 60e-6 ** 2, rel=1e-9, abs=0)
+    assert results[1][0] / results[0][0] == pytest.approx(4.0, rel=1e-9, abs=0)
+    assert results[1][1] / results[0][1] == pytest.approx(2.0, rel=1e-9, abs=0)
+
+
+def test_device_without_signs_adds_its_flicker_as_power():
+    device = reference_device(dict(lead=3.0, reset=-1.0, rest=-1.0))
+    unsigned = {s: (total, part, None) for s, (total, part, _) in device.items()}
+    flicker, _ = budget.cycle_noise(DUTIES, unsigned)
+    assert flicker == pytest.approx(4e-22 * (0.16 * 9 + 0.02 + 0.82), rel=1e-9, abs=0)
+    assert flicker >= budget.cycle_noise(DUTIES, device)[0]
+    with pytest.raises(budget.BudgetError):
+        budget.cycle_noise(DUTIES, {s: device[s] for s in ("lead", "rest")})
+
+
+def test_state_duties_of_the_lock_cycle():
+    values = dict(fref_hz=FREF, pfd_reset_s=200e-12)
+    duties = budget.state_duties(values, 1.5e-9)
+    assert duties["lead"] == pytest.approx(1.5e-9 * FREF, rel=1e-6, abs=0)
+    assert duties["reset"] == pytest.approx(200e-12 * FREF, rel=1e-6, abs=0)
+    assert sum(duties.values()) == pytest.approx(1.0, rel=1e-6, abs=0)
+    for lead in (-0.1e-9, 9.5e-9):
+        with pytest.raises(budget.BudgetError):
+            budget.state_duties(values, lead)
+
+
+TRANSFER_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+transfer none
+out = 5.8686036854e-05
+transfer n.xcp.xmnu.nsg13_lv_nmos
+
+out = 5.9259000000e-05
+transfer n.xbias.xmnin.nsg13_lv_nmos
+out = 5.8215000000e-05
+transfer none
+out = 5.8686036854e-05
+"""
+
+
+def test_transfers_from_the_noise_deck_log():
+    changes = budget.read_transfers(TRANSFER_LOG)
+    assert changes["n.xcp.xmnu.nsg13_lv_nmos"] == pytest.approx(0.572963146e-6, rel=1e-6, abs=0)
+    assert changes["n.xbias.xmnin.nsg13_lv_nmos"] == pytest.approx(-0.471036854e-6, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.rsplit("transfer none", 1)[0],
+    lambda log: log.replace("out = 5.8215000000e-05", "out = nan"),
+    lambda log: log[:log.rindex("5.8686036854e-05")] + "5.9000000000e-05\n",
+    lambda log: log.replace("transfer n.xbias.xmnin", "transfer n.xcp.xmnu"),
+    lambda log: ""])
+def test_garbled_transfer_log_fails(garble):
+    with pytest.raises(budget.BudgetError):
+        budget.read_transfers(garble(TRANSFER_LOG))
+
+
+def test_device_noise_keeps_each_flicker_generator():
+    names = ["frequency", "onoise_n.xcp.xm1.nsg13_lv_nmos", "onoise_n.xcp.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xcp.xm1.nsg13_lv_nmos_flicker", "onoise_n.xcp.xm1.nsg13_lv_nmos_idid",
+             "onoise_n.xlf.xr1.nr1", "onoise_n.xlf.xr1.nr1_body 1/f noise", "onoise_n.xlf.xr1.nr1_body thermal noise",
+             "onoise_spectrum"]
+    row = [1e5, 5e-7, 0.0, 3e-7, 4e-7, 2e-7, 1e-7, np.sqrt(3e-14), np.sqrt(25e-14 + 4e-14)]
+    devices = budget.device_noise(names, np.array([row]))
+    assert devices["n.xcp.xm1.nsg13_lv_nmos"]["flicker"][0] == pytest.approx(9e-14, rel=1e-6, abs=0)
+    assert devices["n.xcp.xm1.nsg13_lv_nmos"]["total"][0] == pytest.approx(25e-14, rel=1e-6, abs=0)
+    assert devices["n.xlf.xr1.nr1"]["flicker"][0] == pytest.approx(1e-14, rel=1e-6, abs=0)
+    assert devices["n.xlf.xr1.nr1"]["group"] == "filter"
+    row[2] = 6e-7
+    with pytest.raises(budget.BudgetError):
+        budget.device_noise(names, np.array([row]))
+
+
+def test_raw_file_names_keep_their_spaces(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n"
+                    "\t0\tfrequency\tfrequency grid=3\n\t1\tonoise_n.xlf.xr1.nr1_body 1/f noise\tvoltage-density\n"
+                    "\t2\tonoise_spectrum\tvoltage-density\nValues:\n 0\t1e3\n\t2e-8\n\t3e-8\n 1\t1e4\n\t4e-9\n\t5e-9\n")
+    names, data = budget.read_raw(path)
+    assert names[1] == "onoise_n.xlf.xr1.nr1_body 1/f noise"
+    assert data[1, 2] == pytest.approx(5e-9, rel=1e-6, abs=0)
+    path.write_text(path.read_text().replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(budget.BudgetError):
+        budget.read_raw(path)
+
+
+# PUMP NOISE DECK
+
+@pytest.fixture(scope="module")
+def pump_tt(tmp_path_factory):
+    """The noise deck's devices at tt, at the lock point of the middle channel of the committed
+    model tables."""
+    params = modelparams.read(spice.ROOT / "model/params/tt.txt")
+    values, tuning, pump = parts(params)
+    middle = budget.lock_point(values, tuning, pump, budget.CHANNELS_HZ[len(budget.CHANNELS_HZ) // 2])
+    devices, duties = budget.pump_devices(values, "tt", tmp_path_factory.mktemp("noise_cp"), middle["vtune"],
+                                          middle["lead"])
+    return params, middle, devices, duties
+
+
+def test_deck_shared_reference_moves_up_and_offset_together(pump_tt):
+    params, middle, devices, duties = pump_tt
+    unit = devices["n.xcp.xmnu.nsg13_lv_nmos"]
+    response = unit["response"]
+    iup, ioff = (np.interp(middle["vtune"], params["cp_vout_v"], params[name]) for name in ("cp_iup_a", "cp_ioff_a"))
+    assert response["lead"] > 0 > response["rest"]
+    assert response["lead"] / response["rest"] == pytest.approx(-(iup - ioff) / ioff, rel=0.03, abs=0)
+    assert response["reset"] == pytest.approx(response["rest"], rel=0.01, abs=0)
+
+    # in lock the shared flicker leaves the cycle's mean current, 30 dB or more under the old sum
+    low = 0
+    power = sum(duties[s] * flicker[low] for s, (_, flicker, _) in unit["states"].items())
+    assert unit["flicker"][low] < 1e-3 * power
+
+
+def test_deck_up_source_flicker_scales_as_the_duty_squared(pump_tt):
+    _, _, devices, duties = pump_tt
+    source = devices["n.xcp.xmpub.nsg13_lv_pmos"]
+    assert abs(source["response"]["rest"]) < 1e-4 * source["response"]["lead"]
+    total, flicker, _ = source["states"]["lead"]
+    assert source["flicker"][0] == pytest.approx(duties["lead"] ** 2 * flicker[0], rel=0.01, abs=0)
+    assert source["white"][0] == pytest.approx(duties["lead"] * (total[0] - flicker[0]), rel=0.02, abs=0)
+
+
+def test_deck_offset_sink_is_the_same_in_every_state(pump_tt):
+    _, _, devices, duties = pump_tt
+    sink = devices["n.xcp.xmnob.nsg13_lv_nmos"]
+    assert sink["response"]["lead"] < 0
+    assert sink["response"]["lead"] == pytest.approx(sink["response"]["rest"], rel=0.01, abs=0)
+    power = sum(duties[s] * flicker[0] for s, (_, flicker, _) in sink["states"].items())
+    assert sink["flicker"][0] == pytest.approx(power, rel=0.01, abs=0)
 
 
 # PARAMETER FILE

@@ -1,4 +1,5 @@
 import argparse
+import re
 import resource
 import sys
 from math import pi
@@ -44,6 +45,12 @@ SETTLED = 0.01                    # allowed change of the swing between the last
 WIRE_VTUNE = 20e-15               # the noise deck's own wire on vtune, inside lf_c3_f
 
 SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash", "folded")
+GROUPS = ("pump", "bias", "filter", "drivers")
+BLOCKS = {"xcp": "pump", "xbias": "bias", "xlf": "filter"}   # instances of the noise deck
+STATES = {"lead": (1, 0), "reset": (1, 1), "rest": (0, 0)}   # up and dn of the PFD in lock
+FLICKER = ("_flicker", "_1overf", "_body 1/f noise")          # generator names of the kit's models
+SIGNED = re.compile(r"\.nsg13_[lh]v_[np]mos$")                 # devices whose transfers are measured
+SIGNED_SHARE = 1e-4               # and only where they reach this share of the vtune noise
 
 
 class BudgetError(ValueError):
@@ -374,7 +381,7 @@ def read_raw(path):
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
         values = [float(l.split()[-1]) for l in lines[lines.index("Values:") + 1:] if l.strip()]
         data = np.array(values).reshape(points, count)
     except (OSError, StopIteration, ValueError, IndexError) as exc:
@@ -388,45 +395,169 @@ def column(names, data, name):
     return data[:, names.index(name)]
 
 
-def noise_groups(names, data):
-    """Output noise power density by block, from the device totals of a noise raw file (a
-    device's generators are its name with a suffix and are left out). The totals must add up to
-    the output noise."""
-    contributions = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
-    present = set(contributions)
+def device_noise(names, data):
+    """Output noise power density of each device in a noise raw file, as its block, its total and
+    its flicker part. A device's generators are its name with a suffix, and only its flicker
+    generators are kept, as the flicker part. The totals must add up to the output noise."""
+    contributions = [k for k, name in enumerate(names) if name.startswith("onoise_") and name != "onoise_spectrum"]
+    present = {names[k] for k in contributions}
 
-    def generator(name):
+    def owner(name):
         cuts = [k for k, letter in enumerate(name) if letter == "_" and k > len("onoise_")]
-        return any(name[:k] in present for k in cuts)
+        return next((name[:k] for k in cuts if name[:k] in present), None)
 
-    totals = [n for n in contributions if not generator(n)]
-    groups = {name: np.zeros(len(data)) for name in ("pump", "bias", "filter", "drivers")}
-    for name in totals:
-        path = name[len("onoise_"):].split(".")
-        block = path[1] if len(path) > 2 else ""
-        group = {"xcp": "pump", "xbias": "bias", "xlf": "filter"}.get(block, "drivers")
-        groups[group] += column(names, data, name) ** 2
+    devices = {}
+    for k in contributions:
+        if owner(names[k]) is None:
+            path = names[k][len("onoise_"):].split(".")
+            block = path[1] if len(path) > 2 else ""
+            devices[names[k][len("onoise_"):]] = dict(group=BLOCKS.get(block, "drivers"), total=data[:, k] ** 2,
+                                                      flicker=np.zeros(len(data)))
+    for k in contributions:
+        parent = owner(names[k])
+        if parent is not None and names[k].endswith(FLICKER):
+            devices[parent[len("onoise_"):]]["flicker"] += data[:, k] ** 2
+
     total = column(names, data, "onoise_spectrum") ** 2
-    if np.max(np.abs(sum(groups.values()) - total) / total) > 0.02:
+    if np.max(np.abs(sum(d["total"] for d in devices.values()) - total) / total) > 0.02:
         raise BudgetError("noise contributions do not add up to the output noise")
+    if any(np.any(d["flicker"] > d["total"] * (1 + 1e-6)) for d in devices.values()):
+        raise BudgetError("a device's flicker noise exceeds its total")
+    return devices
+
+
+def noise_groups(names, data):
+    """Output noise power density by block."""
+    groups = {name: np.zeros(len(data)) for name in GROUPS}
+    for device in device_noise(names, data).values():
+        groups[device["group"]] += device["total"]
     return groups
 
 
-def vtune_noise(values, corner, folder, vtune, duty):
-    """Open-loop noise density on vtune (V^2/Hz) by block on NOISE_GRID, with the pump's up
-    source on for the duty and off for the rest (Ioff and the bias are on always)."""
-    result = {}
-    for state in (1, 0):
-        params = dict(vout=f"{vtune:.6g}", up_on=state, cvar=f"{max(values['lf_c3_f'] - WIRE_VTUNE, 1e-15):.4g}",
+def read_transfers(log):
+    """Change of the pump's output current (A) when each device's multiplier is raised, from the
+    noise deck's log. The operating point must come back once the loop has restored them."""
+    lines = [l.strip() for l in log.splitlines() if l.strip()]
+    currents = []
+    for k, line in enumerate(lines):
+        if line.startswith("transfer "):
+            found = re.fullmatch(r"out\s*=\s*([-+0-9.eE]+)", lines[k + 1]) if k + 1 < len(lines) else None
+            if not found:
+                raise BudgetError(f"noise deck: no output current after '{line}'")
+            currents.append((line.split(None, 1)[1], float(found.group(1))))
+    if len(currents) < 2 or currents[0][0] != "none" or currents[-1][0] != "none":
+        raise BudgetError("noise deck: the transfer loop did not run to its end")
+    base, last = currents[0][1], currents[-1][1]
+    if abs(last - base) > 1e-6 * max(abs(base), 1e-9):
+        raise BudgetError(f"noise deck: the output current moved from {base:.6g} to {last:.6g} A over the loop")
+    changes = {name: current - base for name, current in currents[1:-1]}
+    if len(changes) != len(currents) - 2:
+        raise BudgetError("noise deck: a device's transfer was printed twice")
+    return changes
+
+
+def state_duties(values, lead):
+    """Fraction of the reference cycle in each state of the PFD in lock."""
+    fref = values["fref_hz"]
+    duties = dict(lead=lead * fref, reset=values["pfd_reset_s"] * fref)
+    duties["rest"] = 1 - duties["lead"] - duties["reset"]
+    if min(duties.values()) <= 0:
+        raise BudgetError(f"state duties {duties} must all be positive")
+    return duties
+
+
+def cycle_noise(duties, states):
+    """Flicker and white density on vtune of one device over the cycle. states gives each state's
+    total, flicker part and transfer sign (None where no transfer was measured). Flicker is slow
+    beside the cycle, so its amplitudes add with their signs, each weighted by its state's duty.
+    White noise changes from state to state and adds as power weighted by the duty. A device
+    without signs adds its flicker as power too, which is never less than the signed sum."""
+    if set(states) != set(duties):
+        raise BudgetError("a device's noise misses a state of the cycle")
+    white = sum(duties[s] * (total - flicker) for s, (total, flicker, _) in states.items())
+    if any(sign is None for _, _, sign in states.values()):
+        return sum(duties[s] * flicker for s, (_, flicker, _) in states.items()), white
+    amplitude = sum(duties[s] * sign * np.sqrt(flicker) for s, (_, flicker, sign) in states.items())
+    return amplitude ** 2, white
+
+
+def on_grid(frequency, density):
+    return np.exp(np.interp(np.log(NOISE_GRID), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+def write_devices(path, devices, duties):
+    """The vtune noise of each device at 100 kHz, largest first: its response in each state, its
+    duty-weighted power, its flicker and white parts, and its white part if that too were slow
+    beside the cycle (signed like flicker)."""
+    k = int(np.argmin(np.abs(NOISE_GRID - 100e3)))
+    rows = sorted(devices.items(), key=lambda item: -(item[1]["flicker"][k] + item[1]["white"][k]))
+    lines = ["# device group " + " ".join(f"{s}_na" for s in STATES) + " power flicker white slow_white "
+             f"(estimate, V^2/Hz on vtune at {NOISE_GRID[k]:.4g} Hz; response in nA to a 1% rise of the "
+             "device's current; duties " + " ".join(f"{s} {d:.4f}" for s, d in duties.items()) + ")"]
+    for name, device in rows:
+        response = " ".join("-" if device["response"] is None else f"{device['response'][s] * 1e9:.4g}"
+                            for s in STATES)
+        lines.append(f"{name} {device['group']} {response} {device['power'][k]:.4g} "
+                     f"{device['flicker'][k]:.4g} {device['white'][k]:.4g} {device['slow_white'][k]:.4g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def pump_devices(values, corner, folder, vtune, lead):
+    """Open-loop noise density on vtune (V^2/Hz) of each device on NOISE_GRID over the cycle's
+    states in lock, from the noise deck held in each state, and the duties. A first run in the lead
+    state lists the pump's and the bias' MOS devices, and each later run measures their transfers."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    duties = state_duties(values, lead)
+
+    def run(state, devices):
+        (folder / "devices.inc").write_text(".control\nset devices = ( " + " ".join(devices) + " )\n.endc\n")
+        up, dn = STATES[state]
+        params = dict(vout=f"{vtune:.6g}", up_on=up, dn_on=dn,
+                      cvar=f"{max(values['lf_c3_f'] - WIRE_VTUNE, 1e-15):.4g}",
                       fstart=f"{NOISE_GRID[0]:.6g}", fstop=f"{NOISE_GRID[-1]:.6g}")
-        spice.run(spice.bench_deck(PUMP_NOISE_DECK, corner, params, PUMP_CELLS), folder, f"noise_cp_{state}",
-                  timeout=600)
-        names, data = read_raw(Path(folder) / "noise_cp.raw")
+        log = spice.run(spice.bench_deck(PUMP_NOISE_DECK, corner, params, PUMP_CELLS), folder,
+                        f"noise_cp_{state}", timeout=600)
+        names, data = read_raw(folder / "noise_cp.raw")
         frequency = column(names, data, "frequency")
-        weight = duty if state else 1 - duty
-        for group, density in noise_groups(names, data).items():
-            on_grid = np.exp(np.interp(np.log(NOISE_GRID), np.log(frequency), np.log(density)))
-            result[group] = result.get(group, 0) + weight * on_grid
+        noise = {name: dict(d, total=on_grid(frequency, d["total"]), flicker=on_grid(frequency, d["flicker"]))
+                 for name, d in device_noise(names, data).items()}
+        return noise, read_transfers(log)
+
+    # an operating point a device costs about 0.2 CPU s, so only the devices that count get one
+    first, _ = run("lead", [])
+    output = sum(d["total"] for d in first.values())
+    signed = sorted(name for name, d in first.items() if d["group"] in ("pump", "bias") and SIGNED.search(name)
+                    and np.any(d["total"] >= SIGNED_SHARE * output))
+    if not signed:
+        raise BudgetError("noise deck: no MOS device of the pump or the bias reaches vtune")
+    noise, transfers = {}, {}
+    for state in STATES:
+        noise[state], transfers[state] = run(state, signed)
+        if set(noise[state]) != set(first) or set(transfers[state]) != set(signed):
+            raise BudgetError(f"noise deck: the devices or their transfers differ in state {state}")
+
+    devices = {}
+    for name in first:
+        response = {s: transfers[s][name] for s in STATES} if name in signed else None
+        states = {s: (noise[s][name]["total"], noise[s][name]["flicker"],
+                      None if response is None else (1.0 if response[s] >= 0 else -1.0)) for s in STATES}
+        flicker, white = cycle_noise(duties, states)
+        power = sum(duties[s] * noise[s][name]["total"] for s in STATES)
+        slow, _ = cycle_noise(duties, {s: (total - part, total - part, sign)
+                                       for s, (total, part, sign) in states.items()})
+        devices[name] = dict(group=first[name]["group"], response=response, states=states, flicker=flicker,
+                             white=white, power=power, slow_white=slow)
+    write_devices(folder / "budget_vtune_devices.txt", devices, duties)
+    return devices, duties
+
+
+def vtune_noise(values, corner, folder, vtune, lead):
+    """Open-loop noise density on vtune (V^2/Hz) by block on NOISE_GRID."""
+    devices, _ = pump_devices(values, corner, folder, vtune, lead)
+    result = {group: np.zeros(len(NOISE_GRID)) for group in GROUPS}
+    for device in devices.values():
+        result[device["group"]] += device["flicker"] + device["white"]
     return result
 
 
@@ -482,7 +613,7 @@ def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folde
 def jitter(values, corner, folder, tuning, pump):
     middle = lock_point(values, tuning, pump, CHANNELS_HZ[len(CHANNELS_HZ) // 2])
     osc = oscillator_noise(corner, folder, middle["band"], middle["vtune"], 2 * middle["f_lo"])
-    densities = vtune_noise(values, corner, folder, middle["vtune"], middle["lead"] * values["fref_hz"])
+    densities = vtune_noise(values, corner, folder, middle["vtune"], middle["lead"])
     stage = divider_jitter(corner, folder)
 
     worst = None
