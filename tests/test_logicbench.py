@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from tq import logicbench, modelparams
@@ -59,3 +61,106 @@ def test_parse():
 def test_parse_without_figure(text):
     with pytest.raises(logicbench.BenchError):
         logicbench.parse(text)
+
+
+# TABLES TIED TO THE CELLS
+
+def copy_sources(root):
+    for name in modelparams.sources():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(modelparams.ROOT / name, root / name)
+    return root
+
+
+def table(path, digest):
+    modelparams.write(path, corner_values(), ["made by the test", modelparams.digest_comment(digest)])
+    return path
+
+
+def test_table_of_this_tree_passes(tmp_path):
+    made = modelparams.digest(copy_sources(tmp_path / "copy"))
+    logicbench.check_table(table(tmp_path / "tt.txt", made), modelparams.digest())
+
+
+def test_table_made_from_other_cells_fails(tmp_path):
+    # the offset sink's bottom device at m=1, as in the offset-sink fault
+    other = copy_sources(tmp_path / "other")
+    pump = other / "cells/tq_cp.spice"
+    lines = pump.read_text().splitlines(keepends=True)
+    (line,) = [k for k, text in enumerate(lines) if text.startswith("XMNOB ")]
+    assert " m=10 " in lines[line]
+    lines[line] = lines[line].replace(" m=10 ", " m=1 ")
+    pump.write_text("".join(lines))
+    made = modelparams.digest(other)
+    tree = modelparams.digest()
+    path = table(tmp_path / "slow.txt", made)
+    with pytest.raises(logicbench.BenchError) as error:
+        logicbench.check_table(path, tree)
+    assert str(path) in str(error.value) and made in str(error.value) and tree in str(error.value)
+
+
+def test_table_without_digest_fails(tmp_path):
+    path = tmp_path / "fast.txt"
+    modelparams.write(path, corner_values(), ["made by the test"])
+    with pytest.raises(logicbench.BenchError, match="no sources digest"):
+        logicbench.check_table(path, modelparams.digest())
+
+
+def test_bench_fails_on_a_foreign_table_before_building(tmp_path, capsys):
+    params = tmp_path / "params"
+    params.mkdir()
+    tree = modelparams.digest()
+    table(params / "tt.txt", tree)
+    table(params / "slow.txt", "0123456789abcdef" * 4)
+    table(params / "fast.txt", tree)
+    assert logicbench.main(["--out", str(tmp_path / "run"), "--params", str(params)]) == 1
+    message = capsys.readouterr().err
+    assert "slow.txt" in message and "0123456789abcdef" * 4 in message and tree in message
+    assert not (tmp_path / "run" / "obj").exists()
+
+
+# HOLD WAIT FROM THE RTL
+
+SEQ = """module tq_seq #(parameter int HOLD_TAU_NS = 800) (input logic refclk, output logic [16:0] wait_cycles);
+  localparam int HOLD_CYCLES = (HOLD_TAU_NS * 53 * 104 + 9999) / 10000;
+  assign wait_cycles = 17'(HOLD_CYCLES);
+endmodule
+"""
+
+DIGITAL = """module tq_digital (input logic refclk, output logic [16:0] wait_cycles);
+  tq_seq #(TAU) seq (.refclk, .wait_cycles);
+endmodule
+"""
+
+
+def rtl_tree(root, digital):
+    (root / "rtl").mkdir(parents=True)
+    (root / "rtl/tq_seq.sv").write_text(SEQ)
+    (root / "rtl/tq_digital.sv").write_text(digital)
+    (root / "rtl/tq_mash_cosim.sv").write_text("this file is left out\n")
+    return root
+
+
+@pytest.mark.parametrize("override, cycles", [("", 441), ("#(.HOLD_TAU_NS(400))", 221), ("#(.HOLD_TAU_NS(1600))", 882)])
+def test_hold_cycles_as_elaborated_in_the_top(tmp_path, override, cycles):
+    root = rtl_tree(tmp_path / "tree", DIGITAL.replace("#(TAU)", override))
+    assert logicbench.hold_cycles(tmp_path / "run", root) == cycles
+
+
+@pytest.mark.parametrize("digital", [DIGITAL.replace("#(TAU)", "#(.HOLD_TAU_NS(1))").replace("endmodule", "wire x = ;\nendmodule"),
+                                     "module tq_digital (input logic refclk);\nendmodule\n"])
+def test_hold_cycles_without_the_sequencer_fails(tmp_path, digital):
+    root = rtl_tree(tmp_path / "tree", digital)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.hold_cycles(tmp_path / "run", root)
+
+
+@pytest.mark.parametrize("text, value", [("32'h1b9", 441), ("32'sh320", 800), ("17'd441", 441), ("4'b1010", 10)])
+def test_verilog_integer(text, value):
+    assert logicbench.verilog_integer(text) == value
+
+
+@pytest.mark.parametrize("text", ["32'hx", "1.5", "441"])
+def test_verilog_integer_garbled(text):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.verilog_integer(text)

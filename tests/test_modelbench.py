@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy import interpolate
 
-from tq import measure, modelbench
+from tq import measure, modelbench, spice
 
 L_TANK = 1.0e-9
 C_FIXED = 0.62e-12
@@ -230,6 +230,54 @@ def test_hold_not_settled_or_garbled_fails():
     v[400] = np.nan
     with pytest.raises(modelbench.ModelError):
         modelbench.hold_step(t, v)
+
+
+# HOLD WAIT
+
+def test_hold_wait_ratio():
+    params = {"fref_hz": 104e6, "hold_tau_s": 0.8e-6}
+    assert modelbench.hold_wait_ratio(441, params) == pytest.approx(441 / 104e6 / 0.8e-6)
+    assert modelbench.hold_wait_ratio(441, dict(params, hold_tau_s=1.6e-6)) == pytest.approx(2.650, abs=1e-3)
+    assert modelbench.hold_wait_ratio(882, dict(params, fref_hz=208e6)) == pytest.approx(5.300, abs=1e-3)
+
+
+@pytest.mark.parametrize("cycles, tau", [(0, 0.8e-6), (441, 0.0), (441, -0.8e-6)])
+def test_hold_wait_ratio_without_a_wait_or_time_constant_fails(cycles, tau):
+    with pytest.raises(modelbench.ModelError):
+        modelbench.hold_wait_ratio(cycles, {"fref_hz": 104e6, "hold_tau_s": tau})
+
+
+# MISMATCH SAMPLE
+
+def test_sample_deck_takes_the_mismatch_sections_and_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    nominal = modelbench.deck(modelbench.CP_DECK, "slow", {"analysis": 0})
+    sample = modelbench.deck(modelbench.CP_DECK, "slow", {"analysis": 0}, seed=7)
+    assert sample.splitlines()[0] == nominal.splitlines()[0]
+    libs = [line for line in sample.splitlines() if line.startswith(".lib")]
+    assert len(libs) == 6
+    assert sum(line.endswith("_mismatch") for line in libs) == 5
+    assert any(line.endswith("cornerDIO.lib dio_ss") for line in libs)
+    assert any(line.endswith("cornerMOSlv.lib mos_ss_mismatch") for line in libs)
+    assert sample.count(".option seed=7\n") == 1
+    assert sample.count(".temp 85") == 1
+    assert sample.split(".option seed=7\n", 1)[1] == nominal.split(spice.header_text("slow"), 1)[1]
+
+
+def test_sample_deck_under_signoff_or_without_seed_is_unchanged(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    nominal = modelbench.deck(modelbench.CP_DECK, "tt", {})
+    assert spice.mismatch_deck(nominal, "tt", None) == nominal
+    header = tmp_path / "header.spice"
+    header.write_text("* signoff's sample\n.option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert spice.mismatch_deck(nominal, "tt", 7) == nominal
+
+
+def test_sample_deck_without_the_corner_header_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SpiceError):
+        spice.mismatch_deck("title\n* no models here\n.end\n", "tt", 7)
 
 
 # DRIFT RANGE

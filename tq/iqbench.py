@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -32,16 +31,6 @@ TUNING = {
 WAVES = ("outp", "outn", "ip", "in", "qp", "qn", "lo_ip", "lo_in", "lo_qp", "lo_qn", "iquad")
 
 
-def mismatch_header(corner, seed):
-    """The corner's models with the kit's mismatch sections and a fixed seed, for runs
-    outside signoff (which writes its own header for a sample)."""
-    lines = []
-    for line in spice.header_text(corner).splitlines():
-        match = re.match(r"(\.lib \S+corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", line)
-        lines.append(match.group(1) + "_mismatch" if match else line)
-    return "\n".join(lines) + f"\n.option seed={seed}\n"
-
-
 def read_waves(path):
     columns = measure.read_waves(path, ("time",) + tuple(f"v({name})" for name in WAVES[:-1]) + ("i(vquad)",),
                                  min_rows=1000)
@@ -55,10 +44,7 @@ def simulate(corner, folder, name, codes, segments, seed=None):
     a, b, c = (list(codes) * 3)[:3]
     params = {"band": band, "vtune": vtune, "code_a": a, "code_b": b, "code_c": c,
               "tosc": TOSC, "tseg": TSEG, "tstop": TOSC + segments * TSEG, "maxstep": MAXSTEP}
-    deck = spice.bench_deck(DECK, corner, params, CELLS)
-    if seed is not None and not os.environ.get("SIGNOFF_HEADER"):
-        title, rest = deck.split("\n", 1)
-        deck = title + "\n" + mismatch_header(corner, seed) + rest.replace(spice.header_text(corner), "", 1)
+    deck = spice.mismatch_deck(spice.bench_deck(DECK, corner, params, CELLS), corner, seed)
     spice.run(deck, folder, name, timeout=1800)
     return read_waves(Path(folder) / "iq.txt")
 

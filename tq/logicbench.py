@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import resource
@@ -51,10 +52,24 @@ def model_input(params_path, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def check_table(params_path, tree):
+    """A committed table must carry the digest of the tree it is judged with."""
+    found = modelparams.table_digest(params_path)
+    if found is None:
+        raise BenchError(f"{params_path}: no sources digest, the tree's is {tree}; run make model-params")
+    if found != tree:
+        raise BenchError(f"{params_path}: sources digest {found} differs from the tree's {tree}; "
+                         "a cell, model deck or tq/modelbench.py changed since make model-params wrote it")
+
+
+def rtl_sources(root=ROOT):
+    return sorted((path for path in (root / "rtl").glob("*.sv") if path.name not in EXCLUDED_RTL),
+                  key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+
+
 def build(folder, root=ROOT):
     folder = Path(folder)
-    rtl = sorted((path for path in (root / "rtl").glob("*.sv") if path.name not in EXCLUDED_RTL),
-                 key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    rtl = rtl_sources(root)
     sources = [root / "model" / f"{name}.sv" for name in MODEL] + rtl + [root / "benches/logic/tb_logic.sv"]
     for source in sources:
         if not source.exists():
@@ -72,6 +87,58 @@ def build(folder, root=ROOT):
     for header in (folder / "obj").glob("*.gch"):
         header.unlink()
     return folder / "obj" / "tb_logic"
+
+
+def verilog_integer(text):
+    match = re.fullmatch(r"\d*'s?([hdbo])([0-9a-fA-F_]+)", text)
+    if not match:
+        raise BenchError(f"Verilator constant {text} is not an integer")
+    return int(match.group(2).replace("_", ""), {"h": 16, "d": 10, "b": 2, "o": 8}[match.group(1)])
+
+
+def parameter_values(tree, module, name):
+    """Every value of a parameter in the modules of an elaborated Verilator tree named module."""
+    values = []
+
+    def walk(node, inside):
+        if isinstance(node, list):
+            for item in node:
+                walk(item, inside)
+        elif isinstance(node, dict):
+            if node.get("type") == "MODULE":
+                inside = node.get("origName") == module
+            if inside and node.get("type") == "VAR" and node.get("name") == name and node.get("isParam"):
+                constants = [item for item in node.get("valuep", []) if item.get("type") == "CONST"]
+                if len(constants) != 1:
+                    raise BenchError(f"{module}.{name} has no constant value")
+                values.append(verilog_integer(constants[0]["name"]))
+            for item in node.values():
+                walk(item, inside)
+
+    walk(tree, False)
+    return values
+
+
+def hold_cycles(folder, root=ROOT):
+    """The sequencer's hold wait in reference cycles (HOLD_CYCLES of tq_seq), as Verilator
+    elaborates it inside tq_digital."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--json-only", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tq_digital",
+               "-Mdir", str(folder / "json")] + [str(path) for path in rtl_sources(root)]
+    log = folder / "json.log"
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except OSError as error:
+        raise BenchError(f"verilator: {error}") from None
+    tree_path = folder / "json" / "Vtq_digital.tree.json"
+    if result.returncode != 0 or not tree_path.exists():
+        raise BenchError(f"verilator could not elaborate tq_digital, see {log}")
+    values = set(parameter_values(json.loads(tree_path.read_text()), "tq_seq", "HOLD_CYCLES"))
+    if len(values) != 1:
+        raise BenchError(f"tq_seq.HOLD_CYCLES has {len(values)} values in tq_digital")
+    return values.pop()
 
 
 def run(binary, params_path, folder, corner, only=None):
@@ -134,6 +201,9 @@ def main(argv=None):
 
     total = 0
     try:
+        tree = modelparams.digest(ROOT)
+        for corner in CORNERS:
+            check_table(Path(args.params) / f"{corner}.txt", tree)
         binary = build(folder)
         print(f"build_cpu_s = {cpu_seconds():.1f}")
         for corner in CORNERS:

@@ -1,4 +1,16 @@
+import hashlib
+import os
+import re
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# What a table is made from: the cells, the block decks and the script that runs them
+DECKS = "benches/model_*.sp"
+SOURCES = ("cells/*.spice", "cells/top/*.spice", DECKS, "tq/modelbench.py")
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)", re.I | re.M)
+DIGEST_LABEL = "sources sha256"
+DIGEST_LINE = re.compile(rf"^# {re.escape(DIGEST_LABEL)} (\S*)\s*$", re.M)
 
 
 def read(path):
@@ -26,3 +38,48 @@ def write(path, values, comments=()):
         items = value if isinstance(value, (list, tuple)) else [value]
         lines.append(name + " " + " ".join(f"{float(item):.9g}" for item in items))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# SOURCES DIGEST
+
+def sources(root=ROOT):
+    """The files a table is made from, as paths relative to root: the SOURCES patterns and every
+    file of the tree that a model deck includes."""
+    root = Path(root)
+    names = set()
+    for pattern in SOURCES:
+        found = [path.relative_to(root).as_posix() for path in root.glob(pattern) if path.is_file()]
+        if not found:
+            raise ValueError(f"no {pattern} under {root}")
+        names.update(found)
+    for deck in sorted(root.glob(DECKS)):
+        for name in INCLUDE.findall(deck.read_text()):
+            name = os.path.normpath(name)
+            if name.startswith("..") or not (root / name).is_file():
+                raise ValueError(f"{deck.relative_to(root).as_posix()} includes {name}, which is not in the tree")
+            names.add(Path(name).as_posix())
+    return sorted(names)
+
+
+def digest(root=ROOT):
+    """sha256 over each source's relative path and bytes. Neither the folder, git nor the file
+    times enter it, so a fresh clone anywhere gives the committed tables' digest."""
+    root = Path(root)
+    hasher = hashlib.sha256()
+    for name in sources(root):
+        data = (root / name).read_bytes()
+        hasher.update(f"{name}\0{len(data)}\0".encode())
+        hasher.update(data)
+    return hasher.hexdigest()
+
+
+def digest_comment(value):
+    return f"{DIGEST_LABEL} {value}"
+
+
+def table_digest(path):
+    """The digest a table was written with, or None if it has no single digest line."""
+    found = DIGEST_LINE.findall(Path(path).read_text())
+    if len(found) != 1 or not re.fullmatch(r"[0-9a-f]{64}", found[0]):
+        return None
+    return found[0]

@@ -59,6 +59,37 @@ no compliance there. The nodes start at 0 V, as at power-up.
 vt_high is set above the window's top and cleared 20 mV below it, and vt_low is mirrored at the bottom.
 Both change on the rising ref edge. dn_sample is DN as it stands just before that edge.
 
+## Parameter tables
+
+`make model-params` writes model/params/tt.txt, slow.txt and fast.txt from bench model's block runs at
+each corner (`python3 -m tq.modelbench --blocks-only`). The header of each table carries a sha256 digest
+of what the table is made from:
+
+- the cells, cells/*.spice and cells/top/*.spice
+- the block decks, benches/model_*.sp, and every file of the tree that they include
+- tq/modelbench.py, which runs the decks and fits the table
+
+tq.modelparams.digest computes it, both for the writer and for the logic bench. It hashes each file's
+path relative to the project and its bytes, so a clone at any path gives the same digest whatever its git
+state or file times. The logic bench compares every table's digest with the tree's before it builds, and
+fails with the file and both digests when one differs or is missing. An edit to a cell therefore fails
+row logic_bench until `make model-params` has written the tables again.
+
+The hold wait of tq_seq (HOLD_CYCLES, 441 reference cycles or 4.24 us today) is set from the hold time
+constant at slow. Bench model reads the wait from the RTL as Verilator elaborates tq_digital, and prints
+it over the hold time constant that its own block run measured (hold_wait_ratio). Row hold_wait_ratio
+fails below 5.3 at any corner, the number of time constants that the wait is meant to cover.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| hold_tau_s in the table, us | 0.605 | 0.791 | 0.463 |
+| hold wait over hold_tau_s | 7.01 | 5.36 | 9.16 |
+
+The tt ratio is bench model's own figure (`signoff sim ... model --corner tt`, schematic, model_locked =
+1 in the same run). The slow and fast ratios are the RTL's 4.24 us over the hold_tau_s of the tables
+that `make model-params` wrote with digest 2bce8647, and bench model was not run at those corners for
+them. Slow has the least margin, as the wait was sized there.
+
 ## Logic bench
 
 The bench runs every case at each corner's table, in the order below, from a reset with the filter at
@@ -95,8 +126,8 @@ channel and a positive one range below it.
 
 `python3 -m tq.logicbench` builds the bench once with Verilator (`--binary --timing`), runs it at
 model/params/tt.txt, slow.txt and fast.txt, and prints the search and range lines, per-corner figures
-and `failures = N`, their sum. It fails on a build error, a run that does not end cleanly, or a corner
-log without its failures or summary line. `tq.logicbench.lock_time(params, folder)` runs one power-up
+and `failures = N`, their sum. It fails on a table whose digest is not the tree's, a build error, a run
+that does not end cleanly, or a corner log without its failures or summary line. `tq.logicbench.lock_time(params, folder)` runs one power-up
 at 2440.3 MHz and gives the time from enable to locked for bench model.
 
 ## Results
@@ -131,6 +162,10 @@ configuration with this bench and a [[fault]] entry for the patch, read the same
 In a private copy whose tq_lockdet ignored vt_high and vt_low, case railed_3mhz_short alone reported 4
 failures at tt (locked rose between slips on a loop railed at 1.146 V), so the case sees a railed loop
 read as locked. That copy was run at tt on the tables of a model bench run before 06b9a9a.
+
+Run again through `signoff sim ... logic` on the tables with digest 2bce8647, the bench gave
+failures = 0 at every corner, a worst residual of 0.495, 0.450 and 0.483 band steps and a longest
+search of 41.1, 31.9 and 38.0 us at tt, slow and fast, in 212 CPU seconds.
 
 ## Notes on the simulator
 
