@@ -8,6 +8,7 @@ import numpy as np
 
 from tq import measure, spice
 from tq.loopbench import HISTORY, LO_MHZ, T_REF, Run, filter_charges, mean_between, prepare, read_waves, reference
+from tq.loopdeck import check_modulus_moved
 
 CYCLES = 10
 # A cycle whose lead lies this close to the static offset is not judged for its sign: the charge
@@ -49,6 +50,7 @@ def main(argv=None):
     if index[-1] >= len(div) or np.any(div[index] - ref > T_REF / 2) or np.any(np.diff(index) != 1):
         raise measure.MeasureError("a reference cycle has no divided edge, or two")
     div = div[index]
+    check_modulus_moved(div, locked.t_i)
 
     # COUNT: I cycles in each divided period against the MASH's command
     periods = index[:-1] + HISTORY + locked.lag
@@ -66,6 +68,7 @@ def main(argv=None):
     result = dict(count_errors=count_errors, sign_errors=sign_errors, sign_judged=judged,
                   power_mw=power * 1e3, band=locked.band, vtune_lock=locked.v_lock,
                   static_predicted_ns=locked.t_static * 1e9, f_pre_error_mhz=locked.f_error / 1e6)
+    result["cpu_s"] = spice.cpu_seconds()
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     run.print_costs()

@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from tq import measure
@@ -30,6 +31,19 @@ CROSSINGS = {
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+NOT_A_NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*[-+]?(nan|inf)\w*\s*$", re.I)
+
+# Log lines that fail a deck. ngspice goes on without a co-simulation that could not load (the
+# vvp file, the shim or its ports), its outputs held low and its exit status 0.
+LOG_FAILURES = re.compile("|".join([
+    r"^\s*error\b", r"\berror:", r"\bfailed\b", r"timestep too small", r"singular matrix",
+    r"unable to open", r"cannot open", r"could not (find|open)", r"couldn't be loaded",
+    r"mismatched xspice/co-simulator",
+]), re.I)
+# Icarus can also leave ngspice waiting for ever after a vvp file that it could not open, so such a
+# line on stderr ends the run at once.
+STOP_AT_ONCE = re.compile(r"unable to open input file|cannot open shared library|icarus shim failed", re.I)
+POLL = 0.2                       # s between looks at a running deck's stderr
 
 
 class SpiceError(RuntimeError):
@@ -119,27 +133,44 @@ def run(deck, folder, name="deck", timeout=3600):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
-    log = proc.stdout + proc.stderr
+    error_path = folder / f"{name}.stderr"
+    stopped = ""
+    with open(log_path, "w") as out, open(error_path, "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err)
+        try:
+            deadline = time.monotonic() + timeout
+            while not stopped:
+                try:
+                    proc.wait(timeout=POLL)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                if STOP_AT_ONCE.search(error_path.read_text()):
+                    stopped = "stopped at a co-simulation that could not load"
+                elif time.monotonic() > deadline:
+                    stopped = f"timed out after {timeout} s"
+        finally:
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+    log = log_path.read_text() + error_path.read_text()
     log_path.write_text(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"^\s*error\b|\berror:|\bfailed\b|timestep too small|singular matrix", l, re.I)
-           and not l.startswith("Circuit:")]
-    if proc.returncode != 0 or bad:
-        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): " + "; ".join(bad[:5]))
+    error_path.unlink()
+    bad = [l for l in log.splitlines() if LOG_FAILURES.search(l) and not l.startswith("Circuit:")]
+    bad.sort(key=lambda line: not STOP_AT_ONCE.search(line))
+    if stopped or proc.returncode != 0 or bad:
+        status = stopped or f"failed (exit {proc.returncode})"
+        raise SpiceError(f"{name}: ngspice {status}: " + "; ".join(bad[:5]))
     return log
 
 
 def figures(log):
-    """Every 'name = number' line of a log, the last value winning."""
+    """Every 'name = number' line of a log, the last value winning. A figure printed as nan or
+    inf raises."""
     out = {}
     for line in log.splitlines():
+        if NOT_A_NUMBER.match(line):
+            raise SpiceError(f"not a number: {line.strip()}")
         m = FIGURE.match(line)
         if m:
             out[m.group(1).lower()] = float(m.group(2))
@@ -154,13 +185,18 @@ def require(values, *names):
     return [values[n] for n in names]
 
 
+def cpu_seconds():
+    """User and system CPU seconds of the finished child processes (ngspice, iverilog)."""
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return cpu.ru_utime + cpu.ru_stime
+
+
 def bench_main(name, figures, errors):
     """Prints a bench's figures as name = value with the CPU of its ngspice runs; a failed
     simulation or measurement exits non-zero."""
     def report():
         out = figures()
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        out["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+        out["cpu_s"] = cpu_seconds()
         for key, value in out.items():
             print(f"{key} = {value:.6g}")
         return 0
@@ -189,3 +225,20 @@ def bench_command(name, description, out, figures, argv=None):
     """Entry point of a bench whose figures(corner, folder) returns its figures."""
     args = bench_arguments(description, out).parse_args(argv)
     return bench_main(name, lambda: figures(args.corner, args.out), (SpiceError, measure.MeasureError))
+
+
+def mismatch_deck(deck, corner, seed):
+    """A deck from bench_deck for one mismatch sample outside signoff: the corner's header takes the
+    kit's mismatch sections and a fixed seed. Under signoff, whose header already carries the sample,
+    and without a seed the deck is returned as it is."""
+    if seed is None or os.environ.get("SIGNOFF_HEADER"):
+        return deck
+    header = header_text(corner)
+    title, rest = deck.split("\n", 1)
+    if not rest.startswith(header):
+        raise SpiceError(f"no {corner} header after the deck's title line to replace")
+    lines = []
+    for line in header.splitlines():
+        match = re.match(r"(\.lib \S+corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", line)
+        lines.append(match.group(1) + "_mismatch" if match else line)
+    return title + "\n" + "\n".join(lines) + f"\n.option seed={seed}\n" + rest[len(header):]
