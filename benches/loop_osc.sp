@@ -1,5 +1,5 @@
 TumbleQuad loaded oscillator at one band and tuning voltage
-.param band=16 vtune0=0.6 tstop=28n maxstep=10p reltol=3e-3
+.param band=16 vtune0=0.6 tstop=60n maxstep=10p reltol=3e-3
 .csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
@@ -60,11 +60,12 @@ option reltol=$&rt
 run
 rusage all
 let vdiff = v(outp) - v(outn)
-* rise 40 comes after about 8 ns, when the pair has started, and rise 110 by 24 ns at every corner
-meas tran tper trig vdiff val=0 rise=40 targ vdiff val=0 rise=110
-let f_vco = 70 / tper
-* current that the running oscillator draws from vtune
-meas tran i_tune avg i(vtune) from=16n to=27n
+* Rise 120 comes after 24 ns, once the amplitude has settled, and rise 260 by 58 ns at every band.
+meas tran tper trig vdiff val=0 rise=120 targ vdiff val=0 rise=260
+let f_vco = 140 / tper
+* The current into vtune is read after 48 ns. Before that the varactor still takes charge as the
+* amplitude settles (-80 nA at 8 to 24 ns, -3 to +2 nA at 40 to 56 ns, band 19 at tt).
+meas tran i_tune avg i(vtune) from=48n to=60n
 let i_vco = -i_tune
 print f_vco i_vco
 .endc

@@ -188,3 +188,169 @@ def test_early_reference_clears_an_edge_at_the_start():
     from tq import loopbench
     edges = loopbench.early_reference([0.02e-9, 9.0e-9], 18e-9, 1.43e-9)
     assert edges[0][0] == pytest.approx(0.32e-9)
+
+
+# LOCK JUDGED FROM THE OFFSET BEFORE THE STEP
+
+from tq import loopbench  # noqa: E402
+from tq import measure  # noqa: E402
+
+MODEL = loop.Loop(icp=53.3e-6, kvco=2 * pi * 180e6, n_ratio=2440 / 104, c1=50e-12, r1=32e3, c2=0.81e-12,
+                  r3=15e3, c3=0.65e-12)
+OFFSET = 1.53e-9
+
+
+def stepped_run(after_step, response=None):
+    """Reference edges and phase error of a run that holds OFFSET, then takes the step at
+    cycle 12 and follows the model's response, or the given one."""
+    t_step = 12 * T_REF - 0.2e-9
+    r = np.arange(12 + int(after_step / T_REF)) * T_REF
+    after = r > t_step
+    if response is None:
+        _, response = loop.sampled_step_error(MODEL, loopbench.STEP, int(after.sum()))
+    phase = np.full(len(r), OFFSET)
+    phase[after] += response
+    return r, phase, t_step
+
+
+def judged(r, phase, t_step, slips=0, in_window=True):
+    return loopbench.judge(r, phase, slips, in_window, t_step, MODEL)[0]
+
+
+def test_response_that_settles_in_the_band_is_locked():
+    r, phase, t_step = stepped_run(2.0e-6)
+    figures = judged(r, phase, t_step)
+    assert figures["locked"] == 1
+    assert figures["static_offset_ns"] == pytest.approx(OFFSET * 1e9)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert 0.5 < figures["settling_time_us"] < 1.5
+
+
+def test_tail_100ps_from_the_offset_is_not_locked():
+    # a run that stops moving 100 ps from where it held before the step: judged from its own tail
+    # it would settle
+    r, phase, t_step = stepped_run(2.0e-6)
+    after = r > t_step
+    _, model = loop.sampled_step_error(MODEL, loopbench.STEP, int(after.sum()))
+    moved = phase.copy()
+    moved[after] += 100e-12 * (1 - np.exp(-(r[after] - t_step) / 0.2e-6))
+    figures = judged(r, moved, t_step)
+    assert figures["locked"] == 0 and figures["settled"] == 0
+    assert figures["tail_ps"] == pytest.approx(100 + model[-8:].mean() * 1e12, abs=2)
+    assert figures["static_offset_ns"] == pytest.approx(OFFSET * 1e9)
+    # the same tail below the offset
+    moved[after] = phase[after] - 100e-12 * (1 - np.exp(-(r[after] - t_step) / 0.2e-6))
+    assert judged(r, moved, t_step)["locked"] == 0
+
+
+def test_run_ending_inside_the_model_overshoot_is_not_locked():
+    # the model leaves the band after its first return, so a run that ends before it is back
+    # cannot show lock, even with its last cycles inside the band
+    r, phase, t_step = stepped_run(0.35e-6)
+    figures = judged(r, phase, t_step)
+    assert figures["run_covers_model"] == 0 and figures["locked"] == 0
+    assert loopbench.model_settling(MODEL) > 0.5e-6
+    assert loopbench.run_length(MODEL, 10e-6) > loopbench.model_settling(MODEL)
+    assert loopbench.run_length(MODEL, 0.5e-6) == 0.5e-6
+
+
+def test_error_before_the_step_is_held():
+    r, phase, t_step = stepped_run(2.0e-6)
+    moved = phase.copy()
+    moved[(r > t_step - 3 * T_REF) & (r < t_step)] += 25e-12
+    figures = judged(r, moved, t_step)
+    assert figures["prestep_locked"] == 0 and figures["locked"] == 0
+    assert judged(r, phase, t_step, slips=1)["locked"] == 0
+    assert judged(r, phase, t_step, in_window=False)["locked"] == 0
+
+
+def test_hold_window_with_missing_edges_fails():
+    r, phase, t_step = stepped_run(2.0e-6)
+    keep = np.ones(len(r), bool)
+    keep[8] = False
+    with pytest.raises(measure.MeasureError):
+        judged(r[keep], phase[keep], t_step)
+    with pytest.raises(measure.MeasureError):
+        judged(r, np.where(r > t_step + 0.5e-6, np.nan, phase), t_step)
+
+
+# STATIC LEAD FROM THE PRE-RUN'S CHARGE
+
+@pytest.mark.parametrize("lead", [6e-12, -9e-12])
+def test_lead_error_from_charge_gained(lead):
+    icp, ioff, t_static, t_i = 53e-6, 8e-6, 1.5e-9, 0.41e-9
+    excess = np.sin(np.arange(100))
+    first = 30e-9
+
+    def state_at(at):
+        k = round((at - first) / T_REF)
+        target = loopdeck.locked_state(FILTER, 0.55, t_static, excess[k:loopbench.HISTORY + k], t_i, icp, ioff,
+                                       at=at)
+        # each cycle leaves icp * lead more on C1
+        return target + np.array([0.0, icp * lead * k / FILTER.c1, 0.0])
+
+    found = loopbench.lead_error(FILTER, state_at, first, (2, 7), t_static, 0.55, excess, t_i, icp, ioff)
+    assert found == pytest.approx(lead, rel=1e-6)
+
+
+# FILTER AT THE CORNER
+
+def test_filter_sizes_from_the_cell():
+    sizes = loopdeck.tq_lf_sizes()
+    assert sizes["R1"] == (1.0, 124.3) and sizes["C1"] == (182.5, 182.5)
+    assert sizes["C2"] == (22.83, 22.83) and sizes["R3"] == (1.0, 58.1)
+
+
+def test_filter_sizes_garbled_fail(monkeypatch):
+    cell = (".subckt tq_lf in vtune hold vdd vss\nXC2 in vss cap_cmim w=22.83u l=22.83u\n"
+            "XR1 in n1 vss rppd w=1u l=124.3u b=0\nXC1 n1 vss cap_cmim w=182.5u l=182.5u\n{}\n.ends tq_lf\n")
+    monkeypatch.setattr(loopdeck.spice, "cells_text", lambda names=None: cell.format(""))
+    with pytest.raises(loopdeck.spice.SpiceError):
+        loopdeck.tq_lf_sizes()
+    monkeypatch.setattr(loopdeck.spice, "cells_text",
+                        lambda names=None: cell.format("XR3 in vtune vss cap_cmim w=1u l=58.1u"))
+    with pytest.raises(loopdeck.spice.SpiceError):
+        loopdeck.tq_lf_sizes()
+
+
+@pytest.mark.parametrize("shift, f_error", [(4e-3, 0.0), (0.0, 1.1e6), (-3e-3, -0.5e6)])
+def test_level_error_from_frequency_and_charge(shift, f_error):
+    icp, ioff, t_static, t_i, f_vco, kvco = 53e-6, 8e-6, 1.5e-9, 0.41e-9, 4.88e9, 180e6
+    excess = np.sin(np.arange(100))
+    first = 30e-9
+    args = (t_static, 0.6, excess, t_i, icp, ioff)
+
+    def state_at(at):
+        k = round((at - first) / T_REF)
+        # the filter a whole `shift` above the locked state
+        return loopdeck.locked_state(FILTER, 0.6, t_static, excess[k:loopbench.HISTORY + k], t_i, icp, ioff,
+                                     at=at) + shift
+
+    edges = np.arange(0, 200e-9, 2 / (f_vco + f_error))
+    found = loopbench.level_error(FILTER, state_at, edges, first, (4, 8), args, f_vco, kvco, c_out=0.2e-12)
+    assert found == pytest.approx(shift - f_error / kvco, abs=0.05e-3)
+    with pytest.raises(measure.MeasureError):
+        loopbench.level_error(FILTER, state_at, edges[:20], first, (4, 8), args, f_vco, kvco)
+
+
+@pytest.mark.parametrize("offset", [0.8e-15, -0.5e-15])
+def test_lead_from_charge_shifts_the_balance(offset):
+    fit = np.array([2.0e3, 50e-6, -60e-15])       # C a cycle against the lead: 2 fC/ns^2, 50 uA
+    spread, leak = 0.08e-18, 1e-18
+    balanced = loopbench.static_lead(fit, spread, leak)
+    leads = balanced + np.array([-0.4e-9, 0.3e-9, 0.1e-9, -0.2e-9, 0.5e-9])
+    departures = np.array([0.3e-15, -0.2e-15, 0.1e-15, -0.4e-15, 0.2e-15])
+    # each cycle puts in the parabola's charge, its departure and the offset, less the leak
+    charges = np.polyval(fit, leads) + departures + offset - leak
+    found, measured = loopbench.lead_from_charge(fit, spread, leak, charges, leads, departures)
+    assert measured == pytest.approx(offset, rel=1e-6)
+    slope = 2 * fit[0] * balanced + fit[1]
+    assert found - balanced == pytest.approx(-offset / slope, rel=0.02)
+
+
+def test_lead_from_charge_garbled_fails():
+    fit = np.array([2.0e3, 50e-6, -60e-15])
+    with pytest.raises(measure.MeasureError):
+        loopbench.lead_from_charge(fit, 0.08e-18, 1e-18, np.zeros(4), np.zeros(5), np.zeros(5))
+    with pytest.raises(measure.MeasureError):
+        loopbench.lead_from_charge(fit, 0.08e-18, 1e-18, np.full(5, np.nan), np.zeros(5), np.zeros(5))

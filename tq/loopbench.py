@@ -11,7 +11,8 @@ import numpy as np
 from tq import loop as loopmodel
 from tq import mash, measure, spice
 from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, compile_mash, cpu_seconds, locked_state, mash_model, \
-    mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, tq_lf_values
+    mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, tq_lf_sizes
+from tq.loopdeck import check_modulus_moved
 
 LO_MHZ = 2440.0                  # a fractional channel inside the band
 STEP = 0.3e-9
@@ -26,14 +27,17 @@ HOLD_CYCLES = 8                  # error within HOLD_BAND over these cycles befo
 HOLD_BAND = 10e-12
 RETRIED = ("loop", "loop_osc")     # decks with the oscillator, which take reltol as a parameter
 SETTLE_BAND = 20e-12
-AFTER_STEP = 0.36e-6
+LONGEST_AFTER_STEP = 0.5e-6      # the main run's length after the step, at most, for the CPU budget
+SLOWER_THAN_MODEL = 1.5          # the run lasts this many times the model's settling, plus the hold count
+MODEL_HORIZON = 4e-6
+LEAD_CYCLES = (3, 8)             # the pre-run's periodic edges between which the lead and level are read
 MAXSTEP = 10e-12
 NOMINAL_GAIN = 150e6             # Hz/V, for a lock voltage where no gain is measured
 BAND16 = 4.83e9                  # band 16 at vdd/2 and the band step at typical, for a first guess
 BAND_STEP = 20e6
 NEAREST = 6e6                    # a band this close to the target at vdd/2 is the nearest: bench osc reads
                                  # no band step under 15 MHz at tt, slow or fast, so no neighbour is closer
-LOCAL_CHORD = 0.05               # V below the lock voltage for the oscillator's gain
+LOCAL_CHORD = 0.035              # V below the lock voltage for the oscillator's gain: about what the step sweeps
 REF_DELAY = 109e-12              # bench source to ref at the PFD (200 ohm and sg13g2_buf_2)
 
 VARACTOR_LOAD = 0.63e-12         # the oscillator's small-signal load on vtune at typical
@@ -125,11 +129,12 @@ def tune(run, f_target, vdd, chord=True):
     if not chord:
         return band, mid + (f_target - measured[band][0]) / NOMINAL_GAIN, None, measured[band][1]
 
-    # The tuning curve bends within tens of millivolts, so the gain is the chord over the 50 mV
-    # below the lock voltage, which the loop sweeps after the step. The nominal gain places the
-    # chord: with the band at most about 12 MHz from the target at vdd/2 and a gain of 120 to
-    # 210 MHz/V it lands within about 25 mV. The lock voltage then comes from the chord. A point
-    # within 10 mV of an end is taken as it stands.
+    # The tuning curve bends within tens of millivolts, so the gain is the chord over the
+    # LOCAL_CHORD below the lock voltage. The cycle mean of vtune falls by up to 38 mV after the
+    # step in the model at tt, where band 19 tunes at 170 to 176 MHz/V against 188 MHz/V over
+    # 50 mV. The nominal gain places the chord: with the band at most about 12 MHz from the
+    # target at vdd/2 and a gain of 120 to 210 MHz/V it lands within about 25 mV. The lock
+    # voltage then comes from the chord. A point within 10 mV of an end is taken as it stands.
     v_guess = mid + (f_target - points[mid][0]) / NOMINAL_GAIN
     ends = []
     for v in (v_guess - LOCAL_CHORD, v_guess):
@@ -174,12 +179,14 @@ def pump(run, lead, history, t_i, v_lock, cycles=26, step_at=14, step=True):
         results[name] = (measure.cycle_charges(t, waves["i(vmeter)"], bounds), rise, (d - r)[:cycles])
     still, still_rise, leads = results["still"]
     fit = np.polyfit(leads[3:step_at if step else cycles], still[3:step_at if step else cycles], 2)
+    # each cycle's charge less the parabola's, which the MASH's sequence sets through the pump's memory
+    departure = still - np.polyval(fit, leads)
     if not step:
-        return fit, None
+        return fit, None, departure
     moved, moved_rise, _ = results["step"]
     after = slice(step_at, step_at + 10)
     gain, c_out = measure.step_gain(moved[after] - still[after], moved_rise[after] - still_rise[after], -STEP)
-    return fit, (gain, c_out, moved[step_at:] - still[step_at:])
+    return fit, (gain, c_out, moved[step_at:] - still[step_at:]), departure
 
 
 def static_lead(fit, spread, charge):
@@ -192,6 +199,29 @@ def static_lead(fit, spread, charge):
     if len(real) == 0:
         raise measure.MeasureError("the pump's charge never balances the offset")
     return float(real[np.argmin(np.abs(real - guess))])
+
+
+# FILTER
+
+def filter_at_corner(run):
+    """R1, C1, C2, R3 and C3 of tq_lf at the run's corner: the kit's devices at the sizes that the
+    cell's netlist gives them (loop_filter.sp). C3 is 0 when none is drawn."""
+    sizes = tq_lf_sizes()
+    params = {}
+    for name, (width, length) in sizes.items():
+        params.update({f"{name.lower()}_w": width, f"{name.lower()}_l": length})
+    log = run.deck("loop_filter", params, tag="filter")
+    r1, r3, c1, c2, c3 = spice.require(spice.figures(log), "r1_kohm", "r3_kohm", "c1_pf", "c2_pf", "c3_pf")
+    values = dict(R1=r1 * 1e3, R3=r3 * 1e3, C1=c1 * 1e-12, C2=c2 * 1e-12, C3=c3 * 1e-12 if "C3" in sizes else 0.0)
+    if not all(np.isfinite(v) and v >= 0 for v in values.values()) or min(r1, r3, c1, c2) <= 0:
+        raise measure.MeasureError(f"filter values at {run.corner}: {values}")
+    return values
+
+
+def loop_filter(values, c_tune):
+    """tq_lf with its wires, and the oscillator's load on vtune as C3's."""
+    return Filter(c1=values["C1"], r1=values["R1"], c2=values["C2"] + WIRE_PUMP, r3=values["R3"],
+                  c3=values["C3"] + c_tune + WIRE_TUNE)
 
 
 # LOOP RUNS
@@ -250,6 +280,60 @@ def phase_error(waves, vdd, excess, t_i, first):
     return r, (div[index] - r) - t_i * excess[index + HISTORY], slips
 
 
+def lead_from_charge(fit, spread, leak_charge, charges, leads, departures):
+    """Static lead from the charge that a pre-run's cycles put into the filter at their own leads.
+    The charge deck's parabola and its departures for the same MASH sequence give what each cycle
+    should have put in, and the mean difference shifts the balance that static_lead solves.
+    Returns the lead and that difference (C a cycle)."""
+    charges, leads, departures = (np.asarray(x, dtype=float) for x in (charges, leads, departures))
+    if not (charges.shape == leads.shape == departures.shape) or len(charges) < 2:
+        raise measure.MeasureError("pre-run charges, leads and departures differ in length")
+    if not np.all(np.isfinite(charges) & np.isfinite(leads) & np.isfinite(departures)):
+        raise measure.MeasureError("pre-run charge or lead not finite")
+    offset = float(np.mean(charges + leak_charge - np.polyval(fit, leads) - departures))
+    return static_lead(fit, spread, leak_charge - offset), offset
+
+
+def charge_beyond_lock(filt, state_at, first, cycles, t_static, v_lock, excess, t_i, icp, ioff, c_out=0.0):
+    """Charge that the filter holds beyond the locked state's just before each periodic edge of a
+    pre-run in cycles. excess[k:HISTORY + k] is the history of edge k, and state_at(t) gives C2, C1
+    and vtune just before t. c_out, the pump's own output capacitance, adds to C2's."""
+    capacitance = np.array([filt.c2 + c_out, filt.c1, filt.c3])
+    extra = []
+    for k in cycles:
+        at = first + k * T_REF
+        target = locked_state(filt, v_lock, t_static, excess[k:HISTORY + k], t_i, icp, ioff, at=at)
+        extra.append(capacitance @ (state_at(at) - target))
+    return np.array(extra)
+
+
+def lead_error(filt, state_at, first, cycles, t_static, v_lock, excess, t_i, icp, ioff, c_out=0.0):
+    """Charge a cycle that the filter gains beyond the locked state's between the periodic edges
+    cycles[0] and cycles[1] of a pre-run, over the pump's gain: how far the run's lead lies above
+    the one that the transistor pump holds."""
+    extra = charge_beyond_lock(filt, state_at, first, cycles, t_static, v_lock, excess, t_i, icp, ioff, c_out)
+    return (extra[1] - extra[0]) / ((cycles[1] - cycles[0]) * icp)
+
+
+def level_error(filt, state_at, osc_edges, first, cycles, locked_args, f_vco, kvco, c_out=0.0):
+    """How far the filter's level at which the oscillator runs at f_vco lies above the locked
+    state's: in each cycle between the periodic edges cycles[0] and cycles[1], the charge beyond
+    the locked state over the filter's capacitance, less the oscillator's frequency error (from
+    the edges of I) over its gain. locked_args are charge_beyond_lock's t_static to c_out."""
+    edges = range(cycles[0], cycles[1] + 1)
+    extra = charge_beyond_lock(filt, state_at, first, edges, *locked_args, c_out=c_out)
+    level = extra / (filt.c2 + c_out + filt.c1 + filt.c3)
+    offsets = []
+    for k in range(cycles[1] - cycles[0]):
+        start = first + (cycles[0] + k) * T_REF - 1e-9
+        inside = osc_edges[(osc_edges > start) & (osc_edges < start + T_REF)]
+        if len(inside) < 10:
+            raise measure.MeasureError(f"pre-run: {len(inside)} edges of I in a reference cycle")
+        f_cycle = 2 * (len(inside) - 1) / (inside[-1] - inside[0])
+        offsets.append((level[k] + level[k + 1]) / 2 - (f_cycle - f_vco) / kvco)
+    return float(np.mean(offsets))
+
+
 @dataclass
 class Locked:
     """Everything a transistor run needs to start in lock, and what was measured on the way."""
@@ -276,6 +360,11 @@ class Locked:
     filt: Filter                     # tq_lf with its wires and the oscillator's load
     c_out: float                     # the pump's output capacitance and its gain from the step deck
     icp_step: float
+    lf: dict                         # tq_lf's values at the corner
+    t_charge_fit: float              # the static lead from the charge deck, before the pre-run's correction
+    lead_error: float = float("nan")
+    level_error: float = float("nan")
+    start_shift: float = float("nan")   # how far the phase moves while the preset's fast parts die out
 
 
 def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
@@ -288,7 +377,7 @@ def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
     vvp = compile_mash(run.folder)
     plusargs = mash.plusargs(frac, nint, MASH_START)
     if "mmd" in run.behavioural:
-        run.mmd = (compile_mash(run.folder, "mmd_behav", [spice.ROOT / "benches/dev/behav/mmd_behav.sv"]),
+        run.mmd = (compile_mash(run.folder, "mmd_behav", [spice.ROOT / "benches/behav/mmd_behav.sv"]),
                    plusargs)
 
     # PRE-RUN WITH THE PUMP OFF: the divided edges up to the periodic reference
@@ -318,8 +407,10 @@ def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
     # In lock a cycle's mean charge makes up what the oscillator draws from vtune, with the leads
     # spread by the MASH as over a long run.
     modulation = excess[HISTORY:] - excess[HISTORY:].mean()
-    fit, gains = pump(run, 10e-6 / 67e-6 * T_REF, modulation, t_i, v_lock, step=gain_deck,
-                      cycles=26 if gain_deck else 18)
+    # The charge deck runs the MASH's sequence from the first periodic edge on, as the pre-run
+    # below does, so that the pump's memory of it is the same in both.
+    fit, gains, departures = pump(run, 10e-6 / 67e-6 * T_REF, modulation[k0:], t_i, v_lock, step=gain_deck,
+                                  cycles=26 if gain_deck else 18)
     spread = float(np.var(excess * t_i))
     t_static = static_lead(fit, spread, leak * T_REF)
     # The loop's gain is the slope of the charge a cycle into the filter against the lead under the
@@ -327,9 +418,9 @@ def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
     # printed beside it with that capacitance.
     icp = 2 * fit[0] * t_static + fit[1]
     icp_step, c_out, q_step = gains if gain_deck else (float("nan"), float("nan"), np.zeros(0))
-    lf = tq_lf_values()
-    filt = Filter(c1=lf["C1"], r1=lf["R1"], c2=lf["C2"] + WIRE_PUMP, r3=lf["R3"],
-                  c3=lf["C3"] + VARACTOR_LOAD + WIRE_TUNE)
+    lf = filter_at_corner(run)
+    filt = loop_filter(lf, VARACTOR_LOAD)
+    t_charge_fit = t_static
 
     # PRESET FROM THE LOCKED STATE
     # Every filter node starts at one voltage, so that only the charge has to be right. A preset
@@ -342,37 +433,78 @@ def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
     target = locked_state(filt, v_lock, t_static, excess[k0: HISTORY + k0], t_i, icp, ioff, at=first)
     times, current = pump_current(np.array([e for e, _ in early]), div[:k0], icp, ioff)
     ideal = propagate(filt, np.full(3, v_lock), 0.0, first, times, current, ioff)
-    capacitance = np.array([filt.c2, filt.c1, filt.c3])
+    c_pump = c_out if np.isfinite(c_out) else 0.0
+    capacitance = np.array([filt.c2 + c_pump, filt.c1, filt.c3])
     start = v_lock + capacitance @ (target - ideal) / capacitance.sum()
     early = [(e - REF_DELAY, w) for e, w in early]
     includes["ref.inc"] = f"Vref ref_s 0 {pwl_clock(early)}\n"
     miss = np.full(3, np.nan)
+    lead = level = shift = float("nan")
 
-    # PRE-RUN WITH THE PUMP ON, UP TO THE FIRST PERIODIC EDGE
-    # It is the main run up to that edge, so it gives the divided edge that sets the
-    # reference's phase, and the charge that the real pump and the starting oscillator leave.
+    # PRE-RUN WITH THE PUMP ON, A FEW CYCLES PAST THE FIRST PERIODIC EDGE
+    # It is the main run up to a few cycles after that edge. It gives the divided edge that sets
+    # the reference's phase, the charge that the real pump and the starting oscillator leave, and
+    # from the charge that the following cycles add, the static lead that the pump holds.
     for attempt in range(preset_runs):
         flat = dict(vtune0=f"{start:.5f}", vc1=f"{start:.5f}", vc2=f"{start:.5f}")
-        run.deck("loop", dict(common, **flat, cp_start=1, tstop=f"{div[k0] + 0.5e-9:.5e}"), includes,
-                 tag=f"pre_on{attempt}")
+        periodic = first + T_REF * np.arange(LEAD_CYCLES[1] + 1)
+        ref_edges = early + [float(e) - REF_DELAY for e in periodic]
+        stop = periodic[-1] + 0.5e-9
+        run.deck("loop", dict(common, **flat, cp_start=1, tstop=f"{stop:.5e}"),
+                 dict(includes, **{"ref.inc": f"Vref ref_s 0 {pwl_clock(ref_edges)}\n"}), tag=f"pre_on{attempt}")
         pre = read_waves(run.folder / "loop.dat")
         div_on = measure.rising_edges(pre["time"], pre["v(div)"], vdd / 2)
-        if len(div_on) != k0 + 1:
+        if len(div_on) < k0 + LEAD_CYCLES[1]:
             raise measure.MeasureError(f"pre-run with the pump on: {len(div_on)} divided edges, "
-                                       f"{k0 + 1} expected")
-        first = div_on[k0] - t_static - t_i * excess[HISTORY + k0]
-        target = locked_state(filt, v_lock, t_static, excess[k0: HISTORY + k0], t_i, icp, ioff, at=first)
+                                       f"{k0 + LEAD_CYCLES[1]} expected")
+
         # vtune carries ripple at twice the oscillator's frequency, so the state is a short mean
-        state = np.array([mean_between(pre["time"], pre[name], first - 0.5e-9, first)
-                          for name in ("v(xa.cpout)", "v(xa.xlf.n1)", "v(xa.vtune)")])
-        miss = state - target
-        start = start - capacitance @ miss / capacitance.sum()
+        def state_at(at, waves=pre):
+            return np.array([mean_between(waves["time"], waves[name], at - 0.5e-9, at)
+                             for name in ("v(xa.cpout)", "v(xa.xlf.n1)", "v(xa.vtune)")])
+
+        miss = state_at(first) - target
+        miss_level = capacitance @ miss / capacitance.sum()
+        start = start - miss_level
+        r, phase, slips = phase_error(pre, vdd, excess, t_i, first)
+        if slips or len(r) < LEAD_CYCLES[1]:
+            raise measure.MeasureError(f"pre-run with the pump on: {slips} slips, {len(r)} reference edges")
+
+        # The lead comes from the charge that the cycles put into the filter (from C1's and C2's
+        # currents, which read it within about 20 ps a cycle where the nodes' voltages read
+        # 100 ps), and the lock voltage from the oscillator's frequency against the filter's level.
+        # The pump-off pre-run's frequency alone left the lock voltage 7 mV high at tt, and the
+        # loop drifted 2 ps a cycle.
+        window = slice(*LEAD_CYCLES)
+        charges = filter_charges(pre, first + T_REF * np.arange(LEAD_CYCLES[0], LEAD_CYCLES[1] + 1) - 1e-9, filt.c3)
+        leads = phase[window] + t_i * excess[HISTORY + k0:][window]
+        t_found, _ = lead_from_charge(fit, spread, leak * T_REF, charges, leads, departures[window])
+        locked_args = (t_static, v_lock, excess[k0:], t_i, icp, ioff)
+        ip = measure.rising_edges(pre["time"], pre["v(xa.ip)"] - pre["v(xa.in)"], 0.0)
+        level = level_error(filt, state_at, ip, first, LEAD_CYCLES, locked_args, f_vco, kvco or NOMINAL_GAIN,
+                            c_out=c_pump)
+        lead = t_static - t_found
+
+        # The flat preset leaves C2 and vtune off their ripple, and the phase moves by 10 to 15 ps
+        # while that dies out, so the loop would hold its lead that far from the static lead. The
+        # reference is placed so that the window's mean lead is the static lead: the pre-run's
+        # phase there less its placement, less what the level's change moves the divided edges.
+        cycles = np.arange(*LEAD_CYCLES)
+        drift = (div_on[k0] + cycles * T_REF) * (kvco or NOMINAL_GAIN) * (level - miss_level) / f_vco
+        placed = div_on[k0] - first - t_i * excess[HISTORY + k0]
+        shift = float(np.mean(phase[window] - placed - drift))
+        t_static = t_found
+        v_lock, start = v_lock + level, start + level
+        first = div_on[k0] - (t_static - shift) - t_i * excess[HISTORY + k0]
+        ioff = icp * t_static / T_REF
+        target = locked_state(filt, v_lock, t_static, excess[k0: HISTORY + k0], t_i, icp, ioff, at=first)
     params = dict(common, vtune0=f"{start:.5f}", vc1=f"{start:.5f}", vc2=f"{start:.5f}", cp_start=1)
 
     return Locked(band=band, v_lock=v_lock, kvco=kvco, n_ratio=n_ratio, t_i=t_i, excess=excess,
                   modulus=modulus, lag=lag, t_static=t_static, icp=icp, leak=leak, f_error=f_error,
                   first=first, early=early, params=params, includes=includes, pump_step=q_step,
-                  target=target, preset=start, miss=miss, filt=filt, c_out=c_out, icp_step=icp_step)
+                  target=target, preset=start, miss=miss, filt=filt, c_out=c_out, icp_step=icp_step, lf=lf,
+                  t_charge_fit=t_charge_fit, lead_error=lead, level_error=level, start_shift=shift)
 
 
 def reference(locked, stop, step_at=None):
@@ -382,6 +514,62 @@ def reference(locked, stop, step_at=None):
         periodic = np.where(periodic > step_at - 1e-12, periodic + STEP, periodic)
     edges = locked.early + [float(e) - REF_DELAY for e in periodic]
     return dict(locked.includes, **{"ref.inc": f"Vref ref_s 0 {pwl_clock(edges)}\n"})
+
+
+# JUDGEMENT
+
+def hold_window(t_step):
+    """The HOLD_CYCLES reference edges before the step, whose mean error is the static offset."""
+    return t_step - T_REF / 2 - HOLD_CYCLES * T_REF, t_step - T_REF / 2
+
+
+def model_settling(model):
+    """Time after the step at which the model's error enters SETTLE_BAND and stays there."""
+    times, error = loopmodel.sampled_step_error(model, STEP, int(MODEL_HORIZON / T_REF))
+    settled = measure.lock_figures(times, error, STEP, 0.0, SETTLE_BAND, min_hold=HOLD_CYCLES)
+    if not settled["locked"]:
+        raise measure.MeasureError(f"the model does not settle within {MODEL_HORIZON * 1e6:g} us")
+    return settled["settle_time"]
+
+
+def run_length(model, longest):
+    """How long a run lasts after the step: long enough for a loop SLOWER_THAN_MODEL times slower
+    than its model to settle and hold, and at most `longest`."""
+    return min(SLOWER_THAN_MODEL * model_settling(model) + (HOLD_CYCLES + 1) * T_REF, longest)
+
+
+def judge(r, phase, slips, in_window, t_step, model):
+    """Lock figures of a stepped run from its phase error at the reference edges r.
+
+    The error is taken from the static offset, the mean over the hold window before the step,
+    and never from the run's own end. Before the step it must lie within HOLD_BAND with no slip
+    and vtune in its window. After the step it must come within SETTLE_BAND of that offset and
+    stay there for HOLD_CYCLES to the end of the run, and the run must be long enough for the
+    model to have done the same, since a run that ends inside the model's overshoot cannot show
+    lock. Returns the figures, the error and the model's error after the step."""
+    start, stop = hold_window(t_step)
+    before = (r > start) & (r < stop)
+    if before.sum() != HOLD_CYCLES:
+        raise measure.MeasureError(f"{before.sum()} reference edges in the hold window, {HOLD_CYCLES} expected")
+    static = float(phase[before].mean())
+    error = phase - static
+    prestep = float(np.max(np.abs(error[before])))
+    after = r > t_step
+    _, model_error = loopmodel.sampled_step_error(model, STEP, int(after.sum()))
+    settle = measure.lock_figures(r[after], error[after], STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+    modelled = measure.lock_figures(r[after], model_error, STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+    prestep_locked = int(prestep <= HOLD_BAND and slips == 0 and in_window)
+    figures = dict(
+        locked=int(prestep_locked and settle["locked"] and modelled["locked"]),
+        step_error_pct=measure.step_error_pct(r[after], error[after], model_error, STEP),
+        prestep_locked=prestep_locked, settled=settle["locked"], run_covers_model=modelled["locked"],
+        prestep_error_ps=prestep * 1e12, static_offset_ns=static * 1e9,
+        peak_ps=settle["peak"] * 1e12, model_peak_ps=float(model_error[np.argmax(np.abs(model_error))] * 1e12),
+        tail_ps=float(error[after][-HOLD_CYCLES:].mean() * 1e12),
+        model_tail_ps=float(model_error[-HOLD_CYCLES:].mean() * 1e12),
+        settling_time_us=settle["settle_time"] * 1e6, model_settling_time_us=modelled["settle_time"] * 1e6,
+        after_step_us=float(r[after][-1] - t_step) * 1e6, slips=slips)
+    return figures, error, model_error
 
 
 def main(argv=None):
@@ -403,24 +591,16 @@ def main(argv=None):
     first, t_i = locked.first, locked.t_i
 
     # MAIN RUN
+    model = model_for(locked)
     t_step = first + (SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF
-    stop = t_step + AFTER_STEP
+    stop = t_step + run_length(model, LONGEST_AFTER_STEP)
     run.deck("loop", dict(locked.params, tstop=f"{stop:.5e}"), reference(locked, stop, t_step), tag="loop")
     waves = read_waves(folder / "loop.dat")
+    check_modulus_moved(measure.rising_edges(waves["time"], waves["v(div)"], vdd / 2), t_i, first)
 
-    # PHASE ERROR, BEFORE AND AFTER THE STEP
+    # PHASE ERROR
     r, phase, slips = phase_error(waves, vdd, locked.excess, t_i, first)
-    hold = [t_step - T_REF / 2 - HOLD_CYCLES * T_REF, t_step - T_REF / 2]
-    before = (r > hold[0]) & (r < hold[1])
-    static = float(phase[before].mean())
-    error = phase - static
-    prestep = float(np.max(np.abs(error[before])))
-    after = r > t_step
-    model = model_for(locked)
-    _, model_error = loopmodel.sampled_step_error(model, STEP, int(after.sum()))
-    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
-    final = float(error[after][-HOLD_CYCLES:].mean())
-    settle = measure.lock_figures(r[after], error[after] - final, STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+    hold = hold_window(t_step)
 
     # TUNING WINDOW AND RIPPLE
     t = waves["time"]
@@ -433,19 +613,22 @@ def main(argv=None):
     ripple_ref = measure.ripple_amplitude(t, vtune, F_REF, hold[0], HOLD_CYCLES)
     ripple_vco = measure.ripple_amplitude(t, vtune, f_double, hold[0], int(HOLD_CYCLES * T_REF * f_double))
 
-    prestep_locked = int(prestep <= HOLD_BAND and slips == 0 and in_window)
-    result = dict(
-        locked=int(prestep_locked and settle["locked"]), step_error_pct=gap, prestep_locked=prestep_locked,
-        prestep_error_ps=prestep * 1e12, hold_cycles=HOLD_CYCLES, static_offset_ns=static * 1e9,
-        static_predicted_ns=locked.t_static * 1e9, first_error_ps=float(error[0] * 1e12),
-        tail_ps=final * 1e12, model_tail_ps=float(model_error[-HOLD_CYCLES:].mean() * 1e12),
-        settling_time_us=settle["settle_time"] * 1e6, slips=slips,
+    # LOCK, FROM THE OFFSET BEFORE THE STEP
+    result, error, model_error = judge(r, phase, slips, in_window, t_step, model)
+    after = r > t_step
+    result.update(
+        hold_cycles=HOLD_CYCLES, static_predicted_ns=locked.t_static * 1e9,
+        static_charge_fit_ns=locked.t_charge_fit * 1e9, pre_lead_error_ps=locked.lead_error * 1e12,
+        pre_level_error_mv=locked.level_error * 1e3, start_shift_ps=locked.start_shift * 1e12,
+        first_error_ps=float(error[0] * 1e12),
         vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()),
         vtune_ripple_fref_mv=ripple_ref * 1e3, vtune_ripple_2fvco_mv=ripple_vco * 1e3,
+        ref_spur_loop_dbc=measure.fm_spur_dbc(ripple_ref, locked.kvco, F_REF),
         band=locked.band, vtune_lock=locked.v_lock, kvco_mhz_per_v=locked.kvco / 1e6,
         f_pre_error_mhz=locked.f_error / 1e6, icp_loop_ua=locked.icp * 1e6, icp_step_ua=locked.icp_step * 1e6,
         pump_output_pf=locked.c_out * 1e12,
-        vco_leak_ua=locked.leak * 1e6,
+        vco_leak_ua=locked.leak * 1e6, r1_kohm=locked.lf["R1"] / 1e3, c1_pf=locked.lf["C1"] * 1e12,
+        c2_pf=locked.lf["C2"] * 1e12, r3_kohm=locked.lf["R3"] / 1e3,
         preset_v=locked.preset, preset_miss_c2_mv=float(locked.miss[0] * 1e3),
         preset_miss_vtune_mv=float(locked.miss[2] * 1e3),
         first_ref_ns=first * 1e9, step_ns=t_step * 1e9, stop_ns=stop * 1e9)

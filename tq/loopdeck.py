@@ -12,12 +12,9 @@ ROOT = spice.ROOT
 F_REF = 104e6
 T_REF = 1 / F_REF
 BENCHES = ROOT / "benches"
-BEHAVIOURAL = BENCHES / "dev/behav/blocks.spice"
+BEHAVIOURAL = BENCHES / "behav/blocks.spice"
 BLOCKS = ("bias", "pfd", "cp", "lf", "vco", "coil", "quad", "mmd")
 EDGE = 125e-12                   # 0 to 100% of a bench clock edge, 100 ps from 10 to 90%
-RPPD_SHEET = 256.7               # ohm a square at typical, and ohm for both ends
-RPPD_ENDS = 90.0
-CMIM_DENSITY = 1.501e-15         # F a square micrometre at typical
 
 
 # DECKS AND INCLUDES
@@ -33,25 +30,42 @@ def pwl_clock(edges, period=T_REF, high="{vdd}"):
     return "PWL(" + "\n+ ".join(" ".join(points[k:k + 8]) for k in range(0, len(points), 8)) + ")"
 
 
+# ngspice lowercases every .model line, sim_args included, and runs on with the co-simulation's
+# outputs low when its file is not found. So a co-simulation is compiled into the run folder under
+# a lowercase name, and the deck, which runs in that folder, names it relatively.
 def compile_mash(folder, top="tq_mash_cosim", extra=()):
-    vvp = Path(folder) / f"{top}.vvp"
+    """Compiles the MASH's co-simulation (or another top over it) into the run folder. Returns
+    the file's name relative to that folder."""
+    name = f"{top.lower()}.vvp"
     sources = [*extra, ROOT / "rtl/tq_mash_cosim.sv", ROOT / "rtl/tq_mash.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(vvp), *map(str, sources)], check=True)
-    return str(vvp)
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(Path(folder) / name), *map(str, sources)],
+                   check=True)
+    return name
+
+
+def cosim_arguments(vvp, plusargs):
+    """The sim_args of a d_cosim model. An argument that lowercasing would change raises."""
+    args = [str(vvp), *plusargs]
+    changed = [a for a in args if a != a.lower()]
+    if changed:
+        raise ValueError(f"ngspice lowercases d_cosim's sim_args: {changed}")
+    return " ".join(f'"{a}"' for a in args)
 
 
 def mash_model(vvp, plusargs):
-    args = " ".join(f'"{a}"' for a in plusargs)
-    return f'.model mash d_cosim simulation="ivlng" sim_args=["{vvp}" {args}] delay=1p\n'
+    return f'.model mash d_cosim simulation="ivlng" sim_args=[{cosim_arguments(vvp, plusargs)}] delay=1p\n'
 
 
 def behavioural_library(mmd_vvp="", plusargs=()):
-    args = " ".join(f'"{a}"' for a in plusargs)
-    return spice.read_text(BEHAVIOURAL).replace("BEHAV_MMD_VVP", mmd_vvp).replace("BEHAV_MMD_ARGS", args)
+    text = spice.read_text(BEHAVIOURAL)
+    slot = '"BEHAV_MMD_VVP" BEHAV_MMD_ARGS'
+    if slot not in text:
+        raise spice.SpiceError(f"{BEHAVIOURAL}: no sim_args slot for the behavioural divider")
+    return text.replace(slot, cosim_arguments(mmd_vvp, plusargs) if mmd_vvp else '""')
 
 
 def swap_blocks(deck, blocks, mmd_vvp="", plusargs=()):
-    """A development copy of a deck with the named blocks behavioural (benches/dev/behav)."""
+    """A development copy of a deck with the named blocks behavioural (the BEHAVIOURAL library)."""
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         raise ValueError(f"no behavioural stand-in for {sorted(unknown)}")
@@ -98,6 +112,30 @@ def run_deck(name, corner, folder, params, includes=None, behavioural=(), mmd=("
     return log, cpu_seconds(log)
 
 
+# The longest run of one modulus that a correct MASH gives anywhere in the band (tq.mash from 2400.0
+# to 2483.5 MHz in steps of 0.1 MHz). No more periods than that cannot tell it from a stuck one.
+SAME_MODULUS_RUN = 8
+
+
+def check_modulus_moved(div, t_i, after=0.0):
+    """Moduli of the divided periods that start after the given time, in periods of I. A MASH
+    whose co-simulation did not run leaves the divider on one modulus, so fewer than two
+    different moduli raise, as do too few periods to tell."""
+    div = np.asarray(div, dtype=float)
+    if not (np.all(np.isfinite(div)) and np.isfinite(t_i) and t_i > 0):
+        raise measure.MeasureError("divided edges or the period of I not finite")
+    div = div[div > after]
+    if len(div) < SAME_MODULUS_RUN + 2:
+        raise measure.MeasureError(f"{len(div)} divided edges, too few to show the modulus move")
+    if np.any(np.diff(div) <= 0):
+        raise measure.MeasureError("divided edges out of order")
+    moduli = np.rint(np.diff(div) / t_i).astype(int)
+    if len(set(moduli)) < 2:
+        raise measure.MeasureError(f"the divider held modulus {moduli[0]} for all {len(moduli)} periods: "
+                                   "the MASH did not run")
+    return moduli
+
+
 def cpu_seconds(log):
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     if not found:
@@ -118,21 +156,22 @@ def mean_between(t, v, start, stop):
     return measure.cycle_charges(t, v, [start, stop])[0] / (stop - start)
 
 
-def tq_lf_values():
-    """R1, C1, C2, R3 and C3 of tq_lf at typical from its netlist, by the kit's sheet resistance of
-    rppd and the area density of cap_cmim (benches/dev/lf_values.sp). C3 is 0 when none is drawn."""
+def tq_lf_sizes():
+    """Width and length in micrometres of R1, C1, C2, R3 and C3 in tq_lf's netlist. C3 is absent
+    when none is drawn."""
     text = spice.cells_text(["tq_lf"])
     body = re.search(r"^\.subckt tq_lf\b.*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise spice.SpiceError("tq_lf not found in the netlist")
-    values = {"C3": 0.0}
+    sizes = {}
     for name, kind, w, l in re.findall(r"^X(R1|C1|C2|R3|C3)\s.*?\b(rppd|cap_cmim)\s+w=([\d.]+)u\s+l=([\d.]+)u",
                                        body.group(0), re.M | re.I):
-        w, l = float(w), float(l)
-        values[name.upper()] = RPPD_SHEET * l / w + RPPD_ENDS if kind == "rppd" else CMIM_DENSITY * w * l
-    if not {"R1", "C1", "C2", "R3"} <= set(values):
+        if (name.upper()[0] == "R") != (kind.lower() == "rppd"):
+            raise spice.SpiceError(f"tq_lf: {name} is a {kind}")
+        sizes[name.upper()] = (float(w), float(l))
+    if not {"R1", "C1", "C2", "R3"} <= set(sizes):
         raise spice.SpiceError("tq_lf: R1, C1, C2 or R3 not found")
-    return values
+    return sizes
 
 
 # LOCKED STATE

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-T_REF = 1 / 104e6
+from tq.loopbench import SETTLE_BAND, T_REF  # noqa: E402
 
 
 def main(argv):
@@ -20,9 +20,8 @@ def main(argv):
     fig, (ax_e, ax_v) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     ax_e.plot(trace["t_edge"] * 1e6, trace["error"] * 1e12, ".", ms=3, label="transistors")
     ax_e.plot(trace["model_t"] * 1e6, trace["model_error"] * 1e12, "-", lw=1, label="linear model")
-    # lock is judged within 20 ps of the mean of the last 8 cycles, not of the offset before the step
-    tail = result["tail_ps"]
-    ax_e.axhspan(tail - 20, tail + 20, color="0.92", zorder=0)
+    # lock is judged within 20 ps of the offset held before the step, which is the zero here
+    ax_e.axhspan(-SETTLE_BAND * 1e12, SETTLE_BAND * 1e12, color="0.92", zorder=0)
     ax_e.axhline(0, color="0.6", lw=0.6, ls=":")
     ax_e.axvline(t_step, color="0.6", lw=0.8)
     ax_e.set_ylabel("phase error (ps)")

@@ -1,5 +1,4 @@
 import json
-import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -10,14 +9,14 @@ import numpy as np
 
 from tq import loop as loopmodel
 from tq import mash, measure, spice
-from tq.loopbench import HISTORY, HOLD_BAND, HOLD_CYCLES, LOCAL_CHORD, MASH_START, REF_DELAY, SETTLE_BAND, \
-    STEP, WINDOW_MARGIN, WIRE_PUMP, WIRE_TUNE, Run, frequency, history_excess, phase_error, pump, static_lead, tune
-from tq.loopdeck import BENCHES, CMIM_DENSITY, F_REF, RPPD_ENDS, RPPD_SHEET, T_REF, Filter, channel, cpu_seconds, \
-    compile_mash, locked_state, mash_model, propagate, pwl_clock, read_waves, tq_lf_values
+from tq.loopbench import HISTORY, LOCAL_CHORD, MASH_START, REF_DELAY, STEP, WINDOW_MARGIN, Run, filter_at_corner, \
+    frequency, history_excess, judge, lead_error, loop_filter, phase_error, pump, run_length, static_lead, tune
+from tq.loopdeck import F_REF, T_REF, Filter, channel, cpu_seconds, compile_mash, locked_state, mash_model, \
+    propagate, pwl_clock, read_waves
+from tq.loopdeck import check_modulus_moved
 
 LO_MHZ = 2440.0
 VA_SOURCE = spice.ROOT / "model/tq_phase.va"
-LF_DECK = BENCHES / "dev/lf_values.sp"
 SPAN = 0.05                      # V either side of the lock voltage for the oscillator's fit
 POINT_SHIFT = 0.01
 LOAD_STEP = 0.05                 # V, the step that measures the oscillator's load on vtune
@@ -30,7 +29,7 @@ TOLERANCE = 5e-12
 PRE_CYCLES = 10
 LEAD_FROM = 2                    # the pre-run's static lead is read from this reference edge on
 STEP_CYCLES = (10, 30)           # periodic cycles before the step; the second if the first is not held
-AFTER_STEP = 0.8e-6
+LONGEST_AFTER_STEP = 3e-6
 MAXSTEP = 25e-12                 # as the loop's charge deck; no oscillator here
 MAX_LAG = 2
 
@@ -115,25 +114,6 @@ def vtune_load(run, band, v_lock):
     return load
 
 
-def filter_at_corner(run):
-    """tq_lf from its netlist with rppd and cap_cmim scaled to the corner, by the ratio of
-    lf_values.sp's R1 and C1 at the corner to their typical values."""
-    text = LF_DECK.read_text()
-    resistor = re.search(r"^XR1\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
-    capacitor = re.search(r"^XC1\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
-    if not resistor or not capacitor:
-        raise spice.SpiceError(f"{LF_DECK.name}: R1 or C1 not found")
-    log = spice.run(spice.bench_deck(LF_DECK, run.corner), run.folder, "lf_values")
-    r1_kohm, c1_pf = spice.require(spice.figures(log), "r1_kohm", "c1_pf")
-    w, l = map(float, resistor.groups())
-    r_scale = r1_kohm * 1e3 / (RPPD_SHEET * l / w + RPPD_ENDS)
-    w, l = map(float, capacitor.groups())
-    c_scale = c1_pf * 1e-12 / (CMIM_DENSITY * w * l)
-    values = tq_lf_values()
-    return dict(R1=values["R1"] * r_scale, C1=values["C1"] * c_scale, C2=values["C2"] * c_scale,
-                R3=values["R3"] * r_scale, C3=values["C3"] * c_scale), r_scale, c_scale
-
-
 def compile_model(folder):
     osdi = Path(folder) / "tq_phase.osdi"
     subprocess.run(["openvaf", str(VA_SOURCE), "-o", str(osdi)], check=True, capture_output=True)
@@ -147,7 +127,7 @@ class Start:
     osc: dict
     cvar: float
     filt: Filter
-    scales: tuple
+    lf: dict
     n_ratio: float
     t_i: float
     nint: int
@@ -206,17 +186,17 @@ def prepare(run, vdd, lo_mhz):
     # OSCILLATOR, ITS LOAD AND THE FILTER AT THE CORNER
     osc = fit_oscillator(run, f_vco, vdd)
     cvar = vtune_load(run, osc["band"], osc["v_lock"])
-    lf, r_scale, c_scale = filter_at_corner(run)
-    filt = Filter(c1=lf["C1"], r1=lf["R1"], c2=lf["C2"] + WIRE_PUMP, r3=lf["R3"], c3=lf["C3"] + cvar + WIRE_TUNE)
+    lf = filter_at_corner(run)
+    filt = loop_filter(lf, cvar)
 
     # PUMP AS THE LOOP SEES IT
     lag = 0
-    excess, _ = history_excess(frac, nint, n_ratio, lag, int(AFTER_STEP / T_REF) + 200)
+    excess, _ = history_excess(frac, nint, n_ratio, lag, int(LONGEST_AFTER_STEP / T_REF) + 200)
     modulation = excess[HISTORY:] - excess[HISTORY:].mean()
-    fit, _ = pump(run, 10e-6 / 67e-6 * T_REF, modulation, t_i, osc["v_lock"], step=False, cycles=26)
+    fit, _, _ = pump(run, 10e-6 / 67e-6 * T_REF, modulation, t_i, osc["v_lock"], step=False, cycles=26)
     t_static = static_lead(fit, float(np.var(excess * t_i)), osc["ileak"] * T_REF)
     icp = 2 * fit[0] * t_static + fit[1]
-    start = Start(osc=osc, cvar=cvar, filt=filt, scales=(r_scale, c_scale), n_ratio=n_ratio, t_i=t_i, nint=nint,
+    start = Start(osc=osc, cvar=cvar, filt=filt, lf=lf, n_ratio=n_ratio, t_i=t_i, nint=nint,
                   frac=frac, t_static=t_static, icp=icp, ioff=icp * t_static / T_REF, excess=excess)
     start.tdelay = div_delay(run, f_vco / 2)
     return start
@@ -225,7 +205,7 @@ def prepare(run, vdd, lo_mhz):
 def div_delay(run, f_i):
     """The MMD's delay from the crossing of I that ends a divided cycle to div rising
     (mmd_seq.sp, clocked at this channel's I)."""
-    log = run.deck("dev/mmd_seq", dict(fck=f"{f_i:.6e}"), tag="mmd_delay")
+    log = run.deck("mmd_seq", dict(fck=f"{f_i:.6e}"), tag="mmd_delay")
     delay, wrong = spice.require(spice.figures(log), "clock_to_div_ps", "count_errors")
     if wrong or not 0 < delay < 2000:
         raise measure.MeasureError(f"MMD deck: {wrong:g} wrong periods, delay {delay:g} ps")
@@ -250,26 +230,14 @@ def pre_run(run, vdd, start, includes, attempt):
     lag, errors = measure.align_modulus(div, commanded(start, len(div) + 8), start.t_i, max_lag=MAX_LAG)
     if errors:
         raise measure.MeasureError(f"pre-run: {errors} divided periods off the command at lag {lag}")
-    return div[0], lag, filter_state(waves, start.first), lead_error(start, waves)
+    lead = lead_error(start.filt, lambda at: filter_state(waves, at), start.first, (LEAD_FROM, PRE_CYCLES - 1),
+                      start.t_static, start.osc["v_lock"], start.excess, start.t_i, start.icp, start.ioff)
+    return div[0], lag, filter_state(waves, start.first), lead
 
 
 def filter_state(waves, at):
     return np.array([np.interp(at - 50e-12, waves["time"], waves[name])
                      for name in ("v(cpout)", "v(xlf.n1)", "v(vtune)")])
-
-
-def lead_error(start, waves):
-    """How far the static lead lies from the one that the transistor pump holds: the charge
-    that the filter gains over the locked state's between two reference edges of the pre-run,
-    over the pump's gain and the cycles between them."""
-    capacitance = np.array([start.filt.c2, start.filt.c1, start.filt.c3])
-    extra = []
-    for k in (LEAD_FROM, PRE_CYCLES - 1):
-        at = start.first + k * T_REF
-        target = locked_state(start.filt, start.osc["v_lock"], start.t_static, start.excess[k:HISTORY + k],
-                              start.t_i, start.icp, start.ioff, at=at)
-        extra.append(capacitance @ (filter_state(waves, at) - target))
-    return (extra[1] - extra[0]) / ((PRE_CYCLES - 1 - LEAD_FROM) * start.icp)
 
 
 def start_locked(run, vdd, start, includes):
@@ -296,7 +264,7 @@ def start_locked(run, vdd, start, includes):
         if lag != start.lag:
             start.lag = lag
             start.excess, _ = history_excess(start.frac, start.nint, start.n_ratio, lag,
-                                             int(AFTER_STEP / T_REF) + 200)
+                                             int(LONGEST_AFTER_STEP / T_REF) + 200)
         if not moved:
             break
     place(start)
@@ -307,27 +275,18 @@ def start_locked(run, vdd, start, includes):
 # MAIN RUN
 
 def settle_run(run, vdd, start, includes, cycles):
-    t_step = start.first + cycles * T_REF
-    stop = t_step + AFTER_STEP
-    includes = dict(includes, **{"ref.inc": reference(start, stop, t_step)})
-    run.deck("settle", dict(start.params(vdd), tstop=f"{stop:.5e}"), includes, tag=f"settle_{cycles}")
-    waves = read_waves(run.folder / "settle.dat")
-
-    # PHASE ERROR, BEFORE AND AFTER THE STEP
-    r, phase, slips = phase_error(waves, vdd, start.excess, start.t_i, start.first)
-    hold = [t_step - T_REF / 2 - HOLD_CYCLES * T_REF, t_step - T_REF / 2]
-    before = (r > hold[0]) & (r < hold[1])
-    static = float(phase[before].mean())
-    error = phase - static
-    prestep = float(np.max(np.abs(error[before])))
-    after = r > t_step
     model = loopmodel.Loop(icp=start.icp, kvco=2 * pi * chord_gain(start.osc), n_ratio=start.n_ratio, f_ref=F_REF,
                            c1=start.filt.c1, r1=start.filt.r1, c2=start.filt.c2, r3=start.filt.r3,
                            c3=start.filt.c3)
-    _, model_error = loopmodel.sampled_step_error(model, STEP, int(after.sum()))
-    gap = measure.step_error_pct(r[after], error[after], model_error, STEP)
-    final = float(error[after][-HOLD_CYCLES:].mean())
-    settle = measure.lock_figures(r[after], error[after] - final, STEP, t_step, SETTLE_BAND, min_hold=HOLD_CYCLES)
+    t_step = start.first + cycles * T_REF
+    stop = t_step + run_length(model, LONGEST_AFTER_STEP)
+    includes = dict(includes, **{"ref.inc": reference(start, stop, t_step)})
+    run.deck("settle", dict(start.params(vdd), tstop=f"{stop:.5e}"), includes, tag=f"settle_{cycles}")
+    waves = read_waves(run.folder / "settle.dat")
+    check_modulus_moved(measure.rising_edges(waves["time"], waves["v(div)"], vdd / 2), start.t_i, start.first)
+
+    # PHASE ERROR
+    r, phase, slips = phase_error(waves, vdd, start.excess, start.t_i, start.first)
 
     # TUNING WINDOW
     t, vtune = waves["time"], waves["v(vtune)"]
@@ -336,16 +295,11 @@ def settle_run(run, vdd, start, includes, cycles):
     vtune_mean = measure.cycle_charges(t, vtune, bounds) / np.diff(bounds)
     in_window = bool(np.all((vtune_mean > WINDOW_MARGIN) & (vtune_mean < vdd - WINDOW_MARGIN)))
 
-    prestep_locked = int(prestep <= HOLD_BAND and slips == 0 and in_window)
-    figures = dict(
-        locked=int(prestep_locked and settle["locked"]), step_error_pct=gap, prestep_locked=prestep_locked,
-        prestep_error_ps=prestep * 1e12, step_cycle=cycles, static_offset_ns=static * 1e9,
-        static_predicted_ns=start.t_static * 1e9, first_error_ps=float(error[0] * 1e12),
-        peak_ps=settle["peak"] * 1e12, model_peak_ps=float(model_error[np.argmax(np.abs(model_error))] * 1e12),
-        tail_ps=final * 1e12, model_tail_ps=float(model_error[-HOLD_CYCLES:].mean() * 1e12),
-        settling_time_us=settle["settle_time"] * 1e6, slips=slips,
-        vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()))
-    trace = dict(t_edge=r, error=error, model_t=r[after], model_error=model_error, t_step=t_step)
+    # LOCK, FROM THE OFFSET BEFORE THE STEP
+    figures, error, model_error = judge(r, phase, slips, in_window, t_step, model)
+    figures.update(step_cycle=cycles, static_predicted_ns=start.t_static * 1e9, first_error_ps=float(error[0] * 1e12),
+                   vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()))
+    trace = dict(t_edge=r, error=error, model_t=r[r > t_step], model_error=model_error, t_step=t_step)
     return figures, trace
 
 
@@ -382,7 +336,8 @@ def main(argv=None):
         band=osc["band"], vtune_lock=osc["v_lock"], kvco_mhz_per_v=osc["k1"] / 1e6,
         kvco_chord_mhz_per_v=chord_gain(osc) / 1e6, kvco_curve_mhz_per_v2=osc["k2"] / 1e6,
         vco_leak_ua=osc["ileak"] * 1e6, vtune_load_pf=start.cvar * 1e12, icp_loop_ua=start.icp * 1e6,
-        r_scale=start.scales[0], c_scale=start.scales[1], modulus_lag=start.lag,
+        r1_kohm=start.lf["R1"] / 1e3, c1_pf=start.lf["C1"] * 1e12, c2_pf=start.lf["C2"] * 1e12,
+        r3_kohm=start.lf["R3"] / 1e3, modulus_lag=start.lag,
         preset_miss_c2_mv=float(start.miss[0] * 1e3), preset_miss_vtune_mv=float(start.miss[2] * 1e3),
         first_ref_ns=start.first * 1e9, pre_runs=len(start.lead_errors),
         pre_lead_error_ps=start.lead_errors[-1] * 1e12,

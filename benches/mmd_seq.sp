@@ -29,7 +29,7 @@ Adiv [div zero] [div_clock zero_bit] div_bridge
 .model div_bridge adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 Vzero zero 0 0
 Aseq [zero_bit] div_clock zero_bit [p3_bit p2_bit p1_bit p0_bit] moduli
-.model moduli d_state(clk_delay=20p reset_delay=20p state_file="$ROOT/benches/dev/mmd_seq.states" reset_state=0)
+.model moduli d_state(clk_delay=20p reset_delay=20p state_file="$ROOT/benches/mmd_seq.states" reset_state=0)
 Ap [p3_bit p2_bit p1_bit p0_bit] [p3_s p2_s p1_s p0_s] p_bridge
 .model p_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 Xbp3 p3 p3_s vdd 0 sg13g2_buf_1
