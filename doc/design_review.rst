@@ -242,7 +242,7 @@ not of the plan. Every fix below has been simulated on the schematic; the figure
      - Bench osc: least band step 15.7, 15.5 and 15.4 MHz at tt, slow and fast.
 
 Logic and model against the measured circuit
--------------------------------------------
+--------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +313,30 @@ corners outside CI.
      - Severity
      - Fix
      - Covered by
+   * - 32
+     - Bench logic read committed parameter tables whose header named a commit that nothing compared.
+       With the offset sink's fault applied, bench model's fresh tables never locked while bench logic,
+       on the old slow table, read failures = 0. model_locked was printed but judged by no row.
+     - serious
+     - Each table carries a sha256 digest of the cells, the model decks with what they include, and
+       tq/modelbench.py, and bench logic fails when a table's digest differs from the tree's. Row
+       model_lock judges the model's lock at every corner, and bench model prints the sequencer's hold
+       wait over the corner's measured hold time constant (row hold_wait_ratio, at least 5.3).
+     - Rows model_lock and hold_wait_ratio (bench model); fault_offset_sink_lock fails model_lock;
+       tests/test_logicbench.py rejects a table made from another tq_cp, and tests/test_modelparams.py
+       holds the digest to its sources.
+   * - 33
+     - The jitter budget added each pump and bias device's noise as D times its UP-on density plus 1 - D
+       times its UP-off density. The shared 10 uA chain moves Iup and Ioff together, so its flicker
+       nearly cancels over a cycle in lock, and the sum overstated it by about 31 dB at slow. Flicker of
+       an UP-only device was weighted by D instead of D squared, and the reset state was missing.
+     - serious (for the estimate)
+     - tq.budget combines each device as a signed amplitude over the three states of a cycle (UP on, both
+       on for the reset width, UP off), the sign from the device's transfer to the output current in that
+       state. Flicker is weighted by the duty squared and white noise by the duty.
+     - tests/test_budget.py: a shared noisy reference under Iup and Ioff gives about zero in band, an
+       UP-only mirror scales as D squared, and the real tt pump deck's devices follow both. Row jitter
+       (bench model, estimate).
    * - 37
      - Bench settle took the divider's delay from a development deck and its states file, and scaled the
        filter with R1 and C1 parsed from another development deck, so an edit to either could move rows
@@ -324,6 +348,13 @@ corners outside CI.
      - tests/test_tree.py: no file under tq/ or benches/ outside benches/dev/, no make rule, no command
        of a configuration and no line of the datasheet names benches/dev, and every bench path that they,
        the README or signoff/pending name exists.
+   * - 38
+     - The deck runner's failure detection had no test, so a regression in its patterns would let a
+       failed measure or a nan into a figure.
+     - moderate
+     - tq.spice fails on a failed measure, a stopped time step, a non-zero exit, a file that could not
+       be opened, and a nan or infinite figure, and the last value printed under a name wins.
+     - tests/test_spice.py on logs recorded from ngspice runs (tests/cases/ngspice_*.log).
    * - 39
      - The band search cannot meet the 15 us lock-time stretch. Half a band step from a channel leaves an
        error of about 0.2%, so the timed probe takes about 12 us and the re-probe about 9.6 us after the
@@ -343,3 +374,15 @@ corners outside CI.
        that DIV comes from a file at the measured lead. Bench loop prints the reference spur from its
        own vtune tone at fref and the measured gain as a reported cross-check.
      - Bench pump's text; bench loop at tt, figure ref_spur_loop_dbc, beside row ref_spur.
+   * - 45
+     - ngspice lowercases a d_cosim model's sim_args, so from a run folder whose path has capitals the
+       MASH's file was not found, the deck ran on with p held at 0, the divider stayed at 16 and bench
+       loop printed only locked = 0.
+     - serious
+     - The co-simulation is compiled into the run folder under a lowercase name that the deck names
+       relatively, a sim_args entry that lowercasing would change is refused, any deck whose log says that
+       a file could not be opened fails (and a hung ngspice is ended), and each co-simulated run checks
+       that the divider's modulus moved.
+     - tests/test_spice.py: a short co-simulated deck run from a folder with capitals, the recorded
+       "Unable to open input file" log, and the modulus check on a known and a stuck sequence. Benches
+       loop, settle and cycles call the modulus check.

@@ -31,12 +31,14 @@ run. No layout is drawn yet, so nothing is from an extracted layout. In short, o
 | iq_phase, duty (bench iq) | met at tt, slow and fast |
 | iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
-| lock_tt, model_agreement_tt (bench loop, tt) | met at tt |
+| model_agreement_tt (bench loop, tt) | met at tt |
+| lock_tt (bench loop, tt) | pending: lock is judged from the offset before the step, and the run that the bench can afford ends before the linear model has settled |
 | peaking, jitter, frac_spur, frac_spur_mismatch (bench model) | met at tt, slow and fast, and at 8 mismatch seeds at tt (model, estimates) |
+| model_lock, hold_wait_ratio (bench model) | met at tt, slow and fast (model; the hold wait over the measured hold time constant) |
 | lock_settle, model_agreement (bench settle) | met at tt, slow and fast (schematic PFD, pump and filter with the fitted phase model) |
 | logic_bench (bench logic), logic_reset (bench reset) | met (model around the RTL at the three corners' tables; RTL in Icarus) |
 | logic_setup, logic_hold, logic_routed | pending: the logic has not been through the OpenROAD flow |
-| lock_time (stretch) | missed: 23.5 to 36.9 us from enable to lock (model) |
+| lock_time (stretch) | missed: about 23 to 38 us from enable to lock (model) |
 
 The band table of every band at the three corners is in doc/tuning.png, the typical lock transient in
 doc/lock_tt.png, and the model's phase noise by source and fractional spurs across the band (estimates)

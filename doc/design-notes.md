@@ -346,10 +346,22 @@ Each note below is a design failure met while building the first loop, with its 
   the residue of the last stage, and the test now holds it inside ±2 periods of I instead.
 - scipy.signal.step only takes evenly spaced times, so the step response is computed from the closed
   loop's modes at any given times, with expm at each time when the modes are nearly repeated.
+- Run from a folder whose path had capitals, bench loop printed locked = 0 and nothing else. ngspice
+  lowercases every .model line, so the d_cosim sim_args named a file that did not exist. Icarus said
+  "Unable to open input file" and the deck ran on with p3 to p0 at 0, so the MMD divided by 16 in every
+  period and vtune railed. The deck runner's log scan let the line through, and benches cycles and settle
+  carry the MASH the same way. The co-simulation is now compiled into the run folder under a lowercase
+  name, which the deck names relatively, and a sim_args that lowercasing would change raises. The deck
+  runner fails any deck whose log says that a co-simulation, include, library or OSDI model could not be
+  opened or loaded, and benches loop, cycles and settle fail when their divided periods show only one
+  modulus.
+- After "Unable to open input file" ngspice sometimes never ends (one short deck in five hung with both
+  threads waiting), so a bench would have waited for its time-out. The deck runner now watches a running
+  deck's stderr and ends ngspice as soon as a co-simulation reports that it could not load.
 
 ## Closed loop
 
-The loop was first closed with every block behavioural (benches/dev/behav/blocks.spice), then the blocks
+The loop was first closed with every block behavioural (benches/behav/blocks.spice), then the blocks
 were swapped for transistors in the order filter, bias and PFD, oscillator and coil, quadrature path,
 divider chain, pump. Each step ran the loop bench with the remaining blocks behavioural.
 
@@ -530,9 +542,9 @@ ten cycles start 27 ns into the run.
   two-output quadrature buffers, and 14.6 mW from both supplies at tt
   (11.9 mW at slow, 17.6 mW at fast). With the four single-ended buffers before them it read 13.0 mW at
   tt. The power table's 13.8 mW is now missed by 0.8 mW, and the row's 24 mW is met.
-- The loop bench judges lock on the error referred to the mean of its last 8 cycles, as the first bench
-  referred it to its last 0.4 us, so it shows that the loop has stopped moving, not that it has come back
-  to the offset it held before the step. The transistor loop comes back more slowly than the model and
+- The loop bench judged lock on the error referred to the mean of its last 8 cycles, as the first bench
+  referred it to its last 0.4 us, so it showed that the loop had stopped moving, not that it had come back
+  to the offset it held before the step (now judged from that offset, below). The transistor loop comes back more slowly than the model and
   without its overshoot. With the two-output quadrature buffers at tt it ends 38 ps below the old offset,
   0.36 us after the step, where the model stands 4 ps above it (40 and 10 ps with the bench of the
   attempts below). We also ran the bench at tt with the run
@@ -593,6 +605,111 @@ over 0.540 to 0.590 V before. The bench's gap to the model rose from 15.0% to 18
 about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 5%. Not mended: a
 longer chord would read past the voltages the loop sweeps, and more points cost a deck each (about
 45 CPU s). The scatter stays inside what row model_agreement_tt bounds.
+
+### Lock judged from the offset before the step
+
+Benches loop and settle share one judgement (judge in tq/loopbench.py). The static offset is the mean
+phase error over the 8 reference cycles before the step. Before the step the error must stay within
+10 ps of it with no slip and vtune in its window. After the step it must come within 20 ps of that
+same offset and stay there for 8 cycles to the end of the run. The run must also last until the
+linear model, run over the same cycles, has done the same, because a run that ends inside the model's
+overshoot can read inside the band while it is still on its way out.
+
+- The benches used to refer the error after the step to the mean of the run's last 8 cycles, so a run
+  that ended 100 ps, or a whole period of I, from its old offset read locked = 1. The mean of the last
+  cycles is now only printed (tail_ps), and a unit test holds a tail 100 ps from the offset to
+  locked = 0.
+- The model itself leaves the 20 ps band after its first return. At tt and 2440 MHz it crosses the
+  old offset 0.30 us after the step, overshoots to +28 ps at 0.51 us and is back inside 20 ps only at
+  0.94 us. This is the type-2 loop's charge balance: C1 must end at its old voltage, so the error's sum
+  after the step returns to zero, and the undershoot's area comes back as an overshoot that decays with
+  the filter's zero (R1 C1 = 1.6 us). A slower loop overshoots later and as much. A run therefore lasts
+  1.5 times the model's settling time plus the hold count (1.46 us at tt for bench settle), which leaves
+  room for a loop half again slower than its model.
+- Bench loop cannot run that long within its 35 CPU minutes. The main run costs 1.4 to 1.6 CPU s a ns
+  (897 to 1010 s for 0.62 us at tt on a quiet machine), so 1.46 us after the step would take about
+  2400 s for the main run alone. Its run is capped at 0.5 us after the step (run_covers_model = 0), so
+  its locked figure fails at every channel, and row lock_tt with it.
+- Bench loop now corrects its predicted static lead from a pre-run's charge, as bench settle does. The
+  pump-on pre-run runs 8 cycles past the first periodic edge. The charge that cycles 3 to 7 put into
+  the filter, read from C1's and C2's currents and vtune's load, is compared with what the charge
+  deck's parabola gives at the leads that the cycles had, and the difference a cycle shifts the
+  balance that gives the static lead. The charge deck runs the MASH sequence from the first periodic
+  edge on, as the pre-run does, so that the pump's departures from the parabola (about 0.5 fC a cycle
+  rms at tt, its memory of the sequence) are subtracted with it. A first version read the charge from
+  the nodes' voltages over the locked state's, as bench settle does. Its cycle-by-cycle estimate of the
+  lead scattered by about 100 ps, against about 20 ps from the capacitor currents, because 0.1 mV on C1
+  is already 5 fC. It moved the lead 14.5 ps the wrong way at 2483.5 MHz and 29 ps at fast (2400.0 MHz).
+- The same pre-run corrects the lock voltage. The correction from the pump-off pre-run's frequency left
+  the lock voltage 7 mV high at tt and 2440 MHz (9 mV at 2483.5 MHz). The loop then drifted about -2 ps a cycle through the
+  hold window, the VCO running 1.1 MHz fast, and the offset held before the step was not the one the
+  loop settles to. The level at which the oscillator runs at the channel now comes from the frequency
+  of I in each of the cycles 3 to 7 against the filter's charge beyond the locked state.
+- The oscillator deck read the current drawn from vtune from 16 to 27 ns, while the amplitude was still
+  settling: -80 nA at 8 to 24 ns against -3 to +5 nA after 40 ns (band 19 at tt, 0.537 and 0.587 V).
+  It now reads it from 48 to 60 ns and the frequency over 140 periods from 24 ns. The frequency read
+  0.8 MHz higher over 8 to 24 ns than later, while the chord over 50 mV moved by under 2%.
+- Bench loop took tq_lf's values at typical at every corner. At fast R1 and C1 are 28.5 kohm and
+  45.0 pF against 32.0 kohm and 50.0 pF. Both benches now read R1, C1, C2 and R3 at the corner from
+  benches/loop_filter.sp, which sizes the kit's devices from the cell's netlist.
+- Bench loop prints ref_spur_loop_dbc, the reference spur at the LO from vtune's ripple at fref over
+  the hold window and the oscillator's measured gain (the narrow-band FM relation that bench pump uses).
+  It is a cross-check beside bench pump's ref_spur, not a row: -55.6 dBc at tt and 2440 MHz (3.8 mV,
+  attempt 3 below). It does not repeat, because the 8 cycles of the hold window
+  also take in the MASH's modulation of vtune: two runs at 2483.5 MHz read 5.39 and 0.90 mV (-51.6 and
+  -67.1 dBc).
+
+Attempts at the agreement between the transistor loop and its model (row model_agreement_tt, at most
+20%, 18.05% in CI before). Every figure is bench loop on the schematic, outside CI but for the tt rows
+through `signoff sim`.
+
+| attempt | change | channel | gap to model | error before step | static offset, measured and predicted | end, run and model | CPU |
+|---|---|---|---|---|---|---|---|
+| before | CI run (0.36 us, typical filter, 50 mV chord) | 2440 MHz, tt | 18.05% | | | -33 and +2 ps | 1572 s |
+| 1 | filter at the corner, 35 mV chord, leak after start-up, lead from the nodes' charge, 0.49 us | 2440 MHz, tt | 16.75% | 8.0 ps | 1.5252 and 1.5262 ns | -22.4 and +26.4 ps | 1369 s |
+| 1 | as above | 2483.5 MHz, tt | 19.54% | 14.8 ps | 1.5380 and 1.5526 ns | -27.2 and +28.5 ps | 1507 s |
+| 1 | as above | 2400.0 MHz, tt | 16.21% | 1.0 ps | 1.5087 and 1.5075 ns | -27.6 and -32.3 ps | 1508 s |
+| 1 | as above | 2400.0 MHz, fast | 12.25% | 2.3 ps | 1.5486 and 1.5200 ns | -6.3 and +23.4 ps | 2493 s |
+| 2 | lead from the capacitor currents against the deck's sequence, lock voltage from the frequency | 2440 MHz, tt | 14.33% | 3.8 ps | 1.5423 and 1.5288 ns | -14.4 and +26.3 ps | 1311 s |
+| 2 | as above | 2483.5 MHz, tt | 13.57% | 5.7 ps | 1.5423 and 1.5351 ns | -9.0 and +28.3 ps | 1368 s |
+| 2 | as above | 2400.0 MHz, tt | 18.63% | 1.3 ps | 1.5248 and 1.5150 ns | -28.4 and -32.3 ps | 1449 s |
+| 2 | as above | 2400.0 MHz, fast | 13.11% | 3.0 ps | 1.5635 and 1.5311 ns | -10.5 and +23.5 ps | 2440 s |
+| 3 | reference placed for the phase that the level's change and the preset's fast parts move | 2440 MHz, tt | 9.40% | 2.3 ps | 1.5276 and 1.5288 ns | -0.6 and +26.3 ps | 1295 s |
+| 3 | as above | 2483.5 MHz, tt | 10.79% | 4.2 ps | 1.5342 and 1.5351 ns | -0.9 and +28.3 ps | 1428 s |
+| 3 | as above | 2400.0 MHz, tt | 21.44% | 1.8 ps | 1.5186 and 1.5150 ns | -14.3 and -32.3 ps | 1419 s |
+| 3 | as above | 2400.0 MHz, fast | 4.74% | 6.3 ps | 1.5340 and 1.5311 ns | +23.3 and +23.5 ps | 2767 s |
+
+- We first looked for a loop gain or a slow pole that the model lacks. In the runs of attempts 2 and 3 at
+  2440 MHz the charge a cycle into the filter rose 54.0 fC for each nanosecond of lead (the charge deck
+  gives 53.3 uA), and the frequency of I against vtune's cycle mean over the step's sweep (41 mV) read
+  168 to 169 MHz/V against the deck chord's 181 MHz/V. A model with both gains from the run lies 14.0%
+  (attempt 2) and 9.0% (attempt 3) from the run, against 14.3% and 9.4% with the bench's own, so the
+  gains at the operating point account for under 1% of the gap. Adding the pump's 0.19 pF to C2, or a
+  larger load on vtune, moves the model further from the run (19 to 29%), and a 50 mV step of vtune in
+  the oscillator deck moves the frequency within 40 ns with no slower part (band 19 at tt), so no slow
+  pole was found.
+- The gap came from the start. With the lock voltage 7 mV high the oscillator ran 1.1 MHz fast through
+  the hold window, the error fell 2 ps a cycle, and after the step the loop also ran toward its own
+  frequency's offset. With the level corrected (attempt 2) the error before the step was flat, but the
+  change of level moved the divided edges by about 17 ps from where the pre-run placed the reference,
+  so the loop held its lead 13.5 ps above the static lead and ran back toward it after the step. With
+  the reference placed for that (attempt 3) the measured offset lies within 1.1 ps of the predicted
+  one at 2440 and 2483.5 MHz, 3.6 ps at 2400.0 MHz and 2.8 ps at fast, and the gap at tt and 2440 MHz
+  is 9.4%. At fast and 2400.0 MHz, where the review's run read 23.4%, the run now follows its model
+  within 4.7% and overshoots with it (+23.3 against +23.5 ps at the end). That run took 2767 CPU s with
+  one oscillator deck retried at reltol 1e-3, over the 35 minutes; it is outside CI.
+- At 2400.0 MHz and tt the gap is 21.4% after attempt 3, over the 20% of the rows (this channel is run
+  outside CI). The oscillator deck's chord for band 15 reads 91 MHz/V over 0.546 to 0.581 V, while the
+  same band tunes at 150 MHz/V over 0.581 to 0.600 V and the run's own sweep reads 169 MHz/V. A model
+  with the run's gain lies 15.2% from it. The chord's two decks disagree with the run by more than their
+  scatter, and we have not found why. The best of the three attempts at this channel is 16.2%.
+- With the run capped at 0.49 us after the step, the runs of attempt 3 at 2440 and 2483.5 MHz (tt) stay
+  inside 20 ps of the offset from 0.32 and 0.28 us to their end, while the model overshoots to +26 and
+  +28 ps and is back inside the band only at 0.94 and 0.76 us. The transistor loop shows no overshoot by
+  0.49 us, which a type-2 loop must have later (its error's sum after the step is -49 ps us at 2440 MHz,
+  against -40 ps us for the model), so the run cannot show lock and bench loop reads locked = 0
+  (run_covers_model = 0). Whether the transistor loop overshoots later, as the charge balance requires,
+  would need a run of about 1.5 us after the step.
 
 ### Settling run
 
@@ -656,6 +773,34 @@ runner's own header sets no seed, where signoff's sets seed=1.
 Of the CPU, the oscillator decks take 150 to 335 s (three to six runs, two of them retried at fast),
 the MMD delay deck 149 to 172 s, the load, charge and three pre-runs about 150 s, and the settling run
 itself 106 to 145 s for 0.9 us.
+
+Bench settle now judges lock from the offset held before the step (Lock judged from the offset before
+the step, above) and runs 1.5 times the model's settling time plus the hold count after the step. It
+reads tq_lf's R1, C1, C2 and R3 at the corner from the cell's sizes (benches/loop_filter.sp) in place of
+scaling the typical values by a development deck's R1 and C1, and the MMD's delay from
+benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signoff sim` (schematic, LO
+2440 MHz):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked, from the offset before the step | 1 | 1 | 1 |
+| gap to the model after the 0.3 ns step | 9.63% | 12.18% | 9.15% |
+| error before the step, 8 cycles | within 5.1 ps | within 6.9 ps | within 3.5 ps |
+| settling to 20 ps of the offset, run and model | 0.93 and 0.94 us | 0.46 and 0.51 us | 1.50 and 1.37 us |
+| run after the step | 1.49 us | 0.85 us | 2.13 us |
+| error at the end, run and model | +14.5 and +13.9 ps | +11.4 and +12.3 ps | +11.3 and +10.2 ps |
+| static offset, measured and predicted | 1.526 and 1.521 ns | 1.525 and 1.548 ns | 1.518 and 1.492 ns |
+| static lead from the charge deck alone | 1.531 ns | 1.518 ns | 1.527 ns |
+| CPU | 430 s | 508 s | 701 s |
+
+- Every corner overshoots past +20 ps after its first return, as the model does, and comes back inside
+  the band 0.46 to 1.50 us after the step. At fast the run settles 0.13 us after its model.
+- The corrected static lead misses the measured offset by 23 ps at slow and 26 ps at fast, where the
+  charge deck's lead alone is within 6 and 9 ps. The pre-run's correction reads the charge from the
+  nodes' voltages, which the loop bench found scatters by about 100 ps a cycle (C1 is 50 pF, so 0.1 mV is
+  5 fC), and three pre-runs add their errors. The hold before the step still passes, because a lead off
+  by 25 ps moves the phase by under 1 ps in 10 cycles. Not mended here: the loop bench's reading from
+  the capacitor currents needs bench settle's deck to save C1's and C2's currents.
 
 ## Logic
 
@@ -724,6 +869,26 @@ itself 106 to 145 s for 0.9 us.
   below the -50 ppm/K that the review assumed. tq_coil is an ideal inductor with a fixed resistance, so
   a real coil's drift is not in these figures. Even at -50 ppm/K the drift from 27 C to either end (7 to
   8 MHz at the LO) fits in the smallest range that a chosen band leaves (18.0 MHz at fast).
+- The committed tables named the last commit of cells/ in their header, and nothing compared it, so the
+  logic bench passed on tables that older cells had made. With the offset sink's fault patch applied to a
+  copy of the tree, bench model at tt read Ioff 1.07 uA, a static lead of 0.21 ns, frac_spur_dbc
+  -25.7 and model_locked = 0, while the logic bench still read the unchanged tables. Each table now
+  carries a sha256 digest of the cells, the block decks and tq/modelbench.py, and the logic bench fails
+  when it differs from the tree's. Row model_lock holds the fresh model to lock at every corner, and the
+  fault is run against it as well as against frac_spur.
+- The hold wait in tq_seq was typed in from one measurement at slow and checked by a unit test against
+  slow.txt alone. Bench model now reads the wait from the RTL and judges it against the corner's own hold
+  time constant (row hold_wait_ratio). Verilator 5.046 has no --xml-only, so the wait is read from the
+  tree that `--json-only` writes for tq_digital.
+- `make model-params` at tt and a second block run at tt on the same tree gave oscillator waves that
+  differ from the second time point (vd of 21 nV against 1.0 nV at 40 fs), though the decks and drive
+  files were byte for byte the same. The oscillator starts from its balanced operating point, so the
+  first step's rounding sets its start. The table's oscillator values then moved by up to 0.3 MHz in a
+  band, from -2.84 to -2.96 ppm/K in osc_tc_per_k, by 0.5% in osc_start_s and 0.3% in lf_c3_f. The
+  new tables differ from those of 06b9a9a in the same values (at most 13.5%, osc_tc_per_k at fast from
+  +2.05 to +2.33 ppm/K), though only tt was repeated on one tree.
+  Why ngspice's first step differs between identical runs is not traced, and nothing is fixed yet. The
+  digest names what a table is made from, not its values.
 
 ## Noise and spur budget
 
@@ -749,12 +914,52 @@ itself 106 to 145 s for 0.9 us.
   through the sequence, and folded 1.33 ps of jitter through the budget. The model bench's curve,
   taken with the output held near its voltage, falls only from 65 to 63 fC/ns and folds 0.12 ps. Only
   the model bench's curves feed the figures. bench pump's charge deck uses the same rising sequence.
-- Jitter has the least margin of the model rows: 2.58, 2.78 and 2.41 ps at tt, slow and fast against
-  3 ps (estimates, tq.budget on model/params of 06b9a9a). The bias (1.98 ps at tt) and the pump
-  (1.54 ps) dominate, through the flicker noise of the small units of the 10 uA mirror chain (tq_cp
-  XMNU 18% at 100 kHz, tq_bias XMNCP, XMNCOPY and XMNIN 14 to 17% each). In-band phase noise is
-  about -81 dBc/Hz at 10 kHz against the plan's -100. Larger mirror devices, or RC filtering of vgp and
-  vgn in tq_cp, would give margin.
+- The first budget added each device's vtune noise with UP on, weighted by the lead's duty, to its
+  noise with UP off, weighted by the rest. A slow change of the shared 10 uA chain moves Iup and Ioff
+  together, and in lock the cycle's mean current then moves by the lead's duty times Iup less Ioff,
+  which is nearly zero. Adding powers overstated the chain's flicker by 34 dB at tt and 31 dB at
+  slow, gave an UP-only device's flicker the duty in place of its square, and left out the reset. The
+  noise deck now holds each state of the locked cycle in turn (UP alone for the lead, both for
+  pfd_reset_s, neither for the rest). After its .noise it raises the multiplier of each MOS device
+  of the pump and the bias by 1% and reads the change of the output current, which gives the sign of
+  the device's transfer in that state. The kit's flicker generators give each device's flicker
+  part. Flicker adds as an amplitude signed by the transfer and weighted by each state's duty, and the
+  white rest adds as power weighted by the duty. Devices without a measured sign (resistors, and MOS
+  devices below 1e-4 of the vtune noise) add their flicker as power, which is never less than the
+  signed sum.
+- With the states combined, the jitter is 1.75, 2.04 and 1.56 ps at tt, slow and fast, from 2.58, 2.78
+  and 2.41 ps (estimates, python3 -m tq.budget --parts jitter on model/params of 06b9a9a). The pump
+  gives 1.17, 1.35 and 1.02 ps (from 1.54, 1.69 and 1.41 ps) and the bias 1.16, 1.32 and 1.03 ps (from
+  1.98, 2.08 and 1.87 ps). Bench model at tt, on the tables of its own run, reads 1.76 ps (estimate).
+  In-band phase noise at 10 kHz is about -95 dBc/Hz at every corner (from -81), against the plan's
+  -100. The shared chain's flicker now cancels to under 0.3% of the vtune noise at 100 kHz. What is
+  left there at tt is
+  - the white noise of the shared chain (tq_cp XMPRB and XMNU, tq_bias XMPCP, XMNCP, XMPIN, XMNCOPY
+    and XMNIN), 77%,
+  - the devices that set Ioff but not Iup (tq_cp XMNOB, XMPCB and XMNRB), 18%, of which half is
+    flicker, and
+  - the UP source's bottom device XMPUB, 5%.
+- The shared chain's white noise reaches the sources through vgp and vgn. Its transfer to the output,
+  against that of the offset sink's bottom device, is 3 dB down near 6 MHz and 13 dB down at 20 MHz at
+  tt, so at the 104 MHz reference it is slow beside the cycle and cancels much as flicker does.
+  Adding it as power by duty bounds it from above. Taken as slow, the estimate falls to 0.84, 1.03
+  and 0.79 ps at tt, slow and fast (same tables, from a run outside the budget that signs the white
+  parts too), and XMNOB, XMPCB and XMNRB give about 90% of the vtune noise at 100 kHz.
+- So larger devices in the shared chain buy little in band, since its noise leaves Iup and Ioff in the
+  ratio that lock holds. Margin comes from more gate area in XMNOB, XMNRB and XMPCB, which set Ioff
+  alone. The earlier advice to enlarge the whole mirror chain, or to filter vgp and vgn, rested on the
+  powers added.
+- The first transfer loop kept the output current of the first operating point with let, and lost it
+  at the next op, which opens a new plot. echo of a vector also gave only five digits, too few for a 1%
+  step of one device. The deck now prints each operating point's current and tq.budget takes the
+  differences, and it fails unless the last operating point, after every multiplier is restored,
+  repeats the first.
+- A transfer for every MOS device of the pump and the bias took 86 operating points a state at about
+  0.2 CPU s each, 48 CPU s in all at tt. Only devices that reach 1e-4 of the vtune noise in the lead
+  state (25 at each corner) are now measured, and the jitter part of the budget takes 44 to 54 CPU s
+  a corner in place of 25.
+- The raw file reader cut a vector's name at its first space, so the resistors' generators ("body 1/f
+  noise") lost their kind. Names are now read between the tabs of the header.
 - With the offset sink's bottom device at m=1 in place of m=10 (tests/faults/offset_sink.patch on a
   copy), Ioff falls to 1.07 uA, the static lead to about 0.2 ns, and frac_spur_dbc rises from -65.9,
   -60.1 and -65.3 dBc to -25.7, -24.8 and -34.7 dBc at tt, slow and fast. The model then never locks
