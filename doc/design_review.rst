@@ -337,6 +337,32 @@ corners outside CI.
      - tests/test_budget.py: a shared noisy reference under Iup and Ioff gives about zero in band, an
        UP-only mirror scales as D squared, and the real tt pump deck's devices follow both. Row jitter
        (bench model, estimate).
+   * - 34
+     - Benches loop and settle judged lock on the error less the mean of the run's last 8 cycles, so a
+       run that ended 100 ps, or a whole period of I, from its pre-step offset read locked = 1. The runs
+       ended 40 ps (2440 MHz) and 68 ps (2400.0 MHz) short of the old offset at tt.
+     - serious
+     - One judgement for both benches: the error is taken from the offset held over the 8 cycles before
+       the step, it must come within 20 ps and stay there for 8 cycles to the end of the run, and the run
+       must last until the linear model has done the same, because the type-2 loop overshoots after its
+       first return (+28 ps at 0.51 us, back inside 20 ps at 0.94 us after the step at tt and 2440 MHz).
+       Bench settle runs 1.5 times the model's settling time plus the hold count. The start of bench loop
+       was traced as the cause of its lag behind the model: the pump-off pre-run left the lock voltage
+       7 mV high, and a pre-run now corrects it.
+     - tests/test_loop.py: a tail 100 ps from the offset gives locked = 0, a response inside 20 ps for
+       the hold count gives 1. Row lock_settle at tt, slow and fast. Row model_agreement_tt 9.40% at tt
+       (18.05% before). Row lock_tt stands in signoff/pending: the run that 35 CPU minutes allow ends
+       0.49 us after the step, before the model settles.
+   * - 35
+     - Bench loop predicted its static lead once from the oscillator deck's leak and the charge deck's
+       parabola and never corrected it; at 2483.5 MHz it was 14 ps off and the error drifted 13.6 ps in
+       the hold window. The leak was read during the oscillator's start-up.
+     - serious (for the bench)
+     - The pump-on pre-run corrects the static lead from the charge that C1's and C2's currents show
+       against the charge deck's parabola, with the charge deck run on the same MASH sequence. The leak is
+       read from 48 to 60 ns, after start-up.
+     - Bench loop at tt outside CI: static lead measured against predicted 1.2, 3.7 and 0.9 ps at 2440,
+       2400.0 and 2483.5 MHz, error before the step 2.3, 1.8 and 4.2 ps (6e05cb5).
    * - 37
      - Bench settle took the divider's delay from a development deck and its states file, and scaled the
        filter with R1 and C1 parsed from another development deck, so an edit to either could move rows

@@ -125,31 +125,37 @@ from one cycle to the next is worth about that much lead.
 
 The loop on transistors runs at typical alone (bench loop). It starts locked at 2440 MHz, holds within
 10 ps of its static offset for 8 reference cycles, and then takes a 0.3 ns step of the reference's phase.
-It runs 0.36 us past the step, and lock is judged on the error referred to its last 8 cycles. That shows
-that the loop has stopped moving, not that it is back at its old offset. The transistor loop returns
-more slowly than the model, without its overshoot, and ends 40 ps short of the old offset where the
-model ends 10 ps past it (Design notes, section Closed loop). Row model_agreement_tt bounds that
-difference.
+Lock is judged on the error from the offset held before the step: it must come within 20 ps of that
+offset and stay there for 8 cycles to the end of the run, and the run must last until the linear model
+has done the same. The model overshoots to about +28 ps after its first return and is back inside 20 ps
+only 0.94 us after the step at 2440 MHz, which the bench cannot reach within its 35 CPU minutes. The run
+therefore stops 0.49 us after the step, and lock_tt stands in signoff/pending with the figures below
+(Design notes, section Lock judged from the offset before the step).
 
-The same bench was run outside CI, unchanged but for its channel, at 2400.0 and 2483.5 MHz. The 2440 MHz
-column is a run of `python3 -m tq.loopbench` at tt on the cells and bench of c269914 (sources for the static
-inputs, the gain's chord placed by the nominal gain), the run that doc/lock_tt.png shows. The other two
-columns are runs of `python3 -m tq.loopbench --lo` on the cells before 8ec1a81, whose quadrature buffers
-had one output each, with the bench of that time.
+The columns are runs of the bench as committed in 6e05cb5, outside the CI run: the 2440 MHz column through
+`signoff sim` at tt, the others through `python3 -m tq.loopbench --lo` at tt and at fast.
 
-| figure (row) | limit | 2440 MHz | 2400.0 MHz | 2483.5 MHz | source and run |
-|---|---|---|---|---|---|
-| locked after the 0.3 ns step (lock_tt at 2440 MHz) | 1 | 1 | 1 | 0 (error before the step 13.6 ps, over the 10 ps hold band) | schematic, bench loop |
-| largest gap to the linear model after the step (model_agreement_tt at 2440 MHz) | at most 20% | 18.1% | 10.3% | 12.2% | schematic and model, bench loop |
-| error before the step, 8 cycles | within 10 ps | 7.6 ps | 4.3 ps | 13.6 ps | schematic, bench loop |
-| mean error over the last 8 cycles, from the offset before the step, run and model | reported | -40, +10 ps | -68, -41 ps | -14, +18 ps | schematic and model, bench loop |
-| static offset, REF ahead of DIV, measured and predicted | reported | 1.531, 1.530 ns | 1.529, 1.521 ns | 1.522, 1.536 ns | schematic, bench loop |
-| band, oscillator gain at the lock voltage | reported | 19, 192 MHz/V | 15, 126 MHz/V | 23, 210 MHz/V | schematic, bench loop |
-| pump gain from the charge a cycle | reported | 53.4 uA | 53.8 uA | 53.9 uA | schematic, bench loop |
-| vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.551 to 0.599 V | 0.533 to 0.585 V | 0.577 to 0.633 V | schematic, bench loop |
-| vtune ripple at fref and at 2 fvco (amplitude) | reported | 4.1 and 20.3 mV | 4.1 and 21.0 mV | 4.6 and 18.7 mV | schematic, bench loop |
-| slips | 0 | 0 | 0 | 0 | schematic, bench loop |
-| CPU of the bench run | 35 minutes | 2000 s (1859 s in the clean-clone CI run of c269914) | 1967 s | 2229 s | bench loop, figure cpu_total_s (ngspice's analysis time); the 2229 s run shared the machine with seven others |
+| figure (row) | limit | 2440 MHz, tt | 2400.0 MHz, tt | 2483.5 MHz, tt | 2400.0 MHz, fast | source |
+|---|---|---|---|---|---|---|
+| locked after the 0.3 ns step (lock_tt at 2440 MHz) | 1 | 0 | 0 | 0 | 0 | schematic, bench loop |
+| within 20 ps of the pre-step offset for 8 cycles to the end of the run | reported | from 0.32 us | no | from 0.28 us | no | schematic, bench loop |
+| largest gap to the linear model after the step (model_agreement_tt at 2440 MHz) | at most 20% | 9.40% | 21.44% | 10.79% | 4.74% | schematic and model, bench loop |
+| error before the step, 8 cycles | within 10 ps | 2.3 ps | 1.8 ps | 4.2 ps | 6.3 ps | schematic, bench loop |
+| error at the end of the run from the pre-step offset, run and model | reported | -0.6, +26.3 ps | -14.3, -32.3 ps | -0.9, +28.3 ps | +23.3, +23.5 ps | schematic and model, bench loop |
+| static offset, REF ahead of DIV, measured and predicted | reported | 1.5276, 1.5288 ns | 1.5186, 1.5149 ns | 1.5342, 1.5351 ns | 1.5340, 1.5311 ns | schematic, bench loop |
+| band, oscillator gain at the lock voltage | reported | 19, 181 MHz/V | 15, 91 MHz/V | 23, 204 MHz/V | 2, 162 MHz/V | schematic, bench loop |
+| pump gain from the charge a cycle | reported | 53.3 uA | 53.9 uA | 52.8 uA | 59.0 uA | schematic, bench loop |
+| vtune averaged over a cycle | 0.35 V to vdd - 0.35 V | 0.549 to 0.595 V | 0.524 to 0.573 V | 0.572 to 0.623 V | 0.591 to 0.643 V | schematic, bench loop |
+| vtune ripple at fref and at 2 fvco (amplitude) | reported | 3.8 and 21.0 mV | 4.4 and 21.4 mV | 0.9 and 20.7 mV | 6.2 and 27.0 mV | schematic, bench loop |
+| reference spur from the loop's own vtune tone (ref_spur_loop_dbc) | reported | -55.6 dBc | -60.4 dBc | -67.1 dBc | -52.4 dBc | schematic, bench loop |
+| slips | 0 | 0 | 0 | 0 | 0 | schematic, bench loop |
+| CPU of the bench run | 35 minutes | 1295 s | 1419 s | 1428 s | 2767 s (one retry at reltol 1e-3) | bench loop, figure cpu_total_s |
+
+At 2400.0 MHz and tt the gap to the model is over 20% (listed as loop_2400_agreement). Band 15's gain
+from the oscillator decks' chord reads 91 MHz/V, while the run's own sweep of vtune reads 169 MHz/V, and a
+model with the run's gain is 15.2% away. ref_spur_loop_dbc is a cross-check, not a row, and it does not
+repeat to better than about 15 dB, because the 8 cycles of the hold window also take in the MASH's
+modulation of vtune.
 
 The linear loop at the first-cut values has a 1.01 MHz bandwidth, 64.4 degrees of phase margin and
 0.71 dB of peaking (model, tests/test_loop.py). The MASH RTL matches the Python reference bit for bit over
@@ -174,9 +180,14 @@ figures below are from `signoff sim` runs of bench model on the cells of bed1479
 | worst residual band error after a search | reported | 0.501 step | 0.450 step | 0.486 step | model with the RTL, bench logic |
 | search time, mean and longest | reported | 27.7, 37.9 us | 22.3, 35.4 us | 26.9, 37.6 us | model with the RTL, bench logic |
 
-In that run of bench model at tt the jitter is dominated by the flicker noise of the bias (1.98 ps) and
-the pump (1.54 ps), ahead of the MASH (0.51 ps), the filter (0.19 ps) and the oscillator (0.18 ps). The
-band search is what keeps the lock-time stretch (lock_time, 15 us) out of reach, and it stands in
+The jitter budget combines each pump and bias device as a signed amplitude over the three states of a
+cycle (UP on for the lead, both on for the reset pulse, UP off), so the shared bias chain's flicker, which
+moves Iup and Ioff together, nearly cancels in lock. From the tables of b6c4a37 (`python3 -m tq.budget` at 788531e,
+model, estimates) the jitter is 1.75, 2.04 and 1.56 ps at tt, slow and fast. At tt the pump (1.17 ps) and
+the bias (1.16 ps) still lead, ahead of the MASH (0.51 ps), the filter (0.19 ps) and the oscillator
+(0.18 ps). White noise is weighted by the duty as power, which bounds the bias chain's share from above,
+because that noise is also slow beside the 104 MHz cycle (Design notes, section Noise and spur budget).
+The band search is what keeps the lock-time stretch (lock_time, 15 us) out of reach, and it stands in
 signoff/pending as lock_search_time. The logic's timing through the stock OpenROAD flow is not run yet,
 so rows logic_setup, logic_hold and logic_routed stand in signoff/pending.
 
