@@ -2,12 +2,11 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from tq import modelparams
+from tq import modelparams, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
@@ -185,11 +184,6 @@ def lock_time(params_path, folder):
     return figures["lock_time_us"] * 1e-6
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench around the model at the three corners' tables")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
@@ -205,7 +199,7 @@ def main(argv=None):
         for corner in CORNERS:
             check_table(Path(args.params) / f"{corner}.txt", tree)
         binary = build(folder)
-        print(f"build_cpu_s = {cpu_seconds():.1f}")
+        print(f"build_cpu_s = {spice.cpu_seconds():.1f}")
         for corner in CORNERS:
             figures, records = parse(run(binary, Path(args.params) / f"{corner}.txt", folder, corner))
             for kind, fields in records:
@@ -223,7 +217,7 @@ def main(argv=None):
     except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_total_s = {cpu_seconds():.1f}")
+    print(f"cpu_total_s = {spice.cpu_seconds():.1f}")
     print(f"failures = {total:.0f}")
     return 0
 

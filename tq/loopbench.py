@@ -10,9 +10,9 @@ import numpy as np
 
 from tq import loop as loopmodel
 from tq import mash, measure, spice
-from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, compile_mash, cpu_seconds, locked_state, mash_model, \
-    mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, tq_lf_sizes
-from tq.loopdeck import check_modulus_moved
+from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, check_modulus_moved, compile_mash, cpu_seconds, \
+    locked_state, mash_model, mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, \
+    tq_lf_sizes
 
 LO_MHZ = 2440.0                  # a fractional channel inside the band
 STEP = 0.3e-9

@@ -11,9 +11,8 @@ from tq import loop as loopmodel
 from tq import mash, measure, spice
 from tq.loopbench import HISTORY, LOCAL_CHORD, MASH_START, REF_DELAY, STEP, WINDOW_MARGIN, Run, filter_at_corner, \
     frequency, history_excess, judge, lead_error, loop_filter, phase_error, pump, run_length, static_lead, tune
-from tq.loopdeck import F_REF, T_REF, Filter, channel, cpu_seconds, compile_mash, locked_state, mash_model, \
-    propagate, pwl_clock, read_waves
-from tq.loopdeck import check_modulus_moved
+from tq.loopdeck import F_REF, T_REF, Filter, channel, check_modulus_moved, cpu_seconds, compile_mash, \
+    locked_state, mash_model, propagate, pwl_clock, read_waves
 
 LO_MHZ = 2440.0
 VA_SOURCE = spice.ROOT / "model/tq_phase.va"
