@@ -4,6 +4,7 @@ TumbleQuad quadrature bench: oscillator into tq_quad, three trim codes in turn
 .param tstop={tosc+3*tseg}
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 
 * SUPPLIES AND BIAS
 Vosc vdd_osc 0 {vdd_osc}
@@ -57,20 +58,9 @@ Ikick 0 outp pulse(0 200u 0.2n 20p 20p 50p 1)
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
 
-* QUADRATURE PATH
-XQUAD outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c ib_cml
-+ vdd_quad 0 tq_quad
-
-* FIRST MMD CELL ON I, DIVIDING BY TWO
-XMMD1 ip in 0 0 mmd_modout mmd_o ib_cml vdd 0 tq_dv23cml
-Cwmo mmd_o 0 25f  ; wire and the clock gates of the next cell
-Cwmm mmd_modout 0 5f
-
-* MIXER LOADS
-XLIP lo_ip 0 tq_mixer_load
-XLIN lo_in 0 tq_mixer_load
-XLQP lo_qp 0 tq_mixer_load
-XLQN lo_qn 0 tq_mixer_load
+* QUADRATURE PATH, FIRST MMD CELL AND MIXER LOADS
+XLOAD outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c ib_cml
++ vdd_quad vdd 0 tq_osc_load
 
 * Break the symmetric start of the divider; a simulator has no noise to do it.
 .ic v(ip)=1.1 v(in)=0.9

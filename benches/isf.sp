@@ -1,4 +1,7 @@
 TumbleQuad impulse sensitivity: small charge kicks across the running tank
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 .param b4=1 b3=0 b2=0 b1=0 b0=0 vt=0.6 tsettle=20n tspace=1.5n kicks=24
 .param ikick=0.5m wkick=10p edge=5p maxstep=1p
 .param tstop={tsettle+(kicks+0.6)*tspace}
@@ -27,16 +30,11 @@ Vt vt_s 0 {vt}
 Rt vt_s vtune 1k
 Cwvt vtune 0 20f
 
-* OSCILLATOR, COIL AND DIVIDER
+* OSCILLATOR, COIL AND LOAD
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Cwckp outp 0 30f
-Cwckn outn 0 30f
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+* trim code 16, the register's reset value and the loop's
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 * KICKS
 * One short pulse at 0.1 ns starts the oscillator. The kicks then come every tspace, which is

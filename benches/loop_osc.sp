@@ -4,6 +4,7 @@ TumbleQuad loaded oscillator at one band and tuning voltage
 
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -38,19 +39,10 @@ Rb0h hi b0 {floor(band/1)-2*floor(band/2) ? 1 : 1e12}
 Rb0l lo b0 {floor(band/1)-2*floor(band/2) ? 1e12 : 1}
 Ren hi en 1
 
-* OSCILLATOR, COIL AND QUADRATURE PATH
-* The first MMD cell on I is the loop's load there; it divides by two with p low.
+* OSCILLATOR, COIL AND LOAD
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn hi lo lo lo lo ib_div ib_c2c ib_cml vdd 0 tq_quad
-Xcml ip in lo mod2 mod1 o1 ib_cml vdd 0 tq_dv23cml
-Cwmod1 mod1 0 5f
-Cwo1 o1 0 20f
-Rmod2 lo mod2 1
-Xload_ip lo_ip 0 tq_mixer_load
-Xload_in lo_in 0 tq_mixer_load
-Xload_qp lo_qp 0 tq_mixer_load
-Xload_qn lo_qn 0 tq_mixer_load
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn hi lo lo lo lo ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 .options method=trap rshunt=1e9
 .tran {maxstep} {tstop} 0 {maxstep}

@@ -1,4 +1,6 @@
 TumbleQuad divide-by-two and MMD from a tank-like clock: oscillator crossing to the divided edge
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
 .param fosc=4.9e9 amp=0.28 tstop=30n maxstep=5p p3=0 p2=1 p1=1 p0=1 gsteps=0 iterations=100
 .csparam gsteps={gsteps}
 .csparam iterations={iterations}
@@ -20,15 +22,14 @@ Vckp ckp_s 0 SIN({vdd_osc} {amp} {fosc} 0 0 90)
 Vckn ckn_s 0 SIN({vdd_osc} {amp} {fosc} 0 0 270)
 Rckp ckp_s outp 150
 Rckn ckn_s outn 150
-Cwckp outp 0 30f
-Cwckn outn 0 30f
 
-* DIVIDE-BY-TWO AND MMD
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+* QUADRATURE PATH AND MMD
+* As in tq_analog: tq_quad at trim code 16 (the register's reset value) with its mixer loads, the MMD on I.
+Xquad outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd 0 tq_quad
+Xload_ip lo_ip 0 tq_mixer_load
+Xload_in lo_in 0 tq_mixer_load
+Xload_qp lo_qp 0 tq_mixer_load
+Xload_qn lo_qn 0 tq_mixer_load
 Vp3 p3_s 0 {p3*vdd}
 Vp2 p2_s 0 {p2*vdd}
 Vp1 p1_s 0 {p1*vdd}

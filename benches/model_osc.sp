@@ -1,4 +1,7 @@
 TumbleQuad oscillator for the model: bank bits, tuning steps or start-up, from a schedule in one transient
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 .param tstop=100n maxstep=4p
 .param temp_run=27
 .csparam temp_run={temp_run}
@@ -28,18 +31,13 @@ Vmeter vt_s vt_m 0
 Rt vt_m vtune 200
 Cwvt vtune 0 20f
 
-* OSCILLATOR, COIL AND DIVIDER
+* OSCILLATOR, COIL AND LOAD
 * A seeded random current of 1 uA rms starts the oscillator.
 Inoise 0 outp dc 0 trrandom(2 10p 0 1u)
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Cwckp outp 0 30f
-Cwckn outn 0 30f
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+* trim code 16, the register's reset value and the loop's
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 .options method=trap rshunt=1e9
 .tran {maxstep} {tstop} 0 {maxstep}

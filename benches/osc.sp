@@ -1,4 +1,7 @@
 TumbleQuad oscillator bench: every band at three tuning voltages, then supply pushing
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 .param tstart=20n dwell=2.6n slow=0.7n tlevel=12n tpush=12n edge=100p maxstep=4p
 .param vlow=0.35 vmid={vdd/2} vtop={vdd-0.35}
 
@@ -111,18 +114,12 @@ Rref_sh vdd iref 100meg
 Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
 Ren vdd en 2k
 
-* OSCILLATOR, COIL AND DIVIDER
+* OSCILLATOR, COIL AND LOAD
 * A 10 fC kick stands in for the noise that starts a real oscillator.
 Ikick 0 outp pulse(0 200u 0.2n 20p 20p 50p 1)
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Cwckp outp 0 30f
-Cwckn outn 0 30f
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn 0 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 .options method=trap
 .tran {maxstep} {tstop} 0 {maxstep}

@@ -1,4 +1,7 @@
 TumbleQuad pump bench: PFD, pump and filter into the running oscillator, DIV from a file of edges at the measured lead
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 .param vt0=0.6 b4=1 b3=0 b2=0 b1=0 b0=0 per=9.615n tstop=200n maxstep=4p
 
 * SUPPLIES AND BIAS
@@ -37,7 +40,7 @@ Cwcp lfin 0 20f
 Xlf lfin vtune hold vdd 0 tq_lf
 Cwvt vtune 0 20f
 
-* OSCILLATOR, COIL AND DIVIDER
+* OSCILLATOR, COIL AND LOAD
 Vb4 b4_s 0 {b4*vdd}
 Vb3 b3_s 0 {b3*vdd}
 Vb2 b2_s 0 {b2*vdd}
@@ -52,13 +55,8 @@ Rb0 b0_s b0 2k
 Inoise 0 outp dc 0 trrandom(2 10p 0 1u)
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Cwckp outp 0 30f
-Cwckn outn 0 30f
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+* trim code 16, the register's reset value and the loop's
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 .ic v(lfin)={vt0} v(out)={vt0} v(vtune)={vt0} v(xlf.n1)={vt0}
 * the PFD's precharged nodes have no DC level, so both flops start reset

@@ -1,4 +1,7 @@
 Oscillator at one band: start-up, local gain, vtune load and supply pushing
+.include $ROOT/cells/top/tq_quad.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/benches/osc_load.spice
 .param band=16 tstart=60n tphase=25n delta=0.05 edge=100p maxstep=4p
 .param b4={floor(band/16)-2*floor(band/32)} b3={floor(band/8)-2*floor(band/16)}
 + b2={floor(band/4)-2*floor(band/8)} b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}
@@ -36,20 +39,15 @@ Vt vt_s 0 pwl(0 {vmid} {t1} {vmid} {t1+edge} {vmid+delta} {t2} {vmid+delta} {t2+
 Rt vt_s vtune 1k
 Cwvt vtune 0 20f
 
-* OSCILLATOR, COIL AND DIVIDER
+* OSCILLATOR, COIL AND LOAD
 Bvd vd 0 v=v(outp)-v(outn)
 * A random current of 1 uA rms, a little above the tank's own thermal noise,
 * starts the oscillator.
 Inoise 0 outp dc 0 trrandom(2 10p 0 1u)
 Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
-Cwckp outp 0 30f
-Cwckn outn 0 30f
-Xdiv outp outn ip in qp qn 0 0 0 0 0 ib_div vdd 0 tq_div2
-Cwip ip 0 20f
-Cwin in 0 20f
-Cwqp qp 0 20f
-Cwqn qn 0 20f
+* trim code 16, the register's reset value and the loop's
+Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
 * MEASURES
 * Start-up: en at 2 ns to the first swing of 0.8 Vpp differential.

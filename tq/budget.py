@@ -14,7 +14,7 @@ ISF_DECK = spice.ROOT / "benches/isf.sp"
 OSC_NOISE_DECK = spice.ROOT / "benches/noise_osc.sp"
 PUMP_NOISE_DECK = spice.ROOT / "benches/noise_cp.sp"
 DIV_NOISE_DECK = spice.ROOT / "benches/noise_div.sp"
-OSC_CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2"]
+OSC_CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2", "tq_c2c", "tq_dv23cml"]
 PUMP_CELLS = ["tq_bias", "tq_cp", "tq_lf"]
 
 CHANNELS_HZ = np.append(np.arange(2400, 2484) * 1e6, 2483.5e6)

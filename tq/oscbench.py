@@ -6,7 +6,7 @@ import numpy as np
 from tq import measure, spice
 
 SWEEP_DECK = spice.ROOT / "benches/osc.sp"
-CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2"]
+CELLS = ["tq_bias", "tq_vco", "tq_coil", "tq_div2", "tq_c2c", "tq_dv23cml"]
 
 BANDS = 32
 ROWS = (0, 2, 1)                 # vlow, vtop, then vmid

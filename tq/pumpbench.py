@@ -8,7 +8,7 @@ from tq import measure, spice
 LOCK_DECK = spice.ROOT / "benches/pump.sp"
 CURVE_DECK = spice.ROOT / "benches/pump_curve.sp"
 VCO_DECK = spice.ROOT / "benches/pump_vco.sp"
-CELLS = ["tq_bias", "tq_pfd", "tq_cp", "tq_lf", "tq_vco", "tq_coil", "tq_div2"]
+CELLS = ["tq_bias", "tq_pfd", "tq_cp", "tq_lf", "tq_vco", "tq_coil", "tq_div2", "tq_c2c", "tq_dv23cml"]
 
 PERIOD = 9.615e-9                # the decks' reference period (104 MHz)
 F_REF = 1 / PERIOD
