@@ -354,3 +354,63 @@ def test_lead_from_charge_garbled_fails():
         loopbench.lead_from_charge(fit, 0.08e-18, 1e-18, np.zeros(4), np.zeros(5), np.zeros(5))
     with pytest.raises(measure.MeasureError):
         loopbench.lead_from_charge(fit, 0.08e-18, 1e-18, np.full(5, np.nan), np.zeros(5), np.zeros(5))
+
+
+# BAND AND LOCK VOLTAGE
+
+def stand_in_oscillator(gain=180e6, curvature=0.0):
+    """Bands 20 MHz apart, 4.53 GHz at band 0 and 0.6 V; no ngspice."""
+    calls = []
+
+    def frequency(run, band, vtune):
+        calls.append((band, round(vtune, 4)))
+        x = vtune - 0.6
+        return 4.53e9 + 20e6 * band + gain * x + curvature * x ** 2, 1e-9 * band
+
+    return frequency, calls
+
+
+@pytest.mark.parametrize("band, offset", [(31, 12e6), (0, -12e6)])
+def test_tune_beyond_every_band_takes_the_end_band(monkeypatch, band, offset):
+    frequency, calls = stand_in_oscillator()
+    monkeypatch.setattr(loopbench, "frequency", frequency)
+    target = 4.53e9 + 20e6 * band + offset
+    found, v_lock, gain, _ = loopbench.tune(None, target, 1.2)
+    assert found == band
+    assert v_lock == pytest.approx(0.6 + offset / 180e6, abs=1e-6)
+    assert gain == pytest.approx(180e6, rel=1e-6)
+    assert all(b == band for b, _ in calls[-2:])
+    found, v_guess, _, _ = loopbench.tune(None, target, 1.2, chord=False)
+    assert found == band
+    assert v_guess == pytest.approx(0.6 + offset / loopbench.NOMINAL_GAIN)
+
+
+def test_tune_beyond_band_31_moves_the_chord_to_the_lock_voltage(monkeypatch):
+    # 120 MHz/V falling to 50 MHz/V at the lock voltage: the nominal gain's guess is 100 mV short
+    frequency, calls = stand_in_oscillator(gain=120e6, curvature=-150e6)
+    monkeypatch.setattr(loopbench, "frequency", frequency)
+    target = 4.53e9 + 20e6 * 31 + 20e6
+    found, v_lock, _, _ = loopbench.tune(None, target, 1.2)
+    exact = 0.6 + (120 - np.sqrt(120 ** 2 - 4 * 150 * 20)) / 300
+    assert found == 31
+    assert v_lock == pytest.approx(exact, abs=5e-3)
+    assert len({v for b, v in calls if b == 31}) >= 5
+
+
+@pytest.mark.parametrize("offset", [60e6, -60e6])
+def test_tune_outside_the_window_fails(monkeypatch, offset):
+    frequency, _ = stand_in_oscillator()
+    monkeypatch.setattr(loopbench, "frequency", frequency)
+    target = 4.53e9 + (20e6 * 31 if offset > 0 else 0) + offset
+    with pytest.raises(measure.MeasureError, match="outside the tuning window"):
+        loopbench.tune(None, target, 1.2)
+    with pytest.raises(measure.MeasureError, match="outside the tuning window"):
+        loopbench.tune(None, target, 1.2, chord=False)
+
+
+def test_tune_inside_the_bands_keeps_the_nearest(monkeypatch):
+    frequency, _ = stand_in_oscillator()
+    monkeypatch.setattr(loopbench, "frequency", frequency)
+    found, v_lock, _, _ = loopbench.tune(None, 4.53e9 + 20e6 * 19 + 7e6, 1.2)
+    assert found == 19
+    assert v_lock == pytest.approx(0.6 + 7e6 / 180e6, abs=1e-6)

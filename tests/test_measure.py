@@ -479,6 +479,43 @@ def test_ripple_amplitude_of_a_fast_tone():
     assert measure.ripple_amplitude(t, v, f, 0.5e-9, 20) == pytest.approx(3e-3, rel=0.01)
 
 
+def locked_vtune(f_double, phase, stop=12 * T_REF):
+    """vtune in lock as the simulator writes it: a 5 mV tone at fref and a 25 mV ripple at twice
+    the oscillator's frequency, on time steps from 0.2 to 4 ps that shrink around each REF edge."""
+    steps = np.random.default_rng(7).uniform(0.5e-12, 4e-12, int(2 * stop / 2e-12))
+    t = np.cumsum(steps)
+    t = t[t < stop]
+    edges = np.arange(0, stop, T_REF) + 2e-9
+    fine = np.concatenate([e + np.arange(-200e-12, 200e-12, 0.2e-12) for e in edges])
+    t = np.union1d(t[np.min(np.abs(t[:, None] - edges[None, :]), axis=1) > 200e-12], fine[fine < stop])
+    v = 0.6 + 1e-3 * t / stop + 5e-3 * np.sin(2 * np.pi * t / T_REF + 0.4) \
+        + 25e-3 * np.sin(2 * np.pi * f_double * t + phase)
+    return t, v
+
+
+@pytest.mark.parametrize("f_double", [9.63e9, 9.69e9, 9.80e9, 9.98e9])
+@pytest.mark.parametrize("phase", [0.0, 1.3, 2.9, 4.4])
+def test_ripple_amplitude_rejects_the_oscillator_ripple(f_double, phase):
+    t, v = locked_vtune(f_double, phase)
+    tone = measure.ripple_amplitude(t, v, 1 / T_REF, 4 * T_REF, 5)
+    assert 20 * np.log10(tone / 5e-3) == pytest.approx(0, abs=0.2)
+
+
+def test_ripple_amplitude_takes_repeated_time_points():
+    t, v = locked_vtune(9.8e9, 1.0)
+    twice = np.sort(np.concatenate((t, t[::500])))
+    again = np.interp(twice, t, v)
+    assert measure.ripple_amplitude(twice, again, 1 / T_REF, 4 * T_REF, 5) == \
+        pytest.approx(measure.ripple_amplitude(t, v, 1 / T_REF, 4 * T_REF, 5), rel=1e-9)
+
+
+def test_ripple_amplitude_reads_the_oscillator_ripple_beside_the_tone():
+    f_double = 9.8e9
+    t, v = locked_vtune(f_double, 1.0)
+    cycles = int(5 * T_REF * f_double) - 1
+    assert measure.ripple_amplitude(t, v, f_double, 4 * T_REF, cycles) == pytest.approx(25e-3, rel=0.01)
+
+
 @pytest.mark.parametrize("start, cycles", [(-1e-9, 8), (2 * T_REF, 40), (2 * T_REF, 2.5)])
 def test_ripple_amplitude_bad_window_fails(start, cycles):
     t, v = ripple_wave(2e-3, 104e6, 12 * T_REF)

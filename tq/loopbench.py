@@ -38,6 +38,8 @@ BAND_STEP = 20e6
 NEAREST = 6e6                    # a band this close to the target at vdd/2 is the nearest: bench osc reads
                                  # no band step under 15 MHz at tt, slow or fast, so no neighbour is closer
 LOCAL_CHORD = 0.035              # V below the lock voltage for the oscillator's gain: about what the step sweeps
+CHORD_REACH = 0.025              # V from the chord's upper end to the lock voltage, at most, on band 31 or 0
+CHORD_TRIES = 3
 REF_DELAY = 109e-12              # bench source to ref at the PFD (200 ohm and sg13g2_buf_2)
 
 VARACTOR_LOAD = 0.63e-12         # the oscillator's small-signal load on vtune at typical
@@ -101,11 +103,13 @@ def frequency(run, band, vtune):
 def tune(run, f_target, vdd, chord=True):
     """Band nearest the target at vdd/2, as the band search keeps it, then the lock voltage, the
     oscillator's gain just below it and the current it draws from vtune there. Without the chord
-    the lock voltage comes from a nominal gain."""
+    the lock voltage comes from a nominal gain. A target beyond every band at vdd/2 takes band 31
+    or band 0, as the search does, and only a lock voltage outside the tuning window fails."""
     mid = vdd / 2
     step = BAND_STEP
     band = int(np.clip(16 + round((f_target - BAND16) / step), 0, 31))
     measured = {}
+    beyond = False
     while True:
         if band not in measured:
             measured[band] = frequency(run, band, mid)
@@ -114,7 +118,8 @@ def tune(run, f_target, vdd, chord=True):
         below = measured[band][0] <= f_target
         neighbour = band + 1 if below else band - 1
         if not 0 <= neighbour <= 31:
-            raise measure.MeasureError(f"no band brackets {f_target / 1e6:.1f} MHz at vdd/2")
+            beyond = True
+            break
         if neighbour in measured and (measured[neighbour][0] <= f_target) != below:
             band = min((band, neighbour), key=lambda b: abs(measured[b][0] - f_target))
             break
@@ -127,7 +132,9 @@ def tune(run, f_target, vdd, chord=True):
 
     points = {mid: measured[band]}
     if not chord:
-        return band, mid + (f_target - measured[band][0]) / NOMINAL_GAIN, None, measured[band][1]
+        v_lock = mid + (f_target - measured[band][0]) / NOMINAL_GAIN
+        in_window(v_lock, band, f_target, vdd)
+        return band, v_lock, None, measured[band][1]
 
     # The tuning curve bends within tens of millivolts, so the gain is the chord over the
     # LOCAL_CHORD below the lock voltage. The cycle mean of vtune falls by up to 38 mV after the
@@ -135,21 +142,34 @@ def tune(run, f_target, vdd, chord=True):
     # 50 mV. The nominal gain places the chord: with the band at most about 12 MHz from the
     # target at vdd/2 and a gain of 120 to 210 MHz/V it lands within about 25 mV. The lock
     # voltage then comes from the chord. A point within 10 mV of an end is taken as it stands.
+    # On band 31 or 0 the target can lie farther off, so there the chord moves to the lock
+    # voltage until it lands within CHORD_REACH of its upper end.
     v_guess = mid + (f_target - points[mid][0]) / NOMINAL_GAIN
-    ends = []
-    for v in (v_guess - LOCAL_CHORD, v_guess):
-        near = min(points, key=lambda u: abs(u - v))
-        if abs(near - v) > 0.01:
-            near = v
-            points[v] = frequency(run, band, v)
-        ends.append(near)
-    (f_a, i_a), (f_b, i_b) = points[ends[0]], points[ends[1]]
-    gain = (f_b - f_a) / (ends[1] - ends[0])
-    if gain <= 0:
-        raise measure.MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
-    v_lock = ends[1] + (f_target - f_b) / gain
+    for _ in range(CHORD_TRIES if beyond else 1):
+        ends = []
+        for v in (v_guess - LOCAL_CHORD, v_guess):
+            near = min(points, key=lambda u: abs(u - v))
+            if abs(near - v) > 0.01:
+                near = v
+                points[v] = frequency(run, band, v)
+            ends.append(near)
+        (f_a, i_a), (f_b, i_b) = points[ends[0]], points[ends[1]]
+        gain = (f_b - f_a) / (ends[1] - ends[0])
+        if gain <= 0:
+            raise measure.MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+        v_lock = ends[1] + (f_target - f_b) / gain
+        if abs(v_lock - ends[1]) <= CHORD_REACH or not 0 < v_lock < vdd:
+            break
+        v_guess = v_lock
+    in_window(v_lock, band, f_target, vdd)
     leak = i_b + (i_b - i_a) * (v_lock - ends[1]) / (ends[1] - ends[0])
     return band, v_lock, gain, leak
+
+
+def in_window(v_lock, band, f_target, vdd):
+    if not WINDOW_MARGIN <= v_lock <= vdd - WINDOW_MARGIN:
+        raise measure.MeasureError(f"{f_target / 1e6:.1f} MHz locks band {band} at {v_lock:.3f} V, outside the "
+                                   f"tuning window {WINDOW_MARGIN:.2f} to {vdd - WINDOW_MARGIN:.2f} V")
 
 
 # PUMP

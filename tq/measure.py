@@ -378,6 +378,25 @@ def charge(t, i, start, stop, baseline=0.0):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
 
 
+def start_up_time(t, v, since, stop, fraction=0.9, settled_cycles=10, spread=0.03):
+    """Time from since to the first cycle of v whose peak-to-peak swing reaches the fraction of
+    its settled swing, the mean of the last five cycles before stop. Those last settled_cycles
+    must agree within the spread (a fraction), or the swing is still moving."""
+    edges = rising_edges(t, v, 0.0)
+    edges = edges[(edges >= since) & (edges <= stop)]
+    if len(edges) < settled_cycles + 1:
+        raise MeasureError(f"{len(edges)} cycles from {since:.4g} to {stop:.4g} s: the oscillator does not start")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bounds = np.searchsorted(t, edges)
+    swing = np.array([np.ptp(v[a:b + 1]) for a, b in zip(bounds[:-1], bounds[1:])])
+    settled = float(np.mean(swing[-5:]))
+    if settled <= 0 or np.ptp(swing[-settled_cycles:]) > spread * settled:
+        raise MeasureError(f"swing still moving before {stop:.4g} s: {np.ptp(swing[-settled_cycles:]):.3g} V "
+                           f"over the last {settled_cycles} cycles")
+    return float(edges[np.flatnonzero(swing >= fraction * settled)[0]] - since), settled
+
+
 # PUMP
 
 def cycle_charges(t, i, bounds):
@@ -395,21 +414,52 @@ def cycle_charges(t, i, bounds):
     return np.diff(running[np.searchsorted(times, bounds)])
 
 
-def ripple_amplitude(t, v, frequency, start, cycles, points_per_cycle=32):
+def _segment_fourier(tau, u, frequency):
+    """Integral of exp(-j 2 pi frequency tau) times u, with u straight between its points."""
+    step = np.diff(tau)
+    a = 2j * np.pi * frequency * step
+    small = np.abs(a) < 1e-2
+    safe = np.where(small, 1.0, a)
+    e = np.exp(-safe)
+    first = np.where(small, 0.5 - a / 6 + a ** 2 / 24 - a ** 3 / 120, (safe - 1 + e) / safe ** 2)
+    second = np.where(small, 0.5 - a / 3 + a ** 2 / 8 - a ** 3 / 30, (1 - e * (1 + safe)) / safe ** 2)
+    phase = np.exp(-2j * np.pi * frequency * tau[:-1])
+    return np.sum(step * phase * (u[:-1] * first + u[1:] * second))
+
+
+def ripple_amplitude(t, v, frequency, start, cycles):
     """Peak amplitude of the tone at a frequency in v over a whole number of its cycles from
-    start, with the straight line through the window removed first (a locked vtune drifts)."""
-    t, v = _finite_wave(t, v)
-    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
-        raise MeasureError("ripple: need a positive frequency and a whole number of cycles")
-    stop = start + cycles / frequency
+    start, with the least-squares line through the window removed first (a locked vtune drifts).
+
+    The waveform is taken as straight between the simulator's time points and integrated
+    exactly under a Hann window. Sampling it at a few points a cycle would fold vtune's ripple
+    at twice the oscillator's frequency onto the tone, by an amount that depends on the
+    oscillator's phase and so moves from run to run."""
+    t, v = _finite_wave(t, v, repeats=True)
+    if frequency <= 0 or cycles < 2 or int(cycles) != cycles:
+        raise MeasureError("ripple: need a positive frequency and a whole number of cycles, at least two")
+    span = cycles / frequency
+    stop = start + span
     if start < t[0] or stop > t[-1]:
         raise MeasureError("ripple: window outside the waveform")
-    points = int(cycles * points_per_cycle)
-    grid = start + np.arange(points) / (points_per_cycle * frequency)
-    samples = np.interp(grid, t, v)
-    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
-    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * grid)) * 2 / points
-    return float(abs(phasor))
+    keep = (t > start) & (t < stop)
+    tau = np.concatenate(([start], t[keep], [stop])) - start
+    u = np.concatenate(([np.interp(start, t, v)], v[keep], [np.interp(stop, t, v)]))
+
+    # straight line, from the exact integrals of u and of u times the centred time
+    step = np.diff(tau)
+    centred = tau - span / 2
+    mean = np.sum(step * (u[:-1] + u[1:]) / 2) / span
+    moment = np.sum(step * (u[:-1] * (2 * centred[:-1] + centred[1:])
+                            + u[1:] * (centred[:-1] + 2 * centred[1:])) / 6)
+    u = u - mean - moment / (span ** 3 / 12) * centred
+
+    # Hann window as three shifted tones
+    spacing = 1 / span
+    phasor = (0.5 * _segment_fourier(tau, u, frequency)
+              - 0.25 * _segment_fourier(tau, u, frequency - spacing)
+              - 0.25 * _segment_fourier(tau, u, frequency + spacing))
+    return float(4 * abs(phasor) / span)
 
 
 def fm_spur_dbc(amplitude, kvco, f_mod, division=2):

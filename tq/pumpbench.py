@@ -145,7 +145,7 @@ def lock_run(corner, folder, vt0, lead0, kvco):
     f_osc = measure.mean_frequency(measure.rising_edges(t, vd, 0.0), start, edges[-1])
     tones = {n: measure.ripple_amplitude(t, vtune, n * F_REF, start, n * LOCK_READ) for n in HARMONICS}
     fast_cycles = int(LOCK_READ * PERIOD * 2 * f_osc) - 1
-    fast = measure.ripple_amplitude(t, vtune, 2 * f_osc, start, fast_cycles, points_per_cycle=16)
+    fast = measure.ripple_amplitude(t, vtune, 2 * f_osc, start, fast_cycles)
     spurs = {n: measure.fm_spur_dbc(tones[n], kvco, n * F_REF) for n in HARMONICS}
     charge = measure.cycle_charges(t, current, edges)[LOCK_CYCLES - LOCK_READ:]
     inside = (t >= start) & (t <= edges[-1])

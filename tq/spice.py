@@ -54,6 +54,11 @@ def read_text(path):
     return _read_once(path)
 
 
+# Without a seed ngspice draws trrandom from the clock, so two runs of one deck differ. Signoff's
+# nominal header carries this seed, and a mismatch sample replaces it with its own.
+NOMINAL_SEED = ".option seed=1"
+
+
 def header_text(corner="tt"):
     """The corner's model lines: signoff's header when it gave one, else our own."""
     path = os.environ.get("SIGNOFF_HEADER")
@@ -71,6 +76,7 @@ def header_text(corner="tt"):
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
         f".param vdd_osc={c['vdd_osc']}",
+        NOMINAL_SEED,
     ]
     return "\n".join(lines) + "\n"
 
@@ -239,6 +245,8 @@ def mismatch_deck(deck, corner, seed):
         raise SpiceError(f"no {corner} header after the deck's title line to replace")
     lines = []
     for line in header.splitlines():
+        if line == NOMINAL_SEED:
+            continue
         match = re.match(r"(\.lib \S+corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", line)
         lines.append(match.group(1) + "_mismatch" if match else line)
     return title + "\n" + "\n".join(lines) + f"\n.option seed={seed}\n" + rest[len(header):]
