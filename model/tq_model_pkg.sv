@@ -4,6 +4,7 @@ package tq_model_pkg;
 
   localparam int MAX_POINTS = 64;
   localparam int BANDS = 32;
+  localparam int TRIM_CODES = 32;
 
   // CORNER
   real vdd, fref_hz, temp_c;
@@ -16,6 +17,12 @@ package tq_model_pkg;
   real osc_table [BANDS][MAX_POINTS];
   real osc_tc_per_k, osc_start_s;
   real band_settle_s = 4e-9;      // base bias and switched plates after a band change
+
+  // TRIM PULL
+  int  table_trim;                // trim code of the band table
+  int  trim_points;
+  int  trim_code [TRIM_CODES];
+  real trim_hz [TRIM_CODES];      // one band at vdd/2 at each code
 
   // FILTER AND HOLD
   real hold_v, hold_tau_s;
@@ -49,6 +56,8 @@ package tq_model_pkg;
     real value;
     load_errors = 0;
     charge_curves = 0;
+    trim_points = 0;
+    table_trim = -1;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fail_load({"cannot open ", path});
@@ -88,6 +97,18 @@ package tq_model_pkg;
       index = digits.atoi();
       if (count != osc_points) fail_load({"band table length for ", key});
       for (int i = 0; i < count; i++) osc_table[index][i] = values[i];
+    end
+    else if (key == "osc_table_trim_code") table_trim = int'(values[0]);
+    else if (key == "osc_trim_code") begin
+      if (count > TRIM_CODES) fail_load("more trim codes than the register has");
+      else begin
+        trim_points = count;
+        for (int i = 0; i < count; i++) trim_code[i] = int'(values[i]);
+      end
+    end
+    else if (key == "osc_trim_hz") begin
+      if (count != trim_points) fail_load("trim list length for osc_trim_hz");
+      else for (int i = 0; i < count; i++) trim_hz[i] = values[i];
     end
     else if (key == "osc_tc_per_k") osc_tc_per_k = values[0];
     else if (key == "osc_start_s") osc_start_s = values[0];
@@ -132,6 +153,23 @@ package tq_model_pkg;
     if (r1 <= 0 || c1 <= 0 || c2 <= 0 || r3 <= 0 || c3 <= 0 || hold_tau_s <= 0) fail_load("filter incomplete");
     for (int b = 0; b < BANDS; b++)
       if (osc_table[b][0] <= 0) fail_load($sformatf("band %0d missing", b));
+    check_trim();
+  endfunction
+
+  function automatic void check_trim();
+    bit table_found = 1'b0;
+    if (trim_points < 2) begin
+      fail_load("no trim table");
+      return;
+    end
+    if (trim_code[0] != 0 || trim_code[trim_points - 1] != TRIM_CODES - 1)
+      fail_load("trim codes do not run from 0 to 31");
+    for (int i = 0; i < trim_points; i++) begin
+      if (i > 0 && trim_code[i] <= trim_code[i - 1]) fail_load("trim codes not rising");
+      if (trim_hz[i] <= 0) fail_load("trim frequency missing");
+      if (trim_code[i] == table_trim) table_found = 1'b1;
+    end
+    if (!table_found) fail_load("the band table's trim code is not among the trim codes");
   endfunction
 
   // INTERPOLATION
@@ -144,6 +182,25 @@ package tq_model_pkg;
     while (i < osc_points - 2 && v > osc_vtune[i + 1]) i++;
     w = (v - osc_vtune[i]) / (osc_vtune[i + 1] - osc_vtune[i]);
     return osc_table[band][i] + w * (osc_table[band][i + 1] - osc_table[band][i]);
+  endfunction
+
+  // Each trim code adds its own capacitance to the tank, so its pull is taken as a change of
+  // 1 / f^2, interpolated between the measured codes, and applies to every band and tuning voltage.
+  function automatic real trim_inverse_square(real code);
+    int i;
+    real w, x0, x1;
+    i = 0;
+    while (i < trim_points - 2 && code > real'(trim_code[i + 1])) i++;
+    w = (code - real'(trim_code[i])) / real'(trim_code[i + 1] - trim_code[i]);
+    x0 = 1.0 / (trim_hz[i] * trim_hz[i]);
+    x1 = 1.0 / (trim_hz[i + 1] * trim_hz[i + 1]);
+    return x0 + w * (x1 - x0);
+  endfunction
+
+  function automatic real trimmed(real f, int code);
+    real added;
+    added = trim_inverse_square(real'(code)) - trim_inverse_square(real'(table_trim));
+    return f / $sqrt(1.0 + f * f * added);
   endfunction
 
   // which: 0 up, 1 down, 2 offset

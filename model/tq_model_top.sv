@@ -80,7 +80,7 @@ module tq_model_top #(
 
   // BLOCKS
   tq_osc osc (
-    .tick, .en, .band, .vtune, .temp, .shift, .freq_hz, .phase, .stamp_s
+    .tick, .en, .band, .trim, .vtune, .temp, .shift, .freq_hz, .phase, .stamp_s
   );
 
   tq_mmd mmd (

@@ -1,9 +1,10 @@
-// Oscillator as a frequency from the band table, integrated to a phase in cycles.
+// Oscillator as a frequency from the band table and the trim's pull, integrated to a phase in cycles.
 `timescale 1ns / 1fs
 module tq_osc (
   input  logic       tick,
   input  logic       en,
   input  logic [4:0] band,
+  input  logic [4:0] trim,        // the divider's skew trim, which loads the tank
   input  real        vtune,
   input  real        temp,        // C
   input  real        shift,       // fractional offset applied by the bench
@@ -19,7 +20,7 @@ module tq_osc (
   logic [4:0] band_now = '0, band_old = '0;
 
   function automatic real table_freq(logic [4:0] code, real v);
-    return osc_freq(int'(code), v) * (1.0 + osc_tc_per_k * (temp - temp_c)) * (1.0 + shift);
+    return trimmed(osc_freq(int'(code), v), int'(trim)) * (1.0 + osc_tc_per_k * (temp - temp_c)) * (1.0 + shift);
   endfunction
 
   initial begin

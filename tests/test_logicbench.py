@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 
 import pytest
 
@@ -10,7 +11,8 @@ def corner_values(curves=3):
               "vtune_clamp_v": [0.2, 1.0], "osc_vtune_v": [0.2 + 0.1 * k for k in range(9)]}
     for band in range(32):
         values[f"osc_band_{band:02d}_hz"] = [4.5e9 + 20e6 * band + 180e6 * 0.1 * k for k in range(9)]
-    values.update(osc_tc_per_k=-50e-6, osc_start_s=300e-9, hold_v=0.6, hold_tau_s=0.6e-6, lf_r1_ohm=32e3,
+    values.update(osc_table_trim_code=16, osc_trim_code=[0, 8, 16, 24, 31],
+                  osc_trim_hz=[4854.5e6, 4851.2e6, 4848.4e6, 4846.6e6, 4845.3e6], osc_tc_per_k=-50e-6, osc_start_s=300e-9, hold_v=0.6, hold_tau_s=0.6e-6, lf_r1_ohm=32e3,
                   lf_c1_f=50e-12, lf_c2_f=1e-12, lf_r3_ohm=15e3, lf_c3_f=0.64e-12,
                   cp_vout_v=[0.1, 0.3, 0.6, 0.9, 1.1], cp_iup_a=[67e-6] * 5, cp_idn_a=[67e-6] * 5,
                   cp_ioff_a=[10e-6] * 5, cp_lead_s=[-0.5e-9, 1.5e-9, 3e-9],
@@ -30,16 +32,105 @@ def test_model_input(tmp_path):
     assert float(lines["osc_band_31_hz"][1]) == pytest.approx(4.5e9 + 620e6)
     assert lines["cp_charge_c_2"][:2] == ["3", "-1.3e-13"]
     assert lines["window_v"] == ["2", "0.35", "0.85"]
+    assert lines["osc_table_trim_code"] == ["1", "16"]
+    assert lines["osc_trim_code"] == ["5", "0", "8", "16", "24", "31"]
+    assert float(lines["osc_trim_hz"][5]) == pytest.approx(4845.3e6)
     assert "vdd_osc" not in lines
+    names = list(lines)
+    assert names.index("osc_trim_code") < names.index("osc_trim_hz")
 
 
-def test_model_input_missing_key(tmp_path):
+@pytest.mark.parametrize("missing", ["cp_charge_c_1", "osc_table_trim_code", "osc_trim_code", "osc_trim_hz"])
+def test_model_input_missing_key(tmp_path, missing):
     values = corner_values()
-    del values["cp_charge_c_1"]
+    del values[missing]
     params = tmp_path / "tt.txt"
     modelparams.write(params, values)
     with pytest.raises(logicbench.BenchError):
         logicbench.model_input(params, tmp_path / "model.in")
+
+
+def test_model_input_trim_codes_short_of_the_register(tmp_path):
+    values = corner_values()
+    values["osc_trim_code"] = [0, 8, 16, 24, 28]
+    params = tmp_path / "tt.txt"
+    modelparams.write(params, values)
+    with pytest.raises(logicbench.BenchError, match="osc_trim_code"):
+        logicbench.model_input(params, tmp_path / "model.in")
+
+
+# THE MODEL'S LOADER
+
+LOADER = """module tb_load;
+  import tq_model_pkg::*;
+  initial begin
+    string path;
+    void'($value$plusargs("params=%s", path));
+    load(path);
+    $display("load_errors = %0d", load_errors);
+    if (load_errors == 0)
+      for (int code = 0; code < 32; code++)
+        $display("trim %0d %.6f %.6f", code, trimmed(4848.4e6, code), trimmed(5.29e9, code));
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def loader(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loader")
+    (folder / "tb_load.sv").write_text(LOADER)
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "tb_load", "-Mdir", str(folder / "obj"), "-o", "tb_load",
+               str(logicbench.ROOT / "model/tq_model_pkg.sv"), str(folder / "tb_load.sv")]
+    subprocess.run(command, check=True, capture_output=True, timeout=600)
+    return folder / "obj" / "tb_load"
+
+
+def load_table(loader, folder, values):
+    """The table in the bench's input form, without the checks of model_input, and what the
+    model's loader makes of it."""
+    target = folder / "model.in"
+    keys = logicbench.KEYS + ["cp_charge_c_0", "cp_charge_c_1", "cp_charge_c_2", "pfd_reset_s", "div_delay_s"]
+    lines = []
+    for key in keys:
+        if key in values:
+            items = values[key] if isinstance(values[key], list) else [values[key]]
+            lines.append(f"{key} {len(items)} " + " ".join(f"{item:.12g}" for item in items))
+    target.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([str(loader), f"+params={target}"], capture_output=True, text=True, timeout=60)
+    errors = [int(line.split()[-1]) for line in result.stdout.splitlines() if line.startswith("load_errors = ")]
+    assert len(errors) == 1, result.stdout
+    trims = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("trim ")]
+    return errors[0], {int(code): (float(low), float(high)) for code, low, high in trims}
+
+
+def test_loader_pulls_as_the_python_reader(loader, tmp_path):
+    values = corner_values()
+    errors, trims = load_table(loader, tmp_path, values)
+    assert errors == 0
+    assert sorted(trims) == list(range(32))
+    for code, (low, high) in trims.items():
+        assert low == pytest.approx(modelparams.trim_frequency(values, 4848.4e6, code), abs=1e-3)
+        assert high == pytest.approx(modelparams.trim_frequency(values, 5.29e9, code), abs=1e-3)
+    assert trims[16] == (4848.4e6, 5.29e9)
+
+
+@pytest.mark.parametrize("change", [
+    {"osc_table_trim_code": None}, {"osc_trim_code": None}, {"osc_trim_hz": None},
+    {"osc_trim_code": [0, 8, 16, 24, 30]}, {"osc_trim_code": [0, 16, 8, 24, 31]}, {"osc_table_trim_code": 12},
+    {"osc_trim_hz": [4854.5e6, 4851.2e6, 4848.4e6, 4846.6e6]},
+])
+def test_loader_fails_on_a_missing_or_garbled_trim(loader, tmp_path, change):
+    values = corner_values()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    errors, trims = load_table(loader, tmp_path, values)
+    assert errors > 0 and not trims
 
 
 LOG = """search corner=tt case=chan_2400.0 band=13 residual_steps=-0.119 residual_mhz=-1.133 search_us=27.95

@@ -79,7 +79,7 @@ def test_missing_or_reversed_bank_bit_fails():
 
 
 def test_effective_voltage_of_a_step():
-    steps = [("a", 0, 0.6, 0.0, 10e-9), ("b", 0, 0.45, 10e-9, 30e-9)]
+    steps = [modelbench.Step("a", 0, 0.6, 0.0, 10e-9), modelbench.Step("b", 0, 0.45, 10e-9, 30e-9)]
     seen = modelbench.effective_voltage(steps, 0.2, 5e-9, [10e-9, 15e-9, 30e-9])
     assert seen[0] == pytest.approx(0.6)
     assert seen[1] == pytest.approx(0.45 + 0.2 * 0.15 * np.exp(-1))
@@ -110,9 +110,50 @@ def test_readings_moved_to_their_levels():
 def test_schedule_reads_band0_at_every_level_and_each_bit():
     steps = modelbench.osc_schedule(1.2)
     levels = modelbench.osc_levels(1.2)
-    assert {v for name, band, v, *_ in steps if band == 0} == set(levels)
-    assert {band for name, band, *_ in steps if name in ("band31", "bits")} >= set(modelbench.BIT_CODES)
-    assert all(b[3] == a[4] for a, b in zip(steps, steps[1:]))
+    assert {s.vtune for s in steps if s.band == 0} == set(levels)
+    assert {s.band for s in steps if s.name in ("band31", "bits")} >= set(modelbench.BIT_CODES)
+    assert all(b.start == a.end for a, b in zip(steps, steps[1:]))
+
+
+def test_schedule_reads_each_trim_code_before_vtune_moves():
+    steps = modelbench.osc_schedule(1.2)
+    trims = [s for s in steps if s.name == "trim"]
+    assert [s.trim for s in trims] == list(modelbench.TRIM_CODES)
+    assert {(s.band, s.vtune) for s in trims} == {(modelbench.CHECK_BAND, 0.6)}
+    assert modelbench.TABLE_TRIM in modelbench.TRIM_CODES
+    assert modelbench.TRIM_CODES[0] == 0 and modelbench.TRIM_CODES[-1] == 31
+    # every step that the band table or the vtune load reads is at the table's code
+    assert all(s.trim == modelbench.TABLE_TRIM for s in steps if s.name != "trim")
+    first_move = min(k for k, s in enumerate(steps) if s.vtune != 0.6)
+    assert max(k for k, s in enumerate(steps) if s.name == "trim") < first_move
+
+
+def test_drive_rows_carry_the_trim_bits(tmp_path):
+    steps = [modelbench.Step("first", 16, 0.6, 0.0, 12e-9), modelbench.Step("trim", 16, 0.6, 12e-9, 15e-9, 5),
+             modelbench.Step("bits", 31, 0.6, 15e-9, 21e-9)]
+    modelbench.write_osc_drive(tmp_path, steps, enable_at=0.0)
+    rows = np.loadtxt(tmp_path / "model_osc_drive.txt")
+    # time, en, band bits 4 to 0, trim bits 4 to 0, vtune
+    assert rows.shape[1] == 13
+    assert list(rows[0, 1:]) == [1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0.6]
+    at_trim = rows[(rows[:, 0] > 12e-9) & (rows[:, 0] <= 15e-9)]
+    assert list(at_trim[0, 2:12]) == [1, 0, 0, 0, 0, 0, 0, 1, 0, 1]
+    assert list(rows[-1, 2:12]) == [1, 1, 1, 1, 1, 1, 0, 0, 0, 0]
+
+
+def test_trim_spans_grow_with_the_band():
+    volts = list(np.linspace(0, 1.2, 9))
+    params = {"vdd": 1.2, "osc_vtune_v": volts, "osc_table_trim_code": 16, "osc_trim_code": [0, 16, 31],
+              "osc_trim_hz": [4854.5e6, 4848.4e6, 4845.3e6]}
+    for band in range(32):
+        params[f"osc_band_{band:02d}_hz"] = [4.5e9 + 25e6 * band] * 9
+    spans = modelbench.trim_spans(params)
+    assert sorted(spans) == [0, 16, 31]
+    assert all(span < 0 for span in spans.values())
+    assert spans[31] / spans[0] == pytest.approx((5.275 / 4.5) ** 3, rel=2e-3)
+    del params["osc_trim_hz"]
+    with pytest.raises(ValueError):
+        modelbench.trim_spans(params)
 
 
 def test_start_time_of_a_growing_sine():
@@ -129,7 +170,7 @@ def test_too_few_edges_in_a_step_fails():
     t = np.arange(0, 10e-9, 4e-12)
     vd = np.sin(2 * np.pi * 4.9e9 * t) * (t < 5e-9)
     with pytest.raises(measure.MeasureError):
-        modelbench.step_frequencies(t, vd, [("late", 0, 0.6, 8e-9, 10e-9)])
+        modelbench.step_frequencies(t, vd, [modelbench.Step("late", 0, 0.6, 8e-9, 10e-9)])
 
 
 # PUMP

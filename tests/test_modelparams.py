@@ -119,3 +119,74 @@ def test_table_digest_missing_twice_or_garbled(tmp_path, comments):
     path = tmp_path / "tt.txt"
     modelparams.write(path, {"fref_hz": 104e6}, comments)
     assert modelparams.table_digest(path) is None
+
+
+# TRIM PULL
+
+def trim_values(table_code=16):
+    # band 16 at vdd/2: 4848.4 MHz at code 16, 6.1 MHz higher at 0 and 3.1 MHz lower at 31
+    return {"osc_table_trim_code": table_code, "osc_trim_code": [0, 8, 16, 24, 31],
+            "osc_trim_hz": [4854.5e6, 4851.2e6, 4848.4e6, 4846.6e6, 4845.3e6]}
+
+
+def test_trim_at_the_table_code_leaves_the_table():
+    values = trim_values()
+    assert modelparams.trim_frequency(values, 5.1e9, 16) == pytest.approx(5.1e9, rel=1e-15)
+
+
+def test_trim_gives_back_the_measured_band():
+    values = trim_values()
+    for code, hz in zip(values["osc_trim_code"], values["osc_trim_hz"]):
+        assert modelparams.trim_frequency(values, 4848.4e6, code) == pytest.approx(hz, rel=1e-12)
+
+
+def test_trim_adds_one_capacitance_to_every_band():
+    values = trim_values()
+    added = 1 / 4845.3e6 ** 2 - 1 / 4848.4e6 ** 2
+    for f in (4.49e9, 5.29e9):
+        assert 1 / modelparams.trim_frequency(values, f, 31) ** 2 - 1 / f ** 2 == pytest.approx(added, rel=1e-6)
+    # the fractional pull grows with the square of the frequency
+    low = modelparams.trim_frequency(values, 4.49e9, 0) / 4.49e9 - 1
+    high = modelparams.trim_frequency(values, 5.29e9, 0) / 5.29e9 - 1
+    assert high / low == pytest.approx((5.29 / 4.49) ** 2, rel=1e-3)
+
+
+def test_trim_between_codes_is_linear_in_capacitance():
+    values = trim_values()
+    inverse = (1 / 4851.2e6 ** 2 + 3 / 4848.4e6 ** 2) / 4
+    assert modelparams.trim_frequency(values, 4848.4e6, 14) == pytest.approx(inverse ** -0.5, rel=1e-12)
+    codes = range(32)
+    moved = [modelparams.trim_frequency(values, 4848.4e6, code) for code in codes]
+    assert all(b < a for a, b in zip(moved, moved[1:]))
+
+
+def test_trim_of_another_table_code():
+    values = trim_values(table_code=0)
+    assert modelparams.trim_frequency(values, 4854.5e6, 16) == pytest.approx(4848.4e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"osc_table_trim_code": None}, {"osc_trim_code": None}, {"osc_trim_hz": None},
+    {"osc_trim_code": [0, 8, 16, 24, 30]}, {"osc_trim_code": [1, 8, 16, 24, 31]},
+    {"osc_trim_code": [0, 16, 8, 24, 31]}, {"osc_trim_code": [0, 8, 16.5, 24, 31]},
+    {"osc_trim_hz": [4854.5e6, 4851.2e6, 4848.4e6, 4846.6e6]}, {"osc_trim_hz": [4854.5e6, 0, 4848.4e6, 4846.6e6, 1]},
+    {"osc_table_trim_code": 12}, {"osc_table_trim_code": [16, 0]}, {"osc_trim_code": 16},
+])
+def test_trim_table_missing_or_garbled_fails(change):
+    values = trim_values()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(ValueError):
+        modelparams.trim_table(values)
+    with pytest.raises(ValueError):
+        modelparams.trim_frequency(values, 4.8e9, 4)
+
+
+def test_trim_keys_round_trip(tmp_path):
+    path = tmp_path / "tt.txt"
+    modelparams.write(path, trim_values())
+    values = modelparams.read(path)
+    assert modelparams.trim_table(values) == (16, [0, 8, 16, 24, 31], trim_values()["osc_trim_hz"])

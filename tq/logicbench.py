@@ -18,8 +18,9 @@ EXCLUDED_RTL = ("tq_mash_cosim.sv",)
 # Keys the model reads, each list after the one that sets its length; the charge curves follow
 KEYS = ["vdd", "fref_hz", "temp_c", "window_v", "vtune_clamp_v", "osc_vtune_v"] + \
        [f"osc_band_{band:02d}_hz" for band in range(32)] + \
-       ["osc_tc_per_k", "osc_start_s", "hold_v", "hold_tau_s", "lf_r1_ohm", "lf_c1_f", "lf_c2_f", "lf_r3_ohm",
-        "lf_c3_f", "cp_vout_v", "cp_iup_a", "cp_idn_a", "cp_ioff_a", "cp_lead_s", "cp_charge_vout_v"]
+       ["osc_table_trim_code", "osc_trim_code", "osc_trim_hz", "osc_tc_per_k", "osc_start_s", "hold_v",
+        "hold_tau_s", "lf_r1_ohm", "lf_c1_f", "lf_c2_f", "lf_r3_ohm", "lf_c3_f", "cp_vout_v", "cp_iup_a",
+        "cp_idn_a", "cp_ioff_a", "cp_lead_s", "cp_charge_vout_v"]
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
@@ -37,6 +38,10 @@ class NoLock(BenchError):
 def model_input(params_path, path):
     """The corner's parameters as the bench reads them: key, count, values."""
     values = modelparams.read(params_path)
+    try:
+        modelparams.trim_table(values)
+    except ValueError as error:
+        raise BenchError(f"{params_path}: {error}") from None
     curves = values.get("cp_charge_vout_v")
     if curves is None:
         raise BenchError(f"{params_path}: no cp_charge_vout_v")
@@ -165,7 +170,7 @@ def parse(text):
             figures[match.group(1)] = float(match.group(2))
             continue
         kind = line.split(" ", 1)[0]
-        if kind in ("search", "range", "case", "summary", "railed", "drift"):
+        if kind in ("search", "range", "case", "summary", "railed", "drift", "skew"):
             records.append((kind, dict(FIELD.findall(line))))
     if "failures" not in figures:
         raise BenchError("no failures line in the bench log")
@@ -203,7 +208,7 @@ def main(argv=None):
         for corner in CORNERS:
             figures, records = parse(run(binary, Path(args.params) / f"{corner}.txt", folder, corner))
             for kind, fields in records:
-                if kind in ("search", "range"):
+                if kind in ("search", "range", "skew"):
                     print(kind, " ".join(f"{k}={v}" for k, v in fields.items()))
                 if kind == "case" and fields.get("failures") != "0":
                     print("failed", " ".join(f"{k}={v}" for k, v in fields.items()))

@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,9 @@ READ = 1.2e-9                    # each step is read over its last 1.2 ns (about
 MAXSTEP = "4p"
 CHECK_BAND = 16                  # read at vdd/2 first: the drift reference and the fit's check
 BIT_CODES = (31, 15, 7, 3, 1, 0)  # each step clears one bit, which settles fast
+TABLE_TRIM = 16                  # the band table's trim code, the register's reset value and the loop's
+TRIM_CODES = (0, 8, 16, 24, 31)  # between them the pull departs from a line by about 0.12 MHz
+TRIM_DWELL = 2.4e-9              # a trim step settles within 1 ns
 
 # DIVIDER DELAY
 DIV_MODULUS = 23
@@ -80,6 +84,10 @@ def band_bits(band):
     return [(band >> k) & 1 for k in (4, 3, 2, 1, 0)]
 
 
+# One step of an oscillator run, at the table's trim code unless it says otherwise
+Step = namedtuple("Step", "name band vtune start end trim", defaults=(TABLE_TRIM,))
+
+
 # DECKS
 
 def deck(path, corner, params, seed=None):
@@ -113,29 +121,31 @@ def osc_levels(vdd):
 
 
 def osc_schedule(vdd):
-    """Steps of the oscillator run as (name, band, vtune, start, end). The bits are read at
-    vdd/2 before vtune first moves. Band 0 then steps down to 0 V, the first step held long
-    enough to fit the varactor's slow settling, and back up to vdd."""
+    """Steps of the oscillator run. The trim codes and then the bank bits are read at vdd/2
+    before vtune first moves. Band 0 then steps down to 0 V, the first step held long enough
+    to fit the varactor's slow settling, and back up to vdd."""
     levels = osc_levels(vdd)
     top, middle = len(levels) - 1, len(levels) // 2
-    steps = [("first", CHECK_BAND, middle, FROM_OP), ("bits", 31, middle, DWELL_LONG)]
-    steps += [("bits", code, middle, DWELL) for code in BIT_CODES[1:]]
-    steps.append(("lag", 0, middle - 1, LAG_DWELL))
-    steps += [("band0", 0, k, STEP_DWELL) for k in range(middle - 2, -1, -1)]
-    steps += [("band0", 0, k, STEP_DWELL) for k in range(1, top + 1)]
-    steps.append(("band31", 31, top, DWELL_LONG))
+    steps = [("first", CHECK_BAND, middle, FROM_OP, TABLE_TRIM)]
+    steps += [("trim", CHECK_BAND, middle, TRIM_DWELL, code) for code in TRIM_CODES]
+    steps.append(("bits", 31, middle, DWELL_LONG, TABLE_TRIM))
+    steps += [("bits", code, middle, DWELL, TABLE_TRIM) for code in BIT_CODES[1:]]
+    steps.append(("lag", 0, middle - 1, LAG_DWELL, TABLE_TRIM))
+    steps += [("band0", 0, k, STEP_DWELL, TABLE_TRIM) for k in range(middle - 2, -1, -1)]
+    steps += [("band0", 0, k, STEP_DWELL, TABLE_TRIM) for k in range(1, top + 1)]
+    steps.append(("band31", 31, top, DWELL_LONG, TABLE_TRIM))
     out, now = [], 0.0
-    for name, band, level, length in steps:
-        out.append((name, band, float(levels[level]), now, now + length))
+    for name, band, level, length, trim in steps:
+        out.append(Step(name, band, float(levels[level]), now, now + length, trim))
         now += length
     return out
 
 
 def write_osc_drive(folder, steps, enable_at=EN_AT):
-    """en, the bits and vtune as time-value rows for the deck's filesource."""
+    """en, the bank and trim bits and vtune as time-value rows for the deck's filesource."""
     rows = []
-    for k, (_, band, vtune, start, _) in enumerate(steps):
-        values = band_bits(band) + [vtune]
+    for k, step in enumerate(steps):
+        values = band_bits(step.band) + band_bits(step.trim) + [step.vtune]
         if k == 0:
             en = 0.0 if enable_at > 0 else 1.0
             rows.append([0.0, en] + values)
@@ -143,10 +153,10 @@ def write_osc_drive(folder, steps, enable_at=EN_AT):
                 rows.append([enable_at, 0.0] + values)
                 rows.append([enable_at + EDGE, 1.0] + values)
         else:
-            rows.append([start, 1.0] + previous)
-            rows.append([start + EDGE, 1.0] + values)
+            rows.append([step.start, 1.0] + previous)
+            rows.append([step.start + EDGE, 1.0] + values)
         previous = values
-    rows.append([steps[-1][4], 1.0] + previous)
+    rows.append([steps[-1].end, 1.0] + previous)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "model_osc_drive.txt").write_text("".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
 
@@ -154,7 +164,7 @@ def write_osc_drive(folder, steps, enable_at=EN_AT):
 def run_osc(corner, folder, name, steps, temperature, seed, enable_at=EN_AT):
     folder = Path(folder) / name
     write_osc_drive(folder, steps, enable_at)
-    params = dict(tstop=seconds(steps[-1][4]), maxstep=MAXSTEP, temp_run=temperature)
+    params = dict(tstop=seconds(steps[-1].end), maxstep=MAXSTEP, temp_run=temperature)
     spice.run(deck(OSC_DECK, corner, params, seed), folder, "model_osc", timeout=3600)
     t, waves = measures.read_wrdata(folder / "model_osc_wave.txt", 4)
     return t, dict(zip(("vd", "ivt", "vtune", "en"), waves))
@@ -162,7 +172,7 @@ def run_osc(corner, folder, name, steps, temperature, seed, enable_at=EN_AT):
 
 def step_frequencies(t, vd, steps):
     edges = measures.rising_edges(t, vd, 0.0)
-    return np.array([measures.mean_frequency(edges, end - READ, end, least=4) for *_, end in steps])
+    return np.array([measures.mean_frequency(edges, step.end - READ, step.end, least=4) for step in steps])
 
 
 def start_time(t, vd, en, vdd, stop):
@@ -186,14 +196,12 @@ def step_loads(t, ivt, steps, names=("band0",)):
     """Incremental load on vtune of each tuning step in a run: the charge from the vtune source
     over the step, less the current it drew before the step, over the step's voltage."""
     loads = []
-    for k in range(1, len(steps)):
-        name, band, vtune, start, end = steps[k]
-        before = steps[k - 1]
-        if name not in names or before[1] != band or before[2] == vtune:
+    for before, step in zip(steps, steps[1:]):
+        if step.name not in names or before.band != step.band or before.vtune == step.vtune:
             continue
-        baseline = measures.charge(t, ivt, before[4] - READ, before[4]) / READ
-        moved = measures.charge(t, ivt, start, end, baseline)
-        loads.append(((vtune + before[2]) / 2, moved / (vtune - before[2]) - WIRE_F))
+        baseline = measures.charge(t, ivt, before.end - READ, before.end) / READ
+        moved = measures.charge(t, ivt, step.start, step.end, baseline)
+        loads.append(((step.vtune + before.vtune) / 2, moved / (step.vtune - before.vtune) - WIRE_F))
     if not loads:
         raise ModelError("no tuning step to read the vtune load from")
     middles = sorted({round(v, 9) for v, _ in loads})
@@ -264,12 +272,12 @@ def effective_voltage(steps, share, tau, times):
     time constant tau, the rest at once."""
     out = []
     for time in times:
-        slow = now = steps[0][2]
-        for _, _, vtune, start, end in steps:
-            if start >= time:
+        slow = now = steps[0].vtune
+        for step in steps:
+            if step.start >= time:
                 break
-            slow = vtune + (slow - vtune) * np.exp(-(min(end, time) - start) / tau)
-            now = vtune
+            slow = step.vtune + (slow - step.vtune) * np.exp(-(min(step.end, time) - step.start) / tau)
+            now = step.vtune
         out.append((1 - share) * now + share * slow)
     return np.array(out)
 
@@ -302,16 +310,19 @@ def oscillator(corner, folder, seed, vdd, start=True):
     levels = osc_levels(vdd)
     middle = float(levels[len(levels) // 2])
 
-    lag = [k for k, s in enumerate(steps) if s[0] == "lag"][0]
-    share, tau, _ = settling_fit(t, waves["vd"], steps[lag][3], steps[lag][4], frequency[lag - 1])
-    seen = effective_voltage(steps, share, tau, [s[4] for s in steps])
+    lag = [k for k, s in enumerate(steps) if s.name == "lag"][0]
+    share, tau, _ = settling_fit(t, waves["vd"], steps[lag].start, steps[lag].end, frequency[lag - 1])
+    seen = effective_voltage(steps, share, tau, [s.end for s in steps])
 
-    band0 = [(u, f) for s, u, f in zip(steps, seen, frequency) if s[1] == 0]
+    band0 = [(u, f) for s, u, f in zip(steps, seen, frequency) if s.band == 0]
     table0, spread = at_levels(levels, *zip(*band0))
-    bits = {s[1]: f for s, f in zip(steps, frequency) if s[0] == "bits"}
+    bits = {s.band: f for s, f in zip(steps, frequency) if s.name == "bits"}
+    trims = {s.trim: f for s, f in zip(steps, frequency) if s.name == "trim"}
+    if trims[TRIM_CODES[-1]] >= trims[TRIM_CODES[0]]:
+        raise ModelError(f"trim code {TRIM_CODES[-1]} does not pull the oscillator below code {TRIM_CODES[0]}")
 
     # band 31 at the top, moved from its effective voltage with band 0's slope scaled by f^3
-    (top_index,) = [k for k, s in enumerate(steps) if s[0] == "band31"]
+    (top_index,) = [k for k, s in enumerate(steps) if s.name == "band31"]
     slope0 = np.gradient(table0, levels)[-1]
     f31 = frequency[top_index]
     f31_top = f31 + slope0 * (f31 / table0[-1]) ** 3 * (levels[-1] - seen[top_index])
@@ -321,22 +332,22 @@ def oscillator(corner, folder, seed, vdd, start=True):
     first = frequency[0]
     fitted = np.interp(middle, levels, table[CHECK_BAND])
     loads = step_loads(t, waves["ivt"], steps, names=("lag", "band0"))
-    swing = np.ptp(waves["vd"][(t > steps[0][4] - READ) & (t <= steps[0][4])])
+    swing = np.ptp(waves["vd"][(t > steps[0].end - READ) & (t <= steps[0].end)])
 
     if start:
-        start_steps = [("start", CHECK_BAND, middle, 0.0, START)]
+        start_steps = [Step("start", CHECK_BAND, middle, 0.0, START)]
         t, waves = run_osc(corner, folder, "osc_start", start_steps, temperature, seed)
         start = start_time(t, waves["vd"], waves["en"], vdd, START)
     return dict(levels=levels, table=table, weights=weights, first=first, fit_error=fitted - first,
                 loads=loads, start=start, swing=swing, temperature=temperature, lag_share=share,
-                lag_tau=tau, lag_spread=spread)
+                lag_tau=tau, lag_spread=spread, trim=[trims[code] for code in TRIM_CODES])
 
 
 def drift_coefficient(corner, folder, seed, vdd, reference, temperature):
     """Fractional drift a kelvin of the first step of the table's run, repeated at a second
     temperature."""
     second = LOCK_TEMPERATURE if abs(temperature - LOCK_TEMPERATURE) > 1 else RANGE_ENDS[1]
-    steps = [("first", CHECK_BAND, vdd / 2, 0.0, FROM_OP)]
+    steps = [Step("first", CHECK_BAND, vdd / 2, 0.0, FROM_OP)]
     t, waves = run_osc(corner, folder, "osc_temp", steps, second, seed, enable_at=0.0)
     (warm,) = step_frequencies(t, waves["vd"], steps)
     return (warm - reference) / reference / (second - temperature), second, warm
@@ -645,6 +656,9 @@ def measure_blocks(corner, folder, seed=None, cpu=None):
     for band in range(BANDS):
         values[f"osc_band_{band:02d}_hz"] = list(osc["table"][band])
     values.update({
+        "osc_table_trim_code": TABLE_TRIM,
+        "osc_trim_code": list(TRIM_CODES),
+        "osc_trim_hz": osc["trim"],
         "osc_tc_per_k": tc,
         "hold_v": hold_v,
         "hold_tau_s": hold_tau,
@@ -684,6 +698,18 @@ def measure_blocks(corner, folder, seed=None, cpu=None):
     for k, weight in enumerate(osc["weights"]):
         details[f"osc_bit{k}_weight"] = weight
     return values, details
+
+
+def trim_spans(params):
+    """The oscillator's move from trim code 0 to 31 at vdd/2 in bands 0, the check band and 31,
+    in Hz, from the table."""
+    middle = params["vdd"] / 2
+    spans = {}
+    for band in (0, CHECK_BAND, BANDS - 1):
+        f = np.interp(middle, params["osc_vtune_v"], params[f"osc_band_{band:02d}_hz"])
+        spans[band] = float(modelparams.trim_frequency(params, f, TRIM_CODES[-1])
+                            - modelparams.trim_frequency(params, f, TRIM_CODES[0]))
+    return spans
 
 
 def measure(corner, folder, seed=None, cpu=None, details=None, generator="python3 -m tq.modelbench"):
@@ -760,6 +786,7 @@ def main(argv=None):
         cpu, details = {}, {}
         path = measure(args.corner, folder, args.seed, cpu, details, args.generator)
         params = modelparams.read(path)
+        spans = trim_spans(params)
         if args.params_out:
             Path(args.params_out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.params_out).write_text(path.read_text())
@@ -802,6 +829,8 @@ def main(argv=None):
                 "div_delay_ps": params["div_delay_s"] * 1e12,
                 "pfd_reset_ps": params["pfd_reset_s"] * 1e12,
             })
+            for band, span in spans.items():
+                figures[f"osc_trim_span_band{band:02d}_mhz"] = span / 1e6
             figures.update(details)
         for part, value in cpu.items():
             figures[f"cpu_{part}_s"] = value

@@ -3,6 +3,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # What a table is made from: the cells, the block decks and the script that runs them
@@ -30,6 +32,48 @@ def read(path):
             raise ValueError(f"{path}:{number}: {name} is not a list of numbers") from None
         values[name] = numbers[0] if len(numbers) == 1 else numbers
     return values
+
+
+# TRIM PULL
+# The band table is measured at one trim code, and one band is also measured at several codes.
+# A code adds capacitance to the tank, so its pull is a change of 1 / f^2 that holds for every
+# band and tuning voltage.
+
+TRIM_CODES = 32
+
+
+def trim_table(values):
+    """The table's trim code, the measured codes and their frequencies, checked."""
+    names = ("osc_table_trim_code", "osc_trim_code", "osc_trim_hz")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError("no " + ", ".join(missing) + " in the table")
+    table_code = values["osc_table_trim_code"]
+    codes = values["osc_trim_code"]
+    hz = values["osc_trim_hz"]
+    if isinstance(table_code, list):
+        raise ValueError("osc_table_trim_code needs one value")
+    if not isinstance(codes, list) or not isinstance(hz, list) or len(codes) != len(hz):
+        raise ValueError("osc_trim_code and osc_trim_hz need lists of one length")
+    if any(code != int(code) for code in codes + [table_code]):
+        raise ValueError("trim codes must be whole numbers")
+    codes = [int(code) for code in codes]
+    if codes[0] != 0 or codes[-1] != TRIM_CODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"osc_trim_code must rise from 0 to {TRIM_CODES - 1}")
+    if int(table_code) not in codes:
+        raise ValueError(f"the table's trim code {table_code:g} is not among osc_trim_code")
+    if not all(f > 0 for f in hz):
+        raise ValueError("osc_trim_hz must be positive")
+    return int(table_code), codes, hz
+
+
+def trim_frequency(values, frequency, code):
+    """A frequency of the band table moved to another trim code."""
+    table_code, codes, hz = trim_table(values)
+    inverse = 1 / np.asarray(hz, dtype=float) ** 2
+    added = np.interp(code, codes, inverse) - np.interp(table_code, codes, inverse)
+    frequency = np.asarray(frequency, dtype=float)
+    return frequency / np.sqrt(1 + frequency ** 2 * added)
 
 
 def write(path, values, comments=()):

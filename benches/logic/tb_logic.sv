@@ -7,6 +7,9 @@ module tb_logic;
   localparam real LOCK_DEADLINE_US = 100.0;
   localparam real RESIDUAL_LIMIT = 0.6;    // band steps, 0.55 and the difference of adjacent steps
   localparam real FREQ_TOLERANCE_HZ = 100e3;
+  localparam int  SKEW_CYCLES = 3000;      // reference cycles after each SKEW write
+  localparam int  SKEW_MEAN_CYCLES = 512;  // vtune is averaged over the last of them
+  localparam real SKEW_TOLERANCE = 0.15;   // settled vtune move against the table's, share of it
 
   logic        go = 1'b0;
   logic        rst_n = 1'b1;
@@ -476,6 +479,81 @@ module tb_logic;
     end_case();
   endtask
 
+  // SKEW WRITES WHILE LOCKED
+  // The receiver's image-rejection calibration writes SKEW with the loop locked, and every write
+  // moves the oscillator by the trim's pull. Lock must hold through each write, and vtune must
+  // settle where the table's pull puts it, so the case shows that the oscillator saw the code.
+  function automatic real pulled(int band, real v, int code);
+    return trimmed(osc_freq(band, v), code) * (1.0 + osc_tc_per_k * (temp - temp_c)) * (1.0 + shift);
+  endfunction
+
+  task automatic mean_vtune(input int count, output real mean, inout real lead_low, inout real lead_high);
+    real sum;
+    sum = 0.0;
+    repeat (count) begin
+      cycles(1);
+      sum += dut.average;
+      if (dut.lead_s < lead_low) lead_low = dut.lead_s;
+      if (dut.lead_s > lead_high) lead_high = dut.lead_s;
+    end
+    mean = sum / count;
+  endtask
+
+  task automatic case_skew(input string name, input real osc_hz);
+    int codes [8] = '{0, 8, 16, 24, 31, 0, 31, 0};
+    logic [31:0] word;
+    bit ok;
+    int band, old_code, dropped, slips_before, losses_before;
+    real v_before, v_after, v_expected, slope, pull_hz, lead_low, lead_high;
+    start_case(name, temp_c);
+    power_up(23, frac_for(osc_hz));
+    wait_lock(LOCK_DEADLINE_US, ok);
+    if (ok) begin
+      band = int'(dut.band);
+      old_code = int'(dut.trim);
+      slips_before = slips_pumped;
+      losses_before = lol_events;
+      lead_low = 1.0;
+      lead_high = -1.0;
+      mean_vtune(SKEW_MEAN_CYCLES, v_before, lead_low, lead_high);
+      foreach (codes[k]) begin
+        pull_hz = pulled(band, v_before, codes[k]) - pulled(band, v_before, old_code);
+        slope = (pulled(band, v_before + 0.01, codes[k]) - pulled(band, v_before - 0.01, codes[k])) / 0.02;
+        v_expected = v_before - pull_hz / slope;
+        write_reg(4'd2, codes[k]);
+        read_reg(4'd2, word);
+        if (word[4:0] != codes[k][4:0]) fail($sformatf("SKEW reads %0d after a write of %0d", word[4:0], codes[k]));
+        lead_low = 1.0;
+        lead_high = -1.0;
+        dropped = 0;
+        repeat (SKEW_CYCLES - SKEW_MEAN_CYCLES) begin
+          cycles(1);
+          if (!locked) dropped++;
+          if (dut.lead_s < lead_low) lead_low = dut.lead_s;
+          if (dut.lead_s > lead_high) lead_high = dut.lead_s;
+        end
+        mean_vtune(SKEW_MEAN_CYCLES, v_after, lead_low, lead_high);
+        if (!locked) dropped++;
+        $display("skew corner=%s case=%s code=%0d from=%0d pull_mhz=%.3f vtune_mv=%.2f expected_mv=%.2f lead_low_ns=%.3f lead_high_ns=%.3f unlocked_cycles=%0d",
+                 corner, name, codes[k], old_code, pull_hz / 1e6, (v_after - v_before) * 1e3,
+                 (v_expected - v_before) * 1e3, lead_low * 1e9, lead_high * 1e9, dropped);
+        if (dropped > 0) fail($sformatf("locked low in %0d cycles after a SKEW write of %0d", dropped, codes[k]));
+        if (magnitude(v_after - v_expected) > SKEW_TOLERANCE * magnitude(v_expected - v_before) + 1e-3)
+          fail($sformatf("vtune moved %.2f mV after SKEW %0d to %0d, the table's pull needs %.2f mV",
+                         (v_after - v_before) * 1e3, old_code, codes[k], (v_expected - v_before) * 1e3));
+        v_before = v_after;
+        old_code = codes[k];
+      end
+      if (lol_events > losses_before)
+        fail($sformatf("%0d losses of lock during the SKEW writes", lol_events - losses_before));
+      if (slips_pumped > slips_before)
+        fail($sformatf("%0d slips during the SKEW writes", slips_pumped - slips_before));
+      if (lol) fail("lol set during the SKEW writes");
+      check_frequency();
+    end
+    end_case();
+  endtask
+
   // LOCK TIME ALONE
   task automatic run_lock_time();
     bit ok;
@@ -569,6 +647,7 @@ module tb_logic;
     if (wanted("hops_up_10mhz")) case_hops("hops_up_10mhz", 2.0 * 2420.0e6, 4, 2.0 * 10e6);
     if (wanted("hops_down_10mhz")) case_hops("hops_down_10mhz", 2.0 * 2470.0e6, 3, -2.0 * 10e6);
     if (wanted("chan_out_of_range")) case_bad_channels("chan_out_of_range", f_mid);
+    if (wanted("skew_writes_locked")) case_skew("skew_writes_locked", f_mid);
 
     // Calibration that cannot succeed
     if (wanted("unreachable_high")) case_unreachable("unreachable_high", f_mid, 0.12);
