@@ -114,6 +114,8 @@ def figures(corner, folder, seed=None):
         "phase_err_best_deg": abs(measure.worst([trimmed["err_p"], trimmed["err_n"]])),
         "duty_err_pct": abs(measure.worst(list(duty.values()))),
         "best_code": best,
+        "best_code_from_low": best - min(CODES),
+        "best_code_from_high": max(CODES) - best,
         "err_ip_qp_best_deg": trimmed["err_p"],
         "err_in_qn_best_deg": trimmed["err_n"],
         "err_ip_qp_untrimmed_deg": untrimmed["err_p"],
@@ -131,14 +133,70 @@ def figures(corner, folder, seed=None):
     for code, result in zip(CODES, trims):
         out[f"err_ip_qp_code{code}_deg"] = result["err_p"]
         out[f"err_in_qn_code{code}_deg"] = result["err_n"]
+        out[f"osc_mhz_code{code}"] = result["osc_mhz"]
     return out
+
+
+# SEED SUMMARY
+
+SUMMARY = ("err_ip_qp_untrimmed_deg", "err_in_qn_untrimmed_deg", "best_code", "phase_err_best_deg")
+
+
+def seed_summary(runs):
+    """Table and spread of bench iq over mismatch samples. runs maps each seed to its printed
+    figures. The untrimmed spread pools both pairs, and the residual is the worse pair at the
+    best code."""
+    if len(runs) < 2:
+        raise measure.MeasureError("a spread needs at least two samples")
+    lines = ["seed  untrimmed ip/qp  untrimmed in/qn  best code  residual"]
+    for seed in sorted(runs):
+        missing = [name for name in SUMMARY if name not in runs[seed]]
+        if missing:
+            raise measure.MeasureError(f"seed {seed} lacks " + ", ".join(missing))
+        untrimmed_p, untrimmed_n, best, residual = (runs[seed][name] for name in SUMMARY)
+        lines.append(f"{seed:4d}  {untrimmed_p:+15.2f}  {untrimmed_n:+15.2f}  {best:9.0f}  {residual:8.2f}")
+
+    untrimmed = np.array([runs[s][name] for s in runs for name in SUMMARY[:2]])
+    split = np.array([runs[s][SUMMARY[0]] - runs[s][SUMMARY[1]] for s in runs])
+    residual = np.array([runs[s][SUMMARY[3]] for s in runs])
+    best = np.array([runs[s][SUMMARY[2]] for s in runs])
+    out = {
+        "samples": len(runs),
+        "untrimmed_mean_deg": untrimmed.mean(),
+        "untrimmed_3sigma_deg": 3 * untrimmed.std(ddof=1),
+        "pair_split_mean_deg": split.mean(),
+        "pair_split_3sigma_deg": 3 * split.std(ddof=1),
+        "residual_mean_deg": residual.mean(),
+        "residual_3sigma_deg": 3 * residual.std(ddof=1),
+        "residual_max_deg": residual.max(),
+        "best_code_min": best.min(),
+        "best_code_max": best.max(),
+    }
+    return lines, out
+
+
+def summary_main(logs, path):
+    runs = {}
+    for log in logs:
+        seed = int(Path(log).stem.rsplit("_", 1)[-1])
+        runs[seed] = spice.figures(Path(log).read_text())
+    lines, out = seed_summary(runs)
+    lines += [""] + [f"{key} = {value:.6g}" for key, value in out.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
 
 
 def main(argv=None):
     parser = spice.bench_arguments("quadrature bench: I/Q error at three trim codes and the best, duty", "build/iq/run")
     parser.add_argument("--seed", type=int, default=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
                         help="mismatch sample; signoff passes it in its own header")
+    parser.add_argument("--summary", nargs="+", metavar="LOG",
+                        help="no run: write the spread of these seeds' logs (NAME_SEED.log) to the --out file")
     args = parser.parse_args(argv)
+    if args.summary:
+        return spice.exit_status("iq", lambda: summary_main(args.summary, args.out),
+                                 (spice.SpiceError, measure.MeasureError, OSError))
     return spice.bench_main("iq", lambda: figures(args.corner, args.out, args.seed),
                             (spice.SpiceError, measure.MeasureError))
 
