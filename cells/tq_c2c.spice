@@ -13,24 +13,27 @@ XRp vdd op vss rppd w=2u l=4.41u
 XRn vdd on vss rppd w=2u l=4.41u
 
 * SELF-BIASED INVERTERS, OUTP SIDE
-XC0a op g0a cap_cmim w=8u l=8u
-XR0a g0a s0a vss rppd w=0.5u l=40u  ; about 20 kOhm
-XMn0a s0a g0a vss vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMp0a s0a g0a vdd vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-XC1a s0a g1a cap_cmim w=14u l=14u  ; about 300 fF against the driver's gate
-XR1a g1a outp vss rppd w=0.5u l=14u  ; about 7 kOhm, the driver biased from its own output
-XMn1a outp g1a vss vss sg13_lv_nmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMp1a outp g1a vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; sets the duty, a wider PMOS raises it
+* The inverters work as linear gain stages at the LO, 60 to 80 ps each, so a rising edge moves
+* with its own path's current spread times that delay. They are wide for matching, at about 2 mW
+* a buffer. The 2 nm length spread still leaves about 1% a device at l = 0.2 um.
+XC0a op g0a cap_cmim w=11.3u l=11.3u  ; about 200 fF
+XR0a g0a s0a vss rppd w=0.5u l=20u  ; about 10 kOhm, so the bias settles in about 2 ns with C0a
+XMn0a s0a g0a vss vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMp0a s0a g0a vdd vdd sg13_lv_pmos w=56u l=0.2u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+XC1a s0a g1a cap_cmim w=19.8u l=19.8u  ; about 600 fF against the driver's gate
+XR1a g1a outp vss rppd w=0.5u l=6.9u  ; about 3.7 kOhm, the driver biased from its own output
+XMn1a outp g1a vss vss sg13_lv_nmos w=24u l=0.2u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMp1a outp g1a vdd vdd sg13_lv_pmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; sets the duty, a wider PMOS raises it
 
 * SELF-BIASED INVERTERS, OUTN SIDE
-XC0b on g0b cap_cmim w=8u l=8u
-XR0b g0b s0b vss rppd w=0.5u l=40u
-XMn0b s0b g0b vss vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMp0b s0b g0b vdd vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-XC1b s0b g1b cap_cmim w=14u l=14u
-XR1b g1b outn vss rppd w=0.5u l=14u
-XMn1b outn g1b vss vss sg13_lv_nmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMp1b outn g1b vdd vdd sg13_lv_pmos w=20u l=0.2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XC0b on g0b cap_cmim w=11.3u l=11.3u
+XR0b g0b s0b vss rppd w=0.5u l=20u
+XMn0b s0b g0b vss vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMp0b s0b g0b vdd vdd sg13_lv_pmos w=56u l=0.2u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+XC1b s0b g1b cap_cmim w=19.8u l=19.8u
+XR1b g1b outn vss rppd w=0.5u l=6.9u
+XMn1b outn g1b vss vss sg13_lv_nmos w=24u l=0.2u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMp1b outn g1b vdd vdd sg13_lv_pmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
 * WIRES
 Cwsa sa vss 2f
