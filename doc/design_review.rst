@@ -363,6 +363,15 @@ corners outside CI.
        read from 48 to 60 ns, after start-up.
      - Bench loop at tt outside CI: static lead measured against predicted 1.2, 3.7 and 0.9 ps at 2440,
        2400.0 and 2483.5 MHz, error before the step 2.3, 1.8 and 4.2 ps (6e05cb5).
+   * - 36
+     - The oscillator's base bias followed the MOS thresholds while the core's Vbe moved the other way,
+       so before start-up the tail sat at 36 mV at fast and 74 mV at fast_hot_low and the start-up
+       current at fast was 56% of typical.
+     - moderate
+     - vb is one npn13G2 Vbe above vss plus a resistor drop, with a PMOS diode taking the follower's
+       Vsg out again. The tail keeps 0.18 to 0.22 V at seven corners and crossings before start-up.
+     - Bench osc prints tail_dc_v and startup_ns at every corner (CI) and at the crossings
+       (Corner crossings, Results); benches/dev/osc_bias.sp at seven corners (design notes).
    * - 37
      - Bench settle took the divider's delay from a development deck and its states file, and scaled the
        filter with R1 and C1 parsed from another development deck, so an edit to either could move rows
@@ -400,6 +409,47 @@ corners outside CI.
        that DIV comes from a file at the measured lead. Bench loop prints the reference spur from its
        own vtune tone at fref and the measured gain as a reported cross-check.
      - Bench pump's text; bench loop at tt, figure ref_spur_loop_dbc, beside row ref_spur.
+   * - 41
+     - The crossings' reference spur came from older cells, and bench pump's figure moved by 1.3 dB
+       between two runs of one deck, because the tone was read from 32 samples a reference cycle and
+       the 2fvco ripple folded near fref, and direct runs had no seed for trrandom.
+     - moderate
+     - The tone is the exact integral of the piecewise-linear waveform under a Hann window over whole
+       reference cycles, direct runs carry the nominal seed, and a drawn C3 of 0.5 pF moves the third
+       pole from about 16 to 9 MHz.
+     - tests/test_measure.py: a 5 mV tone at fref beside a 25 mV tone at 2fvco on uneven time points
+       reads 5 mV within 0.2 dB. Row ref_spur_fast_hot_low (max -51 dBc) in the project's
+       configuration; bench pump at the four crossings in Corner crossings, Results.
+   * - 42
+     - Bench osc and the model measured the oscillator with tq_div2 alone as load at trim code 0, the
+       loop with tq_quad, the MMD's first cell and trim 16, and no bench or model had the trim's pull.
+     - moderate
+     - One load subcircuit (benches/osc_load.spice) in every oscillator deck. lo_min is read at trim
+       code 0 and lo_max at code 31. Bench model measures the pull at five codes and the model applies
+       it. Bench loop's tuning takes band 31 or 0 where no band brackets the target, as the search does.
+     - Rows lo_cover_low and lo_cover_high at the trim ends, trim_pull_mhz (bench osc, CI); logic
+       bench case skew_writes_locked at each corner's table; tests/test_loop.py for the end bands;
+       bench loop at slow and 2483.5 MHz outside CI (datasheet).
+   * - 43
+     - The loop's oscillator deck stopped the time step at fast during start-up, so bench loop at fast
+       ended after one retry at reltol 1e-3.
+     - serious (for the corner runs)
+     - The rf varactor model's non-quasi-static charge was the cause. The varactors use the
+       quasi-static model with the rf model's gate resistance as a resistor, and the fixed tank
+       capacitor holds band 19 at tt. This model tunes about 20% less than the rf model.
+     - make startup: every band at three tuning voltages at fast and fast_hot_low in the loop's
+       oscillator deck, outside CI (Corner crossings, Results); bench loop at fast outside CI with its
+       retries printed.
+   * - 44
+     - The trim's range was short on one side, and one mismatch sample of eight ran off its end at
+       1.94 deg. The pairs of a sample sat up to 1.6 deg apart, which no common trim removes.
+     - serious
+     - The balance was cut to about 13 LSB and the trim switches halved, which centres the range on
+       the untrimmed spread. The LO buffers' inverters are four times wider, which brings the pair split
+       from 1.54 to 1.12 deg sigma. The range stays short of +-4.5 deg and its steps are uneven (listed
+       as iq_trim_range).
+     - Bench iq prints best_code_from_low and best_code_from_high. make iq-seeds: 30 seeds of our own
+       at tt, outside CI (design notes). Rows iq_phase_mismatch and duty_mismatch at signoff's 8 seeds.
    * - 45
      - ngspice lowercases a d_cosim model's sim_args, so from a run folder whose path has capitals the
        MASH's file was not found, the deck ran on with p held at 0, the divider stayed at 16 and bench

@@ -67,6 +67,43 @@ Each note below is a design failure met while building the first loop, with its 
   read -2.7 MHz at tt, against -0.4 MHz from a 20 ns phase in benches/dev/vco_point.sp. The sweep
   now ends at mid and steps vdd at once.
 
+- The base reference followed the MOS thresholds while the core's Vbe moved the other way, so before
+  start-up the tail sat at 36 mV at fast and 75 mV at fast_hot_low, and the core drew 1.33 mA at fast,
+  54% of typical (benches/dev/osc_bias.sp, DC, band 16 at vdd/2). vb now sits one npn13G2 Vbe (Nx=1,
+  30 uA) above vss plus the follower's 60 uA through 2.4 kohm, and a PMOS diode at a sixth of the
+  follower's current density takes the follower's Vsg out again. The tail keeps 0.18 to 0.22 V at all
+  seven corners and crossings before start-up, with 0.87 to 1.08 of the typical start-up current. We
+  chose about 0.2 V rather than 0.15 V, because the stiffer vb no longer rises in oscillation, and with
+  0.16 V the swing at slow fell 9%.
+- The loop's oscillator deck stopped the time step at fast during start-up (band 19 at 0.63 V at
+  5.6 ns, "trouble with xvco.xqp" after the retry). The swing overshoots to 2.4 to 2.75 Vpp differential
+  against 1.4 to 1.5 Vpp settled, and Newton failed at vtune, at a varactor gate or at a core HBT. The
+  new bias alone did not help, nor did moving the tail capacitor, the base resistors or a decoupling
+  capacitor on vtune. The deck runs through with the varactor on the kit's quasi-static model
+  (rfmode=0), with gear, or at reltol 1e-3, so the rf model's non-quasi-static channel charge is the
+  cause. The varactors now use rfmode=0 with the rf model's gate resistance (40 ohm an instance) as a
+  resistor beside each section, and the fixed tank capacitor went from 20.4 to 20.73 um a side to hold
+  band 19 at tt. The quasi-static varactor tunes about 20% less at tt (bench osc's least gain 140
+  against 166 MHz/V in the low half of the window) and loads vtune about 16% less. Every band then
+  started at three tuning voltages at fast and fast_hot_low at the deck's reltol of 3e-3 (make startup,
+  Corner crossings, Start-up at the fast corners).
+- Bench osc and the model's oscillator deck loaded tq_vco with tq_div2 alone, its outputs on 20 fF and
+  its trim at code 0, while the loop's deck loaded it with tq_quad, the MMD's first cell and trim 16. At
+  slow and vdd/2 band 31 read 4992.3 MHz in bench osc and 4959.6 MHz in the loop's deck. Every
+  oscillator deck now loads it through one subcircuit (benches/osc_load.spice).
+- The skew trim pulls the oscillator through the divider's clock: from code 0 to 31 by 10.8, 9.5 and
+  11.7 MHz at tt, slow and fast in band 16 at vdd/2, and 12.7 to 14.2 MHz in band 31 at the top of the
+  window (bench osc, schematic, development runs on the final bias). lo_min is read at code 0 and lo_max
+  at code 31, their worst ends.
+- The highest LO at code 31 was first read from a step at the end of bench osc, band 31 at the top of
+  the window after the supply steps, held for 12 ns. At tt it read 5208 MHz and was still rising by
+  0.35 MHz/ns, against 5224 MHz for the same band read in the sweep about 45 ns after its vtune move.
+  Band 31 at the top is now read at codes 0 and 31 back to back inside the sweep's top row, so both
+  share the same vtune history, and the reading after the trim's return agrees within 0.2 MHz.
+- The vtune moves of bench osc settle for 12 ns, and band 16 still climbs 0.45 to 0.6 MHz/ns 13 ns after
+  the move to the top (tt), so the first bands of each row read a few MHz low. That touches the gain and
+  overlap figures, not the range rows, which are read late in their rows. Not changed yet.
+
 ## Quadrature path
 - The first latches carried 5 to 6 um devices and never regenerated. The lv NMOS gives only about
   85 uA/um at 0.75 V, so gm times the load stayed below one. We widened every pair to 12 um.
@@ -174,6 +211,29 @@ Each note below is a design failure met while building the first loop, with its 
   build/iqmm2/att2_try49). Its low end sits 0.37 deg higher, which seed 5, at code 0 with
   1.12 deg, cannot spare. Attempt 2 is the version kept, and a third attempt was not made.
 
+- The trim through the slave's clock flattens towards code 31, because each capacitor lowers the
+  slave's clock swing as it delays it (0.39 V at code 0, 0.27 V at code 31 at tt). Larger capacitors or
+  feed resistors delay the clock more but move Q less. At tt with no mismatch (bench iq deck, codes 0,
+  16 and 31) the cell as it stood spanned 6.75 deg, capacitors 1.4 times larger 5.2, 560 ohm feeds 4.7,
+  capacitors 0.7 times as large 5.6, and 300 ohm feeds with capacitors 1.8 times larger 5.1. Switches at
+  half width, with less off capacitance, gave 6.9 deg and are kept; at 0.35 times the width (7.4 deg)
+  the bottom steps passed 0.3 deg. The balance went from about 18 to about 13 LSB, which puts codes 0
+  and 31 equally far either side of zero error. The range stays short of +-4.5 deg and its steps run
+  from about 0.45 deg near code 0 to 0.1 deg near code 31 (listed as iq_trim_range).
+- Over 30 seeds of our own (make iq-seeds, tt, seeds 1001 to 1030) the pair split was 1.54 deg sigma
+  before the buffers changed, two seeds missed 1.5 deg, and signoff's sample 2 read 1.78 deg once the
+  bias cell's new devices had reshuffled the draws. The buffers' inverters run as linear gain stages at
+  the LO, 60 to 80 ps each, so a rising edge moves with its own path's current spread times its delay.
+  Weak cross-coupled inverters between the outputs made it worse (2.10 deg sigma over 10 seeds, one at
+  -5.7 deg), longer channels and a third inverter took the duty past 2%, and scaling the coupling
+  capacitors without the bias resistors left the bias settling in 4 to 8 ns, longer than bench iq's
+  4 ns after a code step, so those screens were void. Both inverter stages are now four times wider
+  with the coupling capacitors doubled and the bias resistors halved, so the bias still settles in
+  about 2 ns. The split is 1.12 deg sigma, the residual at the best code 0.53 deg on average and
+  1.37 deg at most, and the worst duty 0.33% (make iq-seeds on the final cells). This costs about
+  4.3 mW at tt. The divider's own split (about 0.8 deg sigma at its crossings) and the 2 nm length
+  spread are the floor.
+
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
   modin, and at 2.45 GHz typical the first cell caught modin twice and divided by 24 for 23. Clocking the
@@ -245,6 +305,17 @@ Each note below is a design failure met while building the first loop, with its 
   top devices' drain-induced shift moved Idn by 8%. Longer or wider top devices fixed it.
 - A single wide device (w=13.4 um) does not mirror the 2 um unit. It carried 103 uA for 67 uA
   (narrow-width effect). Every mirror now uses fingers of one width with m.
+- Bench pump read the reference spur 1.3 dB apart in two runs of the same deck at fast. Its tone
+  measurement sampled vtune at 32 points a reference cycle (3.33 GHz), so the 2fvco ripple of 22 to
+  30 mV folded near fref by an amount set by the oscillator's frequency and phase. At 5043.6 MHz it
+  folded onto fref itself and read 33.8 mV for a true 5.5 mV. Direct runs also drew trrandom from the
+  clock, because they had no seed. The tone is now the exact integral of the piecewise-linear waveform
+  under a Hann window over whole reference cycles, and direct runs carry signoff's nominal seed. Runs
+  through signoff and direct runs of one netlist agree within 0.004 dB at tt, fast and fast_hot_low.
+- With the corrected tone the spur read -50.6 dBc at fast and -50.9 dBc at fast_hot_low, 5.6 and 5.9 dB
+  inside -45 dBc. The varactor alone was C3, with a pole near 16 MHz. A drawn C3 of 0.5 pF puts the
+  pole near 9 MHz, and bench pump then read -55.4 and -56.1 dBc there (development runs on the final
+  cells). The third pole costs about 4 degrees of phase margin and 0.1 dB of peaking (tq/loop.py).
 - PWL sources with r=0 stopped ngspice with "timestep too small" at the repeat. The decks list every edge
   and limit the step to 10 ps.
 - The runner fails any log line with the word "error", and a deck title containing "phase error" was
@@ -887,8 +958,15 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   band, from -2.84 to -2.96 ppm/K in osc_tc_per_k, by 0.5% in osc_start_s and 0.3% in lf_c3_f. The
   new tables differ from those of 06b9a9a in the same values (at most 13.5%, osc_tc_per_k at fast from
   +2.05 to +2.33 ppm/K), though only tt was repeated on one tree.
-  Why ngspice's first step differs between identical runs is not traced, and nothing is fixed yet. The
-  digest names what a table is made from, not its values.
+  The cause was the seed: without one ngspice seeds trrandom, which starts the oscillator, from the
+  clock. Direct runs now carry signoff's nominal seed (.option seed=1), and a mismatch sample replaces it
+  with its own.
+- The trim's pull is in the model. Bench model reads band 16 at vdd/2 at trim codes 0, 8, 16, 24 and
+  31, and the model applies each code as a change of 1/f squared from code 16 in every band and at every
+  tuning voltage. From code 0 to 31 that was 9.2, 8.0 and 9.9 MHz at tt, slow and fast on the cells
+  before this round's changes, and a check at tt in bands 0 and 31 agreed within 2%. The logic bench
+  writes SKEW from 0 to 31 and back while locked at each corner's table, and the loop follows with a
+  vtune move of up to 69 mV, holding lock with no slip.
 
 ## Noise and spur budget
 
