@@ -27,10 +27,8 @@ XRlp vla glp vss rppd w=0.5u l=7.5u
 XRln vla gln vss rppd w=0.5u l=7.5u
 XClp outp glp cap_cmim w=25u l=25u
 XCln outn gln cap_cmim w=25u l=25u
-XMlp vtune vglp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; quasi-static model, since the rf model's NQS charges stop the time step at the fast corners
-XMln vtune vgln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
-Rglp glp vglp 2.35  ; the rf model's 40 ohm of gate resistance an instance, which the quasi-static model leaves out
-Rgln gln vgln 2.35
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; quasi-static model, since the rf model's NQS charges stop the time step at the fast corners
+XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwlp glp vss 5f
 Cwln gln vss 5f
 
@@ -43,10 +41,8 @@ XRhp vha ghp vss rppd w=0.5u l=7.5u
 XRhn vha ghn vss rppd w=0.5u l=7.5u
 XChp outp ghp cap_cmim w=25u l=25u
 XChn outn ghn cap_cmim w=25u l=25u
-XMhp vtune vghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
-XMhn vtune vghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
-Rghp ghp vghp 1.9
-Rghn ghn vghn 1.9
+XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode=0 as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwhp ghp vss 5f
 Cwhn ghn vss 5f
 

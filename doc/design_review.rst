@@ -435,8 +435,8 @@ corners outside CI.
        ended after one retry at reltol 1e-3.
      - serious (for the corner runs)
      - The rf varactor model's non-quasi-static charge was the cause. The varactors use the
-       quasi-static model with the rf model's gate resistance as a resistor, and the fixed tank
-       capacitor holds band 19 at tt. This model tunes about 20% less than the rf model.
+       quasi-static model, and the fixed tank capacitor holds band 19 at tt. This model tunes about
+       20% less than the rf model and has no gate resistance.
      - make startup: every band at three tuning voltages at fast and fast_hot_low in the loop's
        oscillator deck, outside CI (Corner crossings, Results); bench loop at fast outside CI with its
        retries printed.

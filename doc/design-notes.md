@@ -81,9 +81,12 @@ Each note below is a design failure met while building the first loop, with its 
   new bias alone did not help, nor did moving the tail capacitor, the base resistors or a decoupling
   capacitor on vtune. The deck runs through with the varactor on the kit's quasi-static model
   (rfmode=0), with gear, or at reltol 1e-3, so the rf model's non-quasi-static channel charge is the
-  cause. The varactors now use rfmode=0 with the rf model's gate resistance (40 ohm an instance) as a
-  resistor beside each section, and the fixed tank capacitor went from 20.4 to 20.73 um a side to hold
-  band 19 at tt. The quasi-static varactor tunes about 20% less at tt (bench osc's least gain 140
+  cause. The varactors now use rfmode=0, and the fixed tank capacitor went from 20.4 to 20.73 um a side
+  to hold band 19 at tt. The quasi-static model also leaves out the rf model's gate resistance (40 ohm
+  an instance). We put it back as a resistor beside each section (2.35 and 1.9 ohm), but the operating
+  point of bench pump's oscillator deck at tt then read a singular matrix at the varactor's internal
+  gate node (CI run of 45c4acc), so the resistors went again. The tank's loss, and with it the
+  oscillator's share of the jitter estimate, is therefore somewhat optimistic. The quasi-static varactor tunes about 20% less at tt (bench osc's least gain 140
   against 166 MHz/V in the low half of the window) and loads vtune about 16% less. Every band then
   started at three tuning voltages at fast and fast_hot_low at the deck's reltol of 3e-3 (make startup,
   Corner crossings, Start-up at the fast corners).
