@@ -26,10 +26,10 @@ run. No layout is drawn yet, so nothing is from an extracted layout. In short, o
 
 | rows | state |
 |---|---|
-| lo_cover_low, lo_cover_high, band_overlap (bench osc) | met at tt, slow and fast |
-| ref_spur (bench pump) | met at tt, slow and fast |
+| lo_cover_low, lo_cover_high, band_overlap (bench osc) | met at tt, slow and fast, the range rows at their trim ends (codes 0 and 31) |
+| ref_spur (bench pump), ref_spur_fast_hot_low (our own row, 6 dB inside) | met at tt, slow and fast, and at fast_hot_low |
 | iq_phase, duty (bench iq) | met at tt, slow and fast |
-| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt |
+| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | model_agreement_tt (bench loop, tt) | met at tt |
 | lock_tt (bench loop, tt) | pending: lock is judged from the offset before the step, and the run that the bench can afford ends before the linear model has settled |
@@ -43,8 +43,8 @@ run. No layout is drawn yet, so nothing is from an extracted layout. In short, o
 The band table of every band at the three corners is in doc/tuning.png, the typical lock transient in
 doc/lock_tt.png, and the model's phase noise by source and fractional spurs across the band (estimates)
 in doc/phase_noise.png and doc/frac_spurs.png. The corner crossings (slow and cold, fast and hot at low supply, and passives against
-transistors) run outside CI with `make -k -j4 crossings`, and doc/corner-crossings.md records their
-results. The design notes (failures met, with cause and fix) are in doc/design-notes.md, the block
+transistors) run outside CI with `make -k -j4 crossings`, every band's start-up at the fast corners with
+`make -j2 startup`, and doc/corner-crossings.md records their results. The design notes (failures met, with cause and fix) are in doc/design-notes.md, the block
 descriptions in doc/blocks/, and the review tables in doc/design_review.rst.
 
 ## Use
@@ -75,6 +75,6 @@ signoff/pending, which CI prints. `.ci/run` installs the Python packages and run
 | model/ | the real-number SystemVerilog model, model/tq_phase.va, and the parameter tables of each corner (model/params/, written by `make model-params`) |
 | tq/ | Python: MASH reference, linear loop, deck runner, measurements, the bench scripts, the plots and the datasheet's row table |
 | signoff/ | the configuration, the locked limits and the pending list |
-| mk/ | make fragments: co-simulation, corner crossings, model parameters, budget plots, logic, RTL and settling run |
+| mk/ | make fragments: co-simulation, corner crossings, oscillator start-up, bench iq over 30 seeds, model parameters, budget plots, logic, RTL and settling run |
 | tests/ | unit tests, their own inputs (tests/cases/) and the planted bugs of signoff's fault runs (tests/faults/) |
 | doc/ | datasheet, design notes, block notes (doc/blocks/), corner crossings, the design review table and plots |

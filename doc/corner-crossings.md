@@ -1,10 +1,11 @@
 # Corner crossings
 
 The specification's ranges allow corners beyond the three that CI runs. Each block's shortest bench was
-run once at four crossings, on the schematic. `make -k -j4 crossings` (mk/crossings.mk) runs them all and
-writes every log and build/crossings/figures.txt. The bench osc, bench pump, cp_dc, pfd_reset and mmd_seq
-rows below came from its targets, and the bench iq rows from `python3 -m tq.iqbench --corner NAME` on
-the final quadrature cells. The logs are not kept.
+run once at four crossings, on the schematic. `make -k -j3 crossings` runs them all and writes every log
+and build/crossings/figures.txt. The results below are from that target on the cells of 8689404. The
+cells of 8a10efd differ from those only in the varactors' gate resistors, which were removed after
+these runs (Design notes, Oscillator and coil), and the crossings were not run again. The logs are not
+kept.
 
 | crossing | MOS | vdd, vdd_osc | temperature | passives and npn13G2 |
 |---|---|---|---|---|
@@ -17,34 +18,66 @@ the final quadrature cells. The logs are not kept.
 
 | figure (bench or deck) | limit | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|---|
-| LO range in the window (bench osc) | 2400 to 2483.5 MHz | 2174.8 to 2527.9 | 2368.5 to 2718.7 | 2174.7 to 2527.1 | 2366.2 to 2725.6 |
-| least band overlap (bench osc) | at least 25% | 79.6% | 80.3% | 77.8% | 83.6% |
-| least oscillator gain (bench osc) | at least 110 MHz/V | 167 MHz/V | 179 MHz/V | 132 MHz/V | 189 MHz/V |
-| greatest oscillator gain (bench osc) | reported | 279 MHz/V | 289 MHz/V | 246 MHz/V | 292 MHz/V |
-| least band step (bench osc) | above zero | 15.5 MHz | 15.8 MHz | 15.3 MHz | 15.6 MHz |
-| frequency change for vdd +-5% (bench osc) | reported | 0.69 MHz | 0.73 MHz | 1.08 MHz | 0.67 MHz |
-| reference spur (bench pump) | at most -45 dBc | -55.4 dBc | -46.2 dBc | -57.6 dBc | -57.2 dBc |
-| pump charge gain after a lead step (bench pump) | reported | 59.1 uA | 65.0 uA | 67.3 uA | 59.3 uA |
+| LO range in the window, trim codes 0 and 31 (bench osc) | 2400 to 2483.5 MHz | 2180.8 to 2520.7 | 2373.0 to 2712.1 | 2174.2 to 2515.1 | 2378.2 to 2722.4 |
+| least band overlap (bench osc) | at least 25% | 75.1% | 77.7% | 75.4% | 79.4% |
+| least oscillator gain (bench osc) | at least 110 MHz/V | 135 MHz/V | 160 MHz/V | 130 MHz/V | 148 MHz/V |
+| greatest oscillator gain (bench osc) | reported | 227 MHz/V | 265 MHz/V | 220 MHz/V | 236 MHz/V |
+| least band step (bench osc) | above zero | 15.5 MHz | 16.0 MHz | 15.7 MHz | 15.8 MHz |
+| frequency change for vdd +-5% (bench osc) | reported | 0.16 MHz | 1.90 MHz | 1.41 MHz | 0.66 MHz |
+| trim's pull, code 0 to 31, band 16 at vdd/2 (bench osc) | reported | -10.1 MHz | -11.4 MHz | -9.9 MHz | -11.8 MHz |
+| tail voltage before start-up (bench osc) | about 0.15 V | 0.180 V | 0.199 V | 0.223 V | 0.178 V |
+| start-up time after en (bench osc) | reported | 23.1 ns | 19.1 ns | 19.2 ns | 20.5 ns |
+| reference spur (bench pump) | at most -45 dBc | -61.7 dBc | -56.1 dBc | -61.6 dBc | -56.8 dBc |
+| vtune tone at fref, gain at the lock point (bench pump) | reported | 1.95 mV, 175 MHz/V | 3.26 mV, 201 MHz/V | 2.21 mV, 157 MHz/V | 3.17 mV, 189 MHz/V |
+| pump gain in lock (bench pump) | reported | 59.6 uA | 65.4 uA | 67.9 uA | 59.8 uA |
 | Icp within 2%, 0.25 V to vdd - 0.25 V (benches/cp_dc.sp) | 2% | 0.98% | 1.23% | 1.12% | 1.19% |
 | up/down mismatch, same range (benches/cp_dc.sp) | 2% | 1.18% | 1.94% | 1.36% | 1.11% |
 | up/down mismatch to vdd - 0.20 V (benches/cp_dc.sp) | 2% (aim) | 1.18% | 4.06% | 2.75% | 2.38% |
 | PFD reset pulse (benches/pfd_reset.sp) | 150 to 300 ps | 304.0 ps | 175.6 ps | 170.3 ps | 262.8 ps |
 | MMD periods off at 2.8 GHz (benches/mmd_seq.sp) | 0 | 0 | 0 | 0 | 0 |
 | MMD chain power (benches/mmd_seq.sp) | reported | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
-| I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.32 deg | 0.08 deg | 0.28 deg | 0.16 deg |
-| worst duty, untrimmed (bench iq) | 50 +-2% | 49.80% | 50.19% | 50.55% | 49.37% |
+| I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.02 deg | 0.06 deg | 0.09 deg | 0.09 deg |
+| trim's span, codes 0 to 31 (bench iq) | +-4.5 deg (aim) | -3.77 to +3.23 deg | -2.06 to +1.06 deg | -4.46 to +3.86 deg | -1.88 to +1.16 deg |
+| worst departure from 50% duty, untrimmed (bench iq) | 2% | 0.17% | 0.08% | 0.08% | 0.34% |
+| quadrature path power (bench iq) | reported | 7.31 mW | 14.17 mW | 15.27 mW | 9.92 mW |
 
 Every row of the specification that these benches measure holds at the four crossings. The reference
-spur at fast_hot_low keeps only 1.2 dB to its limit. Its vtune tone at fref is 9.8 mV there, against
-4.7 mV at tt, with 208 MHz/V of oscillator gain at the lock point.
+spur keeps at least 11 dB to its limit, and bench pump at fast_hot_low is also a row of the project's
+configuration (ref_spur_fast_hot_low, at most -51 dBc). The tail sits at 0.18 to 0.22 V before start-up.
+
+## Start-up at the fast corners
+
+`make -j2 startup` runs the loop's oscillator deck (benches/loop_osc.sp, the IP's load on tq_vco, en high
+from the operating point as in every loop deck) at all 32 bands and three tuning voltages (0.35 V, vdd/2
+and vdd - 0.35 V) at fast and fast_hot_low, at the deck's reltol of 3e-3. On the cells of 8689404 all
+192 runs started and measured their frequency, with no stopped time step, no singular matrix and no
+retry. The bands spanned 4693.8 to 5401.8 MHz at fast and 4702.9 to 5381.5 MHz at fast_hot_low, and the
+runs took 5505 s of simulation in all, at most 40.8 s one. Those cells still had the varactors' gate
+resistors that 8a10efd removed (Design notes, Oscillator and coil), and the sweep was not repeated
+without them.
+
+Before the varactors moved to the quasi-static model, the same deck stopped at fast on band 19 at
+0.63 V and, after a retry at reltol 1e-3, on band 7 at 0.542 V.
+
+## Bench loop at the corners
+
+Bench loop ran once at fast (2440 MHz) and once at slow (2483.5 MHz) outside CI on 8a10efd, and the
+datasheet's section Loop on transistors gives both runs in full. At fast no oscillator deck needed a
+retry (985 CPU s), the error before the step was 7.2 ps and the response stayed within 10.11% of the
+model. At slow and 2483.5 MHz no band brackets the target at vdd/2, so the tuning takes band 31 at
+0.619 V, as the band search does. That run held only within 20.5 ps of its offset before the step and
+ended 34.07% from its model, and it stands in signoff/pending (loop_slow_top_channel).
 
 ## Misses
 
 - The PFD's reset pulse is 304.0 ps at slow_cold, 4 ps over the plan's 300 ps, and 152.5 ps at fast, so
   the pulse spans a ratio of 2.0 over the corners and crossings while the plan's window allows exactly 2.
   A plain gate delay cannot hold both ends. It stays listed in signoff/pending (pfd_reset_window).
-- The pump's up/down mismatch to vdd - 0.20 V, which the second review's third case aims for, is 2.75 to
+- The pump's up/down mismatch to vdd - 0.20 V, which the second review's third case aims for, is 2.38 to
   4.06% at three crossings, as at tt and slow. At vdd - 0.20 V the up path's cascode keeps about 25 mV
   across it (benches/dev/cp_nodes.sp at tt and slow). It stays listed (pump_window_top).
+- The skew trim spans only 3.1 and 3.0 deg at fast_hot_low and slow_dev_fast_rc, where the best-case
+  passives make its RC shortest, against 7.0 to 8.3 deg at the other two. It stays listed
+  (iq_trim_range).
 
-The loop and cycles benches and the mismatch seeds of bench iq were not run at the crossings.
+The cycles bench and the mismatch seeds of bench iq were not run at the crossings.

@@ -94,10 +94,17 @@ Each note below is a design failure met while building the first loop, with its 
   its trim at code 0, while the loop's deck loaded it with tq_quad, the MMD's first cell and trim 16. At
   slow and vdd/2 band 31 read 4992.3 MHz in bench osc and 4959.6 MHz in the loop's deck. Every
   oscillator deck now loads it through one subcircuit (benches/osc_load.spice).
-- The skew trim pulls the oscillator through the divider's clock: from code 0 to 31 by 10.8, 9.5 and
-  11.7 MHz at tt, slow and fast in band 16 at vdd/2, and 12.7 to 14.2 MHz in band 31 at the top of the
-  window (bench osc, schematic, development runs on the final bias). lo_min is read at code 0 and lo_max
-  at code 31, their worst ends.
+- The skew trim pulls the oscillator through the divider's clock: from code 0 to 31 by 10.9, 9.5 and
+  11.7 MHz at tt, slow and fast in band 16 at vdd/2, and 10.7 to 14.3 MHz in band 31 at the top of the
+  window (bench osc, schematic, CI run of 8a10efd). lo_min is read at code 0 and lo_max at code 31,
+  their worst ends.
+- One load did not close the gap between the loop's oscillator deck and the other two. In the CI run of
+  8a10efd band 19 at tt and 0.6 V reads 4873.6 MHz in the loop's deck, 4911.0 MHz in the model's table
+  (both at trim 16) and 4920.0 MHz in bench osc (trim 0), and band 31 at slow and 0.57 V reads 4954.9,
+  4992.0 and 4999.7 MHz. The trim explains about 8 MHz. The loop's deck reads from 24 to 58 ns after
+  starting from the operating point, and it drives vtune through tq_lf. Neither is shown to be the cause
+  yet (osc_deck_gap). Bench loop tunes from its own deck, so its lock voltage is self-consistent, but
+  the model's table sits about 0.75% above it.
 - The highest LO at code 31 was first read from a step at the end of bench osc, band 31 at the top of
   the window after the supply steps, held for 12 ns. At tt it read 5208 MHz and was still rising by
   0.35 MHz/ns, against 5224 MHz for the same band read in the sweep about 45 ns after its vtune move.
@@ -679,6 +686,18 @@ over 0.540 to 0.590 V before. The bench's gap to the model rose from 15.0% to 18
 about 0.5 MHz with its time steps, so a 50 mV chord reads the gain within about 5%. Not mended: a
 longer chord would read past the voltages the loop sweeps, and more points cost a deck each (about
 45 CPU s). The scatter stays inside what row model_agreement_tt bounds.
+
+- With the varactors on the quasi-static model, bench loop at fast and 2440 MHz ran without a retry
+  (985 CPU s, 10.11% from its model, 7.2 ps before the step; outside CI on 8a10efd), where it had needed
+  reltol 1e-3 and then stopped. At slow and 2483.5 MHz no band brackets the target at vdd/2, and the
+  tuning now takes band 31 as the search does. That run held only within 20.5 ps before the step and
+  ended 34% from its model (734 CPU s). On the cells of 8689404 the same channel started 280 ps off,
+  because the pump-on pre-run's level correction moved vtune 82 mV low, and never settled. The cause is
+  not traced (loop_slow_top_channel).
+- In the CI run of 8a10efd bench loop at tt took 805 CPU s, 548 s of it for the main run to 0.49 us after
+  the step, against about 1500 s for the same run before. The C3 of 0.5 pF halves vtune's 2fvco ripple
+  (11.5 against 21.0 mV), and the quasi-static varactor is a lighter model. A run to about 1.5 us after
+  the step would now fit the bench's 35 CPU minutes, which lock_tt needs; it is not tried yet.
 
 ### Lock judged from the offset before the step
 

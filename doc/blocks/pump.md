@@ -1,8 +1,11 @@
 # PFD, charge pump, loop filter and bias
 
-Every figure below is from schematic simulation. Decks run with `benches/run DECK CORNER`, and the pump
-bench with `python3 -m tq.pumpbench --corner NAME --out DIR` (bench pump in signoff). Figures at slow
-and fast are given where the deck was run there.
+Every figure below is from schematic simulation. The figures of the decks that hold tq_pfd and tq_cp
+alone (benches/pfd_reset.sp, benches/cp_dc.sp, benches/dev/cp_off.sp and benches/dev/cp_enable.sp, each
+run with `benches/run DECK CORNER`) come from runs at tt, slow and fast recorded with 7a54e73. Neither
+cell has changed since, and pfd_reset.sp has only gained measurements. The figures of bench pump, and
+every figure at the four crossings, are from `make -k -j3 crossings` on the cells of 8689404, whose
+varactors still had the gate resistors that 8a10efd removed.
 
 | cell | ports |
 |---|---|
@@ -79,28 +82,32 @@ because the up cascode leaves the bottoms about 0.13 V and itself runs out of he
 
 benches/dev/cp_step.sp drives tq_pfd, tq_cp (biased by tq_bias) and either tq_lf or a held output with
 a lead that steps after a given cycle, and prints the charge of every cycle. With the output held by
-5 nF and a 1.44 ns lead at tt, the charge of a cycle is -2.20, -2.55 and -2.87 fC at 0.4, 0.5 and 0.6 V,
-and it changes by less than 0.05 fC from the third cycle to the twenty-fifth. The previous cell gave
-12.9, 5.4 and 2.2 fC, drifting by 1.2 fC over ten cycles (review of the first loop). The net charge
-falls by 3.4 fC a volt of output, which the loop sees as an output conductance of 0.35 uS.
+5 nF and a 1.44 ns lead at tt (recorded with 7a54e73, whose tq_bias differs from the current one only in the
+oscillator's base reference), the charge of a cycle changes by less than 0.05 fC from the third cycle to
+the twenty-fifth. The net charge falls by 3.4 fC a volt of output, which the loop sees as an output
+conductance of 0.35 uS.
 
 ## Loop filter (tq_lf)
 
-| part | kit device | value at tt (benches/dev/lf_values.sp) | slow | fast |
-|---|---|---|---|---|
-| C1 | cap_cmim 182.5 by 182.5 um | 49.99 pF | 55.00 pF | 44.98 pF |
-| R1 | rppd w=1 um, l=124.3 um | 32.00 kohm | 35.59 kohm | 28.54 kohm |
-| C2 | cap_cmim 22.83 by 22.83 um | 0.785 pF | 0.864 pF | 0.707 pF |
-| R3 | rppd w=1 um, l=58.1 um | 15.00 kohm | 16.67 kohm | 13.38 kohm |
-| C3 | the oscillator's varactor and 20 fF of wire | 0.64 pF | 0.63 pF | 0.63 pF |
-| hold divider | two rppd w=1 um, l=76 um | 19.6 kohm each | 21.8 kohm | 17.5 kohm |
+| part | kit device | value |
+|---|---|---|
+| C1 | cap_cmim 182.5 by 182.5 um | 50 pF |
+| R1 | rppd w=1 um, l=124.3 um | 32 kohm |
+| C2 | cap_cmim 22.83 by 22.83 um | 0.785 pF |
+| R3 | rppd w=1 um, l=58.1 um | 15 kohm |
+| C3 | cap_cmim 18.2 by 18.2 um | 0.5 pF |
+| hold divider | two rppd w=1 um, l=76 um | about 19.6 kohm each |
 
-C2 and C3 are sized with the loads that the pump bench measures at each corner (table below). The pump's
-output adds 0.17 to 0.18 pF to C2 and the wiring 25 fF, so the node totals about 0.97 pF at tt. The
-varactor alone is more than the 0.5 pF that C3 was to total, so no C3 is drawn, and R3 puts the third
-pole near 16 MHz with it. With hold high two NMOS switches (2 um by 0.5 um) tie vtune and the C1 node to
-the divider, which gives 0.602 V at tt, 0.573 V at slow and 0.632 V at fast and draws 30 uA at tt. With
-hold low an NMOS foot switch opens it.
+C2 is sized with the pump's output capacitance, which bench pump measures at 0.17 to 0.23 pF at the
+crossings, and about 25 fF of wiring, so the node totals about 1.0 pF. C3 sits beside the varactor's
+load on vtune, 0.46 to 0.57 pF at the lock point (bench pump at the crossings), and R3 puts the third
+pole near 10 MHz with both at their nominal values. C3 is drawn because the varactor alone put the pole
+near 16 MHz, where the reference spur came within 6 dB of its limit at fast (Design notes, PFD, pump,
+filter and bias).
+
+With hold high two NMOS switches (2 um by 0.5 um) tie vtune and the C1 node to the divider, which gives
+0.602 V at tt, 0.573 V at slow and 0.632 V at fast and draws 30 uA at tt (benches/dev/lf_values.sp with
+7a54e73, and C3 does not change these DC figures). With hold low an NMOS foot switch opens it.
 
 ## Bias line for the pump (ib_cp in tq_bias)
 
@@ -110,43 +117,61 @@ bias of the up cascode, so it starts without help once cp_en rises.
 
 ## Pump bench (row ref_spur)
 
-tq/pumpbench.py runs three decks, each at the corner:
+tq/pumpbench.py runs three decks, each at the corner. Each oscillator deck loads tq_vco through
+benches/osc_load.spice (tq_quad with its mixer loads and the MMD's first cell), as bench osc does.
 
-- benches/pump_vco.sp runs tq_vco in band 16 with tq_coil and tq_div2 as its load, vtune stepping through
-  1 kohm from vdd/2 - 50 mV to vdd/2 + 50 mV. It gives the oscillator's gain at the lock point (vdd/2,
-  band 16) and the varactor's load on vtune from the charge of the step.
+- benches/pump_vco.sp runs tq_vco in band 16 with tq_coil, vtune stepping through 1 kohm from
+  vdd/2 - 50 mV to vdd/2 + 50 mV. It gives the oscillator's gain at the lock point (vdd/2, band 16) and
+  the varactor's load on vtune from the charge of the step.
 - benches/pump_curve.sp runs tq_pfd, tq_cp and tq_lf with the measured varactor load as a capacitor. The
   divided clock comes from a file that the script writes, one lead a cycle. At vdd/2 a 0.3 ns lead step
   gives the charge gain and the pump's own output capacitance (each cycle's extra charge is the gain
   times the step less that capacitance times the rise of out over the cycle), and the zero-charge lead.
   At 0.35 V and vdd - 0.35 V single cycles at leads from 0.4 to 2.5 ns, each followed by a cycle at the
   zero-charge lead, give the curve of net charge against lead. The curve is written to pump_curve.csv.
-- benches/pump.sp runs tq_pfd, tq_cp and tq_lf into the running oscillator (tq_vco with tq_coil and
-  tq_div2) from vdd/2 and reads the last five of nine cycles. DIV does not come from the oscillator. It
-  comes from the file of edges at the zero-charge lead, through 200 ohm and a kit buffer, so this is a
-  block bench at a held lead and not a closed loop. The tones of vtune at fref, 2 fref and 3 fref give
-  the spurs at the LO by narrow-band FM with the gain above (divided by 2), and ref_spur_dbc is the worst.
-  Bench loop prints ref_spur_loop_dbc from its own vtune at fref in lock as a cross-check.
+- benches/pump.sp runs tq_pfd, tq_cp and tq_lf into the running oscillator from vdd/2 and reads the last
+  five of nine cycles. DIV does not come from the oscillator. It comes from the file of edges at the
+  zero-charge lead, through 200 ohm and a kit buffer, so this is a block bench at a held lead and not a
+  closed loop. The tones of vtune at fref, 2 fref and 3 fref, each the exact integral of the
+  piecewise-linear waveform under a Hann window over whole reference cycles, give the spurs at the LO by
+  narrow-band FM with the gain above (divided by 2), and ref_spur_dbc is the worst. Bench loop prints
+  ref_spur_loop_dbc from its own vtune at fref in lock as a cross-check.
 
-| figure (bench pump) | fast | tt | slow |
-|---|---|---|---|
-| ref_spur_dbc, at the LO | -50.9 | -53.8 | -56.4 |
-| spur at 2 fref and 3 fref, dBc | -81.1, -69.4 | -71.8, -66.6 | -75.1, -86.9 |
-| vtune tone at fref, mV | 6.64 | 4.67 | 3.45 |
-| vtune tone at 2 fvco, mV | 26.2 | 21.4 | 16.7 |
-| vtune peak to peak at the held lead, mV | 76.6 | 56.9 | 42.4 |
-| oscillator at the lock point (band 16, vdd/2), MHz | 5063 | 4854 | 4670 |
-| oscillator gain there, MHz/V | 178.8 | 182.0 | 183.2 |
-| varactor load on vtune, fF | 614 | 624 | 614 |
-| zero-charge lead, ns | 1.527 | 1.520 | 1.520 |
-| charge gain after a lead step (icp_loop_ua), uA | 69.5 | 62.4 | 57.7 |
-| pump output capacitance from the same step, fF | 183 | 165 | 168 |
-| extra charge of the first and third cycle after a 0.3 ns step, fC | 18.4, 19.5 | 16.6, 17.6 | 15.3, 16.3 |
-| slope of the curve at 0.35 V, uA | 73.3 | 64.9 | 59.7 |
-| its largest departure from a line, fC | 0.41 | 0.86 | 1.94 |
-| slope of the curve at vdd - 0.35 V, uA | 65.2 | 57.6 | 52.6 |
-| its largest departure from a line, fC | 0.76 | 0.64 | 1.25 |
-| CPU time of the bench, s | 383 | 367 | 329 |
+## Results at the crossings
+
+Figures at tt, slow and fast on the current cells are in the datasheet (Specification rows and Block
+figures), and the crossings of every block in Corner crossings. The table below is from
+`make -k -j3 crossings` on the cells of 8689404 (bench pump, benches/cp_dc.sp and benches/pfd_reset.sp,
+once each).
+
+| figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
+|---|---|---|---|---|
+| ref_spur_dbc (bench pump), at the LO | -61.7 | -56.1 | -61.6 | -56.8 |
+| spur at 2 fref and 3 fref, dBc | -80.5, -92.6 | -75.0, -87.4 | -80.6, -93.0 | -75.6, -87.8 |
+| vtune tone at fref, mV | 1.95 | 3.26 | 2.21 | 3.17 |
+| vtune tone at 2 fvco, mV | 8.0 | 15.2 | 12.6 | 10.7 |
+| vtune peak to peak at the held lead, mV | 21.5 | 42.7 | 34.7 | 30.5 |
+| oscillator at the lock point (band 16, vdd/2), MHz | 4667.5 | 5053.6 | 4656.6 | 5068.7 |
+| oscillator gain there, MHz/V | 174.7 | 200.5 | 157.2 | 188.7 |
+| varactor load on vtune, fF | 459 | 567 | 541 | 470 |
+| zero-charge lead, ns | 1.511 | 1.536 | 1.521 | 1.513 |
+| charge gain after a lead step (icp_loop_ua), uA | 59.6 | 65.4 | 67.9 | 59.8 |
+| pump output capacitance from the same step, fF | 226 | 227 | 217 | 167 |
+| extra charge of the first and third cycle after a 0.3 ns step, fC | 15.4, 16.7 | 16.9, 18.3 | 17.7, 19.0 | 15.9, 17.1 |
+| slope of the curve at 0.35 V and at vdd - 0.35 V, uA | 60.2, 55.4 | 69.1, 60.7 | 71.3, 64.0 | 61.2, 54.4 |
+| largest departure from a line at the same ends, fC | 1.58, 0.21 | 1.66, 2.04 | 1.06, 1.07 | 1.12, 0.29 |
+| CPU of bench pump, s | 251 | 233 | 239 | 240 |
+| worst Icp deviation, 0.25 V to vdd - 0.25 V (cp_dc.sp), % | 0.98 | 1.23 | 1.12 | 1.19 |
+| worst up/down mismatch, same range, % | 1.18 | 1.94 | 1.36 | 1.11 |
+| same to vdd - 0.20 V, % | 1.18 | 4.06 | 2.75 | 2.38 |
+| PFD reset pulse (pfd_reset.sp), ps | 304.0 | 175.6 | 170.3 | 262.8 |
+
+The reference spur keeps at least 11 dB to -45 dBc at every crossing, and 5.1 dB to the project's
+-51 dBc at fast_hot_low (row ref_spur_fast_hot_low). The pump's DC limits hold at every crossing, the
+mismatch at fast_hot_low with 0.06% to spare. The aim of 2% to vdd - 0.20 V is missed at three
+crossings, as at tt and slow (listed as pump_window_top). At slow_cold the PFD's reset pulse is 4 ps over its
+300 ps budget. Shortening the reset delay would take fast below 150 ps, because the gate delays spread
+by a factor of two from fast to slow_cold, so we left it (listed as pfd_reset_window).
 
 The first and third cycles after the step count less than the gain times the step, because the pump's
 output capacitance takes part of the charge while out rises and gives it back later. The loop sees that
@@ -154,29 +179,5 @@ capacitance as part of C2, so the loop model takes the gain (icp_loop_ua) with C
 
 For the loop model, each cycle's charge into the C2 node is q = G (t_lead - t0) - g_out (v_out - vdd/2)
 Tref, with G the charge gain above, t0 the zero-charge lead at vdd/2, g_out = 0.35 uS (tt, held output)
-and the pump's output capacitance inside C2. The gain falls across the window by the ratio of the two slopes
-(about 11% from 0.35 V to vdd - 0.35 V at tt).
-
-## Crossings
-
-The crossings of tq/spice.py (run outside CI) with bench pump, benches/cp_dc.sp and
-benches/pfd_reset.sp, once each:
-
-| figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
-|---|---|---|---|---|
-| ref_spur_dbc (bench pump) | -55.7 | -46.3 | -57.7 | -49.1 |
-| vtune tone at fref, mV | 3.34 | 9.73 | 3.97 | 6.39 |
-| vtune tone at 2 fvco, mV | 17.1 | 24.0 | 21.2 | 21.6 |
-| oscillator gain at the lock point, MHz/V | 204.9 | 207.5 | 137.0 | 229.4 |
-| charge gain after a lead step, uA | 59.1 | 65.0 | 67.3 | 59.2 |
-| slope of the curve at 0.35 V and at vdd - 0.35 V, uA | 59.7, 54.8 | 68.7, 60.1 | 70.6, 63.2 | 60.7, 53.8 |
-| largest departure from a line, fC | 1.53, 0.25 | 1.65, 2.25 | 1.02, 1.20 | 0.99, 0.27 |
-| worst Icp deviation, 0.25 V to vdd - 0.25 V, % | 0.98 | 1.23 | 1.12 | 1.19 |
-| worst up/down mismatch, same range, % | 1.18 | 1.94 | 1.36 | 1.11 |
-| same to vdd - 0.20 V, % | 1.18 | 4.06 | 2.75 | 2.38 |
-| PFD reset pulse, ps | 304.0 | 175.6 | 170.3 | 262.8 |
-
-The reference spur and the pump's DC limits hold at every crossing, two of them closely: at
-fast_hot_low the spur is 1.3 dB inside -45 dBc and the mismatch 0.06% inside 2%. At slow_cold the PFD's
-reset pulse is 4 ps over its 300 ps budget. Shortening the reset delay would take fast below 150 ps,
-because the gate delays spread by a factor of two from fast to slow_cold, so we left it.
+and the pump's output capacitance inside C2. The gain falls across the window by the ratio of the two
+slopes, 8 to 12% from 0.35 V to vdd - 0.35 V at the crossings.
