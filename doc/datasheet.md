@@ -121,7 +121,7 @@ The oscillator's gain is about 20% lower than in earlier runs, because the varac
 quasi-static model, which also has no gate resistance (Design notes, Oscillator and coil). Over 30
 mismatch seeds of our own at tt (`make -j4 iq-seeds`, schematic, outside CI, on the cells of 8a10efd)
 the error at the best code
-is 0.53 deg on average and at most 1.37 deg, the untrimmed error +1.07 deg on average with 4.27 deg of
+is 0.52 deg on average and at most 1.38 deg, the untrimmed error +1.08 deg on average with 4.26 deg of
 3 sigma, the best codes 0 to 26, and the worst duty 0.33% from 50%. Seed 1006 trims at code 0, the end
 of the range.
 

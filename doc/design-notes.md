@@ -239,8 +239,9 @@ Each note below is a design failure met while building the first loop, with its 
   capacitors without the bias resistors left the bias settling in 4 to 8 ns, longer than bench iq's
   4 ns after a code step, so those screens were void. Both inverter stages are now four times wider
   with the coupling capacitors doubled and the bias resistors halved, so the bias still settles in
-  about 2 ns. The split is 1.12 deg sigma, the residual at the best code 0.53 deg on average and
-  1.37 deg at most, and the worst duty 0.33% (make iq-seeds on the final cells). This costs about
+  about 2 ns. The split is 1.12 deg sigma, the residual at the best code 0.52 deg on average and
+  1.38 deg at most, and the worst duty 0.33% (make iq-seeds on 8a10efd, 2035 CPU s for 30 seeds). One
+  seed (1006) trims at code 0, the end of the range, with a common error of -0.05 deg there. This costs about
   4.3 mW at tt. The divider's own split (about 0.8 deg sigma at its crossings) and the 2 nm length
   spread are the floor.
 
