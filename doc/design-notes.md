@@ -101,10 +101,13 @@ Each note below is a design failure met while building the first loop, with its 
 - One load did not close the gap between the loop's oscillator deck and the other two. In the CI run of
   8a10efd band 19 at tt and 0.6 V reads 4873.6 MHz in the loop's deck, 4911.0 MHz in the model's table
   (both at trim 16) and 4920.0 MHz in bench osc (trim 0), and band 31 at slow and 0.57 V reads 4954.9,
-  4992.0 and 4999.7 MHz. The trim explains about 8 MHz. The loop's deck reads from 24 to 58 ns after
-  starting from the operating point, and it drives vtune through tq_lf. Neither is shown to be the cause
-  yet (osc_deck_gap). Bench loop tunes from its own deck, so its lock voltage is self-consistent, but
-  the model's table sits about 0.75% above it.
+  4992.0 and 4999.7 MHz. The trim explains about 8 MHz. The cause is the time step: the trapezoidal
+  rule reads an LC oscillator low by about (w h)^2/12, 0.79% at the loop decks' 10 ps and 0.13% at the
+  4 ps of bench osc and the model's decks. The loop's deck at tt read 4873.6 MHz at 10 ps, 4909.2 MHz
+  at 4 ps, 4873.5 MHz read at 200 ns instead of 24 to 58 ns, and 4877.5 MHz with vtune driven through
+  1 kohm in place of tq_lf (development copies of the deck in build/, band 19 at 0.6 V). Bench loop tunes
+  from its own deck at its own step, so its lock voltage is self-consistent, but its oscillator runs
+  about 0.66% below the model's table. Which step the loop decks can afford is open (osc_deck_gap).
 - The highest LO at code 31 was first read from a step at the end of bench osc, band 31 at the top of
   the window after the supply steps, held for 12 ns. At tt it read 5208 MHz and was still rising by
   0.35 MHz/ns, against 5224 MHz for the same band read in the sweep about 45 ns after its vtune move.
