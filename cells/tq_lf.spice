@@ -5,7 +5,7 @@ XC2 in vss cap_cmim w=22.83u l=22.83u  ; 0.785 pF, so 1.0 pF with the pump's out
 XR1 in n1 vss rppd w=1u l=124.3u b=0  ; 32 kohm
 XC1 n1 vss cap_cmim w=182.5u l=182.5u  ; 50 pF
 XR3 in vtune vss rppd w=1u l=58.1u b=0  ; 15 kohm
-XC3 vtune vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with the varactor's 0.63 pF a pole near 9 MHz, 5 dB below the varactor alone at fref
+XC3 vtune vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, with the varactors' 0.5 to 0.57 pF a pole near 10 MHz, 5 dB below the varactors alone at fref
 Cwin in vss 5f
 Cwn1 n1 vss 5f
 

@@ -39,7 +39,7 @@ def read(path):
 # A code adds capacitance to the tank, so its pull is a change of 1 / f^2 that holds for every
 # band and tuning voltage.
 
-TRIM_CODES = 32
+TRIM_LEVELS = 32
 
 
 def trim_table(values):
@@ -58,8 +58,8 @@ def trim_table(values):
     if any(code != int(code) for code in codes + [table_code]):
         raise ValueError("trim codes must be whole numbers")
     codes = [int(code) for code in codes]
-    if codes[0] != 0 or codes[-1] != TRIM_CODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
-        raise ValueError(f"osc_trim_code must rise from 0 to {TRIM_CODES - 1}")
+    if codes[0] != 0 or codes[-1] != TRIM_LEVELS - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"osc_trim_code must rise from 0 to {TRIM_LEVELS - 1}")
     if int(table_code) not in codes:
         raise ValueError(f"the table's trim code {table_code:g} is not among osc_trim_code")
     if not all(f > 0 for f in hz):

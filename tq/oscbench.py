@@ -73,10 +73,10 @@ def sweep(corner, folder, vdd):
     startup, _ = measure.start_up_time(t, vd, enabled[0], steps[0][3])
 
     # The divider must run through the whole sweep, or its load is not the loop's.
-    divided = measure.rising_edges(t, vdiv, 0.0)
-    cycles = [len(measure.inside(train, SWEEP["tstart"], t[-1])) for train in (edges, divided)]
-    if abs(cycles[0] - 2 * cycles[1]) > 2:
-        raise measure.MeasureError(f"{cycles[1]} divider cycles in {cycles[0]} oscillator cycles")
+    divided = measure.inside(measure.rising_edges(t, vdiv, 0.0), SWEEP["tstart"], t[-1])
+    counts = measure.cycle_counts(edges, divided)
+    if np.any(counts != 2):
+        raise measure.MeasureError(f"divided periods of {sorted(set(counts.tolist()))} oscillator cycles")
 
     table = np.full((len(ROWS), BANDS), np.nan)
     for row, band, _, end in steps:
