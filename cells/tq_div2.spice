@@ -48,26 +48,34 @@ XRgns gn gns vss rppd w=2u l=2.8u
 * channel floating, and gate leakage then lifts it until the switch turns off.
 * The trim flattens towards code 31, because each cap lowers the slave's clock swing as it
 * delays it. Larger caps or feed resistors delay the clock more but Q less.
+* Each bit's switches take their gate through about 27 kOhm. A code step from a bare
+* buffer kicked the clock gates through the switches' overlap capacitance, and at slow_cold
+* a step from code 0 to 31 at 5 GHz swallowed one oscillator cycle in the divider.
+XRg4 t4 g4 vss rhigh w=0.5u l=9u  ; with the gates' 20 fF an edge of about 0.5 ns
+XRg3 t3 g3 vss rhigh w=0.5u l=9u
+XRg2 t2 g2 vss rhigh w=0.5u l=9u
+XRg1 t1 g1 vss rhigh w=0.5u l=9u
+XRg0 t0 g0 vss rhigh w=0.5u l=9u
 XC4p gps a4p cap_cmim w=4.73u l=4.73u  ; 16 LSB, LSB about 2.3 fF a side
-XS4p a4p t4 vss vss sg13_lv_nmos w=8.96u l=0.13u ng=1 as=3.05p ad=3.05p ps=18.6u pd=18.6u  ; about 60 Ohm against 1 kOhm for its cap, narrow for little off capacitance
+XS4p a4p g4 vss vss sg13_lv_nmos w=8.96u l=0.13u ng=1 as=3.05p ad=3.05p ps=18.6u pd=18.6u  ; about 60 Ohm against 1 kOhm for its cap, narrow for little off capacitance
 XC4n gns a4n cap_cmim w=4.73u l=4.73u
-XS4n a4n t4 vss vss sg13_lv_nmos w=8.96u l=0.13u ng=1 as=3.05p ad=3.05p ps=18.6u pd=18.6u
+XS4n a4n g4 vss vss sg13_lv_nmos w=8.96u l=0.13u ng=1 as=3.05p ad=3.05p ps=18.6u pd=18.6u
 XC3p gps a3p cap_cmim w=3.35u l=3.35u
-XS3p a3p t3 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XS3p a3p g3 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XC3n gns a3n cap_cmim w=3.35u l=3.35u
-XS3n a3n t3 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XS3n a3n g3 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XC2p gps a2p cap_cmim w=2.37u l=2.37u
-XS2p a2p t2 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
+XS2p a2p g2 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
 XC2n gns a2n cap_cmim w=2.37u l=2.37u
-XS2n a2n t2 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
+XS2n a2n g2 vss vss sg13_lv_nmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u
 XC1p gps a1p cap_cmim w=1.69u l=1.69u
-XS1p a1p t1 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XS1p a1p g1 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 XC1n gns a1n cap_cmim w=1.69u l=1.69u
-XS1n a1n t1 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XS1n a1n g1 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 XC0p gps a0p cap_cmim w=1.18u l=1.18u
-XS0p a0p t0 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u
+XS0p a0p g0 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u
 XC0n gns a0n cap_cmim w=1.18u l=1.18u
-XS0n a0n t0 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u
+XS0n a0n g0 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u
 
 * BALANCE ON THE MASTER CLOCK
 * About 13 LSB. The trim flattens towards code 31, so code 16 does not sit at the middle of

@@ -13,8 +13,8 @@ CODES = (16, 0, 31)              # the untrimmed code first, where the run has s
 UNTRIMMED = 16
 OSC_MHZ = (4800.0, 4967.0)
 TOSC = 12e-9                     # oscillator start and buffer bias settling
-TSEG = 7.5e-9                    # one trim code
-SETTLE = 4e-9                    # left out after each code step; the buffers settle within about 4 ns at slow_cold
+TSEG = 9.5e-9                    # one trim code
+SETTLE = 6.5e-9                  # left out after each code step; after the step from 0 to 31 the buffers settle in about 5.8 ns at slow_cold
 MAXSTEP = "4p"                   # about 100 steps a LO cycle; 3 ps moved no figure by 0.02 degrees
 
 # Band and tuning voltage at each corner, for an oscillator near the middle of 4800 to 4967 MHz

@@ -247,6 +247,37 @@ Each note below is a design failure met while building the first loop, with its 
   seed (1006) trims at code 0, the end of the range, with a common error of -0.05 deg there. This costs about
   4.3 mW at tt. The divider's own split (about 0.8 deg sigma at its crossings) and the 2 nm length
   spread are the floor.
+- Attempts at a wider, more linear trim (schematic, development runs, not kept). With
+  grounded capacitors on the slave's clock gates, Q's swing fell from 0.53 to 0.39 V over the codes
+  and its buffer ran 2.5 ps faster, so the LO moved 5.6 deg where the divider's own outputs moved
+  8.2 deg (benches/dev/trim_sweep.sp, tt). Screens at tt with that deck: complementary capacitors moved
+  from gp to the slave's gate spanned 5.0 to 5.7 deg, a slave with its own coupling capacitors 6.5 to
+  7.5 deg (its feed node is not stiff), bridges through a pass gate 2.3 deg (at the gates' 0.65 V
+  neither device turns fully on), and bridges to the oscillator's nodes 10 to 13.6 deg, but they pulled
+  the oscillator by 39 to 55 MHz.
+- Attempt 1 bridged each slave clock gate to the opposite clock phase (gps to gn, gns to gp) through
+  two equal capacitors, with the switch between them at vss, a keeper on its far side, 600 ohm feeds,
+  a complement capacitor of 1.5 times the bridge switched onto gp and gn by an off bit, and a fixed
+  bridge as the master's balance. It read -3.96 to +5.45 deg at tt but failed bench iq at slow, because
+  the switch's charge kicked the bridge's middle node and a 0.15/2 um keeper took several ns to
+  restore it.
+- Attempt 2 sized each keeper to its bit. Bench iq read -4.98 to +4.52 deg at tt (mean step 0.31 deg,
+  0.43 to 0.51 deg near code 0), -4.79 to +2.95 deg at slow, -4.49 to +5.76 deg at fast and
+  -3.05 to +1.65 deg at fast_hot_low, with 8.2 MHz of pull at tt. Over 30 seeds (make iq-seeds) the
+  best codes ran from 2 to 23 and the residual was 0.58 deg on average and 1.15 deg at most. It was not
+  kept. At slow_cold and slow_dev_fast_rc the step from code 0 to 31 at 5.0 GHz stopped the divider
+  for about 4.5 ns (bench osc, every divided period checked), at slow 5.6 GHz the least swing after the
+  carry from 15 to 16 fell to 0.1 V (benches/quad_range.sp), and the off bits' bridge nodes, held only by
+  leakage, made bench osc's operating point singular at slow_cold.
+- Bench iq left out 4 ns after each code step. After the step from 0 to 31 the buffers' duty settles in
+  about 5.8 ns at slow_cold, and with attempt 2 at tt code 0 read -4.98 deg after 6.5 ns where it read
+  -4.52 deg after 4 ns. Bench iq now leaves out 6.5 ns after each step.
+- Bench osc counted the divider's cycles over the whole sweep and allowed two too many or too few.
+  It now checks that every divided period holds exactly two oscillator cycles. At slow_cold this found
+  that the trim's step from code 0 to 31 at the top of band 31 (5.0 GHz) swallowed one oscillator cycle
+  in the divider: the buffer's fast edge kicked the slave's clock gates through the switches' overlap
+  capacitance. Each bit's switches now take their gate through about 27 kohm (rhigh), an edge of about
+  0.5 ns, and bench osc at slow_cold divides through every step.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
