@@ -2,10 +2,11 @@
 
 The specification's ranges allow corners beyond the three that CI runs. Each block's shortest bench was
 run once at four crossings, on the schematic. `make -k -j3 crossings` runs them all and writes every log
-and build/crossings/figures.txt. The results below are from that target on the cells of 8689404. The
-cells of 8a10efd differ from those only in the varactors' gate resistors, which were removed after
-these runs (Design notes, Oscillator and coil), and the crossings were not run again. The logs are not
-kept.
+and build/crossings/figures.txt. The rows of bench osc and bench iq are from that target on the cells of
+f013ae4 (`make -k -j3 crossings CROSSING_RUNS='iq osc'`). The other rows are from the cells of 8689404,
+which differ in the varactors' gate resistors, since removed (Design notes, Oscillator and coil), and in
+the trim switches' gate resistors, since added (Design notes, Quadrature path); they were not run
+again. The logs are not kept.
 
 | crossing | MOS | vdd, vdd_osc | temperature | passives and npn13G2 |
 |---|---|---|---|---|
@@ -18,15 +19,15 @@ kept.
 
 | figure (bench or deck) | limit | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|---|
-| LO range in the window, trim codes 0 and 31 (bench osc) | 2400 to 2483.5 MHz | 2180.8 to 2520.7 | 2373.0 to 2712.1 | 2174.2 to 2515.1 | 2378.2 to 2722.4 |
-| least band overlap (bench osc) | at least 25% | 75.1% | 77.7% | 75.4% | 79.4% |
-| least oscillator gain (bench osc) | at least 110 MHz/V | 135 MHz/V | 160 MHz/V | 130 MHz/V | 148 MHz/V |
-| greatest oscillator gain (bench osc) | reported | 227 MHz/V | 265 MHz/V | 220 MHz/V | 236 MHz/V |
-| least band step (bench osc) | above zero | 15.5 MHz | 16.0 MHz | 15.7 MHz | 15.8 MHz |
-| frequency change for vdd +-5% (bench osc) | reported | 0.16 MHz | 1.90 MHz | 1.41 MHz | 0.66 MHz |
-| trim's pull, code 0 to 31, band 16 at vdd/2 (bench osc) | reported | -10.1 MHz | -11.4 MHz | -9.9 MHz | -11.8 MHz |
+| LO range in the window, trim codes 0 and 31 (bench osc) | 2400 to 2483.5 MHz | 2180.8 to 2520.7 | 2373.1 to 2712.2 | 2174.2 to 2515.2 | 2378.3 to 2722.5 |
+| least band overlap (bench osc) | at least 25% | 75.1% | 77.7% | 75.3% | 79.5% |
+| least oscillator gain (bench osc) | at least 110 MHz/V | 135 MHz/V | 159 MHz/V | 130 MHz/V | 148 MHz/V |
+| greatest oscillator gain (bench osc) | reported | 226 MHz/V | 266 MHz/V | 220 MHz/V | 235 MHz/V |
+| least band step (bench osc) | above zero | 15.4 MHz | 16.0 MHz | 15.8 MHz | 15.9 MHz |
+| frequency change for vdd +-5% (bench osc) | reported | 0.11 MHz | 1.87 MHz | 1.41 MHz | 0.65 MHz |
+| trim's pull, code 0 to 31, band 16 at vdd/2 (bench osc) | reported | -10.1 MHz | -11.4 MHz | -9.9 MHz | -11.9 MHz |
 | tail voltage before start-up (bench osc) | about 0.15 V | 0.180 V | 0.199 V | 0.223 V | 0.178 V |
-| start-up time after en (bench osc) | reported | 23.1 ns | 19.1 ns | 19.2 ns | 20.5 ns |
+| start-up time after en (bench osc) | reported | 22.8 ns | 19.0 ns | 19.3 ns | 20.8 ns |
 | reference spur (bench pump) | at most -45 dBc | -61.7 dBc | -56.1 dBc | -61.6 dBc | -56.8 dBc |
 | vtune tone at fref, gain at the lock point (bench pump) | reported | 1.95 mV, 175 MHz/V | 3.26 mV, 201 MHz/V | 2.21 mV, 157 MHz/V | 3.17 mV, 189 MHz/V |
 | pump gain in lock (bench pump) | reported | 59.6 uA | 65.4 uA | 67.9 uA | 59.8 uA |
@@ -36,14 +37,17 @@ kept.
 | PFD reset pulse (benches/pfd_reset.sp) | 150 to 300 ps | 304.0 ps | 175.6 ps | 170.3 ps | 262.8 ps |
 | MMD periods off at 2.8 GHz (benches/mmd_seq.sp) | 0 | 0 | 0 | 0 | 0 |
 | MMD chain power (benches/mmd_seq.sp) | reported | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
-| I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.02 deg | 0.06 deg | 0.09 deg | 0.09 deg |
-| trim's span, codes 0 to 31 (bench iq) | +-4.5 deg (aim) | -3.77 to +3.23 deg | -2.06 to +1.06 deg | -4.46 to +3.86 deg | -1.88 to +1.16 deg |
-| worst departure from 50% duty, untrimmed (bench iq) | 2% | 0.17% | 0.08% | 0.08% | 0.34% |
-| quadrature path power (bench iq) | reported | 7.31 mW | 14.17 mW | 15.27 mW | 9.92 mW |
+| I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.01 deg | 0.06 deg | 0.10 deg | 0.10 deg |
+| trim's span, codes 0 to 31 (bench iq) | +-4.5 deg (aim) | -3.63 to +2.99 deg | -1.96 to +1.10 deg | -4.26 to +3.93 deg | -1.88 to +1.11 deg |
+| worst departure from 50% duty, untrimmed (bench iq) | 2% | 0.18% | 0.08% | 0.08% | 0.33% |
+| quadrature path power (bench iq) | reported | 7.31 mW | 14.18 mW | 15.28 mW | 9.93 mW |
 
 Every row of the specification that these benches measure holds at the four crossings. The reference
 spur keeps at least 11 dB to its limit, and bench pump at fast_hot_low is also a row of the project's
 configuration (ref_spur_fast_hot_low, at most -51 dBc). The tail sits at 0.18 to 0.22 V before start-up.
+Bench osc checks that every divided period holds exactly two oscillator cycles. Before the trim
+switches had gate resistors, the step from code 0 to 31 at 5.0 GHz swallowed one cycle at slow_cold
+(Design notes, Quadrature path). With them, the divider holds through every step at the four crossings.
 
 ## Start-up at the fast corners
 
@@ -77,7 +81,7 @@ ended 34.07% from its model, and it stands in signoff/pending (loop_slow_top_cha
   4.06% at three crossings, as at tt and slow. At vdd - 0.20 V the up path's cascode keeps about 25 mV
   across it (benches/dev/cp_nodes.sp at tt and slow). It stays listed (pump_window_top).
 - The skew trim spans only 3.1 and 3.0 deg at fast_hot_low and slow_dev_fast_rc, where the best-case
-  passives make its RC shortest, against 7.0 to 8.3 deg at the other two. It stays listed
+  passives make its RC shortest, against 6.6 to 8.2 deg at the other two. It stays listed
   (iq_trim_range).
 
 The cycles bench and the mismatch seeds of bench iq were not run at the crossings.
