@@ -90,6 +90,10 @@ Xload_qn lo_qn 0 tq_mixer_load
 * and a precharged flop would then fire at once and leave the PFD a cycle behind.
 .ic v(xa.vtune)={vtune0} v(xa.cpout)={vc2} v(xa.xlf.n1)={vc1}
 .ic v(xa.xpfd.xu)=0 v(xa.xpfd.xd)=0 v(xa.xpfd.nu)={vdd} v(xa.xpfd.nd)={vdd} v(xa.xpfd.rst)=0
+* The tank starts 30 mV off balance, so its start-up is set by the deck.
+* From its balanced operating point the oscillator grew out of numerical noise, and at slow a 14 mV
+* change of the preset moved every divided edge by 0.6 ns, so the reference missed its placement.
+.ic v(xa.outp)={vdd_osc+0.015} v(xa.outn)={vdd_osc-0.015}
 
 * The dividers and the PFD hold dynamic nodes, which leave the operating point undefined
 * without a small shunt on every node.

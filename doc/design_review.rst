@@ -446,10 +446,13 @@ corners outside CI.
      - serious
      - The balance was cut to about 13 LSB and the trim switches halved, which centres the range on
        the untrimmed spread. The LO buffers' inverters are four times wider, which brings the pair split
-       from 1.54 to 1.12 deg sigma. The range stays short of +-4.5 deg and its steps are uneven (listed
-       as iq_trim_range).
+       from 1.54 to 1.12 deg sigma. Bench iq waits 6.5 ns after each code step, and the trim switches
+       take their gates through 27 kohm, so a code step no longer costs the divider a cycle at
+       slow_cold. The range stays short of +-4.5 deg and its steps are uneven (listed as
+       iq_trim_range); two attempts with bridged capacitors are in the design notes.
      - Bench iq prints best_code_from_low and best_code_from_high. make iq-seeds: 30 seeds of our own
        at tt, outside CI (design notes). Rows iq_phase_mismatch and duty_mismatch at signoff's 8 seeds.
+       Bench osc checks every divided period, at the corners and the crossings.
    * - 45
      - ngspice lowercases a d_cosim model's sim_args, so from a run folder whose path has capitals the
        MASH's file was not found, the deck ran on with p held at 0, the divider stayed at 16 and bench

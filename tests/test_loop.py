@@ -254,6 +254,28 @@ def test_run_ending_inside_the_model_overshoot_is_not_locked():
     assert loopbench.run_length(MODEL, 0.5e-6) == 0.5e-6
 
 
+def test_longest_run_covers_the_model():
+    r, phase, t_step = stepped_run(loopbench.run_length(MODEL, loopbench.LONGEST_AFTER_STEP))
+    figures = judged(r, phase, t_step)
+    assert figures["run_covers_model"] == 1 and figures["locked"] == 1
+
+
+def test_oscillator_decks_take_the_run_step(monkeypatch, tmp_path):
+    steps = {}
+
+    def run_deck(name, corner, folder, params, *args, **kwargs):
+        steps[name] = params.get("maxstep")
+        return "Total analysis time (seconds) = 1.0\n", 1.0
+
+    monkeypatch.setattr(loopbench, "run_deck", run_deck)
+    run = loopbench.Run("tt", tmp_path)
+    for name in ("loop", "loop_osc"):
+        run.deck(name, {})
+    run.deck("loop_charge", {"maxstep": "25p"})
+    assert steps["loop"] == steps["loop_osc"] == f"{loopbench.MAXSTEP:.3e}"
+    assert steps["loop_charge"] == "25p"
+
+
 def test_error_before_the_step_is_held():
     r, phase, t_step = stepped_run(2.0e-6)
     moved = phase.copy()

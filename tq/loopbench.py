@@ -25,12 +25,14 @@ SETTLE_CYCLES = 1                # pump running before the hold window opens
 PRESET_RUNS = 1                  # pre-runs with the pump on, each correcting the preset's charge
 HOLD_CYCLES = 8                  # error within HOLD_BAND over these cycles before the step
 HOLD_BAND = 10e-12
-RETRIED = ("loop", "loop_osc")     # decks with the oscillator, which take reltol as a parameter
+RETRIED = ("loop", "loop_osc")     # decks with the oscillator, which take reltol and the run's step
 SETTLE_BAND = 20e-12
-LONGEST_AFTER_STEP = 0.5e-6      # the main run's length after the step, at most, for the CPU budget
+LONGEST_AFTER_STEP = 1.3e-6      # the main run's length after the step, at most: the model at tt settles in 0.93 to 1.06 us
 SLOWER_THAN_MODEL = 1.5          # the run lasts this many times the model's settling, plus the hold count
 MODEL_HORIZON = 4e-6
 LEAD_CYCLES = (3, 8)             # the pre-run's periodic edges between which the lead and level are read
+# The trapezoidal rule runs the oscillator slow by about (w h)^2 / 12: band 19 at tt reads 0.76% below the
+# model's table (taken at 4 ps) at 10 ps and 0.12% at 5 ps, but 5 ps takes bench loop past its CPU budget.
 MAXSTEP = 10e-12
 NOMINAL_GAIN = 150e6             # Hz/V, for a lock voltage where no gain is measured
 BAND16 = 4.83e9                  # band 16 at vdd/2 and the band step at typical, for a first guess
@@ -60,7 +62,7 @@ class Run:
     retries: list = field(default_factory=list)
 
     def deck(self, name, params, includes=None, tag=None):
-        if name == "loop":
+        if name in RETRIED:
             params = dict(params, maxstep=f"{self.maxstep:.3e}")
         if name in RETRIED and self.retries:
             params = dict(params, reltol="1e-3")

@@ -32,7 +32,7 @@ run. No layout is drawn yet, so nothing is from an extracted layout. In short, o
 | iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | model_agreement_tt (bench loop, tt) | met at tt |
-| lock_tt (bench loop, tt) | pending: lock is judged from the offset before the step, and the run that the bench can afford ends before the linear model has settled |
+| lock_tt (bench loop, tt) | met at tt, judged from the offset held before the step |
 | peaking, jitter, frac_spur, frac_spur_mismatch (bench model) | met at tt, slow and fast, and at 8 mismatch seeds at tt (model, estimates) |
 | model_lock, hold_wait_ratio (bench model) | met at tt, slow and fast (model; the hold wait over the measured hold time constant) |
 | lock_settle, model_agreement (bench settle) | met at tt, slow and fast (schematic PFD, pump and filter with the fitted phase model) |

@@ -107,7 +107,14 @@ Each note below is a design failure met while building the first loop, with its 
   at 4 ps, 4873.5 MHz read at 200 ns instead of 24 to 58 ns, and 4877.5 MHz with vtune driven through
   1 kohm in place of tq_lf (development copies of the deck in build/, band 19 at 0.6 V). Bench loop tunes
   from its own deck at its own step, so its lock voltage is self-consistent, but its oscillator runs
-  about 0.66% below the model's table. Which step the loop decks can afford is open (osc_deck_gap).
+  about 0.66% below the model's table.
+- Bench loop now hands its step to the oscillator deck too, which had kept its own 10 ps default. A
+  finer step closes the gap: band 19 at 0.6 V at tt reads 4905.4 MHz at 5 ps (0.12% below the table) and
+  4900.7 MHz at 6 ps (0.21%), against 4873.6 MHz at 10 ps (development runs of benches/loop_osc.sp, tt).
+  But bench loop at 5 ps, run long enough for lock_tt, took 2213 CPU s at tt, past its 35 minutes, and a
+  run at 6 ps read 1.53 CPU s a simulated nanosecond with other runs on the machine and was on course for
+  about 2450 s, so it was stopped. The loop decks stay at 10 ps, and the gap stays listed
+  (osc_deck_gap).
 - The highest LO at code 31 was first read from a step at the end of bench osc, band 31 at the top of
   the window after the supply steps, held for 12 ns. At tt it read 5208 MHz and was still rising by
   0.35 MHz/ns, against 5224 MHz for the same band read in the sweep about 45 ns after its vtune move.
@@ -278,6 +285,12 @@ Each note below is a design failure met while building the first loop, with its 
   in the divider: the buffer's fast edge kicked the slave's clock gates through the switches' overlap
   capacitance. Each bit's switches now take their gate through about 27 kohm (rhigh), an edge of about
   0.5 ns, and bench osc at slow_cold divides through every step.
+- Over 30 seeds of our own on the cells of f013ae4 (make iq-seeds, tt, seeds 1001 to 1030, bench iq
+  waiting 6.5 ns after each step, schematic) the untrimmed error is +1.25 deg on average with 3.76 deg
+  of 3 sigma, the pair split 3.0 deg at 3 sigma, the residual at the best code 0.48 deg on average and
+  0.99 deg at most, and the best codes run from 1 to 22 (10.5 on average), so every seed trims inside
+  the range. The gate resistors added devices, so the kit draws other mismatch values for the same seed
+  and these samples are not those of the earlier runs.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
@@ -733,6 +746,26 @@ longer chord would read past the voltages the loop sweeps, and more points cost 
   the step, against about 1500 s for the same run before. The C3 of 0.5 pF halves vtune's 2fvco ripple
   (11.5 against 21.0 mV), and the quasi-static varactor is a lighter model. A run to about 1.5 us after
   the step would now fit the bench's 35 CPU minutes, which lock_tt needs; it is not tried yet.
+- The main run now lasts up to 1.3 us after the step, since the model at tt settles in 0.93 to 1.06 us
+  and needs eight more cycles in the band. At 1.1 us a run at 5 ps did not lock, because the model with
+  band 18's gain had not settled by the run's end; at 1.2 us the same run locked with a step error of
+  12.0% (development run, schematic, 2213 CPU s). At 10 ps and 1.5 us (signoff sim, tt, schematic) it
+  locked with a step error of 12.4%, 2.4 ps before the step, the transistors settled at 0.28 us and the
+  model at 0.93 us, in 1933 CPU s with the machine otherwise idle; 1.3 us keeps about 170 s of that
+  out.
+- The loop deck started its oscillator from the balanced operating point, where it grew out of
+  numerical noise. Its start-up, and every divided edge with it, then moved with the preset: by 0.60 ns
+  between pre-runs at 0.589 and 0.604 V at slow, so the reference placed from one run missed the next,
+  and the pre-run's corrections came out -109 ps and +55 mV. The deck now starts the tank 30 mV off
+  balance, and the divided edges move only with frequency (15 ps for 14 mV at 25 ns).
+- Bench loop at slow and 2483.5 MHz, at 5 ps with the tank's start fixed (outside CI, development
+  code, schematic): the tuning takes band 30 at 0.601 V, the pre-run's errors fall to 5 ps and -2 mV,
+  but the error before the step holds only within 12.8 ps against the 10 ps hold band, and the response
+  ends 22.0% from its model (2239 CPU s). A second pump-on pre-run gave 10.4 ps and 17.0%. The cause is
+  in the MMD's first cell at slow: tq_dv23cml's output comes 161 ps after the I edge that ends its
+  period with p0 set and 171 ps with p0 clear (1.2 ps apart at tt), which the modulus correction does
+  not remove, so the corrected phase scatters by about 7 ps either way from cycle to cycle. Not mended
+  (loop_slow_top_channel).
 
 ### Lock judged from the offset before the step
 
