@@ -29,7 +29,7 @@ run. No layout is drawn yet, so nothing is from an extracted layout. In short, o
 | lo_cover_low, lo_cover_high, band_overlap (bench osc) | met at tt, slow and fast, the range rows at their trim ends (codes 0 and 31) |
 | ref_spur (bench pump), ref_spur_fast_hot_low (our own row, 6 dB inside) | met at tt, slow and fast, and at fast_hot_low |
 | iq_phase, duty (bench iq) | met at tt, slow and fast |
-| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
+| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, the stretch iq_phase_fine too, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | model_agreement_tt (bench loop, tt) | met at tt |
 | lock_tt (bench loop, tt) | met at tt, judged from the offset held before the step |
