@@ -170,7 +170,9 @@ def table(path, digest):
 
 def test_table_of_this_tree_passes(tmp_path):
     made = modelparams.digest(copy_sources(tmp_path / "copy"))
-    logicbench.check_table(table(tmp_path / "tt.txt", made), modelparams.digest())
+    tree = modelparams.digest()
+    assert made == tree
+    assert logicbench.check_table(table(tmp_path / "tt.txt", made), tree) == tree
 
 
 def test_table_made_from_other_cells_fails(tmp_path):

@@ -254,6 +254,33 @@ def test_run_ending_inside_the_model_overshoot_is_not_locked():
     assert loopbench.run_length(MODEL, 0.5e-6) == 0.5e-6
 
 
+def test_fast_response_before_the_model_settles_is_not_locked():
+    # a transistor loop faster and better damped than its model: its error is in the band and held
+    # long before the run ends at 0.8 us, where the model is still above the band in its overshoot
+    r, phase, t_step = stepped_run(0.8e-6)
+    after = r > t_step
+    phase[after] = OFFSET - loopbench.STEP * np.exp(-(r[after] - t_step) / 60e-9)
+    _, model = loop.sampled_step_error(MODEL, loopbench.STEP, int(after.sum()))
+    assert model[-1] > loopbench.SETTLE_BAND
+    figures = judged(r, phase, t_step)
+    assert figures["prestep_locked"] == 1 and figures["settled"] == 1
+    assert figures["settling_time_us"] < 0.2
+    assert figures["run_covers_model"] == 0 and figures["locked"] == 0
+
+
+@pytest.mark.parametrize("held, locked", [(5, 0), (8, 1)])
+def test_error_must_hold_eight_cycles_after_the_step(held, locked):
+    # the error comes into the band only `held` reference cycles before the run ends
+    r, phase, t_step = stepped_run(2.0e-6)
+    late = np.flatnonzero(r > t_step)[:-held]
+    phase[late] += 30e-12
+    figures = judged(r, phase, t_step)
+    assert figures["prestep_locked"] == 1 and figures["run_covers_model"] == 1
+    assert figures["settled"] == locked and figures["locked"] == locked
+    if locked:
+        assert figures["settling_time_us"] == pytest.approx((r[-held] - t_step) * 1e6)
+
+
 def test_longest_run_covers_the_model():
     r, phase, t_step = stepped_run(loopbench.run_length(MODEL, loopbench.LONGEST_AFTER_STEP))
     figures = judged(r, phase, t_step)

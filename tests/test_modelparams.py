@@ -35,6 +35,9 @@ def small_tree(root):
         "benches/mixer_load.spice": ".subckt mixer_load a b\n.ends\n",
         "benches/pump.sp": "another bench\n.end\n",
         "tq/modelbench.py": "print('blocks')\n",
+        "tq/spice.py": "CORNERS = {'slow': dict(temp=85)}\n",
+        "tq/measure.py": "def rising_edges(t, v, level):\n    return t\n",
+        "tq/modelparams.py": "SOURCES = ()\n",
     }
     for name, text in files.items():
         (root / name).parent.mkdir(parents=True, exist_ok=True)
@@ -46,18 +49,28 @@ def test_sources_are_the_cells_decks_their_includes_and_the_script(tmp_path):
     root = small_tree(tmp_path)
     assert modelparams.sources(root) == ["benches/mixer_load.spice", "benches/model_cp.sp", "benches/model_div.sp",
                                          "cells/top/tq_mmd.spice", "cells/tq_cp.spice", "cells/tq_lf.spice",
-                                         "tq/modelbench.py"]
+                                         "tq/measure.py", "tq/modelbench.py", "tq/modelparams.py", "tq/spice.py"]
 
 
 def test_project_sources():
     names = modelparams.sources()
     assert {"cells/tq_cp.spice", "cells/top/tq_mmd.spice", "benches/model_osc.sp", "benches/model_div.sp",
-            "benches/model_cp.sp", "benches/model_charge.sp", "tq/modelbench.py"} <= set(names)
-    assert all(name.startswith(("cells/", "benches/", "tq/modelbench.py")) for name in names)
+            "benches/model_cp.sp", "benches/model_charge.sp", "tq/modelbench.py", "tq/spice.py", "tq/measure.py",
+            "tq/modelparams.py"} <= set(names)
+    scripts = ("tq/modelbench.py", "tq/spice.py", "tq/measure.py", "tq/modelparams.py")
+    assert all(name.startswith(("cells/", "benches/")) or name in scripts for name in names)
+
+
+def test_sources_comment_names_every_pattern():
+    text = modelparams.sources_comment()
+    assert text.startswith("sources ")
+    assert all(pattern in text for pattern in modelparams.SOURCES)
+    assert "kit" in text
 
 
 @pytest.mark.parametrize("name", ["cells/tq_cp.spice", "cells/top/tq_mmd.spice", "benches/model_div.sp",
-                                  "benches/mixer_load.spice", "tq/modelbench.py"])
+                                  "benches/mixer_load.spice", "tq/modelbench.py", "tq/spice.py", "tq/measure.py",
+                                  "tq/modelparams.py"])
 def test_digest_follows_each_source(tmp_path, name):
     root = small_tree(tmp_path)
     before = modelparams.digest(root)
@@ -83,14 +96,42 @@ def test_digest_ignores_other_files_the_folder_and_file_times(tmp_path):
     assert len(modelparams.digest(first)) == 64
 
 
-def test_digest_of_a_copy_of_the_project(tmp_path):
+def project_copy(root):
     for name in modelparams.sources():
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(modelparams.ROOT / name, tmp_path / name)
-    assert modelparams.digest(tmp_path) == modelparams.digest()
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(modelparams.ROOT / name, root / name)
+    return root
 
 
-@pytest.mark.parametrize("missing", ["cells/tq_cp.spice", "benches/mixer_load.spice", "tq/modelbench.py"])
+def edit_once(path, find, replace):
+    text = path.read_text()
+    assert text.count(find) == 1, f"{find!r} is not in {path} exactly once"
+    path.write_text(text.replace(find, replace))
+
+
+def test_digest_of_a_copy_of_the_project(tmp_path):
+    assert modelparams.digest(project_copy(tmp_path)) == modelparams.digest()
+
+
+def test_digest_follows_a_corner_of_the_spice_module(tmp_path):
+    # the slow corner's temperature set to 27 C
+    root = project_copy(tmp_path)
+    (line,) = [text for text in (root / "tq/spice.py").read_text().splitlines() if text.lstrip().startswith('"slow":')]
+    assert "temp=85," in line
+    edit_once(root / "tq/spice.py", line, line.replace("temp=85,", "temp=27,"))
+    assert modelparams.digest(root) != modelparams.digest()
+
+
+def test_digest_follows_the_measurements(tmp_path):
+    # the interpolation between samples in measure.rising_edges halved
+    root = project_copy(tmp_path)
+    edit_once(root / "tq/measure.py", "    return t[idx] + frac * (t[idx + 1] - t[idx])\n",
+              "    return t[idx] + 0.5 * frac * (t[idx + 1] - t[idx])\n")
+    assert modelparams.digest(root) != modelparams.digest()
+
+
+@pytest.mark.parametrize("missing", ["cells/tq_cp.spice", "benches/mixer_load.spice", "tq/modelbench.py",
+                                     "tq/spice.py", "tq/measure.py", "tq/modelparams.py"])
 def test_digest_without_a_source_fails(tmp_path, missing):
     root = small_tree(tmp_path)
     if missing == "cells/tq_cp.spice":
@@ -99,6 +140,64 @@ def test_digest_without_a_source_fails(tmp_path, missing):
         (root / missing).unlink()
     with pytest.raises(ValueError):
         modelparams.digest(root)
+
+
+# KIT FILES IN THE DIGEST
+
+def test_kit_sources_follow_the_headers_and_their_includes():
+    names = modelparams.kit_sources()
+    models = "libs.tech/ngspice/models/"
+    corner_libraries = {models + f"corner{kind}.lib" for kind in ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO")}
+    assert corner_libraries <= set(names)
+    # included by the corner library, and by sg13g2_moslv_mod.lib in turn
+    assert {models + "sg13g2_moslv_mod.lib", models + "sg13g2_moslv_parm.lib", models + "diodes.lib"} <= set(names)
+    assert "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in names
+    assert all(not name.startswith(("/", "..")) for name in names)
+
+
+def kit_copy(root):
+    for name in modelparams.kit_sources():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(modelparams.spice.PDK / name, root / name)
+    return root
+
+
+def test_digest_ignores_where_the_kit_is(tmp_path):
+    kit = kit_copy(tmp_path / "Another Kit")
+    assert modelparams.digest(kit=kit) == modelparams.digest()
+
+
+@pytest.mark.parametrize("name", ["libs.tech/ngspice/models/cornerHBT.lib",
+                                  "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+                                  "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"])
+def test_digest_follows_the_kit(tmp_path, name):
+    kit = kit_copy(tmp_path / "kit")
+    path = kit / name
+    path.write_text(path.read_text() + "* one more line\n")
+    assert modelparams.digest(kit=kit) != modelparams.digest()
+
+
+def test_digest_ignores_kit_files_nothing_loads(tmp_path):
+    kit = kit_copy(tmp_path / "kit")
+    (kit / "libs.tech/ngspice/models/sg13g2_unused.lib").write_text("* not loaded\n")
+    assert modelparams.digest(kit=kit) == modelparams.digest()
+
+
+@pytest.mark.parametrize("name", ["libs.tech/ngspice/models/cornerMOSlv.lib",
+                                  "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"])
+def test_digest_without_a_kit_file_fails(tmp_path, name):
+    kit = kit_copy(tmp_path / "kit")
+    (kit / name).unlink()
+    with pytest.raises(ValueError, match=name.rsplit("/", 1)[1]):
+        modelparams.digest(kit=kit)
+
+
+def test_kit_include_outside_the_kit_fails(tmp_path):
+    kit = kit_copy(tmp_path / "kit")
+    library = kit / "libs.tech/ngspice/models/cornerRES.lib"
+    library.write_text(library.read_text() + ".include ../../../../elsewhere.lib\n")
+    with pytest.raises(ValueError, match="outside the kit"):
+        modelparams.digest(kit=kit)
 
 
 def test_table_digest_round_trip(tmp_path):
@@ -190,3 +289,19 @@ def test_trim_keys_round_trip(tmp_path):
     modelparams.write(path, trim_values())
     values = modelparams.read(path)
     assert modelparams.trim_table(values) == (16, [0, 8, 16, 24, 31], trim_values()["osc_trim_hz"])
+
+
+# CHECKING A TABLE
+
+def test_check_digest(tmp_path):
+    tree = modelparams.digest()
+    path = tmp_path / "tt.txt"
+    modelparams.write(path, trim_values(), ["generated by test", modelparams.digest_comment(tree)])
+    assert modelparams.check_digest(path) == tree
+    other = "0123456789abcdef" * 4
+    modelparams.write(path, trim_values(), ["generated by test", modelparams.digest_comment(other)])
+    with pytest.raises(ValueError, match=other):
+        modelparams.check_digest(path)
+    modelparams.write(path, trim_values(), ["generated by test"])
+    with pytest.raises(ValueError, match="no sources digest"):
+        modelparams.check_digest(path)

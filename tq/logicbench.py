@@ -58,12 +58,10 @@ def model_input(params_path, path):
 
 def check_table(params_path, tree):
     """A committed table must carry the digest of the tree it is judged with."""
-    found = modelparams.table_digest(params_path)
-    if found is None:
-        raise BenchError(f"{params_path}: no sources digest, the tree's is {tree}; run make model-params")
-    if found != tree:
-        raise BenchError(f"{params_path}: sources digest {found} differs from the tree's {tree}; "
-                         "a cell, model deck or tq/modelbench.py changed since make model-params wrote it")
+    try:
+        return modelparams.check_digest(params_path, tree)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def rtl_sources(root=ROOT):

@@ -5,12 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
+from tq import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# What a table is made from: the cells, the block decks and the script that runs them
+# What a table is made from: the cells, the block decks, the scripts that run and measure them, and
+# tq/spice.py for its corner headers
 DECKS = "benches/model_*.sp"
-SOURCES = ("cells/*.spice", "cells/top/*.spice", DECKS, "tq/modelbench.py")
+SOURCES = ("cells/*.spice", "cells/top/*.spice", DECKS, "tq/modelbench.py", "tq/spice.py", "tq/measure.py",
+           "tq/modelparams.py")
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)", re.I | re.M)
+# A kit file reference: .include FILE, or .lib FILE SECTION (a .lib with one word opens a section)
+KIT_INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc)[ \t]+"?([^"\s]+)"?[ \t]*$'
+                         r'|^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\w+[ \t]*$', re.I | re.M)
+KIT_LABEL = "$PDK_ROOT/ihp-sg13g2"
 DIGEST_LABEL = "sources sha256"
 DIGEST_LINE = re.compile(rf"^# {re.escape(DIGEST_LABEL)} (\S*)\s*$", re.M)
 
@@ -105,13 +113,56 @@ def sources(root=ROOT):
     return sorted(names)
 
 
-def digest(root=ROOT):
-    """sha256 over each source's relative path and bytes. Neither the folder, git nor the file
-    times enter it, so a fresh clone anywhere gives the committed tables' digest."""
+def kit_name(path):
+    """A path that our headers name, relative to the kit."""
+    try:
+        return Path(os.path.normpath(path)).relative_to(spice.PDK).as_posix()
+    except ValueError:
+        raise ValueError(f"{path} is not in the kit at {spice.PDK}") from None
+
+
+def kit_sources(kit=None):
+    """The kit's files that a table is made from, relative to the kit: each library that our corner
+    headers name, every file those include in any section, and the standard cells that every deck
+    takes. kit stands in for $PDK_ROOT/ihp-sg13g2."""
+    kit = Path(kit) if kit else spice.PDK
+    pending = [kit_name(spice.STDCELLS)]
+    for corner in (*spice.CORNERS, *spice.CROSSINGS):
+        for match in KIT_INCLUDE.finditer(spice.own_header(corner)):
+            pending.append(kit_name(match.group(1) or match.group(2)))
+    names = set()
+    while pending:
+        name = pending.pop()
+        if name in names:
+            continue
+        if not (kit / name).is_file():
+            raise ValueError(f"no {name} in the kit at {kit}")
+        names.add(name)
+
+        # ngspice looks for a relative include beside the file that has it
+        for match in KIT_INCLUDE.finditer((kit / name).read_text(errors="replace")):
+            included = match.group(1) or match.group(2)
+            if os.path.isabs(included):
+                pending.append(kit_name(included))
+                continue
+            included = os.path.normpath(os.path.join(os.path.dirname(name), included))
+            if included.startswith(".."):
+                raise ValueError(f"{name} includes {included}, which is outside the kit")
+            pending.append(Path(included).as_posix())
+    return sorted(names)
+
+
+def digest(root=ROOT, kit=None):
+    """sha256 over each source's relative path and bytes, the tree's and then the kit's. Neither
+    the folders, git nor the file times enter it, so a fresh clone anywhere on the same kit gives
+    the committed tables' digest."""
     root = Path(root)
+    kit = Path(kit) if kit else spice.PDK
     hasher = hashlib.sha256()
-    for name in sources(root):
-        data = (root / name).read_bytes()
+    files = [(name, root / name) for name in sources(root)]
+    files += [(f"{KIT_LABEL}/{name}", kit / name) for name in kit_sources(kit)]
+    for name, path in files:
+        data = path.read_bytes()
         hasher.update(f"{name}\0{len(data)}\0".encode())
         hasher.update(data)
     return hasher.hexdigest()
@@ -121,9 +172,26 @@ def digest_comment(value):
     return f"{DIGEST_LABEL} {value}"
 
 
+def sources_comment():
+    return ("sources " + ", ".join(SOURCES) + ", the tree's files that the decks include, and the kit's model "
+            "libraries and standard cells that the corner headers and decks load")
+
+
 def table_digest(path):
     """The digest a table was written with, or None if it has no single digest line."""
     found = DIGEST_LINE.findall(Path(path).read_text())
     if len(found) != 1 or not re.fullmatch(r"[0-9a-f]{64}", found[0]):
         return None
     return found[0]
+
+
+def check_digest(path, tree=None):
+    """A table is only read with the tree whose digest it carries; returns that digest."""
+    tree = tree or digest()
+    found = table_digest(path)
+    if found is None:
+        raise ValueError(f"{path}: no sources digest, the tree's is {tree}; run make model-params")
+    if found != tree:
+        raise ValueError(f"{path}: sources digest {found} differs from the tree's {tree}; "
+                         "a source of the tables changed since make model-params wrote it")
+    return found

@@ -35,6 +35,12 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/phase_noise.png")
     args = parser.parse_args(argv)
 
+    try:
+        modelparams.check_digest(args.params)
+    except ValueError as error:
+        print(f"plot_noise: {error}", file=sys.stderr)
+        return 1
+
     figures = budget.estimate(modelparams.read(args.params), args.corner, args.folder, parts=("jitter",))
     offset, noise, _ = read_noise(Path(args.folder) / "budget_noise.txt")
     band = (offset >= budget.JITTER_BAND[0]) & (offset <= budget.JITTER_BAND[1])

@@ -30,6 +30,12 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/frac_spurs.png")
     args = parser.parse_args(argv)
 
+    try:
+        modelparams.check_digest(args.params)
+    except ValueError as error:
+        print(f"plot_spurs: {error}", file=sys.stderr)
+        return 1
+
     budget.estimate(modelparams.read(args.params), args.corner, args.folder, parts=("spurs",))
     channel, offset, level, tone = read_spurs(Path(args.folder) / "budget_spurs.txt")
 

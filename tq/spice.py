@@ -64,6 +64,11 @@ def header_text(corner="tt"):
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         return Path(path).read_text()
+    return own_header(corner)
+
+
+def own_header(corner):
+    """Our model lines for a corner or crossing, whatever signoff sets."""
     c = CORNERS.get(corner) or CROSSINGS[corner]
     lines = [
         f"* {corner}",
