@@ -871,6 +871,13 @@ through `signoff sim`.
   against -40 ps us for the model), so the run cannot show lock and bench loop reads locked = 0
   (run_covers_model = 0). Whether the transistor loop overshoots later, as the charge balance requires,
   would need a run of about 1.5 us after the step.
+- Two of these rules had no unit test that failed without them, because the case for a run that ends
+  inside the model's overshoot used the model's own response as the transistor's. With the model's
+  condition taken out of judge(), or the transistor's hold count halved, every test still passed. Two
+  cases now cover them: a response that settles within 0.2 us while the model is still above the band
+  at the run's end (locked = 0), and an error that comes into the band 5 cycles before the end against
+  8 (locked = 0, and 1 with 8 cycles). On scratch copies the first change fails the first case and the
+  second fails the 5-cycle case.
 
 ### Settling run
 
@@ -1041,6 +1048,13 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   slow.txt alone. Bench model now reads the wait from the RTL and judges it against the corner's own hold
   time constant (row hold_wait_ratio). Verilator 5.046 has no --xml-only, so the wait is read from the
   tree that `--json-only` writes for tq_digital.
+- The digest left out code that the tables depend on. On a copy of the tree, the slow corner's
+  temperature in tq/spice.py was set to 27 C and the interpolation in measure.rising_edges was halved,
+  and the digest did not change, so the logic bench would have taken the old tables. The noise and spur
+  plots read tt.txt with no check at all. The digest now also covers tq/spice.py (its corner headers,
+  deck assembly and run options), tq/measure.py, tq/modelparams.py, and the kit's files that our corner
+  headers and decks load. The plots fail on a table whose digest is not the tree's. Unit tests repeat
+  both edits on a copy and expect the digest to change.
 - `make model-params` at tt and a second block run at tt on the same tree gave oscillator waves that
   differ from the second time point (vd of 21 nV against 1.0 nV at 40 fs), though the decks and drive
   files were byte for byte the same. The oscillator starts from its balanced operating point, so the

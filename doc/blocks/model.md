@@ -67,13 +67,20 @@ of what the table is made from:
 
 - the cells, cells/*.spice and cells/top/*.spice
 - the block decks, benches/model_*.sp, and every file of the tree that they include
-- tq/modelbench.py, which runs the decks and fits the table
+- tq/modelbench.py, which runs the decks and fits the table, tq/measure.py, which reads the waves, and
+  tq/modelparams.py, which writes the table
+- tq/spice.py, whose corner headers set the model sections, temperature and supplies of every run
+- the kit's files under $PDK_ROOT/ihp-sg13g2 that those headers load (the corner libraries of
+  libs.tech/ngspice/models and every file they include, in any section), and the standard cell netlist
+  that each deck takes
 
-tq.modelparams.digest computes it, both for the writer and for the logic bench. It hashes each file's
-path relative to the project and its bytes, so a clone at any path gives the same digest whatever its git
-state or file times. The logic bench compares every table's digest with the tree's before it builds, and
-fails with the file and both digests when one differs or is missing. An edit to a cell therefore fails
-row logic_bench until `make model-params` has written the tables again.
+tq.modelparams.digest computes it, both for the writer and for the readers. It hashes each file's
+path, relative to the project or to the kit, and its bytes, so a clone at any path gives the same digest
+whatever its git state or file times, as long as the kit is the same. The kit's compiled models (the OSDI
+files) are not hashed. The logic bench and the noise and spur plots (tq/plot_noise.py, tq/plot_spurs.py)
+compare the table's digest with the tree's before they use it, and fail with the file and both digests
+when one differs or is missing. An edit to a cell therefore fails row logic_bench until
+`make model-params` has written the tables again.
 
 The hold wait of tq_seq (HOLD_CYCLES, 441 reference cycles or 4.24 us today) is set from the hold time
 constant at slow. Bench model reads the wait from the RTL as Verilator elaborates tq_digital, and prints
