@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from tq import budget
 from tq import loop as loopmodel
-from tq import mash, measure, spice
+from tq import mash, measure, modelparams, spice
 from tq.loopdeck import EDGE, F_REF, T_REF, Filter, channel, check_modulus_moved, compile_mash, cpu_seconds, \
     locked_state, mash_model, mean_between, propagate, pump_current, pwl_clock, read_waves, run_deck, time_points, \
     tq_lf_sizes
@@ -43,6 +44,7 @@ LOCAL_CHORD = 0.035              # V below the lock voltage for the oscillator's
 CHORD_REACH = 0.025              # V from the chord's upper end to the lock voltage, at most, on band 31 or 0
 CHORD_TRIES = 3
 REF_DELAY = 109e-12              # bench source to ref at the PFD (200 ohm and sg13g2_buf_2)
+TABLES = spice.ROOT / "model/params"
 
 VARACTOR_LOAD = 0.63e-12         # the oscillator's small-signal load on vtune at typical
 WIRE_PUMP = 25e-15               # wire on the pump's output, in tq_analog and tq_lf
@@ -64,8 +66,8 @@ class Run:
     def deck(self, name, params, includes=None, tag=None):
         if name in RETRIED:
             params = dict(params, maxstep=f"{self.maxstep:.3e}")
-        if name in RETRIED and self.retries:
-            params = dict(params, reltol="1e-3")
+            if self.retries:
+                params["reltol"] = "1e-3"
         key = tag or name
         try:
             log, cpu = run_deck(name, self.corner, self.folder, params, includes, self.behavioural, self.mmd,
@@ -172,6 +174,63 @@ def in_window(v_lock, band, f_target, vdd):
     if not WINDOW_MARGIN <= v_lock <= vdd - WINDOW_MARGIN:
         raise measure.MeasureError(f"{f_target / 1e6:.1f} MHz locks band {band} at {v_lock:.3f} V, outside the "
                                    f"tuning window {WINDOW_MARGIN:.2f} to {vdd - WINDOW_MARGIN:.2f} V")
+
+
+# OPERATING POINT FROM THE CORNER'S TABLE
+
+def committed_table(corner, folder=TABLES):
+    """The corner's committed model table, which must carry the digest of this tree's sources."""
+    path = Path(folder) / f"{corner}.txt"
+    if not path.is_file():
+        raise measure.MeasureError(f"no model table for corner {corner} ({path})")
+    found, tree = modelparams.table_digest(path), modelparams.digest()
+    if found != tree:
+        raise measure.MeasureError(f"{path.name} has sources digest {found}, the tree's is {tree}; "
+                                   "run make model-params")
+    return modelparams.read(path)
+
+
+def table_point(values, lo_mhz):
+    """Band, tuning voltage and gain that a table selects for the channel, through the budget's
+    lock point (the band nearest the channel at hold_v), and the voltage that half a band step
+    takes there."""
+    values = budget.checked(values)
+    tuning = budget.Tuning(values)
+    point = budget.lock_point(values, tuning, budget.Pump(values), lo_mhz * 1e6)
+    band, vtune = point["band"], point["vtune"]
+    kvco = tuning.slope(band, vtune)
+    return dict(band=band, vtune=vtune, kvco=kvco, f_vco=2 * point["f_lo"],
+                reach=tuning.band_step(band, values["hold_v"]) / 2 / kvco)
+
+
+def deck_point(run, band, vtune):
+    """The oscillator deck at a band and voltage: its frequency, its gain over the LOCAL_CHORD
+    below and the current it draws from vtune."""
+    f_top, leak = frequency(run, band, vtune)
+    f_low, _ = frequency(run, band, vtune - LOCAL_CHORD)
+    gain = (f_top - f_low) / LOCAL_CHORD
+    if gain <= 0:
+        raise measure.MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    return f_top, gain, leak
+
+
+def point_figures(table, locked, lo_table, lo_run):
+    return dict(lo_table_mhz=lo_table, lo_run_mhz=lo_run, band_table=table["band"], band_run=locked.params["band"],
+                vtune_table=table["vtune"], vtune_run=locked.v_lock,
+                kvco_table_mhz_per_v=table["kvco"] / 1e6, kvco_run_mhz_per_v=locked.kvco / 1e6,
+                deck_gap_pct=100 * (locked.f_deck / table["f_vco"] - 1))
+
+
+def check_point(figures, reach):
+    """The run must hold the band that the table selects and lock within the tuning of half a band
+    step (reach, in volts) of the table's voltage."""
+    if figures["band_run"] != figures["band_table"]:
+        raise measure.MeasureError(f"bench loop runs band {figures['band_run']}, the table selects band "
+                                   f"{figures['band_table']} for {figures['lo_table_mhz']:.1f} MHz")
+    if abs(figures["vtune_run"] - figures["vtune_table"]) > reach:
+        raise measure.MeasureError(f"bench loop locks at {figures['vtune_run']:.3f} V, the table at "
+                                   f"{figures['vtune_table']:.3f} V, more than half a band step ({reach * 1e3:.0f} mV) "
+                                   "apart")
 
 
 # PUMP
@@ -387,14 +446,23 @@ class Locked:
     lead_error: float = float("nan")
     level_error: float = float("nan")
     start_shift: float = float("nan")   # how far the phase moves while the preset's fast parts die out
+    f_deck: float = float("nan")        # the oscillator deck's frequency at the band and first lock voltage
 
 
-def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
-    """Band and lock voltage, pump, preset and the reference's first periodic edge."""
+def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS, point=None):
+    """Band and lock voltage, pump, preset and the reference's first periodic edge. The band and
+    voltage come from tune(), or from point: the band, voltage, frequency, gain and vtune current
+    that deck_point() measured there."""
     nint, frac, n_ratio = channel(run.lo_mhz)
     f_vco = 2 * n_ratio * F_REF
     t_i = 2 / f_vco
-    band, v_lock, kvco, leak = tune(run, f_vco, vdd, chord=gain_deck)
+    if point is None:
+        band, v_lock, kvco, leak = tune(run, f_vco, vdd, chord=gain_deck)
+        f_deck = float("nan")
+    else:
+        band, vtune, f_deck, kvco, leak = point
+        v_lock = vtune + (f_vco - f_deck) / kvco
+        in_window(v_lock, band, f_vco, vdd)
 
     vvp = compile_mash(run.folder)
     plusargs = mash.plusargs(frac, nint, MASH_START)
@@ -526,7 +594,7 @@ def prepare(run, vdd, gain_deck=True, preset_runs=PRESET_RUNS):
                   modulus=modulus, lag=lag, t_static=t_static, icp=icp, leak=leak, f_error=f_error,
                   first=first, early=early, params=params, includes=includes, pump_step=q_step,
                   target=target, preset=start, miss=miss, filt=filt, c_out=c_out, icp_step=icp_step, lf=lf,
-                  t_charge_fit=t_charge_fit, lead_error=lead, level_error=level, start_shift=shift)
+                  t_charge_fit=t_charge_fit, lead_error=lead, level_error=level, start_shift=shift, f_deck=f_deck)
 
 
 def reference(locked, stop, step_at=None):
@@ -609,7 +677,19 @@ def main(argv=None):
     run = Run(corner, folder, behavioural, args.lo, args.maxstep)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(corner)
-    locked = prepare(run, vdd)
+
+    # OPERATING POINT
+    # The deck's oscillator does not run at the table's frequency (the trapezoidal rule at its 10 ps
+    # step, the varactor's model), so the run's channel moves to what the deck gives at the table's
+    # band and voltage. The loop then locks there with the gain that the product sees.
+    table = table_point(committed_table(corner), args.lo)
+    f_deck, kvco, leak = deck_point(run, table["band"], table["vtune"])
+    run.lo_mhz = f_deck / 2e6
+    locked = prepare(run, vdd, point=(table["band"], table["vtune"], f_deck, kvco, leak))
+    point = point_figures(table, locked, args.lo, run.lo_mhz)
+    for key, value in point.items():
+        print(f"{key} = {value:.6g}")
+    check_point(point, table["reach"])
     first, t_i = locked.first, locked.t_i
 
     # MAIN RUN
@@ -646,7 +726,6 @@ def main(argv=None):
         vtune_mean_min=float(vtune_mean.min()), vtune_mean_max=float(vtune_mean.max()),
         vtune_ripple_fref_mv=ripple_ref * 1e3, vtune_ripple_2fvco_mv=ripple_vco * 1e3,
         ref_spur_loop_dbc=measure.fm_spur_dbc(ripple_ref, locked.kvco, F_REF),
-        band=locked.band, vtune_lock=locked.v_lock, kvco_mhz_per_v=locked.kvco / 1e6,
         f_pre_error_mhz=locked.f_error / 1e6, icp_loop_ua=locked.icp * 1e6, icp_step_ua=locked.icp_step * 1e6,
         pump_output_pf=locked.c_out * 1e12,
         vco_leak_ua=locked.leak * 1e6, r1_kohm=locked.lf["R1"] / 1e3, c1_pf=locked.lf["C1"] * 1e12,
@@ -657,7 +736,7 @@ def main(argv=None):
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     run.print_costs()
-    result.update(cpu=run.cpu, points=run.points, pump_step_fc=list(locked.pump_step * 1e15), lo_mhz=args.lo,
+    result.update(point, cpu=run.cpu, points=run.points, pump_step_fc=list(locked.pump_step * 1e15), lo_mhz=args.lo,
                   behavioural=list(behavioural), target=list(locked.target))
     (folder / "loop_result.json").write_text(json.dumps(result, indent=1, default=float))
     np.savez(folder / "lock_trace.npz", t_edge=r, error=error, model_t=r[after], model_error=model_error,
