@@ -436,3 +436,123 @@ def test_tune_inside_the_bands_keeps_the_nearest(monkeypatch):
     found, v_lock, _, _ = loopbench.tune(None, 4.53e9 + 20e6 * 19 + 7e6, 1.2)
     assert found == 19
     assert v_lock == pytest.approx(0.6 + 7e6 / 180e6, abs=1e-6)
+
+
+# BAND AND VOLTAGE FROM THE CORNER'S TABLE
+
+from types import SimpleNamespace  # noqa: E402
+
+from tq import modelparams, spice  # noqa: E402
+
+TT_TABLE = spice.ROOT / "model/params/tt.txt"
+
+
+def straight_table(hold_v=0.6):
+    """The tt table with its oscillator rows replaced by bands 20 MHz apart at 180 MHz/V,
+    4.53 GHz at band 0 and 0.6 V."""
+    values = modelparams.read(TT_TABLE)
+    volts = np.array(values["osc_vtune_v"])
+    for band in range(32):
+        values[f"osc_band_{band:02d}_hz"] = list(4.53e9 + 20e6 * band + 180e6 * (volts - 0.6))
+    values["hold_v"] = hold_v
+    return values
+
+
+def test_table_point_takes_the_nearest_band_at_hold_v():
+    # 4917 MHz lies 7 MHz above band 19 and 13 MHz below band 20 at 0.6 V
+    point = loopbench.table_point(straight_table(), 4917e6 / 2e6)
+    assert point["band"] == 19
+    assert point["vtune"] == pytest.approx(0.6 + 7e6 / 180e6, abs=1e-4)
+    assert point["kvco"] == pytest.approx(180e6, rel=1e-3)
+    assert point["reach"] == pytest.approx(10e6 / 180e6, rel=1e-3)
+    assert point["f_vco"] == pytest.approx(4917e6, abs=1e3)
+
+    # held at 0.7 V every band reads 18 MHz higher, so band 18 is nearer (9 against 11 MHz)
+    point = loopbench.table_point(straight_table(hold_v=0.7), 4917e6 / 2e6)
+    assert point["band"] == 18
+    assert point["vtune"] == pytest.approx(0.6 + 27e6 / 180e6, abs=1e-4)
+
+
+def test_committed_table_missing_or_stale_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no model table"):
+        loopbench.committed_table("nokit", tmp_path)
+    body = modelparams.DIGEST_LINE.sub("", TT_TABLE.read_text())
+    for digest in (modelparams.digest(), "0" * 64, "garbled"):
+        (tmp_path / "tt.txt").write_text(f"# {modelparams.digest_comment(digest)}\n{body}")
+        if digest == modelparams.digest():
+            assert loopbench.committed_table("tt", tmp_path)["hold_v"] == modelparams.read(TT_TABLE)["hold_v"]
+        else:
+            with pytest.raises(measure.MeasureError, match="digest"):
+                loopbench.committed_table("tt", tmp_path)
+
+
+def test_deck_point_reads_the_chord_below(monkeypatch):
+    frequency, calls = stand_in_oscillator(gain=150e6, curvature=-400e6)
+    monkeypatch.setattr(loopbench, "frequency", frequency)
+    f_deck, gain, leak = loopbench.deck_point(None, 17, 0.65)
+    assert calls == [(17, 0.65), (17, round(0.65 - loopbench.LOCAL_CHORD, 4))]
+    assert f_deck == pytest.approx(4.53e9 + 340e6 + 150e6 * 0.05 - 400e6 * 0.05 ** 2)
+    middle = 0.65 - loopbench.LOCAL_CHORD / 2 - 0.6
+    assert gain == pytest.approx(150e6 - 800e6 * middle, rel=1e-6)
+    assert leak == pytest.approx(17e-9)
+    monkeypatch.setattr(loopbench, "frequency", stand_in_oscillator(gain=-10e6)[0])
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        loopbench.deck_point(None, 17, 0.65)
+
+
+def point(band_run=17, vtune_run=0.66):
+    table = dict(band=17, vtune=0.6576, kvco=154e6, f_vco=4880e6, reach=0.064)
+    locked = SimpleNamespace(params=dict(band=band_run, trim=16), v_lock=vtune_run, kvco=150e6, f_deck=4843e6)
+    return table, loopbench.point_figures(table, locked, 2440.0, 2421.5)
+
+
+def test_point_figures_name_both_bands():
+    table, figures = point(band_run=19)
+    assert (figures["band_table"], figures["band_run"]) == (17, 19)
+    assert figures["vtune_table"] == 0.6576 and figures["vtune_run"] == 0.66
+    assert (figures["kvco_table_mhz_per_v"], figures["kvco_run_mhz_per_v"]) == (154, 150)
+    assert figures["deck_gap_pct"] == pytest.approx(100 * (4843 / 4880 - 1))
+    assert (figures["lo_table_mhz"], figures["lo_run_mhz"]) == (2440.0, 2421.5)
+
+
+@pytest.mark.parametrize("band_run", [16, 18, 19])
+def test_another_band_than_the_table_fails(band_run):
+    table, figures = point(band_run=band_run)
+    with pytest.raises(measure.MeasureError, match=f"runs band {band_run}, the table selects band 17"):
+        loopbench.check_point(figures, table["reach"])
+
+
+@pytest.mark.parametrize("vtune_run", [0.6576 + 0.07, 0.6576 - 0.07])
+def test_lock_voltage_half_a_band_step_off_fails(vtune_run):
+    table, figures = point(vtune_run=vtune_run)
+    with pytest.raises(measure.MeasureError, match="half a band step"):
+        loopbench.check_point(figures, table["reach"])
+
+
+def test_table_band_near_its_voltage_passes():
+    for vtune_run in (0.6576, 0.6576 + 0.06, 0.6576 - 0.06):
+        table, figures = point(vtune_run=vtune_run)
+        loopbench.check_point(figures, table["reach"])
+
+
+def test_bench_stops_before_the_main_run_on_another_band(monkeypatch, tmp_path, capsys):
+    decks = []
+    table = dict(band=17, vtune=0.6576, kvco=154e6, f_vco=4880e6, reach=0.064)
+    monkeypatch.setattr(loopbench, "committed_table", lambda corner: {})
+    monkeypatch.setattr(loopbench, "table_point", lambda values, lo_mhz: table)
+    monkeypatch.setattr(loopbench, "deck_point", lambda run, band, vtune: (4843e6, 150e6, 1e-9))
+    monkeypatch.setattr(loopbench, "run_deck", lambda name, *args, **kwargs: decks.append(name))
+
+    def prepare(run, vdd, point=None):
+        assert point == (17, 0.6576, 4843e6, 150e6, 1e-9)
+        assert run.lo_mhz == pytest.approx(2421.5)
+        return SimpleNamespace(params=dict(band=18, trim=16), v_lock=0.66, kvco=150e6, f_deck=4843e6)
+
+    monkeypatch.setattr(loopbench, "prepare", prepare)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(measure.MeasureError, match="runs band 18"):
+        loopbench.main(["--corner", "tt", "--out", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert "band_table = 17" in printed and "band_run = 18" in printed
+    assert decks == []

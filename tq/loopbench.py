@@ -85,6 +85,7 @@ class Run:
                                 self.behavioural, self.mmd, tag=key, timeout=4 * 3600)
         self.cpu[key] = cpu
         self.points[key] = time_points(log)
+        print(f"{key}: {cpu:.1f} CPU s", file=sys.stderr, flush=True)
         return log
 
     def print_costs(self):
