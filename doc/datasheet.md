@@ -136,9 +136,10 @@ from one cycle to the next is worth about that much lead.
 
 ## Loop on transistors
 
-The loop on transistors runs at typical alone in CI (bench loop). It starts locked at 2440 MHz, holds
-within 10 ps of its static offset for 8 reference cycles, and then takes a 0.3 ns step of the reference's
-phase. Lock is judged on the error from the offset held before the step: it must come within 20 ps of
+The loop on transistors runs at typical alone in CI (bench loop). It starts locked on the band and tuning
+voltage that the committed tt table selects for 2440 MHz, with its channel moved to the frequency that
+its own oscillator deck gives there, holds within 10 ps of its static offset for 8 reference cycles, and
+then takes a 0.3 ns step of the reference's phase. Lock is judged on the error from the offset held before the step: it must come within 20 ps of
 that offset and stay there for 8 cycles to the end of the run, and the run must last until the linear
 model has done the same. The run lasts up to 1.3 us after the step, long enough for the model at tt
 (Design notes, section Lock judged from the offset before the step).
@@ -147,6 +148,11 @@ The tt column is from the clean-clone CI run of 2737b5f. The fast and slow colum
 `python3 -m tq.loopbench --corner fast` and `--corner slow --lo 2483.5` on 8a10efd, outside CI, when the
 run stopped 0.49 us after the step; they were not repeated with the longer run. At slow and 2483.5 MHz no
 band brackets the target at vdd/2 in the 10 ps deck, so the tuning takes band 31, as the band search does.
+All three columns come from the bench's own band search, before it took the table's band. Through
+`signoff sim` at tt on 8f7695f (schematic) it ran band 17 at 0.664 V and 182 MHz/V, where the table
+gives band 17 at 0.658 V and 154 MHz/V, on a channel of 2422.31 MHz. It locked with a step error of
+15.2%, held within 1.2 ps before the step and took 1405 CPU s (Design notes, section Operating point
+from the corner's table).
 
 | figure (row) | limit | 2440 MHz, tt | 2440 MHz, fast | 2483.5 MHz, slow | source |
 |---|---|---|---|---|---|

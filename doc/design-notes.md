@@ -872,6 +872,51 @@ through `signoff sim`.
   (run_covers_model = 0). Whether the transistor loop overshoots later, as the charge balance requires,
   would need a run of about 1.5 us after the step.
 
+### Operating point from the corner's table
+
+Bench loop used to pick its band with its own search over the oscillator deck, and the deck runs about
+0.7% slow at its 10 ps step (osc_deck_gap). At tt and 2440 MHz it took band 19 at about 0.62 V, while
+the committed tt table, and with it the model and the band search, put the channel on band 17 at
+0.658 V. The bench now takes the band and voltage from the committed table of its corner, through the
+budget's lock point (the band nearest the channel at hold_v), and first checks the table's digest
+against the tree. The oscillator deck is run at that band and voltage and 35 mV below it, and the
+run's channel is moved to the frequency that the deck gives there, so the divider and MASH ask for
+what the deck's oscillator actually produces. The gap is measured at every run, so a change of the
+varactor's model or of the time step moves the channel and leaves the band alone. The bench prints
+band_table and band_run, the voltage and gain of each, and stops before the main run when the bands
+differ or when the lock voltage lies more than half a band step's tuning from the table's.
+
+With the cells of 54957ca and the code of 8f7695f, `signoff sim` at tt (schematic) gave the figures
+below.
+
+| figure | table | run |
+|---|---|---|
+| channel | 2440.0 MHz | 2422.31 MHz |
+| band | 17 | 17 |
+| tuning voltage | 0.658 V | 0.664 V |
+| oscillator gain | 154.0 MHz/V | 182.0 MHz/V |
+| locked, step error (lock_tt, model_agreement_tt) | | 1, 15.2% |
+| error before the step, 8 cycles | | 1.2 ps |
+| static offset, measured and predicted | | 1.548 and 1.547 ns |
+| vtune averaged over a cycle | | 0.618 to 0.664 V |
+| CPU, main run and whole bench | | 1175 s and 1405 s |
+
+- The deck read 4844.6 MHz at band 17 and 0.658 V against the table's 4880.0 MHz (-0.72%). The loop
+  deck then read 1.9 MHz below the channel in the pump-off pre-run, and the pre-runs moved the lock
+  voltage 6.3 mV above the table's, well inside the 64 mV of half a band step there.
+- Most of the 21% of extra gain in the old run was not the band's. The oscillator deck at band 17 tunes
+  at 176 to 184 MHz/V between points over 0.60 to 0.70 V at 10 ps, and its chord from 0.623 to
+  0.658 V reads 186 MHz/V at 4 ps, where the deck's frequency at 0.658 V (4879.6 MHz) meets the table's.
+  The tt table gives band 17 only 153 to 163 MHz/V over the same span (development runs of
+  benches/loop_osc.sp at tt, schematic). The table's band is fitted from
+  band 0 and band 31 by the tank law, and we have not traced why its slope falls short. The model
+  agreement is not touched by it, because the bench's model takes the deck's own gain, but the model
+  rows at tt see a loop gain about 15% below the transistors' at this channel (osc_table_gain).
+- The step error rose from 12.4% (band 19, CI run of 2737b5f) to 15.2%. The model at band 17's gain
+  settles at 0.98 us, and the transistors stay inside the 20 ps band from 0.30 us.
+- The bench printed nothing while it ran. It now writes each deck's name and CPU to stderr as the deck
+  ends.
+
 ### Settling run
 
 Bench settle runs tq_pfd, tq_cp, tq_lf and tq_bias on transistors around model/tq_phase.va, with the
