@@ -667,7 +667,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/loop_tt")
-    parser.add_argument("--lo", type=float, default=LO_MHZ, help="LO channel, MHz")
+    parser.add_argument("--lo", type=float, default=LO_MHZ, help="LO channel for the table's band and voltage, MHz")
     parser.add_argument("--behavioural", default="", help="blocks left behavioural (development)")
     parser.add_argument("--maxstep", type=float, default=MAXSTEP, help="largest time step (development)")
     args = parser.parse_args(argv)
@@ -682,7 +682,7 @@ def main(argv=None):
     # OPERATING POINT
     # The deck's oscillator does not run at the table's frequency (the trapezoidal rule at its 10 ps
     # step, the varactor's model), so the run's channel moves to what the deck gives at the table's
-    # band and voltage. The loop then locks there with the gain that the product sees.
+    # band and voltage. The loop then locks on the band and voltage that the product selects.
     table = table_point(committed_table(corner), args.lo)
     f_deck, kvco, leak = deck_point(run, table["band"], table["vtune"])
     run.lo_mhz = f_deck / 2e6
