@@ -38,8 +38,10 @@ module tq_mmd (
         target = target + kick * 2.0 * modulus;
         if (target < phase) target = target + 2.0 * modulus * $ceil((phase - target) / (2.0 * modulus));
       end
+      // The first cell's delay follows the bits on its p pins at the edge, which are the modulus
+      // of the period that the edge starts.
       if (!pending && stamp_s + (target - phase) / freq_hz <= t + step_s) begin
-        fire_at = stamp_s + (target - phase) / freq_hz + div_delay_s;
+        fire_at = stamp_s + (target - phase) / freq_hz + div_delay_at(16 + int'(p[3:0]));
         pending = 1'b1;
       end
     end

@@ -40,6 +40,11 @@ package tq_model_pkg;
   real charge [8][MAX_POINTS];
   real pfd_reset_s, div_delay_s;
 
+  // DIVIDER DELAY BY MODULUS
+  int  div_points;
+  int  div_modulus [32];
+  real div_modulus_delay [32];     // oscillator crossing to div at each measured modulus
+
   // READER
   // tq/logicbench.py writes one line a key: the key, the count of values, then the values.
   int  load_errors;
@@ -58,6 +63,7 @@ package tq_model_pkg;
     charge_curves = 0;
     trim_points = 0;
     table_trim = -1;
+    div_points = 0;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fail_load({"cannot open ", path});
@@ -142,6 +148,17 @@ package tq_model_pkg;
     end
     else if (key == "pfd_reset_s") pfd_reset_s = values[0];
     else if (key == "div_delay_s") div_delay_s = values[0];
+    else if (key == "div_modulus") begin
+      if (count > 32) fail_load("more moduli than the chain has");
+      else begin
+        div_points = count;
+        for (int i = 0; i < count; i++) div_modulus[i] = int'(values[i]);
+      end
+    end
+    else if (key == "div_modulus_delay_s") begin
+      if (count != div_points) fail_load("delay list length for div_modulus_delay_s");
+      else for (int i = 0; i < count; i++) div_modulus_delay[i] = values[i];
+    end
     else fail_load({"unknown key ", key});
   endfunction
 
@@ -154,6 +171,16 @@ package tq_model_pkg;
     for (int b = 0; b < BANDS; b++)
       if (osc_table[b][0] <= 0) fail_load($sformatf("band %0d missing", b));
     check_trim();
+    check_divider();
+  endfunction
+
+  function automatic void check_divider();
+    bit [3:0] states = 4'b0;
+    for (int i = 0; i < div_points; i++) begin
+      if (div_modulus_delay[i] <= 0) fail_load("divider delay missing");
+      states[div_modulus[i] & 3] = 1'b1;
+    end
+    if (states != 4'b1111) fail_load("the divider delays miss a state of p1 and p0");
   endfunction
 
   function automatic void check_trim();
@@ -201,6 +228,20 @@ package tq_model_pkg;
     real added;
     added = trim_inverse_square(real'(code)) - trim_inverse_square(real'(table_trim));
     return f / $sqrt(1.0 + f * f * added);
+  endfunction
+
+  // A modulus that was not measured takes the nearest measured one with the same p1 and p0,
+  // because the bits above them move the edge by well under 0.1 ps.
+  function automatic real div_delay_at(int modulus);
+    int best;
+    best = -1;
+    for (int i = 0; i < div_points; i++) begin
+      if (div_modulus[i] == modulus) return div_modulus_delay[i];
+      if ((div_modulus[i] & 3) == (modulus & 3) &&
+          (best < 0 || (div_modulus[i] - modulus) ** 2 < (div_modulus[best] - modulus) ** 2))
+        best = i;
+    end
+    return best < 0 ? div_delay_s : div_modulus_delay[best];
   endfunction
 
   // which: 0 up, 1 down, 2 offset

@@ -16,7 +16,8 @@ def corner_values(curves=3):
                   lf_c1_f=50e-12, lf_c2_f=1e-12, lf_r3_ohm=15e3, lf_c3_f=0.64e-12,
                   cp_vout_v=[0.1, 0.3, 0.6, 0.9, 1.1], cp_iup_a=[67e-6] * 5, cp_idn_a=[67e-6] * 5,
                   cp_ioff_a=[10e-6] * 5, cp_lead_s=[-0.5e-9, 1.5e-9, 3e-9],
-                  cp_charge_vout_v=[0.35, 0.6, 0.85][:curves], pfd_reset_s=213e-12, div_delay_s=0.4e-9)
+                  cp_charge_vout_v=[0.35, 0.6, 0.85][:curves], pfd_reset_s=213e-12, div_delay_s=0.4e-9,
+                  div_modulus=[20, 21, 22, 23, 24], div_modulus_delay_s=[0.41e-9, 0.40e-9, 0.412e-9, 0.401e-9, 0.4105e-9])
     for k in range(curves):
         values[f"cp_charge_c_{k}"] = [-130e-15, 4e-15 * k, 105e-15]
     return values
@@ -68,9 +69,12 @@ LOADER = """module tb_load;
     void'($value$plusargs("params=%s", path));
     load(path);
     $display("load_errors = %0d", load_errors);
-    if (load_errors == 0)
+    if (load_errors == 0) begin
       for (int code = 0; code < 32; code++)
         $display("trim %0d %.6f %.6f", code, trimmed(4848.4e6, code), trimmed(5.29e9, code));
+      for (int modulus = 16; modulus < 32; modulus++)
+        $display("delay %0d %.6e", modulus, div_delay_at(modulus));
+    end
     $finish;
   end
 endmodule
@@ -92,7 +96,8 @@ def load_table(loader, folder, values):
     """The table in the bench's input form, without the checks of model_input, and what the
     model's loader makes of it."""
     target = folder / "model.in"
-    keys = logicbench.KEYS + ["cp_charge_c_0", "cp_charge_c_1", "cp_charge_c_2", "pfd_reset_s", "div_delay_s"]
+    keys = logicbench.KEYS + ["cp_charge_c_0", "cp_charge_c_1", "cp_charge_c_2", "pfd_reset_s", "div_delay_s",
+                              "div_modulus", "div_modulus_delay_s"]
     lines = []
     for key in keys:
         if key in values:
@@ -103,18 +108,43 @@ def load_table(loader, folder, values):
     errors = [int(line.split()[-1]) for line in result.stdout.splitlines() if line.startswith("load_errors = ")]
     assert len(errors) == 1, result.stdout
     trims = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("trim ")]
-    return errors[0], {int(code): (float(low), float(high)) for code, low, high in trims}
+    delays = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("delay ")]
+    return (errors[0], {int(code): (float(low), float(high)) for code, low, high in trims},
+            {int(modulus): float(delay) for modulus, delay in delays})
 
 
 def test_loader_pulls_as_the_python_reader(loader, tmp_path):
     values = corner_values()
-    errors, trims = load_table(loader, tmp_path, values)
+    errors, trims, _ = load_table(loader, tmp_path, values)
     assert errors == 0
     assert sorted(trims) == list(range(32))
     for code, (low, high) in trims.items():
         assert low == pytest.approx(modelparams.trim_frequency(values, 4848.4e6, code), abs=1e-3)
         assert high == pytest.approx(modelparams.trim_frequency(values, 5.29e9, code), abs=1e-3)
     assert trims[16] == (4848.4e6, 5.29e9)
+
+
+def test_loader_gives_each_modulus_its_delay(loader, tmp_path):
+    values = corner_values()
+    errors, _, delays = load_table(loader, tmp_path, values)
+    assert errors == 0
+    moduli = list(range(16, 32))
+    expected = modelparams.modulus_delay(values, moduli)
+    assert [delays[m] for m in moduli] == pytest.approx(list(expected), rel=1e-6, abs=0)
+    assert delays[27] == pytest.approx(0.401e-9) and delays[18] == pytest.approx(0.412e-9)
+
+
+@pytest.mark.parametrize("change", [{"div_modulus": None}, {"div_modulus_delay_s": [0.41e-9, 0.40e-9]},
+                                    {"div_modulus": [20, 21, 24, 25, 28]}])
+def test_loader_fails_on_a_missing_or_garbled_divider_table(loader, tmp_path, change):
+    values = corner_values()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    errors, _, _ = load_table(loader, tmp_path, values)
+    assert errors > 0
 
 
 @pytest.mark.parametrize("change", [
@@ -129,7 +159,7 @@ def test_loader_fails_on_a_missing_or_garbled_trim(loader, tmp_path, change):
             del values[name]
         else:
             values[name] = value
-    errors, trims = load_table(loader, tmp_path, values)
+    errors, trims, _ = load_table(loader, tmp_path, values)
     assert errors > 0 and not trims
 
 

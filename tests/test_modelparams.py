@@ -190,3 +190,34 @@ def test_trim_keys_round_trip(tmp_path):
     modelparams.write(path, trim_values())
     values = modelparams.read(path)
     assert modelparams.trim_table(values) == (16, [0, 8, 16, 24, 31], trim_values()["osc_trim_hz"])
+
+
+# DIVIDER DELAY BY MODULUS
+
+DIVIDER = dict(div_modulus=[20, 21, 22, 23, 24, 25, 26, 27],
+               div_modulus_delay_s=[637.9e-12, 626.4e-12, 639.4e-12, 627.3e-12, 637.9e-12, 626.4e-12, 639.4e-12,
+                                    627.3e-12])
+
+
+def test_measured_moduli_give_their_own_delay():
+    assert modelparams.modulus_delay(DIVIDER, [23, 20, 26]).tolist() == [627.3e-12, 637.9e-12, 639.4e-12]
+
+
+def test_other_moduli_follow_p1_and_p0():
+    values = dict(div_modulus=[20, 21, 22, 23], div_modulus_delay_s=[1e-9, 2e-9, 3e-9, 4e-9])
+    assert modelparams.modulus_delay(values, [16, 17, 27, 30, 31]).tolist() == [1e-9, 2e-9, 4e-9, 3e-9, 4e-9]
+
+
+@pytest.mark.parametrize("change", [dict(div_modulus=None), dict(div_modulus_delay_s=[1e-9] * 7),
+                                    dict(div_modulus=[20, 22, 24, 26, 28, 30, 32, 34]),
+                                    dict(div_modulus=[20, 21, 22, 23, 24, 25, 27, 26]),
+                                    dict(div_modulus_delay_s=[1e-9] * 7 + [0.0])])
+def test_divider_table_missing_or_garbled_fails(change):
+    values = dict(DIVIDER)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(ValueError):
+        modelparams.modulus_delay(values, [23])

@@ -46,7 +46,7 @@ def model_input(params_path, path):
     if curves is None:
         raise BenchError(f"{params_path}: no cp_charge_vout_v")
     count = len(curves) if isinstance(curves, list) else 1
-    keys = KEYS + [f"cp_charge_c_{k}" for k in range(count)] + ["pfd_reset_s", "div_delay_s"]
+    keys = KEYS + [f"cp_charge_c_{k}" for k in range(count)] + ["pfd_reset_s", "div_delay_s"] + list(modelparams.DIV_KEYS)
     lines = []
     for key in keys:
         if key not in values:

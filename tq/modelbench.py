@@ -44,7 +44,9 @@ TRIM_CODES = (0, 8, 16, 24, 31)  # between them the pull departs from a line by 
 TRIM_DWELL = 2.4e-9              # a trim step settles within 1 ns
 
 # DIVIDER DELAY
-DIV_MODULUS = 23
+DIV_MODULUS = 23                 # div_delay_s
+DIV_MODULI = tuple(range(20, 28))  # every modulus of the MASH at nint 23
+DIV_SAMPLE_MODULI = (20, 21, 22, 23)  # each state of p1 and p0, for a mismatch sample
 DIV_STOP = 22e-9
 DIV_MAXSTEP = "8p"
 DIV_OPERATING_POINT = ({"gsteps": 0, "iterations": 100}, {"gsteps": -1, "iterations": 1000})
@@ -355,11 +357,12 @@ def drift_coefficient(corner, folder, seed, vdd, reference, temperature):
 
 # DIVIDER
 
-def divider_delay(corner, folder, seed, f_osc, swing):
-    """Oscillator crossing to the divided edge at the MMD output: the tank crossing that clocks
-    an I edge, the I edge that drops mod1, and div's rise after it."""
-    folder = Path(folder) / "div"
-    p = DIV_MODULUS - 16
+def divider_delay(corner, folder, seed, f_osc, swing, modulus=DIV_MODULUS):
+    """Oscillator crossing to the divided edge at the MMD output, and the I edge to the same
+    divided edge, at a held modulus: the tank crossing that clocks an I edge, the I edge that
+    drops mod1, and div's rise after it."""
+    folder = Path(folder) / f"div_{modulus}"
+    p = modulus - 16
     params = dict(fosc=f"{f_osc:.6e}", amp=f"{swing / 4:.4f}", tstop=seconds(DIV_STOP), maxstep=DIV_MAXSTEP,
                   p3=p >> 3 & 1, p2=p >> 2 & 1, p1=p >> 1 & 1, p0=p & 1)
     for attempt, options in enumerate(DIV_OPERATING_POINT):
@@ -376,8 +379,8 @@ def divider_delay(corner, folder, seed, f_osc, swing):
     mod_fall = measures.falling_edges(t, mod1, vdd / 2)
     div_rise = measures.rising_edges(t, div, vdd / 2)
     if len(div_rise) < 2 or div_rise[-1] < DIV_SKIP:
-        raise ModelError("no divided edge after start-up")
-    delays = []
+        raise ModelError(f"no divided edge after start-up at modulus {modulus}")
+    delays, clock_delays = [], []
     for edge in div_rise[div_rise > DIV_SKIP]:
         fall = mod_fall[mod_fall < edge]
         clock = i_rise[i_rise < fall[-1]] if len(fall) else []
@@ -388,10 +391,22 @@ def divider_delay(corner, folder, seed, f_osc, swing):
         if links[1] > 1 / (f_osc / 2) or links[2] > 0.5 / f_osc:
             raise ModelError(f"divider links {links} exceed a clock period")
         delays.append(edge - tank[-1])
+        clock_delays.append(edge - clock[-1])
     counts = (np.diff(div_rise) * f_osc)[div_rise[1:] > DIV_SKIP]
-    if np.any(np.abs(counts - 2 * DIV_MODULUS) > 0.5):
-        raise ModelError(f"divided periods of {counts} oscillator cycles, not {2 * DIV_MODULUS}")
-    return float(np.mean(delays))
+    if np.any(np.abs(counts - 2 * modulus) > 0.5):
+        raise ModelError(f"divided periods of {counts} oscillator cycles, not {2 * modulus}")
+    return float(np.mean(delays)), float(np.mean(clock_delays))
+
+
+def divider_delays(corner, folder, seed, f_osc, swing, moduli=DIV_MODULI):
+    """The divider's delays at each modulus, one held-modulus run each. The first 2/3 cell swallows
+    a cycle or not by p0, and the divided edge moves with it."""
+    delays = {}
+    for modulus in moduli:
+        mark = cpu_now()
+        delays[modulus] = divider_delay(corner, folder, seed, f_osc, swing, modulus)
+        print(f"model_div modulus {modulus}: {cpu_now() - mark:.1f} CPU s", file=sys.stderr, flush=True)
+    return delays
 
 
 # PUMP CURRENTS
@@ -609,7 +624,8 @@ def reset_width(t, up, dn, vdd, refs):
 
 def measure_blocks(corner, folder, seed=None, cpu=None):
     """Every key of the parameter file from block runs. A mismatch sample leaves out the
-    oscillator's start-up and the divider's delay, which no sampled row uses."""
+    oscillator's start-up, which no sampled row uses, and measures the divider's delay at the four
+    states of p1 and p0 alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(corner)
@@ -623,10 +639,10 @@ def measure_blocks(corner, folder, seed=None, cpu=None):
     tc, second, _ = drift_coefficient(corner, folder, seed, vdd, osc["first"], osc["temperature"])
     cpu["oscillator"] = cpu_now() - mark
 
-    if not sample:
-        mark = cpu_now()
-        delay = divider_delay(corner, folder, seed, reference, osc["swing"])
-        cpu["divider"] = cpu_now() - mark
+    mark = cpu_now()
+    moduli = DIV_SAMPLE_MODULI if sample else DIV_MODULI
+    delays = divider_delays(corner, folder, seed, reference, osc["swing"], moduli)
+    cpu["divider"] = cpu_now() - mark
 
     mark = cpu_now()
     loads = osc["loads"]
@@ -679,7 +695,9 @@ def measure_blocks(corner, folder, seed=None, cpu=None):
     values["pfd_reset_s"] = float(np.mean([c["reset"] for c in curves]))
     if not sample:
         values["osc_start_s"] = osc["start"]
-        values["div_delay_s"] = delay
+    values["div_delay_s"] = delays[DIV_MODULUS][0]
+    values["div_modulus"] = list(moduli)
+    values["div_modulus_delay_s"] = [delays[m][0] for m in moduli]
 
     details = {
         "osc_fit_error_mhz": osc["fit_error"] / 1e6,
@@ -697,6 +715,8 @@ def measure_blocks(corner, folder, seed=None, cpu=None):
     }
     for k, weight in enumerate(osc["weights"]):
         details[f"osc_bit{k}_weight"] = weight
+    for modulus in moduli:
+        details[f"div_clock_delay_m{modulus}_ps"] = delays[modulus][1] * 1e12
     return values, details
 
 
@@ -720,7 +740,7 @@ def measure(corner, folder, seed=None, cpu=None, details=None, generator="python
     if details is not None:
         details.update(extra)
     comments = [f"generated by {generator} from block runs of tq.modelbench at corner {corner}"
-                + (f", mismatch seed {seed} (no osc_start_s or div_delay_s)" if seed is not None else ""),
+                + (f", mismatch seed {seed} (no osc_start_s, divider delays at moduli 20 to 23)" if seed is not None else ""),
                 "sources " + ", ".join(modelparams.SOURCES) + " and the tree's files that the decks include",
                 modelparams.digest_comment(sources)]
     path = Path(folder) / "params.txt"
@@ -827,6 +847,7 @@ def main(argv=None):
                 "hold_v": params["hold_v"],
                 "hold_tau_us": params["hold_tau_s"] * 1e6,
                 "div_delay_ps": params["div_delay_s"] * 1e12,
+                "div_delay_spread_ps": np.ptp(params["div_modulus_delay_s"]) * 1e12,
                 "pfd_reset_ps": params["pfd_reset_s"] * 1e12,
             })
             for band, span in spans.items():

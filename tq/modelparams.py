@@ -76,6 +76,51 @@ def trim_frequency(values, frequency, code):
     return frequency / np.sqrt(1 + frequency ** 2 * added)
 
 
+# DIVIDER DELAY BY MODULUS
+# The first 2/3 cell moves the divided edge with the low modulus bits, and the bits above p1 move it
+# by well under 0.1 ps. A modulus outside the measured ones takes the delay of the nearest measured
+# modulus with the same p1 and p0.
+
+DIV_KEYS = ("div_modulus", "div_modulus_delay_s")
+LOW_BITS = 3
+
+
+def divider_table(values):
+    """The measured moduli and the divided edge's delay at each, checked."""
+    missing = [name for name in DIV_KEYS if name not in values]
+    if missing:
+        raise ValueError("no " + ", ".join(missing) + " in the table")
+    moduli, delays = (values[name] if isinstance(values[name], list) else [values[name]] for name in DIV_KEYS)
+    if len(moduli) != len(delays):
+        raise ValueError("div_modulus and div_modulus_delay_s need lists of one length")
+    if any(m != int(m) for m in moduli) or any(b <= a for a, b in zip(moduli, moduli[1:])):
+        raise ValueError("div_modulus must hold rising whole numbers")
+    moduli = [int(m) for m in moduli]
+    if {m & LOW_BITS for m in moduli} != set(range(LOW_BITS + 1)):
+        raise ValueError("div_modulus must cover every state of p1 and p0")
+    if not all(d > 0 for d in delays):
+        raise ValueError("div_modulus_delay_s must be positive")
+    return moduli, [float(d) for d in delays]
+
+
+def modulus_delay(values, moduli):
+    """The divided edge's delay for each modulus of a sequence, in seconds."""
+    measured, delays = divider_table(values)
+    table = dict(zip(measured, delays))
+
+    def delay(modulus):
+        if modulus in table:
+            return table[modulus]
+        same = [m for m in measured if m & LOW_BITS == modulus & LOW_BITS]
+        return table[min(same, key=lambda m: abs(m - modulus))]
+
+    moduli = np.asarray(moduli)
+    if np.any(moduli != np.round(moduli)):
+        raise ValueError("moduli must be whole numbers")
+    lookup = {int(m): delay(int(m)) for m in np.unique(moduli)}
+    return np.array([lookup[int(m)] for m in moduli.ravel()]).reshape(moduli.shape)
+
+
 def write(path, values, comments=()):
     lines = [f"# {text}" for text in comments]
     for name, value in values.items():
