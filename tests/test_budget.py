@@ -1,4 +1,5 @@
 from math import pi
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -27,7 +28,7 @@ def synthetic(kvco=150e6, pump_gain=67e-6, bump=0.0, curvature=0.0):
     p.update(cp_vout_v=list(vout), cp_iup_a=[67e-6] * 9, cp_idn_a=[67e-6] * 9, cp_ioff_a=[10e-6] * 9)
     leads = np.linspace(-0.5e-9, 3e-9, 36)
     p.update(cp_lead_s=list(leads), cp_charge_vout_v=[0.35, 0.6, 0.85], pfd_reset_s=200e-12,
-             div_delay_s=300e-12)
+             div_delay_s=300e-12, div_modulus=list(range(20, 28)), div_modulus_delay_s=[300e-12] * 8)
     up = pump_gain * leads + curvature * (leads - 1.5e-9) ** 2
     charge = np.where(leads > 0, up, 67e-6 * leads) - 10e-6 * T_REF
     for k in range(3):
@@ -135,7 +136,8 @@ def white_pump_noise(current_density):
     densities = {"pump": current_density * np.abs(z) ** 2}
     silent = dict(isf_rms=0.0, tank_noise=0.0)
     kvco = tuning.slope(point["band"], point["vtune"])
-    return point, budget.channel_noise(values, point, kvco, silent, densities, 0.0, np.zeros(len(budget.NOISE_GRID)))
+    quiet = np.zeros(len(budget.NOISE_GRID))
+    return point, budget.channel_noise(values, point, kvco, silent, densities, 0.0, quiet, (quiet, 0.0))
 
 
 def test_white_current_noise_reaches_the_lo_through_h():
@@ -405,3 +407,182 @@ def test_folded_noise_comes_from_the_bend_of_the_charge_curve():
         point = budget.lock_point(values, tuning, pump, 2432e6)
         levels.append(budget.folded_noise(values, pump, point, cycles=1 << 13).mean())
     assert levels[0] < 1e-3 * levels[1]
+
+
+# DIVIDER DELAY BY MODULUS
+
+def p0_step(step=10e-12):
+    """Synthetic parameters whose divided edge comes step later while p0 is high."""
+    params = synthetic()
+    params["div_modulus_delay_s"] = [300e-12 + step * (m & 1) for m in params["div_modulus"]]
+    return params
+
+
+def band_jitter(timing, model, low=10e3, high=10e6):
+    """Rms in band of an edge-time sequence at the reference rate after the closed loop, from the
+    whole record's periodogram."""
+    spectrum = np.fft.rfft(timing - timing.mean()) / len(timing)
+    frequency = np.fft.rfftfreq(len(timing), T_REF)
+    band = (frequency >= low) & (frequency <= high)
+    return np.sqrt(np.sum(2 * np.abs(spectrum[band] * model.closed_loop(frequency[band])) ** 2))
+
+
+@pytest.mark.parametrize("f_lo", [2400e6, 2441e6])
+def test_delay_that_follows_p0_gives_its_known_jitter(f_lo):
+    values, tuning, pump = parts(p0_step())
+    point = budget.lock_point(values, tuning, pump, f_lo)
+    _, found = budget.modulus_noise(values, point)
+
+    # a longer record of the bare p0 sequence, from another start
+    p = mash.sequence(point["frac"], 3 << 16, 23)[1 << 16:]
+    expected = band_jitter(10e-12 * (p & 1).astype(float), point["loop"])
+    assert expected > 0.2e-12
+    assert found == pytest.approx(expected, rel=0.1, abs=0)
+
+    # the delay lands on the edge of the period it starts, as the cell samples p0 there
+    excursion, delay = budget.mash_edges(values, point, 64)
+    p = mash.sequence(point["frac"], budget.SPUR_SKIP + 65, 23)[budget.SPUR_SKIP:]
+    assert np.allclose(delay + 10e-12 * np.mean(p[1:] & 1), 10e-12 * (p[1:] & 1), rtol=0, atol=1e-18)
+
+
+def test_delay_without_spread_adds_nothing():
+    values, tuning, pump = parts(synthetic())
+    point = budget.lock_point(values, tuning, pump, 2400e6)
+    noise, found = budget.modulus_noise(values, point)
+    assert found < 1e-18 and noise.max() < 1e-30
+
+
+def test_delay_that_follows_p0_raises_the_spur_of_a_straight_curve():
+    plain = parts(synthetic(pump_gain=60e-6))
+    stepped = parts(p0_step())
+    rows = [budget.channel_spur(*p, 2400e6, cycles=1 << 14) for p in (plain, stepped)]
+    assert rows[0]["dbc"] < -55 and rows[0]["modulus_dbc"] == -np.inf or rows[0]["modulus_dbc"] < -150
+    assert rows[1]["modulus_dbc"] > -70
+    assert rows[1]["dbc"] >= rows[1]["modulus_dbc"] - 1
+
+
+def test_cell_means_keep_the_power_of_a_tone():
+    frequency = np.arange(1, 4097) * FREF / 8192
+    density = np.full(len(frequency), 1e-20)
+    tone = np.argmin(np.abs(frequency - 8e6))
+    density[tone] = 1e-12
+    grid = budget.cell_means(frequency, density)
+    edges = np.sqrt(budget.NOISE_GRID[1:] * budget.NOISE_GRID[:-1])
+    cell = np.searchsorted(edges, frequency[tone])
+    width = edges[cell] - edges[cell - 1]
+    assert grid[cell] * width == pytest.approx(1e-12 * FREF / 8192, rel=0.1, abs=0)
+    assert grid[0] == pytest.approx(1e-20, rel=1e-6, abs=0)
+
+
+# SOURCES THROUGH THE LOOP
+
+def silent_noise(values, point, tuning, osc=None, stage=0.0):
+    quiet = np.zeros(len(budget.NOISE_GRID))
+    osc = osc or dict(isf_rms=0.0, tank_noise=0.0)
+    kvco = tuning.slope(point["band"], point["vtune"])
+    return budget.channel_noise(values, point, kvco, osc, {}, stage, quiet, (quiet, 0.0))
+
+
+def test_divider_stages_give_their_known_white_edge_jitter():
+    values, tuning, pump = parts(synthetic())
+    point = budget.lock_point(values, tuning, pump, 2441e6)
+    model = point["loop"]
+    stage = 100e-15
+    noise = silent_noise(values, point, tuning, stage=stage)["divider"]
+
+    # twelve CMOS stages of 100 fs each give every divided edge sqrt(12) x 100 fs of white timing
+    # noise, whose one-sided density at the reference rate is 2 sigma^2 / fref
+    edge = np.sqrt(12) * stage
+
+    def density(log_f):
+        f = np.exp(log_f)
+        return 2 * edge ** 2 / FREF * abs(model.closed_loop(f)) ** 2 * f
+
+    variance, _ = integrate.quad(density, np.log(10e3), np.log(10e6), limit=200)
+    found = budget.measure.rms_jitter(budget.NOISE_GRID, noise, point["f_lo"], 10e3, 10e6)
+    assert found == pytest.approx(np.sqrt(variance), rel=0.02, abs=0)
+
+
+def test_oscillator_noise_reaches_the_lo_at_a_quarter_and_is_held_down_in_band():
+    values, tuning, pump = parts(synthetic())
+    point = budget.lock_point(values, tuning, pump, 2441e6)
+    osc = dict(isf_rms=1e12, tank_noise=5e-22)
+    noise = silent_noise(values, point, tuning, osc=osc)["oscillator"]
+    free = osc["isf_rms"] ** 2 * osc["tank_noise"] / (2 * pi * budget.NOISE_GRID) ** 2
+
+    # at 20 MHz the loop has let go, and the LO has a quarter of the oscillator's phase noise
+    assert noise[-1] / free[-1] == pytest.approx(0.25, rel=0.02, abs=0)
+
+    # below 10 kHz the loop removes it as 1 - H
+    low = budget.NOISE_GRID < 10e3
+    suppression = np.abs(1 - point["loop"].closed_loop(budget.NOISE_GRID[low])) ** 2
+    assert np.allclose(noise[low], free[low] / 4 * suppression, rtol=0.01, atol=0)
+    assert np.all(noise[low] < 1e-3 * free[low])
+
+
+# IMPULSE SENSITIVITY
+
+def fake_oscillator(isf, f_osc=4.88e9, step=0.5e-12):
+    """ngspice's part of oscillator_noise: a sine whose phase jumps by isf(phase) times each
+    kick's charge, and a flat noise current across the tank."""
+    def run(deck, folder, name, timeout=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "isf":
+            space = budget.KICK_CYCLES / f_osc
+            kicks = budget.TSETTLE + budget.KICK_EDGE + budget.KICK_WIDTH / 2 + space * np.arange(budget.KICKS)
+            # the deck's PULSE has two edges of KICK_EDGE around a flat top of KICK_WIDTH
+            charge = budget.KICK_CURRENT * (budget.KICK_WIDTH + budget.KICK_EDGE)
+            t = np.arange(0.0, kicks[-1] + 2e-9, step)
+            phase = 2 * pi * f_osc * t
+            for kick in kicks:
+                at = (f_osc * kick) % 1.0
+                phase = phase + (t >= kick) * isf(at) * charge
+            np.savetxt(folder / "isf.txt", np.column_stack([t, np.sin(phase)]))
+        else:
+            frequency = np.linspace(0.9 * f_osc, 1.1 * f_osc, 21)
+            rows = "".join(f" {k}\t{f:.9e}\n\t{np.sqrt(5e-22):.9e}\n" for k, f in enumerate(frequency))
+            (folder / "noise_osc.raw").write_text(
+                "Title: fake\nNo. Variables: 2\nNo. Points: 21\nVariables:\n\t0\tfrequency\tfrequency\n"
+                "\t1\tinoise_spectrum\tcurrent-density\nValues:\n" + rows)
+        return ""
+    return run
+
+
+def test_impulse_sensitivity_from_kicks_of_known_charge(monkeypatch, tmp_path):
+    isf = lambda at: 2e12 * np.cos(2 * pi * at + 0.3)
+    monkeypatch.setattr(budget.spice, "bench_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(budget.spice, "run", fake_oscillator(isf))
+    found = budget.oscillator_noise("tt", tmp_path / "a", 16, 0.6, 4.88e9)
+    assert found["isf_rms"] == pytest.approx(2e12 / np.sqrt(2), rel=0.03, abs=0)
+    assert found["tank_noise"] == pytest.approx(5e-22, rel=1e-3, abs=0)
+
+    # twice the kick current moves every phase twice as far, which leaves the sensitivity
+    monkeypatch.setattr(budget, "KICK_CURRENT", 2 * budget.KICK_CURRENT)
+    again = budget.oscillator_noise("tt", tmp_path / "b", 16, 0.6, 4.88e9)
+    assert again["isf_rms"] == pytest.approx(found["isf_rms"], rel=0.01, abs=0)
+
+
+# DIVIDER STAGE
+
+def test_stage_jitter_from_a_white_current_over_the_rise(monkeypatch, tmp_path):
+    vdd = spice.corner_vdd("tt")
+    density, current = 4e-22, 100e-6
+
+    def run(deck, folder, name, timeout=None):
+        folder = Path(folder)
+        frequency = np.geomspace(1e7, 1e11, 41)
+        np.savetxt(folder / "noise_div.txt", np.column_stack([frequency, np.full(41, np.sqrt(density))]))
+        t = np.linspace(0, 1e-9, 1001)
+        wave = vdd * np.clip((t - 0.3e-9) / 0.2e-9, 0, 1)
+        supply = -current * ((t > 0.3e-9) & (t < 0.5e-9))
+        np.savetxt(folder / "noise_div_tran.txt", np.column_stack([t, wave, t, supply]))
+        return ""
+
+    monkeypatch.setattr(budget.spice, "bench_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(budget.spice, "run", run)
+    found = budget.divider_jitter("tt", tmp_path)
+
+    # a one-sided white density S over the 20 to 80% rise T leaves S T / 2 of charge variance
+    rise = 0.6 * 0.2e-9
+    assert found == pytest.approx(np.sqrt(density * rise / 2) / current, rel=0.02, abs=0)

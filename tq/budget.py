@@ -44,7 +44,7 @@ SETTLED = 0.01                    # allowed change of the swing between the last
 
 WIRE_VTUNE = 20e-15               # the noise deck's own wire on vtune, inside lf_c3_f
 
-SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "mash", "folded")
+SOURCES = ("oscillator", "pump", "bias", "filter", "drivers", "divider", "modulus", "mash", "folded")
 GROUPS = ("pump", "bias", "filter", "drivers")
 BLOCKS = {"xcp": "pump", "xbias": "bias", "xlf": "filter"}   # instances of the noise deck
 STATES = {"lead": (1, 0), "reset": (1, 1), "rest": (0, 0)}   # up and dn of the PFD in lock
@@ -102,6 +102,11 @@ def checked(params):
     out["cp_charge"] = np.array(curves)
     if out["fref_hz"] <= 0 or min(out[n] for n in SCALARS if n.startswith("lf_")) <= 0:
         raise BudgetError("reference and filter values must be positive")
+    try:
+        moduli, delays = modelparams.divider_table(params)
+    except ValueError as error:
+        raise BudgetError(f"divider delay by modulus: {error}") from None
+    out.update(div_modulus=moduli, div_modulus_delay_s=delays)
     return out
 
 
@@ -285,34 +290,49 @@ def worst_spur(timing, fref, f_lo):
     return offset, measure.edge_spur_dbc(size, f_lo), found
 
 
-def mash_through_pump(values, pump, point, cycles):
-    """The divided edge's excursion, the static lead, and the pump's departure from its linear
-    gain as lead, for one channel's MASH through the charge curve at the lock point's output
-    voltage."""
-    p = mash.sequence(point["frac"], SPUR_SKIP + cycles, NINT)[SPUR_SKIP:]
-    excursion = mash.cumulative_phase(p, point["n_ratio"])[1:] / point["f_lo"]
-    excursion -= excursion.mean()
+def modulus_timing(values, p):
+    """Each divided edge's delay about the mean, in seconds, from the modulus on the p pins at the
+    edge. Edge k carries p[k], the modulus of the period that it starts."""
+    delay = modelparams.modulus_delay(values, p)
+    return delay - delay.mean()
 
-    error = pfd_error(excursion, point["loop"], values["fref_hz"])
+
+def mash_edges(values, point, cycles):
+    """The divided edges' excursion from the MASH and their delay by modulus, each in seconds
+    about its mean, for cycles edges of one channel."""
+    p = mash.sequence(point["frac"], SPUR_SKIP + cycles + 1, NINT)[SPUR_SKIP:]
+    excursion = mash.cumulative_phase(p[:-1], point["n_ratio"])[1:] / point["f_lo"]
+    return excursion - excursion.mean(), modulus_timing(values, p[1:])
+
+
+def mash_through_pump(values, pump, point, cycles):
+    """The divided edge's excursion and delay by modulus, the static lead, and the pump's departure
+    from its linear gain as lead, for one channel's MASH through the charge curve at the lock
+    point's output voltage."""
+    excursion, delay = mash_edges(values, point, cycles)
+    error = pfd_error(excursion + delay, point["loop"], values["fref_hz"])
     charge = pump.spline(point["vtune"])
     lead = static_lead(charge, error, pump.leads)
     slope = pump.gain(point["vtune"], lead)
-    return excursion, lead, (charge(lead + error) - slope * error) / slope
+    return excursion + delay, lead, (charge(lead + error) - slope * error) / slope
 
 
 def channel_spur(values, tuning, pump, f_lo, cycles=SPUR_CYCLES):
     """Worst tone at the LO of one channel from the MASH through the measured charge curve."""
     point = lock_point(values, tuning, pump, f_lo)
     fref = values["fref_hz"]
-    excursion, lead, departure = mash_through_pump(values, pump, point, cycles)
-    offset, dbc, found = worst_spur(lo_timing(excursion, departure, point["loop"], fref), fref, point["f_lo"])
+    edges, lead, departure = mash_through_pump(values, pump, point, cycles)
+    offset, dbc, found = worst_spur(lo_timing(edges, departure, point["loop"], fref), fref, point["f_lo"])
+    _, delay = mash_edges(values, point, cycles)
+    silent = np.zeros(cycles)
+    modulus_offset, modulus_dbc, _ = worst_spur(lo_timing(delay, silent, point["loop"], fref), fref, point["f_lo"])
     return dict(channel_mhz=f_lo / 1e6, band=point["band"], vtune=point["vtune"], lead=lead,
-                offset_hz=offset, dbc=dbc, tone=found)
+                offset_hz=offset, dbc=dbc, tone=found, modulus_offset_hz=modulus_offset, modulus_dbc=modulus_dbc)
 
 
 def folded_noise(values, pump, point, cycles=FOLDED_CYCLES):
-    """One-sided phase noise at the LO (rad^2/Hz on NOISE_GRID) of the MASH's noise that the
-    curved charge curve folds down, tones included, through H."""
+    """One-sided phase noise at the LO (rad^2/Hz on NOISE_GRID) of the MASH's noise and the delay
+    by modulus that the curved charge curve folds down, tones included, through H."""
     fref = values["fref_hz"]
     _, _, departure = mash_through_pump(values, pump, point, cycles)
     timing = lo_timing(np.zeros(cycles), departure, point["loop"], fref)
@@ -321,16 +341,49 @@ def folded_noise(values, pump, point, cycles=FOLDED_CYCLES):
     return np.exp(np.interp(np.log(NOISE_GRID), np.log(frequency[1:]), np.log(density)))
 
 
+def modulus_noise(values, point, cycles=FOLDED_CYCLES):
+    """One-sided phase noise at the LO (rad^2/Hz on NOISE_GRID) of the divided edge's delay by
+    modulus through H, and its rms jitter in JITTER_BAND (s). The delay is mostly tones, which the
+    grid is too coarse to integrate, so the jitter is summed over the spectrum's own bins and each
+    grid point shows the mean density of the bins in its cell."""
+    fref = values["fref_hz"]
+    _, delay = mash_edges(values, point, cycles)
+    timing = lo_timing(delay, np.zeros(cycles), point["loop"], fref)
+    frequency, density = signal.welch(2 * pi * point["f_lo"] * timing, fs=fref, nperseg=cycles // 4)
+    band = (frequency >= JITTER_BAND[0]) & (frequency <= JITTER_BAND[1])
+    rms = np.sqrt(np.sum(density[band]) * (frequency[1] - frequency[0])) / (2 * pi * point["f_lo"])
+    return cell_means(frequency[1:], density[1:]), float(rms)
+
+
+def cell_means(frequency, density):
+    """A density on NOISE_GRID that keeps its integral: the mean over the bins in each grid point's
+    cell (bounded at the geometric midpoints), interpolated in log where a cell holds no bin."""
+    edges = np.sqrt(NOISE_GRID[1:] * NOISE_GRID[:-1])
+    edges = np.concatenate(([NOISE_GRID[0] ** 2 / edges[0]], edges, [NOISE_GRID[-1] ** 2 / edges[-1]]))
+    cell = np.searchsorted(edges, frequency) - 1
+    inside = (cell >= 0) & (cell < len(NOISE_GRID))
+    counts = np.bincount(cell[inside], minlength=len(NOISE_GRID))
+    sums = np.bincount(cell[inside], density[inside], minlength=len(NOISE_GRID))
+    means = np.exp(np.interp(np.log(NOISE_GRID), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    filled = counts > 0
+    means[filled] = sums[filled] / counts[filled]
+    return np.maximum(means, 1e-300)
+
+
 def spurs(values, tuning, pump, folder):
     rows = [channel_spur(values, tuning, pump, f_lo) for f_lo in CHANNELS_HZ]
-    lines = ["# channel_mhz band vtune_v lead_ns offset_mhz dbc tone (estimate)"]
+    lines = ["# channel_mhz band vtune_v lead_ns offset_mhz dbc tone modulus_offset_mhz modulus_dbc (estimate)"]
     lines += [f"{r['channel_mhz']:.1f} {r['band']} {r['vtune']:.4f} {r['lead'] * 1e9:.4f} "
-              f"{r['offset_hz'] / 1e6:.4f} {r['dbc']:.2f} {int(r['tone'])}" for r in rows]
+              f"{r['offset_hz'] / 1e6:.4f} {r['dbc']:.2f} {int(r['tone'])} "
+              f"{r['modulus_offset_hz'] / 1e6:.4f} {r['modulus_dbc']:.2f}" for r in rows]
     (Path(folder) / "budget_spurs.txt").write_text("\n".join(lines) + "\n")
     worst = max(rows, key=lambda r: r["dbc"])
+    delay_worst = max(rows, key=lambda r: r["modulus_dbc"])
     return dict(frac_spur_dbc=worst["dbc"], frac_spur_channel_mhz=worst["channel_mhz"],
                 frac_spur_offset_mhz=worst["offset_hz"] / 1e6, frac_spur_is_tone=float(worst["tone"]),
-                frac_spur_static_lead_ns=worst["lead"] * 1e9)
+                frac_spur_static_lead_ns=worst["lead"] * 1e9,
+                modulus_spur_dbc=delay_worst["modulus_dbc"], modulus_spur_channel_mhz=delay_worst["channel_mhz"],
+                modulus_spur_offset_mhz=delay_worst["modulus_offset_hz"] / 1e6)
 
 
 # OSCILLATOR NOISE
@@ -592,8 +645,9 @@ def mash_phase_noise(frequency, fref):
     return (2 * pi) ** 2 / (12 * fref) * 2 * (2 * np.sin(pi * frequency / fref)) ** 4
 
 
-def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folded):
-    """Phase noise at the LO by source (rad^2/Hz on NOISE_GRID), each through its own transfer."""
+def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folded, modulus):
+    """Phase noise at the LO by source (rad^2/Hz on NOISE_GRID), each through its own transfer.
+    folded and modulus come as they were computed through the loop, modulus with its jitter."""
     f = NOISE_GRID
     gain = point["loop"].open_loop(f)
     high_pass = np.abs(1 / (1 + gain)) ** 2
@@ -605,6 +659,7 @@ def channel_noise(values, point, kvco, osc, vtune_densities, stage_jitter, folde
         out[group] = density * to_phase
     edge_noise = 2 * DIVIDER_STAGES * stage_jitter ** 2 / fref
     out["divider"] = (2 * pi * point["f_lo"]) ** 2 * edge_noise * low_pass
+    out["modulus"] = modulus[0]
     out["mash"] = mash_phase_noise(f, fref) * low_pass
     out["folded"] = folded
     return out
@@ -616,16 +671,23 @@ def jitter(values, corner, folder, tuning, pump):
     densities = vtune_noise(values, corner, folder, middle["vtune"], middle["lead"])
     stage = divider_jitter(corner, folder)
 
-    worst = None
+    # the worst channel without the delay by modulus too, to show what that source adds
+    worst, without = None, None
     for f_lo in CHANNELS_HZ:
         point = lock_point(values, tuning, pump, f_lo)
         kvco = tuning.slope(point["band"], point["vtune"])
-        noise = channel_noise(values, point, kvco, osc, densities, stage, folded_noise(values, pump, point))
+        delay = modulus_noise(values, point)
+        noise = channel_noise(values, point, kvco, osc, densities, stage, folded_noise(values, pump, point), delay)
         parts = {name: measure.rms_jitter(NOISE_GRID, density, point["f_lo"], *JITTER_BAND)
-                 for name, density in noise.items()}
-        total = measure.rms_jitter(NOISE_GRID, sum(noise.values()), point["f_lo"], *JITTER_BAND)
+                 for name, density in noise.items() if name != "modulus"}
+        parts["modulus"] = delay[1]
+        rest = measure.rms_jitter(NOISE_GRID, sum(d for name, d in noise.items() if name != "modulus"),
+                                  point["f_lo"], *JITTER_BAND)
+        total = np.hypot(rest, parts["modulus"])
         if worst is None or total > worst[0]:
             worst = (total, f_lo, parts, noise)
+        if without is None or rest > without[0]:
+            without = (rest, f_lo)
 
     total, f_lo, parts, noise = worst
     free = oscillator_phase_noise(np.array([1e6]), osc)[0] / 4
@@ -635,6 +697,7 @@ def jitter(values, corner, folder, tuning, pump):
               for k, f in enumerate(NOISE_GRID)]
     (Path(folder) / "budget_noise.txt").write_text("\n".join(lines) + "\n")
     out = dict(jitter_rms_ps=total * 1e12, jitter_channel_mhz=f_lo / 1e6,
+               jitter_without_modulus_ps=without[0] * 1e12, jitter_without_modulus_channel_mhz=without[1] / 1e6,
                osc_isf_rms=osc["isf_rms"], osc_tank_noise_a2hz=osc["tank_noise"],
                osc_free_pn_1mhz_dbc=10 * np.log10(free / 2), divider_stage_jitter_fs=stage * 1e15)
     out.update({f"jitter_{name}_ps": parts[name] * 1e12 for name in SOURCES})

@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from tq import budget, modelparams  # noqa: E402
 
 LABELS = {"oscillator": "oscillator (ISF)", "pump": "pump", "bias": "bias", "filter": "filter",
-          "drivers": "PFD output buffers", "divider": "divider stages", "mash": "MASH",
-          "folded": "MASH folded by the pump's curve"}
+          "drivers": "PFD output buffers", "divider": "divider stages", "modulus": "divider delay by modulus",
+          "mash": "MASH", "folded": "MASH and delay folded by the pump's curve"}
 
 
 def read_noise(path):
