@@ -1,6 +1,6 @@
 TumbleQuad settling run: PFD, pump, filter and bias on transistors around the fitted phase model
 .param vtune0=0.6 vc1=0.6 vc2=0.6 psi0=0 tstop=100n maxstep=10p reltol=3e-3
-.param f0=4.88e9 v0=0.6 k1=150e6 k2=0 cvar=0.63p ileak=0 gleak=0 tdelay=0.3n
+.param f0=4.88e9 v0=0.6 k1=150e6 k2=0 cvar=0.63p ileak=0 gleak=0 tdelay=0.3n tp0=0 tp1=0 tp01=0
 .csparam rt={reltol}
 
 * The bench compiles model/tq_phase.va into the run folder
@@ -49,7 +49,7 @@ Cwref ref 0 20f
 * The MASH lines read 0 until the co-simulation's first output, about 0.3 ns in (tvalid).
 Nphase vtune p3 p2 p1 p0 div phase vdd 0 tq_phase_fit
 .model tq_phase_fit tq_phase f0={f0} v0={v0} k1={k1} k2={k2} cvar={cvar} ileak={ileak} gleak={gleak}
-+ tdelay={tdelay} vlogic={vdd} psi0={psi0} tvalid=1n pmsb=16 trise=60p rout=500
++ tdelay={tdelay} tp0={tp0} tp1={tp1} tp01={tp01} vlogic={vdd} psi0={psi0} tvalid=1n pmsb=16 trise=60p rout=500
 
 * MASH
 Vrst rst_s 0 PWL(0 0 0.5n 0 0.6n {vdd})

@@ -21,6 +21,9 @@ module tq_phase(vtune, p3, p2, p1, p0, div, phase, vdd, vss);
   parameter real pmsb = 16 from (0:inf);          // p[4], held at 1
   parameter real vlogic = 1.2 from (0:inf);       // MASH line high level, the corner's vdd
   parameter real tdelay = 0.3e-9 from [0:inf);   // oscillator edge to divided edge
+  parameter real tp0 = 0.0;                       // added while p0 is high
+  parameter real tp1 = 0.0;                       // added while p1 is high
+  parameter real tp01 = 0.0;                      // added while both are high, beyond the two
   parameter real trise = 60e-12 from (0:inf);     // 10 to 90%
   parameter real rout = 500 from (0:inf);
 
@@ -29,7 +32,7 @@ module tq_phase(vtune, p3, p2, p1, p0, div, phase, vdd, vss);
   parameter real tvalid = 0.0 from [0:inf);       // the MASH lines hold a modulus from here on
   parameter real scale = 1e-6 from (0:inf);       // A per cycle/s on the phase node
 
-  real dv, f_osc, modulus, rate, frac, gate, shift, steep, level;
+  real dv, f_osc, modulus, rate, frac, gate, b0, b1, delay, shift, steep, level;
 
   analog begin
     // MODULUS FROM THE MASH LINES
@@ -60,7 +63,12 @@ module tq_phase(vtune, p3, p2, p1, p0, div, phase, vdd, vss);
 
     // DIVIDED EDGE
     // The delay is a phase shift at the present rate, because absdelay does not compile right.
-    shift = tdelay * rate;
+    // The first 2/3 cell moves the edge with the p0 and p1 that stand on its pins at the edge.
+    // The MASH changes them only after the edge, so the shift moves while div is already high.
+    b0 = V(p0, vss) / vlogic;
+    b1 = V(p1, vss) / vlogic;
+    delay = tdelay + tp0 * b0 + tp1 * b1 + tp01 * b0 * b1;
+    shift = delay * rate;
     steep = 2 * atanh(0.8) / (2 * `M_PI * rate * trise);
     level = 0.5 * (1 + tanh(steep * sin(2 * `M_PI * (V(phase) - shift))));
     I(div, vss) <+ (V(div, vss) - level * V(vdd, vss)) / rout;

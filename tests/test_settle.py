@@ -82,6 +82,23 @@ def test_edges_sit_at_whole_cycles_less_the_delay(waves):
     assert edges[:3] == pytest.approx(expected, abs=2e-12)
 
 
+def test_edge_delay_follows_p0_and_p1(tmp_path):
+    # p0 falls with the change to 26, so the delay goes from 10 + 3 - 1 ps to 3 ps at the next edge
+    deck = DECK.read_text().replace(".param tp0=0 tp1=0 tp01=0 p0_after={vdd}",
+                                    ".param tp0=10p tp1=3p tp01=-1p p0_after=0")
+    found = run_deck(tmp_path, deck)
+    f = frequency(held_vtune())
+    edges = measure.rising_edges(found["time"], found["v(div)"], VDD / 2)
+    edges = edges[edges < TLOAD]
+    expected = (np.arange(1, 4) - PSI0) * 2 * 23 / f + TDELAY + 12e-12 + ROUT_C
+    assert edges[:3] == pytest.approx(expected, abs=2e-12)
+    periods = np.diff(edges)
+    switched = int(np.searchsorted(edges, TSWITCH)) - 1
+    assert periods[:switched] == pytest.approx(2 * 23 / f, abs=0.2e-12)
+    assert periods[switched] == pytest.approx(2 * 26 / f - 9e-12, abs=0.3e-12)
+    assert periods[switched + 1:] == pytest.approx(2 * 26 / f, abs=0.2e-12)
+
+
 def test_edges_swing_rail_to_rail(waves):
     div = waves["v(div)"]
     assert div.max() == pytest.approx(VDD, abs=0.01)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tq import loop as loopmodel
-from tq import mash, measure, spice
+from tq import mash, measure, modelbench, spice
 from tq.loopbench import HISTORY, LOCAL_CHORD, MASH_START, REF_DELAY, STEP, WINDOW_MARGIN, Run, filter_at_corner, \
     frequency, history_excess, judge, lead_error, loop_filter, phase_error, pump, run_length, static_lead, tune
 from tq.loopdeck import F_REF, T_REF, Filter, channel, check_modulus_moved, cpu_seconds, compile_mash, \
@@ -31,6 +31,9 @@ STEP_CYCLES = (10, 30)           # periodic cycles before the step; the second i
 LONGEST_AFTER_STEP = 3e-6
 MAXSTEP = 25e-12                 # as the loop's charge deck; no oscillator here
 MAX_LAG = 2
+DIV_MODULI = (20, 21, 22, 23)    # each state of p1 and p0
+DIV_SWING = 1.12                 # model_div.sp's tank swing, which hardly moves the differences
+DELAY_CYCLES = 1 << 14           # MASH edges over which the delay by modulus keeps its mean
 
 
 # FITS AT THE CORNER
@@ -143,15 +146,25 @@ class Start:
     target: np.ndarray = None
     miss: np.ndarray = None
     tdelay: float = 0.0
+    tp0: float = 0.0
+    tp1: float = 0.0
+    tp01: float = 0.0
     lead_errors: list = field(default_factory=list)
 
     def params(self, vdd):
         osc = self.osc
         return dict(f0=f"{2 * self.n_ratio * F_REF:.6e}", v0=f"{osc['v_lock']:.6f}", k1=f"{osc['k1']:.6e}",
                     k2=f"{osc['k2']:.6e}", cvar=f"{self.cvar:.5e}", ileak=f"{osc['ileak']:.5e}",
-                    gleak=f"{osc['gleak']:.5e}", tdelay=f"{self.tdelay:.5e}", psi0=f"{self.psi0:.8f}",
+                    gleak=f"{osc['gleak']:.5e}", tdelay=f"{self.tdelay:.5e}", tp0=f"{self.tp0:.5e}",
+                    tp1=f"{self.tp1:.5e}", tp01=f"{self.tp01:.5e}", psi0=f"{self.psi0:.8f}",
                     vc2=f"{self.preset[0]:.6f}", vc1=f"{self.preset[1]:.6f}", vtune0=f"{self.preset[2]:.6f}",
                     maxstep=f"{MAXSTEP:.3e}")
+
+    def delay(self, p):
+        """tq_phase's delay with the moduli p on the MASH lines."""
+        p = np.asarray(p, dtype=int)
+        b0, b1 = p & 1, p >> 1 & 1
+        return self.tdelay + self.tp0 * b0 + self.tp1 * b1 + self.tp01 * b0 * b1
 
 
 def place(start):
@@ -198,6 +211,7 @@ def prepare(run, vdd, lo_mhz):
     start = Start(osc=osc, cvar=cvar, filt=filt, lf=lf, n_ratio=n_ratio, t_i=t_i, nint=nint,
                   frac=frac, t_static=t_static, icp=icp, ioff=icp * t_static / T_REF, excess=excess)
     start.tdelay = div_delay(run, f_vco / 2)
+    modulus_delays(run, start, f_vco)
     return start
 
 
@@ -209,6 +223,19 @@ def div_delay(run, f_i):
     if wrong or not 0 < delay < 2000:
         raise measure.MeasureError(f"MMD deck: {wrong:g} wrong periods, delay {delay:g} ps")
     return delay * 1e-12
+
+
+def modulus_delays(run, start, f_vco):
+    """The first cell's delay at each state of p1 and p0 (model_div.sp at held moduli, clocked at this
+    channel), as tq_phase's bit terms. tdelay is then lowered by their mean over the channel's
+    MASH sequence, so that mmd_seq.sp's delay stays the mean."""
+    mark = modelbench.cpu_now()
+    delays = modelbench.divider_delays(run.corner, run.folder / "moduli", None, f_vco, DIV_SWING, DIV_MODULI)
+    d20, d21, d22, d23 = (delays[m][0] for m in DIV_MODULI)
+    start.tp0, start.tp1, start.tp01 = d21 - d20, d22 - d20, d23 - d22 - d21 + d20
+    p = mash.sequence(start.frac, MASH_START + DELAY_CYCLES, start.nint)[MASH_START:]
+    start.tdelay -= float(np.mean(start.delay(p) - start.tdelay))
+    run.cpu["mmd_moduli"] = modelbench.cpu_now() - mark
 
 
 def commanded(start, count):
@@ -246,7 +273,7 @@ def start_locked(run, vdd, start, includes):
     # div starts high and rises for the first time about 0.9 of a cycle in
     p_start = int(mash.sequence(start.frac, MASH_START, start.nint)[-1])
     rate = 2 * start.n_ratio * F_REF / (2 * p_start)
-    start.psi0 = start.tdelay * rate - PSI_START
+    start.psi0 = float(start.delay(p_start)) * rate - PSI_START
     start.div0 = PSI_START / rate
     correction = np.zeros(3)
     for attempt in range(PRE_RUNS):
@@ -337,6 +364,7 @@ def main(argv=None):
         vco_leak_ua=osc["ileak"] * 1e6, vtune_load_pf=start.cvar * 1e12, icp_loop_ua=start.icp * 1e6,
         r1_kohm=start.lf["R1"] / 1e3, c1_pf=start.lf["C1"] * 1e12, c2_pf=start.lf["C2"] * 1e12,
         r3_kohm=start.lf["R3"] / 1e3, modulus_lag=start.lag,
+        div_p0_step_ps=start.tp0 * 1e12, div_p1_step_ps=start.tp1 * 1e12, div_p0_p1_step_ps=start.tp01 * 1e12,
         preset_miss_c2_mv=float(start.miss[0] * 1e3), preset_miss_vtune_mv=float(start.miss[2] * 1e3),
         first_ref_ns=start.first * 1e9, pre_runs=len(start.lead_errors),
         pre_lead_error_ps=start.lead_errors[-1] * 1e12,
