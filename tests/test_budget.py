@@ -586,3 +586,16 @@ def test_stage_jitter_from_a_white_current_over_the_rise(monkeypatch, tmp_path):
     # a one-sided white density S over the 20 to 80% rise T leaves S T / 2 of charge variance
     rise = 0.6 * 0.2e-9
     assert found == pytest.approx(np.sqrt(density * rise / 2) / current, rel=0.02, abs=0)
+
+
+def test_jitter_total_carries_the_delay_by_modulus(monkeypatch, tmp_path):
+    monkeypatch.setattr(budget, "CHANNELS_HZ", np.array([2400e6, 2441e6, 2483.5e6]))
+    monkeypatch.setattr(budget, "oscillator_noise", lambda *args: dict(isf_rms=1.0, tank_noise=1e-40))
+    monkeypatch.setattr(budget, "vtune_noise", lambda *args: {g: np.zeros(len(budget.NOISE_GRID)) for g in budget.GROUPS})
+    monkeypatch.setattr(budget, "divider_jitter", lambda *args: 0.0)
+    values, tuning, pump = parts(p0_step())
+    out = budget.jitter(values, "tt", tmp_path, tuning, pump)
+    shares = sum(out[f"jitter_{name}_ps"] ** 2 for name in budget.SOURCES)
+    assert out["jitter_modulus_ps"] ** 2 > 0.3 * shares
+    assert out["jitter_rms_ps"] ** 2 == pytest.approx(shares, rel=0.05, abs=0)
+    assert out["jitter_without_modulus_ps"] < out["jitter_rms_ps"]
