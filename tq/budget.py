@@ -325,9 +325,10 @@ def channel_spur(values, tuning, pump, f_lo, cycles=SPUR_CYCLES):
     offset, dbc, found = worst_spur(lo_timing(edges, departure, point["loop"], fref), fref, point["f_lo"])
     _, delay = mash_edges(values, point, cycles)
     silent = np.zeros(cycles)
-    modulus_offset, modulus_dbc, _ = worst_spur(lo_timing(delay, silent, point["loop"], fref), fref, point["f_lo"])
+    modulus_offset, modulus_dbc, modulus_tone = worst_spur(lo_timing(delay, silent, point["loop"], fref), fref, point["f_lo"])
     return dict(channel_mhz=f_lo / 1e6, band=point["band"], vtune=point["vtune"], lead=lead,
-                offset_hz=offset, dbc=dbc, tone=found, modulus_offset_hz=modulus_offset, modulus_dbc=modulus_dbc)
+                offset_hz=offset, dbc=dbc, tone=found, modulus_offset_hz=modulus_offset, modulus_dbc=modulus_dbc,
+                modulus_tone=modulus_tone)
 
 
 def folded_noise(values, pump, point, cycles=FOLDED_CYCLES):
@@ -372,10 +373,11 @@ def cell_means(frequency, density):
 
 def spurs(values, tuning, pump, folder):
     rows = [channel_spur(values, tuning, pump, f_lo) for f_lo in CHANNELS_HZ]
-    lines = ["# channel_mhz band vtune_v lead_ns offset_mhz dbc tone modulus_offset_mhz modulus_dbc (estimate)"]
+    lines = ["# channel_mhz band vtune_v lead_ns offset_mhz dbc tone modulus_offset_mhz modulus_dbc modulus_tone "
+             "(estimate)"]
     lines += [f"{r['channel_mhz']:.1f} {r['band']} {r['vtune']:.4f} {r['lead'] * 1e9:.4f} "
               f"{r['offset_hz'] / 1e6:.4f} {r['dbc']:.2f} {int(r['tone'])} "
-              f"{r['modulus_offset_hz'] / 1e6:.4f} {r['modulus_dbc']:.2f}" for r in rows]
+              f"{r['modulus_offset_hz'] / 1e6:.4f} {r['modulus_dbc']:.2f} {int(r['modulus_tone'])}" for r in rows]
     (Path(folder) / "budget_spurs.txt").write_text("\n".join(lines) + "\n")
     worst = max(rows, key=lambda r: r["dbc"])
     delay_worst = max(rows, key=lambda r: r["modulus_dbc"])
@@ -383,7 +385,8 @@ def spurs(values, tuning, pump, folder):
                 frac_spur_offset_mhz=worst["offset_hz"] / 1e6, frac_spur_is_tone=float(worst["tone"]),
                 frac_spur_static_lead_ns=worst["lead"] * 1e9,
                 modulus_spur_dbc=delay_worst["modulus_dbc"], modulus_spur_channel_mhz=delay_worst["channel_mhz"],
-                modulus_spur_offset_mhz=delay_worst["modulus_offset_hz"] / 1e6)
+                modulus_spur_offset_mhz=delay_worst["modulus_offset_hz"] / 1e6,
+                modulus_spur_is_tone=float(delay_worst["modulus_tone"]))
 
 
 # OSCILLATOR NOISE
