@@ -1058,6 +1058,25 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   writes SKEW from 0 to 31 and back while locked at each corner's table, and the loop follows with a
   vtune move of up to 69 mV, holding lock with no slip.
 
+- Bench model measured the divider's delay at modulus 23 alone, and the model and the budget carried
+  that one delay, though the first 2/3 cell moves its edge with the modulus. Held-modulus runs of
+  benches/model_div.sp at slow (bench model on the tree of 8a18afb, schematic) gave the delays below.
+  Clearing p0 delays the edge by 11.6 to 12.2 ps, setting p1 adds 1.0 to 1.5 ps, and p2 and p3 move it
+  by at most 0.05 ps. The bench now runs every modulus from 20 to 27 and writes div_modulus and
+  div_modulus_delay_s. A mismatch sample runs 20 to 23 only, which covers the four states of p1 and p0.
+
+  | modulus | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 |
+  |---|---|---|---|---|---|---|---|---|
+  | oscillator crossing to div, ps | 636.16 | 624.54 | 637.64 | 625.49 | 636.18 | 624.58 | 637.69 | 625.52 |
+  | I edge to div, ps | 571.53 | 559.92 | 573.00 | 560.86 | 571.55 | 559.95 | 573.06 | 560.88 |
+
+- A held modulus cannot show which period's bits set the delay. We apply the bits that stand on p at
+  the edge, which are the modulus of the period that the edge starts, because the first cell samples p0
+  on the I edge that drops mod1 and the MASH moves p only after div rises. tq_mmd.sv, the budget and
+  tq_phase.va all follow this rule.
+- The eight divider runs cost 145 CPU s at slow against about 17 s for the one run before, and bench
+  model took 416 CPU s in all (same run), which adds to the overrun listed in pending as bench_cpu.
+
 ## Noise and spur budget
 
 - The first noise deck gave its sweep to `noise` inside .control, where ngspice does not expand .param
@@ -1139,3 +1158,27 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   dn_sample runs held most of the cores they got little CPU, so each took longer in wall time than
   its 333 to 362 CPU s. The limit is now 60 minutes. In the run of a12082a the corner runs finished
   inside it, and CI took 2566 s.
+- The first version of the delay source put its Welch spectrum on NOISE_GRID and integrated it there.
+  In a unit test, a single tone over a flat floor kept about a tenth of its power. The grid's cells
+  are 2.8% wide, and the log interpolation between a tone's cell and its empty neighbours leaves little
+  area. The source's jitter is now summed over the spectrum's own bins, and each grid point shows the
+  mean density of the bins in its cell. The folded source is still integrated on the grid, so its tones
+  may be undercounted in the same way.
+- The delay by modulus enters the budget as its own source. For each fractional channel, the MASH
+  sequence gives each divided edge the table's delay at the modulus that the edge starts. That edge-time
+  error is added to the MASH's excursion at the PFD, goes through the charge curve (so it is folded as
+  well) and reaches the LO through H. Its jitter adds to the others as power. The spur figure comes
+  from the whole edge-time sequence, and modulus_spur_dbc gives the delay's own worst bin.
+- Bench model at slow on the tree of 8a18afb (estimates from the model, block runs on the schematic)
+  gave the figures below. Without the delay the figures come from the same table with one delay at
+  every modulus (python3 -m tq.budget, development run).
+
+  | figure | with the delay by modulus | without |
+  |---|---|---|
+  | jitter, 10 kHz to 10 MHz, worst channel | 2.23 ps (2432 MHz) | 1.76 ps (2467 MHz) |
+  | delay source alone, at 2432 MHz | 1.41 ps | none |
+  | worst fractional spur | -48.7 dBc (2432 MHz, 125 kHz, not standing out) | -59.2 dBc (2452 MHz) |
+  | delay's own worst bin | -49.5 dBc (2432 MHz, 125 kHz) | none |
+
+  The delay is now the largest single source at slow. Every channel's delay bin lies between -60.7 and
+  -49.5 dBc, and none stands out as a tone by the budget's rule, so these levels are bounds.

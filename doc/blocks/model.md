@@ -30,9 +30,11 @@ The phase stays at zero until osc_start_s after en, and is then integrated by th
 **Dividers.** The chain of 2/3 cells divides I by 16 + p[3:0], which equals p over the range the MASH
 keeps. A divided edge is placed where the oscillator phase crosses its target, and the target then
 moves on by 2 (16 + p[3:0]) oscillator cycles. The crossing is found one tick ahead from the present
-frequency, and the edge follows it by div_delay_s. p is read just before the edge, so the value that
-tq_mash sets on one edge governs the period that begins at the next edge. Edges come from the integrated phase,
-never from toggling at the oscillator's rate, which keeps a 1 ms case near 15 CPU seconds.
+frequency, and the edge follows it by the delay that div_modulus_delay_s gives for the modulus on p at
+that moment. p is read just before the edge, so the value that tq_mash sets on one edge governs the
+period that begins at the next edge, and it also sets the delay of that next edge, as the first 2/3 cell
+samples p0 there. Edges come from the integrated phase, never from toggling at the oscillator's rate,
+which keeps a 1 ms case near 15 CPU seconds.
 
 **PFD and pump.** The PFD is the usual tri-state machine. A second edge on an input whose pulse is
 already on counts as a slip. While a pulse is on, the pump delivers Iup(v2) or −Idn(v2) into the pump
@@ -74,6 +76,21 @@ path relative to the project and its bytes, so a clone at any path gives the sam
 state or file times. The logic bench compares every table's digest with the tree's before it builds, and
 fails with the file and both digests when one differs or is missing. An edit to a cell therefore fails
 row logic_bench until `make model-params` has written the tables again.
+
+The divider's delay is measured at each modulus that the MASH gives at nint 23, one run of
+benches/model_div.sp at a held modulus each. The table keeps it in three keys.
+
+| key | values | meaning |
+|---|---|---|
+| div_delay_s | one | oscillator crossing to div at modulus 23 |
+| div_modulus | 20 to 27 (20 to 23 for a mismatch sample) | the measured moduli |
+| div_modulus_delay_s | one for each of div_modulus | oscillator crossing to div at that modulus |
+
+The first cell moves the edge with p0 and p1, and the bits above them move it by well under 0.1 ps, so
+every table must cover the four states of p1 and p0. A modulus outside the list takes the delay of the
+nearest listed modulus with the same p1 and p0. tq.modelparams.modulus_delay applies this rule for the
+budget, and tq_model_pkg::div_delay_at for the model. The loader fails on a table whose delays miss a
+state of p1 and p0.
 
 The hold wait of tq_seq (HOLD_CYCLES, 441 reference cycles or 4.24 us today) is set from the hold time
 constant at slow. Bench model reads the wait from the RTL as Verilator elaborates tq_digital, and prints
