@@ -14,12 +14,12 @@ LIMIT_DBC = -40.0
 
 
 def read_spurs(path):
-    """Channel (MHz), offset of its largest bin (MHz), level (dBc) and whether that bin is a tone,
-    as tq.budget wrote them."""
+    """Channel (MHz), offset of its largest bin (MHz), level (dBc), whether that bin is a tone, and
+    the level of the delay by modulus alone (dBc), as tq.budget wrote them."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 7 or len(data) != len(budget.CHANNELS_HZ) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected one row of 7 numbers for each of {len(budget.CHANNELS_HZ)} channels")
-    return data[:, 0], data[:, 4], data[:, 5], data[:, 6] > 0
+    if data.shape[1] != 10 or len(data) != len(budget.CHANNELS_HZ) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected one row of 10 numbers for each of {len(budget.CHANNELS_HZ)} channels")
+    return data[:, 0], data[:, 4], data[:, 5], data[:, 6] > 0, data[:, 8]
 
 
 def main(argv=None):
@@ -31,12 +31,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     budget.estimate(modelparams.read(args.params), args.corner, args.folder, parts=("spurs",))
-    channel, offset, level, tone = read_spurs(Path(args.folder) / "budget_spurs.txt")
+    channel, offset, level, tone, delay = read_spurs(Path(args.folder) / "budget_spurs.txt")
 
     fig, ax = plt.subplots(figsize=(6.4, 3.2))
     ax.plot(channel[tone], level[tone], "o", ms=3, label="largest bin, a tone")
     ax.plot(channel[~tone], level[~tone], "v", ms=3, mfc="none",
             label="largest bin in the noise, a bound")
+    ax.plot(channel, delay, "-", color="0.5", lw=0.8, label="largest bin of the divider delay by modulus alone")
     ax.axhline(LIMIT_DBC, color="r", lw=1.0, label="limit, -40 dBc")
     worst = int(np.argmax(level))
     ax.annotate(f"{level[worst]:.1f} dBc at {offset[worst]:.3g} MHz", (channel[worst], level[worst]),
