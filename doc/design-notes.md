@@ -1081,11 +1081,11 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   terms were -9.87 ps for p0, +2.22 ps for p1 and -1.17 ps for both. The error before the step held
   within 8.8 ps, but after the step the measured error jumps between about 9 and 22 ps with p0, about the
   model's +14.4 ps, so it never stays within 20 ps of the offset. The step response was 13.9% from its
-  model (12.2% without the terms, signoff run of 788531e). The divided edge that the PFD sees carries the
-  delay directly, and the modulus correction of the error removes only the MASH's excursion. This is the
-  failure that loop_slow_top_channel lists for bench loop. The fix is in the cell (a retimer that makes
-  the delay independent of the modulus), and the settling run keeps the terms, so it shows what
-  remains.
+  model (12.2% without the terms, through signoff sim on the cells of 788531e). The divided edge that
+  the PFD sees carries the delay directly, and the modulus correction of the error removes only the
+  MASH's excursion. This is the failure that loop_slow_top_channel lists for bench loop. The fix is in
+  the cell (a retimer that makes the delay independent of the modulus). The settling run keeps the
+  terms, so that it shows whatever the cell leaves.
 - The eight divider runs cost 145 CPU s at slow against about 17 s for the one run before, and bench
   model took 416 CPU s in all (same run), which adds to the overrun listed in pending as bench_cpu.
 
