@@ -47,7 +47,7 @@ def main(argv=None):
     ax.set_title(f"Estimate: worst fractional spur at the LO per channel, {args.corner}", fontsize=8)
     ax.grid(True, lw=0.3)
     ax.tick_params(labelsize=7)
-    ax.legend(fontsize=6.5, loc="center right")
+    ax.legend(fontsize=6.5, loc="upper right", bbox_to_anchor=(1.0, 0.92))
     fig.tight_layout()
     fig.savefig(args.out, dpi=80)
     return 0

@@ -213,9 +213,10 @@ so rows logic_setup, logic_hold and logic_routed stand in signoff/pending.
 
 - doc/tuning.png: every band's tuning curve at tt, slow and fast (bench osc, schematic, CI run of 8a10efd), drawn by
   tq/plot_tuning.py.
-- doc/phase_noise.png: phase noise at the LO by source at tt (model, estimate from model/params/tt.txt of 8a10efd),
-  drawn by tq/plot_noise.py (`make budget-plots`).
-- doc/frac_spurs.png: the worst fractional spur of each judged channel at tt (model, estimate), drawn by
-  tq/plot_spurs.py (`make budget-plots`).
+- doc/phase_noise.png: phase noise at the LO by source at tt, the divider's delay by modulus among them (model,
+  estimate from the table of a blocks-only bench model run at tt on the tree of ad54979, development run, not
+  committed), drawn by tq/plot_noise.py (`make budget-plots` with BUDGET_PARAMS set to that table).
+- doc/frac_spurs.png: the worst fractional spur of each judged channel at tt, and the worst bin of the delay by
+  modulus alone (model, estimate from the same table), drawn by tq/plot_spurs.py (`make budget-plots`).
 - doc/lock_tt.png: the phase error and the cycle-mean vtune of the typical loop run against the linear
   model (bench loop, schematic; the tt column above), drawn by tq/plot_lock.py.
