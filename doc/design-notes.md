@@ -1174,8 +1174,9 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   In a unit test, a single tone over a flat floor kept about a tenth of its power. The grid's cells
   are 2.8% wide, and the log interpolation between a tone's cell and its empty neighbours leaves little
   area. The source's jitter is now summed over the spectrum's own bins, and each grid point shows the
-  mean density of the bins in its cell. The folded source is still integrated on the grid, so its tones
-  may be undercounted in the same way.
+  mean density of the bins in its cell. On the slow table of the run below, the two ways differ by about
+  1% for the delay and by 1 to 2.5% for the folded source at four channels (development check), because
+  both spectra are broad there, so the folded source stays on the grid.
 - The delay by modulus enters the budget as its own source. For each fractional channel, the MASH
   sequence gives each divided edge the table's delay at the modulus that the edge starts. That edge-time
   error is added to the MASH's excursion at the PFD, goes through the charge curve (so it is folded as
@@ -1194,3 +1195,18 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
 
   The delay is now the largest single source at slow. Every channel's delay bin lies between -60.7 and
   -49.5 dBc, and none stands out as a tone by the budget's rule, so these levels are bounds.
+- Seven changes to tq/budget.py passed every unit test before (Design review, finding 51). Each was
+  applied to a copy of the tree, and tests/test_budget.py was run there without its four noise-deck
+  cases. Every change now fails at least one case, and the unchanged copy passes.
+
+  | change | case that fails |
+  |---|---|
+  | DIVIDER_STAGES from 12 to 1 | test_divider_stages_give_their_known_white_edge_jitter |
+  | the divider's carrier at fLO/2 | test_divider_stages_give_their_known_white_edge_jitter |
+  | the divider's one-sided factor 2 removed | test_divider_stages_give_their_known_white_edge_jitter |
+  | the stage jitter's /2 removed | test_stage_jitter_from_a_white_current_over_the_rise |
+  | the oscillator's /4 removed | test_oscillator_noise_reaches_the_lo_at_a_quarter_and_is_held_down_in_band |
+  | the oscillator's high-pass made a low-pass | test_oscillator_noise_reaches_the_lo_at_a_quarter_and_is_held_down_in_band |
+  | the kick charge doubled in the impulse sensitivity | test_impulse_sensitivity_from_kicks_of_known_charge |
+  | the delay by modulus halved | test_delay_that_follows_p0_gives_its_known_jitter (both channels) |
+  | the delay by modulus left out of the jitter total | test_jitter_total_carries_the_delay_by_modulus |
