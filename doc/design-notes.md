@@ -1195,9 +1195,10 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
 
   The delay is now the largest single source at slow. Every channel's delay bin lies between -60.7 and
   -49.5 dBc, and none stands out as a tone by the budget's rule, so these levels are bounds.
-- Seven changes to tq/budget.py passed every unit test before (Design review, finding 51). Each was
-  applied to a copy of the tree, and tests/test_budget.py was run there without its four noise-deck
-  cases. Every change now fails at least one case, and the unchanged copy passes.
+- Seven changes to tq/budget.py passed every unit test before (review finding 51). Each of them, and two
+  changes to the new delay source, was applied to a copy of the tree, and tests/test_budget.py was run
+  there without its four noise-deck cases. Every change now fails at least one case, and the unchanged
+  copy passes.
 
   | change | case that fails |
   |---|---|
