@@ -591,7 +591,8 @@ def test_stage_jitter_from_a_white_current_over_the_rise(monkeypatch, tmp_path):
 def test_jitter_total_carries_the_delay_by_modulus(monkeypatch, tmp_path):
     monkeypatch.setattr(budget, "CHANNELS_HZ", np.array([2400e6, 2441e6, 2483.5e6]))
     monkeypatch.setattr(budget, "oscillator_noise", lambda *args: dict(isf_rms=1.0, tank_noise=1e-40))
-    monkeypatch.setattr(budget, "vtune_noise", lambda *args: {g: np.zeros(len(budget.NOISE_GRID)) for g in budget.GROUPS})
+    silent = {group: np.zeros(len(budget.NOISE_GRID)) for group in budget.GROUPS}
+    monkeypatch.setattr(budget, "vtune_noise", lambda *args: silent)
     monkeypatch.setattr(budget, "divider_jitter", lambda *args: 0.0)
     values, tuning, pump = parts(p0_step())
     out = budget.jitter(values, "tt", tmp_path, tuning, pump)

@@ -17,7 +17,8 @@ def corner_values(curves=3):
                   cp_vout_v=[0.1, 0.3, 0.6, 0.9, 1.1], cp_iup_a=[67e-6] * 5, cp_idn_a=[67e-6] * 5,
                   cp_ioff_a=[10e-6] * 5, cp_lead_s=[-0.5e-9, 1.5e-9, 3e-9],
                   cp_charge_vout_v=[0.35, 0.6, 0.85][:curves], pfd_reset_s=213e-12, div_delay_s=0.4e-9,
-                  div_modulus=[20, 21, 22, 23, 24], div_modulus_delay_s=[0.41e-9, 0.40e-9, 0.412e-9, 0.401e-9, 0.4105e-9])
+                  div_modulus=[20, 21, 22, 23, 24],
+                  div_modulus_delay_s=[0.41e-9, 0.40e-9, 0.412e-9, 0.401e-9, 0.4105e-9])
     for k in range(curves):
         values[f"cp_charge_c_{k}"] = [-130e-15, 4e-15 * k, 105e-15]
     return values

@@ -324,8 +324,8 @@ def channel_spur(values, tuning, pump, f_lo, cycles=SPUR_CYCLES):
     edges, lead, departure = mash_through_pump(values, pump, point, cycles)
     offset, dbc, found = worst_spur(lo_timing(edges, departure, point["loop"], fref), fref, point["f_lo"])
     _, delay = mash_edges(values, point, cycles)
-    silent = np.zeros(cycles)
-    modulus_offset, modulus_dbc, modulus_tone = worst_spur(lo_timing(delay, silent, point["loop"], fref), fref, point["f_lo"])
+    alone = lo_timing(delay, np.zeros(cycles), point["loop"], fref)
+    modulus_offset, modulus_dbc, modulus_tone = worst_spur(alone, fref, point["f_lo"])
     return dict(channel_mhz=f_lo / 1e6, band=point["band"], vtune=point["vtune"], lead=lead,
                 offset_hz=offset, dbc=dbc, tone=found, modulus_offset_hz=modulus_offset, modulus_dbc=modulus_dbc,
                 modulus_tone=modulus_tone)
