@@ -1,7 +1,7 @@
 TumbleQuad quadrature bench: oscillator into tq_quad, three trim codes in turn
-.param band=16 vtune=0.6 code_a=0 code_b=16 code_c=31
+.param band=16 vtune=0.6 code_a=0 code_b=16 code_c=31 sweep=0
 .param tosc=30n tseg=6n maxstep=2p
-.param tstop={tosc+3*tseg}
+.param tstop={tosc+(sweep == 1 ? 32 : 3)*tseg}
 .include $ROOT/cells/top/tq_quad.spice
 .include $ROOT/benches/mixer_load.spice
 .include $ROOT/benches/osc_load.spice
@@ -33,7 +33,9 @@ Vt vt_s 0 {vtune}
 Rt vt_s vtune 1k
 Cwvt vtune 0 20f
 
-* TRIM CODE: code_a until tosc+tseg, then code_b, then code_c
+* TRIM CODE
+* sweep=0 holds code_a until tosc+tseg, then code_b, then code_c. sweep=1 counts from code 0 at tosc
+* up by one every segment to 31, for the trim's whole curve in one run.
 .param ta={tosc+tseg} tb={tosc+2*tseg} edge=50p
 .param a4={floor(code_a/16)} a3={floor(code_a/8)-2*floor(code_a/16)} a2={floor(code_a/4)-2*floor(code_a/8)}
 .param a1={floor(code_a/2)-2*floor(code_a/4)} a0={code_a-2*floor(code_a/2)}
@@ -41,11 +43,19 @@ Cwvt vtune 0 20f
 .param p1={floor(code_b/2)-2*floor(code_b/4)} p0={code_b-2*floor(code_b/2)}
 .param c4={floor(code_c/16)} c3={floor(code_c/8)-2*floor(code_c/16)} c2={floor(code_c/4)-2*floor(code_c/8)}
 .param c1={floor(code_c/2)-2*floor(code_c/4)} c0={code_c-2*floor(code_c/2)}
+.if (sweep == 1)
+Vt0 t0_s 0 pulse(0 {vdd} {tosc+tseg} {edge} {edge} {tseg-edge} {2*tseg})
+Vt1 t1_s 0 pulse(0 {vdd} {tosc+2*tseg} {edge} {edge} {2*tseg-edge} {4*tseg})
+Vt2 t2_s 0 pulse(0 {vdd} {tosc+4*tseg} {edge} {edge} {4*tseg-edge} {8*tseg})
+Vt3 t3_s 0 pulse(0 {vdd} {tosc+8*tseg} {edge} {edge} {8*tseg-edge} {16*tseg})
+Vt4 t4_s 0 pulse(0 {vdd} {tosc+16*tseg} {edge} {edge} {16*tseg-edge} {32*tseg})
+.else
 Vt4 t4_s 0 pwl(0 {a4*vdd} {ta} {a4*vdd} {ta+edge} {p4*vdd} {tb} {p4*vdd} {tb+edge} {c4*vdd})
 Vt3 t3_s 0 pwl(0 {a3*vdd} {ta} {a3*vdd} {ta+edge} {p3*vdd} {tb} {p3*vdd} {tb+edge} {c3*vdd})
 Vt2 t2_s 0 pwl(0 {a2*vdd} {ta} {a2*vdd} {ta+edge} {p2*vdd} {tb} {p2*vdd} {tb+edge} {c2*vdd})
 Vt1 t1_s 0 pwl(0 {a1*vdd} {ta} {a1*vdd} {ta+edge} {p1*vdd} {tb} {p1*vdd} {tb+edge} {c1*vdd})
 Vt0 t0_s 0 pwl(0 {a0*vdd} {ta} {a0*vdd} {ta+edge} {p0*vdd} {tb} {p0*vdd} {tb+edge} {c0*vdd})
+.endif
 XBt4 t4 t4_s vdd 0 sg13g2_buf_1
 XBt3 t3 t3_s vdd 0 sg13g2_buf_1
 XBt2 t2 t2_s vdd 0 sg13g2_buf_1
@@ -72,6 +82,7 @@ set wr_vecnames
 rusage all
 run
 wrdata iq.txt v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vquad)
++ v(xload.xquad.xdiv.gpm) v(xload.xquad.xdiv.gnm) v(xload.xquad.xdiv.gps) v(xload.xquad.xdiv.gns)
 rusage all
 .endc
 .end

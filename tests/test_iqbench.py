@@ -1,8 +1,36 @@
 import numpy as np
 import pytest
 
-from tq import measure
+from tq import iqbench, measure
 from tq.iqbench import seed_summary, summary_main
+
+VDD = 1.2
+
+
+def quadrature_waves(lo_hz, q_lag_deg, duty_pct, kick_deg=0.0, stop=30e-9, step=1e-12):
+    """Divider and LO waves of one trim code: Q lags I by q_lag_deg, every LO phase is high for
+    duty_pct of its cycle, and lo_qp alternates kick_deg either way from one cycle to the next."""
+    t = np.arange(0.0, stop, step)
+    turns = lo_hz * t + 0.13
+    alternate = np.where(np.floor(turns) % 2 == 0, kick_deg, -kick_deg) / 360
+
+    def square(lag, shift=0.0):
+        level = np.cos(np.pi * duty_pct / 100)
+        return VDD / 2 * (1 + np.tanh(20 * (np.sin(2 * np.pi * (turns - lag - shift)) - level)))
+
+    waves = {
+        "outp": 0.9 + 0.3 * np.sin(2 * np.pi * 2 * turns + 0.4),
+        "ip": 0.9 + 0.3 * np.sin(2 * np.pi * turns),
+        "qp": 0.9 + 0.3 * np.sin(2 * np.pi * (turns - q_lag_deg / 360)),
+        "lo_ip": square(0.0),
+        "lo_in": square(0.5),
+        "lo_qp": square(q_lag_deg / 360, alternate),
+        "lo_qn": square(q_lag_deg / 360 + 0.5),
+        "iquad": np.full_like(t, -5e-3),
+    }
+    for name in ("out", "i", "q"):
+        waves[name + "n"] = 1.8 - waves[name + "p"]
+    return t, waves
 
 
 def sample(untrimmed_p, untrimmed_n, best, residual):
@@ -52,3 +80,37 @@ def test_nan_figure_fails(tmp_path):
     log.write_text("phase_err_best_deg = nan\n")
     with pytest.raises(Exception, match="not a number"):
         summary_main([log, log], tmp_path / "summary.txt")
+
+
+@pytest.mark.parametrize("lo_hz", [2400e6, 2483.5e6])
+@pytest.mark.parametrize("start", [10e-9, 10.13e-9, 10.29e-9])
+def test_window_reads_known_skew_and_duty(lo_hz, start):
+    t, waves = quadrature_waves(lo_hz, q_lag_deg=91.5, duty_pct=48.0)
+    result = iqbench.segment(t, waves, start, start + iqbench.WINDOW, VDD)
+    assert result["osc_mhz"] == pytest.approx(2 * lo_hz / 1e6, rel=1e-4)
+    assert result["err_p"] == pytest.approx(1.5, abs=0.02)
+    assert result["err_n"] == pytest.approx(1.5, abs=0.02)
+    assert result["div_p"] == pytest.approx(1.5, abs=0.02)
+    for phase in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        assert result["duty"][phase] == pytest.approx(48.0, abs=0.02)
+    assert result["quad_mw"] == pytest.approx(5e-3 * VDD * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("lo_hz", [2400e6, 2483.5e6])
+@pytest.mark.parametrize("start", [10e-9, 10.21e-9])
+def test_window_averages_whole_pairs(lo_hz, start):
+    t, waves = quadrature_waves(lo_hz, q_lag_deg=90.0, duty_pct=50.0, kick_deg=3.0)
+    result = iqbench.segment(t, waves, start, start + iqbench.WINDOW, VDD)
+    assert result["err_p"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_segment_follows_settle_and_window():
+    assert iqbench.TSEG == pytest.approx(iqbench.SETTLE + iqbench.WINDOW)
+    for lo_hz in (2400e6, 2483.5e6):
+        assert 9 <= iqbench.WINDOW * lo_hz < 11
+
+
+def test_short_window_fails():
+    t, waves = quadrature_waves(2440e6, q_lag_deg=90.0, duty_pct=50.0)
+    with pytest.raises(measure.MeasureError):
+        iqbench.segment(t, waves, 10e-9, 10e-9 + 1.2e-9, VDD)

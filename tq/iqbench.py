@@ -13,8 +13,11 @@ CODES = (16, 0, 31)              # the untrimmed code first, where the run has s
 UNTRIMMED = 16
 OSC_MHZ = (4800.0, 4967.0)
 TOSC = 12e-9                     # oscillator start and buffer bias settling
-TSEG = 9.5e-9                    # one trim code
 SETTLE = 6.5e-9                  # left out after each code step; after the step from 0 to 31 the buffers settle in about 5.8 ns at slow_cold
+# The window holds at least nine rising edges of I at 2400 MHz and at most ten at 2483.5 MHz, so every
+# segment is measured over exactly four pairs of LO cycles.
+WINDOW = 4e-9
+TSEG = SETTLE + WINDOW           # one trim code
 MAXSTEP = "4p"                   # about 100 steps a LO cycle; 3 ps moved no figure by 0.02 degrees
 
 # Band and tuning voltage at each corner, for an oscillator near the middle of 4800 to 4967 MHz
@@ -91,8 +94,8 @@ def codes_run(corner, folder, codes, name, seed):
     vdd = spice.corner_vdd(corner)
     out = []
     for k in range(len(codes)):
-        start = TOSC + k * TSEG
-        out.append(segment(t, waves, start + SETTLE, start + TSEG, vdd))
+        start = TOSC + k * TSEG + SETTLE
+        out.append(segment(t, waves, start, start + WINDOW, vdd))
     for result in out:
         if not OSC_MHZ[0] <= result["osc_mhz"] <= OSC_MHZ[1]:
             raise measure.MeasureError(f"oscillator at {result['osc_mhz']:.1f} MHz, outside "

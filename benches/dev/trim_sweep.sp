@@ -1,72 +1,0 @@
-Skew trim sweep: oscillator into tq_quad, trim codes 0 to 31 in turn, one segment a code
-.param band=17 vtune=0.6
-.param tosc=12n tseg=5n maxstep=4p
-.param tstop={tosc+32*tseg}
-.include $ROOT/cells/top/tq_quad.spice
-.include $ROOT/benches/mixer_load.spice
-.include $ROOT/benches/osc_load.spice
-
-* SUPPLIES AND BIAS
-Vosc vdd_osc 0 {vdd_osc}
-Vdd vdd 0 {vdd}
-Vquad vdd_quad 0 {vdd}
-Iref vdd iref 10u
-Ven en_s 0 {vdd}
-XBen en en_s vdd 0 sg13g2_buf_2
-Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd 0 tq_bias
-Cwcp ib_cp 0 5f
-
-* BAND AND TUNING
-.param w4={floor(band/16)} w3={floor(band/8)-2*floor(band/16)} w2={floor(band/4)-2*floor(band/8)}
-.param w1={floor(band/2)-2*floor(band/4)} w0={band-2*floor(band/2)}
-Vb4 b4_s 0 {w4*vdd}
-Vb3 b3_s 0 {w3*vdd}
-Vb2 b2_s 0 {w2*vdd}
-Vb1 b1_s 0 {w1*vdd}
-Vb0 b0_s 0 {w0*vdd}
-XBb4 b4 b4_s vdd 0 sg13g2_buf_1
-XBb3 b3 b3_s vdd 0 sg13g2_buf_1
-XBb2 b2 b2_s vdd 0 sg13g2_buf_1
-XBb1 b1 b1_s vdd 0 sg13g2_buf_1
-XBb0 b0 b0_s vdd 0 sg13g2_buf_1
-Vt vt_s 0 {vtune}
-Rt vt_s vtune 1k
-Cwvt vtune 0 20f
-
-* TRIM CODE
-* Code 0 until tosc, then one step up a segment, as a binary counter.
-.param edge=50p
-Vt0 t0_s 0 pulse(0 {vdd} {tosc+tseg} {edge} {edge} {tseg-edge} {2*tseg})
-Vt1 t1_s 0 pulse(0 {vdd} {tosc+2*tseg} {edge} {edge} {2*tseg-edge} {4*tseg})
-Vt2 t2_s 0 pulse(0 {vdd} {tosc+4*tseg} {edge} {edge} {4*tseg-edge} {8*tseg})
-Vt3 t3_s 0 pulse(0 {vdd} {tosc+8*tseg} {edge} {edge} {8*tseg-edge} {16*tseg})
-Vt4 t4_s 0 pulse(0 {vdd} {tosc+16*tseg} {edge} {edge} {16*tseg-edge} {32*tseg})
-XBt4 t4 t4_s vdd 0 sg13g2_buf_1
-XBt3 t3 t3_s vdd 0 sg13g2_buf_1
-XBt2 t2 t2_s vdd 0 sg13g2_buf_1
-XBt1 t1 t1_s vdd 0 sg13g2_buf_1
-XBt0 t0 t0_s vdd 0 sg13g2_buf_1
-
-* OSCILLATOR AND COIL
-* A 10 fC kick stands in for the noise that starts a real oscillator.
-Ikick 0 outp pulse(0 200u 0.2n 20p 20p 50p 1)
-Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
-Xcoil outp outn vdd_osc tq_coil
-
-* QUADRATURE PATH, FIRST MMD CELL AND MIXER LOADS
-XLOAD outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c ib_cml
-+ vdd_quad vdd 0 tq_osc_load
-
-* Break the symmetric start of the divider; a simulator has no noise to do it.
-.ic v(ip)=1.1 v(in)=0.9
-.option method=trap rshunt=1e9
-.tran {maxstep} {tstop} 0 {maxstep}
-.control
-set wr_singlescale
-set wr_vecnames
-rusage all
-run
-wrdata trim_sweep.txt v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vquad) v(xload.xquad.xdiv.gpm) v(xload.xquad.xdiv.gnm) v(xload.xquad.xdiv.gps) v(xload.xquad.xdiv.gns)
-rusage all
-.endc
-.end

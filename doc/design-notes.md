@@ -257,9 +257,10 @@ Each note below is a design failure met while building the first loop, with its 
 - Attempts at a wider, more linear trim (schematic, development runs, not kept). With
   grounded capacitors on the slave's clock gates, Q's swing fell from 0.53 to 0.39 V over the codes
   and its buffer ran 2.5 ps faster, so the LO moved 5.6 deg where the divider's own outputs moved
-  8.2 deg (benches/dev/trim_sweep.sp, tt). Screens at tt with that deck: complementary capacitors moved
-  from gp to the slave's gate spanned 5.0 to 5.7 deg, a slave with its own coupling capacitors 6.5 to
-  7.5 deg (its feed node is not stiff), bridges through a pass gate 2.3 deg (at the gates' 0.65 V
+  8.2 deg (benches/iq.sp with sweep=1, which steps through every code in one run, tt). Screens at tt
+  with that sweep: complementary capacitors moved from gp to the slave's gate spanned 5.0 to 5.7 deg,
+  a slave with its own coupling capacitors 6.5 to 7.5 deg (its feed node is not stiff), bridges
+  through a pass gate 2.3 deg (at the gates' 0.65 V
   neither device turns fully on), and bridges to the oscillator's nodes 10 to 13.6 deg, but they pulled
   the oscillator by 39 to 55 MHz.
 - Attempt 1 bridged each slave clock gate to the opposite clock phase (gps to gn, gns to gp) through
