@@ -65,10 +65,11 @@ benches/iq.sp runs tq_vco with tq_coil and tq_bias into tq_quad through benches/
 the four mixer loads, the first MMD cell on I dividing by two and 25 fF for its output wire and the next
 cell's clock. Band, trim and enable reach the blocks through sg13g2_buf_1 and sg13g2_buf_2, and vtune
 through 1 kohm. tq/iqbench.py runs it twice at a corner. The first run holds codes 16, 0 and 31 for
-7.5 ns each after 12 ns of start-up. The second starts again at the best code, taken for each pair from
-the parabola through the three codes. Each code is read over the whole pairs of LO cycles that follow
-the first 4 ns, because the first MMD cell's kick repeats every second LO cycle and the buffers'
-self-bias moves after each code step.
+10.5 ns each after 12 ns of start-up. The second starts again at the best code, taken for each pair from
+the parabola through the three codes. Each code is read over a window of 4 ns that begins 6.5 ns after
+its step, because the buffers' self-bias moves after each code step. The window holds exactly four
+pairs of LO cycles anywhere from 2400 to 2483.5 MHz, and the first MMD cell's kick repeats every second
+LO cycle, so only whole pairs are averaged.
 
 - An I/Q error is the delay from the rise of lo_ip to the rise of lo_qp (and lo_in to lo_qn) at vdd/2,
   less 90 degrees. A positive error means Q is late.
@@ -82,6 +83,10 @@ self-bias moves after each code step.
 
 The band is set for each corner in TUNING in tq/iqbench.py, with vtune at 0.6 V: band 17 at tt, band 24
 at slow, slow_cold and fast_dev_slow_rc, and band 9 at fast, fast_hot_low and slow_dev_fast_rc.
+
+The same deck with sweep=1 steps the trim from code 0 to 31, one code every tseg, which gives the whole
+trim curve in one run (for example `benches/run benches/iq.sp tt build/sweep sweep=1 band=17 tosc=12n
+tseg=5n maxstep=4p`). It also writes the slave's and master's clock gates (gps, gns, gpm, gnm).
 
 ## Results
 
@@ -158,8 +163,8 @@ figures are in the datasheet (Block figures).
   over the 30 seeds.
 - tq_quad draws 12.55 mW in bench iq at tt and up to 15.27 mW at the crossings (fast_dev_slow_rc). The
   divider's own current was not measured on the current cells.
-- A trim step kicks the slave's clock bias. Bench iq leaves 4 ns out after every code step, and the
-  buffers' settling after a step was not measured on its own for these buffers.
+- A trim step kicks the slave's clock bias. Bench iq leaves 6.5 ns out after every code step, since
+  after the step from code 0 to 31 the buffers settle in about 5.8 ns at slow_cold.
 - tq_div2 has 36 MOSFET and rppd instances, because the trim needs two switches a bit and every clock
   gate has its own feed.
 - The oscillator moves down by 11.1 MHz from code 0 to code 31 at tt in bench iq (band 17), because the
