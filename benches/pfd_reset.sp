@@ -1,4 +1,5 @@
-PFD reset pulse and delay with ref and div edges together, pump as load
+PFD reset pulse and delay with ref and div edges together, then with ref ahead as in lock, pump as load
+.param lead=1.44n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -12,13 +13,17 @@ Vrefs refs 0 PWL(0 0
 + 10.6150n 0 10.7150n {vdd} 15.4225n {vdd} 15.5225n 0
 + 20.2300n 0 20.3300n {vdd} 25.0375n {vdd} 25.1375n 0
 + 29.8450n 0 29.9450n {vdd} 34.6525n {vdd} 34.7525n 0
-+ 39.4600n 0 39.5600n {vdd} 44.2675n {vdd} 44.3675n 0)
++ 39.4600n 0 39.5600n {vdd} 44.2675n {vdd} 44.3675n 0
++ 49.0750n 0 49.1750n {vdd} 53.8825n {vdd} 53.9825n 0
++ 58.6900n 0 58.7900n {vdd} 63.4975n {vdd} 63.5975n 0)
 Vdivs divs 0 PWL(0 0
 + 1.0000n 0 1.1000n {vdd} 5.8075n {vdd} 5.9075n 0
 + 10.6150n 0 10.7150n {vdd} 15.4225n {vdd} 15.5225n 0
 + 20.2300n 0 20.3300n {vdd} 25.0375n {vdd} 25.1375n 0
 + 29.8450n 0 29.9450n {vdd} 34.6525n {vdd} 34.7525n 0
-+ 39.4600n 0 39.5600n {vdd} 44.2675n {vdd} 44.3675n 0)
++ {39.4600e-9+lead} 0 {39.5600e-9+lead} {vdd} {44.2675e-9+lead} {vdd} {44.3675e-9+lead} 0
++ {49.0750e-9+lead} 0 {49.1750e-9+lead} {vdd} {53.8825e-9+lead} {vdd} {53.9825e-9+lead} 0
++ {58.6900e-9+lead} 0 {58.7900e-9+lead} {vdd} {63.4975e-9+lead} {vdd} {63.5975e-9+lead} 0)
 Xbref ref refs vdd 0 sg13g2_buf_1
 Xbdiv div divs vdd 0 sg13g2_buf_1
 Cwref ref 0 20f
@@ -38,7 +43,7 @@ Xcp up upb dn dnb out cp_en ib vdd 0 tq_cp
 .ic v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xpfd.nu)={vdd} v(xpfd.nd)={vdd} v(xpfd.rst)=0
 
 .control
-tran 2p 40n
+tran 2p 66n
 let half = v(vdd)[0] / 2
 let t0 = 3 * 9.615e-9
 meas tran ref_rise when v(ref)=$&half rise=4
@@ -52,8 +57,8 @@ meas tran upb_rise when v(upb)=$&half rise=4
 meas tran nu_fall when v(xpfd.nu)=$&half fall=4
 meas tran nd_fall when v(xpfd.nd)=$&half fall=4
 meas tran both_rise when v(xpfd.both)=$&half rise=4
-meas tran rst_rise when v(xpfd.rst)=$&half rise=4
-meas tran xu_fall when v(xpfd.xu)=$&half fall=4
+meas tran rc_rise when v(xpfd.rc)=$&half rise=4
+meas tran rstb_fall when v(xpfd.rstb)=$&half fall=4
 meas tran nu_rise when v(xpfd.nu)=$&half rise=4
 let pfd_delay_ps = (up_rise - ref_rise) * 1e12
 let pfd_delay_dn_ps = (dn_rise - div_rise) * 1e12
@@ -70,10 +75,19 @@ print pfd_delay_ps pfd_delay_dn_ps overlap_ps up_width_ps dn_width_ps skew_rise_
 * reset path, stage by stage
 let both_low = 0.5 * (nu_fall + nd_fall + abs(nu_fall - nd_fall))
 let nor_ps = (both_rise - both_low) * 1e12
-let rc_ps = (rst_rise - both_rise) * 1e12
-let pulldown_ps = (xu_fall - rst_rise) * 1e12
-let restore_ps = (nu_rise - xu_fall) * 1e12
-print nor_ps rc_ps pulldown_ps restore_ps
+let rc_ps = (rc_rise - both_rise) * 1e12
+let inverter_ps = (rstb_fall - rc_rise) * 1e12
+let lift_ps = (nu_rise - rstb_fall) * 1e12
+print nor_ps rc_ps inverter_ps lift_ps
+
+* REF AHEAD BY LEAD
+* From dn rising to the first fall of up or dn, as bench model reads it in lock.
+meas tran dn_rise_lock when v(dn)=$&half rise=7
+meas tran dn_fall_lock when v(dn)=$&half fall=7
+meas tran up_fall_lock when v(up)=$&half fall=7
+let first_fall = 0.5 * (up_fall_lock + dn_fall_lock - abs(up_fall_lock - dn_fall_lock))
+let reset_lock_ps = (first_fall - dn_rise_lock) * 1e12
+print reset_lock_ps
 rusage all
 .endc
 .end
