@@ -3,7 +3,8 @@
 The specification's ranges allow corners beyond the three that CI runs. Each block's shortest bench was
 run once at four crossings, on the schematic. `make -k -j3 crossings` runs them all and writes every log
 and build/crossings/figures.txt. The rows of bench osc and bench iq are from that target on the cells of
-f013ae4 (`make -k -j3 crossings CROSSING_RUNS='iq osc'`). The other rows are from the cells of 8689404,
+f013ae4 (`make -k -j3 crossings CROSSING_RUNS='iq osc'`). The PFD's reset pulse is from runs of
+benches/pfd_reset.sp on the cells of 4609bc3, whose reset path was rebuilt. The other rows are from the cells of 8689404,
 which differ in the varactors' gate resistors, since removed (Design notes, Oscillator and coil), and in
 the trim switches' gate resistors, since added (Design notes, Quadrature path); they were not run
 again. The logs are not kept.
@@ -34,7 +35,7 @@ again. The logs are not kept.
 | Icp within 2%, 0.25 V to vdd - 0.25 V (benches/cp_dc.sp) | 2% | 0.98% | 1.23% | 1.12% | 1.19% |
 | up/down mismatch, same range (benches/cp_dc.sp) | 2% | 1.18% | 1.94% | 1.36% | 1.11% |
 | up/down mismatch to vdd - 0.20 V (benches/cp_dc.sp) | 2% (aim) | 1.18% | 4.06% | 2.75% | 2.38% |
-| PFD reset pulse (benches/pfd_reset.sp) | 150 to 300 ps | 304.0 ps | 175.6 ps | 170.3 ps | 262.8 ps |
+| PFD reset pulse, edges together / REF ahead (benches/pfd_reset.sp) | 150 to 300 ps | 276.3 / 291.1 ps | 186.3 / 186.3 ps | 200.2 / 202.4 ps | 234.9 / 241.8 ps |
 | MMD periods off at 2.8 GHz (benches/mmd_seq.sp) | 0 | 0 | 0 | 0 | 0 |
 | MMD chain power (benches/mmd_seq.sp) | reported | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
 | I/Q error at the best trim code (bench iq) | at most 1.5 deg | 0.01 deg | 0.06 deg | 0.10 deg | 0.10 deg |
@@ -74,9 +75,6 @@ ended 34.07% from its model, and it stands in signoff/pending (loop_slow_top_cha
 
 ## Misses
 
-- The PFD's reset pulse is 304.0 ps at slow_cold, 4 ps over the plan's 300 ps, and 152.5 ps at fast, so
-  the pulse spans a ratio of 2.0 over the corners and crossings while the plan's window allows exactly 2.
-  A plain gate delay cannot hold both ends. It stays listed in signoff/pending (pfd_reset_window).
 - The pump's up/down mismatch to vdd - 0.20 V, which the second review's third case aims for, is 2.38 to
   4.06% at three crossings, as at tt and slow. At vdd - 0.20 V the up path's cascode keeps about 25 mV
   across it (benches/dev/cp_nodes.sp at tt and slow). It stays listed (pump_window_top).

@@ -446,8 +446,27 @@ Each note below is a design failure met while building the first loop, with its 
   of 4 ps in the pump bench's lock run, so the oscillator decks keep 4 ps.
 - The operating point of benches/dev/pfd_reset.sp failed gmin stepping at fast_hot_low and needed source
   stepping, which the runner takes as a failure. A nodeset of the dummy at the output voltage fixed it.
-- At slow_cold the reset pulse is 304 ps, 4 ps over its budget, while fast gives 152.5 ps. The gate
-  delays spread by a factor of two between those two, which leaves no reset delay inside both limits.
+- At slow_cold the reset pulse was 304 ps, 4 ps over its budget, while fast gave 152.5 ps with the
+  edges together and bench model read 117.9 ps at fast in lock. The loop from an internal output back
+  to itself ran through a series-PMOS NOR, the RC, the X pull-down and the restoring PMOS, and only
+  33 ps of it was RC. Those gates spread 2.2 times from fast to slow_cold (the X pull-down 3.1 times).
+  In lock the NOR's late input sat on the PMOS next to the output, whose middle node was already
+  charged, so the pulse there was 12 to 14% shorter. Attempts (benches/pfd_reset.sp at fast and
+  slow_cold, schematic, development runs):
+  - A NAND of buffered outputs through 10 kohm and 13.5 fF into an inverter, then the X pull-downs,
+    read 360 and 668 ps. The inverter behind the RC spread 2.35 times on its slow input, and the gates
+    alone took 284 ps at slow_cold.
+  - The NOR into the RC and an inverter whose output lifts the internal outputs through a PMOS each,
+    which takes the X pull-down and the restoring PMOS out of the loop, read 164 ps (fast, REF ahead) to
+    328 ps (slow_cold). With the late input moved to the PMOS at the rail, the lock case read 172 ps.
+  - NOR PMOS of 6 um and 8 um read 158 to 286 ps and 149 to 255 ps. With 8 um the ratio is 1.70,
+    because the RC (1.3 times over the corners) carries more of the loop. An rppd of 7.5 um (about
+    4 kohm) into 6 fF centres it.
+  The last version is kept. Over the seven corners and crossings it reads 167.1 to 283.2 ps with the
+  edges together and 169.9 to 291.1 ps with REF 1.44 ns ahead (benches/pfd_reset.sp on 4609bc3). It
+  adds 42 to 87 ps from ref to up, which cuts the DN flop's early margin from 179 to 110 ps at slow and
+  from 234 to 205 ps at fast (benches/dn_sample.sp, development runs, every sample right). Bench pump at
+  tt is unchanged (-59.2 dBc, 63.0 uA in lock, zero-charge lead 1.51 ns).
 - The pump's 2% window stops at vdd - 0.25 V. benches/dev/cp_nodes.sp holds out at vdd - 0.20 V and
   reads 160 mV across the up source's bottom device, 29 mV across its cascode and 12 mV across the switch
   at tt (23 mV across the cascode at slow), where the up current has fallen by 2.5% (4.3% at slow). A

@@ -1,11 +1,11 @@
 # PFD, charge pump, loop filter and bias
 
-Every figure below is from schematic simulation. The figures of the decks that hold tq_pfd and tq_cp
-alone (benches/pfd_reset.sp, benches/cp_dc.sp, benches/dev/cp_off.sp and benches/dev/cp_enable.sp, each
-run with `benches/run DECK CORNER`) come from runs at tt, slow and fast recorded with 7a54e73. Neither
-cell has changed since, and pfd_reset.sp has only gained measurements. The figures of bench pump, and
-every figure at the four crossings, are from `make -k -j3 crossings` on the cells of 8689404, whose
-varactors still had the gate resistors that 8a10efd removed.
+Every figure below is from schematic simulation. The figures of the decks that hold tq_cp alone
+(benches/cp_dc.sp, benches/dev/cp_off.sp and benches/dev/cp_enable.sp, each run with `benches/run DECK
+CORNER`) come from runs at tt, slow and fast recorded with 7a54e73, and tq_cp has not changed since. The
+PFD's figures are from development runs of benches/pfd_reset.sp on the cells of 4609bc3. The figures
+of bench pump, and every other figure at the four crossings, are from `make -k -j3 crossings` on the
+cells of 8689404, whose varactors still had the gate resistors that 8a10efd removed.
 
 | cell | ports |
 |---|---|
@@ -15,24 +15,35 @@ varactors still had the gate resistors that 8a10efd removed.
 
 ## PFD (tq_pfd)
 
-Each side is a precharged flop. The clock low precharges node X. The rising clock pulls the internal
-output (upb or dnb) low through an NMOS stack gated by the clock and X, and the reset pulls X low, which
-restores the internal output through a PMOS. A NOR of the two internal outputs makes the reset. It reaches
-the X pull-downs through an rppd of about 3.2 kohm, because the RC part of the delay spreads less over
-corners than gate delay does. up goes through a pass gate and one inverter and upb through two inverters.
-The cell holds 30 MOSFETs and one rppd.
+Each side is a precharged flop. The clock low precharges node X, and the rising clock pulls the internal
+output (nu or nd) low through an NMOS stack gated by the clock and X. A NOR of the two internal outputs
+starts the reset. Its output passes through about 4 kohm of rppd into 6 fF of cap_cmim and an inverter,
+whose output (rstb) lifts both internal outputs through a PMOS each. A second inverter then pulls X low
+(rst), so the internal outputs stay high once rstb lets go. The loop from an internal output back to
+itself is therefore the NOR, the RC, one inverter and one PMOS. The RC spreads about 1.3 times from fast
+to slow_cold against 1.8 to 2.4 times for the gates, and carries a fifth to a quarter of the loop. The NOR's
+PMOS are 8 um wide, because series PMOS are the slowest gate of the loop at slow_cold. The late input in
+lock (nd, with REF ahead) drives the PMOS at the rail, which must charge the middle node too, so the pulse
+in lock is no shorter than with the edges together. up goes through a pass gate and one inverter and upb
+through two inverters. The cell holds 36 MOSFETs, one rppd and one cap_cmim.
 
-| figure (benches/pfd_reset.sp, edges together, tq_cp as load) | fast | tt | slow |
+benches/pfd_reset.sp drives ref and div through kit buffers into tq_pfd with tq_cp as its load. It reads
+the pulse with the edges together (the overlap of up and dn) and then with REF 1.44 ns ahead as in lock
+(from the rise of dn to the first fall of up or dn, as bench model reads it).
+
+| figure (benches/pfd_reset.sp, schematic, cells of 4609bc3) | fast | tt | slow |
 |---|---|---|---|
-| up and dn overlap (reset pulse), ps | 152.5 | 213.0 | 296.2 |
-| delay ref to up, ps | 153.5 | 212.5 | 302.6 |
-| delay div to dn, ps | 154.0 | 213.2 | 303.5 |
-| up rise to upb fall, ps | -5.4 | -8.3 | -11.4 |
-| up fall to upb rise, ps | 9.8 | 14.2 | 20.5 |
+| reset pulse, edges together, ps | 167.1 | 218.4 | 283.2 |
+| reset pulse, REF ahead by 1.44 ns, ps | 169.9 | 221.4 | 288.3 |
+| delay ref to up, ps | 195.1 | 267.7 | 380.1 |
+| delay div to dn, ps | 186.1 | 256.0 | 363.3 |
+| up rise to upb fall, ps | 2.4 | 2.1 | 3.0 |
+| up fall to upb rise, ps | 5.8 | 7.6 | 7.7 |
 
-The reset pulse sits 2.5 ps and 3.8 ps inside its limits of 150 and 300 ps at fast and slow. The
-precharged nodes hold their level dynamically and have no DC level, so a transient deck must start the
-flops reset with .ic (X and the internal outputs at vdd, the reset at 0).
+Over the seven corners and crossings the pulse runs from 167.1 ps (fast, edges together) to 291.1 ps
+(slow_cold, REF ahead), 17 ps and 9 ps inside the limits of 150 and 300 ps. The precharged nodes hold
+their level dynamically and have no DC level, so a transient deck must start the flops reset with .ic
+(X and the internal outputs at vdd, the reset at 0).
 
 ## Charge pump (tq_cp)
 
@@ -164,14 +175,13 @@ once each).
 | worst Icp deviation, 0.25 V to vdd - 0.25 V (cp_dc.sp), % | 0.98 | 1.23 | 1.12 | 1.19 |
 | worst up/down mismatch, same range, % | 1.18 | 1.94 | 1.36 | 1.11 |
 | same to vdd - 0.20 V, % | 1.18 | 4.06 | 2.75 | 2.38 |
-| PFD reset pulse (pfd_reset.sp), ps | 304.0 | 175.6 | 170.3 | 262.8 |
+| PFD reset pulse, edges together / REF ahead (pfd_reset.sp, development runs on 4609bc3), ps | 276.3 / 291.1 | 186.3 / 186.3 | 200.2 / 202.4 | 234.9 / 241.8 |
 
 The reference spur keeps at least 11 dB to -45 dBc at every crossing, and 5.1 dB to the project's
 -51 dBc at fast_hot_low (row ref_spur_fast_hot_low). The pump's DC limits hold at every crossing, the
 mismatch at fast_hot_low with 0.06% to spare. The aim of 2% to vdd - 0.20 V is missed at three
-crossings, as at tt and slow (listed as pump_window_top). At slow_cold the PFD's reset pulse is 4 ps over its
-300 ps budget. Shortening the reset delay would take fast below 150 ps, because the gate delays spread
-by a factor of two from fast to slow_cold, so we left it (listed as pfd_reset_window).
+crossings, as at tt and slow (listed as pump_window_top). The PFD's reset pulse holds 150 to 300 ps at
+every crossing since the reset path was rebuilt (PFD above).
 
 The first and third cycles after the step count less than the gain times the step, because the pump's
 output capacitance takes part of the charge while out rises and gives it back later. The loop sees that

@@ -79,6 +79,30 @@ ib_vco has its own copy of four iref units, off the shared PMOS gate, so that it
 within about 20 ns of en. en low pulls vb, the follower's gate and ib_vco to vss, opens the follower's
 drain with a series switch and turns the pvc copies off.
 
+### Start-up from en
+
+benches/bias_start.sp raises en through a kit buffer with the oscillator in band 16 at vdd/2, loaded as
+in the IP and started by a small kick, and runs for 150 ns. It reads vb and the tail until they stay
+within 5 mV of their values over the last 10 ns. The tail carries 40 to 65 mV of ripple at twice the
+oscillator frequency in oscillation, so it is read through a 0.5 ns low-pass that draws nothing from it.
+
+| figure (benches/bias_start.sp, schematic, 42e5cc7) | slow_cold | fast_hot_low |
+|---|---|---|
+| vb settled, V | 1.073 | 0.970 |
+| vb within 5 mV, from en, ns | 27.4 | 24.8 |
+| vb peak above its settled value, mV | 5.4 | 70.5 |
+| tail settled (mean), V | 0.324 | 0.416 |
+| tail within 5 mV, from en, ns | 27.3 | 30.6 |
+| tail peak above its settled value, mV | 22.3 | 85.7 |
+| tail ripple in oscillation, peak to peak, mV | 43.9 | 65.5 |
+| CPU of the deck, s | 82 | 71 |
+
+vb reaches about 1.0 V within about 8 ns of en. The tail stays low until ib_vco has charged the tail
+gate and the oscillator starts, 17 to 23 ns after en, and then jumps to its level in oscillation. At
+fast_hot_low vb first rises to 1.041 V and falls by 70 mV as the swing builds, and the tail overshoots
+with the swing's own overshoot at start-up. Both settle within 31 ns of en at either crossing, far
+inside the sequencer's hold wait before the first band probe.
+
 ## Bench osc
 
 benches/osc.sp, run by `python3 -m tq.oscbench`, drives the bits and en through 2 kohm and vtune through
