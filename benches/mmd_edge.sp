@@ -56,6 +56,7 @@ rusage all
 let half = 0.5 * v(vdd)[0]
 let ps = 1e12
 let misses = 0
+let clock = v(ckp) - v(ckn)
 
 * EDGES
 * The first 30 periods let ib and the cell's filtered bias settle from the operating point, which
@@ -65,7 +66,7 @@ let first_edge = 31
 let last_edge = 55
 let count = last_edge - first_edge + 1
 let tdivs = vector(count)
-let tcks = vector(count)
+let lags = vector(count)
 let moduli = vector(count)
 let k = 0
 while k < count
@@ -79,8 +80,18 @@ while k < count
   if tck < 0
     let misses = misses + 1
   end
+
+  * meas hands its result on with seven digits, 0.1 ps this late in the run, so the delay is
+  * measured again as one trig-targ interval. The clock starts at a peak, so rising crossing n
+  * falls near (n - 0.25) I periods.
+  let crossing = floor(tck * fck + 0.25 + 0.5)
+  let delay = -1
+  meas tran delay trig clock val=0 rise=$&crossing targ v(div) val=$&half rise=$&edge
+  if abs(delay - (tdiv - tck)) > 0.2e-12
+    let misses = misses + 1
+  end
   let tdivs[k] = tdiv
-  let tcks[k] = tck
+  let lags[k] = delay
 
   * the bits that the first cell samples at this edge set the period that it starts
   let modulus = 16
@@ -106,7 +117,7 @@ let periods = (tdivs[1,last] - tdivs[0,last - 1]) * fck
 let starts = moduli[0,last - 1]
 let wrong = abs(periods - starts) gt 0.25
 let count_errors = mean(wrong) * length(wrong)
-let delays = (tdivs[0,last - 1] - tcks[0,last - 1]) * ps
+let delays = lags[0,last - 1] * ps
 let k = 0
 while k < last
   let edge = first_edge + k

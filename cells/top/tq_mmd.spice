@@ -7,7 +7,7 @@ Xtspc3 o2 p2 mod4 mod3 o3 vdd vss tq_dv23tspc
 Xtspc4 o3 p3 vdd mod4 o4 vdd vss tq_dv23tspc
 
 * DIV OUTPUT
-* div rises when mod1 falls, on the same I edge at which the first cell samples p0,
+* div rises when mod1 falls, one I period after the edge at which the first cell samples p0,
 * so p0 through p3 may all change right after div rises.
 Xdivn divn mod1 vdd vss sg13g2_inv_1
 Xdivb div divn vdd vss sg13g2_buf_2
