@@ -94,8 +94,9 @@ echo "clock_to_div_ps = $&clock_to_div_ps"
 echo "div_low_ps = $&div_low_ps"
 
 * SAMPLING POINTS: each modulus flop's fall marks its cell's p sample
+* In the first cell that flop is m, whose retimed copy reaches mod1 one I period later.
 let before = edges[22]
-meas tran tm0 when v(xmmd.mod1)=0.6 fall=1 from=$&before
+meas tran tm0 when v(xmmd.xcml.m)=v(xmmd.xcml.mb) fall=1 from=$&before
 meas tran tm1 when v(xmmd.mod2)=0.6 fall=1 from=$&before
 meas tran tm2 when v(xmmd.mod3)=0.6 fall=1 from=$&before
 meas tran tm3 when v(xmmd.mod4)=0.6 fall=1 from=$&before

@@ -355,6 +355,31 @@ Each note below is a design failure met while building the first loop, with its 
   A d_state machine clocked by div now steps p right after each div edge, as the MASH does.
 - Started at the clock crossing, the operating point at fast needed source stepping, which the runner
   rejects. The clocks of mmd_seq.sp and mmd_cml.sp start at a peak.
+- The divided edge followed p0. On the MASH's moduli of the top channel (mmd_edge.sp at 2483.5 MHz,
+  cell of 54957ca) div came 2.98 ps later at tt with p0 clear than with it set, and the loop saw this
+  as a timing error that the MASH drives (design review, finding 46). We first put one latch on m,
+  transparent while ckp is low, in front of the modout converter. The spread stayed at 3.0 ps at tt
+  (development run). The latch tails kick ib, a gate line of one 10 µA unit, and the kicks near the
+  launching edge follow p0. ib stood 1.6 mV apart at tt between the two cases, and the converter's
+  tail current with it. With ib held by an ideal source the same cell read 0.34 ps (development run,
+  tt). The clock amplifiers, the retimer and the modout converter now take their tails from ibl,
+  behind a 20 kΩ and 2 pF filter.
+- At slow, with ib held, the single retiming latch still left 2.6 ps. m crosses only about 70 ps
+  before the falling I edge there, and m itself moved by 4.4 ps with p0, so the latch still passed
+  part of it on. Wider input pairs on the latch made it worse (4 µm 3.3 ps, 6 µm 4.9 ps), because m
+  settles later under the heavier load, and a 1 µm pair gave 2.5 ps (development runs, slow). We
+  moved the m device below the p device in the q master, which gave 1.8 ps, and made the retimer a
+  master-slave flop that launches div one I period after m falls, which gave 0.5 ps with ib held.
+- With the filtered bias the first bench, which measured from the fourth div edge, read 1.0 ps at
+  slow, mostly a slow drift. ib settles from the operating point over about 100 ns once the latches
+  switch, and ibl follows it with its 50 ns time constant. The bench now lets 30 periods pass before
+  it measures.
+- On the main clock amplifier the flop still left 1.1 ps at tt. The q slave toggles at the launching
+  edge in either case, but in the direction that p0 chose, and that moved the crossing of ckbp and
+  ckbn. The flop now has its own clock amplifier at 100 µA, with which the spread is 0.23 ps at tt.
+- The bench first took each delay as the difference of two `meas when` results. meas hands its
+  result on with seven digits, which is 0.1 ps this late in the run, so the delays came out in
+  steps of 0.1 ps. Each delay is now one trig-targ interval, checked against the difference.
 
 ## PFD, pump, filter and bias
 - A single long source (up to l=8 um) changed Icp by 8% to 20% over the window, because the PSP lv

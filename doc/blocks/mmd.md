@@ -15,11 +15,12 @@ Both kinds of cell hold the same two flops on their input clock:
 
 The next cell clocks on the rising edge of o, and the last cell has modin tied high. div is the
 inverse of the first cell's modout, buffered by sg13g2_inv_1 and sg13g2_buf_2, so div rises when mod1
-falls.
+falls. In the first cell modout is the modulus flop retimed by one more flop on I, so div rises one I
+period after the edge that ends the modout pulse.
 
 ### The CML cell
 
-tq_dv23cml has a clock amplifier, four CML latches and two CML-to-CMOS converters. Every tail is a
+tq_dv23cml has two clock amplifiers, six CML latches and two CML-to-CMOS converters. Every tail is a
 copy of the 10 µA unit on ib_cml (w=2u l=1u fingers with m), and every load is rppd.
 
 - The clock amplifier is an 8 µm nmos pair on a 240 µA tail with 2 kΩ loads. The loads hang from a
@@ -37,13 +38,35 @@ copy of the 10 µA unit on ib_cml (w=2u l=1u fingers with m), and every load is 
 - In the m master, modin switches the q branch, so mm follows q only while modin is high. The switch
   is 6 µm wide because mod2 arrives from a TSPC cell with a slow edge.
 - Each converter is an nmos pair with a pmos mirror load and two inverters. o is the inverse of qm,
-  half a cycle ahead of q (120 µA). modout is m (100 µA). The first inverter has a 2 µm pmos, so o
-  stays low long enough for the next TSPC cell to precharge.
+  half a cycle ahead of q (120 µA). modout is s, the retimer's output (100 µA). The first inverter
+  has a 2 µm pmos, so o stays low long enough for the next TSPC cell to precharge.
+- In the q master the m device sits below the p device, so m sees the same load whether p is set
+  or not.
 
 The m master takes modin on the I edge that ends a cycle with q high. While the cell divides by two
 these edges are two I periods apart, and mod2 must arrive between two of them. mod2 starts at the
 rising edge of o, and taking o from qm rather than q moves that edge half a cycle earlier. mod2 then
 lands at least 170 ps from either sampling edge at every corner and crossing (table below).
+
+### The retimer
+
+The div edge must not depend on the modulus, because the MASH would drive that difference as a
+timing error which the loop cannot tell from phase. m moves with p by a few ps, and at slow a
+latch needs most of half an I period to settle. So m is not used for div directly:
+
+- A master-slave flop (r, then s) takes m and launches div on the rising I edge one period after m
+  falls. Its latches are copies of the m slave (110 µA, 3.6 kΩ). Each of them sees an input that
+  crossed about 70 ps before it opens at slow, and passes on only part of what moved it.
+- The flop has its own clock amplifier, a 4 µm pair on 100 µA with 4.8 kΩ loads and a 1.4 kΩ
+  level shift, which gives the main amplifier's levels. On the main amplifier the q slave, which
+  toggles at the launching edge in a direction that follows p0, moved the edge by 0.7 ps at tt.
+- Both clock amplifiers, the flop and the modout converter take their tails from ibl, which a
+  20 kΩ rppd and a 2 pF cap_cmim separate from ib. The other tails kick ib by 2 to 4 mV in a pattern
+  that follows p, and ibl passes little of it (50 ns).
+
+The flop adds about 0.32 mA to each cell, and the Q dummy carries the same flop, so the two cells
+still load I and Q alike. The spread of the div edge is judged by the row mmd_edge_spread (results
+below).
 
 | port | use |
 |---|---|
