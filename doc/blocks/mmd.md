@@ -83,34 +83,34 @@ cell on I only by its internal state, and the two read within 0.15 fF of each ot
 
 | cell | MOSFETs | rppd | current at typical |
 |---|---|---|---|
-| tq_dv23cml | 56 (amplifier 3, latches 33, converters 18, p inverter 2) | 11 | 0.92 mA |
+| tq_dv23cml | 73 (amplifiers 6, latches 47, converters 18, p inverter 2), one cap_cmim | 19 | about 1.2 mA |
 | tq_dv23tspc | 22 | 0 | dynamic only |
-| tq_mmd with div buffers | 122 and two kit cells | 11 | |
+| tq_mmd with div buffers | 139 and two kit cells | 19 | |
 
-With the Q dummy the two tq_dv23cml cells hold 112 MOSFETs, against 58 for the earlier receiver and
-TSPC core. ib_cml now feeds 90 units in each of the two cells.
+With the Q dummy the two tq_dv23cml cells hold 146 MOSFETs. ib_cml feeds 122 units in each of the
+two cells, 66 of them through the filter.
 
 ## Timing of p
 
 Each cell uses p on the clock edge that ends its modout pulse. The last cell samples p3 first and the
-first cell samples p0 last, on the edge that makes div rise. The value sampled just before div edge k
+first cell samples p0 last, on the edge at which m falls, one I period before the edge that launches div. The value sampled just before div edge k
 sets the length of the period that starts at edge k. A p written by the MASH right after edge k is
 therefore used for the period after edge k+1, and it may change from the div edge up to the p3
 sample before the next edge.
 
-The samples before a div edge, taken from each modulus flop's falling output in the last period
-(modulus 25) of the sequence deck (schematic, mmd_seq.sp), are:
+The samples before a div edge, taken from each modulus flop's falling output (m in the first cell) in
+the last period (modulus 25) of the sequence deck (schematic, mmd_seq.sp, cells of this branch), are:
 
 | input | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
 |---|---|---|---|---|---|---|
-| p3 | 2.20 ns before div | 1.96 ns | 2.34 ns | 2.58 ns | 2.36 ns | 2.72 ns |
-| p2 | 0.97 ns | 0.80 ns | 1.06 ns | 1.14 ns | 0.99 ns | 1.23 ns |
-| p1 | 0.45 ns | 0.35 ns | 0.48 ns | 0.52 ns | 0.44 ns | 0.56 ns |
-| p0 | 0.13 ns | 0.19 ns | 0.09 ns | 0.13 ns | 0.19 ns | 0.09 ns |
+| p3 | 2.55 ns before div | 2.33 ns | 2.70 ns | 2.99 ns | 2.76 ns | 3.14 ns |
+| p2 | 1.32 ns | 1.16 ns | 1.41 ns | 1.55 ns | 1.40 ns | 1.65 ns |
+| p1 | 0.80 ns | 0.71 ns | 0.84 ns | 0.93 ns | 0.85 ns | 0.97 ns |
+| p0 | 0.69 ns | 0.79 ns | 0.64 ns | 0.74 ns | 0.83 ns | 0.69 ns |
 
-p may therefore change from the div edge until about 2 ns before the next one, which is 3.7 ns after
-div at modulus 16 and 2.8 GHz. The deck's state machine moves p0 132 to 221 ps after div crosses
-0.6 V.
+p may therefore change from the div edge until about 2.3 ns before the next one, which is 3.4 ns
+after div at modulus 16 and 2.8 GHz. The deck's state machine moves p0 132 to 222 ps after div crosses
+0.6 V, and p0 is then sampled again only in the next period, so the retimer leaves p0 more hold time.
 
 ## Timing of modin
 
@@ -120,10 +120,10 @@ less the sampling edge before it. For the fall, the same edge and the one two pe
 
 | figure | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
 |---|---|---|---|---|---|---|
-| mod2 rise, setup | 384 ps | 228 ps | 487 ps | 507 ps | 349 ps | 611 ps |
-| mod2 rise, hold | 331 ps | 486 ps | 227 ps | 309 ps | 468 ps | 206 ps |
-| mod2 fall, setup | 346 ps | 171 ps | 455 ps | 472 ps | 297 ps | 576 ps |
-| mod2 fall, hold | 368 ps | 544 ps | 260 ps | 344 ps | 519 ps | 240 ps |
+| mod2 rise, setup | 386 ps | 230 ps | 490 ps | 510 ps | 351 ps | 614 ps |
+| mod2 rise, hold | 329 ps | 485 ps | 225 ps | 306 ps | 466 ps | 203 ps |
+| mod2 fall, setup | 349 ps | 173 ps | 457 ps | 475 ps | 301 ps | 579 ps |
+| mod2 fall, hold | 366 ps | 541 ps | 257 ps | 342 ps | 516 ps | 237 ps |
 
 mod3 and mod4 arrive 273 to 595 ps after the clock edge of the TSPC cell that samples them, against
 1.43 ns to its next sampling edge at 2.8 GHz.
@@ -140,11 +140,27 @@ div buffers.
 | figure | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
 |---|---|---|---|---|---|---|
 | periods off, of 24 | 0 | 0 | 0 | 0 | 0 | 0 |
-| largest period error, I periods | 0.018 | 0.048 | 0.008 | 0.007 | 0.029 | 0.006 |
-| I crossing to div rise | 456 ps | 534 ps | 385 ps | 457 ps | 554 ps | 387 ps |
-| div low pulse | 374 ps | 277 ps | 391 ps | 433 ps | 386 ps | 442 ps |
-| chain power | 1.42 mW | 1.20 mW | 1.64 mW | 1.39 mW | 1.17 mW | 1.60 mW |
-| CPU time of the run | 180 s | 181 s | 167 s | 173 s | 148 s | 148 s |
+| largest period error, I periods | 0.001 | 0.010 | 0.001 | 0.0005 | 0.002 | 0.0005 |
+| I crossing on which m falls to div rise | 806 ps | 897 ps | 742 ps | 863 ps | 960 ps | 799 ps |
+| div low pulse | 385 ps | 329 ps | 395 ps | 438 ps | 414 ps | 445 ps |
+| chain power | 1.78 mW | 1.51 mW | 2.03 mW | 1.74 mW | 1.48 mW | 1.99 mW |
+| CPU time of the run | 81 s | 77 s | 86 s | 83 s | 83 s | 85 s |
+
+### Divided edge against the modulus
+
+benches/mmd_edge.sp (bench mmd_edge, row mmd_edge_spread) drives the chain as above at 2483.5 MHz.
+Its state machine steps p through 54 moduli of the MASH for that channel (tq/edgestates.py writes
+benches/mmd_edge.states from tq/mash.py). After 30 periods, in which the bias settles, it takes the
+delay from the I crossing that launches each of 24 div edges (moduli 20 to 27) as one trig-targ
+interval. The spread is the largest delay less the smallest (schematic, cells of this branch; the
+earlier cell is that of 54957ca).
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| spread, earlier cell | 2.98 ps | 11.70 ps | 2.63 ps | 8.53 ps |
+| spread, with the retimer | 0.23 ps | 0.74 ps | 0.26 ps | 0.29 ps |
+| launching I crossing to div | 454.4 to 454.6 ps | 548.5 to 549.2 ps | 391.1 to 391.4 ps | 542.4 to 542.7 ps |
+| CPU time of the run | 168 s | 161 s | 165 s | 155 s |
 
 The cell alone runs in benches/dev/mmd_cml.sp at 2.8 GHz, tied low as the dummy and tied high, each
 from its own 400 Ω source. Both divide correctly at every corner with 0.3 Vpp at vdd − 0.2 V and at
@@ -154,14 +170,18 @@ with the 20 fF of bench wire removed.
 
 | figure (mmd_cml.sp) | tt | slow | fast |
 |---|---|---|---|
-| power of one cell, tied low and tied high | 1.09 to 1.11 mW | 0.94 to 0.97 mW | 1.21 to 1.23 mW |
+| power of one cell, tied low and tied high, before the retimer | 1.09 to 1.11 mW | 0.94 to 0.97 mW | 1.21 to 1.23 mW |
+| power of one cell with the retimer | 1.45 to 1.48 mW | not run | 1.59 to 1.63 mW |
 | cell and dummy together | 2.19 to 2.22 mW | 1.90 to 1.93 mW | 2.43 to 2.46 mW |
 | input capacitance at ckp | 15.1 to 16.2 fF | 14.5 to 15.6 fF | 15.8 to 17.1 fF |
 | difference between the tied-low and tied-high cells | 0.09 fF or less | 0.05 fF or less | 0.13 fF or less |
 | clock at the latch pairs, a side | 0.32 to 0.38 Vpp | 0.31 to 0.37 Vpp | 0.32 to 0.38 Vpp |
 | latch output swing | 0.34 to 0.36 V | 0.33 to 0.35 V | 0.33 to 0.34 V |
 
-The 2.4 mW budget for the cell and its dummy holds at typical. At fast the pair draws up to 2.46 mW.
+The retimer adds about 0.36 mW a cell at typical, 0.72 mW for the cell and its dummy, which now
+draw about 2.95 mW together against the 2.4 mW budget. Bench cycles at tt reads 20.06 mW for the
+whole loop (19.30 mW before). The other rows of this table and the input capacitance were measured
+on the cell before the retimer and were not run again.
 
 tq_dv23tspc did not change, and its own deck (mmd_tspc.sp) was not run again. The chain runs above
 hold it at every corner.
@@ -169,7 +189,9 @@ hold it at every corner.
 ### Crossings
 
 Each crossing ran the chain deck once at 2.8 GHz (`benches/run benches/mmd_seq.sp NAME DIR`,
-schematic). None of them was run at 2.45 GHz, and the cell deck was not run at the crossings.
+schematic). Only slow_cold was run again with the retimer (periods off 0, largest period error
+0.0007, smallest mod2 margin 201 ps, I crossing on which m falls to div 897 ps, chain power 1.48 mW);
+the other columns are from the cell before it. None of them was run at 2.45 GHz, and the cell deck was not run at the crossings.
 
 | figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|
@@ -179,7 +201,6 @@ schematic). None of them was run at 2.45 GHz, and the cell deck was not run at t
 | I crossing to div rise | 540 ps | 346 ps | 413 ps | 464 ps |
 | chain power | 1.18 mW | 1.39 mW | 1.49 mW | 1.36 mW |
 
-The div edge moves with the modulus pattern. The period before one with p0 set ends up to 0.21 I
-periods (75 ps) early at fast_hot_low and 0.11 periods (39 ps) early at slow_dev_fast_rc, and the
-next period is longer by as much. At the three corners it stays within 0.05 periods (17 ps at slow).
-The loop sees this as a delay on div that follows p0.
+Before the retimer the div edge moved with the modulus pattern, up to 0.21 I periods at fast_hot_low
+and 0.11 periods at slow_dev_fast_rc. Those two crossings and fast_dev_slow_rc have not been run with
+the retimer.
