@@ -64,7 +64,9 @@ XLOAD outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c
 
 * Break the symmetric start of the divider; a simulator has no noise to do it.
 .ic v(ip)=1.1 v(in)=0.9
-.option method=trap rshunt=1e9
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.option method=trap rshunt=1e9 noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set wr_singlescale

@@ -42,7 +42,9 @@ Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib
 Istart outn outp PULSE(0 0.1m 0.1n {edge} {edge} 50p 1)
 Ikick outn outp PULSE(0 {ikick} {tsettle} {edge} {edge} {wkick} {tspace})
 
-.options method=trap
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 run

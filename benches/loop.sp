@@ -1,5 +1,6 @@
 TumbleQuad closed loop on transistors with the MASH by d_cosim
 .param band=16 trim=16 vtune0=0.6 vc1=0.6 vc2=0.6 cp_start=1 release=1 tstop=100n maxstep=10p reltol=3e-3
+.param rfmode=0
 .csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
@@ -78,7 +79,7 @@ Cwp0 p0 0 20f
 
 * ANALOG IP AND MIXER LOADS
 Xa ref div p3 p2 p1 p0 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 hold cp_en en iref
-+ lo_ip lo_in lo_qp lo_qn vdd vdd_osc 0 tq_analog
++ lo_ip lo_in lo_qp lo_qn vdd vdd_osc 0 tq_analog rfmode={rfmode}
 Xload_ip lo_ip 0 tq_mixer_load
 Xload_in lo_in 0 tq_mixer_load
 Xload_qp lo_qp 0 tq_mixer_load

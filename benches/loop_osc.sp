@@ -1,5 +1,6 @@
 TumbleQuad loaded oscillator at one band and tuning voltage
 .param band=16 vtune0=0.6 tstop=60n maxstep=10p reltol=3e-3
+.param rfmode=0
 .csparam rt={reltol}
 
 .include $ROOT/cells/top/tq_quad.spice
@@ -40,11 +41,13 @@ Rb0l lo b0 {floor(band/1)-2*floor(band/2) ? 1e12 : 1}
 Ren hi en 1
 
 * OSCILLATOR, COIL AND LOAD
-Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
+Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco rfmode={rfmode}
 Xcoil outp outn vdd_osc tq_coil
 Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn hi lo lo lo lo ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
-.options method=trap rshunt=1e9
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap rshunt=1e9 noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control

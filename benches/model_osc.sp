@@ -45,7 +45,9 @@ Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd 0 tq_vco
 Xcoil outp outn vdd_osc tq_coil
 Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn t4 t3 t2 t1 t0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
-.options method=trap rshunt=1e9
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap rshunt=1e9 noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control

@@ -38,6 +38,9 @@ Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib
 * that the kicks of the impulse sensitivity deck drive.
 Itest outn outp dc 0 ac 1
 
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options noopiter
 .noise v(outp,outn) Itest lin 5 {fstart} {fstop} 1
 
 .control

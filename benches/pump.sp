@@ -62,7 +62,9 @@ Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib
 * the PFD's precharged nodes have no DC level, so both flops start reset
 .ic v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xpfd.nu)={vdd} v(xpfd.nd)={vdd} v(xpfd.rst)=0
 
-.options method=trap
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set xtrtol=7

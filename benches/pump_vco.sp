@@ -38,7 +38,9 @@ Xcoil outp outn vdd_osc tq_coil
 * trim code 16, the register's reset value and the loop's
 Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib_cml vdd vdd 0 tq_osc_load
 
-.options method=trap
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 run

@@ -88,6 +88,8 @@ Xload outp outn ip in qp qn lo_ip lo_in lo_qp lo_qn vdd 0 0 0 0 ib_div ib_c2c ib
 .meas tran ivdd avg i(vddo) from={t1-2n} to={t1}
 .meas tran iosc_ma param='-ivdd*1e3'
 
-.options method=trap
+* The operating point starts from gmin stepping. A plain Newton step from zero sends an npn13G2's
+* self-heating node to NaN, which at some corners ngspice reports as a singular matrix.
+.options method=trap noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .end

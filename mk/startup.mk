@@ -22,11 +22,13 @@ startup: $(STARTUP_RUNS)
 	done > $(STARTUP_DIR)/summary.txt
 	@echo "$$(grep -c ' f_vco = ' $(STARTUP_DIR)/summary.txt) of $(words $(STARTUP_RUNS)) started; $(STARTUP_DIR)/summary.txt"
 
-# The band's leading zero goes, since the deck reads band as a number.
+# The band's leading zero goes, since the deck reads band as a number. The runs put the varactors on
+# the kit's RF model (rfmode=1) at a 4 ps step, because at the loop's 10 ps step that model stops the
+# time step at fast during start-up.
 $(STARTUP_DIR)/%.done: $(STARTUP_DEPS)
 	@mkdir -p $(dir $@)
 	@rm -f $(basename $@).log $(basename $@).failed
 	benches/run benches/loop_osc.sp $(patsubst %/,%,$(dir $*)) $(basename $@) \
 		band=$(shell echo $(notdir $*) | sed 's/^b0*\([0-9][0-9]*\)_.*/\1/') \
-		vtune0=$(vtune_$(lastword $(subst _, ,$(notdir $*)))) \
+		vtune0=$(vtune_$(lastword $(subst _, ,$(notdir $*)))) rfmode=1 maxstep=4p \
 		> $(basename $@).failed 2>&1 && mv $(basename $@).failed $(basename $@).log; touch $@

@@ -1,5 +1,5 @@
 .subckt tq_analog ref div p3 p2 p1 p0 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 hold cp_en en iref
-+ lo_ip lo_in lo_qp lo_qn vdd vdd_osc vss
++ lo_ip lo_in lo_qp lo_qn vdd vdd_osc vss rfmode=1
 
 * BIAS
 Xbias iref ib_vco ib_div ib_c2c ib_cml ib_cp vb_vco en vdd vss tq_bias
@@ -10,7 +10,7 @@ Xcp up upb dn dnb cpout cp_en ib_cp vdd vss tq_cp
 Xlf cpout vtune hold vdd vss tq_lf
 
 * OSCILLATOR AND COIL
-Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd vss tq_vco
+Xvco outp outn vtune b4 b3 b2 b1 b0 en ib_vco vb_vco vdd_osc vdd vss tq_vco rfmode={rfmode}
 Xcoil outp outn vdd_osc tq_coil
 
 * QUADRATURE PATH AND DIVIDER
