@@ -123,6 +123,35 @@ Each note below is a design failure met while building the first loop, with its 
 - The vtune moves of bench osc settle for 12 ns, and band 16 still climbs 0.45 to 0.6 MHz/ns 13 ns after
   the move to the top (tt), so the first bands of each row read a few MHz low. That touches the gain and
   overlap figures, not the range rows, which are read late in their rows. Not changed yet.
+- The range had been centred on the quasi-static varactor, which has about 30% less capacitance than
+  the kit's RF model. Bench osc with rfmode=1 on the old sizes read the top of the range at 2493.3 MHz at
+  slow and the bottom at 2338.7 MHz at fast (development runs on the cells of 54957ca with rfmode=1), so
+  the top kept only 9.8 MHz above 2483.5 MHz. The varactors now use rfmode=1 by default, the fixed
+  capacitor went from 20.73 to 20.3 um a side and the bank's plates from 3.93 to 4.03 um (24 to 25 fF).
+  We sized both from a fit of the tank capacitance to the bands of those runs (1/f^2 is linear in the
+  band within 1.6 fF), and the new tables landed within 2 MHz of the fit at slow and fast. Each end of
+  the range now keeps at least 1% of the oscillator frequency beyond the specification's range at every
+  corner and crossing, as an allowance for the drawn tank (Oscillator block notes, Results).
+- On rfmode=1 the loop's oscillator deck stopped the time step at fast (band 19 at 0.63 V): at 3.0 ns on
+  vtune with the trapezoidal rule at 10 ps and reltol 3e-3, and at 2.8 ns on tq_bias's npn13G2 diode at
+  reltol 1e-3. Gear at 10 ps ran through in 86 CPU s against 34 s for rfmode=0, but gear at that step
+  also reads the quasi-static oscillator 2.5% low (4949 against 5074 MHz). The trapezoidal rule at 4 ps
+  runs rfmode=1 through (66 CPU s) and reads 5048 MHz against 5116 MHz on rfmode=0 at 4 ps (development
+  runs of benches/loop_osc.sp, fast). The loop decks, benches/loop_osc.sp and benches/loop.sp through
+  tq_analog, therefore pass rfmode=0, and make startup runs the loop's oscillator deck on rfmode=1 at
+  4 ps.
+- Bench osc on rfmode=1 then failed at tt and fast_dev_slow_rc on a singular matrix in the operating
+  point (at xload.xquad.xdiv.gp and at xvco.vla), although gmin stepping went on to find the point. The
+  cause is the first plain Newton step from zero volts, in which an npn13G2's self-heating node goes to
+  NaN ("The temperature limiting function received NaN"). It happens on both varactor models and at
+  every corner. With self-heating off in all three npn13G2 the NaN is gone, and with it off in the core
+  pair alone or in tq_bias's diode alone it stays (development operating points at tt). The node at
+  which the NaN surfaces as a singular matrix depends on the matrix, so the explicit gate resistors
+  beside the quasi-static varactors, which tripped it in bench pump's oscillator deck at tt, were not at
+  fault. Every deck with tq_vco on rfmode=1 now sets noopiter, so the operating point starts from gmin
+  stepping. At all seven corners and crossings that gives the same point to 1e-10 V with no singular
+  matrix. The kit's RF model has its own gate resistance (rgo, 40 ohm an instance, and rshg), so no
+  resistor is added beside the varactors.
 
 ## Quadrature path
 - The first latches carried 5 to 6 um devices and never regenerated. The lv NMOS gives only about

@@ -27,18 +27,25 @@ The tank swing spreads each step over about 0.3 V either way, so with the two st
 ends the gain stays nearly flat across the window. A unit is one 3 um instance of three fingers, and the
 sections are built with m. The gate dividers are 2.4 kohm and each gate has 3.9 kohm to them.
 
-The varactors use the kit's quasi-static model (rfmode=0). With the rf model the non-quasi-static
-channel charge stopped the time step at fast during start-up. The quasi-static model has no gate
-resistance, so the varactor's share of the tank loss is missing from every simulation of the cell.
+The varactors use the kit's RF model (rfmode=1), on which the range is centred. It carries the gate
+resistance of each instance (40 ohm), so no resistor sits beside the sections. The cell takes rfmode as
+a parameter, and only the loop decks pass rfmode=0 (the quasi-static model). At their 10 ps step the RF
+model's non-quasi-static charge stops the time step at fast during start-up.
 
-A fixed cap_cmim of 20.73 um a side (0.65 pF) sits across the tank. The band bank is binary: bit k is 2^k
-copies of a unit made of a 24 fF cap_cmim plate on each side, an sg13_lv_nmos switch (14 um) from the
-plate to vss and a 30 kohm rhigh pull from the plate to a node h. An inverter on each bit drives the
+A fixed cap_cmim of 20.3 um a side (0.62 pF) sits across the tank. The band bank is binary: bit k is 2^k
+copies of a unit made of a 25 fF cap_cmim plate (4.03 um a side) on each side, an sg13_lv_nmos switch
+(14 um) from the plate to vss and a 30 kohm rhigh pull from the plate to a node h. An inverter on each bit drives the
 switch gates, and a PMOS on each bit lifts h to vdd while the bit is high. A high bit therefore opens the
 switches and holds the off plates at vdd, so an off switch keeps its drain above its gate over the whole
 swing, and a higher code takes capacitance out. The bit lines drive only the inverters. Because every bit
 is built from the same unit, the MSB matches its binary weight, and every band lies above the one before
 at every tuning voltage and corner.
+
+The fixed capacitor sets the top of the range and the plate size the bottom. With cap_cmim at +10%
+(slow, slow_cold and fast_dev_slow_rc) band 31 at trim code 31 and vdd - 0.35 V must stay above
+5016.7 MHz, 1% above 4967 MHz, and with cap_cmim at -10% (fast, fast_hot_low and slow_dev_fast_rc) band 0
+at code 0 and 0.35 V must stay below 4752 MHz, 1% below 4800 MHz. The 1% is the allowance for the drawn
+tank, whose wiring will move every band down.
 
 en is not used inside the cell: tq_bias turns vb and ib off when en is low, which turns the pair off.
 
@@ -51,6 +58,10 @@ en is not used inside the cell: tq_bias turns vb and ib off when en is low, whic
 | ib | tail gate, one diode unit in tq_bias fed with four iref units |
 | vb | base reference from tq_bias, one npn13G2 Vbe and about 0.3 V above vss |
 | vdd_osc, vdd, vss | 1.5 V tank supply (also the top of the high section's divider), 1.2 V for the bank's inverters and pulls, ground |
+
+| parameter | default | use |
+|---|---|---|
+| rfmode | 1 | varactor model: 1 the kit's RF model, 0 the quasi-static model (loop decks only) |
 
 | cell | MOSFET | npn13G2 | rppd | rhigh | cap_cmim |
 |---|---|---|---|---|---|
@@ -100,56 +111,107 @@ does. The bench fails if the divider stops dividing by two at any time in the sw
 - The varactor load on vtune is the charge that the vtune source delivers over each move of the window,
   less the 20 fF of wire, so it includes the channel, gate and junction charge that a loop filter sees.
 
+The operating points start from gmin stepping (noopiter), as in every deck with tq_vco on the RF model,
+because a plain Newton step from zero volts sends an npn13G2's self-heating node to NaN.
+
 ## Results
 
-Every figure below is from the schematic. The four crossings of the specification's ranges were run
-once each with `make -k -j3 crossings` (bench osc, `python3 -m tq.oscbench --corner NAME`) on the cells
-of 8689404, whose varactors still had gate resistors of 2.35 and 1.9 ohm beside each section, which
-8a10efd removed. Figures at tt, slow and fast on the current cells are in the datasheet (Specification rows
-and Block figures), and the crossings with every other block in Corner crossings.
+Every figure below is from the schematic, from one development run of bench osc at each corner and
+crossing (`python3 -m tq.oscbench --corner NAME`) on the cells of e471ee0, with the varactors on rfmode=1.
+A drawn tank must keep each end of the range at least 1% of the oscillator frequency beyond the
+specification's range, so band 0 must start below 4752 MHz and band 31 must end above 5016.7 MHz.
 
-| figure (bench osc, schematic, cells of 8689404) | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| LO range in the window, MHz (rows lo_cover_low, lo_cover_high) | 2249.6 to 2620.2 | 2167.3 to 2528.3 | 2344.7 to 2723.1 |
+| oscillator range in the window, MHz | 4499 to 5255 | 4335 to 5067 | 4689 to 5461 |
+| least overlap of adjacent bands (row band_overlap), % | 80.5 | 76.2 | 83.8 |
+| least band step, MHz | 16.4 | 16.1 | 16.5 |
+| least gain, 0.35 V to vdd/2 / vdd/2 to vdd - 0.35 V, MHz/V | 174 / 181 | 154 / 173 | 183 / 197 |
+| greatest gain of either half, MHz/V | 290 | 260 | 312 |
+| frequency change at band 16, vdd +5% / -5%, MHz | -1.66 / +0.06 | -0.45 / +0.48 | -5.38 / -0.88 |
+| trim's pull, code 0 to 31, band 16 at vdd/2 / band 31 at the top, MHz | -10.7 / -14.9 | -9.4 / -10.8 | -11.4 / -14.7 |
+| varactor load on vtune, whole window (band 16) / upper half (band 0), fF | 632 / 566 | 591 / 513 | 657 / 545 |
+| least tank swing, differential, Vpp | 1.10 | 0.87 | 1.37 |
+| current from vdd_osc over the bands, mA | 2.93 to 3.52 | 2.59 to 3.05 | 3.05 to 3.84 |
+| tail before start-up, V | 0.200 | 0.197 | 0.201 |
+| en to 90% of the settled swing, ns | 19.9 | 26.0 | 15.8 |
+| CPU of the bench, s | 494 | 425 | 539 |
+
+| figure | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|
-| LO range in the window, MHz (rows lo_cover_low, lo_cover_high) | 2180.8 to 2520.7 | 2373.0 to 2712.1 | 2174.2 to 2515.1 | 2378.2 to 2722.4 |
-| oscillator range in the window, MHz | 4362 to 5052 | 4746 to 5438 | 4348 to 5042 | 4756 to 5458 |
-| least overlap of adjacent bands (row band_overlap), % | 75.1 | 77.7 | 75.4 | 79.4 |
-| least band step, MHz | 15.5 | 16.0 | 15.7 | 15.8 |
-| least gain, 0.35 V to vdd/2, over bands, MHz/V | 135 | 160 | 130 | 148 |
-| least gain, vdd/2 to vdd - 0.35 V, over bands, MHz/V | 163 | 175 | 136 | 170 |
-| greatest gain of either half, MHz/V | 227 | 265 | 220 | 236 |
-| frequency change at band 16, vdd +5% / -5%, MHz | -0.16 / -0.02 | -1.90 / +0.63 | -1.41 / -0.09 | -0.66 / -0.28 |
-| trim's pull, code 0 to 31, band 16 at vdd/2 / band 31 at the top, MHz | -10.1 / -10.5 | -11.4 / -14.0 | -9.9 / -11.6 | -11.8 / -13.4 |
-| varactor load on vtune, 0.35 V to vdd - 0.35 V (band 16) / vdd - 0.35 V to vdd/2 (band 0), fF | 479 / 416 | 523 / 480 | 523 / 492 | 476 / 389 |
-| least tank swing, differential, Vpp | 0.89 | 1.30 | 1.15 | 1.12 |
-| current from vdd_osc over the bands, mA | 2.51 to 2.82 | 3.07 to 3.54 | 3.11 to 3.55 | 2.69 to 3.10 |
+| LO range in the window, MHz | 2164.7 to 2531.3 | 2349.6 to 2713.8 | 2155.0 to 2522.3 | 2357.7 to 2729.6 |
+| oscillator range in the window, MHz | 4329 to 5073 | 4699 to 5442 | 4310 to 5058 | 4715 to 5473 |
+| least overlap of adjacent bands, % | 78.5 | 80.8 | 78.8 | 82.3 |
+| least band step, MHz | 16.0 | 16.5 | 16.2 | 16.4 |
+| least gain, lower / upper half, MHz/V | 163 / 200 | 196 / 205 | 162 / 161 | 179 / 208 |
+| greatest gain of either half, MHz/V | 283 | 326 | 279 | 294 |
+| frequency change at band 16, vdd +5% / -5%, MHz | -0.30 / +0.15 | -2.42 / +0.82 | -1.84 / +0.11 | -0.77 / -0.34 |
+| trim's pull, band 16 at vdd/2 / band 31 at the top, MHz | -10.0 / -10.5 | -11.2 / -14.2 | -9.6 / -13.5 | -11.8 / -13.4 |
+| least tank swing, differential, Vpp | 0.86 | 1.25 | 1.11 | 1.08 |
 | tail before start-up, V | 0.180 | 0.199 | 0.223 | 0.178 |
-| en to 90% of the settled swing, ns | 23.1 | 19.1 | 19.2 | 20.5 |
-| CPU of the bench, s | 399 | 366 | 374 | 381 |
+| en to 90% of the settled swing, ns | 23.4 | 19.2 | 19.6 | 20.7 |
+| CPU of the bench, s | 473 | 473 | 495 | 451 |
 
-The gains are chords over each half of the window. The capacitors set the range. With cap_cmim at +10%
-(slow_cold and fast_dev_slow_rc) the top band at code 31 ends 31.6 to 37.2 MHz above 2483.5 MHz at the
-LO, and with cap_cmim at -10% the bottom band at code 0 starts 21.8 to 27.0 MHz below 2400 MHz.
+The gains are chords over each half of the window. The capacitors set the range. The top of the range
+is lowest at fast_dev_slow_rc, where band 31 at code 31 ends at 5044.5 MHz, 27.8 MHz above the 1%
+allowance. The bottom is highest at slow_dev_fast_rc, where band 0 starts at 4715.4 MHz, 36.6 MHz below
+it. We sized the capacitors from a fit of 1/f^2 against the band code, which is linear within 1.6 fF of
+tank capacitance, and both ends landed within 2 MHz of the fit.
+
+### Against the quasi-static model
+
+Before the re-centring the range rows were met on rfmode=0 with these figures. The same cells on
+rfmode=1 read about 60 MHz lower at the oscillator, so the top kept only 9.8 MHz at slow.
+
+| run (bench osc, schematic) | tt | slow | fast |
+|---|---|---|---|
+| rfmode=0, cells of 2737b5f (CI run of 2737b5f): LO range, least overlap | 2269.4 to 2612.9 MHz, 77.3% | 2182.8 to 2517.3 MHz, 72.4% | 2369.7 to 2721.2 MHz, 81.1% |
+| rfmode=1, same sizes (development runs): LO range, least overlap | stopped on a singular matrix | 2160.7 to 2493.3 MHz, 77.7% | 2338.7 to 2687.8 MHz, 84.9% |
+| rfmode=1, cells of e471ee0 (development runs): LO range, least overlap | 2249.6 to 2620.2 MHz, 80.5% | 2167.3 to 2528.3 MHz, 76.2% | 2344.7 to 2723.1 MHz, 83.8% |
+
+On rfmode=1 the gain is about 20% higher than on rfmode=0 (least gain at tt 174 against 140 MHz/V) and
+the varactors load vtune with about 630 fF at tt. At fast the supply pushes band 16 by -5.4 MHz for vdd
++5%, against -4.0 MHz on rfmode=0.
+
+### Loop decks on the quasi-static model
+
+The loop decks (benches/loop_osc.sp, and benches/loop.sp through tq_analog) pass rfmode=0. At their 10 ps
+step the RF model stops the time step at fast during start-up. Where it runs it costs about twice the
+CPU: a 40 ns run of benches/loop.sp at tt (band 19, pump off) took 37.0 CPU s on rfmode=0, 78.7 s on
+rfmode=1 and 84.7 s on rfmode=1 with gear. Bench loop took 1686 CPU s at tt in the CI run of 2737b5f, so
+it would pass its 35 CPU minutes on the RF model. The two errors of these decks partly cancel. The quasi-static varactor raises the frequency by about 1.3%, and the
+trapezoidal rule at 10 ps lowers it by about 0.8%. The measured gap is in the table below (development
+runs, trim code 16 in the loop deck and 0 in bench osc).
+
+| corner, band, vtune | loop's oscillator deck, rfmode=0, 10 ps | same deck, rfmode=1, 4 ps | bench osc, rfmode=1 |
+|---|---|---|---|
+| tt, band 18, 0.60 V | 4893.4 MHz | 4871.5 MHz | 4883.7 MHz |
+| tt, band 19, 0.60 V | 4915.1 MHz | 4892.8 MHz | 4905.1 MHz |
+| slow, band 26, 0.57 V | 4898.0 MHz | | 4887.5 MHz |
+| fast, band 8, 0.63 V | 4891.4 MHz | | 4882.9 MHz |
+
+So the loop's oscillator deck reads 0.17 to 0.22% above bench osc and 0.45% above the same load on the
+RF model. Band 18 is the band that the tt table puts 2440 MHz on at vdd/2.
 
 ## Open items
 
-- The range leaves 21.8 MHz at the LO below 2400 MHz and 31.6 MHz above 2483.5 MHz at the worst
-  crossing. A drawn tank adds capacitance and will move every band down, which eats the upper margin
-  first. The top band reaches 5458 MHz at slow_dev_fast_rc, so tq_div2 must toggle there.
-- The gain runs from 130 to 265 MHz/V over every band and the four crossings. The loop's model must
-  take it per band and per half of the window.
-- The quasi-static varactor leaves out the gate resistance of the rf model (about 40 ohm an instance),
-  so the tank's loss, and with it the oscillator's share of the jitter estimate, is somewhat optimistic.
-  With the resistors beside the sections, the operating point of bench pump's oscillator deck at tt
-  stopped on a singular matrix.
+- The range keeps 27.8 MHz beyond the 1% allowance at the top and 36.6 MHz at the bottom at the worst
+  crossings. Band 31 at fast_dev_slow_rc ends 1.56% above 4967 MHz, so a drawn tank can add about 3% of
+  the tank capacitance there (about 30 fF) before the fixed capacitor must shrink again.
+- The top band reaches 5473 MHz at slow_dev_fast_rc, so tq_div2 must toggle there.
+- The gain runs from 154 to 326 MHz/V over every band at the three corners and four crossings. The loop's
+  model must take it per band and per half of the window.
+- The loop decks run the quasi-static varactor, which has no gate resistance and about 30% less
+  capacitance. Their gap to bench osc is listed above and in signoff/pending (osc_deck_gap).
 - The high section's gates follow 0.62 of vdd_osc, so vdd_osc pushes the frequency directly and must come
   from a clean regulator. The pushing by vdd_osc was not measured on the current cells.
-- All 32 bands started at three tuning voltages at fast and fast_hot_low on the cells of 8689404 (Corner
-  crossings, Start-up at the fast corners). That sweep was not repeated without the gate resistors.
-- The trim of tq_div2 pulls the oscillator down by 9.9 to 14.0 MHz from code 0 to 31 at the crossings,
-  through the divider's clock coupling. Band search and the model must allow for it.
+- The trim of tq_div2 pulls the oscillator down by 9.4 to 14.9 MHz from code 0 to 31 at the corners and
+  crossings, through the divider's clock coupling. Band search and the model must allow for it.
 - A bit that turns off lets the frequency creep for a few ns while its plates charge. Band search probes
   for far longer, so only the bench spaces its steps.
 - The off plates sit at vdd, so an off switch sees vdd plus the plate swing between drain and gate for
   part of each cycle. We have not checked this against the kit's voltage limits for the lv devices.
 - The temperature drift of a locked band, which the band search must leave room for, is not measured by
   this bench.
+- Tank Q on the RF model was not measured on the new cells.
