@@ -20,17 +20,17 @@ Cwtail tail vss 5f
 
 * VARACTOR, LOW SECTION
 * Channel on vtune, bulk at vss. Gates at 0.82 of vb put the inversion step near
-* the bottom of the window. rfmode=1 is the kit's RF model, which the range is
-* centred on and which carries the gate resistance (rgo, 40 ohm an instance). The
-* loop decks pass rfmode=0, because its non-quasi-static charge stops their 10 ps
-* step at fast during start-up.
+* the bottom of the window. rfmode=1 is the kit's RF model, on which the range is
+* centred, with its own gate resistance (rgo, 40 ohm an instance). Only the loop
+* decks pass rfmode=0, because the RF model's non-quasi-static charge stops their
+* 10 ps step at fast during start-up.
 XRla1 vb vla vss rppd w=1u l=11.5u
 XRla2 vla vss vss rppd w=1u l=54u
 XRlp vla glp vss rppd w=0.5u l=7.5u
 XRln vla gln vss rppd w=0.5u l=7.5u
 XClp outp glp cap_cmim w=25u l=25u
 XCln outn gln cap_cmim w=25u l=25u
-XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; 3-finger units, so the gate resistance stays small against the channel
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; units of 3 fingers keep each instance's 40 ohm gate resistance small against the channel
 XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwlp glp vss 5f
 Cwln gln vss 5f
