@@ -31,9 +31,9 @@ def tank(band, v, swing_share=0.0):
 
 def synthetic_fit(swing_share=0.0):
     band0 = [tank(0, v, swing_share) for v in VOLTS]
-    band31 = [(v, tank(31, v, swing_share)) for v in (VOLTS[0], VOLTS[4], VOLTS[-1])]
-    bits = {code: tank(code, VOLTS[-1], swing_share) for code in modelbench.BIT_CODES}
-    return modelbench.fit_tuning(VOLTS, band0, band31, bits, VOLTS[-1])
+    band31 = [tank(31, v, swing_share) for v in VOLTS]
+    bits = {code: tank(code, VOLTS[4], swing_share) for code in modelbench.BIT_CODES}
+    return modelbench.fit_tuning(VOLTS, band0, band31, bits, VOLTS[4])
 
 
 # OSCILLATOR TABLE
@@ -55,19 +55,32 @@ def test_tank_law_gives_back_every_band_and_its_slope():
 
 
 def test_bands_between_the_measured_ones_follow_the_bank_share():
-    # the varactor's part grows with the band: band 0 is exact, band 31 at its three voltages
+    # the varactor's part grows with the band, so the end bands' difference is not a line in vtune
     table, _ = synthetic_fit(swing_share=0.05)
     assert np.allclose(table[0], [tank(0, v, 0.05) for v in VOLTS], rtol=1e-9)
-    for k in (0, 4, 8):
-        assert table[31][k] == pytest.approx(tank(31, VOLTS[k], 0.05), rel=1e-9)
+    assert np.allclose(table[31], [tank(31, v, 0.05) for v in VOLTS], rtol=1e-9)
     for band in (8, 16, 24, 31):
         assert np.allclose(table[band], [tank(band, v, 0.05) for v in VOLTS], rtol=2e-3)
 
 
+def test_middle_band_gain_when_the_varactor_part_grows_with_the_band():
+    # At tt band 31 tunes 11% faster than band 0 in 1 / f^2. A difference drawn as a line through
+    # vdd/2 and vdd put band 17's gain 2% off here, and far more on the real curve.
+    swing_share = 0.10
+    table, _ = synthetic_fit(swing_share)
+    for band in (16, 17):
+        spline = interpolate.CubicSpline(VOLTS, table[band])
+        for v in (0.45, 0.6, 0.658, 0.75):
+            exact = (tank(band, v + 1e-4, swing_share) - tank(band, v - 1e-4, swing_share)) / 2e-4
+            assert spline(v, 1) == pytest.approx(exact, rel=5e-3)
+
+
 def test_missing_or_reversed_bank_bit_fails():
     band0 = [tank(0, v) for v in VOLTS]
-    band31 = [(v, tank(31, v)) for v in (VOLTS[0], VOLTS[-1])]
+    band31 = [tank(31, v) for v in VOLTS]
     bits = {code: tank(code, VOLTS[-1]) for code in modelbench.BIT_CODES}
+    with pytest.raises(modelbench.ModelError):
+        modelbench.fit_tuning(VOLTS, band0, band31[::2], bits, VOLTS[-1])
     missing = dict(bits)
     del missing[7]
     with pytest.raises(modelbench.ModelError):
@@ -113,6 +126,15 @@ def test_schedule_reads_band0_at_every_level_and_each_bit():
     assert {s.vtune for s in steps if s.band == 0} == set(levels)
     assert {s.band for s in steps if s.name in ("band31", "bits")} >= set(modelbench.BIT_CODES)
     assert all(b.start == a.end for a, b in zip(steps, steps[1:]))
+
+
+def test_end_bands_are_read_without_a_tuning_step():
+    for level in modelbench.osc_levels(1.2):
+        steps = modelbench.end_band_steps(level)
+        assert [s.band for s in steps] == [0, 31]
+        assert {s.vtune for s in steps} == {level}
+        assert steps[0].start == 0.0 and steps[0].end >= modelbench.FROM_OP
+        assert all(s.trim == modelbench.TABLE_TRIM for s in steps)
 
 
 def test_schedule_reads_each_trim_code_before_vtune_moves():

@@ -135,12 +135,17 @@ def osc_schedule(vdd):
     steps.append(("lag", 0, middle - 1, LAG_DWELL, TABLE_TRIM))
     steps += [("band0", 0, k, STEP_DWELL, TABLE_TRIM) for k in range(middle - 2, -1, -1)]
     steps += [("band0", 0, k, STEP_DWELL, TABLE_TRIM) for k in range(1, top + 1)]
-    steps.append(("band31", 31, top, DWELL_LONG, TABLE_TRIM))
     out, now = [], 0.0
     for name, band, level, length, trim in steps:
         out.append(Step(name, band, float(levels[level]), now, now + length, trim))
         now += length
     return out
+
+
+def end_band_steps(level):
+    """Band 0 from the operating point at one tuning level, then band 31 at the same level."""
+    return [Step("level", 0, float(level), 0.0, FROM_OP),
+            Step("level", 31, float(level), FROM_OP, FROM_OP + DWELL_LONG)]
 
 
 def write_osc_drive(folder, steps, enable_at=EN_AT):
@@ -214,30 +219,27 @@ def inverse_square(frequency):
     return (1e9 / np.asarray(frequency, dtype=float)) ** 2
 
 
-def fit_tuning(levels, band0, band31_points, bits, bits_level):
+def fit_tuning(levels, band0, band31, bits, bits_level):
     """Frequencies of every band at the levels from the tank law 1 / f^2 = L (C0 + bank + Cvar).
 
-    band0 holds band 0 at every level and band31_points band 31 at some levels (volts, Hz).
-    bits holds the codes 31, 15, 7, 3, 1, 0 at bits_level. In 1 / f^2 each bit removes its
-    own weight, and a band moves from band 0's curve toward band 31's by the share of the
-    bank that it removes. That share also carries any change of the varactor's part with the
-    bank, which the difference of the two curves gives."""
+    band0 and band31 hold the two end bands at every level. bits holds the codes 31, 15, 7, 3,
+    1, 0 at bits_level. In 1 / f^2 each bit removes its own weight, and a band moves from band
+    0's curve toward band 31's by the share of the bank that it removes. That share also carries
+    the change of the varactor's part with the bank, which the difference of the two curves gives
+    level by level."""
     levels = np.asarray(levels, dtype=float)
     x0 = inverse_square(band0)
     codes = sorted(bits)
     if codes != sorted(BIT_CODES):
         raise ModelError("bank codes 31, 15, 7, 3, 1 and 0 are needed")
+    if len(band0) != len(levels) or len(band31) != len(levels):
+        raise ModelError("bands 0 and 31 are needed at every tuning level")
     weights = [inverse_square(bits[(1 << k) - 1]) - inverse_square(bits[(2 << k) - 1]) for k in range(5)]
     weights = np.array(weights)
     if np.any(weights <= 0):
         raise ModelError("a bank bit does not raise the frequency: " + ", ".join(f"{w:.4g}" for w in weights))
     span = weights.sum()
-
-    voltages = np.array([v for v, _ in band31_points])
-    difference = inverse_square([f for _, f in band31_points]) - np.interp(voltages, levels, x0)
-    order = min(len(voltages) - 1, 2)
-    curve = np.polyfit(voltages, difference, order)
-    spread = np.polyval(curve, levels)
+    spread = inverse_square(band31) - x0
 
     table = []
     for band in range(BANDS):
@@ -317,19 +319,27 @@ def oscillator(corner, folder, seed, vdd, start=True):
     seen = effective_voltage(steps, share, tau, [s.end for s in steps])
 
     band0 = [(u, f) for s, u, f in zip(steps, seen, frequency) if s.band == 0]
-    table0, spread = at_levels(levels, *zip(*band0))
+    _, spread = at_levels(levels, *zip(*band0))
     bits = {s.band: f for s, f in zip(steps, frequency) if s.name == "bits"}
     trims = {s.trim: f for s, f in zip(steps, frequency) if s.name == "trim"}
     if trims[TRIM_CODES[-1]] >= trims[TRIM_CODES[0]]:
         raise ModelError(f"trim code {TRIM_CODES[-1]} does not pull the oscillator below code {TRIM_CODES[0]}")
 
-    # band 31 at the top, moved from its effective voltage with band 0's slope scaled by f^3
-    (top_index,) = [k for k, s in enumerate(steps) if s.name == "band31"]
-    slope0 = np.gradient(table0, levels)[-1]
-    f31 = frequency[top_index]
-    f31_top = f31 + slope0 * (f31 / table0[-1]) ** 3 * (levels[-1] - seen[top_index])
-    band31 = [(middle, bits[31]), (float(levels[-1]), f31_top)]
-    table, weights = fit_tuning(levels, table0, band31, bits, middle)
+    # The table's end bands come from one run a level, each from its own operating point. The
+    # staircase's readings still carry the varactor's slow settling after the corrections, which
+    # put band 0's gain 8% low and band 17's 13% low at tt, so they only give the loads and the lag.
+    table0, table31 = [], []
+    for k, level in enumerate(levels):
+        if k == len(levels) // 2:
+            table0.append(bits[0])
+            table31.append(bits[31])
+            continue
+        level_steps = end_band_steps(level)
+        t_level, level_waves = run_osc(corner, folder, f"osc_level{k}", level_steps, temperature, seed, enable_at=0.0)
+        f0, f31 = step_frequencies(t_level, level_waves["vd"], level_steps)
+        table0.append(f0)
+        table31.append(f31)
+    table, weights = fit_tuning(levels, table0, table31, bits, middle)
 
     first = frequency[0]
     fitted = np.interp(middle, levels, table[CHECK_BAND])
