@@ -171,7 +171,8 @@ def write_osc_drive(folder, steps, enable_at=EN_AT):
 def run_osc(corner, folder, name, steps, temperature, seed, enable_at=EN_AT):
     folder = Path(folder) / name
     write_osc_drive(folder, steps, enable_at)
-    params = dict(tstop=seconds(steps[-1].end), maxstep=MAXSTEP, temp_run=temperature)
+    # one edge beyond the last step, whose end would otherwise round past the waveform's last point
+    params = dict(tstop=seconds(steps[-1].end + EDGE), maxstep=MAXSTEP, temp_run=temperature)
     spice.run(deck(OSC_DECK, corner, params, seed), folder, "model_osc", timeout=3600)
     t, waves = measures.read_wrdata(folder / "model_osc_wave.txt", 4)
     return t, dict(zip(("vd", "ivt", "vtune", "en"), waves))
