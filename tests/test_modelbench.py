@@ -64,7 +64,7 @@ def test_bands_between_the_measured_ones_follow_the_bank_share():
 
 
 def test_middle_band_gain_when_the_varactor_part_grows_with_the_band():
-    # At tt band 31 tunes 11% faster than band 0 in 1 / f^2. A difference drawn as a line through
+    # At tt band 31 tunes 10% faster than band 0 in 1 / f^2. A difference drawn as a line through
     # vdd/2 and vdd put band 17's gain 2% off here, and far more on the real curve.
     swing_share = 0.10
     table, _ = synthetic_fit(swing_share)

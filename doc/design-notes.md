@@ -1148,6 +1148,51 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
 - The eight divider runs cost 145 CPU s at slow against about 17 s for the one run before, and bench
   model took 416 CPU s in all (same run), which adds to the overrun listed in pending as bench_cpu.
 
+### Oscillator gain in the table
+
+The tt table gave band 17 only 153 to 163 MHz/V between 0.60 and 0.75 V, while the loop's oscillator
+deck tunes it at 176 to 186 MHz/V, so the model rows saw about 15% less loop gain than the transistors
+at 2440 MHz. We ran benches/model_osc.sp at bands 0, 17 and 31 (trim 16, 4 ps), each point held for
+16 ns from its own operating point, so that no tuning step comes before the reading. These are
+development runs at tt on the schematic, tree of 23d17dd. The table's oscillator run on the same tree
+gave back the committed tt table to 0.01 MHz.
+
+| band | table, 0.60 V | held, 0.60 V | table, 0.75 V | held, 0.75 V | table chord | held chord |
+|---|---|---|---|---|---|---|
+| 0 | 4567.41 MHz | 4567.81 MHz | 4587.35 MHz | 4589.48 MHz | 132.9 MHz/V | 144.5 MHz/V |
+| 17 | 4871.17 MHz | 4872.73 MHz | 4895.32 MHz | 4900.64 MHz | 161.0 MHz/V | 186.1 MHz/V |
+| 31 | 5173.56 MHz | 5173.51 MHz | 5202.46 MHz | 5208.24 MHz | 193.3 MHz/V | 231.5 MHz/V |
+
+The held band 17 agrees with the loop deck at 4 ps (186 MHz/V from 0.623 to 0.658 V, and 4869.0 MHz
+at 0.60 V, 0.08% below the model deck with the loop's heavier wiring). The decks, their loads and
+drives and the time step are therefore not the cause, and neither is the 0.15 V grid. The table's
+points themselves were wrong, for two reasons.
+
+- Band 0 was read on the staircase 3.2 ns after each 0.15 V step, and each reading was mapped to the
+  vtune that the oscillator sees with the lag fitted on the first step down (8.8% of a step with
+  11.7 ns at tt). The lag on the way up is larger than that fit. At 0.75 V the raw reading stood
+  5.6 MHz below the held point and the mapping made up only 3.5 MHz of it, so band 0's chord came out
+  8% low.
+- Band 31 was read at vdd/2 and vdd only, and its difference from band 0 in 1/f squared was drawn as a
+  line between them. The varactor's share of the tank grows with the bank code. Over 0.60 to 0.75 V
+  the held gain over f cubed is 1.51, 1.59 and 1.66 (in units of 1e-21) for bands 0, 17 and 31, and a
+  line through vdd/2 and vdd spreads that growth over the whole upper half. Band 31's chord came out
+  17% low, and band 17, which takes 55% of the difference, 13% low.
+
+Every level except vdd/2 now has its own run from the operating point, with band 0 for 12 ns and then
+band 31 for 6 ns at the same vtune. At vdd/2 both come from the bank steps of the main run, and the
+difference between the two end bands is taken level by level. The staircase now gives only the vtune
+loads and the lag figures, and its closing band 31 step at vdd is dropped. A unit test with a varactor
+part that grows 10% across the bank holds the spline gain of bands 16 and 17 within 0.5% of the exact
+slope, where the line through two points missed it by about 2%. Refitted from the same runs, the tt
+table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (spline), with
+4881.9 MHz there. Band 0 reads 145.5 MHz/V and band 31 232.3 MHz/V over the same span.
+
+- The eight level runs take about 16 CPU s each at tt, about 125 CPU s a corner after the dropped step.
+- With the staircase's last step gone, the run ended exactly at the last band 0 step, whose end
+  rounded past the waveform's last point, and the load reading failed on it. Every oscillator run now
+  lasts one 100 ps edge beyond its last step.
+
 ## Noise and spur budget
 
 - The first noise deck gave its sweep to `noise` inside .control, where ngspice does not expand .param
