@@ -1164,7 +1164,7 @@ gave back the committed tt table to 0.01 MHz.
 | 31 | 5173.56 MHz | 5173.51 MHz | 5202.46 MHz | 5208.24 MHz | 193.3 MHz/V | 231.5 MHz/V |
 
 The held band 17 agrees with benches/loop_osc.sp at 4 ps, which reads 4869.0 and 4897.1 MHz at 0.60
-and 0.75 V (187.4 MHz/V), 0.08% below the model deck at the same points (same runs). The decks, their
+and 0.75 V (187.4 MHz/V), 0.07 to 0.08% below the model deck at the same points (same runs). The decks, their
 loads and drives and the time step are therefore not the cause, and neither is the 0.15 V grid. The table's
 points themselves were wrong, for two reasons.
 
