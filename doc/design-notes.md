@@ -916,7 +916,8 @@ below.
   0.658 V reads 186 MHz/V at 4 ps, where the deck's frequency at 0.658 V (4879.6 MHz) meets the table's.
   The tt table gives band 17 only 153 to 163 MHz/V over the same span (development runs of
   benches/loop_osc.sp at tt, schematic). The table's band is fitted from
-  band 0 and band 31 by the tank law, and we have not traced why its slope falls short. The model
+  band 0 and band 31 by the tank law, and its slope fell short because of how the bench read those two
+  bands (Model bench, Oscillator gain in the table). The model
   agreement is not touched by it, because the bench's model takes the deck's own gain, but the model
   rows at tt see a loop gain about 15% below the transistors' at this channel (osc_table_gain).
 - The step error rose from 12.4% (band 19, CI run of 2737b5f) to 15.2%. The model at band 17's gain
