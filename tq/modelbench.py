@@ -328,7 +328,7 @@ def oscillator(corner, folder, seed, vdd, start=True):
 
     # The table's end bands come from one run a level, each from its own operating point. The
     # staircase's readings still carry the varactor's slow settling after the corrections, which
-    # put band 0's gain 8% low and band 17's 13% low at tt, so they only give the loads and the lag.
+    # put band 0's gain 8% low at tt, so they only give the loads and the lag.
     table0, table31 = [], []
     for k, level in enumerate(levels):
         if k == len(levels) // 2:
