@@ -1190,6 +1190,12 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
 4881.9 MHz there. Band 0 reads 145.5 MHz/V and band 31 232.3 MHz/V over the same span.
 
 - The eight level runs take about 16 CPU s each at tt, about 125 CPU s a corner after the dropped step.
+  Bench model at tt on the tree of 66e0ce6 (development run, schematic blocks, model rows) took 527 CPU s,
+  285 s of them in the oscillator runs. A mismatch sample also runs the table, so each of the eight
+  samples of frac_spur_mismatch costs about 125 CPU s more as well.
+- The same run's table puts 2440 MHz on band 17 at 0.648 V with a gain of 184.3 MHz/V there (spline), and
+  reads peaking 1.01 dB, jitter 1.76 ps (estimate), a worst fractional spur of -63.9 dBc (estimate) and
+  model_locked = 1.
 - With the staircase's last step gone, the run ended exactly at the last band 0 step, whose end
   rounded past the waveform's last point, and the load reading failed on it. Every oscillator run now
   lasts one 100 ps edge beyond its last step.
