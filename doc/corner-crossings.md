@@ -51,17 +51,16 @@ switches had gate resistors, the step from code 0 to 31 at 5.0 GHz swallowed one
 
 ## Start-up at the fast corners
 
-`make -j2 startup` runs the loop's oscillator deck (benches/loop_osc.sp, the IP's load on tq_vco, en high
+`make -j3 startup` runs the loop's oscillator deck (benches/loop_osc.sp, the IP's load on tq_vco, en high
 from the operating point as in every loop deck) at all 32 bands and three tuning voltages (0.35 V, vdd/2
-and vdd - 0.35 V) at fast and fast_hot_low, at the deck's reltol of 3e-3. On the cells of 8689404 all
-192 runs started and measured their frequency, with no stopped time step, no singular matrix and no
-retry. The bands spanned 4693.8 to 5401.8 MHz at fast and 4702.9 to 5381.5 MHz at fast_hot_low, and the
-runs took 5505 s of simulation in all, at most 40.8 s one. Those cells still had the varactors' gate
-resistors that 8a10efd removed (Design notes, Oscillator and coil), and the sweep was not repeated
-without them.
+and vdd - 0.35 V) at fast and fast_hot_low, with the varactors on the kit's RF model (rfmode=1) at a 4 ps
+step and the deck's reltol of 3e-3. On the cells of e471ee0 all 192 runs started and measured their
+frequency, with no stopped time step and no singular matrix. The bands spanned 4677.2 to 5450.9 MHz at
+fast and 4688.3 to 5429.6 MHz at fast_hot_low, and the runs took 12488 s of simulation in all, at most
+85.2 s one.
 
-Before the varactors moved to the quasi-static model, the same deck stopped at fast on band 19 at
-0.63 V and, after a retry at reltol 1e-3, on band 7 at 0.542 V.
+At the loop's own 10 ps step the RF model stops the time step at fast (band 19 at 0.63 V), which is why
+the loop decks keep the quasi-static model (Design notes, Oscillator and coil).
 
 ## Bench loop at the corners
 
