@@ -99,7 +99,7 @@ therefore used for the period after edge k+1, and it may change from the div edg
 sample before the next edge.
 
 The samples before a div edge, taken from each modulus flop's falling output (m in the first cell) in
-the last period (modulus 25) of the sequence deck (schematic, mmd_seq.sp, cells of this branch), are:
+the last period (modulus 25) of the sequence deck (schematic, mmd_seq.sp, cells of 2e6cd89), are:
 
 | input | 2.8 GHz tt | slow | fast | 2.45 GHz tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ benches/mmd_edge.sp (bench mmd_edge, row mmd_edge_spread) drives the chain as ab
 Its state machine steps p through 54 moduli of the MASH for that channel (tq/edgestates.py writes
 benches/mmd_edge.states from tq/mash.py). After 30 periods, in which the bias settles, it takes the
 delay from the I crossing that launches each of 24 div edges (moduli 20 to 27) as one trig-targ
-interval. The spread is the largest delay less the smallest (schematic, cells of this branch; the
+interval. The spread is the largest delay less the smallest (schematic, cells of 2e6cd89; the
 earlier cell is that of 54957ca).
 
 | figure | tt | slow | fast | slow_cold |
