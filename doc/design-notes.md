@@ -380,6 +380,9 @@ Each note below is a design failure met while building the first loop, with its 
 - The bench first took each delay as the difference of two `meas when` results. meas hands its
   result on with seven digits, which is 0.1 ps this late in the run, so the delays came out in
   steps of 0.1 ps. Each delay is now one trig-targ interval, checked against the difference.
+- The cell deck (mmd_cml.sp) with the retimer stopped at slow on a singular-matrix warning at the
+  retimer amplifier's level-shift node (rvck) of the tied-high cell, while tt and fast ran. Not yet
+  mended, so the cell's power and input capacitance at slow are not measured with the retimer.
 
 ## PFD, pump, filter and bias
 - A single long source (up to l=8 um) changed Icp by 8% to 20% over the window, because the PSP lv
