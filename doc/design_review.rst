@@ -465,3 +465,65 @@ corners outside CI.
      - tests/test_spice.py: a short co-simulated deck run from a folder with capitals, the recorded
        "Unable to open input file" log, and the modulus check on a known and a stuck sequence. Benches
        loop, settle and cycles call the modulus check.
+
+Review of the judged figures and the oscillator under load
+----------------------------------------------------------
+
+Figures here are from development runs on the schematic (model where marked), before the clean-clone
+CI run of this code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The divided edge out of tq_dv23cml moved with the modulus: 2.98 ps at tt and 11.70 ps at slow
+       over the MASH's moduli 20 to 27 at 2483.5 MHz, a timing error that the MASH drives and that no
+       model carried.
+     - serious
+     - div is retimed on I by a master-slave flop on m with its own clock amplifier, biased through a
+       filtered copy of ib, and the m device sits below p in the q master. Spread 0.23, 0.74, 0.26 and
+       0.29 ps at tt, slow, fast and slow_cold. The model, tq_phase.va and the budget carry the delay
+       measured at each modulus.
+     - Row mmd_edge_spread (bench mmd_edge, every corner, and a crossing run); bench model's
+       div_modulus_delay_s; the budget's source "modulus" and its unit test. Bench loop at slow and
+       2483.5 MHz on the retimed cell is not yet run (loop_slow_top_channel stays listed).
+   * - 47
+     - The skew trim cannot cover the mismatch spread at slow, and less after extraction.
+     - serious
+     - Not yet mended. It goes with the drawn divider.
+     - iq_trim_range stays listed.
+   * - 48
+     - The range was centred on the varactor's quasi-static model, 30% below the kit's RF model.
+     - serious
+     - The varactors use rfmode=1, the fixed capacitor and bank are re-centred, and every end keeps
+       1% of the oscillator frequency at the three corners and four crossings. The loop decks keep
+       rfmode=0 and state their measured gap.
+     - Rows lo_cover_low, lo_cover_high and band_overlap (bench osc on rfmode=1); crossings in the
+       oscillator block notes; osc_deck_gap listed.
+   * - 49
+     - Bench loop locked at tt on band 19, where the table selects band 17.
+     - moderate
+     - Bench loop runs the table's band and voltage, with its channel moved to the deck's frequency
+       there, and fails when the bands differ. The table's own gain was 13% low at band 17 and is now
+       read level by level.
+     - Bench loop's band_table and band_run; tests/test_loop.py; tests/test_modelbench.py for the
+       table's gain.
+   * - 50
+     - The tables' digest left out the corner headers, the measurements and the kit's models.
+     - moderate
+     - The digest covers tq/spice.py, tq/measure.py, tq/modelparams.py, the kit's model libraries and
+       standard cells, and the plot scripts check it.
+     - tests/test_modelparams.py and tests/test_plots.py.
+   * - 51
+     - Two signed rules of the judge and seven budget terms had no failing test.
+     - moderate
+     - Cases for an unsettled model, 5 against 8 held cycles, the divider's white edge jitter, the
+       oscillator's quarter and high-pass, the kick charge and the stage jitter.
+     - tests/test_loop.py and tests/test_budget.py; each listed change, made to a scratch copy, failed
+       at least one of them.
