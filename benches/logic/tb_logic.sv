@@ -650,8 +650,8 @@ module tb_logic;
     if (wanted("skew_writes_locked")) case_skew("skew_writes_locked", f_mid);
 
     // Calibration that cannot succeed
-    if (wanted("unreachable_high")) case_unreachable("unreachable_high", f_mid, 0.12);
-    if (wanted("unreachable_low")) case_unreachable("unreachable_low", f_mid, -0.12);
+    if (wanted("unreachable_high")) case_unreachable("unreachable_high", f_mid, 0.15);
+    if (wanted("unreachable_low")) case_unreachable("unreachable_low", f_mid, -0.15);
 
     $display("summary corner=%s searches=%0d residual_worst_steps=%.3f search_worst_us=%.2f",
              corner, searches, residual_worst, search_worst_us);

@@ -616,6 +616,12 @@ divider chain, pump. Each step ran the loop bench with the remaining blocks beha
   measures the charge a cycle into tq_lf at the offset +-0.3 ns and gives the model that gain. The same
   deck with behavioural blocks reads 67.0 uA.
 
+- In the CI run of 85bd8b9 (clean clone) bench cycles at slow stopped in its pre-run with too few
+  divided periods to align the modulus. The pre-run of 55 ns held five div edges at slow (8.1 to
+  47.5 ns), because the retimed first cell launches div one I period later and its filtered bias
+  settles after the start. The alignment needs six. The pre-run now lasts 65 ns, about 16 CPU s more
+  a run.
+
 ### Loop bench restructured
 
 The figures in these notes come from the loop bench (tq/loopbench.py with benches/loop.sp and its
@@ -1137,6 +1143,12 @@ benches/mmd_seq.sp. With the cells of 788531e and these benches, through `signof
   logic without the window test in tq_lockdet read locked and gave 4 failures at tt. The window test is
   what catches a railed loop.
 
+- The calibration cases unreachable_high and unreachable_low shift the oscillator 12% off its table.
+  With the range on the RF varactor model, the slow table's band 0 reaches the bench's channel even
+  12% high (residual 1.4 MHz, CI run of 85bd8b9), so cal_fail never came and the case failed three
+  checks. The channel was no longer out of reach, so the case no longer tested what it names. The
+  shift is now 15% either way, which puts the channel beyond every band of all three tables.
+
 ## Model bench
 
 - A tuning staircase read 3 to 4 ns after each step was still creeping by 0.5 to 1 MHz/ns. Band 16 read
@@ -1277,6 +1289,7 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   rounded past the waveform's last point, and the load reading failed on it. Every oscillator run now
   lasts one 100 ps edge beyond its last step.
 
+
 ## Noise and spur budget
 
 - The first noise deck gave its sweep to `noise` inside .control, where ngspice does not expand .param
@@ -1399,3 +1412,10 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   | the kick charge doubled in the impulse sensitivity | test_impulse_sensitivity_from_kicks_of_known_charge |
   | the delay by modulus halved | test_delay_that_follows_p0_gives_its_known_jitter (both channels) |
   | the delay by modulus left out of the jitter total | test_jitter_total_carries_the_delay_by_modulus |
+- With the oscillator on the RF varactor model and the table's gain read level by level, the CI run
+  of 85bd8b9 read peaking 1.68, 2.52 and 1.21 dB at tt, slow and fast (model), against the
+  specification's 1.5 dB. At slow the worst band (30 at 0.62 V) tunes at 254 MHz/V with 58.9 uA, which
+  is 1.5 times the loop gain of the plan, and the varactors add 0.63 pF to C3, which puts the third
+  pole at 7.5 MHz. The phase margin there is 44 deg at 1.33 MHz (tq/loop.py on that run's slow
+  table). The earlier tables read the gain up to 17% low, which hid most of this.
+

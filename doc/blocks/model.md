@@ -134,7 +134,7 @@ the LO) and its time from enable, or from the loss of lock or channel write that
 | drift_to_85c, drift_to_minus40c | lock at 27 C, then a ramp of 58 K or −67 K over 1 ms | range left by the band covers the drift, no loss of lock, lock on the channel at the end |
 | hops_up_10mhz, hops_down_10mhz | CHAN written 10 MHz on while locked (4 hops up from 2420 MHz, 3 down from 2470 MHz) | locked and cp_en low 32 cycles after the write, relock on the new channel |
 | chan_out_of_range | CHAN at 2399 MHz, 2490 MHz, nint 30 and nint 14 while locked | chan_error set, CHAN reads back unchanged, lock and LO kept, chan_error cleared by writing 1 |
-| unreachable_high, unreachable_low | oscillator 12% above or below its table | cal_fail within 400 us, locked never high |
+| unreachable_high, unreachable_low | oscillator 15% above or below its table | cal_fail within 400 us, locked never high |
 
 Throughout every case the bench also checks that locked is never high over a reference cycle of the
 model's own in which the PFD slipped, the pump was off or the cycle's mean vtune lay outside the window,
