@@ -30,8 +30,8 @@ XRlp vla glp vss rppd w=0.5u l=7.5u
 XRln vla gln vss rppd w=0.5u l=7.5u
 XClp outp glp cap_cmim w=25u l=25u
 XCln outn gln cap_cmim w=25u l=25u
-XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; units of 3 fingers keep each instance's 40 ohm gate resistance small against the channel
-XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=17 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=12 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; 12 and 15 units hold the gain near 1.1 times the loop design at slow; units of 3 fingers keep each instance's 40 ohm gate resistance small against the channel
+XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=12 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwlp glp vss 5f
 Cwln gln vss 5f
 
@@ -44,13 +44,13 @@ XRhp vha ghp vss rppd w=0.5u l=7.5u
 XRhn vha ghn vss rppd w=0.5u l=7.5u
 XChp outp ghp cap_cmim w=25u l=25u
 XChn outn ghn cap_cmim w=25u l=25u
-XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
-XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=21 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=15 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=15 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwhp ghp vss 5f
 Cwhn ghn vss 5f
 
 * FIXED TANK CAP
-XCfix outp outn cap_cmim w=20.3u l=20.3u  ; 0.62 pF keeps band 31 at trim 31 above 4967 MHz + 1% with cap_cmim at +10%
+XCfix outp outn cap_cmim w=20.85u l=20.85u  ; 0.65 pF keeps band 31 at trim 31 above 4967 MHz + 1% with cap_cmim at +10%
 
 * BAND BANK
 * Bit k is 2^k units of a 25 fF plate a side, its switch and a pull resistor. A

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tq import measure, spice
-from tq.loopbench import HISTORY, LO_MHZ, T_REF, Run, filter_charges, mean_between, prepare, read_waves, reference
+from tq.loopbench import HISTORY, LEAD_CYCLES, LO_MHZ, PRESET_RUNS, T_REF, Run, filter_charges, mean_between, prepare, read_waves, reference
 from tq.loopdeck import check_modulus_moved
 
 CYCLES = 10
@@ -31,17 +31,19 @@ def main(argv=None):
     corner_values = spice.CORNERS.get(corner) or spice.CROSSINGS[corner]
     vdd_osc = float(os.environ.get("SIGNOFF_VDD_OSC", corner_values["vdd_osc"]))
 
-    # Ten cycles need no gain deck and no pre-run with the pump on: a start a few picoseconds
-    # from the static offset changes neither the counts nor the signs.
-    locked = prepare(run, vdd, gain_deck=False, preset_runs=0)
-    stop = locked.first + CYCLES * T_REF + 3e-9          # the divided edge of cycle 11 ends the last period
+    # The static offset that the signs are judged from is the one that the pre-run with the pump on
+    # measures. The charge deck's own prediction was 32 ps off at fast, which is most of the dead
+    # band. The judged cycles follow those that the pre-run read it from.
+    locked = prepare(run, vdd, gain_deck=False, preset_runs=PRESET_RUNS)
+    start = locked.first + LEAD_CYCLES[1] * T_REF
+    stop = start + CYCLES * T_REF + 3e-9                 # the divided edge of cycle 11 ends the last period
     run.deck("loop", dict(locked.params, tstop=f"{stop:.5e}"), reference(locked, stop), tag="cycles")
     waves = read_waves(folder / "loop.dat")
     t = waves["time"]
 
     # EDGES OF THE TEN CYCLES
     ref = measure.rising_edges(t, waves["v(ref)"], vdd / 2)
-    ref = ref[ref > locked.first - 0.1e-9][:CYCLES + 1]
+    ref = ref[ref > start - 0.1e-9][:CYCLES + 1]
     div = measure.rising_edges(t, waves["v(div)"], vdd / 2)
     clock = measure.rising_edges(t, waves["v(xa.ip)"] - waves["v(xa.in)"], 0.0)
     if len(ref) != CYCLES + 1:

@@ -130,8 +130,9 @@ buffer, into tq_pfd, tq_cp and tq_lf with the running oscillator on vtune. It is
 lead, not a closed loop, and bench loop prints the spur from its own vtune in lock beside it
 (ref_spur_loop_dbc).
 
-Bench cycles starts the whole loop in lock and runs ten reference cycles. A cycle whose lead lies within
-50 ps of the static offset is not judged for its sign, because the charge that the pump's output carries
+Bench cycles starts the whole loop in lock, measures its static offset from the charge of five cycles
+with the pump on, and then runs ten reference cycles. A cycle whose lead lies within
+50 ps of that offset is not judged for its sign, because the charge that the pump's output carries
 from one cycle to the next is worth about that much lead.
 
 ## Loop on transistors

@@ -754,6 +754,13 @@ ten cycles start 27 ns into the run.
   two-output quadrature buffers, and 14.6 mW from both supplies at tt
   (11.9 mW at slow, 17.6 mW at fast). With the four single-ended buffers before them it read 13.0 mW at
   tt. The power table's 13.8 mW is now missed by 0.8 mW, and the row's 24 mW is met.
+- In the CI run of faed139 the cycles bench found one wrong sign at fast, and a development run on the
+  cells with fewer varactor units found the same (a cycle 68 ps below the static offset put in
+  +0.24 fC). The offset was the charge deck's prediction, 1.538 ns, while the run's charges crossed
+  zero at 1.505 ns, so the prediction took 32 ps of the 50 ps dead band. The bench now runs the pre-run
+  with the pump on, as bench loop does, takes the static offset from the charge of its cycles 3 to 8,
+  and judges the ten cycles that follow them. At fast it then read 1.499 ns and no wrong sign out of
+  7 judged cycles (development run, schematic, 700 CPU s against 358 s before).
 - The loop bench judged lock on the error referred to the mean of its last 8 cycles, as the first bench
   referred it to its last 0.4 us, so it showed that the loop had stopped moving, not that it had come back
   to the offset it held before the step (now judged from that offset, below). The transistor loop comes back more slowly than the model and
@@ -1418,4 +1425,11 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   is 1.5 times the loop gain of the plan, and the varactors add 0.63 pF to C3, which puts the third
   pole at 7.5 MHz. The phase margin there is 44 deg at 1.33 MHz (tq/loop.py on that run's slow
   table). The earlier tables read the gain up to 17% low, which hid most of this.
+- The varactor sections went from 17 and 21 units a side to 12 and 15, and the fixed capacitor from
+  20.3 to 20.85 um, which cuts the gain by about 30% and the varactors' load on vtune from 590 to 630 fF
+  to 420 to 470 fF (bench osc, development runs at the seven corners and crossings, Oscillator block
+  notes). Every end keeps the 1% allowance, the top by only 1.3 MHz at fast_dev_slow_rc. On the tables
+  written again from these cells (make model-params, development run) the model reads peaking of 0.85,
+  1.15 and 0.97 dB at tt, slow and fast, jitter of 1.70, 1.80 and 1.58 ps and a worst fractional spur
+  of -66.6, -61.0 and -66.0 dBc (model, estimates), and the worst band at slow tunes at 187 MHz/V.
 

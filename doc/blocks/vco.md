@@ -18,9 +18,9 @@ We split the varactor into two sections of sg13_lv_nmos (l = 0.2 um), each on ga
 vtune empties the channels and raises the frequency. The gate bias sets where a section's inversion step
 falls in vtune:
 
-- The low section (17 units a side) has its gates at 0.82 of vb, which centres its step near the bottom
+- The low section (12 units a side) has its gates at 0.82 of vb, which centres its step near the bottom
   of the window.
-- The high section (21 units a side) has its gates at vb plus 0.62 of vdd_osc - vb, which centres its
+- The high section (15 units a side) has its gates at vb plus 0.62 of vdd_osc - vb, which centres its
   step near the top.
 
 The tank swing spreads each step over about 0.3 V either way, so with the two steps near the window
@@ -32,7 +32,7 @@ resistance of each instance (40 ohm), so no resistor sits beside the sections. T
 a parameter, and only the loop decks pass rfmode=0 (the quasi-static model). At their 10 ps step the RF
 model's non-quasi-static charge stops the time step at fast during start-up.
 
-A fixed cap_cmim of 20.3 um a side (0.62 pF) sits across the tank. The band bank is binary: bit k is 2^k
+A fixed cap_cmim of 20.85 um a side (0.65 pF) sits across the tank. The band bank is binary: bit k is 2^k
 copies of a unit made of a 25 fF cap_cmim plate (4.03 um a side) on each side, an sg13_lv_nmos switch
 (14 um) from the plate to vss and a 30 kohm rhigh pull from the plate to a node h. An inverter on each bit drives the
 switch gates, and a PMOS on each bit lifts h to vdd while the bit is high. A high bit therefore opens the
@@ -182,6 +182,28 @@ is lowest at fast_dev_slow_rc, where band 31 at code 31 ends at 5044.5 MHz, 27.8
 allowance. The bottom is highest at slow_dev_fast_rc, where band 0 starts at 4715.4 MHz, 36.6 MHz below
 it. We sized the capacitors from a fit of 1/f^2 against the band code, which is linear within 1.6 fF of
 tank capacitance, and both ends landed within 2 MHz of the fit.
+
+### Fewer varactor units
+
+The tables above are from the cells of e471ee0, with 17 and 21 varactor units a side. On those cells the
+model read peaking up to 2.5 dB at slow (Design notes, Noise and spur budget), so the sections now have
+12 and 15 units and the fixed capacitor is 20.85 um a side. The figures below are from one development
+run of bench osc at each corner and crossing on the cells that carry these sizes (schematic, rfmode=1).
+The LO range is at trim 0 for its bottom and trim 31 for its top.
+
+| corner | LO range, MHz | least overlap, % | least gain, lower / upper half, MHz/V | greatest gain, MHz/V | varactor load on vtune, fF | CPU, s |
+|---|---|---|---|---|---|---|
+| tt | 2251.5 to 2606.9 | 74.7 | 131 / 139 | 221 | 460 | 510 |
+| slow | 2164.8 to 2511.0 | 68.8 | 115 / 131 | 195 | 422 | 431 |
+| fast | 2351.9 to 2715.1 | 79.0 | 139 / 155 | 242 | 472 | 565 |
+| slow_cold | 2162.9 to 2513.7 | 71.8 | 123 / 150 | 211 | 428 | 479 |
+| fast_hot_low | 2355.2 to 2706.8 | 75.3 | 149 / 161 | 251 | 470 | 491 |
+| fast_dev_slow_rc | 2156.6 to 2509.0 | 72.5 | 121 / 124 | 214 | 473 | 496 |
+| slow_dev_fast_rc | 2360.1 to 2716.6 | 77.1 | 138 / 159 | 223 | 420 | 487 |
+
+The 1% allowance now holds with little to spare at the top. Band 31 at code 31 ends at 5018.0 MHz at
+fast_dev_slow_rc, 1.3 MHz above it, while band 0 starts at 4720.2 MHz at slow_dev_fast_rc, 31.8 MHz
+below it. The least gain is 115 MHz/V at slow.
 
 ### Against the quasi-static model
 
