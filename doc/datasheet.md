@@ -206,9 +206,10 @@ skew_writes_locked vtune moves by up to 65 mV between codes 0 and 31, and no sli
 
 The jitter budget combines each pump and bias device as a signed amplitude over the three states of a
 cycle (UP on for the lead, both on for the reset pulse, UP off), so the shared bias chain's flicker, which
-moves Iup and Ioff together, nearly cancels in lock. From the tables of 8a10efd at tt (`make
-budget-plots`, model, estimates, channel 2482 MHz) the jitter is 1.63 ps, with the pump (1.10 ps) and the
-bias (1.09 ps) ahead of the MASH (0.42 ps), the oscillator (0.18 ps) and the filter (0.17 ps). White noise
+moves Iup and Ioff together, nearly cancels in lock. From the committed tt table of a356555 (`make
+budget-plots`, model, estimates, channel 2482 MHz) the jitter is 1.70 ps, with the pump (1.14 ps) and the
+bias (1.13 ps) ahead of the MASH (0.46 ps), the oscillator (0.19 ps), the filter (0.18 ps) and the divider's
+delay by modulus (0.01 ps). White noise
 is weighted by the duty as power, which bounds the bias chain's share from above, because that noise is
 also slow beside the 104 MHz cycle (Design notes, section Noise and spur budget). The oscillator's share
 leaves out the varactors' gate resistance, which the quasi-static model lacks.
@@ -221,8 +222,8 @@ so rows logic_setup, logic_hold and logic_routed stand in signoff/pending.
 - doc/tuning.png: every band's tuning curve at tt, slow and fast (bench osc, schematic, CI run of 8a10efd), drawn by
   tq/plot_tuning.py.
 - doc/phase_noise.png: phase noise at the LO by source at tt, the divider's delay by modulus among them (model,
-  estimate from the table of a blocks-only bench model run at tt on the tree of ad54979, development run, not
-  committed), drawn by tq/plot_noise.py (`make budget-plots` with BUDGET_PARAMS set to that table).
+  estimate from the committed tt table of a356555, written by `make model-params`), drawn by tq/plot_noise.py
+  (`make budget-plots`).
 - doc/frac_spurs.png: the worst fractional spur of each judged channel at tt, and the worst bin of the delay by
   modulus alone (model, estimate from the same table), drawn by tq/plot_spurs.py (`make budget-plots`).
 - doc/lock_tt.png: the phase error and the cycle-mean vtune of the typical loop run against the linear
