@@ -321,6 +321,39 @@ Each note below is a design failure met while building the first loop, with its 
   0.99 deg at most, and the best codes run from 1 to 22 (10.5 on average), so every seed trims inside
   the range. The gate resistors added devices, so the kit draws other mismatch values for the same seed
   and these samples are not those of the earlier runs.
+- Screens for a trim on one latch that keeps its range under wiring (schematic, development runs of
+  bench iq's deck at tt, build/trim, trim bank and balance removed and fixed capacitors added on each
+  side, one code segment). The LO error rose with capacitance on every node we tried, and its slope fell
+  with every femtofarad:
+
+  | capacitors on each side | error at the LO, deg | divider's own, deg |
+  |---|---|---|
+  | Q latch nodes, 20, 40, 80 fF | +3.46, +5.72, +7.18 | +2.83, +4.76, +6.39 |
+  | Q track tail (st), 20, 40, 80 fF | +0.81, +1.43, +2.24 | +1.19, +2.22, +3.76 |
+  | Q hold tail (sh), 20, 40 fF | +1.07, +1.87 | +0.80, +1.48 |
+  | slave clock gates, 400 ohm feeds, 20, 40, 80 fF | +4.46, +7.39, +8.86 | +4.83, +8.63, +12.91 |
+  | slave clock gates, 150 ohm feeds, 40, 80, 120, 160 fF | +3.87, +6.68, +8.11, +8.27 | +4.13, +7.60, +10.10, +11.56 |
+  | gps to gn and gns to gp, 250 ohm feeds, 15, 30, 45 fF | +4.89, +8.48, +10.52 | +5.27, +9.67, +12.90 |
+  | Q ports behind 300 ohm from the latch, 40, 80 fF | +8.50, +12.17 | +7.30, +10.71 |
+
+  On the latch nodes the delay grows more slowly than the load, and I follows Q by about a quarter of
+  its delay. On the clock gates the slave's clock loses swing, its latch stays partly transparent and Q
+  stops following its clock (Q moved 4.5, 2.8, 1.4 and 0.2 ps for each 40 fF at 150 ohm). The gate
+  capacitors also pulled the oscillator by 49 MHz at 160 fF, and the bridges by 57 MHz at 45 fF. The
+  error is not a function of the difference between the latches either: 40 fF on Q's nodes with 20 fF
+  on I's read +2.26 deg against +3.46 deg for 20 fF on Q alone.
+- A concave trim cannot give codes 0 and 31 at 4.5 deg either side of code 16 with steps of at most
+  0.3 deg. Fifteen steps of 0.3 deg above code 16 give exactly 4.5 deg, so the target needs a trim
+  that is linear to a few percent at every corner, and none of the placements above comes near it.
+- Output resistors of about 300 ohm (rppd 2 by 2.1 um) between each latch node and its port, with a
+  binary bank on qp and qn (cap_cmim 1.14 to 4.56 um, LSB about 2.1 fF) and its mirror tied to code 11
+  on ip and in, spanned -3.55 to +3.63 deg at tt (benches/iq.sp with sweep=1, code 16 at +1.18 deg),
+  -2.33 to +2.63 deg at slow and -2.62 to +2.72 deg at fast_hot_low (bench iq's codes 0, 16 and 31).
+  Its steps fell from 0.40 to 0.12 deg over the codes, and the oscillator moved by 0.1 MHz over the
+  trim. It was not kept, because at slow 5.45 GHz (benches/quad_range.sp) Q stopped at codes 19 to 31,
+  since the bank still loads the latch nodes through the resistors. With 400 ohm resistors it stopped
+  at the same codes, while the cell as it stands divides there at every code with at least 0.32 V of
+  swing. At slow_cold 5.0 GHz the 300 ohm version divided at every code with at least 0.41 V.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see

@@ -156,6 +156,10 @@ figures are in the datasheet (Block figures).
 - The trim spans -3.12 to +2.59 deg at tt, and only -2.06 to +1.06 deg at fast_hot_low and -1.88 to
   +1.16 deg at slow_dev_fast_rc, where the best-case passives make its RC shortest. That is short of the
   aim of +-4.5 deg about the untrimmed error, and its steps are uneven (listed as iq_trim_range).
+- Screens of capacitors on Q's own nodes, tails, clock gates and ports behind output resistors all
+  gave a trim whose steps shrink with the code (Design notes, Quadrature path). A bank on Q's ports
+  behind 300 ohm reached -3.55 to +3.63 deg at tt without pulling the oscillator, but stopped Q at slow
+  5.45 GHz from code 19 up, so the cell keeps its trim on the slave's clock gates.
 - The stretch row iq_phase_fine (0.5 deg) is missed at two of signoff's eight samples and at 15 of our
   30 seeds. One trim code moves both pairs, so half of their split remains at any code. The divider's
   own split (about 0.8 deg sigma at its crossings) and the 2 nm length spread are the floor.
