@@ -100,8 +100,11 @@ Xload_qn lo_qn 0 tq_mixer_load
 .ic v(xa.outp)={vdd_osc+0.015} v(xa.outn)={vdd_osc-0.015}
 
 * The dividers and the PFD hold dynamic nodes, which leave the operating point undefined
-* without a small shunt on every node.
+* without a small shunt on every node. The nodeset starts the HBT diode of the oscillator's base
+* reference near its Vbe, because from zero its self-heating node went to NaN and the operating
+* point failed at slow for 7 of 12 preset voltages from 0.55 to 0.66 V.
 .options method=trap rshunt=1e9
+.nodeset v(xa.xbias.vra)=0.8
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control

@@ -794,6 +794,11 @@ ten cycles start 27 ns into the run.
   with the pump on, as bench loop does, takes the static offset from the charge of its cycles 3 to 8,
   and judges the ten cycles that follow them. At fast it then read 1.499 ns and no wrong sign out of
   7 judged cycles (development run, schematic, 700 CPU s against 358 s before).
+- Bench loop at slow and 2483.5 MHz on the cells with fewer varactor units stopped in the operating
+  point of its main deck ("Transient op failed", trouble at tq_bias's HBT diode XQVR, whose
+  self-heating node read NaN), after its pre-run had needed the retry at reltol 1e-3. Twelve operating
+  points of that deck at preset voltages from 0.55 to 0.66 V failed at seven, with and without
+  noopiter. A nodeset of 0.8 V on the diode's node (xa.xbias.vra) in benches/loop.sp found all twelve.
 - The loop bench judged lock on the error referred to the mean of its last 8 cycles, as the first bench
   referred it to its last 0.4 us, so it showed that the loop had stopped moving, not that it had come back
   to the offset it held before the step (now judged from that offset, below). The transistor loop comes back more slowly than the model and
