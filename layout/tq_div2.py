@@ -157,11 +157,11 @@ def tap_ring(x1, y1, x2, y2, width=0.62, ntap=False):
 
 
 # OUTPUT BUS
-# Four tracks in Metal3, each between two vss shields and running the full width, so every output sees
-# the same neighbours and length. The order puts ip and in on the outer tracks and qp and qn on the
-# inner ones, so each pair's mean height is the same and I and Q carry equal stubs on average.
+# Four Metal3 tracks of the full width, each between two vss shields, so every output has the same
+# neighbours and length.
 TRACKS = {"ip": 9.8, "qp": 11.1, "qn": 12.4, "in": 13.7}
 SHIELDS = [9.15, 10.45, 11.75, 13.05, 14.35]
+TRACK_LOW, TRACK_HIGH = min(TRACKS.values()), max(TRACKS.values())
 TRACK_END = 12.0
 SHIELD_END = 12.61
 
@@ -174,7 +174,7 @@ RING_CORE = (-12.92, -9.92, 12.92, 15.62)
 LATCH_PAIRS = [  # name, x of the active area's left edge, drain, gate (slave nets)
     ("hn", 1.0, "qn", "qp"), ("hp", 4.0, "qp", "qn"), ("tn", 7.0, "qn", "ip"), ("tp", 10.0, "qp", "in")]
 CLOCK_DEVICES = [("ch", 1.5, "sh", "gps"), ("ct", 9.5, "st", "gns")]
-LOADS = {"qn": 3.17, "qp": 9.67}
+LOADS = {"qn": 3.67, "qp": 9.67}
 FEED_Y = -14.4
 LOAD_Y = 16.8
 
@@ -182,9 +182,9 @@ LOAD_Y = 16.8
 def draw_latch(half):
     # latch and clock devices
     rows = {}
-    for name, x0, drain, gate in LATCH_PAIRS:
+    for name, x0, _, _ in LATCH_PAIRS:
         rows[name] = nmos(half, x0, 0.0, 12, 2)
-    for name, x0, drain, gate in CLOCK_DEVICES:
+    for name, x0, _, _ in CLOCK_DEVICES:
         rows[name] = nmos(half, x0, -8.0, 12, 2, gate="bottom")
 
     # tails
@@ -203,22 +203,24 @@ def draw_latch(half):
             strip(half, x, -9.6, -8.0)
 
     # drains and gates up to the output bus
+    # Every stub from below runs to the top track and every stub from a load to the bottom one,
+    # whichever track it lands on, so that the four outputs carry equal lengths of Metal2.
     for name, _, drain, gate in LATCH_PAIRS:
         x = rows[name]["strips"][1]
         strip(half, x, 6.0, 7.3)
         half.via(x, 7.1, 1, 2)
-        half.wire(2, [(x, 7.1), (x, TRACKS[half.net(drain)])], 0.3)
+        half.wire(2, [(x, 7.1), (x, TRACK_HIGH)], 0.3)
         half.via(x, TRACKS[half.net(drain)], 2, 3)
         gx, gy = rows[name]["gate"]
         half.via(gx, gy, 1, 2)
-        half.wire(2, [(gx, gy), (gx, TRACKS[half.net(gate)])], 0.3)
+        half.wire(2, [(gx, gy), (gx, TRACK_HIGH)], 0.3)
         half.via(gx, TRACKS[half.net(gate)], 2, 3)
 
     # loads
     for net, xc in LOADS.items():
         half.pcell("rppd", {"w": "2u", "l": "3.6u"}, xc - 1.0, LOAD_Y)
         half.via(xc, LOAD_Y - 0.28, 1, 2)
-        half.wire(2, [(xc, LOAD_Y - 0.28), (xc, TRACKS[half.net(net)])], 0.3)
+        half.wire(2, [(xc, LOAD_Y - 0.28), (xc, TRACK_LOW)], 0.3)
         half.via(xc, TRACKS[half.net(net)], 2, 3)
         half.via(xc - 0.5, LOAD_Y + 3.88, 1, 2)
         half.via(xc + 0.5, LOAD_Y + 3.88, 1, 2)
@@ -234,7 +236,6 @@ def draw_latch(half):
         half.wire(2, [(gx, gy), (gx, top_y)], 0.3)
         half.via(gx, top_y, 1, 2)
         feeds[gate] = (gx, top_y, bottom_y)
-    rail = "gp" if half.side > 0 else "gn"
     for gate, (gx, _, bottom_y) in feeds.items():
         source = "gp" if gate == "gps" else "gn"
         track = CLOCK_TRACKS[half.net(source)]
@@ -245,19 +246,17 @@ def draw_latch(half):
 
 
 def draw_core():
-    global master_feeds
-    slave_feeds = draw_latch(Half(1))
-    master_feeds = draw_latch(Half(-1))
+    feeds = {side: draw_latch(Half(side)) for side in (1, -1)}
     tap_ring(*RING_CORE)
 
     # output bus and shields
-    for net, y in TRACKS.items():
+    for y in TRACKS.values():
         wire(3, [(-TRACK_END, y), (TRACK_END, y)], 0.4)
     for y in SHIELDS:
         wire(3, [(-SHIELD_END, y), (SHIELD_END, y)], 0.3)
         for x in (-SHIELD_END, SHIELD_END):
             via(x, y, 1, 3)
-    return slave_feeds
+    return feeds
 
 
 # CLOCK INPUT
@@ -363,16 +362,22 @@ def trim_bank(half, columns, gate_x):
     return lowest
 
 
-def gate_resistors(half, gate_x, gate_y):
-    bottoms = []
-    for bit, x in gate_x.items():
-        y = gate_y[bit]
-        half.pcell("rhigh", {"w": "0.5u", "l": "9u"}, x - 0.25, y - 9.28)
-        half.via(x, y, 1, 3)
-        half.via(x, y - 9.56, 1, 2)
-        label(2, half.x(x), y - 9.56, f"t{bit}")
-        bottoms.append(y - 9.9)
-    return min(bottoms)
+def gate_resistors(half, resistor_x, gate_x, gate_y):
+    """The bits' rhigh feeds side by side, tops level with the MSB's gate line, t ports at the foot.
+    The other gate lines end at gate_x and rise to their resistors in Metal2."""
+    top_y = max(gate_y.values())
+    for bit, x in resistor_x.items():
+        half.pcell("rhigh", {"w": "0.5u", "l": "9u"}, x - 0.25, top_y - 9.28)
+        if gate_y[bit] == top_y:
+            half.via(x, top_y, 1, 3)
+        else:
+            jog = gate_x[bit]
+            half.via(jog, gate_y[bit], 2, 3)
+            half.wire(2, [(jog, gate_y[bit]), (jog, top_y), (x, top_y)], 0.3)
+            half.via(x, top_y, 1, 2)
+        half.via(x, top_y - 9.56, 1, 2)
+        label(2, half.x(x), top_y - 9.56, f"t{bit}")
+    return top_y - 9.9
 
 
 def balance(half, columns):
@@ -388,16 +393,18 @@ def balance(half, columns):
 
 def draw_trim(feeds):
     slave, master = Half(1), Half(-1)
-    gate_x = {bit: GATE_RESISTOR_X + 1.4 * (4 - bit) for bit, *_ in TRIM}
+    resistor_x = {bit: GATE_RESISTOR_X + 1.4 * k for k, (bit, *_) in enumerate(TRIM)}
     gate_y = {}
     for bit, side, width, fingers, yc in slices():
         gate_y[bit] = yc - width / fingers / 2 - 0.385
+    msb = TRIM[0][0]
+    gate_x = {bit: x if bit == msb else x + 0.7 for bit, x in resistor_x.items()}
     bank_low = trim_bank(slave, {"gps": 3.18, "gns": 11.18}, gate_x)
-    resistor_low = gate_resistors(slave, gate_x, gate_y)
+    resistor_low = gate_resistors(slave, resistor_x, gate_x, gate_y)
     balance(master, {"gps": 3.18, "gns": 11.18})
     for half in (slave, master):
-        for name, _, _, gate in CLOCK_DEVICES:
-            trunk(half, half_feeds(feeds, half)[gate])
+        for *_, gate in CLOCK_DEVICES:
+            trunk(half, feeds[half.side][gate])
 
     # substrate ring and vss spines
     bottom = min(bank_low, resistor_low) - 1.7
@@ -409,10 +416,6 @@ def draw_trim(feeds):
             half.via(spine, bottom + 0.31, 1, 2)
             half.via(spine, ring[3] - 0.31, 1, 2)
     return ring
-
-
-def half_feeds(feeds, half):
-    return feeds[half.side]
 
 
 # BIAS
@@ -523,8 +526,7 @@ def draw_labels():
 
 
 def main():
-    feeds = {1: draw_core()}
-    feeds[-1] = master_feeds
+    feeds = draw_core()
     draw_clock()
     draw_trim(feeds)
     draw_bias()

@@ -322,6 +322,36 @@ Each note below is a design failure met while building the first loop, with its 
   the range. The gate resistors added devices, so the kit draws other mismatch values for the same seed
   and these samples are not those of the earlier runs.
 
+## Drawn divider
+Every figure here is from `signoff run signoff/div2.toml` (DRC and LVS) or from Magic's extraction of
+layout/tq_div2.py, unless a note names a bench.
+
+- The loads' pSD came 0.24 um from the core ring's pSD (pSD.b, 0.31). We moved the loads up 0.3 um.
+- The ntaps of the pmos mirror sat 0.20 um inside the well's edge (NW.e, 0.24). The well is wider.
+- The LSB rhigh's EXTBlock came within 0.31 um of the bank ring's pSD (EXTB.c). The ring's right side
+  moved out.
+- The ring's corner contacts were drawn by both sides and overlapped (Cnt.b), and contacts placed at
+  computed positions fell off the 5 nm grid. The side rows now stop at the corners, and every shape is
+  snapped to the grid.
+- The LSB capacitors' TopMetal1 (0.23 um for 1.18 um) is narrower than TM1.a (1.64 um) wherever the strap
+  does not cover it, and the strap first ended at the last capacitor's centre. It now runs past the last
+  capacitor.
+- A load's stub came 0.14 um from a gate stub in the master half (M2.b). Mirroring maps each slave net to
+  another master net, so the stubs that clear each other in one half overlap in height in the other. The
+  loads now sit in the free lanes between device stubs, clear of both.
+- LVS refused the cell's estimated wire loads as ideal elements. LVS reads the cell without them
+  (build/gds/tq_div2.spice, written by `make layout`) until the drawn block replaces the schematic in
+  signoff/tumblequad.toml.
+- vdd and vss were shorted through the Metal2 pads of the substrate ties' vias, which reached the vdd
+  rail. The rail is shorter.
+- gp and gn were shorted. The feeds' Metal3 drops to the clock tracks crossed the other track and the
+  clock shields, which were tied to nothing. The drops are Metal2 now, and the shields are tied to vss.
+- The bank's ring reached the core's vss only through the substrate, which LVS reports as a device
+  joined through the well. Metal2 links now join the two rings.
+- The first extraction read ip 14.9, qp 15.4, qn 15.7 and in 16.0 fF, because each stub ended at its own
+  track, and the higher tracks took longer stubs. Every stub from below now runs to the top track and
+  every load stub to the bottom one, and the four outputs read 17.36 to 17.48 fF.
+
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
   modin, and at 2.45 GHz typical the first cell caught modin twice and divided by 24 for 23. Clocking the
