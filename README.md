@@ -22,7 +22,8 @@ ref ─► tq_pfd ─► tq_cp (+Ioff sink) ─► tq_lf ─vtune─► tq_vco �
 
 Every figure, with its corner, its source (schematic or model) and the bench or deck that made it, is in
 doc/datasheet.md, whose row table `python3 -m tq.datasheet` writes from the values of a whole signoff
-run. No layout is drawn yet, so nothing is from an extracted layout. In short, on the schematic:
+run. Only tq_div2 is drawn so far (layout/tq_div2.py, judged alone in signoff/div2.toml), and the loop
+benches still run its schematic. In short, on the schematic:
 
 | rows | state |
 |---|---|
@@ -76,5 +77,6 @@ signoff/pending, which CI prints. `.ci/run` installs the Python packages and run
 | tq/ | Python: MASH reference, linear loop, deck runner, measurements, the bench scripts, the plots and the datasheet's row table |
 | signoff/ | the configuration, the locked limits and the pending list |
 | mk/ | make fragments: co-simulation, corner crossings, oscillator start-up, bench iq over 30 seeds, model parameters, budget plots, logic, RTL and settling run |
+| layout/ | the klayout.db script that draws tq_div2 (`make layout`) and its plot (`make layout-plot`) |
 | tests/ | unit tests, their own inputs (tests/cases/) and the planted bugs of signoff's fault runs (tests/faults/) |
 | doc/ | datasheet, design notes, block notes (doc/blocks/), corner crossings, the design review table and plots |
