@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/gds/tq_div2.gds"
 
 # LAYERS
-ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
@@ -70,9 +70,7 @@ def label(metal, x, y, name):
 
 def pcell(name, params, x, y, mirror=False, rotate=0):
     cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.DCplxTrans(1.0, rotate, mirror, x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, rotate, mirror, x, y)))
 
 
 # MIRRORED HALVES
@@ -104,15 +102,16 @@ class Half:
     def pcell(self, name, params, x, y):
         """A PCell whose own origin lands on local (x, y), mirrored in the master half."""
         if self.side > 0:
-            return pcell(name, params, x, y)
-        return pcell(name, params, -x, y, mirror=True, rotate=180)
+            pcell(name, params, x, y)
+        else:
+            pcell(name, params, -x, y, mirror=True, rotate=180)
 
 
 # DEVICE TILE
-# An nmos PCell with a poly bar joining its fingers above (gate "top") or below the channel and one
+# A MOS PCell with a poly bar joining its fingers above (gate "top") or below the channel and one
 # gate contact to the right of the active area. Returns the strips' centres and the gate contact.
-def nmos(half, x0, y0, w, ng, l=0.13, gate="top", pmos=False):
-    cell = half.pcell("pmos" if pmos else "nmos", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x0, y0)
+def mos(half, x0, y0, w, ng, l=0.13, gate="top", kind="nmos"):
+    half.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x0, y0)
     finger = w / ng
     pitch = 0.51 - 0.13 + l
     strips = [x0 + 0.15 + k * pitch for k in range(ng + 1)]
@@ -126,7 +125,7 @@ def nmos(half, x0, y0, w, ng, l=0.13, gate="top", pmos=False):
     half.box(GATPOLY, x0 + 0.34, bar[0], contact_x + 0.15, bar[1])
     half.box(CONT, contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
     half.box(METAL[1], contact_x - 0.18, contact_y - 0.18, contact_x + 0.18, contact_y + 0.18)
-    return {"strips": strips, "gate": (contact_x, contact_y), "bottom": y0, "top": y0 + finger, "cell": cell}
+    return {"strips": strips, "gate": (contact_x, contact_y)}
 
 
 def strip(half, x, y1, y2):
@@ -183,9 +182,9 @@ def draw_latch(half):
     # latch and clock devices
     rows = {}
     for name, x0, _, _ in LATCH_PAIRS:
-        rows[name] = nmos(half, x0, 0.0, 12, 2)
+        rows[name] = mos(half, x0, 0.0, 12, 2)
     for name, x0, _, _ in CLOCK_DEVICES:
-        rows[name] = nmos(half, x0, -8.0, 12, 2, gate="bottom")
+        rows[name] = mos(half, x0, -8.0, 12, 2, gate="bottom")
 
     # tails
     for pair, clock in ((("hn", "hp"), "ch"), (("tn", "tp"), "ct")):
@@ -296,6 +295,7 @@ def draw_clock():
 # see the same strap and trunk wiring.
 TRIM = [  # bit, capacitor side, switch width, switch fingers
     (4, 4.73, 8.96, 2), (3, 3.35, 4.5, 2), (2, 2.37, 2.24, 1), (1, 1.69, 1.12, 1), (0, 1.18, 0.56, 1)]
+TRIM_COLUMNS = {"gps": 3.18, "gns": 11.18}  # slave nets; the balance takes their mirrors, gnm and gpm
 BALANCE_SIDE = 4.42
 BANK_TOP = -19.0
 STRAP_TOP = -17.9
@@ -328,7 +328,8 @@ def cap(half, xc, yc, side):
 
 
 def trim_bank(half, columns, gate_x):
-    """Switched capacitors on the two nets of columns {net: x}; gate_x places the bits' rhigh feeds."""
+    """Switched capacitors on the nets of columns {net: x}, each column under the strap that its net's
+    trunk feeds. Each bit's gate line runs to gate_x. Returns the lowest shape's height."""
     lowest = 0.0
     for net, xc in columns.items():
         spine = SPINES[xc]
@@ -337,7 +338,7 @@ def trim_bank(half, columns, gate_x):
             cap(half, xc, yc, side)
             finger = width / fingers
             x0, y0 = xc - 0.6, yc - finger / 2
-            device = nmos(half, x0, y0, width, fingers, gate="bottom")
+            device = mos(half, x0, y0, width, fingers, gate="bottom")
             strips = device["strips"]
             drain = strips[1] if fingers == 2 else strips[0]
             sources = strips[0::2] if fingers == 2 else strips[1:]
@@ -381,7 +382,7 @@ def gate_resistors(half, resistor_x, gate_x, gate_y):
 
 
 def balance(half, columns):
-    for net, xc in columns.items():
+    for xc in columns.values():
         (_, _, _, _, yc), *_ = slices()
         cap(half, xc, yc, BALANCE_SIDE)
         rim = xc - BALANCE_SIDE / 2 - 0.3
@@ -399,16 +400,16 @@ def draw_trim(feeds):
         gate_y[bit] = yc - width / fingers / 2 - 0.385
     msb = TRIM[0][0]
     gate_x = {bit: x if bit == msb else x + 0.7 for bit, x in resistor_x.items()}
-    bank_low = trim_bank(slave, {"gps": 3.18, "gns": 11.18}, gate_x)
+    bank_low = trim_bank(slave, TRIM_COLUMNS, gate_x)
     resistor_low = gate_resistors(slave, resistor_x, gate_x, gate_y)
-    balance(master, {"gps": 3.18, "gns": 11.18})
+    balance(master, TRIM_COLUMNS)
     for half in (slave, master):
         for *_, gate in CLOCK_DEVICES:
             trunk(half, feeds[half.side][gate])
 
     # substrate ring and vss spines
     bottom = min(bank_low, resistor_low) - 1.7
-    ring = (-16.3, bottom, GATE_RESISTOR_X + 1.4 * 4 + 2.0, -18.28)
+    ring = (-16.3, bottom, max(resistor_x.values()) + 2.0, -18.28)
     tap_ring(*ring)
     for half in (slave, master):
         for spine in SPINES.values():
@@ -438,8 +439,8 @@ def draw_bias():
         for cx in (x + 0.16, x + 0.5, x + 0.84):
             box(CONT, cx - 0.08, 21.81, cx + 0.08, 21.97)
         via(x + 0.5, 21.89, 1, 2)
-    diode = nmos(Half(1), -2.4, 23.0, 4, 1, l=0.5, pmos=True)
-    mirror = nmos(Half(1), 1.2, 23.0, 4, 1, l=0.5, pmos=True)
+    diode = mos(Half(1), -2.4, 23.0, 4, 1, l=0.5, kind="pmos")
+    mirror = mos(Half(1), 1.2, 23.0, 4, 1, l=0.5, kind="pmos")
     for device in (diode, mirror):
         strip(Half(1), device["strips"][0], 21.9, 23.0)
     pb_x, pb_y = diode["strips"][1], 28.2
@@ -454,8 +455,8 @@ def draw_bias():
     via(vb_x, 24.5, 1, 2)
 
     # nmos input and replica on their own taps
-    sink = nmos(Half(1), -12.0, 23.5, 10, 5, l=1.0)
-    replica = nmos(Half(1), 5.0, 23.5, 1.5, 1)
+    sink = mos(Half(1), -12.0, 23.5, 10, 5, l=1.0)
+    replica = mos(Half(1), 5.0, 23.5, 1.5, 1)
     for x1, x2 in ((-12.6, -4.0), (4.4, 7.4)):
         box(ACTIV, x1, 22.1, x2, 22.72)
         box(METAL[1], x1, 22.1, x2, 22.72)
@@ -492,7 +493,6 @@ def draw_bias():
     wire(2, [(9.0, 24.5), (9.0, 26.0), (12.4, 26.0)], 0.3)
 
     # vb to the bias resistors
-    via(14.6, 34.8, 2, 4)
     wire(4, [(14.6, 34.8), (14.6, VB_Y), (-BIAS_RESISTOR_X, VB_Y)], 0.4)
     wire(2, [(12.4, 26.0), (12.4, 29.0)], 0.3)
     via(12.4, 29.0, 2, 4)

@@ -151,6 +151,78 @@ power between the divider, the buffers and the dummy. It sets rshunt = 1e9, with
 cell's operating point stops on a singular matrix. Neither deck was run on the current cells. Their
 figures are in the datasheet (Block figures).
 
+## Layout
+
+layout/tq_div2.py draws tq_div2 with klayout.db and the kit's PCells, by explicit coordinates, and
+`make layout` writes build/gds/tq_div2.gds in about a second. doc/tq_div2_layout.png is its plot
+(`make layout-plot`). signoff/div2.toml judges the drawn block alone, with DRC, LVS, extraction and
+bench div2 on the extracted netlist.
+
+The slave latch (Q) is drawn right of the centre line and mirrored into the master latch (I) on the
+left, so every device of one latch has its twin at the mirrored place. Each half holds its track and
+hold pairs in one row, with the clock pair below them and the tails between. The four outputs run
+across both halves on a bus of four Metal3 tracks, each between two vss shields. Every stub from a
+drain or gate runs up to the top track and every load stub down to the bottom one, whichever track
+it lands on, so ip, in, qp and qn have the same length of wire and the same neighbours. A ptap ring
+encloses the latches and the bus. The loads sit above the bus under the vdd rail, and the bias replica
+and its pmos mirror above that, with the vb capacitor at the top right.
+
+The coupling capacitors sit either side of the core, and their TopMetal1 top plates are the clock
+ports. The four clock feeds stand below the clock devices whose gates they drive, and the clock
+tracks gp and gn are mirror images of each other, of equal length. Below them the trim bank hangs
+on the slave's clock gates as two columns of capacitors (gps and gns), MSB at the top, each column
+under one TopMetal1 strap fed by a Metal4 trunk from its feed. Every switch sits under its own
+capacitor's bottom plate. The bits' rhigh gate feeds stand at the bank's right, with the t ports at
+their foot. The balance (Cfp, Cfn) is the mirror image on the master's clock gates: the same trunks
+and straps with one capacitor each at the MSB's place. A second ptap ring encloses the bank and the
+balance and is joined to the core's ring in Metal2. The bank is drawn by one function that takes the
+nets it hangs on, so a change of the trim's nets moves the columns and their trunks only.
+
+| port | layer | place |
+|---|---|---|
+| ckp, ckn | TopMetal1 | top plates of the coupling capacitors, left and right |
+| ip, in, qp, qn | Metal3 | ends of the output tracks |
+| t4 to t0 | Metal2 | foot of the rhigh gate feeds |
+| ib | Metal3 | above the replica's input device |
+| vdd | Metal2 | rail above the loads |
+| vss | Metal1 | core ring |
+
+| figure (extracted layout, signoff run of signoff/div2.toml) | value |
+|---|---|
+| area (tq_div2.area_um2) | 4147.5 um2 |
+| wiring capacitance, all nets (tq_div2.wiring_fF) | 186.8 fF |
+| ip, in, qp, qn | 17.42, 17.39, 17.48, 17.36 fF |
+| gps, gns (trimmed clock gates) | 6.23, 6.21 fF |
+| gnm, gpm (balanced clock gates) | 5.39, 5.30 fF |
+| gp, gn | 10.24, 10.86 fF |
+
+The schematic's estimated loads were 5 fF on each output and 2 fF on each clock gate, and they stay in
+cells/tq_div2.spice until the drawn block replaces it in signoff/tumblequad.toml. LVS reads the cell
+without them (build/gds/tq_div2.spice, written by `make layout`).
+
+### Bench div2
+
+benches/div2.sp clocks tq_div2 through 200 ohm from an ideal differential sine of 1.1 Vpp (the tank's
+least swing at tt) that rises over 5 ns, loads it as tq_quad does (both tq_c2c with mixer loads, the
+dummy tq_dv23cml on Q, the first MMD cell on I and tq_quad's wires), and steps the trim from code 0 to
+31 with 3.7 ns a code, 1.2 ns of which are left out to settle. tq/div2bench.py runs it at 4800 and
+4967 MHz and reads the error of Q against 90 deg from the differential crossings of ip-in and qp-qn
+at every code, rising and falling. It fails where any code's window holds a period of I that is not
+two clock cycles. The row's figure (phase_err_best_deg) is the worse pair at each frequency's best
+code, the worse frequency taken.
+
+| corner | best code, 4800 / 4967 MHz | error at best code, deg | codes 0 and 31, 4800 MHz, deg | largest step, deg | CPU, s |
+|---|---|---|---|---|---|
+| tt | 9 / 10 | 0.10 | -2.47 to +2.90 | 0.33 | 302 |
+| slow | 10 / 10 | 0.08 | -2.44 to +2.41 | 0.31 | 299 |
+| fast | 9 / 9 | 0.13 | -2.34 to +3.60 | 0.34 | 316 |
+
+These are from the extracted layout (the signoff run of signoff/div2.toml on 6963d15's drawing as
+changed in this branch's later commits). Row div2_quadrature (1.5 deg) is met at every corner. The
+same bench on the schematic with its estimated loads (`python3 -m tq.div2bench --corner tt`) reads
+best code 10, 0.02 deg at it, codes 0 and 31 at -2.90 and +3.07 deg and a largest step of 0.35 deg,
+so extraction narrows the trim by about 0.6 deg at tt.
+
 ## Open
 
 - The trim spans -3.12 to +2.59 deg at tt, and only -2.06 to +1.06 deg at fast_hot_low and -1.88 to
