@@ -353,9 +353,10 @@ layout/tq_div2.py, unless a note names a bench.
   every load stub to the bottom one, and the four outputs read 17.36 to 17.48 fF.
 - Extraction narrowed the trim. Bench div2 at tt reads codes 0 and 31 at -2.47 and +2.90 deg on the
   extracted layout against -2.90 and +3.07 deg on the schematic, and the best code moved from 10 to 9
-  at 4800 MHz. The trimmed clock gates carry 6.2 fF of wiring against the 2 fF estimate, mostly the
-  strap over the bottom plates and the trunk, so each capacitor moves the gate less. The residual at
-  the best code stays at 0.08 to 0.13 deg over the three corners, so we kept the bank as sized.
+  at 4800 MHz. The extracted clock gates carry 5.3 (balanced) to 6.2 fF (trimmed) against the 2 fF
+  estimate, most of it on the trunks and straps that both latches have. We have not yet run the
+  schematic with these loads to separate the causes. The residual at the best code stays at 0.08 to
+  0.13 deg over the three corners, so we kept the bank as sized.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
