@@ -23,13 +23,14 @@ ref ─► tq_pfd ─► tq_cp (+Ioff sink) ─► tq_lf ─vtune─► tq_vco �
 Every figure, with its corner, its source (schematic or model) and the bench or deck that made it, is in
 doc/datasheet.md, whose row table `python3 -m tq.datasheet` writes from the values of a whole signoff
 run. Only tq_div2 is drawn so far (layout/tq_div2.py, judged alone in signoff/div2.toml), and the loop
-benches still run its schematic. In short, on the schematic:
+benches still run its schematic. In short, on the schematic unless a row says otherwise:
 
 | rows | state |
 |---|---|
 | lo_cover_low, lo_cover_high, band_overlap (bench osc) | met at tt, slow and fast, the range rows at their trim ends (codes 0 and 31) |
 | ref_spur (bench pump), ref_spur_fast_hot_low (our own row, 6 dB inside) | met at tt, slow and fast, and at fast_hot_low |
 | iq_phase, duty (bench iq) | met at tt, slow and fast |
+| div2_quadrature (bench div2, signoff/div2.toml) | met at tt, slow and fast on the extracted tq_div2 alone, 0.08 to 0.12 deg at the best code |
 | iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, the stretch iq_phase_fine too, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | model_agreement_tt (bench loop, tt) | met at tt |
@@ -59,9 +60,10 @@ Two commands do all the set-up and work, from the project's root:
 
 The project needs these tools on the path: ngspice 45 with XSPICE d_cosim for Icarus, Icarus Verilog,
 Verilator 5 (the logic bench), Yosys with read_slang (an RTL test), OpenVAF (model/tq_phase.va),
-Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
-`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+Python 3 with numpy, scipy, matplotlib and pytest, the klayout Python module for `make layout`
+(`$PYTHON_EXE` if set, else python3), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`,
+the project's sign-off command. The last line that `signoff run` prints is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Layout of the project

@@ -351,12 +351,12 @@ layout/tq_div2.py, unless a note names a bench.
 - The first extraction read ip 14.9, qp 15.4, qn 15.7 and in 16.0 fF, because each stub ended at its own
   track, and the higher tracks took longer stubs. Every stub from below now runs to the top track and
   every load stub to the bottom one, and the four outputs read 17.36 to 17.48 fF.
-- Extraction narrowed the trim. Bench div2 at tt reads codes 0 and 31 at -2.47 and +2.90 deg on the
-  extracted layout against -2.90 and +3.07 deg on the schematic, and the best code moved from 10 to 9
-  at 4800 MHz. The extracted clock gates carry 5.3 (balanced) to 6.2 fF (trimmed) against the 2 fF
+- Extraction narrowed the trim. Bench div2 at tt reads codes 0 and 31 at -2.48 and +2.90 deg on the
+  extracted layout (signoff run on 247379e) against -2.90 and +3.07 deg on the schematic, and the best code moved from 10 to 9
+  at 4800 MHz. The extracted clock gates carry 5.3 (balanced) to 6.3 fF (trimmed) against the 2 fF
   estimate, most of it on the trunks and straps that both latches have. We have not yet run the
   schematic with these loads to separate the causes. The residual at the best code stays at 0.08 to
-  0.13 deg over the three corners, so we kept the bank as sized.
+  0.12 deg over the three corners, so we kept the bank as sized.
 
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see

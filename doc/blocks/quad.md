@@ -187,14 +187,14 @@ nets it hangs on, so a change of the trim's nets moves the columns and their tru
 | vdd | Metal2 | rail above the loads |
 | vss | Metal1 | core ring |
 
-| figure (extracted layout, signoff run of signoff/div2.toml) | value |
+| figure (extracted layout, signoff run of signoff/div2.toml on 247379e) | value |
 |---|---|
 | area (tq_div2.area_um2) | 4147.5 um2 |
-| wiring capacitance, all nets (tq_div2.wiring_fF) | 186.8 fF |
+| wiring capacitance, all nets (tq_div2.wiring_fF) | 187.0 fF |
 | ip, in, qp, qn | 17.42, 17.39, 17.48, 17.36 fF |
-| gps, gns (trimmed clock gates) | 6.23, 6.21 fF |
-| gnm, gpm (balanced clock gates) | 5.39, 5.30 fF |
-| gp, gn | 10.24, 10.86 fF |
+| gps, gns (trimmed clock gates) | 6.29, 6.28 fF |
+| gnm, gpm (balanced clock gates) | 5.41, 5.33 fF |
+| gp, gn | 10.24, 10.82 fF |
 
 The schematic's estimated loads were 5 fF on each output and 2 fF on each clock gate, and they stay in
 cells/tq_div2.spice until the drawn block replaces it in signoff/tumblequad.toml. LVS reads the cell
@@ -213,15 +213,15 @@ code, the worse frequency taken.
 
 | corner | best code, 4800 / 4967 MHz | error at best code, deg | codes 0 and 31, 4800 MHz, deg | largest step, deg | CPU, s |
 |---|---|---|---|---|---|
-| tt | 9 / 10 | 0.10 | -2.47 to +2.90 | 0.33 | 302 |
-| slow | 10 / 10 | 0.08 | -2.44 to +2.41 | 0.31 | 299 |
-| fast | 9 / 9 | 0.13 | -2.34 to +3.60 | 0.34 | 316 |
+| tt | 9 / 10 | 0.10 | -2.48 to +2.90 | 0.33 | 365 |
+| slow | 10 / 10 | 0.08 | -2.44 to +2.41 | 0.31 | 358 |
+| fast | 9 / 9 | 0.12 | -2.35 to +3.60 | 0.34 | 369 |
 
-These are from the extracted layout (the signoff run of signoff/div2.toml on 6963d15's drawing as
-changed in this branch's later commits). Row div2_quadrature (1.5 deg) is met at every corner. The
-same bench on the schematic with its estimated loads (`python3 -m tq.div2bench --corner tt`) reads
-best code 10, 0.02 deg at it, codes 0 and 31 at -2.90 and +3.07 deg and a largest step of 0.35 deg,
-so extraction narrows the trim by about 0.6 deg at tt.
+These are from the extracted layout, in the signoff run of signoff/div2.toml on 247379e with two runs
+at a time. The largest step is over both frequencies. Row div2_quadrature (1.5 deg) is met at every
+corner. The same bench on the schematic with its estimated loads (`python3 -m tq.div2bench --corner
+tt`, same cells) reads best code 10, 0.02 deg at it, codes 0 and 31 at -2.90 and +3.07 deg and a
+largest step of 0.35 deg, so extraction narrows the trim by about 0.6 deg at tt.
 
 ## Open
 
