@@ -421,7 +421,7 @@ def draw_trim(feeds):
 
 # BIAS
 # The replica and its mirror sit above the loads, fed from the vdd rail. vb runs down both sides of the
-# core to the two bias resistors beside the clock tracks.
+# core to the two bias resistors, which stand beside the core ring above the clock tracks.
 VDD_Y = (20.3, 22.4)
 BIAS_RESISTOR_X = 13.75
 VB_Y = 30.4
