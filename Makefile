@@ -19,11 +19,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every run of a check starts at once (one ngspice thread each), so the whole-loop run, which sets the
-# length of CI, is not queued behind the short runs that come before it in the limits.
+# length of CI, is not queued behind the short runs that come before it in the limits. The other
+# configurations run beside it, and their output is printed once it ends.
 SIGNOFF_JOBS ?= 24
+MAIN_CONFIG := signoff/tumblequad.toml
 
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
+	@mkdir -p build; status=0; runs=""; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		signoff run -j 4 $$config > build/signoff-$$name.out 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	signoff run -j $(SIGNOFF_JOBS) $(MAIN_CONFIG) || status=1; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		cat build/signoff-$${run#*:}.out; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
