@@ -78,9 +78,9 @@ Cwp0 p0 0 20f
 .model dac_mash dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * ANALOG IP AND MIXER LOADS
-* The varactors run on the quasi-static model (rfmode=0), as in benches/loop_osc.sp, whose band 18 at 0.6 V
-* at tt reads 4893.4 MHz against 4883.7 MHz in bench osc on rfmode=1 (0.20% high). The RF model stops the
-* 10 ps time step at fast during start-up and costs about twice the CPU where it runs.
+* The varactors run on the quasi-static model (rfmode=0), scaled inside tq_vco to the RF model's
+* capacitance, as in benches/loop_osc.sp. The RF model stops the 10 ps time step at fast during start-up
+* and costs about twice the CPU where it runs.
 Xa ref div p3 p2 p1 p0 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 hold cp_en en iref
 + lo_ip lo_in lo_qp lo_qn vdd vdd_osc 0 tq_analog rfmode={rfmode}
 Xload_ip lo_ip 0 tq_mixer_load

@@ -1,8 +1,9 @@
 TumbleQuad loaded oscillator at one band and tuning voltage
 .param band=16 vtune0=0.6 tstop=60n maxstep=10p reltol=3e-3
 * The varactors run on the quasi-static model (rfmode=0), because at 10 ps the RF model stops the time
-* step at fast during start-up. With the trapezoidal rule's own error at 10 ps this deck reads band 18 at
-* 0.6 V at tt at 4893.4 MHz, against 4883.7 MHz in bench osc on rfmode=1 (0.20% high).
+* step at fast during start-up. tq_vco scales their units to the RF model's capacitance there, and this
+* deck then reads band 19 at 0.551 V at tt at 4842.9 MHz and 156 MHz/V, against 4880.0 MHz and 165 MHz/V
+* in the committed tt table (0.76% low).
 .param rfmode=0
 .csparam rt={reltol}
 

@@ -23,15 +23,18 @@ Cwtail tail vss 5f
 * the bottom of the window. rfmode=1 is the kit's RF model, on which the range is
 * centred, with its own gate resistance (rgo, 40 ohm an instance). Only the loop
 * decks pass rfmode=0, because the RF model's non-quasi-static charge stops their
-* 10 ps step at fast during start-up.
+* 10 ps step at fast during start-up. The quasi-static model has 1.306 times less
+* gate capacitance at 4.9 GHz, depleted and inverted alike, so on it the units are
+* scaled up by that much, and the loop decks keep the RF model's tuning gain.
+.param varactor_scale={rfmode == 1 ? 1 : 1.306}
 XRla1 vb vla vss rppd w=1u l=11.5u
 XRla2 vla vss vss rppd w=1u l=54u
 XRlp vla glp vss rppd w=0.5u l=7.5u
 XRln vla gln vss rppd w=0.5u l=7.5u
 XClp outp glp cap_cmim w=25u l=25u
 XCln outn gln cap_cmim w=25u l=25u
-XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=12 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; 12 and 15 units hold the gain near 1.1 times the loop design at slow; units of 3 fingers keep each instance's 40 ohm gate resistance small against the channel
-XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=12 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMlp vtune glp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m={12*varactor_scale} rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u  ; 12 and 15 units hold the gain near 1.1 times the loop design at slow; units of 3 fingers keep each instance's 40 ohm gate resistance small against the channel
+XMln vtune gln vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m={12*varactor_scale} rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwlp glp vss 5f
 Cwln gln vss 5f
 
@@ -44,8 +47,8 @@ XRhp vha ghp vss rppd w=0.5u l=7.5u
 XRhn vha ghn vss rppd w=0.5u l=7.5u
 XChp outp ghp cap_cmim w=25u l=25u
 XChn outn ghn cap_cmim w=25u l=25u
-XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=15 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
-XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m=15 rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhp vtune ghp vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m={15*varactor_scale} rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
+XMhn vtune ghn vtune vss sg13_lv_nmos w=3u l=0.2u ng=3 m={15*varactor_scale} rfmode={rfmode} as=0.72p ad=0.48p ps=6.36u pd=4.24u
 Cwhp ghp vss 5f
 Cwhn ghn vss 5f
 

@@ -2,7 +2,9 @@
 
 The specification's ranges allow corners beyond the three that CI runs. Each block's shortest bench was
 run once at four crossings, on the schematic. `make -k -j3 crossings` runs them all and writes every log
-and build/crossings/figures.txt. The rows of bench osc and bench iq are from that target on the cells of
+and build/crossings/figures.txt. The first four rows of bench osc are from development runs of bench osc
+on the cells of a356555, with the varactor sections of 12 and 15 units on the kit's RF model (Oscillator
+block notes, Fewer varactor units). The other rows of bench osc and those of bench iq are from that target on the cells of
 f013ae4 (`make -k -j3 crossings CROSSING_RUNS='iq osc'`). The PFD's reset pulse is from runs of
 benches/pfd_reset.sp on the cells of 4609bc3, whose reset path was rebuilt. The other rows are from the cells of 8689404,
 which differ in the varactors' gate resistors, since removed (Design notes, Oscillator and coil), and in
@@ -20,10 +22,10 @@ again. The logs are not kept.
 
 | figure (bench or deck) | limit | slow_cold | fast_hot_low | fast_dev_slow_rc | slow_dev_fast_rc |
 |---|---|---|---|---|---|
-| LO range in the window, trim codes 0 and 31 (bench osc) | 2400 to 2483.5 MHz | 2180.8 to 2520.7 | 2373.1 to 2712.2 | 2174.2 to 2515.2 | 2378.3 to 2722.5 |
-| least band overlap (bench osc) | at least 25% | 75.1% | 77.7% | 75.3% | 79.5% |
-| least oscillator gain (bench osc) | at least 110 MHz/V | 135 MHz/V | 159 MHz/V | 130 MHz/V | 148 MHz/V |
-| greatest oscillator gain (bench osc) | reported | 226 MHz/V | 266 MHz/V | 220 MHz/V | 235 MHz/V |
+| LO range in the window, trim codes 0 and 31 (bench osc) | 2400 to 2483.5 MHz | 2162.9 to 2513.7 | 2355.2 to 2706.8 | 2156.6 to 2509.0 | 2360.1 to 2716.6 |
+| least band overlap (bench osc) | at least 25% | 71.8% | 75.3% | 72.5% | 77.1% |
+| least oscillator gain (bench osc) | at least 110 MHz/V | 123 MHz/V | 149 MHz/V | 121 MHz/V | 138 MHz/V |
+| greatest oscillator gain (bench osc) | reported | 211 MHz/V | 251 MHz/V | 214 MHz/V | 223 MHz/V |
 | least band step (bench osc) | above zero | 15.4 MHz | 16.0 MHz | 15.8 MHz | 15.9 MHz |
 | frequency change for vdd +-5% (bench osc) | reported | 0.11 MHz | 1.87 MHz | 1.41 MHz | 0.65 MHz |
 | trim's pull, code 0 to 31, band 16 at vdd/2 (bench osc) | reported | -10.1 MHz | -11.4 MHz | -9.9 MHz | -11.9 MHz |

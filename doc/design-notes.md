@@ -1088,6 +1088,14 @@ below.
   settles at 0.98 us, and the transistors stay inside the 20 ps band from 0.30 us.
 - The bench printed nothing while it ran. It now writes each deck's name and CPU to stderr as the deck
   ends.
+- On the cells with fewer varactor units, bench loop at tt read locked 0 with the transistors inside the
+  20 ps band from 0.37 us and 9.5% from their model, because the model itself had not settled by the
+  end of the run (1.3 us after the step). The loop deck's quasi-static varactors tuned band 19 at
+  130.0 MHz/V where the table, on the RF model, gives 165.3 MHz/V, and the model at 130 MHz/V settles in
+  1.54 us against 1.06 us at 165 MHz/V (tq/loop.py at that run's pump and filter). The quasi-static
+  model has 1.306 times less gate capacitance than the RF model at 4.9 GHz in both states, so tq_vco now
+  scales its varactor units by that much on rfmode=0. The deck then tunes band 19 at 156.3 MHz/V and
+  reads 4842.9 MHz against the table's 4880.0 MHz (development runs of the loop's oscillator deck at tt).
 
 ### Settling run
 
