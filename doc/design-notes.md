@@ -1096,6 +1096,12 @@ below.
   model has 1.306 times less gate capacitance than the RF model at 4.9 GHz in both states, so tq_vco now
   scales its varactor units by that much on rfmode=0. The deck then tunes band 19 at 156.3 MHz/V and
   reads 4842.9 MHz against the table's 4880.0 MHz (development runs of the loop's oscillator deck at tt).
+- On those cells bench loop at slow and 2483.5 MHz stopped in its preset (bench loop locks at 0.987 V,
+  the table at 0.621 V). The pump-off pre-run gave divided edges from 7.43 ns whose periods match the
+  MASH at lag -1, but the pre-run with the pump on, started at a vtune 15 mV higher, gave one more
+  divided edge at 3.78 ns. The MASH then ran one command ahead of the reference's placement and the pump
+  drove vtune to 0.13 V within 100 ns. This is not fixed yet. The bench should check that both pre-runs
+  start the divider alike, or start both from the same operating point (listed as loop_slow_top_channel).
 
 ### Settling run
 
