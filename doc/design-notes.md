@@ -391,6 +391,53 @@ layout/tq_div2.py, unless a note names a bench.
   schematic with these loads to separate the causes. The residual at the best code stays at 0.08 to
   0.12 deg over the three corners, so we kept the bank as sized.
 
+- The former capacitor trim, stepped through every code (benches/iq.sp with sweep=1, tt, 1 ns of
+  settling after each step, schematic) read -3.85 and +1.34 deg about code 16
+  with steps from 0.34 down to 0.03 deg, and the oscillator moved by 10.8 MHz.
+- A DC offset between the clock nodes gp and gn shifts each latch's track phase, the master's one way
+  and the slave's the other, by the offset over the clock's slope at its crossing. That is linear in the
+  offset, loads nothing and needs no capacitance on a clock gate. A screen with ideal currents
+  steered between gp and gn (about 3 mV a code, bench iq's deck with sweep=1, tt, schematic)
+  moved the error by 1.68 deg a code near code 16, within 1% over codes 12
+  to 20, and the oscillator by 0.08 MHz over the codes. The slope fell by 16% only at 24 deg.
+- Attempt 4 at iq_trim_range, a candidate, makes that offset with a binary current DAC of 31 PMOS
+  units (1.25 uA),
+  steered into the first 460 ohm of each clock bias resistor. With one small switch a bit, the MSB's
+  switch dropped 0.23 V at slow and bit 4 gave 4% less than 16 units, so the step from code 15 to 16
+  was 0.15 deg against 0.29 (sweep, slow). A switch for each unit fixed it. The
+  offset's effect on the delay falls with slow devices and when hot, so the mean step over the codes
+  spread from 0.29 deg (slow) to 0.39 deg (fast) with a plain rppd (sweeps at six corners). Half of that resistor is now rsil, whose 3100 ppm/K raises the offset when hot,
+  and the DAC unit is 1.11 uA. Sweeps of the candidate (schematic):
+
+  | corner | codes 0 and 31 about code 16, deg | steps after the first, deg | mean step, deg | oscillator's pull, MHz |
+  |---|---|---|---|---|
+  | tt | -5.85, +5.53 | 0.35 to 0.39 (first 0.32) | 0.367 | 0.0 |
+  | slow | -5.10, +4.82 | 0.30 to 0.34 (first 0.27) | 0.320 | 0.2 |
+  | fast | -5.36, +5.05 | 0.32 to 0.35 (first 0.30) | 0.336 | 0.1 |
+  | slow_cold | -5.09, +4.83 | 0.30 to 0.34 (first 0.27) | 0.320 | 0.1 |
+  | fast_hot_low | -5.23, +4.97 | 0.31 to 0.35 (first 0.30) | 0.329 | 0.1 |
+  | fast_dev_slow_rc | -6.52, +6.18 | 0.39 to 0.44 (first 0.35) | 0.410 | 0.1 |
+  | slow_dev_fast_rc | -4.99, +4.73 | 0.30 to 0.34 (first 0.29) | 0.314 | 0.1 |
+
+  The first step reads short at every corner because code 0 had settled for 13 ns and the others for
+  1 ns, and by our estimate the offset settles through 3 kohm and the clock node's 250 fF in about
+  0.75 ns. After the first, the steps at each corner lie within about 6% of their mean, with no trend
+  over the codes, so the trim is linear by design. What misses the row is the
+  spread of the mean step between corners (0.31 to 0.41 deg), from the devices' speed and the
+  resistors' corner, while the row needs the same 0.29 to 0.30 deg at every corner. With 10 fF more on
+  every trim node and 5 fF more on every clock gate (tt) the mean step rose
+  from 0.367 to 0.382 deg, since the clock's swing falls. Wiring adds to the range here instead of
+  eating it.
+- Attempt 4 was not kept. The specification has the skew code set switched capacitors on one latch,
+  and this trim has none, so the cell keeps its capacitor trim on the slave's clock gates. On the
+  candidate cell, bench iq (schematic, development runs) read codes 0 and 31 at -5.89 and +5.52 deg about
+  code 16 at tt, -5.14 and +4.82 at slow, -5.38 and +5.05 at fast, and 4.71 to 6.57 deg either side at
+  the crossings, with the error at the best code at most 0.21 deg and the duty within 0.42% of 50%. At
+  slow 5.45 GHz (benches/quad_range.sp) every code divided with at least 0.51 V of swing on I. Over 30
+  seeds of our own (make iq-seeds, tt) the best codes ran from 10 to 21 and the error at the best code
+  was at most 1.44 deg. A capacitor trim that keeps this linearity would need the same slope of delay
+  against capacitance at every code, which no placement screened so far gives.
+
 ## Multi-modulus divider
 - A first version clocked the next cell on q itself. The modulus flop then had one input cycle to see
   modin, and at 2.45 GHz typical the first cell caught modin twice and divided by 24 for 23. Clocking the
