@@ -492,7 +492,8 @@ CI run of this code.
        measured at each modulus.
      - Row mmd_edge_spread (bench mmd_edge, every corner, and a crossing run); bench model's
        div_modulus_delay_s; the budget's source "modulus" and its unit test. Bench loop at slow and
-       2483.5 MHz on the retimed cell is not yet run (loop_slow_top_channel stays listed).
+       2483.5 MHz, outside CI, on the retimed cell (cells of af33ee8): locked, with the error before the
+       step within 3.7 ps. On the final cells that run stopped in its preset (loop_slow_top_channel).
    * - 47
      - The skew trim cannot cover the mismatch spread at slow, and less after extraction.
      - serious
@@ -502,8 +503,9 @@ CI run of this code.
      - The range was centred on the varactor's quasi-static model, 30% below the kit's RF model.
      - serious
      - The varactors use rfmode=1, the fixed capacitor and bank are re-centred, and every end keeps
-       1% of the oscillator frequency at the three corners and four crossings. The loop decks keep
-       rfmode=0 and state their measured gap.
+       1% of the oscillator frequency at the three corners and four crossings. The varactor sections
+       were then cut to 12 and 15 units for the peaking row. The loop decks keep rfmode=0 with the
+       units scaled by 1.306 to the RF model's capacitance, and state their measured gap.
      - Rows lo_cover_low, lo_cover_high and band_overlap (bench osc on rfmode=1); crossings in the
        oscillator block notes; osc_deck_gap listed.
    * - 49

@@ -390,6 +390,9 @@ layout/tq_div2.py, unless a note names a bench.
   estimate, most of it on the trunks and straps that both latches have. We have not yet run the
   schematic with these loads to separate the causes. The residual at the best code stays at 0.08 to
   0.12 deg over the three corners, so we kept the bank as sized.
+- In the clean-clone CI run of 9228623 signoff/div2.toml ran beside signoff/tumblequad.toml, and bench
+  div2 at nice 10 had not finished after its 15 minutes at any corner (324 s for all three alone). Its
+  time-out is now 45 minutes, which covers the wait for the main configuration's short benches.
 
 - The former capacitor trim, stepped through every code (benches/iq.sp with sweep=1, tt, 1 ns of
   settling after each step, schematic) read -3.85 and +1.34 deg about code 16
