@@ -31,16 +31,17 @@ benches still run its schematic. In short, on the schematic unless a row says ot
 | ref_spur (bench pump), ref_spur_fast_hot_low (our own row, 6 dB inside) | met at tt, slow and fast, and at fast_hot_low |
 | iq_phase, duty (bench iq) | met at tt, slow and fast |
 | div2_quadrature (bench div2, signoff/div2.toml) | met at tt, slow and fast on the extracted tq_div2 alone, 0.08 to 0.12 deg at the best code |
-| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt, the stretch iq_phase_fine too, and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
+| iq_phase_mismatch, duty_mismatch (bench iq) | met at 8 mismatch seeds at tt and at 30 seeds of our own outside CI (`make -j4 iq-seeds`); the stretch iq_phase_fine is missed (0.61 deg at signoff's 8, 0.99 deg at our 30); the trim's span falls short of the plan's +-4.5 deg (listed as iq_trim_range) |
 | lock_count, lock_sign (bench cycles), power (bench cycles, tt) | met at tt, slow and fast |
 | model_agreement_tt (bench loop, tt) | met at tt |
-| lock_tt (bench loop, tt) | met at tt, judged from the offset held before the step |
+| lock_tt (bench loop, tt) | met at tt on band 19 at 0.551 V, where the tt table puts 2440 MHz, judged from the offset held before the step |
 | peaking, jitter, frac_spur, frac_spur_mismatch (bench model) | met at tt, slow and fast, and at 8 mismatch seeds at tt (model, estimates) |
 | model_lock, hold_wait_ratio (bench model) | met at tt, slow and fast (model; the hold wait over the measured hold time constant) |
 | lock_settle, model_agreement (bench settle) | met at tt, slow and fast (schematic PFD, pump and filter with the fitted phase model) |
 | logic_bench (bench logic), logic_reset (bench reset) | met (model around the RTL at the three corners' tables; RTL in Icarus) |
+| mmd_edge_spread (bench mmd_edge), dn_sample_early, dn_sample_late, dn_sample_wrong (bench dn_sample) | our own rows, met at tt, slow and fast (the divided edge's delay moves 0.74 ps at most over moduli 20 to 27) |
 | logic_setup, logic_hold, logic_routed | pending: the logic has not been through the OpenROAD flow |
-| lock_time (stretch) | missed: about 23 to 38 us from enable to lock (model) |
+| lock_time (stretch) | missed: 39.2 us from enable to lock at tt (model, CI run of 02544da) |
 
 The band table of every band at the three corners is in doc/tuning.png, the typical lock transient in
 doc/lock_tt.png, and the model's phase noise by source and fractional spurs across the band (estimates)
