@@ -497,8 +497,14 @@ CI run of this code.
    * - 47
      - The skew trim cannot cover the mismatch spread at slow, and less after extraction.
      - serious
-     - Not yet mended. It goes with the drawn divider.
-     - iq_trim_range stays listed.
+     - Not yet mended. tq_div2 is drawn (layout/tq_div2.py) with the trim bank and its balance as
+       mirror images, and on the extracted divider the trim spans -2.48 to +2.90 deg at tt against
+       -2.90 to +3.07 deg on the schematic. Screens of capacitors on one latch and a current-steered
+       offset between the clock nodes are recorded as attempts 3 and 4 in the design notes. The
+       offset was linear at each corner but was not kept, because the specification has switched
+       capacitors.
+     - Row div2_quadrature in signoff/div2.toml (bench div2 on the extracted divider, every code) and
+       fault_trim_latch; iq_trim_range stays listed.
    * - 48
      - The range was centred on the varactor's quasi-static model, 30% below the kit's RF model.
      - serious
