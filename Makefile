@@ -18,9 +18,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every run of a check starts at once (one ngspice thread each), so the whole-loop run, which sets the
-# length of CI, is not queued behind the short runs that come before it in the limits. The other
-# configurations run beside it, and their output is printed once it ends.
+# signoff starts a check's runs (one ngspice thread each) in the order of the limits' rows, up to
+# SIGNOFF_JOBS at once, and each later one as an earlier one ends. The whole-loop run, which sets the
+# length of CI, comes after 31 runs of the rows before it (osc, model, pump, iq and cycles at the three
+# corners, model and iq at eight mismatch samples), so it starts once the first 8 of them have ended.
+# The other configurations run beside it, and their output is printed once it ends.
 SIGNOFF_JOBS ?= 24
 MAIN_CONFIG := signoff/tumblequad.toml
 

@@ -21,7 +21,9 @@ def simulate(corner, folder, frequency):
     params = {"fin": frequency, "tstart": TSTART, "tseg": TSEG, "maxstep": MAXSTEP}
     deck = spice.bench_deck(DECK, corner, params, CELLS)
     name = f"div2_{frequency / 1e6:.0f}"
-    spice.run(deck, folder, name, timeout=1200)
+    # about 3 CPU minutes alone; at nice 10 beside the main run its wall time follows that run's load,
+    # so it may take the bench's whole hour
+    spice.run(deck, folder, name, timeout=3600)
     columns = measure.read_waves(Path(folder) / "div2.txt",
                                  ("time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"),
                                  min_rows=1000)

@@ -392,7 +392,7 @@ layout/tq_div2.py, unless a note names a bench.
   0.12 deg over the three corners, so we kept the bank as sized.
 - In the clean-clone CI run of 9228623 signoff/div2.toml ran beside signoff/tumblequad.toml, and bench
   div2 at nice 10 had not finished after its 15 minutes at any corner (324 s for all three alone). Its
-  time-out is now 45 minutes, which covers the wait for the main configuration's short benches.
+  time-out now covers the wait, as every bench at nice 10 does (Sign-off run).
 
 - The former capacitor trim, stepped through every code (benches/iq.sp with sweep=1, tt, 1 ns of
   settling after each step, schematic) read -3.85 and +1.34 deg about code 16
@@ -1571,3 +1571,20 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   1.15 and 0.97 dB at tt, slow and fast, jitter of 1.70, 1.80 and 1.58 ps and a worst fractional spur
   of -66.6, -61.0 and -66.0 dBc (model, estimates), and the worst band at slow tunes at 187 MHz/V.
 
+## Sign-off run
+
+- The clean-clone CI run of e78a037 failed on other hosts, with band_overlap among the failed rows of
+  signoff/tumblequad.toml, so fault_band_bits could not be judged (its row failed without the fault).
+  Bench osc alone reads the figures of the CI run of 02544da at each corner (band_overlap 74.69, 68.83
+  and 78.96% at tt, slow and fast, schematic) in 564, 600 and 722 CPU s, so the circuit did not fail
+  there. The logs of those runs were not read; the cause below is inferred from the times they printed.
+- Cause: under `make test` every run shares the 8 cores, and a run at nice 10 gets what the loop and
+  cycles runs leave. Bench div2 there took 1571 s for its three corners of about 6 CPU minutes each,
+  about a quarter of a core apiece. At that share bench osc passes its 40 minutes, and the main
+  configuration's spec check itself lasts about that long. A run at nice 10 takes a wall time set by the
+  whole run's load and the host's speed, not by its own CPU, so a limit near the spec check's own
+  length fails on any host a little slower.
+- Fix: every bench at nice 10 (osc, pump, iq, model, settle, logic, and div2 beside the main
+  configuration) has 60 minutes, the length that CI is kept within, and bench div2's own time-out of 20
+  minutes a deck, which could end a deck first, is an hour. The benches' CPU against their budgets is
+  still listed (bench_cpu).
