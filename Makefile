@@ -19,10 +19,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff starts a check's runs (one ngspice thread each) in the order of the limits' rows, up to
-# SIGNOFF_JOBS at once, and each later one as an earlier one ends. The whole-loop run, which sets the
-# length of CI, comes after 31 runs of the rows before it (osc, model, pump, iq and cycles at the three
-# corners, model and iq at eight mismatch samples), so it starts once the first 8 of them have ended.
-# The other configurations run beside it, and their output is printed once it ends.
+# SIGNOFF_JOBS at once, and each later one as an earlier one ends. The whole-loop run comes after 29
+# runs of the rows before it (osc, model, pump and iq at the three corners, model and iq at eight
+# mismatch samples, cycles at tt), so it waits for the first of them to end. The other configurations
+# run beside the main one, and their output is printed once it ends.
 SIGNOFF_JOBS ?= 24
 MAIN_CONFIG := signoff/tumblequad.toml
 

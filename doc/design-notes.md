@@ -1577,14 +1577,18 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   signoff/tumblequad.toml, so fault_band_bits could not be judged (its row failed without the fault).
   Bench osc alone reads the figures of the CI run of 02544da at each corner (band_overlap 74.69, 68.83
   and 78.96% at tt, slow and fast, schematic) in 564, 600 and 722 CPU s, so the circuit did not fail
-  there. The logs of those runs were not read; the cause below is inferred from the times they printed.
-- Cause: under `make test` every run shares the 8 cores, and a run at nice 10 gets what the loop and
-  cycles runs leave. Bench div2 there took 1571 s for its three corners of about 6 CPU minutes each,
-  about a quarter of a core apiece. At that share bench osc passes its 40 minutes, and the main
-  configuration's spec check itself lasts about that long. A run at nice 10 takes a wall time set by the
-  whole run's load and the host's speed, not by its own CPU, so a limit near the spec check's own
-  length fails on any host a little slower.
+  there. The logs of those runs were not read; the cause below is inferred from the times they printed
+  and from the CI run of a138eff on this host.
+- Cause: under `make test` every run shares the 8 cores, and a run at nice 10 gets what the loop,
+  cycles and deck runs leave. In the failed runs bench div2 took 1571 s for about 6 CPU minutes a
+  corner. In the CI run of a138eff the three bench osc runs took 41, 43 and 44 minutes of wall time,
+  past their former 40 minutes, on about a quarter of a core and with 12 to 38% more CPU than alone
+  (bench_cpu), and the main configuration's spec check took 48 minutes. A run at nice 10 takes a wall
+  time set by the whole run's load and the host's speed, not by its own CPU.
 - Fix: every bench at nice 10 (osc, pump, iq, model, settle, logic, and div2 beside the main
-  configuration) has 60 minutes, the length that CI is kept within, and bench div2's own time-out of 20
-  minutes a deck, which could end a deck first, is an hour. The benches' CPU against their budgets is
-  still listed (bench_cpu).
+  configuration) has 60 minutes, the length that CI is kept within, and bench div2's own time-out of
+  20 minutes a deck, which could end a deck first, is an hour. In the CI run of a138eff (green) the
+  longest runs at nice 10 took 47 minutes (bench model at fast; its three corners 39 to 47 and its
+  samples 39 to 40), 44 (osc), 36 (settle at tt), 34 (pump) and 26 (div2, whose decks took up to
+  874 s of wall time), 13 minutes inside the limit on this host. The benches' CPU against their budgets and CI's
+  length are listed (bench_cpu, ci_length).
