@@ -1590,5 +1590,5 @@ table gives band 17 186.0 MHz/V over 0.60 to 0.75 V and 185.5 MHz/V at 0.658 V (
   20 minutes a deck, which could end a deck first, is an hour. In the CI run of a138eff (green) the
   longest runs at nice 10 took 47 minutes (bench model at fast; its three corners 39 to 47 and its
   samples 39 to 40), 44 (osc), 36 (settle at tt), 34 (pump) and 26 (div2, whose decks took up to
-  874 s of wall time), 13 minutes inside the limit on this host. The benches' CPU against their budgets and CI's
-  length are listed (bench_cpu, ci_length).
+  874 s of wall time), 13 minutes inside the limit on this host. The benches' CPU against their
+  budgets and CI's length are listed (bench_cpu, ci_length).
